@@ -86,3 +86,16 @@ def spice_from_cdl(text: str) -> str:
             continue
         out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def write_cdls(spec, out_dir) -> dict[str, Path]:
+    """Filled slice CDLs and the column CDL under out_dir/cdl."""
+    out = Path(out_dir) / "cdl"
+    out.mkdir(parents=True, exist_ok=True)
+    paths = {}
+    for sl in slice_names(spec):
+        paths[sl] = out / f"{sl}.cdl"
+        paths[sl].write_text(slice_cdl(sl, spec))
+    paths[spec.name] = out / f"{spec.name}.cdl"
+    paths[spec.name].write_text(column_cdl(spec))
+    return paths

@@ -56,6 +56,7 @@ _ROWS = [
     Rule("M1.b", 0.18, "M1_b", "space", ("Metal1",)),
     Rule("M1.c1", 0.05, None, "endcap", ("Metal1", "Cont")),
     Rule("M1.d", 0.09, None, "area", ("Metal1",)),
+    Rule("M1.e", 0.22, "M1_e", "space_wide", ("Metal1",)),   # beside a line wider than 0.3 run > 1.0
     # Via1 / Metal2
     Rule("V1.a", 0.19, "V1_a", "width", ("Via1",)),
     Rule("V1.b", 0.22, "V1_b", "space", ("Via1",)),

@@ -17,7 +17,6 @@ DEVICES = ("leg", "foot", "pre", "keep", "inv_p", "inv_n")
 W_MIN = round(R.r("Cnt.a") + 2 * R.r("Cnt.c"), 6)
 W_MAX = {"leg": T.LEG_W_MAX, "foot": T.FOOT_W_MAX, "pre": T.P_W_MAX, "keep": T.P_W_MAX,
          "inv_p": T.P_W_MAX, "inv_n": T.N_INV_W_MAX}
-L_MAX = 1.0
 
 # corners: name -> (model section, VDD, temperature C); names as the Liberty files
 CORNERS = {
@@ -101,14 +100,16 @@ def parse(data: dict, source: str = "") -> Spec:
         l = _num(devs[d], "l", f"devices.{d}.")
         _grid(w, f"devices.{d}.w")
         _grid(l, f"devices.{d}.l")
+        if not R.on_grid(l / 2):
+            raise SpecError(f"devices.{d}.l", f"{l} um: half a gate must stay on the grid (use a 0.01 um step)")
         if w < W_MIN - 1e-9:
             raise SpecError(f"devices.{d}.w", f"{w} um under the minimum {W_MIN} um (Cnt.a + 2 Cnt.c)")
         if w > W_MAX[d] + 1e-9:
             raise SpecError(f"devices.{d}.w", f"{w} um over the template's {W_MAX[d]} um")
         if l < R.r("Gat.a") - 1e-9:
             raise SpecError(f"devices.{d}.l", f"{l} um under Gat.a {R.r('Gat.a')} um")
-        if l > L_MAX:
-            raise SpecError(f"devices.{d}.l", f"{l} um over {L_MAX} um")
+        if l > T.L_MAX[d] + 1e-9:
+            raise SpecError(f"devices.{d}.l", f"{l} um over the template's {T.L_MAX[d]} um")
         out[d] = Device(w, l)
     extra = set(devs) - set(DEVICES)
     if extra:

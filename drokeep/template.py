@@ -78,7 +78,9 @@ SLICES = {
     "dk_inv": {"rows": 1, "first": "N", "nets": ("DYN", "OUT")},
 }
 LEG_W_MAX = 0.80                # widest leg device the pd2 geometry holds
-FOOT_W_MAX = 2.60
+# longest gates the bands hold: a leg stacks two gates in the NMOS band, the footer one
+L_MAX = {"leg": 0.13, "foot": 0.40, "pre": 0.50, "keep": 0.50, "inv_p": 0.50, "inv_n": 0.50}
+FOOT_W_MAX = 2.30
 P_W_MAX = _g(P_TOP - P_BOT)        # 1.20
 N_INV_W_MAX = _g(N_TOP_EDGE - N_BOT)
 
