@@ -1,0 +1,98 @@
+"""Parasitic extraction of a cell with Magic (C only, flattened), for ngspice.
+
+KLayout flattens first (subcell labels dropped, so names do not join); Magic extracts device and
+coupling capacitance (R is a few ohms at cell size and Magic's R+C mode double-counts coupling).
+The .subckt header is rewritten to the schematic's pin order so benches instantiate it positionally.
+"""
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from .. import kit
+
+TCL = """\
+gds read {gds}
+load {top}
+select top cell
+extract do capacitance
+extract do coupling
+extract do resistance off
+extract all
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice -o {out}
+quit -noprompt
+"""
+
+
+def flatten(gds, top: str, out) -> Path:
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    t = ly.cell(top)
+    if t is None:
+        raise ValueError(f"no cell {top} in {gds}")
+    # drop every subcell label: only the top cell's pins name nets
+    for ci in t.called_cells():
+        c = ly.cell(ci)
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype == 25:
+                c.shapes(li).clear()
+    t.flatten(True)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def extract(gds, top: str, pins: list[str], out_spice, run_dir) -> Path:
+    """Flatten, extract with Magic, and write out_spice with `.subckt top <pins>`."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    rc = kit.path("magicrc")
+    magic = kit.tool("magic")
+    flat = flatten(gds, top, run_dir / f"{top}_flat.gds")
+    raw = run_dir / f"{top}.spice"
+    (run_dir / "extract.tcl").write_text(TCL.format(gds=flat, top=top, out=raw))
+    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(run_dir / "extract.tcl")],
+                       cwd=run_dir, capture_output=True, text=True, env=kit.spice_env())
+    (run_dir / "magic.out").write_text(p.stdout + p.stderr)
+    if not raw.exists():
+        raise RuntimeError(f"Magic wrote no netlist (see {run_dir / 'magic.out'})")
+    text = raw.read_text()
+    out = Path(out_spice)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(reorder_pins(text, top, pins))
+    return out
+
+
+def reorder_pins(text: str, top: str, pins: list[str]) -> str:
+    """Rewrite the top .subckt line (with + continuations) to the given pin order; every pin must be
+    a port of the extracted cell (a missing label is an error, not a floating net)."""
+    lines = text.splitlines()
+    out, i = [], 0
+    while i < len(lines):
+        ln = lines[i]
+        if re.match(rf"\.subckt\s+{re.escape(top)}\b", ln, re.I):
+            toks = ln.split()[2:]
+            while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+                i += 1
+                toks += lines[i][1:].split()
+            ports = [t for t in toks if "=" not in t]
+            missing = [p for p in pins if p not in ports]
+            extra = [p for p in ports if p not in pins]
+            if missing or extra:
+                raise RuntimeError(f"extracted ports {ports} differ from the schematic's: "
+                                   f"missing {missing}, extra {extra}")
+            out.append(f".subckt {top} " + " ".join(pins))
+        else:
+            out.append(ln)
+        i += 1
+    return "\n".join(out) + "\n"
