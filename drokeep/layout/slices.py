@@ -133,8 +133,8 @@ def dk_pd2(spec) -> gdstk.Cell:
     rows = [Frame(c, 0.0, True), Frame(c, H, False)]          # FS then N
     for i, f in enumerate(rows):
         row_common(f, pmos_band=False)
+        power_pins(f)
         leg(f, d.w, d.l, f"A{i}", f"B{i}")
-    power_pins(rows[1])
     hh = 2 * H
     n = Frame(c, 0.0, False)
     for net in ("DYN", "FOOT", "CLK"):

@@ -1,0 +1,950 @@
+"""The OpenROAD block: the column macro between kit flip-flops and a kit latch, placed, routed, signed off.
+
+    python -m drokeep.flow.block [--block specs/block_col4.yaml] [--out build] [--jobs 2] [--stage-only]
+
+Circuit (drokeep.flow.block.verilog_text):
+  clk -> sg13g2_inv_1 u_clkinv -> clk_n.  The kit has no falling-edge flip-flop, so the A/B launch
+  flops (sg13g2_dfrbpq_1 u_fa<i>/u_fb<i>, reset tied off) run on the inverted clock: they launch on the
+  falling clk edge, when the column starts to precharge, and A/B are stable through the whole
+  evaluation (clk high), the column's setup to CLK rise and hold to CLK fall.
+  The column's CLK is the block clock.  OUT is captured by a kit latch (sg13g2_dlhq_1 u_lat, GATE = clk,
+  transparent while clk is high, closing on the falling edge before the precharge pulls OUT low), and a
+  rising-edge flop (u_fq) takes the latch to the output port q.
+Everything the flow reads is generated here from the block spec (specs/block_col4.yaml) into build/block/
+and written only on change, so a rerun redoes only what changed; ORFS runs from build/block (never inside
+$FLOW_HOME).  After the flow: kit DRC of 6_final.gds (--no_density, flat), kit LVS of 6_final.gds
+against 6_final_concat.cdl (the column's hand CDL), and OpenSTA at every corner of the spec.
+"""
+import argparse
+import contextlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import yaml
+
+from .. import kit
+from .. import netlist
+from .. import spec as S
+from .. import template as T
+from ..spec import SpecError
+
+REPO = Path(__file__).resolve().parent.parent.parent
+BLOCK_SPEC = REPO / "specs" / "block_col4.yaml"
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+PLATFORM = "ihp-sg13g2"
+STD_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+# kit cells of the block (names fixed: the tests and the LVS netlist refer to them)
+FLOP = "sg13g2_dfrbpq_1"
+LATCH = "sg13g2_dlhq_1"
+INV = "sg13g2_inv_1"
+
+
+# ---- block spec ---------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    liberty: str
+    rules: str
+    model_index: int
+    res_factor: float
+    cap_factor: float
+
+
+@dataclass(frozen=True)
+class BlockSpec:
+    name: str
+    column: Path
+    instance: str
+    clock_port: str
+    period: float
+    uncertainty: float
+    input_delay: float
+    output_delay: float
+    input_transition: float
+    output_load: float
+    derate_early: float
+    derate_late: float
+    max_transition: float
+    max_capacitance: float
+    max_fanout: int
+    corners: tuple            # of Corner, in spec order
+    die: tuple
+    core: tuple
+    macro_site: int
+    macro_row: int
+    place_density: float
+    num_cores: int
+    source: str = ""
+
+
+def _get(d, path):
+    cur = d
+    for k in path.split("."):
+        if not isinstance(cur, dict) or k not in cur:
+            raise SpecError(path, "missing")
+        cur = cur[k]
+    return cur
+
+
+def _pos(d, path, lo=0.0, hi=None, strict=True):
+    v = _get(d, path)
+    if isinstance(v, bool) or not isinstance(v, (int, float)):
+        raise SpecError(path, f"not a number: {v!r}")
+    v = float(v)
+    if (v <= lo if strict else v < lo) or (hi is not None and v > hi):
+        raise SpecError(path, f"{v} outside {'(' if strict else '['}{lo}, {hi if hi is not None else 'inf'}]")
+    return v
+
+
+def _int(d, path, lo=0):
+    v = _get(d, path)
+    if isinstance(v, bool) or not isinstance(v, int) or v < lo:
+        raise SpecError(path, f"needs an integer >= {lo}, got {v!r}")
+    return v
+
+
+def _on(x, step):
+    return abs(round(x / step) * step - x) < 1e-6
+
+
+def parse_block(data: dict, source: str = "") -> BlockSpec:
+    if not isinstance(data, dict):
+        raise SpecError("(top)", "not a mapping")
+    name = _get(data, "name")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise SpecError("name", f"not a design name: {name!r}")
+    col = _get(data, "column")
+    base = Path(source).parent if source else REPO / "specs"
+    colp = (base / col) if isinstance(col, str) else None
+    if colp is None or not colp.is_file():
+        raise SpecError("column", f"no column spec {col!r} next to the block spec")
+    inst = _get(data, "instance")
+    if not isinstance(inst, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", inst):
+        raise SpecError("instance", f"not an instance name: {inst!r}")
+    port = _get(data, "clock.port")
+    if not isinstance(port, str) or not port:
+        raise SpecError("clock.port", "missing")
+    period = _pos(data, "clock.period_ns", 0, 1000)
+    unc = _pos(data, "clock.uncertainty_ns", 0, period / 2, strict=False)
+    idl = _pos(data, "io.input_delay_ns", 0, period, strict=False)
+    odl = _pos(data, "io.output_delay_ns", 0, period, strict=False)
+    itr = _pos(data, "io.input_transition_ns", 0, 10)
+    load = _pos(data, "io.output_load_pf", 0, 10, strict=False)
+    early = _pos(data, "derates.early", 0, 1.0)
+    late = _pos(data, "derates.late", 1.0 - 1e-12, 10)
+    mtr = _pos(data, "limits.max_transition_ns", 0, 10)
+    mcap = _pos(data, "limits.max_capacitance_pf", 0, 10)
+    mfo = _int(data, "limits.max_fanout", 1)
+    cs = _get(data, "corners")
+    if not isinstance(cs, dict) or not cs:
+        raise SpecError("corners", "needs one or more corners")
+    corners = []
+    for c, v in cs.items():
+        if c not in S.CORNERS:
+            raise SpecError(f"corners.{c}", f"unknown corner (known: {', '.join(S.CORNERS)})")
+        lib = _get(data, f"corners.{c}.liberty")
+        if lib not in S.CORNERS:
+            raise SpecError(f"corners.{c}.liberty", f"unknown Liberty corner {lib!r}")
+        rules = _get(data, f"corners.{c}.rc.rules")
+        if not isinstance(rules, str) or "/" in rules:
+            raise SpecError(f"corners.{c}.rc.rules", "a file name of the platform folder")
+        corners.append(Corner(c, lib, rules, _int(data, f"corners.{c}.rc.model_index", 0),
+                              _pos(data, f"corners.{c}.rc.res_factor", 0, 10),
+                              _pos(data, f"corners.{c}.rc.cap_factor", 0, 10)))
+    die = _get(data, "floorplan.die")
+    core = _get(data, "floorplan.core")
+    for k, v in (("floorplan.die", die), ("floorplan.core", core)):
+        if not (isinstance(v, list) and len(v) == 4 and all(
+                isinstance(x, (int, float)) and not isinstance(x, bool) for x in v)):
+            raise SpecError(k, "needs [x0, y0, x1, y1]")
+    if not (die[0] <= core[0] < core[2] <= die[2] and die[1] <= core[1] < core[3] <= die[3]):
+        raise SpecError("floorplan.core", "not inside the die")
+    if not (_on(core[2] - core[0], T.SITE_W) and _on(core[3] - core[1], T.ROW_H)):
+        raise SpecError("floorplan.core", f"not a whole number of {T.SITE_W} um sites by {T.ROW_H} um rows")
+    site = _int(data, "floorplan.macro_site", 0)
+    row = _int(data, "floorplan.macro_row", 0)
+    if row % 2:
+        raise SpecError("floorplan.macro_row", f"row {row} is an FS row; the column's row 0 is N (even rows)")
+    dens = _pos(data, "floorplan.place_density", 0, 1)
+    cores = _int(data, "num_cores", 1)
+    return BlockSpec(name, colp, inst, port, period, unc, idl, odl, itr, load, early, late, mtr, mcap, mfo,
+                     tuple(corners), tuple(float(x) for x in die), tuple(float(x) for x in core), site, row,
+                     dens, cores, source)
+
+
+def load_block(path=BLOCK_SPEC) -> BlockSpec:
+    p = Path(path)
+    try:
+        data = yaml.safe_load(p.read_text())
+    except FileNotFoundError:
+        raise SpecError("(file)", f"no block spec {p}")
+    except yaml.YAMLError as e:
+        raise SpecError("(file)", f"not YAML: {e}")
+    return parse_block(data, str(p))
+
+
+# ---- generated files ----------------------------------------------------------------------------
+
+def _n(x: float) -> str:
+    """A number as the files print it (shortest exact form, no exponent)."""
+    s = f"{x:.6f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def inputs(spec) -> list:
+    return [p for p in netlist.column_pins(spec) if p[0] in "AB"]
+
+
+def verilog_text(bs: BlockSpec, spec) -> str:
+    n = spec.legs
+    ck = bs.clock_port
+    lines = [f"// Generated by drokeep.flow.block from {Path(bs.source).name}: do not edit.",
+             f"// {bs.name}: column {spec.name} ({bs.instance}) between kit flip-flops and a kit latch.",
+             "// A/B launch on the falling clk edge (the flops run on the inverted clock: the kit has no",
+             "// falling-edge flop), so they are stable through evaluation (clk high); the latch is",
+             "// transparent while clk is high and holds OUT from the falling edge; u_fq takes it to q.",
+             f"module {bs.name} ({ck}, a_in, b_in, q);",
+             f"  input {ck};",
+             f"  input [{n - 1}:0] a_in;",
+             f"  input [{n - 1}:0] b_in;",
+             "  output q;",
+             "  wire clk_n, col_out, lat_q;",
+             f"  wire [{n - 1}:0] a;",
+             f"  wire [{n - 1}:0] b;",
+             f"  {INV} u_clkinv (.A({ck}), .Y(clk_n));"]
+    for i in range(n):
+        for v in "ab":
+            lines.append(f"  {FLOP} u_f{v}{i} (.CLK(clk_n), .D({v}_in[{i}]), .RESET_B(1'b1), .Q({v}[{i}]));")
+    conns = [f".CLK({ck})"] + [f".{p}({p[0].lower()}[{p[1:]}])" for p in inputs(spec)] + [".OUT(col_out)"]
+    lines.append(f"  {spec.name} {bs.instance} ({', '.join(conns)});")
+    lines.append(f"  {LATCH} u_lat (.GATE({ck}), .D(col_out), .Q(lat_q));")
+    lines.append(f"  {FLOP} u_fq (.CLK({ck}), .D(lat_q), .RESET_B(1'b1), .Q(q));")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def sdc_text(bs: BlockSpec) -> str:
+    ck = bs.clock_port
+    return "\n".join([
+        f"# Generated by drokeep.flow.block from {Path(bs.source).name}: do not edit.",
+        f"current_design {bs.name}",
+        f"set clk_period {_n(bs.period)}",
+        f"create_clock -name {ck} -period {_n(bs.period)} [get_ports {ck}]",
+        f"set_clock_uncertainty {_n(bs.uncertainty)} [get_clocks {ck}]",
+        f"set_input_delay {_n(bs.input_delay)} -clock {ck} [get_ports {{a_in[*] b_in[*]}}]",
+        f"set_output_delay {_n(bs.output_delay)} -clock {ck} [get_ports q]",
+        f"set_input_transition {_n(bs.input_transition)} [get_ports {{{ck} a_in[*] b_in[*]}}]",
+        f"set_load {_n(bs.output_load)} [get_ports q]",
+        f"set_max_transition {_n(bs.max_transition)} [current_design]",
+        f"set_max_capacitance {_n(bs.max_capacitance)} [current_design]",
+        f"set_max_fanout {bs.max_fanout} [current_design]",
+        f"set_timing_derate -early {_n(bs.derate_early)}",
+        f"set_timing_derate -late {_n(bs.derate_late)}",
+    ]) + "\n"
+
+
+def platform_dir() -> Path:
+    fh = os.environ.get("FLOW_HOME")
+    if not fh:
+        raise kit.NoKit("FLOW_HOME is not set: no OpenROAD-flow-scripts")
+    p = Path(fh) / "platforms" / PLATFORM
+    if not (p / "config.mk").is_file():
+        raise kit.NoKit(f"no {PLATFORM} platform under {fh}")
+    return p
+
+
+_RC = re.compile(r"^\s*(set_layer_rc|set_wire_rc)\s+(.*)$")
+
+
+def rc_text(bs: BlockSpec, setrc: str) -> str:
+    """The platform's setRC.tcl, once per corner (-corner), resistances and capacitances scaled by the
+    corner's RC factors."""
+    out = [f"# Generated by drokeep.flow.block from {Path(bs.source).name} and the platform's setRC.tcl:",
+           "# the layer and wire RC of each corner-RC pair (LAYER_PARASITICS_FILE of the flow)."]
+    for c in bs.corners:
+        out.append(f"# corner {c.name}: res x{_n(c.res_factor)} cap x{_n(c.cap_factor)}")
+        for ln in setrc.splitlines():
+            m = _RC.match(ln)
+            if not m:
+                continue
+            tok = m.group(2).split()
+            for i, t in enumerate(tok[:-1]):
+                if t == "-resistance":
+                    tok[i + 1] = f"{float(tok[i + 1]) * c.res_factor:.6E}"
+                elif t == "-capacitance":
+                    tok[i + 1] = f"{float(tok[i + 1]) * c.cap_factor:.6E}"
+            out.append(f"{m.group(1)} {' '.join(tok)} -corner {c.name}")
+    return "\n".join(out) + "\n"
+
+
+def _fill(template: str, **kw) -> str:
+    text = (TEMPLATES / template).read_text()
+    for k, v in kw.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise ValueError(f"{template}: unfilled {left[0]}")
+    return text
+
+
+def write_if_changed(path: Path, text: str) -> bool:
+    """Write only when the content differs (ORFS reruns every stage that reads a newer file)."""
+    if path.is_file() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(path.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    return True
+
+
+@dataclass
+class Staged:
+    dir: Path
+    files: dict                 # role -> Path
+    libs: dict                  # corner -> Liberty of the column
+    standin: bool               # the Liberty is our stand-in (lib/ has no drokeep Liberty yet)
+    results: Path
+    concat_cdl: Path            # the LVS netlist: 6_final.cdl + the kit cells' and the column's CDL
+    changed: list = field(default_factory=list)   # roles of the files this staging rewrote
+
+
+def standin_liberty(spec, corner: str) -> str:
+    """A stand-in Liberty of the column (used only while lib/drokeep_*.lib do not exist): the real
+    pins and arc types (CLK rise -> OUT rise, CLK fall -> OUT fall, setup of A/B to CLK rise, hold to
+    CLK fall) with rough numbers (typ; slow x1.8), marked as such."""
+    name = S.LIB_NAME[corner]
+    _, vdd, temp = S.CORNERS[corner]
+    k = 1.0 if corner == "typ" else 1.8
+    sl, ld = spec.slews_ns, spec.loads_pf
+    i1 = ", ".join(_n(x) for x in sl)
+    i2 = ", ".join(_n(x) for x in ld)
+
+    def table(d0, r_kohm, s_k):
+        rows = []
+        for s in sl:
+            rows.append(", ".join(_n(k * (d0 + s_k * s) + r_kohm * c) for c in ld))
+        return " \\\n          ".join(f'"{r}"' for r in rows)
+
+    def tr(t0, r_kohm):
+        rows = []
+        for _s in sl:
+            rows.append(", ".join(_n(k * t0 + 2.2 * r_kohm * c) for c in ld))
+        return " \\\n          ".join(f'"{r}"' for r in rows)
+
+    pins = []
+    for p in inputs(spec):
+        pins.append(f"""    pin ({p}) {{
+      direction : input;
+      capacitance : 0.0012;
+      timing () {{
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {{ values ("{_n(0.06 * k)}"); }}
+        fall_constraint (scalar) {{ values ("{_n(0.06 * k)}"); }}
+      }}
+      timing () {{
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (scalar) {{ values ("{_n(0.04 * k)}"); }}
+        fall_constraint (scalar) {{ values ("{_n(0.04 * k)}"); }}
+      }}
+    }}""")
+    return f"""/* STAND-IN Liberty of {spec.name}, written by drokeep.flow.block while lib/{name}.lib does not
+   exist: rough numbers, not characterised.  Never commit; the block uses lib/{name}.lib once it exists. */
+library ({name}) {{
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_temperature : {_n(temp)};
+  nom_voltage : {_n(vdd)};
+  voltage_map (VDD, {_n(vdd)});
+  voltage_map (VSS, 0);
+  operating_conditions ({name}) {{
+    process : 1;
+    temperature : {_n(temp)};
+    voltage : {_n(vdd)};
+  }}
+  default_operating_conditions : {name};
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  lu_table_template (dk_delay) {{
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("{i1}");
+    index_2 ("{i2}");
+  }}
+  cell ({spec.name}) {{
+    area : {_n(T.WIDTH * T.ROW_H * (T.column_rows(spec.legs)[-1][1] + 1))};
+    dont_use : true;
+    dont_touch : true;
+    pg_pin (VDD) {{ voltage_name : VDD; pg_type : primary_power; }}
+    pg_pin (VSS) {{ voltage_name : VSS; pg_type : primary_ground; }}
+    pin (CLK) {{
+      direction : input;
+      clock : true;
+      capacitance : 0.004;
+    }}
+{chr(10).join(pins)}
+    pin (OUT) {{
+      direction : output;
+      max_capacitance : {_n(ld[-1])};
+      timing () {{
+        related_pin : "CLK";
+        timing_type : rising_edge;
+        cell_rise (dk_delay) {{
+          values ({table(0.08, 2.0, 0.3)});
+        }}
+        rise_transition (dk_delay) {{
+          values ({tr(0.04, 2.0)});
+        }}
+      }}
+      timing () {{
+        related_pin : "CLK";
+        timing_type : falling_edge;
+        cell_fall (dk_delay) {{
+          values ({table(0.06, 4.0, 0.3)});
+        }}
+        fall_transition (dk_delay) {{
+          values ({tr(0.04, 4.0)});
+        }}
+      }}
+    }}
+  }}
+}}
+"""
+
+
+# files the ORFS Makefile does not list as dependencies of any stage
+UNTRACKED = ("config", "rc", "macro", "tapcell")
+
+
+def stage(bs: BlockSpec, spec, out) -> Staged:
+    """Write everything the flow and the sign-off read into out/block (only on change)."""
+    from ..views import lef
+    out = Path(out).resolve()
+    bdir = out / "block"
+    pdir = platform_dir()
+    gds = out / "gds" / f"{spec.name}.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"no column GDS {gds} (run: python -m drokeep build)")
+    full = lef.write(spec, out).read_text()               # build/lef/drokeep.lef, only on change
+    # the flow reads the column's macro only (the slice macros have no Liberty: warnings, no use)
+    m = re.search(rf"^MACRO {spec.name}\n.*?^END {spec.name}\n", full, re.S | re.M)
+    if not m:
+        raise FileNotFoundError(f"no MACRO {spec.name} in {out / 'lef' / 'drokeep.lef'}")
+    lef_path = bdir / f"{spec.name}.lef"
+    write_if_changed(lef_path, full[:full.index("MACRO ")] + m.group(0) + "\nEND LIBRARY\n")
+    cdl = out / "cdl" / f"{spec.name}.cdl"
+    write_if_changed(cdl, netlist.column_cdl(spec))
+    libs, standin = {}, False
+    for c in bs.corners:
+        real = REPO / "lib" / f"{S.LIB_NAME[c.liberty]}.lib"
+        if real.is_file():
+            libs[c.name] = real
+        else:
+            standin = True
+            libs[c.name] = bdir / "standin" / f"{S.LIB_NAME[c.liberty]}.lib"
+            write_if_changed(libs[c.name], standin_liberty(spec, c.liberty))
+    f = {
+        "verilog": bdir / f"{bs.name}.v",
+        "sdc": bdir / "constraint.sdc",
+        "rc": bdir / "rc.tcl",
+        "macro": bdir / "macro_place.tcl",
+        "tapcell": bdir / "tapcell.tcl",
+        "config": bdir / "config.mk",
+        "makefile": bdir / "Makefile",
+        "sta": bdir / "sta.tcl",
+        "cdl_tcl": bdir / "cdl.tcl",
+    }
+    changed = []
+
+    def put(role, text):
+        if write_if_changed(f[role], text):
+            changed.append(role)
+
+    put("verilog", verilog_text(bs, spec))
+    put("sdc", sdc_text(bs))
+    put("rc", rc_text(bs, (pdir / "setRC.tcl").read_text()))
+    nrows = T.column_rows(spec.legs)[-1][1] + 1
+    put("macro", _fill("macro_place.tcl.in", INST=bs.instance, ROW=bs.macro_row,
+                                       SITE=bs.macro_site, NROWS=nrows))
+    put("tapcell", _fill("tapcell.tcl.in"))
+    typ_c = [c.name for c in bs.corners if c.liberty == "typ"]
+    slow_c = [c.name for c in bs.corners if c.liberty == "slow"]
+    if len(typ_c) != 1 or len(slow_c) != 1:
+        raise SpecError("corners", "ORFS reads one typ and one slow Liberty set: one corner each")
+    put("config", _fill(
+        "config.mk.in", SPEC=Path(bs.source).name, NAME=bs.name, VERILOG=f["verilog"], SDC=f["sdc"],
+        LEF=lef_path, GDS=gds, LIB_TYP=libs[typ_c[0]], LIB_SLOW=libs[slow_c[0]],
+        CORNERS=" ".join(c.name for c in bs.corners), CDL=cdl, RC_TCL=f["rc"],
+        DIE=" ".join(_n(x) for x in bs.die), CORE=" ".join(_n(x) for x in bs.core),
+        DENSITY=_n(bs.place_density), MACRO_TCL=f["macro"], TAPCELL_TCL=f["tapcell"], CORES=bs.num_cores))
+    results = bdir / "results" / PLATFORM / bs.name / "base"
+    masters = f"{pdir / 'cdl' / 'sg13g2_stdcell.cdl'} {cdl}"
+    put("makefile", _fill(
+        "Makefile.in", SPEC=Path(bs.source).name, FLOW_HOME=Path(os.environ["FLOW_HOME"]),
+        CORES=bs.num_cores, PLATFORM=PLATFORM, NAME=bs.name, MASTERS=masters))
+    put("cdl_tcl", _fill("cdl.tcl.in", ODB=results / "6_final.odb", MASTERS=masters,
+                         OUT=bdir / "cdl" / "6_final.cdl"))
+    put("sta", sta_text(bs, spec, libs, pdir, results, f["sdc"]))
+    if any(r in UNTRACKED for r in changed):
+        # ORFS does not track these files: a change means a fresh run, not a stale stage
+        for d in ("results", "logs", "objects", "reports", "cdl"):
+            if (bdir / d).is_dir():
+                shutil.rmtree(bdir / d)
+    return Staged(bdir, f, libs, standin, results, bdir / "cdl" / "6_final_concat.cdl", changed)
+
+
+def sta_text(bs: BlockSpec, spec, libs: dict, pdir: Path, results: Path, sdc: Path) -> str:
+    read = []
+    for c in bs.corners:
+        read.append(f"read_liberty -corner {c.name} {pdir / 'lib' / STD_LIB[c.liberty]}")
+        read.append(f"read_liberty -corner {c.name} {libs[c.name]}")
+    par = []
+    for c in bs.corners:
+        spef = f"sta_{c.name}.spef"
+        par += [f"# corner {c.name}: {c.rules} model {c.model_index}, res x{_n(c.res_factor)} "
+                f"cap x{_n(c.cap_factor)}",
+                f"define_process_corner -ext_model_index {c.model_index} {c.name}",
+                f"extract_parasitics -ext_model_file {pdir / c.rules}"]
+        if c.res_factor != 1.0 or c.cap_factor != 1.0:
+            par.append(f"adjust_rc -res_factor {_n(c.res_factor)} -cc_factor {_n(c.cap_factor)} "
+                       f"-gndc_factor {_n(c.cap_factor)}")
+        par += [f"write_spef {spef}", f"read_spef -corner {c.name} {spef}"]
+    sl = []
+    for c in bs.corners:
+        for kind, pd in (("setup", "max"), ("hold", "min")):
+            # every endpoint's worst path, in full: the slack, and the time a latch borrows
+            rpt = f"{kind}_{c.name}.rpt"
+            sl.append(f"report_checks -path_delay {pd} -scenes {c.name} -group_path_count 100000 "
+                      f"-endpoint_path_count 1 -format full_clock_expanded -fields {{slew capacitance}} "
+                      f"-digits 4 > {rpt}")
+            sl.append(f'puts "drokeep: {kind} {c.name} report {rpt}"')
+    return _fill("sta.tcl.in", SPEC=Path(bs.source).name, CORNERS=" ".join(c.name for c in bs.corners),
+                 READ_LIBERTY="\n".join(read), ODB=results / "6_final.odb", SDC=sdc,
+                 PARASITICS="\n".join(par), SLACKS="\n".join(sl))
+
+
+# ---- reading back what was written (the tests compare these with the spec) ---------------------
+
+_NUMTOK = re.compile(r"^-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?$")
+_SDC_KEYS = {"set_clock_uncertainty": "uncertainty", "set_input_delay": "input_delay",
+             "set_output_delay": "output_delay", "set_input_transition": "input_transition",
+             "set_load": "output_load", "set_max_transition": "max_transition",
+             "set_max_capacitance": "max_capacitance", "set_max_fanout": "max_fanout"}
+
+
+def read_sdc(text: str) -> dict:
+    """The constraint values of an SDC (ours or one the flow wrote back), each as the set of values
+    its lines give (one value when the constraint is consistent): {key: {values}}, derates by side."""
+    out = {}
+
+    def put(k, v):
+        out.setdefault(k, set()).add(v)
+
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or t[0].startswith("#"):
+            continue
+        nums = [float(x) for x in t[1:] if _NUMTOK.match(x)]
+        if t[0] == "create_clock":
+            put("period", float(t[t.index("-period") + 1]))
+            m = re.search(r"get_ports\s+\{?([^}\]\s]+)\}?\]", ln)
+            put("clock_port", m.group(1) if m else None)
+        elif t[0] in _SDC_KEYS and nums:
+            put(_SDC_KEYS[t[0]], nums[0])
+        elif t[0] == "set_timing_derate" and nums:
+            side = "early" if "-early" in t else "late" if "-late" in t else "?"
+            put(f"derate_{side}", nums[0])
+    return out
+
+
+def read_config(text: str) -> dict:
+    """`export KEY = value` lines of a config.mk."""
+    out = {}
+    for ln in text.splitlines():
+        m = re.match(r"^\s*export\s+(\w+)\s*[:?]?=\s*(.*?)\s*$", ln)
+        if m:
+            out[m.group(1)] = m.group(2)
+    return out
+
+
+def read_rc(text: str) -> dict:
+    """{corner: {('layer', 'Metal2'): (res, cap), ('via', 'Via1'): (res, None), ('wire', '-signal'): ...}}"""
+    out = {}
+    for ln in text.splitlines():
+        m = _RC.match(ln)
+        if not m:
+            continue
+        t = m.group(2).split()
+        corner = t[t.index("-corner") + 1]
+        res = float(t[t.index("-resistance") + 1]) if "-resistance" in t else None
+        cap = float(t[t.index("-capacitance") + 1]) if "-capacitance" in t else None
+        if m.group(1) == "set_wire_rc":
+            key = ("wire", "-clock" if "-clock" in t else "-signal")
+        elif "-layer" in t:
+            key = ("layer", t[t.index("-layer") + 1])
+        else:
+            key = ("via", t[t.index("-via") + 1])
+        out.setdefault(corner, {})[key] = (res, cap)
+    return out
+
+
+def read_sta_pairs(text: str) -> dict:
+    """{corner: (rules file name, model index, res factor, cap factor, [Liberty file names])} from sta.tcl."""
+    out = {}
+    libs = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if t[:2] == ["read_liberty", "-corner"]:
+            libs.setdefault(t[2], []).append(Path(t[3]).name)
+    cur = None
+    for ln in text.splitlines():
+        t = ln.split()
+        if t[:1] == ["define_process_corner"]:
+            cur = {"index": int(t[t.index("-ext_model_index") + 1]), "res": 1.0, "cap": 1.0}
+        elif t[:1] == ["extract_parasitics"]:
+            cur["rules"] = Path(t[t.index("-ext_model_file") + 1]).name
+        elif t[:1] == ["adjust_rc"]:
+            cur["res"] = float(t[t.index("-res_factor") + 1])
+            cur["cap"] = float(t[t.index("-gndc_factor") + 1])
+        elif t[:1] == ["write_spef"]:
+            cur["spef"] = t[-1]
+        elif t[:2] == ["read_spef", "-corner"]:
+            c = t[2]
+            # the corner must read the SPEF just extracted for it, not another corner's
+            rules = cur.get("rules") if cur and cur.get("spef") == t[-1] else f"(reads {t[-1]})"
+            out[c] = (rules, cur["index"], cur["res"], cur["cap"], libs.get(c, []))
+    return out
+
+
+# spec field -> key of read_sdc
+SDC_FIELDS = {"clock.port": "clock_port", "clock.period_ns": "period", "clock.uncertainty_ns": "uncertainty",
+              "io.input_delay_ns": "input_delay", "io.output_delay_ns": "output_delay",
+              "io.input_transition_ns": "input_transition", "io.output_load_pf": "output_load",
+              "derates.early": "derate_early", "derates.late": "derate_late",
+              "limits.max_transition_ns": "max_transition", "limits.max_capacitance_pf": "max_capacitance",
+              "limits.max_fanout": "max_fanout"}
+
+
+def _same(a, b) -> bool:
+    if isinstance(a, str) or isinstance(b, str):
+        return a == b
+    return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(a)))
+
+
+def compare_written(data: dict, bdir, setrc: str = None) -> list:
+    """Differences between a block spec (the YAML as a dict, read here field by field, not through
+    parse_block) and the files written in bdir: constraint.sdc (and the flow's 6_final.sdc when there
+    is one), config.mk, rc.tcl and sta.tcl.  [] when every value agrees."""
+    bdir = Path(bdir)
+    bad = []
+    sdcs = [bdir / "constraint.sdc"]
+    fin = bdir / "results" / PLATFORM / str(data.get("name")) / "base" / "6_final.sdc"
+    if fin.is_file():
+        sdcs.append(fin)
+    for f in sdcs:
+        if not f.is_file():
+            bad.append(f"{f}: missing")
+            continue
+        got = read_sdc(f.read_text())
+        for fld, key in SDC_FIELDS.items():
+            want = _get(data, fld)
+            vals = got.get(key, set())
+            if len(vals) != 1 or not _same(next(iter(vals)), want):
+                bad.append(f"{f.name}: {fld} is {sorted(vals, key=str) or 'absent'}, the spec says {want}")
+    cfg_f = bdir / "config.mk"
+    cfg = read_config(cfg_f.read_text()) if cfg_f.is_file() else {}
+    corners = _get(data, "corners")
+    fp = _get(data, "floorplan")
+    want_cfg = {
+        "DESIGN_NAME": data.get("name"),
+        "CORNERS": " ".join(corners),
+        "MACRO_PLACE_HALO": "0 0",
+        "NUM_CORES": str(data.get("num_cores")),
+        "PLACE_DENSITY": fp.get("place_density"),
+        "DIE_AREA": fp.get("die"),
+        "CORE_AREA": fp.get("core"),
+    }
+    for c, v in corners.items():
+        lib = S.LIB_NAME.get(v.get("liberty"), "?") + ".lib"
+        key = {"typ": "ADDITIONAL_TYP_LIBS", "slow": "ADDITIONAL_SLOW_LIBS"}.get(v.get("liberty"))
+        if key is None:
+            bad.append(f"corners.{c}.liberty: {v.get('liberty')!r} has no ORFS Liberty set")
+            continue
+        got = Path(cfg.get(key, "")).name
+        if got != lib:
+            bad.append(f"config.mk: {key} is {got or 'absent'}, corner {c} pairs with {lib}")
+    for k, want in want_cfg.items():
+        got = cfg.get(k)
+        if isinstance(want, list):
+            ok = got is not None and len(got.split()) == len(want) and all(
+                _same(float(x), y) for x, y in zip(got.split(), want))
+        elif isinstance(want, float):
+            ok = got is not None and _same(float(got), want)
+        else:
+            ok = got == str(want)
+        if not ok:
+            bad.append(f"config.mk: {k} is {got!r}, the spec says {want!r}")
+    # corner-RC pairs during the flow (rc.tcl: the platform's values times the corner's factors)
+    rc_f = bdir / "rc.tcl"
+    rc = read_rc(rc_f.read_text()) if rc_f.is_file() else {}
+    base = read_rc("\n".join(ln + " -corner _" for ln in (setrc or "").splitlines() if _RC.match(ln)))
+    base = base.get("_", {})
+    for c, v in corners.items():
+        rf, cf = v.get("rc", {}).get("res_factor"), v.get("rc", {}).get("cap_factor")
+        if c not in rc:
+            bad.append(f"rc.tcl: no corner {c}")
+            continue
+        if base and set(rc[c]) != set(base):
+            bad.append(f"rc.tcl: corner {c} sets {len(rc[c])} layers, the platform {len(base)}")
+        for key, (r0, c0) in base.items():
+            r1, c1 = rc[c].get(key, (None, None))
+            if (r0 is None) != (r1 is None) or (r0 is not None and abs(r1 - r0 * rf) > 1e-6 * abs(r0 * rf)):
+                bad.append(f"rc.tcl: corner {c} {key[1]} resistance {r1}, platform {r0} x res_factor {rf}")
+            if (c0 is None) != (c1 is None) or (c0 is not None and abs(c1 - c0 * cf) > 1e-6 * abs(c0 * cf)):
+                bad.append(f"rc.tcl: corner {c} {key[1]} capacitance {c1}, platform {c0} x cap_factor {cf}")
+    # corner-RC pairs at sign-off (sta.tcl)
+    sta_f = bdir / "sta.tcl"
+    pairs = read_sta_pairs(sta_f.read_text()) if sta_f.is_file() else {}
+    for c, v in corners.items():
+        rcv = v.get("rc", {})
+        if c not in pairs:
+            bad.append(f"sta.tcl: no corner {c}")
+            continue
+        rules, idx, rf, cf, libs = pairs[c]
+        want = (rcv.get("rules"), rcv.get("model_index"), rcv.get("res_factor"), rcv.get("cap_factor"))
+        if rules != want[0] or idx != want[1] or not _same(rf, want[2]) or not _same(cf, want[3]):
+            bad.append(f"sta.tcl: corner {c} extracts with {rules} model {idx} res x{rf} cap x{cf}, "
+                       f"the spec pairs it with {want[0]} model {want[1]} res x{want[2]} cap x{want[3]}")
+        lv = v.get("liberty")
+        wl = sorted([STD_LIB.get(lv, "?"), S.LIB_NAME.get(lv, "?") + ".lib"])
+        if sorted(libs) != wl:
+            bad.append(f"sta.tcl: corner {c} reads {sorted(libs)}, the spec pairs it with {wl}")
+    return bad
+
+
+# ---- run and sign-off ---------------------------------------------------------------------------
+
+@dataclass
+class BlockResult:
+    name: str
+    flow_seconds: float = 0.0
+    flow_ok: bool = False
+    standin: bool = False
+    drc: object = None
+    lvs: object = None
+    checks: list = field(default_factory=list)       # Check per endpoint, kind and corner
+    check_setup: list = field(default_factory=list)  # lines check_setup printed (must be none)
+    limits: list = field(default_factory=list)       # violator lines (must be none)
+    sta_warnings: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    corners: tuple = ()
+
+    @property
+    def ok(self) -> bool:
+        return (self.flow_ok and self.drc is not None and self.drc.ok and self.lvs is not None
+                and self.lvs.match and not self.check_setup and not self.limits
+                and not self.sta_warnings and self.complete and all(c.margin >= 0 for c in self.checks))
+
+    @property
+    def complete(self) -> bool:
+        kinds = {(c.kind, c.corner) for c in self.checks}
+        return bool(self.corners) and all((k, c) in kinds for k in ("setup", "hold") for c in self.corners)
+
+    def worst(self, kind: str, corner: str):
+        """The worst endpoint (least margin) of one kind at one corner, or None."""
+        cs = [c for c in self.checks if c.kind == kind and c.corner == corner]
+        return min(cs, key=lambda c: (c.margin, c.endpoint)) if cs else None
+
+    def verdict(self) -> str:
+        lines = [f"block {self.name}: {'ok' if self.ok else 'FAIL'} (flow {self.flow_seconds:.0f} s"
+                 f"{', STAND-IN column Liberty' if self.standin else ''})"]
+        if self.drc is not None:
+            lines.append("  " + self.drc.verdict())
+        if self.lvs is not None:
+            lines.append(f"  LVS {self.lvs.cell}: {'match' if self.lvs.match else 'MISMATCH'} ({self.lvs.reason})")
+        for c in self.corners:
+            for k in ("setup", "hold"):
+                w = self.worst(k, c)
+                if w is None:
+                    lines.append(f"  {k} {c}: no paths reported")
+                    continue
+                lines.append(f"  worst {k} slack {c}: {w.margin:.4f} ns at {w.endpoint}"
+                             + (f" (latch borrows {w.borrow:.4f} of {w.max_borrow:.4f} ns)" if w.borrow else ""))
+                lat = [x for x in self.checks if x.kind == k and x.corner == c and x.borrow]
+                for x in lat:
+                    if x is not w:
+                        lines.append(f"    latch {x.endpoint}: borrows {x.borrow:.4f} of {x.max_borrow:.4f} ns")
+        if self.check_setup:
+            lines.append(f"  check_setup: {len(self.check_setup)} lines: " + " | ".join(self.check_setup[:5]))
+        if self.limits:
+            lines.append(f"  limits: " + " | ".join(self.limits[:5]))
+        for w in self.sta_warnings[:5]:
+            lines.append(f"  STA warning: {w}")
+        for n in self.notes:
+            lines.append(f"  {n}")
+        return "\n".join(lines)
+
+
+_SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)", re.M)
+_END = re.compile(r"^Endpoint:\s+(\S+)", re.M)
+_BORROW = re.compile(r"^(max|actual) time borrow\s+(-?\d+\.\d+)", re.M)
+
+
+@dataclass
+class Check:
+    """One endpoint's worst path of one kind at one corner."""
+    kind: str
+    corner: str
+    endpoint: str
+    slack: float
+    borrow: float = None       # time a latch borrows (None: no borrowing)
+    max_borrow: float = None
+
+    @property
+    def margin(self) -> float:
+        """The slack; for a latch that borrows (and still meets: slack 0 by construction) what is
+        left is the borrow it may still take (max - actual).  A late latch keeps its negative slack."""
+        if self.borrow is not None and self.borrow > 0 and self.slack >= 0:
+            return self.max_borrow - self.borrow
+        return self.slack
+
+
+_PIN = re.compile(r"^\s*(?:-?\d+\.\d+\s+)+[\^v]\s+(\S+)\s+\(", re.M)
+
+
+def parse_paths(text: str, kind: str, corner: str) -> list:
+    """Every path of a full report_checks: endpoint pin (the last pin before 'data arrival time'),
+    slack, and the latch borrow lines when there are any."""
+    out = []
+    for block in text.split("Startpoint:")[1:]:
+        e = _END.search(block)
+        sl = _SLACK.search(block)
+        if not (e and sl):
+            continue
+        arrival = block.split("data arrival time")[0]
+        pins = _PIN.findall(arrival)
+        endpoint = pins[-1] if pins else e.group(1)
+        b = dict((k, float(v)) for k, v in _BORROW.findall(block))
+        out.append(Check(kind, corner, endpoint, float(sl.group(1)), b.get("actual"), b.get("max")))
+    return out
+
+
+def parse_sta(log: str, bdir: Path, bs: BlockSpec) -> tuple:
+    """(checks [Check], check_setup lines, limit violator lines, warnings) from a sta run."""
+    m = re.search(r"drokeep: check_setup begin\n(.*?)drokeep: check_setup end", log, re.S)
+    cs = [ln for ln in (m.group(1).splitlines() if m else ["check_setup did not run"]) if ln.strip()]
+    m = re.search(r"drokeep: limits begin\n(.*?)drokeep: limits end", log, re.S)
+    lim = [ln for ln in (m.group(1).splitlines() if m else ["limits not reported"]) if ln.strip()]
+    warn = [ln for ln in log.splitlines() if re.search(r"\b(Warning|WARNING|Error|ERROR)\b", ln)]
+    checks = []
+    for c in bs.corners:
+        for kind in ("setup", "hold"):
+            rpt = bdir / f"{kind}_{c.name}.rpt"
+            checks += parse_paths(rpt.read_text() if rpt.is_file() else "", kind, c.name)
+    return checks, cs, lim, warn
+
+
+@contextlib.contextmanager
+def lock(out):
+    """One block run at a time in one build root (parallel test workers share build/block)."""
+    import fcntl
+    p = Path(out) / "block"
+    p.mkdir(parents=True, exist_ok=True)
+    with open(p / ".lock", "w") as f:
+        fcntl.flock(f, fcntl.LOCK_EX)
+        yield
+
+
+def run(spec, out, jobs: int = None, block_spec=BLOCK_SPEC, signoff: bool = True) -> BlockResult:
+    """Stage, run the flow (make in out/block), then DRC, LVS and STA of the result."""
+    with lock(out):
+        return _run(spec, out, jobs, block_spec, signoff)
+
+
+def _run(spec, out, jobs, block_spec, signoff) -> BlockResult:
+    from ..signoff import drc, lvs
+    kit.root()
+    bs = load_block(block_spec)
+    cores = jobs or bs.num_cores
+    col = S.load(bs.column)
+    if col.name != spec.name:
+        raise SpecError("column", f"block column {col.name} is not the spec's column {spec.name}")
+    st = stage(bs, spec, out)
+    res = BlockResult(bs.name, standin=st.standin, corners=tuple(c.name for c in bs.corners))
+    if st.standin:
+        res.notes.append("column Liberty: stand-in under build/block/standin (lib/drokeep_*.lib missing)")
+    env = dict(os.environ, TMPDIR="/tmp")
+    t0 = time.monotonic()
+    with open(st.dir / "flow.log", "w") as log:
+        # NUM_CORES on the command line: the core count never rewrites config.mk (that reruns the flow)
+        p = subprocess.run(["make", "all", f"NUM_CORES={cores}"], cwd=st.dir, stdout=log,
+                           stderr=subprocess.STDOUT, env=env)
+    res.flow_seconds = time.monotonic() - t0
+    gds = st.results / "6_final.gds"
+    cdl = st.concat_cdl
+    res.flow_ok = p.returncode == 0 and gds.is_file() and cdl.is_file()
+    if not res.flow_ok:
+        res.notes.append(f"flow failed (exit {p.returncode}): see {st.dir / 'flow.log'}")
+        return res
+    if not signoff:
+        return res
+    # STA first (seconds), then LVS (seconds), then DRC (minutes)
+    with open(st.dir / "sta.log", "w") as log:
+        subprocess.run(["openroad", "-no_init", "-threads", str(cores), "-exit", "sta.tcl"],
+                       cwd=st.dir, stdout=log, stderr=subprocess.STDOUT, env=env)
+    res.checks, res.check_setup, res.limits, res.sta_warnings = parse_sta(
+        (st.dir / "sta.log").read_text(), st.dir, bs)
+    res.lvs = lvs.run(gds, cdl, bs.name, st.dir / "lvs")
+    res.drc = drc.run(gds, bs.name, st.dir / "drc", flat=True, threads=cores)
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m drokeep.flow.block", description=__doc__.split("\n")[0])
+    ap.add_argument("--spec", default=str(S.DEFAULT), help="slice spec of the column")
+    ap.add_argument("--block", default=str(BLOCK_SPEC), help="block spec")
+    ap.add_argument("--out", default=str(REPO / "build"), help="build root")
+    ap.add_argument("--jobs", type=int, default=None, help="cores (default: the block spec's num_cores)")
+    ap.add_argument("--stage-only", action="store_true", help="write the flow's files, do not run it")
+    a = ap.parse_args(argv)
+    try:
+        spec = S.load(a.spec)
+        if a.stage_only:
+            with lock(a.out):
+                st = stage(load_block(a.block), spec, a.out)
+            print(f"staged {st.dir}{' (stand-in column Liberty)' if st.standin else ''}")
+            return 0
+        res = run(spec, a.out, a.jobs, a.block)
+    except kit.NoKit as e:
+        print(e)
+        return 2
+    except (SpecError, FileNotFoundError) as e:
+        print(f"error: {e}")
+        return 1
+    print(res.verdict())
+    return 0 if res.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
