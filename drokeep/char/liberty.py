@@ -1,0 +1,782 @@
+"""Liberty: the writer (from drokeep.char.arcs figures), a strict reader, the checks, and the CLI.
+
+Writer: the kit's units and thresholds (sg13g2_stdcell_typ_1p20V_25C.lib: ns, pF, V, uA, pW, 50 %
+delay, 20-80 % slew, slew_derate_from_library 1), library and operating conditions named like the file,
+deterministic text (no date), written only when the text changes (ORFS reruns the whole flow when a
+Liberty's timestamp moves).
+
+OUT carries no `function`: it is a domino output, valid only while CLK is high, and a Boolean function
+on it would let a synthesis tool map ordinary logic onto the column.  OpenSTA reads the cell without a
+warning either way; the timing comes from the CLK->OUT arc and the setup/hold checks of A/B to CLK.
+
+Checks (each a function returning a list of complaints, empty when it passes):
+- check(path, spec, corner): a strict parse (every attribute ends with ';', braces balance) and sanity of
+  units, thresholds, operating conditions, cell, pins, indexes and value ranges.
+- sta_check(path): OpenSTA's read_liberty + report_lib_cell; any warning or error line fails, and the
+  listing must hold every arc.
+- compare(committed, regenerated): every figure within max(1 %, ABS[kind]) and the same structure.
+
+CLI: python -m drokeep.char.liberty --spec specs/col4_conv.yaml --corner typ|slow|all [--netlist PATH]
+     [--out lib/] [--jobs 2] [--run build/char]
+"""
+import argparse
+import math
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from .. import netlist as NL
+from .. import spec as S
+from .. import template as T
+
+REPO = Path(__file__).resolve().parents[2]
+CELL_DOC = "Drokeep domino read column"
+
+UNITS = {
+    "time_unit": '"1ns"', "voltage_unit": '"1V"', "current_unit": '"1uA"',
+    "leakage_power_unit": '"1pW"', "pulling_resistance_unit": '"1kohm"',
+}
+THRESHOLDS = {
+    "input_threshold_pct_fall": 50, "input_threshold_pct_rise": 50,
+    "output_threshold_pct_fall": 50, "output_threshold_pct_rise": 50,
+    "slew_derate_from_library": 1,
+    "slew_lower_threshold_pct_fall": 20, "slew_lower_threshold_pct_rise": 20,
+    "slew_upper_threshold_pct_fall": 80, "slew_upper_threshold_pct_rise": 80,
+}
+
+
+def area(spec) -> float:
+    rows = sum(T.SLICES[sl]["rows"] for sl, _r, _m in T.column_rows(spec.legs))
+    return round(T.WIDTH * T.ROW_H * rows, 6)
+
+
+# ------------------------------------------------------------------------------------------ writer
+
+def _n(x: float) -> str:
+    s = f"{x:.6g}"
+    return "0" if s == "-0" else s
+
+
+def _list(xs) -> str:
+    return '"' + ", ".join(_n(x) for x in xs) + '"'
+
+
+def _table(kind: str, tmpl: str, idx1, idx2, rows, ind: str) -> list:
+    out = [f"{ind}{kind} ({tmpl}) {{", f"{ind}  index_1 ({_list(idx1)});"]
+    if idx2 is not None:
+        out.append(f"{ind}  index_2 ({_list(idx2)});")
+        out.append(f"{ind}  values ( \\")
+        body = [f"{ind}    {_list(r)}" for r in rows]
+        out += [b + ", \\" for b in body[:-1]] + [body[-1] + " \\"]
+        out.append(f"{ind}  );")
+    else:
+        out.append(f"{ind}  values ({_list(rows)});")
+    out.append(f"{ind}}}")
+    return out
+
+
+def render(ch: dict, spec) -> str:
+    """Liberty text for one corner's figures (drokeep.char.arcs.characterize)."""
+    c = ch["corner"]
+    name = S.LIB_NAME[c]
+    model, vdd, temp = S.CORNERS[c]
+    slews, loads = ch["slews"], ch["loads"]
+    cell = spec.name
+    data = [p for p in NL.column_pins(spec) if p[0] in "AB"]
+    legs = "|".join(f"(A{i}&B{i})" for i in range(spec.legs))
+    L = []
+    a = L.append
+    a("/*")
+    a(f" {name}: {cell}, {CELL_DOC}, characterized by drokeep.char (ngspice, {model}, "
+      f"{_n(vdd)} V, {_n(temp)} C)")
+    a(f" from the {ch['netlist']} netlist.  Generated file: edit drokeep/char, not this text.")
+    a(" Units and thresholds as sg13g2_stdcell; internal energy = VDD*(Q_VDD+Q_VSS)/2 - C*VDD^2/2.")
+    a(f" Constraints: data slew {_n(ch['constraint_data_slew'])} ns by CLK slew, OUT load "
+      f"{_n(ch['constraint_load'])} pF, bisection resolution {_n(ch['constraint_resolution'] * 1000)} ps,")
+    a(" setup rise: clk-to-out delay at most 10 % over an early datum; setup fall and hold: OUT under")
+    a(" 10 % of VDD.  Leakage states: precharge, evaluate with every leg off, evaluate with OUT high.")
+    a("*/")
+    a(f"library ({name}) {{")
+    a(f'  comment : "Drokeep {cell}, {name}";')
+    a("  delay_model : table_lookup;")
+    a("  capacitive_load_unit (1,pf);")
+    for k in ("current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit", "voltage_unit"):
+        a(f"  {k} : {UNITS[k]};")
+    for k, v in THRESHOLDS.items():
+        a(f"  {k} : {v};")
+    a("  nom_process : 1;")
+    a(f"  nom_temperature : {_n(temp)};")
+    a(f"  nom_voltage : {_n(vdd)};")
+    a(f"  voltage_map (VDD, {_n(vdd)});")
+    a("  voltage_map (VSS, 0);")
+    a(f"  operating_conditions ({name}) {{")
+    a("    process : 1;")
+    a(f"    temperature : {_n(temp)};")
+    a(f"    voltage : {_n(vdd)};")
+    a("  }")
+    a(f"  default_operating_conditions : {name};")
+    ns, nl = len(slews), len(loads)
+    a(f"  lu_table_template (dk_delay_{ns}x{nl}) {{")
+    a("    variable_1 : input_net_transition;")
+    a("    variable_2 : total_output_net_capacitance;")
+    a(f"    index_1 ({_list(slews)});")
+    a(f"    index_2 ({_list(loads)});")
+    a("  }")
+    a(f"  power_lut_template (dk_power_{ns}x{nl}) {{")
+    a("    variable_1 : input_transition_time;")
+    a("    variable_2 : total_output_net_capacitance;")
+    a(f"    index_1 ({_list(slews)});")
+    a(f"    index_2 ({_list(loads)});")
+    a("  }")
+    a(f"  power_lut_template (dk_passive_{ns}) {{")
+    a("    variable_1 : input_transition_time;")
+    a(f"    index_1 ({_list(slews)});")
+    a("  }")
+    a(f"  lu_table_template (dk_constraint_1x{ns}) {{")
+    a("    variable_1 : constrained_pin_transition;")
+    a("    variable_2 : related_pin_transition;")
+    a(f"    index_1 ({_list([ch['constraint_data_slew']])});")
+    a(f"    index_2 ({_list(slews)});")
+    a("  }")
+    a(f"  cell ({cell}) {{")
+    a(f"    area : {area(spec):.10g};")
+    a(f"    cell_leakage_power : {_n(ch['cell_leakage'])};")
+    for st in ("precharge", "eval_off", "eval_on"):
+        a("    leakage_power () {")
+        a(f"      value : {_n(ch['leakage'][st])};")
+        a(f'      when : "{ch["leakage_when"][st]}";')
+        a('      related_pg_pin : "VDD";')
+        a("    }")
+    a("    pg_pin (VDD) {")
+    a("      pg_type : primary_power;")
+    a('      voltage_name : "VDD";')
+    a("    }")
+    a("    pg_pin (VSS) {")
+    a("      pg_type : primary_ground;")
+    a('      voltage_name : "VSS";')
+    a("    }")
+    # OUT
+    a("    pin (OUT) {")
+    a("      direction : output;")
+    a('      related_power_pin : "VDD";')
+    a('      related_ground_pin : "VSS";')
+    a(f"      max_capacitance : {_n(loads[-1])};")
+    a("      timing () {")
+    a('        related_pin : "CLK";')
+    a("        timing_sense : positive_unate;")
+    a("        timing_type : combinational;")
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(k, f"dk_delay_{ns}x{nl}", slews, loads, ch[k], "        ")
+    a("      }")
+    a("      internal_power () {")
+    a('        related_pin : "CLK";')
+    a('        related_pg_pin : "VDD";')
+    for k in ("rise_power", "fall_power"):
+        L += _table(k, f"dk_power_{ns}x{nl}", slews, loads, ch[k], "        ")
+    a("      }")
+    a("    }")
+    # CLK
+    cr, cf = ch["pin_cap"]["CLK"]
+    a("    pin (CLK) {")
+    a("      clock : true;")
+    a("      direction : input;")
+    a('      related_power_pin : "VDD";')
+    a('      related_ground_pin : "VSS";')
+    a(f"      capacitance : {_n((cr + cf) / 2)};")
+    a(f"      rise_capacitance : {_n(cr)};")
+    a(f"      fall_capacitance : {_n(cf)};")
+    a(f"      max_transition : {_n(slews[-1])};")
+    a("      internal_power () {")
+    a(f'        when : "!({legs})";')
+    a('        related_pg_pin : "VDD";')
+    L += _table("rise_power", f"dk_passive_{ns}", slews, None, ch["clk_rise_power"], "        ")
+    L += _table("fall_power", f"dk_passive_{ns}", slews, None, ch["clk_fall_power"], "        ")
+    a("      }")
+    a("    }")
+    sd = [ch["constraint_data_slew"]]
+    for p in data:
+        r, f = ch["pin_cap"][p]
+        a(f"    pin ({p}) {{")
+        a("      direction : input;")
+        a('      related_power_pin : "VDD";')
+        a('      related_ground_pin : "VSS";')
+        a(f"      capacitance : {_n((r + f) / 2)};")
+        a(f"      rise_capacitance : {_n(r)};")
+        a(f"      fall_capacitance : {_n(f)};")
+        a(f"      max_transition : {_n(slews[-1])};")
+        a("      timing () {")
+        a('        related_pin : "CLK";')
+        a("        timing_type : setup_rising;")
+        L += _table("rise_constraint", f"dk_constraint_1x{ns}", sd, slews, [ch["setup_rise"][p]], "        ")
+        L += _table("fall_constraint", f"dk_constraint_1x{ns}", sd, slews, [ch["setup_fall"][p]], "        ")
+        a("      }")
+        a("      timing () {")
+        a('        related_pin : "CLK";')
+        a("        timing_type : hold_falling;")
+        L += _table("rise_constraint", f"dk_constraint_1x{ns}", sd, slews, [ch["hold_rise"][p]], "        ")
+        a("      }")
+        a("    }")
+    a("  }")
+    a("}")
+    return "\n".join(L) + "\n"
+
+
+def write_if_changed(path, text: str) -> bool:
+    """Write text to path unless the file already holds it; True when written."""
+    p = Path(path)
+    if p.exists() and p.read_text() == text:
+        return False
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(p.suffix + ".tmp")
+    tmp.write_text(text)
+    tmp.replace(p)
+    return True
+
+
+# ------------------------------------------------------------------------------------------ reader
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: list = field(default_factory=list)      # (name, value) simple, value a str
+    complex: list = field(default_factory=list)    # (name, [args])
+    groups: list = field(default_factory=list)
+
+    def get(self, name, default=None):
+        for k, v in self.attrs:
+            if k == name:
+                return v
+        return default
+
+    def cplx(self, name):
+        for k, v in self.complex:
+            if k == name:
+                return v
+        return None
+
+    def find(self, kind, arg=None) -> list:
+        return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+    def one(self, kind, arg=None) -> "Group":
+        f = self.find(kind, arg)
+        if len(f) != 1:
+            raise LibertyError(f"{self.kind}({','.join(self.args)}): {len(f)} {kind}({arg or ''}) groups")
+        return f[0]
+
+
+_TOK = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def _tokens(text: str):
+    pos, line = 0, 1
+    out = []
+    while pos < len(text):
+        m = _TOK.match(text, pos)
+        if not m:
+            raise LibertyError(f"line {line}: cannot read {text[pos:pos + 20]!r}")
+        t = m.group(0)
+        if not (t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n"):
+            out.append((t, line))
+        line += t.count("\n")
+        pos = m.end()
+    return out
+
+
+def _unq(t: str) -> str:
+    return t[1:-1] if t.startswith('"') and t.endswith('"') else t
+
+
+def parse(text: str) -> Group:
+    """Strict Liberty parse: every simple and complex attribute ends with ';'; the top is one library."""
+    toks = _tokens(text)
+    i = 0
+
+    def peek(k=0):
+        return toks[i + k][0] if i + k < len(toks) else None
+
+    def where():
+        return f"line {toks[min(i, len(toks) - 1)][1]}" if toks else "line 1"
+
+    def expect(t):
+        nonlocal i
+        if peek() != t:
+            raise LibertyError(f"{where()}: expected '{t}', found {peek()!r}")
+        i += 1
+
+    def body(g: Group):
+        nonlocal i
+        while True:
+            t = peek()
+            if t is None:
+                raise LibertyError(f"end of file inside {g.kind}({','.join(g.args)}): missing '}}'")
+            if t == "}":
+                i += 1
+                return
+            name = t
+            if name in "(){}:;,":
+                raise LibertyError(f"{where()}: unexpected {name!r}")
+            i += 1
+            if peek() == ":":
+                i += 1
+                val = peek()
+                if val is None or val in "(){}:;,":
+                    raise LibertyError(f"{where()}: no value for {name}")
+                i += 1
+                if peek() != ";":
+                    raise LibertyError(f"{where()}: missing ';' after {name} : {val}")
+                i += 1
+                g.attrs.append((name, _unq(val)))
+            elif peek() == "(":
+                i += 1
+                args = []
+                while peek() != ")":
+                    t2 = peek()
+                    if t2 is None:
+                        raise LibertyError(f"{where()}: unclosed '(' after {name}")
+                    if t2 != ",":
+                        args.append(_unq(t2))
+                    i += 1
+                i += 1
+                if peek() == "{":
+                    i += 1
+                    sub = Group(name, args)
+                    body(sub)
+                    g.groups.append(sub)
+                elif peek() == ";":
+                    i += 1
+                    g.complex.append((name, args))
+                else:
+                    raise LibertyError(f"{where()}: missing ';' after {name} (...)")
+            else:
+                raise LibertyError(f"{where()}: expected ':' or '(' after {name}, found {peek()!r}")
+
+    if peek() != "library":
+        raise LibertyError("the file does not start with library (...)")
+    i += 1
+    expect("(")
+    args = []
+    while peek() not in (")", None):
+        args.append(_unq(peek()))
+        i += 1
+    expect(")")
+    expect("{")
+    lib = Group("library", args)
+    body(lib)
+    if i != len(toks):
+        raise LibertyError(f"{where()}: text after the library's closing brace")
+    return lib
+
+
+def read(path) -> Group:
+    return parse(Path(path).read_text())
+
+
+def nums(s: str) -> list:
+    return [float(x) for x in s.replace("\\", " ").split(",") if x.strip()]
+
+
+def table(g: Group) -> tuple:
+    """(index_1, index_2 or None, rows) of a table group."""
+    i1 = g.cplx("index_1")
+    i2 = g.cplx("index_2")
+    vals = g.cplx("values")
+    if i1 is None or vals is None:
+        raise LibertyError(f"table {g.kind} without index_1 or values")
+    x1 = nums(i1[0])
+    x2 = nums(i2[0]) if i2 else None
+    rows = [nums(v) for v in vals]
+    if x2 is None:
+        if len(rows) != 1 or len(rows[0]) != len(x1):
+            raise LibertyError(f"table {g.kind}: {sum(map(len, rows))} values for {len(x1)} indexes")
+    else:
+        if len(rows) != len(x1) or any(len(r) != len(x2) for r in rows):
+            raise LibertyError(f"table {g.kind}: shape {[len(r) for r in rows]} for {len(x1)}x{len(x2)}")
+    return x1, x2, rows
+
+
+# figure kinds: which unit a number is in, by the attribute or table that holds it
+_TIME_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+                "fall_constraint"}
+_CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "min_capacitance", "max_capacitance"}
+_POWER_TABLES = {"rise_power", "fall_power"}
+
+
+def _timing_key(t: Group) -> str:
+    return f"timing({t.get('related_pin')},{t.get('timing_type')})"
+
+
+def figures(lib: Group) -> dict:
+    """Every number of the library: {key: (kind, value)}, kind in time/cap/energy/leakage/area/other;
+    and every string attribute: {key: ('text', value)}."""
+    out = {}
+
+    def put(key, kind, v):
+        if key in out:
+            raise LibertyError(f"two figures named {key}")
+        out[key] = (kind, v)
+
+    def walk(g: Group, path: str):
+        for k, v in g.attrs:
+            key = f"{path}/{k}"
+            if g.kind == "leakage_power" and k == "value":
+                put(key, "leakage", float(v))
+            elif k == "cell_leakage_power":
+                put(key, "leakage", float(v))
+            elif k in _CAP_ATTRS:
+                put(key, "cap", float(v))
+            elif k == "max_transition":
+                put(key, "time", float(v))
+            elif k == "area":
+                put(key, "area", float(v))
+            else:
+                try:
+                    put(key, "other", float(v))
+                except ValueError:
+                    put(key, "text", v)
+        for k, args in g.complex:
+            # repeated complex attributes (voltage_map) are told apart by their first argument
+            key = f"{path}/{k}({args[0]})" if k == "voltage_map" and args else f"{path}/{k}"
+            put(key, "text", ",".join(args))
+        seen = {}
+        for sub in g.groups:
+            if sub.kind == "timing":
+                name = _timing_key(sub)
+            elif sub.kind == "internal_power":
+                name = f"internal_power({sub.get('related_pin', '')},{sub.get('when', '')})"
+            elif sub.kind == "leakage_power":
+                name = f"leakage_power({sub.get('when', '')})"
+            else:
+                name = f"{sub.kind}({','.join(sub.args)})"
+            n = seen.get(name, 0)
+            seen[name] = n + 1
+            if n:
+                name += f"#{n}"
+            sp = f"{path}/{name}"
+            if sub.cplx("values") is not None:
+                x1, x2, rows = table(sub)
+                kind = ("time" if sub.kind in _TIME_TABLES else
+                        "energy" if sub.kind in _POWER_TABLES else "other")
+                ik2 = "time" if sub.kind in ("rise_constraint", "fall_constraint") else "cap"
+                for a, x in enumerate(x1):
+                    put(f"{sp}/index_1[{a}]", "time", x)
+                for b, x in enumerate(x2 or []):
+                    put(f"{sp}/index_2[{b}]", ik2, x)
+                for a, row in enumerate(rows):
+                    for b, v in enumerate(row):
+                        put(f"{sp}/values[{a}][{b}]", kind, v)
+                for k, v in sub.attrs:
+                    put(f"{sp}/{k}", "text", v)
+            else:
+                walk(sub, sp)
+
+    walk(lib, f"library({','.join(lib.args)})")
+    return out
+
+
+# ------------------------------------------------------------------------------------ consistency
+
+REL = 0.01
+# absolute floors by kind: 0.5 ps for time (the requirement); for the other kinds a floor far under any
+# figure we print, so that in effect only the 1 % holds: 0.001 fF, 0.001 fJ, 0.01 pW, 1e-6 um2
+ABS = {"time": 0.0005, "cap": 1e-6, "energy": 1e-6, "leakage": 0.01, "area": 1e-6, "other": 1e-9}
+
+
+def within(a: float, b: float, kind: str) -> bool:
+    """a (committed) within the gate of b (regenerated): |a - b| <= max(REL * |b|, ABS[kind])."""
+    if not (math.isfinite(a) and math.isfinite(b)):
+        return False
+    return abs(a - b) <= max(REL * abs(b), ABS[kind])
+
+
+# one arc re-simulated by a separate bench: within 5 % or 2 ps of its table, whichever is larger
+ARC_REL = 0.05
+ARC_ABS = 0.002
+
+
+def arc_within(bench: float, table_value: float) -> bool:
+    """The issue's step-7 gate: |bench - table| <= max(ARC_REL * |table|, ARC_ABS) (ns)."""
+    if not (math.isfinite(bench) and math.isfinite(table_value)):
+        return False
+    return abs(bench - table_value) <= max(ARC_REL * abs(table_value), ARC_ABS)
+
+
+def lookup(lib: Group, cell: str, pin: str, related: str, timing_type: str, table_kind: str) -> tuple:
+    """(index_1, index_2, rows) of one timing table."""
+    c = lib.one("cell", cell)
+    p = c.one("pin", pin)
+    for t in p.find("timing"):
+        if t.get("related_pin") == related and t.get("timing_type") == timing_type:
+            return table(t.one(table_kind))
+    raise LibertyError(f"no {timing_type} timing of {pin} to {related}")
+
+
+def compare(committed, regenerated) -> list:
+    """Complaints (empty: the gate passes) between two Liberty texts or parsed libraries."""
+    fa = figures(committed if isinstance(committed, Group) else parse(committed))
+    fb = figures(regenerated if isinstance(regenerated, Group) else parse(regenerated))
+    bad = []
+    for k in sorted(set(fa) | set(fb)):
+        if k not in fa:
+            bad.append(f"missing in committed: {k}")
+        elif k not in fb:
+            bad.append(f"not in regenerated: {k}")
+        else:
+            (ka, va), (kb, vb) = fa[k], fb[k]
+            if ka != kb:
+                bad.append(f"{k}: kind {ka} vs {kb}")
+            elif ka == "text":
+                if va != vb:
+                    bad.append(f"{k}: {va!r} vs {vb!r}")
+            elif not within(va, vb, ka):
+                bad.append(f"{k}: {va:g} vs {vb:g} (limit max({REL:.0%}, {ABS[ka]:g}))")
+    return bad
+
+
+# ------------------------------------------------------------------------------------------ sanity
+
+# plausible ranges in the library's units
+RANGES = {"delay": (1e-3, 5.0), "constraint": (-2.0, 2.0), "cap": (1e-5, 0.1),
+          "leakage": (1e-3, 1e7), "energy": (-1.0, 1.0)}
+
+
+def check_text(text: str, spec, corner: str) -> list:
+    try:
+        lib = parse(text)
+    except LibertyError as e:
+        return [f"parse: {e}"]
+    bad = []
+    name = S.LIB_NAME[corner]
+    model, vdd, temp = S.CORNERS[corner]
+    if lib.args != [name]:
+        bad.append(f"library {lib.args} is not {name}")
+    for k, v in UNITS.items():
+        if lib.get(k) != _unq(v):
+            bad.append(f"{k} is {lib.get(k)!r}, not {_unq(v)}")
+    if lib.cplx("capacitive_load_unit") != ["1", "pf"]:
+        bad.append(f"capacitive_load_unit {lib.cplx('capacitive_load_unit')}")
+    for k, v in THRESHOLDS.items():
+        if lib.get(k) is None or float(lib.get(k)) != v:
+            bad.append(f"{k} is {lib.get(k)!r}, not {v}")
+    oc = lib.find("operating_conditions", name)
+    if len(oc) != 1:
+        bad.append(f"no operating_conditions ({name})")
+    else:
+        for k, v in (("voltage", vdd), ("temperature", temp)):
+            if oc[0].get(k) is None or abs(float(oc[0].get(k)) - v) > 1e-9:
+                bad.append(f"operating_conditions {k} {oc[0].get(k)!r}, not {v}")
+    if lib.get("default_operating_conditions") != name:
+        bad.append("default_operating_conditions")
+    for k, v in (("nom_voltage", vdd), ("nom_temperature", temp)):
+        if lib.get(k) is None or abs(float(lib.get(k)) - v) > 1e-9:
+            bad.append(f"{k} {lib.get(k)!r}, not {v}")
+    cells = lib.find("cell", spec.name)
+    if len(cells) != 1:
+        return bad + [f"{len(cells)} cells {spec.name}"]
+    cell = cells[0]
+    if abs(float(cell.get("area", "nan")) - area(spec)) > 1e-6:
+        bad.append(f"area {cell.get('area')} is not {area(spec)}")
+    pins = [g.args[0] for g in cell.find("pin")]
+    want = [p for p in NL.column_pins(spec) if p not in ("VDD", "VSS")]
+    if sorted(pins) != sorted(want):
+        bad.append(f"pins {pins} are not {want}")
+    if sorted(g.args[0] for g in cell.find("pg_pin")) != ["VDD", "VSS"]:
+        bad.append("pg_pins are not VDD, VSS")
+
+    def rng(what, v, where):
+        lo, hi = RANGES[what]
+        if not (math.isfinite(v) and lo <= v <= hi):
+            bad.append(f"{where}: {v:g} outside {what} range {lo:g}..{hi:g}")
+
+    lk = [g for g in cell.find("leakage_power")]
+    if len(lk) != 3:
+        bad.append(f"{len(lk)} leakage_power groups, not 3")
+    for g in lk:
+        rng("leakage", float(g.get("value", "nan")), f"leakage_power {g.get('when')}")
+    rng("leakage", float(cell.get("cell_leakage_power", "nan")), "cell_leakage_power")
+    for p in want:
+        if p not in pins:
+            continue
+        pg = cell.one("pin", p)
+        if p == "OUT":
+            if pg.get("direction") != "output":
+                bad.append("OUT is not an output")
+            tims = pg.find("timing")
+            if len(tims) != 1 or tims[0].get("related_pin") != "CLK" or \
+                    tims[0].get("timing_type") != "combinational" or \
+                    tims[0].get("timing_sense") != "positive_unate":
+                bad.append("OUT needs one CLK combinational positive_unate arc")
+                continue
+            for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                try:
+                    x1, x2, rows = table(tims[0].one(k))
+                except LibertyError as e:
+                    bad.append(f"OUT {k}: {e}")
+                    continue
+                if x1 != list(spec.slews_ns) or x2 != list(spec.loads_pf):
+                    bad.append(f"OUT {k}: indexes {x1} x {x2} are not the spec's")
+                for row in rows:
+                    for v in row:
+                        rng("delay", v, f"OUT {k}")
+                # a delay grows with the load
+                for row in rows:
+                    if row != sorted(row):
+                        bad.append(f"OUT {k}: falls with a larger load {row}")
+            try:
+                ip = pg.one("internal_power")
+                for k in ("rise_power", "fall_power"):
+                    for row in table(ip.one(k))[2]:
+                        for v in row:
+                            rng("energy", v, f"OUT {k}")
+            except LibertyError as e:
+                bad.append(f"OUT internal_power: {e}")
+            continue
+        if pg.get("direction") != "input":
+            bad.append(f"{p} is not an input")
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            rng("cap", float(pg.get(k, "nan")), f"{p} {k}")
+        if p == "CLK":
+            if pg.get("clock") != "true":
+                bad.append("CLK is not a clock pin")
+            continue
+        tims = {(t.get("related_pin"), t.get("timing_type")): t for t in pg.find("timing")}
+        for tt, kinds in (("setup_rising", ("rise_constraint", "fall_constraint")),
+                          ("hold_falling", ("rise_constraint",))):
+            t = tims.get(("CLK", tt))
+            if t is None:
+                bad.append(f"{p}: no {tt} to CLK")
+                continue
+            for k in kinds:
+                try:
+                    x1, x2, rows = table(t.one(k))
+                except LibertyError as e:
+                    bad.append(f"{p} {tt} {k}: {e}")
+                    continue
+                if x2 != list(spec.slews_ns):
+                    bad.append(f"{p} {tt} {k}: CLK index {x2} is not the spec's slews")
+                for v in rows[0]:
+                    rng("constraint", v, f"{p} {tt} {k}")
+    return bad
+
+
+def check(path, spec, corner: str) -> list:
+    return check_text(Path(path).read_text(), spec, corner)
+
+
+# ------------------------------------------------------------------------------------------ OpenSTA
+
+def sta_check(path, cell: str = "dk_col4_conv", data_pins=None) -> tuple:
+    """(complaints, log) from OpenSTA: read_liberty and report_lib_cell; any warning/error fails, and the
+    listing must show the CLK->OUT arc and setup and hold of every data pin."""
+    exe = kit.tool("sta")
+    p = Path(path).resolve()
+    text = p.read_text()
+    m = re.search(r"library\s*\(\s*([^)\s]+)\s*\)", text)
+    libname = m.group(1) if m else "?"
+    with tempfile.TemporaryDirectory(prefix="dk_sta_") as d:
+        tcl = Path(d) / "check.tcl"
+        tcl.write_text(f"read_liberty {{{p}}}\nreport_lib_cell {{{libname}/{cell}}}\n")
+        r = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                           text=True, cwd=d)
+    log = r.stdout + r.stderr
+    bad = [ln for ln in log.splitlines() if re.search(r"warning|error", ln, re.I)]
+    if r.returncode != 0:
+        bad.insert(0, f"sta exit code {r.returncode}")
+    if not bad:
+        arcs = _sta_arcs(log)
+        if ("CLK", "OUT", "combinational") not in arcs:
+            bad.append("report_lib_cell lists no CLK -> OUT arc")
+        for dp in data_pins or []:
+            for kind in ("setup", "hold"):
+                if ("CLK", dp, kind) not in arcs:
+                    bad.append(f"report_lib_cell lists no {kind} CLK -> {dp}")
+    return bad, log
+
+
+def _sta_arcs(log: str) -> set:
+    """(from, to, role) triples of report_lib_cell's 'Timing arcs' listing."""
+    out = set()
+    lines = log.splitlines()
+    for i, ln in enumerate(lines):
+        m = re.match(r"^ (\S+) -> (\S+)\s*$", ln)
+        if m and i + 1 < len(lines):
+            role = lines[i + 1].strip().lower()
+            out.add((m.group(1), m.group(2), role))
+    return out
+
+
+# --------------------------------------------------------------------------------------------- CLI
+
+def build(spec, corners, out_dir, run_root, netlist=None, jobs: int = 2, log=print) -> dict:
+    """Characterize and write <out_dir>/<LIB_NAME>.lib for each corner (only on change).
+    Returns {corner: (path, written, figures)}."""
+    from . import arcs
+    t0 = time.time()
+    figs = arcs.characterize_many(spec, list(corners), run_root, netlist=netlist, jobs=jobs)
+    log(f"characterized {', '.join(corners)} in {time.time() - t0:.1f} s with {jobs} jobs")
+    res = {}
+    for c in corners:
+        text = render(figs[c], spec)
+        bad = check_text(text, spec, c)
+        if bad:
+            raise LibertyError(f"{c}: generated Liberty fails its own check: {bad[:4]}")
+        path = Path(out_dir) / f"{S.LIB_NAME[c]}.lib"
+        res[c] = (path, write_if_changed(path, text), figs[c])
+    return res
+
+
+def summary(ch: dict) -> str:
+    m = len(ch["slews"]) // 2
+    n = len(ch["loads"]) // 2
+    ps = lambda x: f"{x * 1000:.1f} ps"
+    setup_r = max(max(v) for v in ch["setup_rise"].values())
+    setup_f = max(max(v) for v in ch["setup_fall"].values())
+    hold = max(max(v) for v in ch["hold_rise"].values())
+    caps = ch["pin_cap"]
+    return (f"{ch['corner']} ({ch['netlist']}): CLK->OUT rise {ps(ch['cell_rise'][m][n])} fall "
+            f"{ps(ch['cell_fall'][m][n])} (slew {ch['slews'][m]} ns, load {ch['loads'][n]} pF); "
+            f"setup rise<= {ps(setup_r)} fall<= {ps(setup_f)}, hold<= {ps(hold)}; "
+            f"C(CLK) {sum(caps['CLK']) / 2 * 1000:.2f} fF, C(A/B) "
+            f"{min(sum(v) / 2 for p, v in caps.items() if p != 'CLK') * 1000:.2f}-"
+            f"{max(sum(v) / 2 for p, v in caps.items() if p != 'CLK') * 1000:.2f} fF; "
+            f"leakage {ch['cell_leakage']:.1f} pW")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m drokeep.char.liberty", description=__doc__.split("\n")[0])
+    ap.add_argument("--spec", default=str(S.DEFAULT))
+    ap.add_argument("--corner", default="all", choices=[*S.CORNERS, "all"])
+    ap.add_argument("--netlist", default=None, help="column netlist (default: build/pex, else schematic)")
+    ap.add_argument("--out", default=str(REPO / "lib"))
+    ap.add_argument("--run", default=None, help="run root for the ngspice folders (default: build/char)")
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    try:
+        spec = S.load(a.spec)
+        corners = list(S.CORNERS) if a.corner == "all" else [a.corner]
+        from .arcs import build_root
+        run = a.run or str(build_root() / "char")
+        res = build(spec, corners, a.out, run, netlist=a.netlist, jobs=a.jobs)
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 2
+    except (S.SpecError, LibertyError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    for c, (path, written, ch) in res.items():
+        print(f"{path}: {'written' if written else 'unchanged'}")
+        print("  " + summary(ch))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

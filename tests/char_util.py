@@ -1,0 +1,87 @@
+"""Helpers of the characterization and Liberty tests: run a hand-written bench, read the committed
+Liberty.  Plain functions, no fixtures."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from drokeep import kit
+from drokeep import spec as S
+from drokeep.char import arcs
+from drokeep.char import liberty as LB
+from drokeep.char import spice as SP
+
+REPO = Path(__file__).resolve().parent.parent
+BENCHES = REPO / "tests" / "benches"
+LIB_DIR = REPO / "lib"
+
+
+def build_root() -> Path:
+    env = os.environ.get("DROKEEP_BUILD")
+    return Path(env) if env else REPO / "build"
+
+
+def lib_path(corner: str) -> Path:
+    return LIB_DIR / f"{S.LIB_NAME[corner]}.lib"
+
+
+def committed(corner: str):
+    return LB.read(lib_path(corner))
+
+
+def netlist_kind(corner: str) -> str:
+    """The netlist the committed Liberty states it was characterized on ('extracted' or 'schematic')."""
+    m = re.search(r"from the (\S+) netlist", lib_path(corner).read_text())
+    assert m, f"{lib_path(corner)} does not state its netlist"
+    return m.group(1)
+
+
+def dut_for(spec, corner: str) -> str:
+    """The column netlist the committed Liberty was made from; fails when it is not there to rerun."""
+    want = netlist_kind(corner)
+    kind, text = arcs.netlist_source(spec)
+    assert kind == want, (f"the committed {S.LIB_NAME[corner]}.lib was characterized on the {want} "
+                          f"netlist, but only the {kind} one is here (run the extraction: make pex)")
+    return text
+
+
+def corner_subs(corner: str) -> dict:
+    model, vdd, temp = S.CORNERS[corner]
+    return {"MODEL": model, "TEMP": f"{temp:g}", "VDD": f"{vdd:g}"}
+
+
+def run_bench(name: str, subs: dict, run_dir: Path, files: dict, measures) -> dict:
+    """Fill {{KEY}} in tests/benches/<name> and run it with ngspice in a fresh run_dir (the kit's
+    .spiceinit beside it with one thread); the named results, or an assertion naming the complaint."""
+    text = (BENCHES / name).read_text()
+    for k, v in subs.items():
+        text = text.replace("{{" + k + "}}", str(v))
+    left = re.findall(r"\{\{(\w+)\}\}", text)
+    assert not left, f"{name}: placeholders left: {left}"
+    d = Path(run_dir)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    (d / ".spiceinit").write_text(kit.path("spiceinit").read_text().rstrip() + "\nset num_threads=1\n")
+    for fn, t in files.items():
+        (d / fn).write_text(t)
+    (d / name).write_text(text)
+    p = subprocess.run([kit.tool("ngspice"), "-b", name], cwd=d, env=kit.spice_env(),
+                       capture_output=True, text=True)
+    (d / "stdout.txt").write_text(p.stdout)
+    (d / "stderr.txt").write_text(p.stderr)
+    try:
+        return SP.parse_output(p.stdout, p.stderr, measures, p.returncode, where=str(d / name))
+    except SP.SpiceError as e:
+        raise AssertionError(str(e))
+
+
+def close(a: float, b: float, rel: float, absolute: float) -> bool:
+    """|a - b| <= max(rel * |b|, absolute)."""
+    return abs(a - b) <= max(rel * abs(b), absolute)
+
+
+def apart(a: float, b: float, rel: float, absolute: float) -> bool:
+    """Neither passes for the other under the tolerance (a test can tell them apart)."""
+    return not close(a, b, rel, absolute) and not close(b, a, rel, absolute)
