@@ -1,0 +1,374 @@
+"""verilog/drokeep.v: a behavioural model of the column with a specify block read from the typ Liberty.
+
+Function: CLK low precharges (OUT = 0); CLK high evaluates, OUT = OR_i (A_i AND B_i), and once OUT has
+risen in an evaluate phase it stays 1 until CLK falls (the dynamic node cannot recharge while CLK is
+high).  Timing: (CLK => OUT) = (rise, fall) from the Liberty's cell_rise (evaluate) and cell_fall
+(precharge) tables of OUT related to CLK; $setup of every A/B to CLK rise and $hold to CLK fall from the
+Liberty's setup_rising / hold_falling constraint tables, per data edge.  Every figure is written as
+(min:typ:max) = (the table's smallest entry : its entry at the nominal point : its largest entry), the
+nominal point being the middle index of each table axis.  Numbers are copied from the Liberty text
+(converted to ns only if its time_unit is not 1ns), so the model equals the Liberty digit for digit.
+
+The file is deterministic (no date, no path of this machine) and written only when its text changes.
+This module also holds the small Liberty reader that the views use.
+"""
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import kit
+from .. import netlist as NL
+from .. import spec as S
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+LIB_DIR = ROOT / "lib"
+OUT_FILE = ROOT / "verilog" / "drokeep.v"
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------- Liberty reader
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)      # simple: name -> str; complex: name -> [list of args]
+    groups: list = field(default_factory=list)
+
+    def sub(self, kind, name=None) -> list:
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind, name=None) -> "Group":
+        g = self.sub(kind, name)
+        if len(g) != 1:
+            raise LibertyError(f"{self.kind}({','.join(self.args)}): {len(g)} {kind}({name or ''}) groups, want 1")
+        return g[0]
+
+    def attr(self, name, default=None):
+        v = self.attrs.get(name, default)
+        if v is None:
+            raise LibertyError(f"{self.kind}({','.join(self.args)}): no attribute {name}")
+        return v
+
+
+_TOK = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([(){}:;,])|([^\s(){}:;,"]+))', re.S)
+
+
+def _tokens(text: str):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\\s*\n", " ", text)
+    pos, out = 0, []
+    while True:
+        m = _TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                raise LibertyError(f"cannot read Liberty at: {text[pos:pos + 40]!r}")
+            return out
+        pos = m.end()
+        if m.group(1) is not None:
+            out.append(("s", m.group(1)[1:-1]))
+        elif m.group(2) is not None:
+            out.append(("p", m.group(2)))
+        else:
+            out.append(("w", m.group(3)))
+
+
+def parse_liberty(text: str) -> Group:
+    """The top library group.  Strict: a simple attribute must end in ';', braces must balance."""
+    toks = _tokens(text)
+    i = 0
+
+    def need(p):
+        nonlocal i
+        if i >= len(toks) or toks[i] != ("p", p):
+            got = toks[i][1] if i < len(toks) else "end of file"
+            raise LibertyError(f"Liberty: expected {p!r}, got {got!r}")
+        i += 1
+
+    def body(g):
+        nonlocal i
+        while True:
+            if i >= len(toks):
+                raise LibertyError(f"Liberty: group {g.kind} not closed")
+            if toks[i] == ("p", "}"):
+                i += 1
+                return
+            kind, name = toks[i]
+            if kind == "p":
+                raise LibertyError(f"Liberty: unexpected {name!r} in {g.kind}")
+            i += 1
+            if toks[i] == ("p", ":"):
+                i += 1
+                val = []
+                while i < len(toks) and toks[i][0] != "p":
+                    val.append(toks[i][1])
+                    i += 1
+                if not val:
+                    raise LibertyError(f"Liberty: {name} has no value")
+                need(";")
+                g.attrs[name] = " ".join(val)
+            elif toks[i] == ("p", "("):
+                i += 1
+                args = []
+                while toks[i] != ("p", ")"):
+                    if toks[i] == ("p", ","):
+                        i += 1
+                        continue
+                    if toks[i][0] == "p":
+                        raise LibertyError(f"Liberty: unexpected {toks[i][1]!r} in {name}(...)")
+                    args.append(toks[i][1])
+                    i += 1
+                i += 1
+                if i < len(toks) and toks[i] == ("p", "{"):
+                    i += 1
+                    sub = Group(name, args)
+                    body(sub)
+                    g.groups.append(sub)
+                else:
+                    need(";")
+                    g.attrs.setdefault(name, []).append(args)
+            else:
+                raise LibertyError(f"Liberty: {name} followed by {toks[i][1]!r}")
+
+    if not toks or toks[0] != ("w", "library"):
+        raise LibertyError("Liberty: no library group")
+    i = 1
+    need("(")
+    name = toks[i][1]
+    i += 1
+    need(")")
+    need("{")
+    lib = Group("library", [name])
+    body(lib)
+    if i != len(toks):
+        raise LibertyError("Liberty: text after the library group")
+    return lib
+
+
+def _nums(s: str) -> list:
+    return [x.strip() for x in s.split(",") if x.strip()]
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list          # rows of number strings, as written in the Liberty
+
+    def floats(self):
+        return [[float(x) for x in row] for row in self.values]
+
+    def mid(self) -> str:
+        return self.values[len(self.values) // 2][len(self.values[0]) // 2]
+
+    def lo(self) -> str:
+        return min((x for row in self.values for x in row), key=float)
+
+    def hi(self) -> str:
+        return max((x for row in self.values for x in row), key=float)
+
+
+def table(lib: Group, g: Group) -> Table:
+    tmpl = None
+    if g.args and g.args[0] != "scalar":
+        for kind in ("lu_table_template", "power_lut_template", "internal_power_template"):
+            t = lib.sub(kind, g.args[0])
+            if t:
+                tmpl = t[0]
+    def idx(k):
+        if k in g.attrs:
+            return _nums(g.attrs[k][0][0])
+        if tmpl is not None and k in tmpl.attrs:
+            return _nums(tmpl.attrs[k][0][0])
+        return []
+    vals = [_nums(v) for v in g.attrs.get("values", [[]])[0]]
+    if not vals or not vals[0]:
+        raise LibertyError(f"{g.kind}: no values")
+    if any(len(r) != len(vals[0]) for r in vals):
+        raise LibertyError(f"{g.kind}: ragged values")
+    i1, i2 = idx("index_1"), idx("index_2")
+    if i1 and len(vals) != len(i1) and not (len(vals) == 1 and len(vals[0]) == len(i1)):
+        raise LibertyError(f"{g.kind}: {len(vals)} rows against {len(i1)} index_1 values")
+    return Table(i1, i2, vals)
+
+
+def time_scale(lib: Group) -> float:
+    """Factor from the Liberty's time unit to ns."""
+    u = lib.attr("time_unit").strip('"')
+    m = re.fullmatch(r"(1|10|100)(ns|ps)", u)
+    if not m:
+        raise LibertyError(f"time_unit {u!r} not understood")
+    return int(m.group(1)) * (1.0 if m.group(2) == "ns" else 1e-3)
+
+
+def load_liberty(path) -> Group:
+    return parse_liberty(Path(path).read_text())
+
+
+def cell(lib: Group, name: str) -> Group:
+    return lib.one("cell", name)
+
+
+def timing_of(lib: Group, cell_g: Group, pin: str, related: str, types: tuple) -> list:
+    """The timing groups of pin related to `related` whose timing_type is one of `types`."""
+    out = []
+    for t in cell_g.one("pin", pin).sub("timing"):
+        if t.attrs.get("related_pin", "").strip('"') == related and t.attrs.get("timing_type", "combinational") in types:
+            out.append(t)
+    return out
+
+
+def _one_table(lib, groups, kind, what) -> Table:
+    found = [g for t in groups for g in t.sub(kind)]
+    if len(found) != 1:
+        raise LibertyError(f"{what}: {len(found)} {kind} tables, want 1")
+    return table(lib, found[0])
+
+
+def clk_to_out(lib: Group, name: str) -> dict:
+    """{'rise': Table, 'fall': Table, 'rise_transition', 'fall_transition'} of OUT related to CLK."""
+    c = cell(lib, name)
+    tg = timing_of(lib, c, "OUT", "CLK", ("rising_edge", "falling_edge", "combinational",
+                                          "combinational_rise", "combinational_fall"))
+    return {k: _one_table(lib, tg, k, f"{name} OUT<-CLK")
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+def constraints(lib: Group, name: str, pin: str) -> tuple:
+    """({('setup'|'hold', 'rise'|'fall'): Table} for the data edges the Liberty has, and the CLK edge
+    each kind refers to: {'setup': 'rising'|'falling', 'hold': ...}.  One setup and one hold timing group
+    to CLK per pin; a kind without any constraint table is an error."""
+    c = cell(lib, name)
+    out, edges = {}, {}
+    for kind in ("setup", "hold"):
+        tg = timing_of(lib, c, pin, "CLK", (f"{kind}_rising", f"{kind}_falling"))
+        if len(tg) != 1:
+            raise LibertyError(f"{name} {pin}: {len(tg)} {kind} timing groups to CLK, want 1")
+        edges[kind] = tg[0].attrs["timing_type"].split("_")[1]
+        for d in ("rise", "fall"):
+            if tg[0].sub(f"{d}_constraint"):
+                out[(kind, d)] = _one_table(lib, tg, f"{d}_constraint", f"{name} {pin} {kind}")
+        if not any(k[0] == kind for k in out):
+            raise LibertyError(f"{name} {pin}: {kind} group without a constraint table")
+    return out, edges
+
+
+# ----------------------------------------------------------------------------- the model
+
+def _ns(x: str, scale: float) -> str:
+    if scale == 1.0:
+        return x
+    return f"{float(x) * scale:.6g}"
+
+
+def _mtm(t: Table, scale: float) -> str:
+    return f"{_ns(t.lo(), scale)}:{_ns(t.mid(), scale)}:{_ns(t.hi(), scale)}"
+
+
+def lib_path(spec=None, lib_dir=None) -> Path:
+    return Path(lib_dir or LIB_DIR) / f"{S.LIB_NAME['typ']}.lib"
+
+
+def render(spec, lib_file) -> str:
+    lib = load_liberty(lib_file)
+    sc = time_scale(lib)
+    name = spec.name
+    pins = NL.column_pins(spec)
+    data = [p for p in pins if p[0] in "AB"]
+    co = clk_to_out(lib, name)
+    legs = " | ".join(f"(A{i} & B{i})" for i in range(spec.legs))
+    L = [f"// {name}: behavioural model of the Drokeep domino column ({spec.legs} AND2 legs, "
+         f"{spec.keeper} keeper).",
+         "// Generated by drokeep.views.verilog; do not edit.",
+         f"// Timing read from lib/{Path(lib_file).name} (library {lib.args[0]}): each figure is",
+         "// (min:typ:max) = (smallest table entry : entry at the middle index of each axis : largest entry), ns.",
+         "`timescale 1ns/1ps",
+         "`celldefine",
+         f"module {name} (OUT, CLK, {', '.join(data)});",
+         "  output OUT;",
+         f"  input CLK, {', '.join(data)};",
+         "  wire f;",
+         "  reg fired;  // the dynamic node has discharged in this evaluate phase",
+         f"  assign f = {legs};",
+         "  // CLK low precharges: OUT = 0.  CLK high evaluates: OUT = OR of the AND legs, and once risen",
+         "  // OUT holds 1 until CLK falls (nothing recharges the dynamic node while CLK is high).",
+         "  always @(CLK or f)",
+         "    if (CLK === 1'b0) fired = 1'b0;",
+         "    else if (CLK === 1'b1) begin",
+         "      if (f === 1'b1) fired = 1'b1;",
+         "      else if (f !== 1'b0 && fired !== 1'b1) fired = 1'bx;",
+         "    end",
+         "    else if (!(f === 1'b0 && fired === 1'b0)) fired = 1'bx;",
+         "  buf (OUT, fired);",
+         "  specify",
+         "    // CLK rise -> OUT rise (evaluate), CLK fall -> OUT fall (precharge)",
+         f"    (CLK => OUT) = ({_mtm(co['cell_rise'], sc)}, {_mtm(co['cell_fall'], sc)});"]
+    for p in data:
+        cons, edges = constraints(lib, name, p)
+        for kind in ("setup", "hold"):
+            ck = "posedge CLK" if edges[kind] == "rising" else "negedge CLK"
+            for d, e in (("rise", "posedge"), ("fall", "negedge")):
+                if (kind, d) not in cons:
+                    continue
+                lim = _mtm(cons[(kind, d)], sc)
+                if kind == "setup":
+                    L.append(f"    $setup({e} {p}, {ck}, {lim});")
+                else:
+                    L.append(f"    $hold({ck}, {e} {p}, {lim});")
+    if any(re.search(r"\$(setup|hold)\(.*, -", ln) for ln in L):
+        i = L.index("  specify")
+        L[i + 1:i + 1] = ["    // A negative $setup/$hold limit is the Liberty's: the datum may change that long after the",
+                          "    // CLK edge.  Simulators that take only non-negative limits there read it as 0 (Icarus parses",
+                          "    // timing checks but does not run them)."]
+    L += ["  endspecify", "endmodule", "`endcelldefine"]
+    return "\n".join(L) + "\n"
+
+
+def write_if_changed(path: Path, text: str) -> bool:
+    path = Path(path)
+    if path.exists() and path.read_text() == text:
+        return False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return True
+
+
+def write(spec, out=None, lib_dir=None, dest=None) -> Path:
+    """Write verilog/drokeep.v (or dest) from the typ Liberty in lib/ (or lib_dir), only on change."""
+    lf = lib_path(spec, lib_dir)
+    if not lf.exists():
+        raise FileNotFoundError(f"no typ Liberty at {lf} (python -m drokeep lib writes it)")
+    dest = Path(dest) if dest else OUT_FILE
+    write_if_changed(dest, render(spec, lf))
+    return dest
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description="write verilog/drokeep.v from the typ Liberty")
+    ap.add_argument("--spec", default=str(S.DEFAULT))
+    ap.add_argument("--lib-dir")
+    ap.add_argument("--dest")
+    a = ap.parse_args(argv)
+    try:
+        spec = S.load(a.spec)
+        kit.root()  # every entry point says nokit without the kit (the model itself needs none)
+        print(write(spec, lib_dir=a.lib_dir, dest=a.dest))
+    except S.SpecError as e:
+        print(e, file=sys.stderr)
+        return 2
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 3
+    except (FileNotFoundError, LibertyError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 4
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,45 @@
+* ds_clk2out: hand-written bench for the datasheet test.  One dk_col4_conv, leg 0 on (A0 = B0 = 1, the
+* other inputs 0), CLK rises at t1 (evaluate) and falls at t2 (precharge); a second column with every leg
+* off sees the same clock.  Measures clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and internal
+* energy per edge: E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before the
+* edge's ramp (the Liberty's definition, window included).
+* Filled in by the test: MODEL TEMP VDD SLEW (20-80 %, ns) LOAD (pF).
+.lib cornerMOSlv.lib {{MODEL}}
+.temp {{TEMP}}
+.include dut.spice
+.param vdd={{VDD}} slew={{SLEW}} cl={{LOAD}}
+.param tr={slew/0.6*1n} t1=1n t2=4n tend=7n
+.param wa={t1-tr/2-20p} wb={t2-tr/2-20p} win=2.5n
+
+* column 1: leg 0 on, own supplies so their charge can be integrated
+VDD1 vdd1 0 {vdd}
+VSS1 vss1 0 0
+VCLK clk 0 PWL(0 0 {t1-tr/2} 0 {t1+tr/2} {vdd} {t2-tr/2} {vdd} {t2+tr/2} 0)
+VON on 0 {vdd}
+VOFF off 0 0
+*  pins:  CLK A0 A1  A2  A3  B0 B1  B2  B3  OUT  VDD  VSS
+X1        clk on off off off on off off off out1 vdd1 vss1 dk_col4_conv
+C1 out1 0 {cl*1p}
+
+* column 2: every leg off (clock energy with OUT staying low), same load
+VDD2 vdd2 0 {vdd}
+VSS2 vss2 0 0
+X2        clk off off off off off off off off out2 vdd2 vss2 dk_col4_conv
+C2 out2 0 {cl*1p}
+
+.tran 1p {tend} 0 2p
+.meas tran d_rise trig v(clk) val={vdd/2} rise=1 targ v(out1) val={vdd/2} rise=1
+.meas tran d_fall trig v(clk) val={vdd/2} fall=1 targ v(out1) val={vdd/2} fall=1
+.meas tran t_rise trig v(out1) val={0.2*vdd} rise=1 targ v(out1) val={0.8*vdd} rise=1
+.meas tran t_fall trig v(out1) val={0.8*vdd} fall=1 targ v(out1) val={0.2*vdd} fall=1
+* charge delivered: i(V) is positive into the + node, so VDD's delivered charge is -integral
+.meas tran qd1e integ i(VDD1) from={wa} to={wa+win}
+.meas tran qs1e integ i(VSS1) from={wa} to={wa+win}
+.meas tran qd1p integ i(VDD1) from={wb} to={wb+win}
+.meas tran qs1p integ i(VSS1) from={wb} to={wb+win}
+.meas tran qd2e integ i(VDD2) from={wa} to={wa+win}
+.meas tran qs2e integ i(VSS2) from={wa} to={wa+win}
+.meas tran qd2p integ i(VDD2) from={wb} to={wb+win}
+.meas tran qs2p integ i(VSS2) from={wb} to={wb+win}
+.meas tran out2pk max v(out2) from=0 to={tend}
+.end

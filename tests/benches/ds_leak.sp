@@ -1,0 +1,36 @@
+* ds_leak: hand-written bench for the datasheet test.  Three dk_col4_conv at DC, each with its own VDD:
+* precharged (CLK = 0, inputs 0), evaluating with every leg off (CLK = 1, inputs 0, OUT low), evaluating
+* with leg 0 on (CLK = 1, A0 = B0 = 1, OUT high).  Leakage power = VDD * current from VDD.
+* Filled in by the test: MODEL TEMP VDD.
+.lib cornerMOSlv.lib {{MODEL}}
+.temp {{TEMP}}
+.include dut.spice
+.param vdd={{VDD}}
+VON on 0 {vdd}
+VOFF off 0 0
+VSS vss 0 0
+VDDP vddp 0 {vdd}
+VDDE vdde 0 {vdd}
+VDDO vddo 0 {vdd}
+*  pins:  CLK A0  A1  A2  A3  B0  B1  B2  B3  OUT  VDD  VSS
+XP        off off off off off off off off off outp vddp vss dk_col4_conv
+XE        on  off off off off off off off off oute vdde vss dk_col4_conv
+XO        on  on  off off off on  off off off outo vddo vss dk_col4_conv
+* with every leg off the keeper loop holds either state: start it where evaluation leaves it (OUT low)
+.nodeset v(oute)=0 v(outo)={vdd}
+.control
+op
+let p_pre = -i(VDDP) * v(vddp)
+let p_eoff = -i(VDDE) * v(vdde)
+let p_eon = -i(VDDO) * v(vddo)
+let o_pre = v(outp)
+let o_eoff = v(oute)
+let o_eon = v(outo)
+echo "p_pre = $&p_pre"
+echo "p_eoff = $&p_eoff"
+echo "p_eon = $&p_eon"
+echo "o_pre = $&o_pre"
+echo "o_eoff = $&o_eoff"
+echo "o_eon = $&o_eon"
+.endc
+.end

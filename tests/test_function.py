@@ -1,0 +1,182 @@
+"""The column's function, phase by phase.
+
+ngspice on the column netlist (extracted when build/pex has it, else the schematic) at typ and slow runs
+a vector set (precharge, each leg on alone, all off, A_i alone, B_i alone, all on), one vector a clock
+cycle, and reads OUT near the end of every precharge and every evaluate phase as a logic value (at or
+under 20 % VDD is 0, at or over 80 % is 1, anything between is X and fails).  The OUT values equal the
+function's, and equal what the Verilog model verilog/drokeep.v gives in Icarus on the same vectors.
+A damaged dk_pd2 (CLK and A0 swapped) is caught; a cut keeper feedback is exercised and reported.
+"""
+import pytest
+
+from drokeep import spec as S
+from drokeep.char import vectors as V
+from function_util import REPO, build_root
+
+CORNERS = list(S.CORNERS)
+VERILOG = REPO / "verilog" / "drokeep.v"
+
+
+@pytest.fixture(scope="module")
+def runs(spec):
+    return {c: V.simulate(spec, c) for c in CORNERS}
+
+
+# ------------------------------------------------------------------------------- the vector set
+
+def test_the_vector_set_holds_precharge_each_leg_alone_all_off_a_alone_b_alone_all_on(spec):
+    vs = V.vector_set(spec)
+    names = [v.name for v in vs]
+    n = spec.legs
+    want = (["precharge"] + [f"leg{i}" for i in range(n)] + ["all_off"] + [f"A{i}_alone" for i in range(n)]
+            + [f"B{i}_alone" for i in range(n)] + ["all_on"])
+    assert names == want
+    by = {v.name: v for v in vs}
+    assert not by["precharge"].evaluate and by["precharge"].out() == 0
+    for i in range(n):
+        assert by[f"leg{i}"].a == by[f"leg{i}"].b == tuple(int(k == i) for k in range(n))
+        assert by[f"leg{i}"].out() == 1
+        assert by[f"A{i}_alone"].out() == 0 and by[f"B{i}_alone"].out() == 0
+    assert by["all_off"].out() == 0 and by["all_on"].out() == 1
+
+
+def test_every_vector_is_one_cycle_with_inputs_changing_only_while_clk_is_low(spec):
+    vs = V.vector_set(spec)
+    sch = V.schedule(spec, vs)
+    T = V.PERIOD_NS
+    for p, edges in sch["pins"].items():
+        for t, _v in edges[1:]:
+            k = int(t // T)
+            assert k * T < t < k * T + T / 2, f"{p} changes at {t} ns, not in a precharge phase"
+    assert len(sch["samples"]) == 2 * len(vs)
+    for (t, _vn, ph), k in zip(sch["samples"], [i // 2 for i in range(2 * len(vs))]):
+        lo, hi = (k * T, k * T + T / 2) if ph == "pre" else (k * T + T / 2, (k + 1) * T)
+        assert lo < t < hi
+
+
+# ----------------------------------------------------------------------------- ngspice, both corners
+
+def test_the_vector_check_runs_on_the_extracted_column(runs, spec):
+    pex = build_root() / "pex" / f"{spec.name}.spice"
+    assert pex.exists(), f"{pex} missing (make pex): the vector check would run on the schematic"
+    assert all(r.netlist.startswith("extracted") for r in runs.values())
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ngspice_out_in_every_phase_is_the_function(runs, spec, corner):
+    r = runs[corner]
+    bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
+    assert not bad, f"{corner} ({r.netlist}): " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_sampled_out_lies_between_20_and_80_percent_of_vdd(runs, corner):
+    xs = [(v, p, volts) for v, p, x, volts in runs[corner].phases if x == "X"]
+    assert not xs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ngspice_equals_the_verilog_model_in_icarus(runs, spec, corner, tmp_path):
+    assert VERILOG.exists(), "verilog/drokeep.v missing (python -m drokeep.views.verilog writes it)"
+    ic = V.icarus_phases(spec, VERILOG, tmp_path / "icarus")
+    assert V.compare(ic, V.expected(V.vector_set(spec))) == []
+    bad = V.compare(runs[corner].values(), ic)
+    assert not bad, f"{corner}: ngspice against Icarus: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clk_to_out_for_one_leg_on_is_reported_and_agrees_with_the_liberty(runs, spec, corner):
+    """The vector run measures CLK 50 % rise to OUT 50 % rise (and fall) for each leg on alone, at the
+    spec's middle CLK slew and middle load; it agrees with the Liberty's middle table entry within 5 %
+    or 2 ps (whichever is larger) when the Liberty exists."""
+    r = runs[corner]
+    assert set(r.rise_ns) == {f"leg{i}" for i in range(spec.legs)} == set(r.fall_ns)
+    for d in (r.rise_ns, r.fall_ns):
+        assert all(0.005 < x < 1.0 for x in d.values()), d
+    print(f"\n{corner} ({r.netlist}, CLK slew {r.conditions['slew_ns']} ns, load {r.conditions['load_pf']} pF): "
+          + ", ".join(f"{k} rise {r.rise_ns[k] * 1e3:.1f} ps fall {r.fall_ns[k] * 1e3:.1f} ps" for k in sorted(r.rise_ns)))
+    lib = REPO / "lib" / f"{S.LIB_NAME[corner]}.lib"
+    assert lib.exists(), f"{lib} missing"
+    from drokeep.views import verilog as VV
+    co = VV.clk_to_out(VV.load_liberty(lib), spec.name)
+    for key, got in (("cell_rise", r.rise_ns), ("cell_fall", r.fall_ns)):
+        t = co[key]
+        assert float(t.index_1[len(t.index_1) // 2]) == pytest.approx(r.conditions["slew_ns"])
+        assert float(t.index_2[len(t.index_2) // 2]) == pytest.approx(r.conditions["load_pf"])
+        want = float(t.mid())
+        # leg 0 follows the precharge vector, in which leg 0 was already on: the state the Liberty bench starts from
+        x = got["leg0"]
+        assert abs(x - want) <= max(0.05 * want, 0.002), f"{corner} {key}: vectors {x:.4f} ns, Liberty {want:.4f} ns"
+
+
+# --------------------------------------------------------------------------------- the gates' limits
+
+@pytest.mark.parametrize("vdd", [1.20, 1.08])
+def test_logic_thresholds_are_20_and_80_percent_of_vdd_with_just_past_cases(vdd):
+    e = 1e-6
+    assert V.classify(0.0, vdd) == "0"
+    assert V.classify(0.2 * vdd - e, vdd) == "0"      # just inside, low
+    assert V.classify(0.2 * vdd + e, vdd) == "X"      # just past, above the low limit
+    assert V.classify(0.8 * vdd - e, vdd) == "X"      # just past, below the high limit
+    assert V.classify(0.8 * vdd + e, vdd) == "1"      # just inside, high
+    assert V.classify(vdd, vdd) == "1"
+    # relative, not absolute: 0.23 V is 0 at 1.2 V (19 %) but X for a 1.1 V rail (21 %)
+    assert V.classify(0.23, 1.2) == "0" and V.classify(0.23, 1.1) == "X"
+
+
+def test_the_phase_comparison_fails_on_one_flipped_phase_an_x_or_a_reordered_phase(spec):
+    want = V.expected(V.vector_set(spec))
+    assert V.compare(list(want), want) == []
+    flip = list(want)
+    v, p, x = flip[3]
+    flip[3] = (v, p, "0" if x == "1" else "1")
+    assert len(V.compare(flip, want)) == 1
+    xed = list(want)
+    xed[5] = (xed[5][0], xed[5][1], "X")
+    assert len(V.compare(xed, want)) == 1
+    assert V.compare(want[:-1], want)  # one phase missing
+    swapped = list(want)
+    swapped[0], swapped[1] = swapped[1], swapped[0]
+    assert V.compare(swapped, want)
+
+
+# ------------------------------------------------------------------------------------------ damage
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clk_and_a_data_input_swapped_on_dk_pd2_is_caught_by_the_vector_check(spec, corner):
+    net = V.damaged_netlist(spec, "pd2_clk_a0_swap")
+    r = V.simulate(spec, corner, net, tag="damage_pd2_clk_a0_swap")
+    bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
+    assert bad, "the vector check passed a dk_pd2 with CLK and A0 swapped"
+    # leg 0 of each dk_pd2 is now CLK AND B: B alone fires it
+    assert any(b.startswith("B0_alone eva") for b in bad), bad
+    cdl = (build_root() / "damage" / "dk_pd2_pd2_clk_a0_swap.cdl").read_text()
+    assert ".SUBCKT dk_pd2 DYN FOOT A0 CLK " in cdl
+    assert (REPO / "cdl" / "dk_pd2.cdl").read_text() != cdl
+
+
+@pytest.mark.parametrize("kind", ["keeper_gate_vdd", "keeper_gate_vss"])
+def test_a_cut_keeper_feedback_is_exercised_and_lvs_is_its_named_gate(spec, kind):
+    """The keeper gate taken off OUT (tied to VDD: never on; to VSS: always on).  The vector check runs
+    on it at typ; its verdict is written to build/damage/<kind>.txt.  Measured: neither tie changes an
+    OUT value in any phase (the keeper only fights leakage over long evaluations), so the vector check
+    does not see this damage and the LVS gate is the one that must."""
+    net = V.damaged_netlist(spec, kind)
+    assert "MKEEP DYN OUT" not in net and "XMKEEP DYN OUT" not in net
+    r = V.simulate(spec, "typ", net, tag=f"damage_{kind}")
+    bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
+    verdict = "seen" if bad else "not seen"
+    (build_root() / "damage" / f"{kind}.txt").write_text(
+        f"{kind}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
+        f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
+    print(f"\n{kind}: vector check {verdict}")
+    assert all(x != "X" for _v, _p, x, _ in r.phases)
+
+
+def test_a_verilog_model_that_ignores_the_precharge_is_caught_against_ngspice(runs, spec, tmp_path):
+    bad_model = tmp_path / "drokeep_bad.v"
+    text = VERILOG.read_text()
+    assert "if (CLK === 1'b0) fired = 1'b0;" in text
+    bad_model.write_text(text.replace("if (CLK === 1'b0) fired = 1'b0;", "if (CLK === 1'b0) fired = f;"))
+    ic = V.icarus_phases(spec, bad_model, tmp_path / "icarus")
+    assert V.compare(runs["typ"].values(), ic), "ngspice and a model giving OUT = 1 in precharge agreed"

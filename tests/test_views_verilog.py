@@ -1,0 +1,245 @@
+"""verilog/drokeep.v: the behavioural model of the column and its specify block.
+
+Precharge gives 0; evaluation gives the OR of the AND legs.  The specify block's CLK->OUT rise/fall
+delays and the $setup/$hold limits of every A/B to CLK equal the typ Liberty's, read by a separate
+parser here: each (min:typ:max) is the table's smallest entry, its middle entry and its largest entry.
+"""
+import re
+import subprocess
+
+import pytest
+
+from drokeep import kit
+from drokeep import netlist as NL
+from drokeep import spec as S
+from drokeep.views import verilog as VV
+from function_util import REPO
+
+VERILOG = REPO / "verilog" / "drokeep.v"
+TYP_LIB = REPO / "lib" / f"{S.LIB_NAME['typ']}.lib"
+TOL_NS = 1e-6      # the model copies the Liberty's digits: anything past rounding is a difference
+
+
+# ------------------------------------------------------------- an independent reading of both files
+
+def _blocks(text, head):
+    """(header args, body) of every `head (args) { ... }` block in text, braces matched."""
+    out = []
+    for m in re.finditer(r"\b" + head + r"\s*\(([^)]*)\)\s*\{", text):
+        depth, i = 1, m.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[i], 0)
+            i += 1
+        out.append((m.group(1).strip().strip('"'), text[m.end():i - 1]))
+    return out
+
+
+def _outer(body):
+    """body with every nested {...} block blanked, so attributes of this level only remain."""
+    out, depth = [], 0
+    for ch in body:
+        if ch == "{":
+            depth += 1
+        if depth == 0:
+            out.append(ch)
+        if ch == "}":
+            depth -= 1
+    return "".join(out)
+
+
+def _values(block):
+    m = re.search(r"values\s*\((.*?)\)\s*;", block, re.S)
+    nums = re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", m.group(1).replace("\\", " "))
+    rows = [r for r in re.findall(r'"([^"]*)"', m.group(1))]
+    grid = [[float(x) for x in r.split(",")] for r in rows]
+    assert sum(len(r) for r in grid) == len(nums)
+    return grid
+
+
+def lib_tables(text, cell):
+    """{(pin, related, timing_type, table kind): grid} of one cell, by brace matching and regexes."""
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    assert re.search(r'time_unit\s*:\s*"1ns"\s*;', text), "the Liberty's time unit is not 1ns"
+    cells = [b for n, b in _blocks(text, "cell") if n == cell]
+    assert len(cells) == 1
+    out = {}
+    for pin, pb in _blocks(cells[0], "pin"):
+        for _n, tb in _blocks(pb, "timing"):
+            top = _outer(tb)
+            rel = re.search(r'related_pin\s*:\s*"?(\w+)"?\s*;', top).group(1)
+            tt = re.search(r"timing_type\s*:\s*(\w+)\s*;", top)
+            tt = tt.group(1) if tt else "combinational"
+            for kind in ("cell_rise", "cell_fall", "rise_constraint", "fall_constraint"):
+                for _t, vb in _blocks(tb, kind):
+                    out[(pin, rel, tt, kind)] = _values(vb)
+    return out
+
+
+def mtm(grid):
+    flat = [x for r in grid for x in r]
+    return (min(flat), grid[len(grid) // 2][len(grid[0]) // 2], max(flat))
+
+
+def verilog_specify(text):
+    """{'rise': (min, typ, max), 'fall': ..., ('setup'|'hold', pin, 'posedge'|'negedge', clk edge): ...}"""
+    spec_b = re.search(r"specify(.*?)endspecify", text, re.S).group(1)
+    tri = r"([-\d.eE+]+):([-\d.eE+]+):([-\d.eE+]+)"
+    m = re.search(r"\(CLK => OUT\) = \(" + tri + r", " + tri + r"\);", spec_b)
+    out = {"rise": tuple(float(x) for x in m.groups()[:3]), "fall": tuple(float(x) for x in m.groups()[3:])}
+    for m in re.finditer(r"\$setup\((posedge|negedge) (\w+), (posedge|negedge) CLK, " + tri + r"\);", spec_b):
+        out[("setup", m.group(2), m.group(1), m.group(3))] = tuple(float(x) for x in m.groups()[3:])
+    for m in re.finditer(r"\$hold\((posedge|negedge) CLK, (posedge|negedge) (\w+), " + tri + r"\);", spec_b):
+        out[("hold", m.group(3), m.group(2), m.group(1))] = tuple(float(x) for x in m.groups()[3:])
+    return out
+
+
+def same(a, b, tol=TOL_NS):
+    """The gate: two (min, typ, max) triples equal within tol, element by element."""
+    return len(a) == len(b) == 3 and all(abs(x - y) <= tol for x, y in zip(a, b))
+
+
+def expected_from_lib(spec, lib_text):
+    t = lib_tables(lib_text, spec.name)
+    want = {}
+    for (pin, rel, tt, kind), g in t.items():
+        if pin == "OUT" and rel == "CLK" and kind in ("cell_rise", "cell_fall"):
+            assert kind.split("_")[1] not in want, f"two {kind} tables on OUT"
+            want[kind.split("_")[1]] = mtm(g)
+        if pin[0] in "AB" and rel == "CLK" and kind.endswith("_constraint"):
+            chk, ck = tt.split("_")
+            edge = "posedge" if kind.startswith("rise") else "negedge"
+            want[(chk, pin, edge, "posedge" if ck == "rising" else "negedge")] = mtm(g)
+    return want
+
+
+@pytest.fixture(scope="module")
+def lib_text():
+    assert TYP_LIB.exists(), f"{TYP_LIB} missing (python -m drokeep lib writes it)"
+    return TYP_LIB.read_text()
+
+
+# ------------------------------------------------------------------------------------------ tests
+
+def test_the_committed_model_is_what_the_typ_liberty_gives(spec):
+    assert VERILOG.exists()
+    assert VERILOG.read_text() == VV.render(spec, TYP_LIB)
+
+
+def test_the_specify_delays_and_checks_equal_the_typ_liberty(spec, lib_text):
+    want = expected_from_lib(spec, lib_text)
+    got = verilog_specify(VERILOG.read_text())
+    assert set(want) == set(got), sorted(set(want) ^ set(got), key=str)
+    data = [p for p in NL.column_pins(spec) if p[0] in "AB"]
+    assert {k[1] for k in got if isinstance(k, tuple)} == set(data), "a data pin without setup/hold"
+    for k in want:
+        assert same(got[k], want[k]), f"{k}: Verilog {got[k]} against Liberty {want[k]}"
+
+
+def test_the_equality_gate_has_just_past_cases_on_each_side(spec, lib_text):
+    want = expected_from_lib(spec, lib_text)
+    r = want["rise"]
+    assert same(r, r)
+    for i in range(3):
+        for d, ok in ((0.5 * TOL_NS, True), (2 * TOL_NS, False), (-0.5 * TOL_NS, True), (-2 * TOL_NS, False)):
+            x = list(r)
+            x[i] += d
+            assert same(tuple(x), r) is ok, (i, d)
+    assert not same((r[0] / 2, r[1] / 2, r[2] / 2), r)              # halved (relative)
+    assert not same((r[2], r[1], r[0]), r) or r[0] == r[2]            # min for max
+    assert not same(want["fall"], r)                                  # swapped edge
+
+
+def _icarus(tmp_path, tb, model=VERILOG):
+    iv, vvp = kit.tool("iverilog"), kit.tool("vvp")
+    (tmp_path / "tb.v").write_text(tb)
+    c = subprocess.run([iv, "-gspecify", "-Ttyp", "-o", str(tmp_path / "tb.vvp"), str(tmp_path / "tb.v"),
+                        str(model)], capture_output=True, text=True)
+    msgs = [ln for ln in c.stderr.splitlines() if "Timing checks are not supported" not in ln and ln.strip()]
+    assert c.returncode == 0 and not msgs, c.stderr
+    r = subprocess.run([vvp, "-n", str(tmp_path / "tb.vvp")], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return r.stdout
+
+
+def _tb_head(spec):
+    ins = [p for p in NL.column_pins(spec) if p[0] in "AB"]
+    return (["`timescale 1ns/1ps", "module tb;", f"  reg CLK, {', '.join(ins)};", "  wire OUT;",
+             f"  {spec.name} dut (.OUT(OUT), .CLK(CLK), " + ", ".join(f".{p}({p})" for p in ins) + ");"],
+            ins)
+
+
+def test_precharge_gives_0_and_evaluation_the_or_of_the_and_legs_for_every_input_combination(spec, tmp_path):
+    L, ins = _tb_head(spec)
+    n = spec.legs
+    L += ["  integer k, i; reg f;", "  initial begin", "    CLK = 0;", f"    for (k = 0; k < {1 << (2 * n)}; k = k + 1) begin",
+          f"      {{{', '.join(reversed(ins))}}} = k;", "      #1;",
+          '      $display("P %0d %b", k, OUT);',
+          "      CLK = 1; #2;",
+          '      $display("E %0d %b", k, OUT);',
+          "      CLK = 0; #1;", "    end", "    $finish;", "  end", "endmodule"]
+    out = _icarus(tmp_path, "\n".join(L) + "\n")
+    seen = 0
+    for m in re.finditer(r"^([PE]) (\d+) (\S+)$", out, re.M):
+        ph, k, v = m.group(1), int(m.group(2)), m.group(3)
+        bits = dict(zip(ins, [(k >> j) & 1 for j in range(2 * n)]))
+        f = int(any(bits[f"A{i}"] and bits[f"B{i}"] for i in range(n)))
+        assert v == ("0" if ph == "P" else str(f)), (ph, k, v)
+        seen += 1
+    assert seen == 2 << (2 * n)
+
+
+def test_once_risen_out_holds_1_until_clk_falls_and_an_unknown_clk_gives_x(spec, tmp_path):
+    L, ins = _tb_head(spec)
+    L += ["  initial begin", "    CLK = 0; " + " ".join(f"{p} = 0;" for p in ins),
+          "    A0 = 1; B0 = 1; #1 CLK = 1; #1;",
+          '    $display("fired %b", OUT);',
+          "    A0 = 0; #1;",
+          '    $display("held %b", OUT);',
+          "    CLK = 0; #1;",
+          '    $display("pre %b", OUT);',
+          "    A0 = 1; CLK = 1'bx; #1;",
+          '    $display("xclk %b", OUT);',
+          "    $finish;", "  end", "endmodule"]
+    out = _icarus(tmp_path, "\n".join(L) + "\n")
+    got = dict(re.findall(r"^(\w+) (\S+)$", out, re.M))
+    assert got == {"fired": "1", "held": "1", "pre": "0", "xclk": "x"}, got
+
+
+def test_icarus_applies_the_typ_clk_to_out_delays(spec, lib_text, tmp_path):
+    want = expected_from_lib(spec, lib_text)
+    L, ins = _tb_head(spec)
+    L += ["  realtime tc, tr, tf;",
+          "  always @(posedge OUT) tr = $realtime;",
+          "  always @(negedge OUT) tf = $realtime;",
+          "  initial begin", "    CLK = 0; " + " ".join(f"{p} = 0;" for p in ins), "    A0 = 1; B0 = 1;",
+          "    #1 CLK = 1; tc = $realtime; #3;",
+          '    $display("rise %.4f", tr - tc);',
+          "    CLK = 0; tc = $realtime; #3;",
+          '    $display("fall %.4f", tf - tc);',
+          "    $finish;", "  end", "endmodule"]
+    out = _icarus(tmp_path, "\n".join(L) + "\n")
+    got = {k: float(v) for k, v in re.findall(r"^(rise|fall) (\S+)$", out, re.M)}
+    for e in ("rise", "fall"):
+        assert abs(got[e] - want[e][1]) <= 0.0011, f"{e}: Icarus {got[e]} ns, typ {want[e][1]} ns"
+
+
+def test_the_file_is_deterministic_and_written_only_on_change(spec, tmp_path):
+    dest = tmp_path / "drokeep.v"
+    VV.write(spec, lib_dir=TYP_LIB.parent, dest=dest)
+    t0 = dest.stat().st_mtime_ns
+    text = dest.read_text()
+    VV.write(spec, lib_dir=TYP_LIB.parent, dest=dest)
+    assert dest.stat().st_mtime_ns == t0
+    assert text == VERILOG.read_text()
+    assert not re.search(r"\b20\d\d-\d\d-\d\d\b|/work/|/tmp/", text)
+
+
+def test_the_liberty_reader_refuses_a_missing_semicolon_and_unbalanced_braces():
+    good = 'library (x) {\n  time_unit : "1ns";\n  cell (c) {\n    area : 1;\n  }\n}\n'
+    VV.parse_liberty(good)
+    with pytest.raises(VV.LibertyError):
+        VV.parse_liberty(good.replace("area : 1;", "area : 1"))
+    with pytest.raises(VV.LibertyError):
+        VV.parse_liberty(good.rstrip().rstrip("}"))
+    with pytest.raises(VV.LibertyError):
+        VV.parse_liberty(good + "}\n")
