@@ -930,6 +930,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         spec = S.load(a.spec)
+        kit.root()          # before anything is written (the lock file too)
         if a.stage_only:
             with lock(a.out):
                 st = stage(load_block(a.block), spec, a.out)

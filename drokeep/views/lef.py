@@ -424,6 +424,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         sp = S.load(a.spec)
+        from .. import kit
+        kit.root()          # a LEF of cells drawn for a kit that is not here says nokit
         names = [c for c, _ in cells(sp)]
         if not a.check:
             changed = write_if_changed(a.out, generate(sp, a.gds))

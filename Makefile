@@ -1,0 +1,145 @@
+# Drokeep.  `make` builds the default column with every view and prints its figures; `make test` runs
+# every check.  Both set up the Python venv first.  Steps run in parallel where they do not share a run
+# folder (one folder per step, cell and corner under build/); JOBS cores in all (default: nproc).
+SHELL := /bin/bash
+.DEFAULT_GOAL := all
+.DELETE_ON_ERROR:
+
+NPROC := $(shell nproc)
+JOBS ?= $(NPROC)
+MAKEFLAGS += -j$(JOBS) --no-print-directory
+# the two corners share the cores; ORFS takes all of them (it runs alone)
+CORNER_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) / 2 : 1 )))
+# test files run side by side (pytest-xdist, one file per worker)
+TEST_JOBS ?= $(JOBS)
+TESTS ?= tests
+
+SPEC ?= specs/col4_conv.yaml
+BUILD ?= build
+VENV ?= .venv
+SYSPY ?= python3
+PY := $(VENV)/bin/python
+# pinned Python packages (the EDA tools and the kit are taken from the machine, see README.md)
+PINS := gdstk==1.0.2 klayout==0.30.12 numpy==2.4.6 PyYAML==6.0.5 pytest==9.2.0 pytest-xdist==3.8.0
+
+# every ngspice run: the SG13G2 models, one thread; Yosys's abc hangs with a long TMPDIR
+export PDK := ihp-sg13g2
+export OMP_NUM_THREADS := 1
+export TMPDIR := /tmp
+export DROKEEP_BUILD := $(abspath $(BUILD))
+
+DK := $(PY) -m drokeep --spec $(SPEC) --out $(BUILD)
+ST := $(BUILD)/stamp
+CORNERS := typ slow
+
+CORE_SRC := $(wildcard drokeep/__init__.py drokeep/rules.py drokeep/kit.py drokeep/spec.py \
+              drokeep/template.py drokeep/netlist.py cdl/*.cdl) $(SPEC)
+LAYOUT_SRC := $(wildcard drokeep/layout/*.py)
+CHAR_SRC := $(wildcard drokeep/char/*.py)
+VIEWS_SRC := $(wildcard drokeep/views/*.py)
+FLOW_SRC := $(wildcard drokeep/flow/*.py drokeep/flow/*/* )
+
+.PHONY: all test setup build drc lvs pex vectors lib views block xor figures pytest clean help
+
+## all: build the column, sign it off, characterise it, write every view, route the block, print figures
+all: views block xor drc lvs vectors
+	@$(MAKE) figures
+
+## test: build what the tests need, then run every test (pytest)
+# (never the committed views: the tests compare them with freshly regenerated ones)
+test: build pex
+	@$(MAKE) pytest
+
+# exit 5 (no test collected) is a failure like any other
+pytest: | setup
+	@rc=0; $(PY) -m pytest $(TESTS) -q -p no:cacheprovider --durations=20 \
+	  $(if $(filter-out 0 1,$(TEST_JOBS)),-n $(TEST_JOBS) --dist loadfile) $(PYTEST_ARGS) || rc=$$?; \
+	if [ $$rc = 5 ]; then echo "pytest: no test ran (exit 5): failing"; fi; exit $$rc
+
+## setup: the venv with the pinned packages (reinstalls only when the pins change)
+setup: $(VENV)/pins.txt
+
+$(VENV)/pins.txt: FORCE
+	@test -x $(PY) || $(SYSPY) -m venv $(VENV)
+	@echo '$(PINS)' | cmp -s - $@ || { $(PY) -m pip install -q --disable-pip-version-check $(PINS) \
+	  && echo '$(PINS)' > $@ && echo "setup: $(VENV) with $(PINS)"; }
+
+FORCE:
+
+# cell names come from the spec (slices bottom to top, then the column)
+ifeq ($(filter clean help setup,$(MAKECMDGOALS)),)
+-include $(BUILD)/cells.mk
+endif
+$(BUILD)/cells.mk: $(SPEC) $(CORE_SRC) | $(VENV)/pins.txt
+	@mkdir -p $(@D)
+	@$(PY) -c 'from drokeep import spec, netlist; s = spec.load("$(SPEC)"); \
+	  print("CELLS :=", *netlist.slice_names(s), s.name); print("COLUMN :=", s.name)' > $@
+
+## build: GDS of every slice, the column and its abutment array (build/gds), their CDLs (build/cdl)
+build: $(ST)/build
+$(ST)/build: $(CORE_SRC) $(LAYOUT_SRC) | $(VENV)/pins.txt
+	$(DK) build
+	@mkdir -p $(@D) && touch $@
+
+## drc: kit DRC of every cell (deep), the column flat, the abutment array deep and flat
+drc: $(foreach c,$(CELLS) $(COLUMN)_abut,$(ST)/drc-$(c)) $(foreach c,$(COLUMN) $(COLUMN)_abut,$(ST)/drcflat-$(c))
+$(ST)/drc-%: $(ST)/build drokeep/signoff/drc.py
+	$(DK) drc --cell $* --jobs 1
+	@touch $@
+$(ST)/drcflat-%: $(ST)/build drokeep/signoff/drc.py
+	$(DK) drc --cell $* --flat --jobs 1
+	@touch $@
+
+## lvs: kit LVS of every cell against its hand CDL
+lvs: $(foreach c,$(CELLS),$(ST)/lvs-$(c))
+$(ST)/lvs-%: $(ST)/build drokeep/signoff/lvs.py
+	$(DK) lvs --cell $*
+	@touch $@
+
+## pex: the column's extracted netlist (build/pex)
+pex: $(ST)/pex
+$(ST)/pex: $(ST)/build $(wildcard drokeep/signoff/pex.py)
+	$(DK) pex
+	@touch $@
+
+## vectors: the vector set in ngspice at each corner against the expected OUT
+vectors: $(foreach c,$(CORNERS),$(ST)/vectors-$(c))
+$(ST)/vectors-%: $(ST)/pex $(CHAR_SRC)
+	$(DK) vectors --corner $*
+	@touch $@
+
+## lib: the Liberty file of each corner (lib/)
+lib: $(foreach c,$(CORNERS),$(ST)/lib-$(c))
+$(ST)/lib-%: $(ST)/pex $(CHAR_SRC)
+	$(DK) lib --corner $* --jobs $(CORNER_JOBS)
+	@touch $@
+
+## views: LEF, Verilog and the datasheet (lef/, verilog/, doc/), written only on change
+views: $(ST)/views
+$(ST)/views: $(ST)/build $(foreach c,$(CORNERS),$(ST)/lib-$(c)) $(VIEWS_SRC)
+	$(DK) views
+	@touch $@
+
+## block: the ORFS block with the column beside kit flip-flops and a latch (build/block)
+block: $(ST)/block
+# after the column's own DRC and LVS: the block routes a signed-off macro, and ORFS gets the cores alone
+$(ST)/block: $(ST)/views $(FLOW_SRC) | drc lvs
+	$(DK) block --jobs $(JOBS)
+	@touch $@
+
+## xor: no cell of ours equals a kit cell (Activ/GatPoly/Metal1 XOR)
+xor: $(ST)/xor
+$(ST)/xor: $(ST)/build drokeep/signoff/xor.py
+	$(DK) xor
+	@touch $@
+
+## figures: print the column's figures from what the steps left
+figures: | setup
+	@$(DK) figures
+
+## clean: remove build/ (the venv stays)
+clean:
+	rm -rf $(BUILD)
+
+help:
+	@grep -E '^## ' Makefile | sed 's/^## /make /'

@@ -1,0 +1,292 @@
+"""python -m drokeep <command>: one thin entry point over the project's steps.
+
+Every command first validates the slice spec (a bad one: one line naming the field, exit 2, nothing
+written) and the kit (none or an unknown one: 'nokit: ...', exit 3).  Each step's module is imported
+only when its command runs, so a step whose module is missing stops only that command (exit 4).
+
+Exit codes: 0 done and every gate passed; 1 a gate failed (DRC errors, LVS mismatch, a vector
+mismatch, a cell equal to a kit cell); 2 bad spec or arguments; 3 nokit; 4 a step could not run (its
+module or its inputs are missing, or a tool gave no verdict).
+
+Outputs go under the build root (--out, default $DROKEEP_BUILD or build/ in the repository), one run
+folder per step and cell: gds/, cdl/, drc/<cell>[_flat]/, lvs/<cell>/, pex/, vectors/, lib/, views/,
+block/, xor/.
+"""
+import argparse
+import importlib
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+STEPS = ("build", "drc", "lvs", "pex", "vectors", "lib", "views", "block", "xor", "figures")
+COMMANDS = STEPS + ("all",)
+
+
+class StepError(RuntimeError):
+    """A step could not run to a verdict (exit 4)."""
+
+
+def build_root() -> Path:
+    env = os.environ.get("DROKEEP_BUILD")
+    return Path(env) if env else REPO / "build"
+
+
+def _module(name: str):
+    """Import one step's module when its command runs; a missing one names its owner's file."""
+    try:
+        return importlib.import_module(name)
+    except ModuleNotFoundError as e:
+        if e.name and (e.name == name or name.startswith(e.name + ".")):
+            raise StepError(f"missing module {name} ({name.replace('.', '/')}.py not written yet)")
+        raise
+
+
+def _need(path: Path, what: str) -> Path:
+    if not path.exists():
+        raise StepError(f"no {what} at {path} (run the step that makes it first)")
+    return path
+
+
+def _say(msg: str):
+    print(msg, flush=True)
+
+
+# ------------------------------------------------------------------------------------------- steps
+
+def cell_names(spec) -> list[str]:
+    """Slices bottom to top, then the column."""
+    from . import netlist
+    return netlist.slice_names(spec) + [spec.name]
+
+
+def array_name(spec) -> str:
+    return f"{spec.name}_abut"
+
+
+def do_build(spec, out: Path, a) -> int:
+    """Slices and column (gds/), their CDLs (cdl/), and the abutment array DRC signs off (gds/)."""
+    column = _module("drokeep.layout.column")
+    arrays = _module("drokeep.layout.arrays")
+    from . import netlist
+    gds = column.build(spec, out)
+    cdl = netlist.write_cdls(spec, out)
+    arr = arrays.abutment(gds[spec.name], spec.name, out / "gds" / f"{array_name(spec)}.gds")
+    for n, p in list(gds.items()) + list(cdl.items()) + [(array_name(spec), arr)]:
+        _say(f"build: {n}: {p}")
+    return 0
+
+
+def do_drc(spec, out: Path, a) -> int:
+    """Each cell deep, and the abutment array deep and flat (deep mode misses some array faults);
+    --cell X --flat for one run."""
+    drc = _module("drokeep.signoff.drc")
+    runs = [(c, a.flat) for c in a.cell] if a.cell else \
+        [(c, False) for c in cell_names(spec)] + [(array_name(spec), False), (array_name(spec), True)]
+    rc = 0
+    for cell, flat in runs:
+        gds = _need(out / "gds" / f"{cell}.gds", "GDS")
+        run_dir = out / "drc" / f"{cell}{'_flat' if flat else ''}"
+        try:
+            res = drc.run(gds, cell, run_dir, flat=flat, threads=a.jobs)
+        except drc.DrcError as e:
+            raise StepError(f"DRC {cell}: {e}")
+        _say(res.verdict())
+        rc |= 0 if res.ok else 1
+    return rc
+
+
+def do_lvs(spec, out: Path, a) -> int:
+    lvs = _module("drokeep.signoff.lvs")
+    rc = 0
+    for cell in a.cell or cell_names(spec):
+        gds = _need(out / "gds" / f"{cell}.gds", "GDS")
+        cdl = _need(out / "cdl" / f"{cell}.cdl", "CDL")
+        res = lvs.run(gds, cdl, cell, out / "lvs" / cell)
+        _say(f"LVS {cell}: {'MATCH' if res.match else 'FAIL'} ({res.reason}) {res.log}")
+        rc |= 0 if res.match else 1
+    return rc
+
+
+def do_pex(spec, out: Path, a) -> int:
+    """The column, flattened and extracted by Magic (C only): pex/<column>.spice, pins in the
+    schematic's order."""
+    pex = _module("drokeep.signoff.pex")
+    from . import netlist
+    gds = _need(out / "gds" / f"{spec.name}.gds", "GDS")
+    path = pex.extract(gds, spec.name, netlist.column_pins(spec), out / "pex" / f"{spec.name}.spice",
+                       out / "pex" / f"run_{spec.name}")
+    _say(f"pex: {spec.name}: {path}")
+    return 0
+
+
+def do_vectors(spec, out: Path, a) -> int:
+    vectors = _module("drokeep.char.vectors")
+    args = ["--spec", str(spec.source)]
+    for c in a.corner or []:
+        args += ["--corner", c]
+    return 1 if vectors.main(args) else 0
+
+
+def do_lib(spec, out: Path, a) -> int:
+    """The committed Liberty of each corner (lib/), from ngspice runs on the extracted column, by the
+    char worker's own entry point (rewritten only on change)."""
+    from . import spec as S
+    _module("drokeep.char.liberty")
+    net = _need(out / "pex" / f"{spec.name}.spice", "extracted column (python -m drokeep pex)")
+    rc = 0
+    for corner in a.corner or list(S.CORNERS):
+        cmd = [sys.executable, "-m", "drokeep.char.liberty", "--spec", str(spec.source), "--corner", corner,
+               "--netlist", str(net), "--out", str(REPO / "lib"), "--run", str(out / "char" / corner),
+               "--jobs", str(a.jobs)]
+        _say("lib: " + " ".join(cmd[1:]))
+        r = subprocess.run(cmd, cwd=REPO)
+        if r.returncode:
+            _say(f"lib: {corner}: exit {r.returncode}")
+            rc = 1
+    return rc
+
+
+def do_views(spec, out: Path, a) -> int:
+    """The committed views, rewritten only when their text changes: lef/, verilog/, doc/."""
+    lef = _module("drokeep.views.lef")
+    verilog = _module("drokeep.views.verilog")
+    datasheet = _module("drokeep.views.datasheet")
+    gds = out / "gds"
+    _need(gds / f"{spec.name}.gds", "GDS")
+    # the build copy (the block reads it) and the committed one
+    _say(f"views: {lef.write(spec, out)}")
+    _say(f"views: {lef.write(spec, out, lef.LEF_PATH)}")
+    bad = lef.check(lef.LEF_PATH.read_text(), gds, [c for c, _ in lef.cells(spec)])
+    for b in bad:
+        _say(f"views: LEF: {b}")
+    try:
+        _say(f"views: {verilog.write(spec)}")
+    except FileNotFoundError as e:
+        raise StepError(str(e))
+    _say(f"views: {datasheet.write(spec, out)}")
+    return 1 if bad else 0
+
+
+def do_block(spec, out: Path, a) -> int:
+    block = _module("drokeep.flow.block")
+    res = block.run(spec, out, jobs=a.jobs)
+    _say(res.verdict())
+    return 0 if res.ok else 1
+
+
+def do_xor(spec, out: Path, a) -> int:
+    xor = _module("drokeep.signoff.xor")
+    try:
+        files = xor.cell_files(spec, out / "gds")
+    except FileNotFoundError as e:
+        raise StepError(str(e))
+    results = xor.run(files, out / "xor")
+    _say(xor.report(results).rstrip())
+    return 1 if any(r.equal for r in results) else 0
+
+
+def _flat(prefix: str, v):
+    if isinstance(v, dict):
+        for k, x in v.items():
+            yield from _flat(f"{prefix}.{k}" if prefix else str(k), x)
+    else:
+        yield prefix, v
+
+
+def verdicts(spec, out: Path) -> list[str]:
+    """What the DRC, LVS and XOR runs under out/ concluded (from their reports, not re-run)."""
+    lines = []
+    drc_root = out / "drc"
+    if drc_root.is_dir():
+        drc = _module("drokeep.signoff.drc")
+        for d in sorted(p for p in drc_root.iterdir() if p.is_dir()):
+            dbs = sorted(d.glob("*.lyrdb"))
+            n = sum(len(drc.parse_lyrdb(f)) for f in dbs)
+            lines.append(f"DRC {d.name}: " + ("no report" if not dbs else "clean" if n == 0 else f"{n} errors"))
+    for cell in cell_names(spec):
+        log = out / "lvs" / cell / f"{cell}.log"
+        if log.is_file():
+            t = log.read_text(errors="replace")
+            ok = "Congratulations! Netlists match." in t
+            lines.append(f"LVS {cell}: {'match' if ok else 'MISMATCH'}")
+    rep = out / "xor" / "report.txt"
+    if rep.is_file():
+        lines.append("XOR: " + rep.read_text().strip().splitlines()[-1])
+    return lines
+
+
+def do_figures(spec, out: Path, a) -> int:
+    datasheet = _module("drokeep.views.datasheet")
+    try:
+        fig = datasheet.figures(spec, out)
+    except FileNotFoundError as e:
+        raise StepError(str(e))
+    _say(f"figures of {spec.name} ({spec.source})")
+    for k, v in _flat("", fig):
+        _say(f"  {k}: {v:.6g}" if isinstance(v, float) else f"  {k}: {v}")
+    for ln in verdicts(spec, out):
+        _say(f"  {ln}")
+    return 0
+
+
+def do_all(spec, out: Path, a) -> int:
+    rc = 0
+    for step in STEPS:
+        _say(f"== {step}")
+        rc |= DO[step](spec, out, a)
+    return rc
+
+
+DO = {s: globals()[f"do_{s}"] for s in COMMANDS}
+
+
+# --------------------------------------------------------------------------------------------- main
+
+def parser() -> argparse.ArgumentParser:
+    from . import spec as S
+    ap = argparse.ArgumentParser(prog="python -m drokeep", description=__doc__.split("\n")[0],
+                                 formatter_class=argparse.RawDescriptionHelpFormatter,
+                                 epilog="commands: " + ", ".join(COMMANDS))
+    ap.add_argument("command", choices=COMMANDS)
+    ap.add_argument("--spec", default=str(S.DEFAULT), help="slice spec (default specs/col4_conv.yaml)")
+    ap.add_argument("--out", help="build root (default $DROKEEP_BUILD or build/)")
+    ap.add_argument("--jobs", type=int, default=1, help="cores this step may use (default 1)")
+    ap.add_argument("--cell", action="append", help="drc/lvs: only this cell (repeatable)")
+    ap.add_argument("--flat", action="store_true", help="drc: --run_mode=flat")
+    ap.add_argument("--corner", action="append", choices=sorted(S.CORNERS),
+                    help="vectors/lib: only this corner (repeatable)")
+    return ap
+
+
+def main(argv=None) -> int:
+    from . import kit
+    from . import spec as S
+    a = parser().parse_args(argv)
+    if a.jobs < 1:
+        print("--jobs must be 1 or more", file=sys.stderr)
+        return 2
+    # nothing is written before both checks pass
+    try:
+        spec = S.load(a.spec)
+    except S.SpecError as e:
+        print(f"spec {a.spec}: {e}", file=sys.stderr)
+        return 2
+    try:
+        kit.root()
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 3
+    out = Path(a.out) if a.out else build_root()
+    try:
+        return DO[a.command](spec, out.resolve(), a)
+    except kit.NoKit as e:
+        print(e, file=sys.stderr)
+        return 3
+    except S.SpecError as e:          # a second spec a step reads (the block spec)
+        print(f"{a.command}: {e}", file=sys.stderr)
+        return 2
+    except (StepError, FileNotFoundError) as e:
+        print(f"{a.command}: {e}", file=sys.stderr)
+        return 4

@@ -1,0 +1,64 @@
+"""Shared fixtures: the repository root, the build root, the default spec, the project's Python."""
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parent.parent
+if str(REPO) not in sys.path:
+    sys.path.insert(0, str(REPO))
+
+
+def build_root_path() -> Path:
+    """build/ under the repository, or $DROKEEP_BUILD (the CLI's default too)."""
+    env = os.environ.get("DROKEEP_BUILD")
+    return Path(env) if env else REPO / "build"
+
+
+@pytest.fixture(scope="session")
+def repo_root() -> Path:
+    return REPO
+
+
+@pytest.fixture(scope="session")
+def build_root() -> Path:
+    p = build_root_path()
+    p.mkdir(parents=True, exist_ok=True)
+    return p
+
+
+@pytest.fixture(scope="session")
+def spec_path() -> Path:
+    from drokeep import spec
+    return spec.DEFAULT
+
+
+@pytest.fixture(scope="session")
+def spec(spec_path):
+    from drokeep import spec as S
+    return S.load(spec_path)
+
+
+@pytest.fixture(scope="session")
+def python() -> str:
+    """The interpreter running the tests (the project's venv under make test)."""
+    return sys.executable
+
+
+@pytest.fixture(scope="session")
+def built_gds(build_root) -> Path:
+    """build/gds with the default column's GDS; `make test` builds it before pytest, a bare pytest
+    run builds it here (under a lock, so parallel test workers build it once)."""
+    import fcntl
+    import subprocess
+    gds = build_root / "gds"
+    with open(build_root / ".build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not list(gds.glob("*.gds")):
+            r = subprocess.run([sys.executable, "-m", "drokeep", "build", "--out", str(build_root)],
+                               cwd=REPO, capture_output=True, text=True)
+            assert r.returncode == 0, f"python -m drokeep build failed:\n{r.stdout}{r.stderr}"
+    files = sorted(gds.glob("*.gds"))
+    assert files, f"no GDS in {gds}"
+    return gds

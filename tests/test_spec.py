@@ -1,0 +1,156 @@
+"""A bad slice spec gives one clear error naming the field, a non-zero exit, and writes nothing; the
+good spec loads, and the values exactly at each limit load too.
+
+The bad specs are in tests/cases/bad_specs/, each naming its field on its first line ('# field: X').
+The boundary cases are written at test time from the default spec, so they track it."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import yaml
+
+from drokeep import spec as S
+from drokeep import template as T
+
+CASES = Path(__file__).resolve().parent / "cases" / "bad_specs"
+BAD = sorted(CASES.glob("*.yaml"))
+GRID = 0.005   # um, one manufacturing grid step
+VSTEP = 0.001  # V, one step past a voltage limit
+
+
+def field_of(case: Path) -> str:
+    m = re.match(r"# field: (\S+)", case.read_text())
+    assert m, f"{case.name}: first line must be '# field: NAME'"
+    return m.group(1)
+
+
+def cli(repo_root, *args):
+    return subprocess.run([sys.executable, "-m", "drokeep", *args], cwd=repo_root, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+def write_spec(tmp_path, data, name="case.yaml") -> Path:
+    p = tmp_path / name
+    p.write_text(yaml.safe_dump(data, sort_keys=False))
+    return p
+
+
+@pytest.fixture
+def good(spec_path):
+    return yaml.safe_load(Path(spec_path).read_text())
+
+
+def test_every_kind_of_bad_spec_has_a_case():
+    kinds = {c.stem for c in BAD}
+    for need in ("keeper_unknown", "legs_6", "width_under_min", "vbias_over_vdd", "vbias_negative",
+                 "missing_vbias", "width_over_max", "offgrid_width"):
+        assert need in kinds
+
+
+def test_the_good_spec_loads(spec):
+    assert spec.legs in S.LEGS and spec.keeper in S.KEEPERS
+    assert 0 <= spec.vbias <= spec.vdd
+
+
+@pytest.mark.parametrize("case", BAD, ids=[c.stem for c in BAD])
+def test_a_bad_spec_is_refused_naming_its_field(case):
+    with pytest.raises(S.SpecError) as e:
+        S.load(case)
+    assert e.value.field == field_of(case)
+    assert f"'{field_of(case)}'" in str(e.value)
+
+
+@pytest.mark.parametrize("case", BAD, ids=[c.stem for c in BAD])
+def test_build_with_a_bad_spec_exits_non_zero_with_one_line_and_writes_nothing(case, repo_root,
+                                                                               tmp_path):
+    out = tmp_path / "D"
+    out.mkdir()
+    r = cli(repo_root, "build", "--spec", str(case), "--out", str(out))
+    assert r.returncode == 2, r.stdout + r.stderr
+    lines = [ln for ln in (r.stdout + r.stderr).splitlines() if ln.strip()]
+    assert len(lines) == 1, lines
+    assert f"'{field_of(case)}'" in lines[0]
+    assert list(out.iterdir()) == []
+    # an out folder that does not exist yet is not even made
+    fresh = tmp_path / "never"
+    assert cli(repo_root, "build", "--spec", str(case), "--out", str(fresh)).returncode == 2
+    assert not fresh.exists()
+
+
+def test_build_with_the_good_spec_writes_into_the_out_folder(repo_root, spec_path, tmp_path):
+    # the counterpart of 'writes nothing': the same command with the good spec does write
+    out = tmp_path / "D"
+    r = cli(repo_root, "build", "--spec", str(spec_path), "--out", str(out))
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert (out / "gds" / "dk_col4_conv.gds").is_file()
+    assert (out / "cdl" / "dk_col4_conv.cdl").is_file()
+
+
+# ---- boundaries: exactly at a limit passes, one step past it fails --------------------------------
+
+def test_vbias_exactly_zero_and_exactly_vdd_pass(good, tmp_path):
+    for v in (0.0, good["vdd"]):
+        good["vbias"] = v
+        assert S.load(write_spec(tmp_path, good)).vbias == v
+
+
+@pytest.mark.parametrize("v", ["below", "above"])
+def test_vbias_one_step_outside_fails(v, good, tmp_path):
+    good["vbias"] = -VSTEP if v == "below" else good["vdd"] + VSTEP
+    with pytest.raises(S.SpecError) as e:
+        S.load(write_spec(tmp_path, good))
+    assert e.value.field == "vbias"
+
+
+@pytest.mark.parametrize("dev", S.DEVICES)
+def test_width_exactly_the_minimum_passes_and_one_grid_step_under_fails(dev, good, tmp_path):
+    good["devices"][dev]["w"] = S.W_MIN
+    if dev == "pre":  # the keeper may not be wider than the precharge device
+        good["devices"]["keep"]["w"] = S.W_MIN
+    assert S.load(write_spec(tmp_path, good)).devices[dev].w == S.W_MIN
+    good["devices"][dev]["w"] = round(S.W_MIN - GRID, 6)
+    with pytest.raises(S.SpecError) as e:
+        S.load(write_spec(tmp_path, good))
+    assert e.value.field == f"devices.{dev}.w"
+
+
+@pytest.mark.parametrize("dev", S.DEVICES)
+def test_width_exactly_the_template_maximum_passes_and_one_grid_step_over_fails(dev, good, tmp_path):
+    wmax = S.W_MAX[dev]
+    good["devices"][dev]["w"] = wmax
+    if dev == "keep":  # the keeper may not be wider than the precharge device
+        good["devices"]["pre"]["w"] = wmax
+    assert S.load(write_spec(tmp_path, good)).devices[dev].w == wmax
+    good["devices"][dev]["w"] = round(wmax + GRID, 6)
+    with pytest.raises(S.SpecError) as e:
+        S.load(write_spec(tmp_path, good))
+    assert e.value.field == f"devices.{dev}.w"
+
+
+@pytest.mark.parametrize("legs", S.LEGS)
+def test_every_allowed_leg_count_loads(legs, good, tmp_path):
+    good["legs"] = legs
+    assert S.load(write_spec(tmp_path, good)).legs == legs
+
+
+@pytest.mark.parametrize("legs", [0, 3, 5, 12, 24, 33, 4.5, "4", True])
+def test_other_leg_counts_fail(legs, good, tmp_path):
+    good["legs"] = legs
+    with pytest.raises(S.SpecError) as e:
+        S.load(write_spec(tmp_path, good))
+    assert e.value.field == "legs"
+
+
+def test_a_width_one_nanometre_off_grid_fails(good, tmp_path):
+    good["devices"]["leg"]["w"] = round(good["devices"]["leg"]["w"] + 0.001, 6)
+    with pytest.raises(S.SpecError) as e:
+        S.load(write_spec(tmp_path, good))
+    assert e.value.field == "devices.leg.w"
+
+
+def test_the_template_limits_are_on_the_grid():
+    for v in [S.W_MIN, *S.W_MAX.values()]:
+        assert abs(round(v / GRID) * GRID - v) < 1e-9, v
+    assert T.LEG_W_MAX == S.W_MAX["leg"]
