@@ -33,6 +33,7 @@ from .. import kit
 from .. import netlist as NL
 from .. import spec as S
 from .. import template as T
+from ..files import write_if_changed  # noqa: F401 (re-exported)
 
 REPO = Path(__file__).resolve().parents[2]
 CELL_DOC = "Drokeep domino read column"
@@ -226,17 +227,6 @@ def render(ch: dict, spec) -> str:
     return "\n".join(L) + "\n"
 
 
-def write_if_changed(path, text: str) -> bool:
-    """Write text to path unless the file already holds it; True when written."""
-    p = Path(path)
-    if p.exists() and p.read_text() == text:
-        return False
-    p.parent.mkdir(parents=True, exist_ok=True)
-    tmp = p.with_suffix(p.suffix + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(p)
-    return True
-
 
 # ------------------------------------------------------------------------------------------ reader
 
@@ -266,6 +256,15 @@ class Group:
 
     def find(self, kind, arg=None) -> list:
         return [g for g in self.groups if g.kind == kind and (arg is None or (g.args and g.args[0] == arg))]
+
+    sub = find
+
+    def attr(self, name):
+        """A simple attribute that must be there."""
+        v = self.get(name)
+        if v is None:
+            raise LibertyError(f"{self.kind}({','.join(self.args)}): no attribute {name}")
+        return v
 
     def one(self, kind, arg=None) -> "Group":
         f = self.find(kind, arg)

@@ -33,6 +33,7 @@ from .. import netlist
 from .. import spec as S
 from .. import template as T
 from ..spec import SpecError
+from ..files import write_if_changed
 
 REPO = Path(__file__).resolve().parent.parent.parent
 BLOCK_SPEC = REPO / "specs" / "block_col4.yaml"
@@ -293,16 +294,6 @@ def _fill(template: str, **kw) -> str:
         raise ValueError(f"{template}: unfilled {left[0]}")
     return text
 
-
-def write_if_changed(path: Path, text: str) -> bool:
-    """Write only when the content differs (ORFS reruns every stage that reads a newer file)."""
-    if path.is_file() and path.read_text() == text:
-        return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return True
 
 
 @dataclass

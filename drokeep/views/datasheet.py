@@ -61,8 +61,8 @@ def _lib(corner, lib_dir=None):
 
 def _pin_timing(cell_g, pin, related, ttypes):
     return [t for t in cell_g.one("pin", pin).sub("timing")
-            if t.attrs.get("related_pin", "").strip('"') == related
-            and t.attrs.get("timing_type", "combinational") in ttypes]
+            if t.get("related_pin", "").strip('"') == related
+            and t.get("timing_type", "combinational") in ttypes]
 
 
 def liberty_figures(spec, corner, lib_dir=None) -> dict:
@@ -92,7 +92,7 @@ def liberty_figures(spec, corner, lib_dir=None) -> dict:
                 f[f"{kind}_{d}"] = best
     # internal energy: CLK->OUT arc (OUT switches) and pin CLK (OUT stays low)
     ip = [g for g in c.one("pin", "OUT").sub("internal_power")
-          if g.attrs.get("related_pin", "").strip('"') == "CLK"]
+          if g.get("related_pin", "").strip('"') == "CLK"]
     if len(ip) != 1:
         raise VV.LibertyError(f"{spec.name} OUT: {len(ip)} internal_power groups related to CLK, want 1")
     f["energy_rise"] = float(VV.table(lib, ip[0].one("rise_power")).mid())
@@ -105,7 +105,7 @@ def liberty_figures(spec, corner, lib_dir=None) -> dict:
     # leakage
     f["cell_leakage"] = float(c.attr("cell_leakage_power"))
     f["leakage"] = [(g.attr("when").strip('"'), float(g.attr("value"))) for g in c.sub("leakage_power")]
-    f["energy_unit"] = lib.attrs.get("leakage_power_unit", "").strip('"')
+    f["energy_unit"] = lib.get("leakage_power_unit", "").strip('"')
     return f
 
 

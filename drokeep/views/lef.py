@@ -22,6 +22,7 @@ from pathlib import Path
 from .. import netlist
 from .. import spec as S
 from .. import template as T
+from ..files import write_if_changed
 
 REPO = Path(__file__).resolve().parent.parent.parent
 LEF_PATH = REPO / "lef" / "drokeep.lef"
@@ -307,17 +308,6 @@ def generate(spec, gds_dir) -> str:
     gds_dir = Path(gds_dir)
     return lef_text([macro(gds_dir / f"{c}.gds", c, cdl) for c, cdl in cells(spec)])
 
-
-def write_if_changed(path, text: str) -> bool:
-    """Write only when the content differs (a new timestamp reruns the whole OpenROAD flow)."""
-    path = Path(path)
-    if path.is_file() and path.read_text() == text:
-        return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(path.suffix + ".tmp")
-    tmp.write_text(text)
-    tmp.replace(path)
-    return True
 
 
 def write(spec, out, dest=None) -> Path:

@@ -14,139 +14,27 @@ This module also holds the small Liberty reader that the views use.
 """
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kit
 from .. import netlist as NL
 from .. import spec as S
+from ..char.liberty import Group, LibertyError, parse as parse_liberty  # noqa: F401 (used by views)
+from ..files import write_if_changed
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIB_DIR = ROOT / "lib"
 OUT_FILE = ROOT / "verilog" / "drokeep.v"
 
 
-class LibertyError(ValueError):
-    pass
-
-
 # ----------------------------------------------------------------------------- Liberty reader
-
-@dataclass
-class Group:
-    kind: str
-    args: list
-    attrs: dict = field(default_factory=dict)      # simple: name -> str; complex: name -> [list of args]
-    groups: list = field(default_factory=list)
-
-    def sub(self, kind, name=None) -> list:
-        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
-
-    def one(self, kind, name=None) -> "Group":
-        g = self.sub(kind, name)
-        if len(g) != 1:
-            raise LibertyError(f"{self.kind}({','.join(self.args)}): {len(g)} {kind}({name or ''}) groups, want 1")
-        return g[0]
-
-    def attr(self, name, default=None):
-        v = self.attrs.get(name, default)
-        if v is None:
-            raise LibertyError(f"{self.kind}({','.join(self.args)}): no attribute {name}")
-        return v
+# The one Liberty parser of the project (drokeep.char.liberty); the queries below pick the model's
+# figures out of it.
 
 
-_TOK = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([(){}:;,])|([^\s(){}:;,"]+))', re.S)
-
-
-def _tokens(text: str):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"\\\s*\n", " ", text)
-    pos, out = 0, []
-    while True:
-        m = _TOK.match(text, pos)
-        if not m or m.end() == pos:
-            if text[pos:].strip():
-                raise LibertyError(f"cannot read Liberty at: {text[pos:pos + 40]!r}")
-            return out
-        pos = m.end()
-        if m.group(1) is not None:
-            out.append(("s", m.group(1)[1:-1]))
-        elif m.group(2) is not None:
-            out.append(("p", m.group(2)))
-        else:
-            out.append(("w", m.group(3)))
-
-
-def parse_liberty(text: str) -> Group:
-    """The top library group.  Strict: a simple attribute must end in ';', braces must balance."""
-    toks = _tokens(text)
-    i = 0
-
-    def need(p):
-        nonlocal i
-        if i >= len(toks) or toks[i] != ("p", p):
-            got = toks[i][1] if i < len(toks) else "end of file"
-            raise LibertyError(f"Liberty: expected {p!r}, got {got!r}")
-        i += 1
-
-    def body(g):
-        nonlocal i
-        while True:
-            if i >= len(toks):
-                raise LibertyError(f"Liberty: group {g.kind} not closed")
-            if toks[i] == ("p", "}"):
-                i += 1
-                return
-            kind, name = toks[i]
-            if kind == "p":
-                raise LibertyError(f"Liberty: unexpected {name!r} in {g.kind}")
-            i += 1
-            if toks[i] == ("p", ":"):
-                i += 1
-                val = []
-                while i < len(toks) and toks[i][0] != "p":
-                    val.append(toks[i][1])
-                    i += 1
-                if not val:
-                    raise LibertyError(f"Liberty: {name} has no value")
-                need(";")
-                g.attrs[name] = " ".join(val)
-            elif toks[i] == ("p", "("):
-                i += 1
-                args = []
-                while toks[i] != ("p", ")"):
-                    if toks[i] == ("p", ","):
-                        i += 1
-                        continue
-                    if toks[i][0] == "p":
-                        raise LibertyError(f"Liberty: unexpected {toks[i][1]!r} in {name}(...)")
-                    args.append(toks[i][1])
-                    i += 1
-                i += 1
-                if i < len(toks) and toks[i] == ("p", "{"):
-                    i += 1
-                    sub = Group(name, args)
-                    body(sub)
-                    g.groups.append(sub)
-                else:
-                    need(";")
-                    g.attrs.setdefault(name, []).append(args)
-            else:
-                raise LibertyError(f"Liberty: {name} followed by {toks[i][1]!r}")
-
-    if not toks or toks[0] != ("w", "library"):
-        raise LibertyError("Liberty: no library group")
-    i = 1
-    need("(")
-    name = toks[i][1]
-    i += 1
-    need(")")
-    need("{")
-    lib = Group("library", [name])
-    body(lib)
-    if i != len(toks):
-        raise LibertyError("Liberty: text after the library group")
-    return lib
+def load_liberty(path) -> Group:
+    return parse_liberty(Path(path).read_text())
 
 
 def _nums(s: str) -> list:
@@ -180,12 +68,12 @@ def table(lib: Group, g: Group) -> Table:
             if t:
                 tmpl = t[0]
     def idx(k):
-        if k in g.attrs:
-            return _nums(g.attrs[k][0][0])
-        if tmpl is not None and k in tmpl.attrs:
-            return _nums(tmpl.attrs[k][0][0])
+        if g.cplx(k):
+            return _nums(g.cplx(k)[0])
+        if tmpl is not None and tmpl.cplx(k):
+            return _nums(tmpl.cplx(k)[0])
         return []
-    vals = [_nums(v) for v in g.attrs.get("values", [[]])[0]]
+    vals = [_nums(v) for v in (g.cplx("values") or [])]
     if not vals or not vals[0]:
         raise LibertyError(f"{g.kind}: no values")
     if any(len(r) != len(vals[0]) for r in vals):
@@ -205,10 +93,6 @@ def time_scale(lib: Group) -> float:
     return int(m.group(1)) * (1.0 if m.group(2) == "ns" else 1e-3)
 
 
-def load_liberty(path) -> Group:
-    return parse_liberty(Path(path).read_text())
-
-
 def cell(lib: Group, name: str) -> Group:
     return lib.one("cell", name)
 
@@ -217,7 +101,7 @@ def timing_of(lib: Group, cell_g: Group, pin: str, related: str, types: tuple) -
     """The timing groups of pin related to `related` whose timing_type is one of `types`."""
     out = []
     for t in cell_g.one("pin", pin).sub("timing"):
-        if t.attrs.get("related_pin", "").strip('"') == related and t.attrs.get("timing_type", "combinational") in types:
+        if t.get("related_pin", "").strip('"') == related and t.get("timing_type", "combinational") in types:
             out.append(t)
     return out
 
@@ -248,7 +132,7 @@ def constraints(lib: Group, name: str, pin: str) -> tuple:
         tg = timing_of(lib, c, pin, "CLK", (f"{kind}_rising", f"{kind}_falling"))
         if len(tg) != 1:
             raise LibertyError(f"{name} {pin}: {len(tg)} {kind} timing groups to CLK, want 1")
-        edges[kind] = tg[0].attrs["timing_type"].split("_")[1]
+        edges[kind] = tg[0].attr("timing_type").split("_")[1]
         for d in ("rise", "fall"):
             if tg[0].sub(f"{d}_constraint"):
                 out[(kind, d)] = _one_table(lib, tg, f"{d}_constraint", f"{name} {pin} {kind}")
@@ -327,14 +211,6 @@ def render(spec, lib_file) -> str:
     L += ["  endspecify", "endmodule", "`endcelldefine"]
     return "\n".join(L) + "\n"
 
-
-def write_if_changed(path: Path, text: str) -> bool:
-    path = Path(path)
-    if path.exists() and path.read_text() == text:
-        return False
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return True
 
 
 def write(spec, out=None, lib_dir=None, dest=None) -> Path:
