@@ -886,6 +886,9 @@ def _run(spec, out, jobs, block_spec, signoff) -> BlockResult:
     if st.standin:
         res.notes.append("column Liberty: stand-in under build/block/standin (lib/drokeep_*.lib missing)")
     env = dict(os.environ, TMPDIR="/tmp")
+    # the ORFS Makefile is not safe under make -j: never let a calling make's job server in
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(k, None)
     t0 = time.monotonic()
     with open(st.dir / "flow.log", "w") as log:
         # NUM_CORES on the command line: the core count never rewrites config.mk (that reruns the flow)
