@@ -1,26 +1,16 @@
-"""Every slice keeps the template: size on the kit's placement grid, rails, wells, taps, tracks, pins."""
+"""Every slice keeps the template: size on the kit's placement grid, rails, wells, taps, tracks, pins;
+the column is the slices stacked in alternating rows.  The template check fails a slice one grid step
+off the template and passes one exactly on it."""
 import klayout.db as db
 import pytest
 
 from drokeep import rules as R
 from drokeep import template as T
-from drokeep.layout import inspect as I
+from drokeep.layout import check, inspect as I
+from drokeep.layout.prims import LAYER
 
 SLICES = list(T.SLICES)
-
-
-def row_frames(name):
-    """(y of the row's VSS edge, mirrored) for each row of a slice as drawn."""
-    first = T.SLICES[name]["first"]
-    out = []
-    for k in range(T.SLICES[name]["rows"]):
-        o = first if k % 2 == 0 else ("FS" if first == "N" else "N")
-        out.append((k * T.ROW_H + (T.ROW_H if o == "FS" else 0.0), o == "FS"))
-    return out
-
-
-def yr(y0, mir, y):
-    return round(y0 - y if mir else y0 + y, 6)
+STEP = R.GRID
 
 
 def test_template_numbers_are_on_grid_and_fit_the_kit_rows():
@@ -30,85 +20,72 @@ def test_template_numbers_are_on_grid_and_fit_the_kit_rows():
 
 
 @pytest.mark.parametrize("name", SLICES)
-def test_slice_size_is_whole_sites_by_whole_rows(built_gds, name):
-    ly, c = I.load(built_gds / f"{name}.gds", name)
-    b = I.boxes(I.region(ly, c, "prBoundary"))
-    assert b == [(0.0, 0.0, T.WIDTH, round(T.SLICES[name]["rows"] * T.ROW_H, 6))]
+def test_each_slice_keeps_the_template(built_gds, name):
+    assert check.problems(built_gds / f"{name}.gds", name) == []
 
 
-@pytest.mark.parametrize("name", SLICES)
-def test_rails_wells_and_taps_are_where_the_template_puts_them(built_gds, name):
-    ly, c = I.load(built_gds / f"{name}.gds", name)
-    m1 = I.region(ly, c, "Metal1")
-    act = I.region(ly, c, "Activ")
-    nw = I.region(ly, c, "NWell")
-    psd = I.region(ly, c, "pSD")
-    hr = T.RAIL_W / 2
-    for y0, mir in row_frames(name):
-        def box(x0, ya, x1, yb):
-            a, b = sorted((yr(y0, mir, ya), yr(y0, mir, yb)))
-            return db.Region(db.Box(round(x0 / I.DBU), round(a / I.DBU), round(x1 / I.DBU), round(b / I.DBU)))
-        # full-width Metal1 rails of the kit's width on both row edges
-        for yc in (0.0, T.ROW_H):
-            assert (box(0, yc - hr, T.WIDTH, yc + hr) - m1).is_empty()
-        # tap strips under both rails, full width; pSD over the substrate tap only
-        for yc in (0.0, T.ROW_H):
-            assert (box(0, yc - T.TAP_ACT_HALF, T.WIDTH, yc + T.TAP_ACT_HALF) - act).is_empty()
-        assert (box(0, -T.TAP_ACT_HALF, T.WIDTH, T.TAP_ACT_HALF) - psd).is_empty()
-        assert (box(0, T.ROW_H - T.TAP_ACT_HALF, T.WIDTH, T.ROW_H + T.TAP_ACT_HALF) & psd).is_empty()
-        # the NWell band of a kit row, over the full width and past both sides
-        band = box(-T.NW_SIDE, T.NW_BOT, T.WIDTH + T.NW_SIDE, T.NW_TOP)
-        assert (band - nw).is_empty()
-        # no NWell in the NMOS band
-        assert (box(-T.NW_SIDE, T.TAP_ACT_HALF, T.WIDTH + T.NW_SIDE, T.NW_BOT - 0.005) & nw).is_empty()
-        # NMOS Activ inside its band, and off the side edges by EDGE_KEEP where above N_TOP_EDGE
-        nband = box(0, T.N_BOT, T.WIDTH, T.N_TOP)
-        dev = act & box(0, T.TAP_ACT_HALF + 0.005, T.WIDTH, T.NW_BOT)
-        assert (dev - nband).is_empty()
-        high = dev & box(0, T.N_TOP_EDGE + 0.005, T.WIDTH, T.NW_BOT)
-        edges = box(0, 0, T.EDGE_KEEP, T.ROW_H) + box(T.WIDTH - T.EDGE_KEEP, 0, T.WIDTH, T.ROW_H)
-        assert (high & edges).is_empty()
+# ---- the check can fail: edited copies one grid step off the template, and exactly on it --------
+def _edit(src, name, out, fn):
+    ly, c = I.load(src, name)
+    fn(ly, c)
+    ly.write(str(out))
+    return out
 
 
-@pytest.mark.parametrize("name", SLICES)
-def test_vertical_nets_run_on_their_metal2_tracks(built_gds, name):
-    ly, c = I.load(built_gds / f"{name}.gds", name)
-    m2 = I.region(ly, c, "Metal2")
-    h = T.SLICES[name]["rows"] * T.ROW_H
-    for net in ("VSS", "VDD"):
-        x = T.X[net]
-        strap = db.Region(db.Box(round((x - T.STRAP_W / 2) / I.DBU), 0, round((x + T.STRAP_W / 2) / I.DBU),
-                                 round(h / I.DBU)))
-        assert (strap - m2).is_empty(), f"{net} strap"
-    labs = I.labels(ly, c, "Metal2")
-    for net in T.SLICES[name]["nets"]:
-        assert net in labs, f"{net} label"
-        for (x, y) in labs[net]:
-            assert abs(x - T.X[net]) < T.EDGE_PIN_W, f"{net} label off its track"
+def _um(v):
+    return round(v / I.DBU)
 
 
-@pytest.mark.parametrize("name", SLICES)
-def test_the_vbias_metal3_track_is_kept_free(built_gds, name):
-    ly, c = I.load(built_gds / f"{name}.gds", name)
-    m3 = I.region(ly, c, "Metal3")
-    h = T.SLICES[name]["rows"] * T.ROW_H
-    track = db.Region(db.Box(round((T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b")) / I.DBU), 0,
-                             round((T.VBIAS_X + T.VBIAS_W / 2 + R.r("M3.b")) / I.DBU), round(h / I.DBU)))
-    assert (track & m3).is_empty()
+def _replace_box(ly, c, layer, at, new):
+    """Replace the one shape of `layer` covering point `at` by the box `new` (um)."""
+    li = ly.find_layer(*LAYER[layer])
+    p = db.Point(_um(at[0]), _um(at[1]))
+    hit = [s for s in c.shapes(li).each() if not s.is_text() and s.polygon.inside(p)]
+    assert len(hit) == 1, (layer, at, len(hit))
+    c.shapes(li).erase(hit[0])
+    c.shapes(li).insert(db.Box(*(_um(v) for v in new)))
 
 
-@pytest.mark.parametrize("name", SLICES)
-def test_no_nsd_is_drawn_and_every_shape_is_on_the_grid(built_gds, name):
-    ly, c = I.load(built_gds / f"{name}.gds", name)
-    assert ly.find_layer(7, 0) is None
-    g = round(R.GRID / I.DBU)
-    for li in ly.layer_indexes():
-        for it in c.begin_shapes_rec(li):
-            s = it.shape()
-            if s.is_text():
-                continue
-            for p in s.polygon.each_point_hull():
-                assert p.x % g == 0 and p.y % g == 0, (ly.get_info(li), p)
+def _add_box(ly, c, layer, box):
+    c.shapes(ly.layer(*LAYER[layer])).insert(db.Box(*(_um(v) for v in box)))
+
+
+W, H, X = T.WIDTH, T.ROW_H, T.X
+
+
+CASES = {
+    # (slice, edit, expected problem fragment or None when the edit keeps the template)
+    "dyn_track_one_step_right": ("dk_pd2", lambda ly, c: _replace_box(
+        ly, c, "Metal2", (X["DYN"], 5.0), (X["DYN"] - 0.1 + STEP, 0, X["DYN"] + 0.1 + STEP, 2 * H)),
+        "DYN: no 0.2 um Metal2 track"),
+    "vss_rail_one_step_narrow": ("dk_end", lambda ly, c: _replace_box(
+        ly, c, "Metal1", (W - 0.1, 0.0), (0, -T.RAIL_W / 2, W, T.RAIL_W / 2 - STEP)), "VSS rail"),
+    "nwell_one_step_high": ("dk_inv", lambda ly, c: _replace_box(
+        ly, c, "NWell", (W / 2, 3.0), (-T.NW_SIDE, T.NW_BOT + STEP, W + T.NW_SIDE, T.NW_TOP)), "NWell band"),
+    "nmos_one_step_into_the_edge_keepout": ("dk_end", lambda ly, c: _add_box(
+        ly, c, "Activ", (T.EDGE_KEEP - STEP, T.N_TOP_EDGE, T.EDGE_KEEP + 0.3, T.N_TOP)), "within 0.6"),
+    "nmos_exactly_at_the_edge_keepout": ("dk_end", lambda ly, c: _add_box(
+        ly, c, "Activ", (T.EDGE_KEEP, T.N_TOP_EDGE, T.EDGE_KEEP + 0.3, T.N_TOP)), None),
+    "metal3_one_step_into_the_vbias_track": ("dk_pd2", lambda ly, c: _add_box(
+        ly, c, "Metal3", (T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b") - 0.3, 1.0,
+                          T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b") + STEP, 1.5)), "VBIAS track"),
+    "metal3_exactly_m3b_from_the_vbias_track": ("dk_pd2", lambda ly, c: _add_box(
+        ly, c, "Metal3", (T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b") - 0.3, 1.0,
+                          T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b"), 1.5)), None),
+    "off_grid_shape": ("dk_head_conv", lambda ly, c: _add_box(ly, c, "Metal3", (1.0, 1.0, 1.301, 1.5)),
+                       "off-grid"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CASES))
+def test_the_template_check_fails_one_step_off_and_passes_exactly_on(built_gds, tmp_path, case):
+    name, fn, want = CASES[case]
+    gds = _edit(built_gds / f"{name}.gds", name, tmp_path / f"{case}.gds", fn)
+    probs = check.problems(gds, name)
+    if want is None:
+        assert probs == []
+    else:
+        assert any(want in p for p in probs), probs
 
 
 def test_leg_inputs_are_metal3_pins_on_the_left_edge_taller_than_a_track_pitch(built_gds):
@@ -127,13 +104,13 @@ def test_leg_inputs_are_metal3_pins_on_the_left_edge_taller_than_a_track_pitch(b
 def test_column_is_the_slices_stacked_in_alternating_rows(built_gds, spec):
     ly, c = I.load(built_gds / f"{spec.name}.gds", spec.name)
     rows = T.column_rows(spec.legs)
-    insts = sorted(((i.trans.disp.y * I.DBU, ly.cell(i.cell_index).name, i.trans.is_mirror())
+    insts = sorted(((round(i.trans.disp.y * I.DBU, 6), ly.cell(i.cell_index).name, i.trans.is_mirror())
                     for i in c.each_inst()))
     want = []
     for name, row, mir in rows:
         h = T.SLICES[name]["rows"] * T.ROW_H
         want.append((round((row * T.ROW_H + (h if mir else 0)), 6), name, mir))
-    assert [(round(y, 6), n, m) for y, n, m in insts] == sorted(want)
+    assert insts == sorted(want)
     # every row's orientation: the slice's own first-row orientation, flipped when mirrored
     for name, row, mir in rows:
         first = T.SLICES[name]["first"]

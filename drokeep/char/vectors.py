@@ -335,14 +335,17 @@ def main(argv=None):
         kit.root()  # nokit before any run
         rc = 0
         vlog = Path(a.verilog)
-        ic = icarus_phases(spec, vlog) if vlog.exists() else None
+        corners = a.corner or list(S.CORNERS)
+        # one Icarus folder per call: the corners may be checked by calls side by side
+        ic = (icarus_phases(spec, vlog, build_root() / "vectors" / f"{spec.name}_icarus_{'-'.join(corners)}")
+              if vlog.exists() else None)
         if ic is not None:
             bad = compare(ic, expected(vector_set(spec)))
             print(f"icarus ({vlog.name}): {len(ic)} phases, {len(bad)} mismatches with the function")
             for b in bad:
                 print("  " + b)
             rc |= bool(bad)
-        for corner in a.corner or list(S.CORNERS):
+        for corner in corners:
             if a.damage:
                 net, tag, what = damaged_netlist(spec, a.damage), a.damage, f"schematic damaged: {a.damage}"
             elif a.schematic:

@@ -57,9 +57,11 @@ class Frame:
         h = size / 2
         self.rect(layer, x - h, y - h, x + h, y + h)
 
-    def pin(self, layer: str, name: str, x0, y0, x1, y1):
-        """Pin: the drawn shape, the same rectangle on the pin datatype, and the label on it."""
-        self.rect(layer, x0, y0, x1, y1)
+    def pin(self, layer: str, name: str, x0, y0, x1, y1, draw: bool = True):
+        """Pin: the drawn shape (unless drawn already), the same rectangle on the pin datatype, and the
+        label on it."""
+        if draw:
+            self.rect(layer, x0, y0, x1, y1)
         self.rect(layer, x0, y0, x1, y1, dt=PIN_DT)
         ln, _ = LAYER[layer]
         cx, cy = (x0 + x1) / 2, self.y((y0 + y1) / 2)

@@ -52,8 +52,8 @@ def row_common(f: Frame, pmos_band: bool):
 
 def power_pins(f: Frame):
     hr = T.RAIL_W / 2
-    f.pin("Metal1", "VSS", 0, -hr, W, hr)
-    f.pin("Metal1", "VDD", 0, H - hr, W, H + hr)
+    f.pin("Metal1", "VSS", 0, -hr, W, hr, draw=False)      # the rails are drawn by row_common
+    f.pin("Metal1", "VDD", 0, H - hr, W, H + hr, draw=False)
 
 
 def track(f: Frame, net: str, y0: float, y1: float, label: str | None = None):
