@@ -59,6 +59,9 @@ X = {
     "OUT": 4.60,
     "VDD": 5.08,   # strap joining the VDD rails
 }
+# x of the first gate column right of the DYN track (one Metal2 pitch on, so a Metal2 riser there
+# clears the DYN track): the leg's left gate head, the precharge gate, the inverter gate
+GATE_X = 1.36
 # Metal3 track reserved for VBIAS / keeper reference (vertical, whole column)
 VBIAS_X = 5.40
 VBIAS_W = 0.20

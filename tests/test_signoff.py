@@ -77,7 +77,7 @@ def damaged(spec, work, built):
 
 def _inv_head(spec):
     pn = spec.dev("inv_n")
-    xdn = 1.36 + pn.l / 2 + R.r("Cnt.f") + R.r("Cnt.a") / 2
+    xdn = T.GATE_X + pn.l / 2 + R.r("Cnt.f") + R.r("Cnt.a") / 2
     xh = round(xdn - R.r("Cnt.a") / 2 - R.r("M1.b") - 0.15, 6)
     ymid = round(round(((T.N_TOP_EDGE + T.P_BOT) / 2) / R.GRID) * R.GRID, 6)
     return xh, ymid

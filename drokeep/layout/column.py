@@ -1,4 +1,5 @@
 """Column tiler: stacks the slices by the template (rows alternate N/FS) into the column macro."""
+import datetime
 from pathlib import Path
 
 import gdstk
@@ -6,6 +7,10 @@ import gdstk
 from .. import template as T
 from .prims import Frame, LAYER, PIN_DT, TEXT_DT, boundary, g
 from . import slices as S
+
+
+# a fixed GDS timestamp: the same spec gives the same bytes
+STAMP = datetime.datetime(2026, 1, 1)
 
 
 def slice_cells(spec) -> dict[str, gdstk.Cell]:
@@ -72,7 +77,7 @@ def write(cell_or_cells, path: Path):
                 lib.add(d)
                 seen.add(d.name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    lib.write_gds(str(path), timestamp=STAMP)
 
 
 def build(spec, out_dir) -> dict[str, Path]:

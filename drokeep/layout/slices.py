@@ -86,7 +86,7 @@ def leg(f: Frame, w: float, l: float, a: str, b: str):
     Bottom to top: FOOT Cont row, gate b, gate a, DYN Cont row.  Gate b's head sits left of the Activ,
     gate a's right; FOOT leaves to the right on Metal1, DYN to the left.  The heads go up to Metal3
     input lines that end in pins at the left edge."""
-    xa = 1.87
+    xa = T.GATE_X + HEAD_OFF                       # gate b's head sits on GATE_X
     xb = xa + w
     y0 = T.N_BOT
     yfc = y0 + CC + CNT / 2                       # FOOT Cont row centre
@@ -166,7 +166,7 @@ def dk_end(spec) -> gdstk.Cell:
     row_common(f, pmos_band=False)
     power_pins(f)
     xf, xc = T.X["FOOT"], T.X["CLK"]
-    x1 = round(xf - 0.30, 6)                      # Activ right edge: the FOOT via pad clears the gate
+    x1 = round(xf - M1_PAD, 6)                    # the FOOT Cont row ends left of the FOOT via pad
     x0 = round(x1 - d.w, 6)
     assert x0 >= T.EDGE_KEEP - 1e-9
     y0 = T.N_BOT
@@ -204,7 +204,7 @@ def dk_head_conv(spec) -> gdstk.Cell:
     row_common(f, pmos_band=True)
     power_pins(f)
     y0 = T.P_BOT
-    xg1 = 1.36                                     # precharge gate centre
+    xg1 = T.GATE_X                                 # precharge gate centre
     xv1 = xg1 - pre.l / 2 - CF - CNT / 2           # VDD Cont column
     xdy = xg1 + pre.l / 2 + CF + CNT / 2           # DYN Cont column
     jog = xdy + CNT / 2 + CC                       # the Activ narrows to the keeper width here
@@ -256,7 +256,7 @@ def dk_inv(spec) -> gdstk.Cell:
     f = Frame(c, 0.0, False)
     row_common(f, pmos_band=True)
     power_pins(f)
-    xg = 1.36
+    xg = T.GATE_X
     ny1 = T.N_TOP_EDGE
     ny0 = ny1 - pn.w
     py0 = T.P_BOT
