@@ -21,6 +21,12 @@ SYSPY ?= python3
 PY := $(VENV)/bin/python
 # pinned Python packages (the EDA tools and the kit are taken from the machine, see README.md)
 PINS := gdstk==1.0.2 klayout==0.30.12 numpy==2.4.6 PyYAML==6.0.5 pytest==9.2.0 pytest-xdist==3.8.0
+# klayout-pex (the lower-bound extractor beside Magic) wants Python 3.12 or newer: a venv of its own
+# from Debian's python3 (3.13)
+KPEX_VENV ?= .kpex
+KPEX_PY ?= /usr/bin/python3
+KPEX_PINS := klayout-pex==0.6.12 klayout==0.30.12
+export DROKEEP_KPEX := $(abspath $(KPEX_VENV))/bin/kpex
 
 # every ngspice run: the SG13G2 models, one thread; Yosys's abc hangs with a long TMPDIR
 export PDK := ihp-sg13g2
@@ -56,8 +62,14 @@ pytest: | setup
 	  $(if $(filter-out 0 1,$(TEST_JOBS)),-n $(TEST_JOBS) --dist loadfile) $(PYTEST_ARGS) || rc=$$?; \
 	if [ $$rc = 5 ]; then echo "pytest: no test ran (exit 5): failing"; fi; exit $$rc
 
-## setup: the venv with the pinned packages (reinstalls only when the pins change)
-setup: $(VENV)/pins.txt
+## setup: the venvs with the pinned packages (reinstalls only when the pins change)
+setup: $(VENV)/pins.txt $(KPEX_VENV)/pins.txt
+
+$(KPEX_VENV)/pins.txt: FORCE
+	@test -x $(KPEX_VENV)/bin/python || $(KPEX_PY) -m venv $(KPEX_VENV)
+	@echo '$(KPEX_PINS)' | cmp -s - $@ || { $(KPEX_VENV)/bin/python -m pip install -q \
+	  --disable-pip-version-check $(KPEX_PINS) && echo '$(KPEX_PINS)' > $@ \
+	  && echo "setup: $(KPEX_VENV) with $(KPEX_PINS)"; }
 
 $(VENV)/pins.txt: FORCE
 	@test -x $(PY) || $(SYSPY) -m venv $(VENV)
@@ -98,7 +110,7 @@ $(ST)/lvs-%: $(ST)/build drokeep/signoff/lvs.py
 
 ## pex: the column's extracted netlist (build/pex)
 pex: $(ST)/pex
-$(ST)/pex: $(ST)/build $(wildcard drokeep/signoff/pex.py)
+$(ST)/pex: $(ST)/build $(wildcard drokeep/signoff/pex.py) | $(KPEX_VENV)/pins.txt
 	$(DK) pex
 	@touch $@
 

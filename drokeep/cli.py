@@ -110,14 +110,19 @@ def do_lvs(spec, out: Path, a) -> int:
 
 
 def do_pex(spec, out: Path, a) -> int:
-    """The column, flattened and extracted by Magic (C only): pex/<column>.spice, pins in the
-    schematic's order."""
+    """The column, flattened and extracted by Magic (C only): pex/<column>.spice, and by klayout-pex
+    2.5D: pex/<column>_kpex.spice; pins in the schematic's order."""
     pex = _module("drokeep.signoff.pex")
     from . import netlist
     gds = _need(out / "gds" / f"{spec.name}.gds", "GDS")
     path = pex.extract(gds, spec.name, netlist.column_pins(spec), out / "pex" / f"{spec.name}.spice",
                        out / "pex" / f"run_{spec.name}")
-    _say(f"pex: {spec.name}: {path}")
+    _say(f"pex: {spec.name}: {path} (Magic)")
+    # klayout-pex 2.5D: the lower bound of the same parasitics
+    cdl = _need(out / "cdl" / f"{spec.name}.cdl", "CDL")
+    path = pex.extract_kpex(gds, spec.name, netlist.column_pins(spec), cdl,
+                            out / "pex" / f"{spec.name}_kpex.spice", out / "pex" / f"kpex_{spec.name}")
+    _say(f"pex: {spec.name}: {path} (klayout-pex 2.5D)")
     return 0
 
 

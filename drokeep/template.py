@@ -52,8 +52,9 @@ P_TOP = _g(PSD_P_TOP - R.r("pSD.i"))             # 3.30: highest PMOS gate edge
 TRACK_W = 0.20
 STRAP_W = 0.30
 X = {
-    "VSS": 0.40,   # strap joining the VSS rails of a column (a multi-row macro joins its own rails)
     "DYN": 0.88,
+    "VSS": 2.15,   # strap joining the VSS rails (a multi-row macro joins its own rails); kept off DYN's
+                   # side so the dynamic node's long track has no wide neighbour (coupling)
     "FOOT": 3.64,
     "CLK": 4.12,
     "OUT": 4.60,
@@ -82,7 +83,8 @@ SLICES = {
 }
 LEG_W_MAX = 0.80                # widest leg device the pd2 geometry holds
 # longest gates the bands hold: a leg stacks two gates in the NMOS band, the footer one
-L_MAX = {"leg": 0.13, "foot": 0.40, "pre": 0.50, "keep": 0.50, "inv_p": 0.50, "inv_n": 0.50}
+# the precharge gate sets where DYN's Metal2 jog in the head ends, which must clear the VSS strap
+L_MAX = {"leg": 0.13, "foot": 0.40, "pre": 0.15, "keep": 0.50, "inv_p": 0.50, "inv_n": 0.50}
 FOOT_W_MAX = 2.30
 P_W_MAX = _g(P_TOP - P_BOT)        # 1.20
 N_INV_W_MAX = _g(N_TOP_EDGE - N_BOT)

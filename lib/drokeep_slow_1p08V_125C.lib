@@ -96,36 +96,36 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.342466, 0.387493, 0.516229", \
-            "0.368753, 0.413947, 0.5429", \
-            "0.452931, 0.498163, 0.628059" \
+            "0.294394, 0.334197, 0.454969", \
+            "0.320741, 0.360702, 0.481685", \
+            "0.405835, 0.44608, 0.568075" \
           );
         }
         rise_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0864793, 0.119894, 0.250038", \
-            "0.0863228, 0.119758, 0.25005", \
-            "0.0866878, 0.120045, 0.250006" \
+            "0.0771066, 0.109898, 0.242001", \
+            "0.0771317, 0.109862, 0.241975", \
+            "0.0774677, 0.110136, 0.241944" \
           );
         }
         cell_fall (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.334885, 0.402025, 0.638816", \
-            "0.355599, 0.422743, 0.659831", \
-            "0.461052, 0.527739, 0.764962" \
+            "0.301322, 0.366802, 0.602852", \
+            "0.321815, 0.387309, 0.623703", \
+            "0.426987, 0.491927, 0.728656" \
           );
         }
         fall_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.118126, 0.190054, 0.490764", \
-            "0.118203, 0.190059, 0.49074", \
-            "0.118192, 0.19019, 0.490729" \
+            "0.114471, 0.188116, 0.491829", \
+            "0.114429, 0.188133, 0.4918", \
+            "0.114478, 0.188123, 0.491724" \
           );
         }
       }
@@ -136,18 +136,18 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0180739, 0.0186966, 0.0201075", \
-            "0.0179541, 0.0185884, 0.0200271", \
-            "0.0179217, 0.0185524, 0.0200804" \
+            "0.0174786, 0.0180029, 0.0192374", \
+            "0.0173612, 0.0178996, 0.0191615", \
+            "0.0173521, 0.017901, 0.0192692" \
           );
         }
         fall_power (dk_power_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0222741, 0.0223826, 0.0224896", \
-            "0.0215237, 0.0216326, 0.0217596", \
-            "0.0208572, 0.0209364, 0.0210695" \
+            "0.0188964, 0.0190044, 0.0190808", \
+            "0.0181244, 0.0182324, 0.0183322", \
+            "0.0174373, 0.0175128, 0.0176351" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00900918;
-      rise_capacitance : 0.00939741;
-      fall_capacitance : 0.00862095;
+      capacitance : 0.00904987;
+      rise_capacitance : 0.00943176;
+      fall_capacitance : 0.00866799;
       max_transition : 0.32;
       internal_power () {
         when : "!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
         related_pg_pin : "VDD";
         rise_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("0.00216501, 0.00216733, 0.00217155");
+          values ("0.00223068, 0.00223265, 0.00223732");
         }
         fall_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("-0.000882357, -0.00111023, -0.0012844");
+          values ("-0.00100142, -0.00122562, -0.0013948");
         }
       }
     }
@@ -178,9 +178,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00169095;
-      rise_capacitance : 0.00169748;
-      fall_capacitance : 0.00168442;
+      capacitance : 0.00177857;
+      rise_capacitance : 0.00178688;
+      fall_capacitance : 0.00177027;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -189,14 +189,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0398438, -0.0695313, -0.148438" \
+            "-0.0351562, -0.065625, -0.144531" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.269531, -0.296094, -0.379687" \
+            "-0.235156, -0.261719, -0.346875" \
           );
         }
       }
@@ -207,7 +207,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.219531, -0.213281, -0.245312" \
+            "-0.178906, -0.173438, -0.20625" \
           );
         }
       }
@@ -216,9 +216,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00169001;
-      rise_capacitance : 0.00169667;
-      fall_capacitance : 0.00168336;
+      capacitance : 0.00177772;
+      rise_capacitance : 0.00178614;
+      fall_capacitance : 0.00176931;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -227,14 +227,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0398438, -0.0695313, -0.148438" \
+            "-0.0351562, -0.065625, -0.144531" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.269531, -0.296094, -0.379687" \
+            "-0.235156, -0.261719, -0.346875" \
           );
         }
       }
@@ -245,7 +245,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.219531, -0.213281, -0.245312" \
+            "-0.179688, -0.173438, -0.20625" \
           );
         }
       }
@@ -254,9 +254,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00169005;
-      rise_capacitance : 0.0016967;
-      fall_capacitance : 0.0016834;
+      capacitance : 0.00177776;
+      rise_capacitance : 0.00178619;
+      fall_capacitance : 0.00176934;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -265,14 +265,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0398438, -0.0695313, -0.148438" \
+            "-0.0351562, -0.065625, -0.144531" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.269531, -0.296094, -0.379687" \
+            "-0.235156, -0.261719, -0.346875" \
           );
         }
       }
@@ -283,7 +283,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.219531, -0.213281, -0.245312" \
+            "-0.179688, -0.173438, -0.20625" \
           );
         }
       }
@@ -292,9 +292,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00169481;
-      rise_capacitance : 0.00170157;
-      fall_capacitance : 0.00168805;
+      capacitance : 0.00178204;
+      rise_capacitance : 0.00179058;
+      fall_capacitance : 0.0017735;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -303,14 +303,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0398438, -0.0695313, -0.147656" \
+            "-0.0351562, -0.065625, -0.144531" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.269531, -0.296094, -0.379687" \
+            "-0.235156, -0.261719, -0.346875" \
           );
         }
       }
@@ -321,7 +321,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.219531, -0.213281, -0.245312" \
+            "-0.179688, -0.173438, -0.20625" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179322;
-      rise_capacitance : 0.00193979;
-      fall_capacitance : 0.00164666;
+      capacitance : 0.00184646;
+      rise_capacitance : 0.00199501;
+      fall_capacitance : 0.00169792;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -341,14 +341,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0257813, -0.0554687, -0.132812" \
+            "-0.0210938, -0.0515625, -0.128906" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.254687, -0.28125, -0.365625" \
+            "-0.220312, -0.246875, -0.332031" \
           );
         }
       }
@@ -359,7 +359,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.233594, -0.226562, -0.258594" \
+            "-0.192969, -0.186719, -0.221094" \
           );
         }
       }
@@ -368,9 +368,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179269;
-      rise_capacitance : 0.00193925;
-      fall_capacitance : 0.00164612;
+      capacitance : 0.00184592;
+      rise_capacitance : 0.00199446;
+      fall_capacitance : 0.00169737;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -379,14 +379,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0257813, -0.0554687, -0.132812" \
+            "-0.0210938, -0.0515625, -0.128906" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.254687, -0.28125, -0.365625" \
+            "-0.220312, -0.246875, -0.332031" \
           );
         }
       }
@@ -397,7 +397,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.233594, -0.226562, -0.258594" \
+            "-0.192969, -0.186719, -0.221094" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179274;
-      rise_capacitance : 0.00193931;
-      fall_capacitance : 0.00164618;
+      capacitance : 0.00184599;
+      rise_capacitance : 0.00199454;
+      fall_capacitance : 0.00169744;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -417,14 +417,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0257813, -0.0554687, -0.132812" \
+            "-0.0210938, -0.0515625, -0.128906" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.254687, -0.28125, -0.365625" \
+            "-0.220312, -0.246875, -0.332031" \
           );
         }
       }
@@ -435,7 +435,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.233594, -0.226562, -0.258594" \
+            "-0.192969, -0.186719, -0.221094" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179353;
-      rise_capacitance : 0.00194014;
-      fall_capacitance : 0.00164692;
+      capacitance : 0.00184678;
+      rise_capacitance : 0.00199539;
+      fall_capacitance : 0.00169817;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -455,14 +455,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0257813, -0.0554687, -0.132812" \
+            "-0.0210938, -0.0515625, -0.128906" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.254687, -0.28125, -0.365625" \
+            "-0.220312, -0.246875, -0.332031" \
           );
         }
       }
@@ -473,7 +473,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.233594, -0.226562, -0.259375" \
+            "-0.192969, -0.186719, -0.221094" \
           );
         }
       }

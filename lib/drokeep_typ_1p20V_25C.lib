@@ -96,36 +96,36 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.206409, 0.234472, 0.315699", \
-            "0.231295, 0.259404, 0.340836", \
-            "0.295862, 0.324445, 0.406848" \
+            "0.178863, 0.203808, 0.280259", \
+            "0.203891, 0.228907, 0.305562", \
+            "0.2684, 0.294248, 0.372105" \
           );
         }
         rise_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0540883, 0.0759515, 0.160546", \
-            "0.0541045, 0.0759529, 0.16053", \
-            "0.0554044, 0.0766549, 0.160777" \
+            "0.0485802, 0.0698764, 0.155676", \
+            "0.0485588, 0.0699548, 0.155581", \
+            "0.050093, 0.0712742, 0.156039" \
           );
         }
         cell_fall (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.210265, 0.250706, 0.390565", \
-            "0.2322, 0.272605, 0.412639", \
-            "0.33428, 0.374413, 0.514534" \
+            "0.189548, 0.228732, 0.367868", \
+            "0.211271, 0.250414, 0.389757", \
+            "0.312245, 0.351133, 0.490702" \
           );
         }
         fall_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0726552, 0.114569, 0.290519", \
-            "0.072675, 0.114546, 0.290524", \
-            "0.0734025, 0.114993, 0.290591" \
+            "0.0698988, 0.112802, 0.290887", \
+            "0.0700198, 0.112793, 0.290884", \
+            "0.0707612, 0.113287, 0.290879" \
           );
         }
       }
@@ -136,18 +136,18 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0224032, 0.0231741, 0.0249557", \
-            "0.0222388, 0.0230166, 0.0248463", \
-            "0.0223589, 0.0231629, 0.0251466" \
+            "0.021744, 0.0224119, 0.0239863", \
+            "0.0215902, 0.0222674, 0.0238937", \
+            "0.0217325, 0.0224561, 0.0242664" \
           );
         }
         fall_power (dk_power_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.027325, 0.027449, 0.0275969", \
-            "0.0263996, 0.0265179, 0.0266902", \
-            "0.0258672, 0.0259329, 0.0261077" \
+            "0.0231636, 0.0232923, 0.0234059", \
+            "0.0222023, 0.022323, 0.0224663", \
+            "0.0216868, 0.0217572, 0.0219282" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00931183;
-      rise_capacitance : 0.00970425;
-      fall_capacitance : 0.00891942;
+      capacitance : 0.00935304;
+      rise_capacitance : 0.00974008;
+      fall_capacitance : 0.008966;
       max_transition : 0.32;
       internal_power () {
         when : "!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
         related_pg_pin : "VDD";
         rise_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("0.00272769, 0.00272682, 0.0027277");
+          values ("0.00281116, 0.00280923, 0.00281034");
         }
         fall_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("-0.0012179, -0.00149934, -0.00169684");
+          values ("-0.00136401, -0.00164154, -0.00183237");
         }
       }
     }
@@ -178,9 +178,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0017078;
-      rise_capacitance : 0.00171038;
-      fall_capacitance : 0.00170523;
+      capacitance : 0.00179523;
+      rise_capacitance : 0.00179916;
+      fall_capacitance : 0.00179131;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -189,14 +189,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0148437, -0.0414063, -0.0976562" \
+            "-0.0125, -0.0390625, -0.0953125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.175781, -0.200781, -0.264844" \
+            "-0.15625, -0.18125, -0.244531" \
           );
         }
       }
@@ -207,7 +207,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.136719, -0.135156, -0.167969" \
+            "-0.114063, -0.1125, -0.142969" \
           );
         }
       }
@@ -216,9 +216,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0017069;
-      rise_capacitance : 0.0017096;
-      fall_capacitance : 0.00170419;
+      capacitance : 0.0017944;
+      rise_capacitance : 0.00179844;
+      fall_capacitance : 0.00179035;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -227,14 +227,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0148437, -0.0414063, -0.0976562" \
+            "-0.0125, -0.0390625, -0.0953125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.175781, -0.200781, -0.264844" \
+            "-0.15625, -0.18125, -0.244531" \
           );
         }
       }
@@ -245,7 +245,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.136719, -0.135156, -0.167969" \
+            "-0.114063, -0.1125, -0.142969" \
           );
         }
       }
@@ -254,9 +254,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00170693;
-      rise_capacitance : 0.00170964;
-      fall_capacitance : 0.00170422;
+      capacitance : 0.00179444;
+      rise_capacitance : 0.00179848;
+      fall_capacitance : 0.00179039;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -265,14 +265,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0148437, -0.0414063, -0.0976562" \
+            "-0.0125, -0.0390625, -0.0953125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.175781, -0.200781, -0.264844" \
+            "-0.15625, -0.18125, -0.244531" \
           );
         }
       }
@@ -283,7 +283,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.136719, -0.135156, -0.167969" \
+            "-0.114063, -0.1125, -0.142969" \
           );
         }
       }
@@ -292,9 +292,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00171172;
-      rise_capacitance : 0.00171453;
-      fall_capacitance : 0.0017089;
+      capacitance : 0.00179873;
+      rise_capacitance : 0.0018029;
+      fall_capacitance : 0.00179457;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -303,14 +303,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0148437, -0.0414063, -0.0976562" \
+            "-0.0125, -0.0390625, -0.0953125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.175781, -0.200781, -0.264844" \
+            "-0.15625, -0.18125, -0.244531" \
           );
         }
       }
@@ -321,7 +321,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.136719, -0.135156, -0.167969" \
+            "-0.114063, -0.1125, -0.142969" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00181309;
-      rise_capacitance : 0.00195771;
-      fall_capacitance : 0.00166847;
+      capacitance : 0.00186719;
+      rise_capacitance : 0.00201433;
+      fall_capacitance : 0.00172005;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -341,14 +341,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00703125, -0.0335938, -0.0882813" \
+            "-0.00390625, -0.03125, -0.0859375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.164844, -0.189844, -0.253906" \
+            "-0.145313, -0.170313, -0.233594" \
           );
         }
       }
@@ -359,7 +359,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.14375, -0.142188, -0.176563" \
+            "-0.121094, -0.119531, -0.153125" \
           );
         }
       }
@@ -368,9 +368,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00181255;
-      rise_capacitance : 0.00195718;
-      fall_capacitance : 0.00166793;
+      capacitance : 0.00186665;
+      rise_capacitance : 0.00201379;
+      fall_capacitance : 0.00171951;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -379,14 +379,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00703125, -0.0335938, -0.0882813" \
+            "-0.00390625, -0.03125, -0.0859375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.164844, -0.189844, -0.253906" \
+            "-0.145313, -0.170313, -0.233594" \
           );
         }
       }
@@ -397,7 +397,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.14375, -0.142188, -0.176563" \
+            "-0.121094, -0.119531, -0.153125" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00181261;
-      rise_capacitance : 0.00195723;
-      fall_capacitance : 0.00166798;
+      capacitance : 0.00186673;
+      rise_capacitance : 0.00201387;
+      fall_capacitance : 0.00171958;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -417,14 +417,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00703125, -0.0335938, -0.0882813" \
+            "-0.00390625, -0.03125, -0.0859375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.164844, -0.189844, -0.253906" \
+            "-0.145313, -0.170313, -0.233594" \
           );
         }
       }
@@ -435,7 +435,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.14375, -0.142188, -0.176563" \
+            "-0.121094, -0.119531, -0.153125" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00181346;
-      rise_capacitance : 0.00195817;
-      fall_capacitance : 0.00166874;
+      capacitance : 0.00186758;
+      rise_capacitance : 0.00201483;
+      fall_capacitance : 0.00172033;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -455,14 +455,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00703125, -0.0335938, -0.0882813" \
+            "-0.00390625, -0.03125, -0.0859375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.164844, -0.189844, -0.253906" \
+            "-0.145313, -0.170313, -0.233594" \
           );
         }
       }
@@ -473,7 +473,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.14375, -0.142188, -0.176563" \
+            "-0.121094, -0.119531, -0.153125" \
           );
         }
       }

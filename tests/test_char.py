@@ -191,6 +191,25 @@ def arc_bench(spec, point):
     return out
 
 
+@pytest.fixture(scope="module")
+def arc_bench_far(spec):
+    """The arc bench again where the OUT rise and fall energies of the committed table part most: an
+    edge swap shows there even where the middle entries agree."""
+    out = {}
+    for c in CORNERS:
+        ip = committed(c).one("cell", "dk_col4_conv").one("pin", "OUT").one("internal_power")
+        r, f = LB.table(ip.one("rise_power"))[2], LB.table(ip.one("fall_power"))[2]
+        i, j = max(((i, j) for i in range(len(r)) for j in range(len(r[0]))),
+                   key=lambda ij: abs(r[ij[0]][ij[1]] - f[ij[0]][ij[1]]))
+        pt = {"SLEW": spec.slews_ns[i], "LOAD": spec.loads_pf[j]}
+        m = [f"q1{s}_{e}" for s in "ds" for e in "ep"] + ["i3d", "i3s", "i4d", "i4s", "out2pk", "out5pk"]
+        m += ["d_rise", "d_fall", "t_rise", "t_fall", "qc_r", "qc_f"]
+        m += [f"q2{s}_{e}" for s in "ds" for e in "ep"] + [f"i{k}{s}" for k in (5, 6) for s in "ds"]
+        out[c] = (run_bench("lib_arc.sp", {**corner_subs(c), **pt}, build_root() / "charbench" / f"arcfar_{c}",
+                            {"dut.spice": dut_for(spec, c)}, m), pt, r[i][j], f[i][j])
+    return out
+
+
 def _arc_table(c, kind):
     return LB.lookup(committed(c), "dk_col4_conv", "OUT", "CLK", "combinational", kind)[2]
 
@@ -225,7 +244,8 @@ def _bench_energy(b, col, edge, static, V, c_pf):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_internal_power_of_the_arc_and_of_pin_clk_equals_an_independent_bench(arc_bench, corner, point):
+def test_internal_power_of_the_arc_and_of_pin_clk_equals_an_independent_bench(arc_bench, arc_bench_far, corner,
+                                                                             point):
     b = arc_bench[corner]
     V = S.CORNERS[corner][1]
     assert b["out2pk"] < 0.1 * V and b["out5pk"] < 0.1 * V
@@ -242,7 +262,12 @@ def test_internal_power_of_the_arc_and_of_pin_clk_equals_an_independent_bench(ar
     _ok(_bench_energy(b, 1, "p", st[4], V, point["LOAD"]), ef, TOL_ENERGY, "OUT fall_power")
     _ok(_bench_energy(b, 2, "e", st[5], V, 0.0), cr, TOL_ENERGY, "CLK rise_power")
     _ok(_bench_energy(b, 2, "p", st[6], V, 0.0), cf, TOL_ENERGY, "CLK fall_power")
-    assert apart(er, ef, *TOL_ENERGY) and apart(cr, cf, *TOL_ENERGY)
+    # a swapped edge: where the table's rise and fall energies part most, both match the bench there
+    bf, pt, erf, eff = arc_bench_far[corner]
+    stf = {k: (-bf[f"i{k}d"], bf[f"i{k}s"]) for k in (3, 4)}
+    _ok(_bench_energy(bf, 1, "e", stf[3], V, pt["LOAD"]), erf, TOL_ENERGY, "OUT rise_power (far point)")
+    _ok(_bench_energy(bf, 1, "p", stf[4], V, pt["LOAD"]), eff, TOL_ENERGY, "OUT fall_power (far point)")
+    assert apart(erf, eff, *TOL_ENERGY) and apart(cr, cf, *TOL_ENERGY)
     assert apart(er, 2 * er, *TOL_ENERGY) and apart(cr, cr / 2, *TOL_ENERGY)
 
 

@@ -53,6 +53,18 @@ def c2o(spec, dut, cond):
                          build_root() / "dsbench" / f"clk2out_{c}", {"dut.spice": dut}) for c in CORNERS}
 
 
+@pytest.fixture(scope="module")
+def cond_far(spec):
+    """The far corner of the tables (slowest CLK, largest load), where the two edges' energies part."""
+    return {"SLEW": spec.slews_ns[-1], "LOAD": spec.loads_pf[-1]}
+
+
+@pytest.fixture(scope="module")
+def c2o_far(spec, dut, cond_far):
+    return {c: run_bench("ds_clk2out.sp", {**corner_subs(c), **cond_far},
+                         build_root() / "dsbench" / f"clk2out_far_{c}", {"dut.spice": dut}) for c in CORNERS}
+
+
 def _apart(a, b, tol):
     """a and b lie further apart than the tolerance around either (so one cannot pass for the other)."""
     return not within(a, b, *tol) and not within(b, a, *tol)
@@ -154,7 +166,8 @@ def _edge_energy(b, d, s, vdd, c_pf):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_internal_energy_per_edge_and_per_cycle_equals_an_independent_bench(fig, c2o, cond, corner):
+def test_internal_energy_per_edge_and_per_cycle_equals_an_independent_bench(fig, c2o, cond, c2o_far, cond_far,
+                                                                          corner):
     f, b = fig[corner], c2o[corner]
     vdd = S.CORNERS[corner][1]
     assert b["out2pk"] < GLITCH * vdd, "the legs-off column switched"
@@ -166,7 +179,14 @@ def test_internal_energy_per_edge_and_per_cycle_equals_an_independent_bench(fig,
     assert within(f["energy_rise"] + f["energy_fall"], e_ev + e_pr, *TOL_ENERGY)
     assert within(f["clk_energy_rise"] + f["clk_energy_fall"], e_clk, *TOL_ENERGY), \
         (f["clk_energy_rise"] + f["clk_energy_fall"], e_clk)
-    assert _apart(e_ev, e_pr, TOL_ENERGY), "evaluate and precharge energies too close to tell a swap"
+    # a swapped edge: at the middle point the two edges' energies may agree within the tolerance (then
+    # a swap there misleads by less than it); at the far corner they part, and the page must hold both
+    far, cf = c2o_far[corner], cond_far
+    e_ev_far = _edge_energy(far, "qd1e", "qs1e", vdd, cf["LOAD"])
+    e_pr_far = _edge_energy(far, "qd1p", "qs1p", vdd, cf["LOAD"])
+    assert within(f["energy_rise_far"], e_ev_far, *TOL_ENERGY), (f["energy_rise_far"], e_ev_far)
+    assert within(f["energy_fall_far"], e_pr_far, *TOL_ENERGY), (f["energy_fall_far"], e_pr_far)
+    assert _apart(e_ev_far, e_pr_far, TOL_ENERGY), "evaluate and precharge energies too close to tell a swap"
     print(f"\n{corner}: energy evaluate {f['energy_rise'] * 1e3:.2f} fJ (bench {e_ev * 1e3:.2f}), precharge "
           f"{f['energy_fall'] * 1e3:.2f} fJ (bench {e_pr * 1e3:.2f}), clock only "
           f"{(f['clk_energy_rise'] + f['clk_energy_fall']) * 1e3:.2f} fJ (bench {e_clk * 1e3:.2f})")

@@ -25,31 +25,31 @@ module dk_col4_conv (OUT, CLK, A0, A1, A2, A3, B0, B1, B2, B3);
     // CLK edge.  Simulators that take only non-negative limits there read it as 0 (Icarus parses
     // timing checks but does not run them).
     // CLK rise -> OUT rise (evaluate), CLK fall -> OUT fall (precharge)
-    (CLK => OUT) = (0.206409:0.259404:0.406848, 0.210265:0.272605:0.514534);
-    $setup(posedge A0, posedge CLK, -0.0976562:-0.0414063:-0.0148437);
-    $setup(negedge A0, posedge CLK, -0.264844:-0.200781:-0.175781);
-    $hold(negedge CLK, posedge A0, -0.167969:-0.135156:-0.135156);
-    $setup(posedge A1, posedge CLK, -0.0976562:-0.0414063:-0.0148437);
-    $setup(negedge A1, posedge CLK, -0.264844:-0.200781:-0.175781);
-    $hold(negedge CLK, posedge A1, -0.167969:-0.135156:-0.135156);
-    $setup(posedge A2, posedge CLK, -0.0976562:-0.0414063:-0.0148437);
-    $setup(negedge A2, posedge CLK, -0.264844:-0.200781:-0.175781);
-    $hold(negedge CLK, posedge A2, -0.167969:-0.135156:-0.135156);
-    $setup(posedge A3, posedge CLK, -0.0976562:-0.0414063:-0.0148437);
-    $setup(negedge A3, posedge CLK, -0.264844:-0.200781:-0.175781);
-    $hold(negedge CLK, posedge A3, -0.167969:-0.135156:-0.135156);
-    $setup(posedge B0, posedge CLK, -0.0882813:-0.0335938:-0.00703125);
-    $setup(negedge B0, posedge CLK, -0.253906:-0.189844:-0.164844);
-    $hold(negedge CLK, posedge B0, -0.176563:-0.142188:-0.142188);
-    $setup(posedge B1, posedge CLK, -0.0882813:-0.0335938:-0.00703125);
-    $setup(negedge B1, posedge CLK, -0.253906:-0.189844:-0.164844);
-    $hold(negedge CLK, posedge B1, -0.176563:-0.142188:-0.142188);
-    $setup(posedge B2, posedge CLK, -0.0882813:-0.0335938:-0.00703125);
-    $setup(negedge B2, posedge CLK, -0.253906:-0.189844:-0.164844);
-    $hold(negedge CLK, posedge B2, -0.176563:-0.142188:-0.142188);
-    $setup(posedge B3, posedge CLK, -0.0882813:-0.0335938:-0.00703125);
-    $setup(negedge B3, posedge CLK, -0.253906:-0.189844:-0.164844);
-    $hold(negedge CLK, posedge B3, -0.176563:-0.142188:-0.142188);
+    (CLK => OUT) = (0.178863:0.228907:0.372105, 0.189548:0.250414:0.490702);
+    $setup(posedge A0, posedge CLK, -0.0953125:-0.0390625:-0.0125);
+    $setup(negedge A0, posedge CLK, -0.244531:-0.18125:-0.15625);
+    $hold(negedge CLK, posedge A0, -0.142969:-0.1125:-0.1125);
+    $setup(posedge A1, posedge CLK, -0.0953125:-0.0390625:-0.0125);
+    $setup(negedge A1, posedge CLK, -0.244531:-0.18125:-0.15625);
+    $hold(negedge CLK, posedge A1, -0.142969:-0.1125:-0.1125);
+    $setup(posedge A2, posedge CLK, -0.0953125:-0.0390625:-0.0125);
+    $setup(negedge A2, posedge CLK, -0.244531:-0.18125:-0.15625);
+    $hold(negedge CLK, posedge A2, -0.142969:-0.1125:-0.1125);
+    $setup(posedge A3, posedge CLK, -0.0953125:-0.0390625:-0.0125);
+    $setup(negedge A3, posedge CLK, -0.244531:-0.18125:-0.15625);
+    $hold(negedge CLK, posedge A3, -0.142969:-0.1125:-0.1125);
+    $setup(posedge B0, posedge CLK, -0.0859375:-0.03125:-0.00390625);
+    $setup(negedge B0, posedge CLK, -0.233594:-0.170313:-0.145313);
+    $hold(negedge CLK, posedge B0, -0.153125:-0.119531:-0.119531);
+    $setup(posedge B1, posedge CLK, -0.0859375:-0.03125:-0.00390625);
+    $setup(negedge B1, posedge CLK, -0.233594:-0.170313:-0.145313);
+    $hold(negedge CLK, posedge B1, -0.153125:-0.119531:-0.119531);
+    $setup(posedge B2, posedge CLK, -0.0859375:-0.03125:-0.00390625);
+    $setup(negedge B2, posedge CLK, -0.233594:-0.170313:-0.145313);
+    $hold(negedge CLK, posedge B2, -0.153125:-0.119531:-0.119531);
+    $setup(posedge B3, posedge CLK, -0.0859375:-0.03125:-0.00390625);
+    $setup(negedge B3, posedge CLK, -0.233594:-0.170313:-0.145313);
+    $hold(negedge CLK, posedge B3, -0.153125:-0.119531:-0.119531);
   endspecify
 endmodule
 `endcelldefine

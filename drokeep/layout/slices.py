@@ -121,6 +121,7 @@ def leg(f: Frame, w: float, l: float, a: str, b: str):
     # inputs: Metal2 riser from each head to its Metal3 line, the line to a pin at the left edge
     for name, xh, yh in ((b, xhb, yb), (a, xha, ya)):
         ym = T.PIN_Y[name[0]]
+        assert abs(xh - T.X["VSS"]) >= HALF_M2 + R.r("M2.b") + T.STRAP_W / 2 - 1e-9, "riser meets the VSS strap"
         f.rect("Metal2", xh - HALF_M2, yh - HALF_M2, xh + HALF_M2, ym + HALF_M2)
         f.via2(xh, ym)
         f.rect("Metal3", 0, ym - M3_HALF, xh + HALF_M2, ym + M3_HALF)
@@ -226,6 +227,7 @@ def dk_head_conv(spec) -> gdstk.Cell:
     yj = round(round(yj / R.GRID) * R.GRID, 6)
     f.m1_pad(xdy, yj)
     f.via1(xdy, yj)
+    assert xdy + HALF_M2 + R.r("M2.b") <= T.X["VSS"] - T.STRAP_W / 2 + 1e-9, "DYN jog meets the VSS strap"
     f.rect("Metal2", T.X["DYN"] - T.TRACK_W / 2, yj - HALF_M2, xdy + HALF_M2, yj + HALF_M2)
     # gates and heads: CLK head high, keeper (OUT) head low, so their Metal1 lines pass each other
     m1_floor = min(cs[0] for cs in (cv1, cdy, cv2)) - CNT / 2 - M1C1     # lowest Metal1 column edge

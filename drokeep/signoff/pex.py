@@ -4,6 +4,7 @@ KLayout flattens first (subcell labels dropped, so names do not join); Magic ext
 coupling capacitance (R is a few ohms at cell size and Magic's R+C mode double-counts coupling).
 The .subckt header is rewritten to the schematic's pin order so benches instantiate it positionally.
 """
+import os
 import re
 import shutil
 import subprocess
@@ -70,6 +71,40 @@ def extract(gds, top: str, pins: list[str], out_spice, run_dir) -> Path:
     out = Path(out_spice)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(reorder_pins(text, top, pins))
+    return out
+
+
+REPO = Path(__file__).resolve().parent.parent.parent
+
+
+def kpex_program() -> str:
+    """klayout-pex's kpex: $DROKEEP_KPEX, else the project's own venv .kpex (make setup)."""
+    p = Path(os.environ.get("DROKEEP_KPEX") or REPO / ".kpex" / "bin" / "kpex")
+    if not p.exists():
+        raise RuntimeError(f"klayout-pex not installed at {p} (make setup installs it)")
+    return str(p)
+
+
+def extract_kpex(gds, top: str, pins: list[str], schematic, out_spice, run_dir) -> Path:
+    """klayout-pex 2.5D (C only) of the flattened cell: the lower bound of the parasitics, beside
+    Magic's upper bound.  Its own device extraction is not a sign-off LVS (the kit's LVS is)."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    kit.root()
+    flat = flatten(gds, top, run_dir / f"{top}_flat.gds")
+    p = subprocess.run([kpex_program(), "--pdk", "ihp-sg13g2", "--gds", str(flat), "--cell", top,
+                        "--schematic", str(Path(schematic).resolve()), "--2.5D", "--out-dir",
+                        str(run_dir / "out")], cwd=run_dir, capture_output=True, text=True,
+                       env=dict(os.environ, PDK_ROOT=str(kit.root().parent), PDK="ihp-sg13g2"))
+    (run_dir / "kpex.out").write_text(p.stdout + p.stderr)
+    raw = run_dir / "out" / f"{flat.stem}__{top}" / f"{top}_k25d_pex_netlist.spice"
+    if p.returncode != 0 or not raw.exists():
+        raise RuntimeError(f"klayout-pex wrote no netlist (exit {p.returncode}, see {run_dir / 'kpex.out'})")
+    out = Path(out_spice)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(reorder_pins(raw.read_text(), top, pins))
     return out
 
 

@@ -97,6 +97,9 @@ def liberty_figures(spec, corner, lib_dir=None) -> dict:
         raise VV.LibertyError(f"{spec.name} OUT: {len(ip)} internal_power groups related to CLK, want 1")
     f["energy_rise"] = float(VV.table(lib, ip[0].one("rise_power")).mid())
     f["energy_fall"] = float(VV.table(lib, ip[0].one("fall_power")).mid())
+    # the same edges at the table's far corner (slowest CLK, largest load), where they part
+    f["energy_rise_far"] = float(VV.table(lib, ip[0].one("rise_power")).values[-1][-1])
+    f["energy_fall_far"] = float(VV.table(lib, ip[0].one("fall_power")).values[-1][-1])
     ipc = c.one("pin", "CLK").sub("internal_power")
     if len(ipc) != 1:
         raise VV.LibertyError(f"{spec.name} CLK: {len(ipc)} internal_power groups, want 1")
@@ -272,6 +275,9 @@ def render(spec, fig: dict, papers: list) -> str:
     row("evaluate edge, OUT rising (CLK->OUT rise_power)", lambda f: fj(f["energy_rise"]))
     row("precharge edge, OUT falling (CLK->OUT fall_power)", lambda f: fj(f["energy_fall"]))
     row("cycle with OUT switching (sum of the two)", lambda f: fj(f["energy_rise"] + f["energy_fall"]))
+    far = f"CLK {spec.slews_ns[-1] * 1000:.0f} ps, load {spec.loads_pf[-1] * 1000:.0f} fF"
+    row(f"evaluate edge at {far}", lambda f: fj(f["energy_rise_far"]))
+    row(f"precharge edge at {far}", lambda f: fj(f["energy_fall_far"]))
     row("cycle with OUT staying low (pin CLK rise + fall)", lambda f: fj(f["clk_energy_rise"] + f["clk_energy_fall"]))
     whens = [w for w, _ in ty["leakage"]]
     for k, w in enumerate(whens):

@@ -44,8 +44,10 @@ Taken from the machine, not installed by the project (on PATH, or as named):
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (or the folder `$DROKEEP_KIT` names): models,
   DRC/LVS decks, Magic and Netgen set-up, sg13g2_stdcell.
 
-Substitutions: extraction uses Magic (C only, flattened), one of the two extractors the requirement
-names; klayout-pex is not used (it needs Python 3.12 and a second venv). Nothing else is substituted.
+Extraction: both extractors the requirement names. Magic (C only, flattened) gives the netlist the
+Liberty is characterised on (the upper bound of the parasitics); klayout-pex 2.5D (pinned 0.6.12, in a
+venv of its own, `.kpex`, made from Debian's Python 3.13 since it needs 3.12 or newer) gives the lower
+bound, and a test checks the clk-to-out of the two brackets the extracted delay. Nothing is substituted.
 Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3-venv.
 
 ## Where things land

@@ -9,5 +9,4 @@ skipped only by naming a row of this table; nothing else is skipped.
 | output bump with all legs off, inputs at a stated noise voltage | below the output noise limit, typ and slow | not measured | next issue (noise bench on the extracted column) |
 | UGDN (unity-gain DC noise) of the column | stated per keeper | not measured | next issue |
 | hold test: all legs leaking at the hot fast-NMOS corner, DYN above the inverter trip point through evaluation | holds | not measured | next issue |
-| extracted delay bracketed by klayout-pex 2.5D (lower bound) and Magic (upper bound) | both extractors | Magic only: clk-to-out rise 259 ps typ / 414 ps slow vs 149 / 234 ps schematic | klayout-pex needs a Python 3.12 venv; not yet wired in |
 | 20- and 32-leg columns beside the paper's delay/power table | N = 20, 32 | only N = 4 built | the paper's table is for 20 and 32 legs; larger N comes with more cells |

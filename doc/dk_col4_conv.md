@@ -26,13 +26,13 @@ CLK low precharges the dynamic node: OUT = 0. CLK high evaluates: OUT = (A0 & B0
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 259.4 ps | 413.9 ps |
-| clk-to-out, OUT fall (CLK fall, precharge) | 272.6 ps | 422.7 ps |
-| OUT rise transition (20-80 %) | 76.0 ps | 119.8 ps |
-| OUT fall transition (20-80 %) | 114.5 ps | 190.1 ps |
-| setup, rising data to CLK rise (largest over A/B) | -33.6 ps (B0) | -55.5 ps (B0) |
-| setup, falling data to CLK rise (largest over A/B) | -189.8 ps (B0) | -281.2 ps (B0) |
-| hold, rising data after CLK fall (largest over A/B) | -135.2 ps (A0) | -213.3 ps (A0) |
+| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 228.9 ps | 360.7 ps |
+| clk-to-out, OUT fall (CLK fall, precharge) | 250.4 ps | 387.3 ps |
+| OUT rise transition (20-80 %) | 70.0 ps | 109.9 ps |
+| OUT fall transition (20-80 %) | 112.8 ps | 188.1 ps |
+| setup, rising data to CLK rise (largest over A/B) | -31.2 ps (B0) | -51.6 ps (B0) |
+| setup, falling data to CLK rise (largest over A/B) | -170.3 ps (B0) | -246.9 ps (B0) |
+| hold, rising data after CLK fall (largest over A/B) | -112.5 ps (A0) | -173.4 ps (A0) |
 
 ## Power
 
@@ -40,10 +40,12 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 
 | figure | typ | slow |
 |---|---|---|
-| evaluate edge, OUT rising (CLK->OUT rise_power) | 23.02 fJ | 18.59 fJ |
-| precharge edge, OUT falling (CLK->OUT fall_power) | 26.52 fJ | 21.63 fJ |
-| cycle with OUT switching (sum of the two) | 49.53 fJ | 40.22 fJ |
-| cycle with OUT staying low (pin CLK rise + fall) | 1.23 fJ | 1.06 fJ |
+| evaluate edge, OUT rising (CLK->OUT rise_power) | 22.27 fJ | 17.90 fJ |
+| precharge edge, OUT falling (CLK->OUT fall_power) | 22.32 fJ | 18.23 fJ |
+| cycle with OUT switching (sum of the two) | 44.59 fJ | 36.13 fJ |
+| evaluate edge at CLK 320 ps, load 32 fF | 24.27 fJ | 19.27 fJ |
+| precharge edge at CLK 320 ps, load 32 fF | 21.93 fJ | 17.64 fJ |
+| cycle with OUT staying low (pin CLK rise + fall) | 1.17 fJ | 1.01 fJ |
 | leakage when `!CLK` | 96.2 pW | 567.4 pW |
 | leakage when `CLK&!((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 88.3 pW | 612.5 pW |
 | leakage when `CLK&((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 74.4 pW | 469.2 pW |
@@ -67,11 +69,11 @@ From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
 | Number of legs | 20 | 4 |
-| Delay (20 legs) | 234ps | 259.4 ps (clk-to-out rise, 4 legs, typ) |
-| Delay (32 legs) | ----- | 259.4 ps (clk-to-out rise, 4 legs, typ) |
+| Delay (20 legs) | 234ps | 228.9 ps (clk-to-out rise, 4 legs, typ) |
+| Delay (32 legs) | ----- | 228.9 ps (clk-to-out rise, 4 legs, typ) |
 | Process Tracking | No | - |
 | Keeper Ratio (20 legs) | 0.7 | 0.291 (typ, defined above) |
-| Power | 49 μ W | 49.53 fJ per switching cycle (typ; an energy, not a power) |
+| Power | 49 μ W | 44.59 fJ per switching cycle (typ; an energy, not a power) |
 | Noise Overhead | 50% | - |
 | VDD tracking | No | - |
 
@@ -80,7 +82,7 @@ From `shared/seeds/001_ac7861748d8f6c65.txt` (Comparative Analysis of Keeper Tec
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
 | AREA (μm ²) | 107.1 | 152.41 um2 (4 legs) |
-| Power (μW) | 12.788 | 49.53 fJ per switching cycle (typ; an energy, not a power) |
-| Delay (ns) | 0.650 | 259.4 ps (clk-to-out rise, 4 legs, typ) |
+| Power (μW) | 12.788 | 44.59 fJ per switching cycle (typ; an energy, not a power) |
+| Delay (ns) | 0.650 | 228.9 ps (clk-to-out rise, 4 legs, typ) |
 | PDP (fJ) | 8.312 | - |
 
