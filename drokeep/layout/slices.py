@@ -7,7 +7,7 @@ import gdstk
 
 from .. import rules as R
 from .. import template as T
-from .prims import Frame, M1_PAD, M2_PAD, POLY_HEAD, CNT, V1, boundary
+from .prims import Frame, M1_PAD, M2_PAD, POLY_HEAD, CNT, boundary
 
 W = T.WIDTH
 H = T.ROW_H
@@ -24,6 +24,8 @@ HALF_M2 = M2_PAD / 2
 HEAD_OFF = round(GC + GB + POLY_HEAD / 2, 6)          # 0.51
 # gate-to-gate space of the two series leg devices (no contact between them)
 LEG_GAP = GB
+M1_LINE_HALF = CNT / 2         # Metal1 line over a Cont row (M1.c = 0 at the sides)
+M3_HALF = R.r("M3.a") / 2      # Metal3 input line; Via2 inside by M3.c
 
 
 def row_common(f: Frame, pmos_band: bool):
@@ -56,12 +58,9 @@ def power_pins(f: Frame):
     f.pin("Metal1", "VDD", 0, H - hr, W, H + hr, draw=False)
 
 
-def track(f: Frame, net: str, y0: float, y1: float, label: str | None = None):
+def track(f: Frame, net: str, y0: float, y1: float):
     x = T.X[net]
-    if label:
-        f.pin("Metal2", label, x - T.TRACK_W / 2, y0, x + T.TRACK_W / 2, y1)
-    else:
-        f.rect("Metal2", x - T.TRACK_W / 2, y0, x + T.TRACK_W / 2, y1)
+    f.rect("Metal2", x - T.TRACK_W / 2, y0, x + T.TRACK_W / 2, y1)
 
 
 def via_to_track(f: Frame, net: str, y: float):
@@ -74,9 +73,6 @@ def via_to_track(f: Frame, net: str, y: float):
 def hline_m1(f: Frame, x0: float, x1: float, y: float):
     f.rect("Metal1", x0, y - M1_LINE_HALF, x1, y + M1_LINE_HALF)
 
-
-M1_LINE_HALF = CNT / 2
-M3_HALF = R.r("M3.a") / 2     # Metal3 input line; Via2 inside by M3.c
 
 
 # ----------------------------------------------------------------------------------------------
