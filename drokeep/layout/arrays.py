@@ -12,6 +12,7 @@ import gdstk
 
 from .. import kit
 from .. import template as T
+from .column import STAMP
 from .prims import g
 
 KIT_NEIGHBOURS = ("sg13g2_dlhq_1", "sg13g2_dfrbp_1", "sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_1")
@@ -34,7 +35,6 @@ def _width(cell: gdstk.Cell) -> float:
 def abutment(column_gds, top: str, out_gds) -> Path:
     lib = gdstk.read_gds(str(column_gds))
     col = next(c for c in lib.cells if c.name == top)
-    height = T.ROW_H * round(col.bounding_box()[1][1] // T.ROW_H)
     nrows = 0
     for p in col.polygons:
         if (p.layer, p.datatype) == (189, 4):
@@ -65,5 +65,5 @@ def abutment(column_gds, top: str, out_gds) -> Path:
             out.add(c)
             seen.add(c.name)
     Path(out_gds).parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(str(out_gds))
+    out.write_gds(str(out_gds), timestamp=STAMP)
     return Path(out_gds)
