@@ -9,6 +9,13 @@ REPO = Path(__file__).resolve().parent.parent
 if str(REPO) not in sys.path:
     sys.path.insert(0, str(REPO))
 
+# The seed papers: shared/seeds beside the clone (as CI lays it), else the committed copy in
+# tests/fixtures/seeds (test_datasheet checks the two agree wherever shared/ is present).
+SHARED_SEEDS = REPO.parent / "shared" / "seeds"
+FIXTURE_SEEDS = REPO / "tests" / "fixtures" / "seeds"
+if "DROKEEP_SEEDS" not in os.environ and not SHARED_SEEDS.is_dir():
+    os.environ["DROKEEP_SEEDS"] = str(FIXTURE_SEEDS)
+
 
 def build_root_path() -> Path:
     """build/ under the repository, or $DROKEEP_BUILD (the CLI's default too)."""

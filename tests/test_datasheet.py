@@ -96,6 +96,20 @@ def test_the_area_is_the_lef_macro_size(spec, fig):
     assert f"{w:g} um x {h:g} um = {w * h:.2f} um2" in DOC.read_text()
 
 
+def test_the_committed_seed_copies_equal_the_shared_seed_papers():
+    """The fixture copy stands in only where shared/ is absent; where it is present they must agree."""
+    from conftest import FIXTURE_SEEDS, SHARED_SEEDS
+    ours = {f.name: f.read_bytes() for f in FIXTURE_SEEDS.glob("*.txt")}
+    assert ours, "no committed seed copies"
+    if SHARED_SEEDS.is_dir():
+        assert ours == {f.name: f.read_bytes() for f in SHARED_SEEDS.glob("*.txt")}
+    for ln in (FIXTURE_SEEDS / "SOURCE.md").read_text().splitlines():
+        if ln[:64].isalnum() and len(ln.split()) == 2:
+            import hashlib
+            digest, name = ln.split()
+            assert hashlib.sha256(ours[name]).hexdigest() == digest, name
+
+
 def test_the_papers_numbers_on_the_page_are_the_seed_files(spec):
     text = DOC.read_text()
     seeds = D.seeds_dir()
