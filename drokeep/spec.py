@@ -131,15 +131,19 @@ def parse(data: dict, source: str = "") -> Spec:
     return Spec(name, legs, keeper, vdd, vbias, out, idx["slews_ns"], idx["loads_pf"], source)
 
 
-def load(path) -> Spec:
+def read_yaml(path, what: str = "spec"):
+    """A spec file's data; a missing or broken file is a SpecError on '(file)'."""
     p = Path(path)
     try:
-        data = yaml.safe_load(p.read_text())
+        return yaml.safe_load(p.read_text())
     except FileNotFoundError:
-        raise SpecError("(file)", f"no spec file {p}")
+        raise SpecError("(file)", f"no {what} file {p}")
     except yaml.YAMLError as e:
         raise SpecError("(file)", f"not YAML: {e}")
-    return parse(data, str(p))
+
+
+def load(path) -> Spec:
+    return parse(read_yaml(path), str(Path(path)))
 
 
 DEFAULT = Path(__file__).resolve().parent.parent / "specs" / "col4_conv.yaml"

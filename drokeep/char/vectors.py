@@ -20,6 +20,7 @@ from pathlib import Path
 
 from .. import kit
 from .. import netlist as NL
+from .. import entry
 from .. import spec as S
 from . import spice as SP
 
@@ -330,7 +331,8 @@ def main(argv=None):
     a = ap.parse_args(argv)
     if a.out:
         os.environ["DROKEEP_BUILD"] = str(Path(a.out).resolve())
-    try:
+
+    def body():
         spec = S.load(a.spec)
         kit.root()  # nokit before any run
         rc = 0
@@ -363,12 +365,7 @@ def main(argv=None):
                 print(f"  {v}: clk-to-out rise {r.rise_ns[v] * 1000:.1f} ps, fall {r.fall_ns[v] * 1000:.1f} ps")
             rc |= bool(bad)
         return rc
-    except S.SpecError as e:
-        print(e, file=sys.stderr)
-        return 2
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 3
+    return entry.run(body)
 
 
 if __name__ == "__main__":

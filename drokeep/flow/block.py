@@ -26,7 +26,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
 
 from .. import kit
 from .. import netlist
@@ -181,14 +180,7 @@ def parse_block(data: dict, source: str = "") -> BlockSpec:
 
 
 def load_block(path=BLOCK_SPEC) -> BlockSpec:
-    p = Path(path)
-    try:
-        data = yaml.safe_load(p.read_text())
-    except FileNotFoundError:
-        raise SpecError("(file)", f"no block spec {p}")
-    except yaml.YAMLError as e:
-        raise SpecError("(file)", f"not YAML: {e}")
-    return parse_block(data, str(p))
+    return parse_block(S.read_yaml(path, "block spec"), str(Path(path)))
 
 
 # ---- generated files ----------------------------------------------------------------------------

@@ -23,6 +23,7 @@ from pathlib import Path
 
 from .. import kit
 from .. import netlist as NL
+from .. import entry
 from .. import spec as S
 from .. import template as T
 from ..char import spice as SP
@@ -334,20 +335,13 @@ def main(argv=None):
     ap.add_argument("--lib-dir")
     ap.add_argument("--dest")
     a = ap.parse_args(argv)
-    try:
+
+    def body():
         spec = S.load(a.spec)
         kit.root()  # nokit before anything: the keeper ratio is an ngspice run
         print(write(spec, lib_dir=a.lib_dir, dest=a.dest))
-    except S.SpecError as e:
-        print(e, file=sys.stderr)
-        return 2
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 3
-    except (FileNotFoundError, VV.LibertyError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 4
-    return 0
+        return 0
+    return entry.run(body, (FileNotFoundError, VV.LibertyError))
 
 
 if __name__ == "__main__":

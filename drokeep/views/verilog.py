@@ -19,6 +19,7 @@ from pathlib import Path
 
 from .. import kit
 from .. import netlist as NL
+from .. import entry
 from .. import spec as S
 from ..char.liberty import Group, LibertyError, parse as parse_liberty  # noqa: F401 (used by views)
 from ..files import write_if_changed
@@ -230,20 +231,13 @@ def main(argv=None):
     ap.add_argument("--lib-dir")
     ap.add_argument("--dest")
     a = ap.parse_args(argv)
-    try:
+
+    def body():
         spec = S.load(a.spec)
         kit.root()  # every entry point says nokit without the kit (the model itself needs none)
         print(write(spec, lib_dir=a.lib_dir, dest=a.dest))
-    except S.SpecError as e:
-        print(e, file=sys.stderr)
-        return 2
-    except kit.NoKit as e:
-        print(e, file=sys.stderr)
-        return 3
-    except (FileNotFoundError, LibertyError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 4
-    return 0
+        return 0
+    return entry.run(body, (FileNotFoundError, LibertyError))
 
 
 if __name__ == "__main__":
