@@ -1,6 +1,7 @@
-# Drokeep.  `make` builds the default column with every view and prints its figures; `make test` runs
-# every check.  Both set up the Python venv first.  Steps run in parallel where they do not share a run
-# folder (one folder per step, cell and corner under build/); JOBS cores in all (default: nproc).
+# Drokeep.  `make` builds the library's columns, gives the default column every view and prints the
+# figures; `make test` runs every check.  Both set up the Python venv first.  Steps run in parallel
+# where they do not share a run folder (one folder per step, cell and corner under build/); JOBS cores
+# in all (default: nproc).
 SHELL := /bin/bash
 .DEFAULT_GOAL := all
 .DELETE_ON_ERROR:
@@ -14,6 +15,10 @@ CORNER_JOBS := $(shell echo $$(( $(JOBS) > 1 ? $(JOBS) / 2 : 1 )))
 TEST_JOBS ?= $(JOBS)
 TESTS ?= tests
 
+# the library's columns (specs/<column>.yaml); SPEC is the one with every view (Liberty, LEF, Verilog,
+# datasheet, block) until the other columns' views land
+COLUMNS ?= col4_conv col32_conv
+SPECS := $(COLUMNS:%=specs/%.yaml)
 SPEC ?= specs/col4_conv.yaml
 BUILD ?= build
 VENV ?= .venv
@@ -35,25 +40,26 @@ export TMPDIR := /tmp
 export DROKEEP_BUILD := $(abspath $(BUILD))
 
 DK := $(PY) -m drokeep --spec $(SPEC) --out $(BUILD)
+DKL := $(PY) -m drokeep $(SPECS:%=--spec %) --out $(BUILD)
 ST := $(BUILD)/stamp
 CORNERS := typ slow
 
 CORE_SRC := $(wildcard drokeep/__init__.py drokeep/rules.py drokeep/kit.py drokeep/spec.py \
-              drokeep/template.py drokeep/netlist.py cdl/*.cdl) $(SPEC)
+              drokeep/template.py drokeep/netlist.py cdl/*.cdl) $(SPECS)
 LAYOUT_SRC := $(wildcard drokeep/layout/*.py)
 CHAR_SRC := $(wildcard drokeep/char/*.py)
 VIEWS_SRC := $(wildcard drokeep/views/*.py)
 FLOW_SRC := $(wildcard drokeep/flow/*.py drokeep/flow/*/* )
 
-.PHONY: all test setup build drc lvs pex vectors lib views block xor figures pytest clean help
+.PHONY: all test setup build abut drc lvs pex vectors bench lib views block xor figures pytest clean help
 
-## all: build the column, sign it off, characterise it, write every view, route the block, print figures
-all: views block xor drc lvs vectors
+## all: build the columns, sign them off, measure them, give the default column every view and its block
+all: views block xor drc lvs vectors bench
 	@$(MAKE) figures
 
 ## test: build what the tests need, then run every test (pytest)
 # (never the committed views: the tests compare them with freshly regenerated ones)
-test: build pex
+test: build abut pex
 	@$(MAKE) pytest
 
 # exit 5 (no test collected) is a failure like any other
@@ -78,51 +84,66 @@ $(VENV)/pins.txt: FORCE
 
 FORCE:
 
-# cell names come from the spec (slices bottom to top, then the column)
+# cell names come from the specs (slices once, in order, then the columns)
 ifeq ($(filter clean help setup,$(MAKECMDGOALS)),)
 -include $(BUILD)/cells.mk
 endif
-$(BUILD)/cells.mk: $(SPEC) $(CORE_SRC) | $(VENV)/pins.txt
+$(BUILD)/cells.mk: $(CORE_SRC) drokeep/cli.py | $(VENV)/pins.txt
 	@mkdir -p $(@D)
-	@$(PY) -c 'from drokeep import spec, netlist; s = spec.load("$(SPEC)"); \
-	  print("CELLS :=", *netlist.slice_names(s), s.name); print("COLUMN :=", s.name)' > $@
+	@$(PY) -c 'from drokeep import spec, cli; s = [spec.load(p) for p in "$(SPECS)".split()]; \
+	  print("CELLS :=", *cli.cell_names(s)); print("ARRAY :=", cli.ARRAY)' > $@
 
-## build: GDS of every slice, the column and its abutment array (build/gds), their CDLs (build/cdl)
+## build: GDS of every slice and column (build/gds), their CDLs (build/cdl)
 build: $(ST)/build
 $(ST)/build: $(CORE_SRC) $(LAYOUT_SRC) | $(VENV)/pins.txt
-	$(DK) build
+	$(DKL) build
 	@mkdir -p $(@D) && touch $@
 
-## drc: kit DRC of every cell (deep), the column flat, the abutment array deep and flat
-drc: $(foreach c,$(CELLS) $(COLUMN)_abut,$(ST)/drc-$(c)) $(foreach c,$(COLUMN) $(COLUMN)_abut,$(ST)/drcflat-$(c))
-$(ST)/drc-%: $(ST)/build drokeep/signoff/drc.py
-	$(DK) drc --cell $* --jobs 1
+## abut: the abutment array of every column (build/gds/dk_abut.gds)
+abut: $(ST)/abut
+$(ST)/abut: $(ST)/build drokeep/layout/abut.py
+	$(DKL) abut
 	@touch $@
-$(ST)/drcflat-%: $(ST)/build drokeep/signoff/drc.py
-	$(DK) drc --cell $* --flat --jobs 1
+
+## drc: kit DRC of every cell (deep), every column and the abutment array also flat
+drc: $(foreach c,$(CELLS) $(ARRAY),$(ST)/drc-$(c)) $(foreach c,$(COLUMNS:%=dk_%) $(ARRAY),$(ST)/drcflat-$(c))
+$(ST)/drc-%: $(ST)/abut drokeep/signoff/drc.py
+	$(DKL) drc --cell $* --jobs 1
+	@touch $@
+$(ST)/drcflat-%: $(ST)/abut drokeep/signoff/drc.py
+	$(DKL) drc --cell $* --flat --jobs 1
 	@touch $@
 
 ## lvs: kit LVS of every cell against its hand CDL
 lvs: $(foreach c,$(CELLS),$(ST)/lvs-$(c))
 $(ST)/lvs-%: $(ST)/build drokeep/signoff/lvs.py
-	$(DK) lvs --cell $*
+	$(DKL) lvs --cell $*
 	@touch $@
 
-## pex: the column's extracted netlist (build/pex)
-pex: $(ST)/pex
-$(ST)/pex: $(ST)/build $(wildcard drokeep/signoff/pex.py) | $(KPEX_VENV)/pins.txt
-	$(DK) pex
+## pex: each column's extracted netlists, Magic and klayout-pex (build/pex)
+pex: $(foreach c,$(COLUMNS),$(ST)/pex-$(c))
+$(ST)/pex-%: $(ST)/build $(wildcard drokeep/signoff/pex.py) | $(KPEX_VENV)/pins.txt
+	$(PY) -m drokeep --spec specs/$*.yaml --out $(BUILD) pex
 	@touch $@
 
-## vectors: the vector set in ngspice at each corner against the expected OUT
-vectors: $(foreach c,$(CORNERS),$(ST)/vectors-$(c))
-$(ST)/vectors-%: $(ST)/pex $(CHAR_SRC)
-	$(DK) vectors --corner $*
+## vectors: each column's vector set in ngspice at each corner against the Verilog model
+vectors: $(foreach c,$(COLUMNS),$(foreach k,$(CORNERS),$(ST)/vectors-$(c)-$(k)))
+define COLUMN_VECTORS
+$(ST)/vectors-$(1)-%: $(ST)/pex-$(1) $(CHAR_SRC)
+	$(PY) -m drokeep --spec specs/$(1).yaml --out $(BUILD) vectors --corner $$*
+	@touch $$@
+endef
+$(foreach c,$(COLUMNS),$(eval $(call COLUMN_VECTORS,$(c))))
+
+## bench: each column's figures beside its targets (doc/performance.md)
+bench: $(ST)/bench
+$(ST)/bench: $(foreach c,$(COLUMNS),$(ST)/pex-$(c)) $(CHAR_SRC)
+	$(DKL) bench --jobs $(JOBS)
 	@touch $@
 
 ## lib: the Liberty file of each corner (lib/)
 lib: $(foreach c,$(CORNERS),$(ST)/lib-$(c))
-$(ST)/lib-%: $(ST)/pex $(CHAR_SRC)
+$(ST)/lib-%: $(ST)/pex-$(notdir $(basename $(SPEC))) $(CHAR_SRC)
 	$(DK) lib --corner $* --jobs $(CORNER_JOBS)
 	@touch $@
 
@@ -142,7 +163,7 @@ $(ST)/block: $(ST)/views $(FLOW_SRC) | drc lvs
 ## xor: no cell of ours equals a kit cell (Activ/GatPoly/Metal1 XOR)
 xor: $(ST)/xor
 $(ST)/xor: $(ST)/build drokeep/signoff/xor.py
-	$(DK) xor
+	$(DKL) xor
 	@touch $@
 
 ## figures: print the column's figures from what the steps left

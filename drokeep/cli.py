@@ -1,7 +1,10 @@
 """python -m drokeep <command>: one thin entry point over the project's steps.
 
-Every command first validates the slice spec (a bad one: one line naming the field, exit 2, nothing
-written) and the kit (none or an unknown one: 'nokit: ...', exit 3).  Each step's module is imported
+Every command first validates the column specs (a bad one: one line naming the field, exit 2, nothing
+written; --spec may be given once per column, the columns of one library, default the default column)
+and the kit (none or an unknown one: 'nokit: ...', exit 3).  build, drc, lvs, pex, vectors, bench and
+xor take every column given (the slices two columns share are one cell, so one build folder holds
+the library); abut builds the abutment array of all of them; lib, views, block and figures take one.  Each step's module is imported
 only when its command runs, so a step whose module is missing stops only that command (exit 4).
 
 Exit codes: 0 done and every gate passed; 1 a gate failed (DRC errors, LVS mismatch, a vector
@@ -20,7 +23,9 @@ import sys
 from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
-STEPS = ("build", "drc", "lvs", "pex", "vectors", "lib", "views", "block", "xor", "figures")
+STEPS = ("build", "abut", "drc", "lvs", "pex", "vectors", "bench", "lib", "views", "block", "xor", "figures")
+ONE_COLUMN = ("lib", "views", "block", "figures")
+ARRAY = "dk_abut"          # the library's abutment array (build/gds/dk_abut.gds)
 COMMANDS = STEPS + ("all",)
 
 
@@ -55,35 +60,46 @@ def _say(msg: str):
 
 # ------------------------------------------------------------------------------------------- steps
 
-def cell_names(spec) -> list[str]:
-    """Slices bottom to top, then the column."""
+def cell_names(specs) -> list[str]:
+    """The slices (each once) in the order they first appear, then the columns."""
     from . import netlist
-    return netlist.slice_names(spec) + [spec.name]
+    out = []
+    for sp in specs:
+        out += [n for n in netlist.slice_names(sp) if n not in out]
+    return out + [sp.name for sp in specs]
 
 
-def array_name(spec) -> str:
-    return f"{spec.name}_abut"
-
-
-def do_build(spec, out: Path, a) -> int:
-    """Slices and column (gds/), their CDLs (cdl/), and the abutment array DRC signs off (gds/)."""
+def do_build(specs, out: Path, a) -> int:
+    """Slices and columns (gds/), their CDLs (cdl/)."""
     column = _module("drokeep.layout.column")
-    arrays = _module("drokeep.layout.arrays")
     from . import netlist
-    gds = column.build(spec, out)
-    cdl = netlist.write_cdls(spec, out)
-    arr = arrays.abutment(gds[spec.name], spec.name, out / "gds" / f"{array_name(spec)}.gds")
-    for n, p in list(gds.items()) + list(cdl.items()) + [(array_name(spec), arr)]:
-        _say(f"build: {n}: {p}")
+    for sp in specs:
+        _say(f"build: {sp.name} ({sp.legs} legs, {sp.halves} dynamic node{'s' if sp.halves > 1 else ''})")
+        gds = column.build(sp, out)
+        cdl = netlist.write_cdls(sp, out)
+        for n, p in list(gds.items()) + list(cdl.items()):
+            _say(f"build:   {n}: {p}")
     return 0
 
 
-def do_drc(spec, out: Path, a) -> int:
-    """Each cell deep, and the abutment array deep and flat (deep mode misses some array faults);
-    --cell X --flat for one run."""
+def do_abut(specs, out: Path, a) -> int:
+    """The abutment array of every column given (gds/dk_abut.gds): each beside and on top of each in
+    every legal orientation, kit cells beside every row (drokeep.layout.abut)."""
+    abut = _module("drokeep.layout.abut")
+    cols = [(_need(out / "gds" / f"{sp.name}.gds", "GDS"), sp.name) for sp in specs]
+    _say(f"abut: {abut.array(cols, out / 'gds' / f'{ARRAY}.gds')} ({', '.join(sp.name for sp in specs)})")
+    return 0
+
+
+def do_drc(specs, out: Path, a) -> int:
+    """Each cell deep, each column and the abutment array also flat (deep mode misses some array
+    faults); --cell X [--flat] for one run."""
     drc = _module("drokeep.signoff.drc")
-    runs = [(c, a.flat) for c in a.cell] if a.cell else \
-        [(c, False) for c in cell_names(spec)] + [(array_name(spec), False), (array_name(spec), True)]
+    if a.cell:
+        runs = [(c, a.flat) for c in a.cell]
+    else:
+        runs = [(c, False) for c in cell_names(specs) + [ARRAY]]
+        runs += [(c, True) for c in [sp.name for sp in specs] + [ARRAY]]
     rc = 0
     for cell, flat in runs:
         gds = _need(out / "gds" / f"{cell}.gds", "GDS")
@@ -97,10 +113,10 @@ def do_drc(spec, out: Path, a) -> int:
     return rc
 
 
-def do_lvs(spec, out: Path, a) -> int:
+def do_lvs(specs, out: Path, a) -> int:
     lvs = _module("drokeep.signoff.lvs")
     rc = 0
-    for cell in a.cell or cell_names(spec):
+    for cell in a.cell or cell_names(specs):
         gds = _need(out / "gds" / f"{cell}.gds", "GDS")
         cdl = _need(out / "cdl" / f"{cell}.cdl", "CDL")
         res = lvs.run(gds, cdl, cell, out / "lvs" / cell)
@@ -109,29 +125,44 @@ def do_lvs(spec, out: Path, a) -> int:
     return rc
 
 
-def do_pex(spec, out: Path, a) -> int:
-    """The column, flattened and extracted by Magic (C only): pex/<column>.spice, and by klayout-pex
-    2.5D: pex/<column>_kpex.spice; pins in the schematic's order."""
+def do_pex(specs, out: Path, a) -> int:
+    """Each column, flattened and extracted by Magic (C only): pex/<column>.spice, and by klayout-pex
+    2.5D: pex/<column>_kpex.spice; pins in the schematic's order, DYN/FOOT named."""
     pex = _module("drokeep.signoff.pex")
     from . import netlist
-    gds = _need(out / "gds" / f"{spec.name}.gds", "GDS")
-    path = pex.extract(gds, spec.name, netlist.column_pins(spec), out / "pex" / f"{spec.name}.spice",
-                       out / "pex" / f"run_{spec.name}")
-    _say(f"pex: {spec.name}: {path} (Magic)")
-    # klayout-pex 2.5D: the lower bound of the same parasitics
-    cdl = _need(out / "cdl" / f"{spec.name}.cdl", "CDL")
-    path = pex.extract_kpex(gds, spec.name, netlist.column_pins(spec), cdl,
-                            out / "pex" / f"{spec.name}_kpex.spice", out / "pex" / f"kpex_{spec.name}")
-    _say(f"pex: {spec.name}: {path} (klayout-pex 2.5D)")
+    for sp in specs:
+        gds = _need(out / "gds" / f"{sp.name}.gds", "GDS")
+        internal = [n for ns in netlist.internal_nets(sp).values() for n in ns]
+        _say(f"pex: {sp.name}: Magic, C only, flattened ...")
+        path = pex.extract(gds, sp.name, netlist.column_pins(sp), out / "pex" / f"{sp.name}.spice",
+                           out / "pex" / f"run_{sp.name}", internal)
+        _say(f"pex: {sp.name}: {path} (Magic)")
+        # klayout-pex 2.5D: the lower bound of the same parasitics
+        cdl = _need(out / "cdl" / f"{sp.name}.cdl", "CDL")
+        _say(f"pex: {sp.name}: klayout-pex 2.5D ...")
+        path = pex.extract_kpex(gds, sp.name, netlist.column_pins(sp), cdl,
+                                out / "pex" / f"{sp.name}_kpex.spice", out / "pex" / f"kpex_{sp.name}",
+                                internal)
+        _say(f"pex: {sp.name}: {path} (klayout-pex 2.5D)")
     return 0
 
 
-def do_vectors(spec, out: Path, a) -> int:
+def do_vectors(specs, out: Path, a) -> int:
     vectors = _module("drokeep.char.vectors")
-    args = ["--spec", str(spec.source)]
-    for c in a.corner or []:
-        args += ["--corner", c]
-    return 1 if vectors.main(args) else 0
+    rc = 0
+    for sp in specs:
+        args = ["--spec", str(sp.source), "--out", str(out)]
+        for c in a.corner or []:
+            args += ["--corner", c]
+        rc |= 1 if vectors.main(args) else 0
+    return rc
+
+
+def do_bench(specs, out: Path, a) -> int:
+    """Each column's figures beside its targets (drokeep.char.bench; doc/performance.md)."""
+    bench = _module("drokeep.char.bench")
+    args = [x for sp in specs for x in ("--spec", str(sp.source))] + ["--out", str(out), "--jobs", str(a.jobs)]
+    return bench.main(args)
 
 
 def do_lib(spec, out: Path, a) -> int:
@@ -181,10 +212,10 @@ def do_block(spec, out: Path, a) -> int:
     return 0 if res.ok else 1
 
 
-def do_xor(spec, out: Path, a) -> int:
+def do_xor(specs, out: Path, a) -> int:
     xor = _module("drokeep.signoff.xor")
     try:
-        files = xor.cell_files(spec, out / "gds")
+        files = xor.cell_files(specs, out / "gds")
     except FileNotFoundError as e:
         raise StepError(str(e))
     results = xor.run(files, out / "xor")
@@ -210,7 +241,7 @@ def verdicts(spec, out: Path) -> list[str]:
             dbs = sorted(d.glob("*.lyrdb"))
             n = sum(len(drc.parse_lyrdb(f)) for f in dbs)
             lines.append(f"DRC {d.name}: " + ("no report" if not dbs else "clean" if n == 0 else f"{n} errors"))
-    for cell in cell_names(spec):
+    for cell in cell_names([spec]):
         log = out / "lvs" / cell / f"{cell}.log"
         if log.is_file():
             t = log.read_text(errors="replace")
@@ -236,11 +267,11 @@ def do_figures(spec, out: Path, a) -> int:
     return 0
 
 
-def do_all(spec, out: Path, a) -> int:
+def do_all(specs, out: Path, a) -> int:
     rc = 0
     for step in STEPS:
         _say(f"== {step}")
-        rc |= DO[step](spec, out, a)
+        rc |= DO[step](specs[:1] if step in ONE_COLUMN else specs, out, a)
     return rc
 
 
@@ -255,7 +286,8 @@ def parser() -> argparse.ArgumentParser:
                                  formatter_class=argparse.RawDescriptionHelpFormatter,
                                  epilog="commands: " + ", ".join(COMMANDS))
     ap.add_argument("command", choices=COMMANDS)
-    ap.add_argument("--spec", default=str(S.DEFAULT), help="slice spec (default specs/col4_conv.yaml)")
+    ap.add_argument("--spec", action="append",
+                    help="column spec, once per column (default specs/col4_conv.yaml)")
     ap.add_argument("--out", help="build root (default $DROKEEP_BUILD or build/)")
     ap.add_argument("--jobs", type=int, default=1, help="cores this step may use (default 1)")
     ap.add_argument("--cell", action="append", help="drc/lvs: only this cell (repeatable)")
@@ -273,10 +305,17 @@ def main(argv=None) -> int:
         print("--jobs must be 1 or more", file=sys.stderr)
         return 2
     # nothing is written before both checks pass
+    paths = a.spec or [str(S.DEFAULT)]
+    if a.command in ONE_COLUMN and len(paths) > 1:
+        print(f"{a.command} takes one column (--spec given {len(paths)} times)", file=sys.stderr)
+        return 2
+    specs = []
     try:
-        spec = S.load(a.spec)
+        for path in paths:
+            specs.append(S.load(path))
+        S.library(specs)
     except S.SpecError as e:
-        print(f"spec {a.spec}: {e}", file=sys.stderr)
+        print(f"spec {path if len(specs) < len(paths) else ', '.join(paths)}: {e}", file=sys.stderr)
         return 2
     try:
         kit.root()
@@ -285,7 +324,7 @@ def main(argv=None) -> int:
         return 3
     out = Path(a.out) if a.out else build_root()
     try:
-        return DO[a.command](spec, out.resolve(), a)
+        return DO[a.command](specs[0] if a.command in ONE_COLUMN else specs, out.resolve(), a)
     except kit.NoKit as e:
         print(e, file=sys.stderr)
         return 3

@@ -1,7 +1,8 @@
 """Schematic netlists from the hand-written slice CDLs (cdl/*.cdl).
 
 The slice CDLs hold the topology, written by hand; the sizes are filled in from the slice spec.  The
-column CDL is composed from the slice CDLs by the spec (order and count of slices), never from the layout.
+column CDL is composed from the slice CDLs by the spec (order and count of slices, template.column_rows),
+never from the layout.
 """
 import re
 from pathlib import Path
@@ -25,11 +26,37 @@ def sizes(spec) -> dict:
 
 def slice_cdl(name: str, spec) -> str:
     text = (CDL_DIR / f"{name}.cdl").read_text()
-    return text.format(**sizes(spec))
+    return text.format_map(_Sizes(sizes(spec)))
+
+
+class _Sizes(dict):
+    """Sizes for str.format_map; a size the spec does not have (the other output stage) is an error
+    only if the slice asks for it."""
+
+    def __missing__(self, key):
+        raise KeyError(f"the spec has no device size {key!r}")
+
+
+def slice_pins(name: str) -> list[str]:
+    """Port order of a slice from its hand CDL."""
+    for ln in (CDL_DIR / f"{name}.cdl").read_text().splitlines():
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
+            return tok[2:]
+    raise ValueError(f"cdl/{name}.cdl has no .SUBCKT {name}")
+
+
+def out_stage(spec) -> str:
+    return "dk_inv" if spec.halves == 1 else "dk_nand2"
 
 
 def slice_names(spec) -> list[str]:
-    return ["dk_end", "dk_pd2", f"dk_head_{spec.keeper}", "dk_inv"]
+    """The column's distinct slices, in the order they first appear from the bottom."""
+    out = []
+    for sl, _r, _m, _role in T.column_rows(spec.legs, spec.halves, spec.keeper):
+        if sl not in out:
+            out.append(sl)
+    return out
 
 
 def column_pins(spec) -> list[str]:
@@ -37,22 +64,47 @@ def column_pins(spec) -> list[str]:
     return ["CLK"] + [f"A{i}" for i in range(n)] + [f"B{i}" for i in range(n)] + ["OUT", "VDD", "VSS"]
 
 
-def column_instances(spec) -> list[tuple[str, str, list[str]]]:
-    """(instance, slice, nets in the slice's pin order) bottom to top, as the tiler places them."""
+def internal_nets(spec) -> dict:
+    """The column's named internal nets by half: {'DYN': [..], 'FOOT': [..]}."""
+    if spec.halves == 1:
+        return {"DYN": ["DYN"], "FOOT": ["FOOT"]}
+    return {"DYN": ["DYN0", "DYN1"], "FOOT": ["FOOT0", "FOOT1"]}
+
+
+def column_instances(spec) -> list[dict]:
+    """Every slice instance bottom to top, as the tiler places it: {inst, slice, row, mirrored, role,
+    nets: {slice pin: column net}}."""
+    nets = internal_nets(spec)
     out = []
-    leg = 0
-    for sl, row, _mir in T.column_rows(spec.legs):
-        if sl == "dk_end":
-            out.append(("XEND", sl, ["FOOT", "CLK", "VDD", "VSS"]))
-        elif sl == "dk_pd2":
-            i = leg // 2
-            out.append((f"XPD{i}", sl, ["DYN", "FOOT", "CLK", f"A{leg}", f"B{leg}", f"A{leg + 1}",
-                                        f"B{leg + 1}", "VDD", "VSS"]))
-            leg += 2
+    j = 0                                     # dk_pd2 rows so far: legs 2j, 2j+1
+    for sl, row, mir, role in T.column_rows(spec.legs, spec.halves, spec.keeper):
+        h = int(role[-1]) if role[-1].isdigit() else None
+        m = {"VDD": "VDD", "VSS": "VSS"}
+        if sl == "dk_pd2":
+            m.update(DYN=nets["DYN"][h], FOOTL=nets["FOOT"][h], FOOTR=nets["FOOT"][h],
+                     A0=f"A{2 * j}", B0=f"B{2 * j}", A1=f"A{2 * j + 1}", B1=f"B{2 * j + 1}")
+            inst = f"XPD{j}"
+            j += 1
+        elif sl == "dk_end":
+            m.update(FOOT=nets["FOOT"][h], CLK="CLK", DYN=nets["DYN"][h])
+            inst = f"XEND{h}"
         elif sl.startswith("dk_head"):
-            out.append(("XHEAD", f"dk_head_{spec.keeper}", ["DYN", "CLK", "OUT", "VDD", "VSS"]))
+            m.update(DYN=nets["DYN"][h], CLK="CLK", OUT="OUT")
+            inst = f"XHEAD{h}"
         elif sl == "dk_inv":
-            out.append(("XINV", sl, ["DYN", "OUT", "VDD", "VSS"]))
+            m.update(DYN=nets["DYN"][0], OUT="OUT")
+            inst = "XINV"
+        elif sl == "dk_nand2":
+            # its DYN0 comes from the edge drawn at the bottom: the lower half's, unless mirrored
+            lo, hi = (1, 0) if mir else (0, 1)
+            m.update(DYN0=nets["DYN"][lo], DYN1=nets["DYN"][hi], CLK="CLK", OUT="OUT")
+            inst = "XNAND"
+        else:
+            raise ValueError(f"no composition rule for slice {sl}")
+        pins = slice_pins(sl)
+        if sorted(pins) != sorted(m):
+            raise ValueError(f"{sl}: CDL pins {pins} against the composition's {sorted(m)}")
+        out.append({"inst": inst, "slice": sl, "row": row, "mirrored": mir, "role": role, "nets": m})
     return out
 
 
@@ -64,8 +116,8 @@ def column_cdl(spec) -> str:
     lines = [f".SUBCKT {spec.name} {' '.join(pins)}",
              "*.PININFO " + " ".join(f"{p}:{'O' if p == 'OUT' else 'B' if p in ('VDD', 'VSS') else 'I'}"
                                      for p in pins)]
-    for inst, sl, nets in column_instances(spec):
-        lines.append(f"{inst} {' '.join(nets)} {sl}")
+    for i in column_instances(spec):
+        lines.append(f"{i['inst']} {' '.join(i['nets'][p] for p in slice_pins(i['slice']))} {i['slice']}")
     lines.append(".ENDS")
     parts.append("\n".join(lines) + "\n")
     return "\n".join(parts)

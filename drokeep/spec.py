@@ -12,11 +12,15 @@ from . import template as T
 
 LEGS = (4, 8, 16, 20, 32)
 KEEPERS = ("conv",)          # conventional feedback keeper; more keepers come with their slices
-DEVICES = ("leg", "foot", "pre", "keep", "inv_p", "inv_n")
-# a device needs room for one Cont across its width: Cnt.a plus Activ enclosure on both sides
+DEVICES = ("leg", "foot", "pre", "keep")
+# the output stage: an inverter after one dynamic node, a NAND2 merging two
+OUT_DEVICES = {1: ("inv_p", "inv_n"), 2: ("nand_p", "nand_n")}
+HALVES = (1, 2)
+# a device (each finger of it) needs room for one Cont across its width: Cnt.a plus Activ enclosure
 W_MIN = round(R.r("Cnt.a") + 2 * R.r("Cnt.c"), 6)
-W_MAX = {"leg": T.LEG_W_MAX, "foot": T.FOOT_W_MAX, "pre": T.P_W_MAX, "keep": T.P_W_MAX,
-         "inv_p": T.P_W_MAX, "inv_n": T.N_INV_W_MAX}
+W_MAX = T.W_MAX
+# the figures a column is held to (make bench); a missing one is not judged
+TARGETS = ("clk_to_out_typ_ps", "clk_to_out_slow_ps", "precharge_slow_ps", "area_um2")
 
 # corners: name -> (model section, VDD, temperature C); names as the Liberty files
 CORNERS = {
@@ -48,6 +52,8 @@ class Spec:
     devices: dict
     slews_ns: tuple
     loads_pf: tuple
+    halves: int = 1
+    targets: dict = field(default_factory=dict)
     source: str = field(default="", compare=False)
 
     def dev(self, name: str) -> Device:
@@ -72,6 +78,7 @@ def parse(data: dict, source: str = "") -> Spec:
     if not isinstance(data, dict):
         raise SpecError("(top)", "not a mapping")
     for k in ("name", "legs", "keeper", "vdd", "vbias", "devices", "char"):
+        # halves (default 1) and targets (default none) may be left out
         if k not in data:
             raise SpecError(k, "missing")
     name = data["name"]
@@ -89,11 +96,16 @@ def parse(data: dict, source: str = "") -> Spec:
     vbias = _num(data, "vbias", "")
     if not 0.0 <= vbias <= vdd:
         raise SpecError("vbias", f"{vbias} V outside 0..VDD ({vdd} V)")
+    halves = data.get("halves", 1)
+    if isinstance(halves, bool) or halves not in HALVES:
+        raise SpecError("halves", f"{halves!r} is not one of {HALVES}")
+    if halves == 2 and legs % 4:
+        raise SpecError("halves", f"two halves need a multiple of 4 legs, not {legs}")
     devs = data["devices"]
     if not isinstance(devs, dict):
         raise SpecError("devices", "not a mapping")
     out = {}
-    for d in DEVICES:
+    for d in DEVICES + OUT_DEVICES[halves]:
         if d not in devs or not isinstance(devs[d], dict):
             raise SpecError(f"devices.{d}", "missing")
         w = _num(devs[d], "w", f"devices.{d}.")
@@ -102,8 +114,11 @@ def parse(data: dict, source: str = "") -> Spec:
         _grid(l, f"devices.{d}.l")
         if not R.on_grid(l / 2):
             raise SpecError(f"devices.{d}.l", f"{l} um: half a gate must stay on the grid (use a 0.01 um step)")
-        if w < W_MIN - 1e-9:
-            raise SpecError(f"devices.{d}.w", f"{w} um under the minimum {W_MIN} um (Cnt.a + 2 Cnt.c)")
+        if not R.on_grid(w / T.FINGERS[d]):
+            raise SpecError(f"devices.{d}.w", f"{w} um in {T.FINGERS[d]} fingers puts a finger off the grid")
+        if w / T.FINGERS[d] < W_MIN - 1e-9:
+            raise SpecError(f"devices.{d}.w", f"{w} um under the minimum {W_MIN * T.FINGERS[d]:g} um "
+                                              f"({T.FINGERS[d]} x (Cnt.a + 2 Cnt.c))")
         if w > W_MAX[d] + 1e-9:
             raise SpecError(f"devices.{d}.w", f"{w} um over the template's {W_MAX[d]} um")
         if l < R.r("Gat.a") - 1e-9:
@@ -111,11 +126,27 @@ def parse(data: dict, source: str = "") -> Spec:
         if l > T.L_MAX[d] + 1e-9:
             raise SpecError(f"devices.{d}.l", f"{l} um over the template's {T.L_MAX[d]} um")
         out[d] = Device(w, l)
-    extra = set(devs) - set(DEVICES)
+    extra = set(devs) - set(out)
     if extra:
-        raise SpecError(f"devices.{sorted(extra)[0]}", "unknown device")
-    if out["keep"].w > out["pre"].w:
-        raise SpecError("devices.keep.w", "keeper wider than the precharge device")
+        x = sorted(extra)[0]
+        raise SpecError(f"devices.{x}", "unknown device" if x not in OUT_DEVICES[3 - halves]
+                        else f"not a device of a column with halves: {halves}")
+    if out["keep"].w > out["pre"].w / T.FINGERS["pre"] + 1e-9:
+        raise SpecError("devices.keep.w", "keeper wider than a precharge finger")
+    if halves == 1 and abs(out["inv_p"].l - out["inv_n"].l) > 1e-9:
+        raise SpecError("devices.inv_n.l", "the inverter's two gates share one poly line: equal lengths")
+    if out["leg"].l != T.LEG_L:
+        raise SpecError("devices.leg.l", f"the legs' geometry is drawn for l = {T.LEG_L} um")
+    tg = data.get("targets", {})
+    if not isinstance(tg, dict):
+        raise SpecError("targets", "not a mapping")
+    targets = {}
+    for k, v in tg.items():
+        if k not in TARGETS:
+            raise SpecError(f"targets.{k}", f"unknown target (known: {', '.join(TARGETS)})")
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v <= 0:
+            raise SpecError(f"targets.{k}", f"not a positive number: {v!r}")
+        targets[k] = float(v)
     ch = data["char"]
     if not isinstance(ch, dict):
         raise SpecError("char", "not a mapping")
@@ -128,7 +159,8 @@ def parse(data: dict, source: str = "") -> Spec:
         if sorted(v) != v or len(set(v)) != len(v):
             raise SpecError(f"char.{k}", "must rise strictly")
         idx[k] = tuple(float(x) for x in v)
-    return Spec(name, legs, keeper, vdd, vbias, out, idx["slews_ns"], idx["loads_pf"], source)
+    return Spec(name, legs, keeper, vdd, vbias, out, idx["slews_ns"], idx["loads_pf"], halves, targets,
+                source)
 
 
 def read_yaml(path, what: str = "spec"):
@@ -146,4 +178,25 @@ def load(path) -> Spec:
     return parse(read_yaml(path), str(Path(path)))
 
 
+def library(specs) -> list:
+    """The columns of one library: distinct names, and every slice two columns share drawn alike (a
+    slice is one GDS cell and one LEF macro in the library), else a SpecError naming the device."""
+    seen, first = {}, {}
+    for sp in specs:
+        if sp.name in seen:
+            raise SpecError("name", f"{sp.name} given twice ({seen[sp.name]} and {sp.source})")
+        seen[sp.name] = sp.source
+        from . import netlist
+        for sl in netlist.slice_names(sp):
+            for d in T.SLICES[sl]["devices"]:
+                key = (sl, d)
+                if key in first and first[key][0] != sp.dev(d):
+                    raise SpecError(f"devices.{d}", f"{sl} is one cell of the library: {sp.source} draws "
+                                                    f"{d} {sp.dev(d)}, {first[key][1]} {first[key][0]}")
+                first.setdefault(key, (sp.dev(d), sp.source))
+    return list(specs)
+
+
 DEFAULT = Path(__file__).resolve().parent.parent / "specs" / "col4_conv.yaml"
+# every column of the library, in the order the views list them
+LIBRARY = [DEFAULT.parent / f"{n}.yaml" for n in ("col4_conv", "col32_conv")]

@@ -48,6 +48,13 @@ def spec(spec_path):
 
 
 @pytest.fixture(scope="session")
+def library():
+    """Every column of the library (specs/col4_conv.yaml first, the default)."""
+    from drokeep import spec as S
+    return S.library([S.load(p) for p in S.LIBRARY])
+
+
+@pytest.fixture(scope="session")
 def python() -> str:
     """The interpreter running the tests (the project's venv under make test)."""
     return sys.executable
@@ -55,15 +62,17 @@ def python() -> str:
 
 @pytest.fixture(scope="session")
 def built_gds(build_root) -> Path:
-    """build/gds with the default column's GDS; `make test` builds it before pytest, a bare pytest
-    run builds it here (under a lock, so parallel test workers build it once)."""
+    """build/gds with every column's GDS; `make test` builds it before pytest, a bare pytest run
+    builds it here (under a lock, so parallel test workers build it once)."""
     import fcntl
     import subprocess
+    from drokeep import spec as S
     gds = build_root / "gds"
     with open(build_root / ".build.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if not list(gds.glob("*.gds")):
-            r = subprocess.run([sys.executable, "-m", "drokeep", "build", "--out", str(build_root)],
+        if not all((gds / f"{S.load(p).name}.gds").is_file() for p in S.LIBRARY):
+            specs = [x for p in S.LIBRARY for x in ("--spec", str(p))]
+            r = subprocess.run([sys.executable, "-m", "drokeep", "build", *specs, "--out", str(build_root)],
                                cwd=REPO, capture_output=True, text=True)
             assert r.returncode == 0, f"python -m drokeep build failed:\n{r.stdout}{r.stderr}"
     files = sorted(gds.glob("*.gds"))

@@ -1,5 +1,6 @@
 """A slice read back from its GDS and held against the template: size, rails, taps, wells, bands,
-tracks, pins.  Returns the list of problems (empty: the slice keeps the template)."""
+tracks and what reaches its edges, pins, the reserved VBIAS line.  Returns the list of problems (empty:
+the slice keeps the template)."""
 import klayout.db as db
 
 from .. import rules as R
@@ -7,73 +8,119 @@ from .. import template as T
 from . import inspect as I
 
 
-def row_frames(name):
-    """(y of the row's VSS edge, mirrored) for each row of a slice as drawn."""
-    first = T.SLICES[name]["first"]
-    out = []
-    for k in range(T.SLICES[name]["rows"]):
-        o = first if k % 2 == 0 else ("FS" if first == "N" else "N")
-        out.append((k * T.ROW_H + (T.ROW_H if o == "FS" else 0.0), o == "FS"))
-    return out
-
-
 def _box(x0, y0, x1, y1) -> db.Region:
     return db.Region(db.Box(round(x0 / I.DBU), round(min(y0, y1) / I.DBU), round(x1 / I.DBU),
                             round(max(y0, y1) / I.DBU)))
 
 
+def _rows(rs):
+    return [tuple(round(v * I.DBU, 6) for v in (b.left, b.bottom, b.right, b.top)) for b in
+            (p.bbox() for p in rs.each())]
+
+
 def problems(gds, name: str) -> list[str]:
     ly, c = I.load(gds, name)
     out = []
-    h = round(T.SLICES[name]["rows"] * T.ROW_H, 6)
-    W = T.WIDTH
-    if I.boxes(I.region(ly, c, "prBoundary")) != [(0.0, 0.0, W, h)]:
-        out.append(f"prBoundary is not 0 0 {W} {h}")
+    W, H, X = T.WIDTH, T.ROW_H, T.X
+    kind = T.SLICES[name]["kind"]
+    if I.boxes(I.region(ly, c, "prBoundary")) != [(0.0, 0.0, W, H)]:
+        out.append(f"prBoundary is not 0 0 {W} {H}")
     m1, m2, m3 = (I.region(ly, c, n) for n in ("Metal1", "Metal2", "Metal3"))
     act, nw, psd = (I.region(ly, c, n) for n in ("Activ", "NWell", "pSD"))
     hr = T.RAIL_W / 2
-    for k, (y0, mir) in enumerate(row_frames(name)):
-        def box(x0, ya, x1, yb):
-            return _box(x0, y0 - ya if mir else y0 + ya, x1, y0 - yb if mir else y0 + yb)
-        for yc, rail in ((0.0, "VSS"), (T.ROW_H, "VDD")):
-            if not (box(0, yc - hr, W, yc + hr) - m1).is_empty():
-                out.append(f"row {k}: {rail} rail is not {T.RAIL_W} um of Metal1 over the full width")
-            if not (box(0, yc - T.TAP_ACT_HALF, W, yc + T.TAP_ACT_HALF) - act).is_empty():
-                out.append(f"row {k}: tap strip under {rail} is not full width")
-        if not (box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF) - psd).is_empty():
-            out.append(f"row {k}: substrate tap not under pSD")
-        if not (box(0, T.ROW_H - T.TAP_ACT_HALF, W, T.ROW_H + T.TAP_ACT_HALF) & psd).is_empty():
-            out.append(f"row {k}: pSD over the NWell tap")
-        if not (box(-T.NW_SIDE, T.NW_BOT, W + T.NW_SIDE, T.NW_TOP) - nw).is_empty():
-            out.append(f"row {k}: NWell band {T.NW_BOT}..{T.NW_TOP} not covered")
-        if not (box(-T.NW_SIDE, T.TAP_ACT_HALF, W + T.NW_SIDE, T.NW_BOT - R.GRID) & nw).is_empty():
-            out.append(f"row {k}: NWell below {T.NW_BOT} in the NMOS band")
-        dev = act & box(0, T.TAP_ACT_HALF + R.GRID, W, T.NW_BOT)
-        if not (dev - box(0, T.N_BOT, W, T.N_TOP)).is_empty():
-            out.append(f"row {k}: NMOS Activ outside {T.N_BOT}..{T.N_TOP}")
-        high = dev & box(0, T.N_TOP_EDGE + R.GRID, W, T.NW_BOT)
-        edges = box(0, 0, T.EDGE_KEEP, T.ROW_H) + box(W - T.EDGE_KEEP, 0, W, T.ROW_H)
-        if not (high & edges).is_empty():
-            out.append(f"row {k}: NMOS Activ above {T.N_TOP_EDGE} within {T.EDGE_KEEP} um of a side")
-    for net in ("VSS", "VDD"):
-        x = T.X[net]
-        if not (_box(x - T.STRAP_W / 2, 0, x + T.STRAP_W / 2, h) - m2).is_empty():
-            out.append(f"{net} Metal2 strap not at x={x} over the full height")
+    # rails and taps
+    for yc, rail in ((0.0, "VSS"), (H, "VDD")):
+        if not (_box(0, yc - hr, W, yc + hr) - m1).is_empty():
+            out.append(f"{rail} rail is not {T.RAIL_W} um of Metal1 over the full width")
+    if not (_box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF) - act).is_empty() or \
+            not (_box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF) - psd).is_empty():
+        out.append("substrate tap under VSS is not full width under pSD")
+    vdd_tap = _box(0, H - T.TAP_ACT_HALF, W, H + T.TAP_ACT_HALF)
+    if not (vdd_tap & psd).is_empty():
+        out.append("pSD over the VDD edge")
+    dev = act - _box(-1, -T.TAP_ACT_HALF, W + 1, T.TAP_ACT_HALF) - vdd_tap
+    edges = _box(0, 0, T.EDGE_KEEP, H) + _box(W - T.EDGE_KEEP, 0, W, H)
+    if kind == "cmos":
+        if not (vdd_tap - act).is_empty():
+            out.append("NWell tap under VDD is not full width")
+        if not (_box(-T.NW_SIDE, T.NW_BOT, W + T.NW_SIDE, T.NW_TOP) - nw).is_empty():
+            out.append(f"NWell band {T.NW_BOT}..{T.NW_TOP} not covered")
+        if not (_box(-T.NW_SIDE, -1, W + T.NW_SIDE, T.NW_BOT - R.GRID) & nw).is_empty():
+            out.append(f"NWell below {T.NW_BOT} in the NMOS band")
+        n = dev & _box(0, 0, W, T.NW_BOT)
+        if not (n - _box(0, T.N_BOT, W, T.N_TOP)).is_empty():
+            out.append(f"NMOS Activ outside {T.N_BOT}..{T.N_TOP}")
+        if not ((n & _box(0, T.N_TOP_EDGE + R.GRID, W, T.NW_BOT)) & edges).is_empty():
+            out.append(f"NMOS Activ above {T.N_TOP_EDGE} within {T.EDGE_KEEP} um of a side")
+    else:
+        if not nw.is_empty():
+            out.append("NWell in an nmos row")
+        if not (vdd_tap & act).is_empty():
+            out.append("Activ under VDD in an nmos row (no well to tap)")
+        if not (psd - _box(-1, -T.TAP_PSD_HALF, W + 1, T.TAP_PSD_HALF)).is_empty():
+            out.append("pSD outside the substrate tap in an nmos row")
+        if not (dev - _box(0, T.NMOS_ROW_BOT, W, T.NMOS_ROW_TOP)).is_empty():
+            out.append(f"NMOS Activ outside {T.NMOS_ROW_BOT}..{T.NMOS_ROW_TOP}")
+        if not (dev & edges).is_empty():
+            out.append(f"NMOS Activ within {T.EDGE_KEEP} um of a side")
+    # straps, and what Metal2 brings to the top and bottom edges
+    straps = db.Region()
+    for net, key in T.STRAP.items():
+        s = _box(X[key] - T.STRAP_W / 2, 0, X[key] + T.STRAP_W / 2, H)
+        straps += s
+        if not (s - m2).is_empty():
+            out.append(f"{net} Metal2 strap not at x={X[key]} over the full height")
+    sig2 = m2 - straps.sized(round(R.r("M2.b") / I.DBU) - 1)
+    for edge, ye in (("bot", 0.0), ("top", H)):
+        near = sig2 & _box(-1, ye - T.TRACK_GAP, W + 1, ye + T.TRACK_GAP)
+        if not near.is_empty():
+            out.append(f"signal Metal2 within {T.TRACK_GAP} um of the {edge} edge at {_rows(near)[0]}")
+        yin = T.TRACK_GAP if edge == "bot" else H - T.TRACK_GAP
+        for key in T.SLICES[name]["edges"][edge]:
+            if key in T.STRAP.values():
+                continue
+            x = X[key]
+            if not (_box(x - T.TRACK_W / 2, yin - R.GRID if edge == "top" else yin,
+                         x + T.TRACK_W / 2, yin + R.GRID if edge == "bot" else yin) - m2).is_empty():
+                out.append(f"track {key} (x={x}) does not reach {T.TRACK_GAP} um from the {edge} edge")
+    # side edges: Metal2 keeps EDGE_CLEAR; Metal3 reaches them only as slot pins
+    sides = _box(-1, -1, T.EDGE_CLEAR, H + 1) + _box(W - T.EDGE_CLEAR, -1, W + 1, H + 1)
+    if not (m2 & sides).is_empty():
+        out.append(f"Metal2 within {T.EDGE_CLEAR} um of a side edge")
+    slots = db.Region()
+    for ys in T.SLOTS:
+        slots += _box(-1, ys - T.PIN_H / 2, W + 1, ys + T.PIN_H / 2)
+    if not (m3 - slots).is_empty():
+        out.append("Metal3 outside the slot bands")
+    pins3 = I.region(ly, c, "Metal3", dt=2)
+    for b in _rows(m3 & sides):
+        if not any(abs((b[1] + b[3]) / 2 - ys) < 1e-6 for ys in T.SLOTS) or \
+                (_box(*b) - pins3).count():
+            out.append(f"Metal3 at a side edge that is not a slot pin: {b}")
+    if name in T.HEADS:
+        yv = T.SLOTS[T.VBIAS_SLOT]
+        keep = _box(-1, yv - T.M3_W / 2 - R.r("M3.b"), W + 1, yv + T.M3_W / 2 + R.r("M3.b"))
+        if not (keep & m3).is_empty():
+            out.append(f"Metal3 within M3.b of the reserved VBIAS line at y={yv}")
+    # the slice's track nets: labelled on their tracks, on a pin shape
     labs = I.labels(ly, c, "Metal2")
     pins2 = I.region(ly, c, "Metal2", dt=2)
+    keys = {}
+    for e in T.SLICES[name]["edges"].values():
+        for key, net in e.items():
+            keys.setdefault(net, set()).add(X[key])
     for net in T.SLICES[name]["nets"]:
         if net not in labs:
             out.append(f"no {net} label on Metal2")
             continue
-        x = T.X[net]
         for (lx, ly_) in labs[net]:
-            if not (_box(x - T.TRACK_W / 2, ly_ - 0.05, x + T.TRACK_W / 2, ly_ + 0.05) - m2).is_empty():
-                out.append(f"{net}: no {T.TRACK_W} um Metal2 track at x={x} where its label is")
+            x = lx if any(abs(lx - k) < 1e-6 for k in keys.get(net, ())) else None
+            if x is None or not (_box(x - T.TRACK_W / 2, ly_ - 0.05, x + T.TRACK_W / 2,
+                                      ly_ + 0.05) - m2).is_empty():
+                out.append(f"{net}: label at x={lx} not on its {T.TRACK_W} um Metal2 track "
+                           f"(x in {sorted(keys.get(net, ()))})")
             if not pins2.interacting(_box(lx - R.GRID, ly_ - R.GRID, lx + R.GRID, ly_ + R.GRID)).count():
                 out.append(f"{net}: label not on a pin shape")
-    track = _box(T.VBIAS_X - T.VBIAS_W / 2 - R.r("M3.b"), 0, T.VBIAS_X + T.VBIAS_W / 2 + R.r("M3.b"), h)
-    if not (track & m3).is_empty():
-        out.append(f"Metal3 within M3.b of the reserved VBIAS track at x={T.VBIAS_X}")
     if ly.find_layer(7, 0) is not None:
         out.append("nSD drawn")
     g = round(R.GRID / I.DBU)

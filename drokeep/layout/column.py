@@ -1,69 +1,117 @@
-"""Column tiler: stacks the slices by the template (rows alternate N/FS) into the column macro."""
+"""Column tiler: stacks the slices by the template (one slice a row, rows alternate N/FS) into the
+column macro, as netlist.column_instances composes the schematic.
+
+Top-level pins: the slices' Metal3 edge pins renamed to column nets (A<i>/B<i> of each dk_pd2 row,
+CLK of dk_end, OUT of the output stage; B<i> and CLK have a shape on both side edges) and one rail of
+each supply (every rail joins the straps).  The internal nets DYN/FOOT (DYN0/DYN1, FOOT0/FOOT1 of a
+two-half column) get a label without a pin shape, so extraction names them for the benches.
+"""
 import datetime
 from pathlib import Path
 
 import gdstk
 
+from .. import netlist as NL
 from .. import template as T
-from .prims import Frame, LAYER, PIN_DT, TEXT_DT, boundary, g
+from .prims import LAYER, PIN_DT, TEXT_DT, boundary, g
 from . import slices as S
-
 
 # a fixed GDS timestamp: the same spec gives the same bytes
 STAMP = datetime.datetime(2026, 1, 1)
 
 
+class TileError(ValueError):
+    """Two neighbouring slices disagree on the net of a track at their shared edge."""
+
+
 def slice_cells(spec) -> dict[str, gdstk.Cell]:
-    names = ["dk_end", "dk_pd2", f"dk_head_{spec.keeper}", "dk_inv"]
-    return {n: S.BUILDERS[n](spec) for n in names}
+    return {n: S.BUILDERS[n](spec) for n in NL.slice_names(spec)}
+
+
+def _snap(v: float) -> float:
+    return g(round(v / 0.005) * 0.005)
+
+
+def check_edges(insts) -> None:
+    """Each pair of neighbours puts the same column net on every track they both bring to their edge."""
+    for lo, hi in zip(insts, insts[1:]):
+        a = T.edge_nets(lo["slice"], lo["mirrored"])["top"]
+        b = T.edge_nets(hi["slice"], hi["mirrored"])["bot"]
+        for key in sorted(set(a) & set(b)):
+            na = lo["nets"].get(a[key], a[key])
+            nb = hi["nets"].get(b[key], b[key])
+            if na != nb:
+                raise TileError(f"row {lo['row']}/{hi['row']}: track {key} carries {na} in {lo['inst']} "
+                                f"and {nb} in {hi['inst']}")
+
+
+def stitches(insts) -> list:
+    """(x, y) of a Metal2 stitch at every internal row edge on every track whose two neighbours bring
+    the same net to it (check_edges has refused any other pair)."""
+    out = []
+    for lo, hi in zip(insts, insts[1:]):
+        a = T.edge_nets(lo["slice"], lo["mirrored"])["top"]
+        b = T.edge_nets(hi["slice"], hi["mirrored"])["bot"]
+        for key in sorted(set(a) & set(b)):
+            if key not in T.STRAP.values():
+                out.append((T.X[key], g(hi["row"] * T.ROW_H)))
+    return out
+
+
+def _pin_shapes(cell: gdstk.Cell):
+    """(label text, layer, pin rectangle) of each labelled pin shape of a slice."""
+    out = []
+    for lab in cell.labels:
+        if lab.texttype != TEXT_DT:
+            continue
+        x, y = lab.origin
+        for poly in cell.polygons:
+            if poly.datatype != PIN_DT or poly.layer != lab.layer:
+                continue
+            (bx0, by0), (bx1, by1) = poly.bounding_box()
+            if bx0 - 1e-9 <= x <= bx1 + 1e-9 and by0 - 1e-9 <= y <= by1 + 1e-9:
+                out.append((lab.text, lab.layer, (bx0, by0, bx1, by1)))
+    return out
 
 
 def column_cell(spec, cells: dict[str, gdstk.Cell]) -> gdstk.Cell:
     top = gdstk.Cell(spec.name)
-    rows = T.column_rows(spec.legs)
-    leg = 0
-    pins = []          # (layer, name, rect) re-declared at the top level
-    for name, row, mirrored in rows:
-        if name.startswith("dk_head"):
-            name = f"dk_head_{spec.keeper}"
-        cell = cells[name]
-        h = T.SLICES[name]["rows"] * T.ROW_H
-        y0 = row * T.ROW_H
-        if mirrored:
-            top.add(gdstk.Reference(cell, (0, g(y0 + h)), x_reflection=True))
+    insts = NL.column_instances(spec)
+    check_edges(insts)
+    m3 = LAYER["Metal3"][0]
+    pins = []                  # (layer, net, rect) re-declared at the top level
+    named = {}                 # internal net -> (x, y) of its label
+    for it in insts:
+        cell = cells[it["slice"]]
+        y0 = it["row"] * T.ROW_H
+        mir = it["mirrored"]
+        if mir:
+            top.add(gdstk.Reference(cell, (0, g(y0 + T.ROW_H)), x_reflection=True))
         else:
             top.add(gdstk.Reference(cell, (0, g(y0))))
-        # top-level pins: the slice's pin shapes that are column pins, renamed to column nets
-        for lab in cell.labels:
-            if lab.texttype != TEXT_DT:
-                continue
-            x, y = lab.origin
-            y = (y0 + h - y) if mirrored else (y0 + y)
-            net = lab.text
-            if name == "dk_pd2" and net[0] in "AB":
-                net = f"{net[0]}{leg + int(net[1:])}"
-            elif net not in ("CLK", "OUT") or (net == "CLK" and name != "dk_end") or \
-                    (net == "OUT" and name != "dk_inv"):
-                continue
-            for poly in cell.polygons:
-                if poly.datatype != PIN_DT or poly.layer != lab.layer:
-                    continue
-                (bx0, by0), (bx1, by1) = poly.bounding_box()
-                if bx0 - 1e-9 <= lab.origin[0] <= bx1 + 1e-9 and by0 - 1e-9 <= lab.origin[1] <= by1 + 1e-9:
-                    ya, yb = ((y0 + h - by1, y0 + h - by0) if mirrored else (y0 + by0, y0 + by1))
-                    pins.append((poly.layer, net, (bx0, ya, bx1, yb)))
-        if name == "dk_pd2":
-            leg += 2
-    # power: one rail of each net (all rails join through the Metal2 straps)
+        fy = (lambda y: y0 + T.ROW_H - y) if mir else (lambda y: y0 + y)
+        for text, layer, (bx0, by0, bx1, by1) in _pin_shapes(cell):
+            net = it["nets"].get(text)
+            if layer == m3 and net is not None:
+                ya, yb = sorted((fy(by0), fy(by1)))
+                pins.append((layer, net, (bx0, ya, bx1, yb)))
+        for kind, key in (("DYN", "T2"), ("FOOT", "T1")):
+            for net in NL.internal_nets(spec)[kind]:
+                if net in it["nets"].values() and net not in named and it["slice"] == "dk_end":
+                    named[net] = (T.X[key], fy(T.ROW_H / 2))
     hr = T.RAIL_W / 2
     pins.append((LAYER["Metal1"][0], "VSS", (0, -hr, T.WIDTH, hr)))
     pins.append((LAYER["Metal1"][0], "VDD", (0, T.ROW_H - hr, T.WIDTH, T.ROW_H + hr)))
     for layer, net, (x0, y0, x1, y1) in pins:
         top.add(gdstk.rectangle((g(x0), g(y0)), (g(x1), g(y1)), layer=layer, datatype=PIN_DT))
-        top.add(gdstk.Label(net, (g(round((x0 + x1) / 2 / 0.005) * 0.005), g(round((y0 + y1) / 2 / 0.005) * 0.005)),
-                            layer=layer, texttype=TEXT_DT))
-    nrows = rows[-1][1] + 1
-    boundary(top, T.WIDTH, nrows * T.ROW_H)
+        top.add(gdstk.Label(net, (_snap((x0 + x1) / 2), _snap((y0 + y1) / 2)), layer=layer, texttype=TEXT_DT))
+    m2 = LAYER["Metal2"][0]
+    for x, yb in stitches(insts):
+        top.add(gdstk.rectangle((g(x - T.TRACK_W / 2), g(yb - T.STITCH_HALF)),
+                                (g(x + T.TRACK_W / 2), g(yb + T.STITCH_HALF)), layer=m2))
+    for net, (x, y) in sorted(named.items()):
+        top.add(gdstk.Label(net, (g(x), _snap(y)), layer=m2, texttype=TEXT_DT))
+    boundary(top, T.WIDTH, T.rows_of(spec.legs, spec.halves) * T.ROW_H)
     return top
 
 

@@ -19,12 +19,12 @@ CNT = R.r("Cnt.a")
 V1 = R.r("V1.a")
 V2 = R.r("V2.a")
 # Metal1 pad that holds one Cont and one Via1 on the same spot (V1.c1 on all sides; M1.d area)
-M1_PAD = R.snap_up(max(V1 + 2 * R.r("V1.c1"), math.sqrt(R.r("M1.d"))))
+M1_PAD = T.M1_PAD
 # Metal2 pad around a via: V1/V2 endcap on all sides
-M2_PAD = R.snap_up(V1 + 2 * R.r("M2.c1"))
+M2_PAD = T.M2_PAD
 # Metal1 line over a row of Cont: Cont width, no side enclosure (M1.c = 0), endcaps M1.c1
 M1_LINE = CNT
-POLY_HEAD = R.snap_up(CNT + 2 * R.r("Cnt.d"))
+POLY_HEAD = T.POLY_HEAD
 
 
 def g(x: float) -> float:

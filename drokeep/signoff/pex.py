@@ -38,11 +38,12 @@ def flatten(gds, top: str, out) -> Path:
     t = ly.cell(top)
     if t is None:
         raise ValueError(f"no cell {top} in {gds}")
-    # drop every subcell label: only the top cell's pins name nets
+    # drop every subcell label and pin shape: only the top cell's pins name ports (the top cell's
+    # internal-net labels then name plain nodes, DYN, FOOT, ...)
     for ci in t.called_cells():
         c = ly.cell(ci)
         for li in ly.layer_indexes():
-            if ly.get_info(li).datatype == 25:
+            if ly.get_info(li).datatype in (2, 25):
                 c.shapes(li).clear()
     t.flatten(True)
     out = Path(out)
@@ -51,7 +52,7 @@ def flatten(gds, top: str, out) -> Path:
     return out
 
 
-def extract(gds, top: str, pins: list[str], out_spice, run_dir) -> Path:
+def extract(gds, top: str, pins: list[str], out_spice, run_dir, internal=()) -> Path:
     """Flatten, extract with Magic, and write out_spice with `.subckt top <pins>`."""
     run_dir = Path(run_dir).resolve()
     if run_dir.exists():
@@ -70,7 +71,7 @@ def extract(gds, top: str, pins: list[str], out_spice, run_dir) -> Path:
     text = raw.read_text()
     out = Path(out_spice)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(reorder_pins(text, top, pins))
+    out.write_text(reorder_pins(text, top, pins, internal))
     return out
 
 
@@ -85,7 +86,7 @@ def kpex_program() -> str:
     return str(p)
 
 
-def extract_kpex(gds, top: str, pins: list[str], schematic, out_spice, run_dir) -> Path:
+def extract_kpex(gds, top: str, pins: list[str], schematic, out_spice, run_dir, internal=()) -> Path:
     """klayout-pex 2.5D (C only) of the flattened cell: the lower bound of the parasitics, beside
     Magic's upper bound.  Its own device extraction is not a sign-off LVS (the kit's LVS is)."""
     run_dir = Path(run_dir).resolve()
@@ -104,15 +105,20 @@ def extract_kpex(gds, top: str, pins: list[str], schematic, out_spice, run_dir) 
         raise RuntimeError(f"klayout-pex wrote no netlist (exit {p.returncode}, see {run_dir / 'kpex.out'})")
     out = Path(out_spice)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(reorder_pins(raw.read_text(), top, pins))
+    out.write_text(reorder_pins(raw.read_text(), top, pins, internal))
     return out
 
 
-def reorder_pins(text: str, top: str, pins: list[str]) -> str:
+def reorder_pins(text: str, top: str, pins: list[str], internal=()) -> str:
     """Rewrite the top .subckt line (with + continuations) to the given pin order; every pin must be
-    a port of the extracted cell (a missing label is an error, not a floating net)."""
+    a port of the extracted cell (a missing label is an error, not a floating net).
+
+    The extractors make a port of every top-level label, also of the labels that only name internal
+    nets (DYN, FOOT): those, and only those, may be extra ports.  The cell then becomes <top>_core and
+    a wrapper <top> with the schematic's pins keeps them as nodes of its own, so a bench still reaches
+    v(X<dut>.DYN)."""
     lines = text.splitlines()
-    out, i = [], 0
+    out, i, kept = [], 0, []
     while i < len(lines):
         ln = lines[i]
         if re.match(rf"\.subckt\s+{re.escape(top)}\b", ln, re.I):
@@ -122,12 +128,18 @@ def reorder_pins(text: str, top: str, pins: list[str]) -> str:
                 toks += lines[i][1:].split()
             ports = [t for t in toks if "=" not in t]
             missing = [p for p in pins if p not in ports]
-            extra = [p for p in ports if p not in pins]
+            extra = [p for p in ports if p not in pins and p not in internal]
             if missing or extra:
                 raise RuntimeError(f"extracted ports {ports} differ from the schematic's: "
                                    f"missing {missing}, extra {extra}")
-            out.append(f".subckt {top} " + " ".join(pins))
+            kept = [p for p in internal if p in ports]
+            name = f"{top}_core" if kept else top
+            out.append(f".subckt {name} " + " ".join(pins + kept))
         else:
             out.append(ln)
         i += 1
+    if kept:
+        out += [f".subckt {top} " + " ".join(pins),
+                f"Xcore {' '.join(pins + kept)} {top}_core",
+                ".ends"]
     return "\n".join(out) + "\n"

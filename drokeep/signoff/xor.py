@@ -167,10 +167,15 @@ def run(gds_files, out_dir) -> list:
     return results
 
 
-def cell_files(spec, gds_dir) -> list:
-    """Our GDS files for one spec: each slice and the column; a missing one is an error."""
+def cell_files(specs, gds_dir) -> list:
+    """Our GDS files for the columns given (one spec or several): each slice once and each column; a
+    missing one is an error."""
     from .. import netlist
-    files = [Path(gds_dir) / f"{c}.gds" for c in netlist.slice_names(spec) + [spec.name]]
+    specs = specs if isinstance(specs, (list, tuple)) else [specs]
+    names = []
+    for sp in specs:
+        names += [n for n in netlist.slice_names(sp) + [sp.name] if n not in names]
+    files = [Path(gds_dir) / f"{c}.gds" for c in names]
     missing = [str(f) for f in files if not f.is_file()]
     if missing:
         raise FileNotFoundError(f"no GDS {', '.join(missing)} (run: python -m drokeep build)")
