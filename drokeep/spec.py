@@ -99,8 +99,9 @@ def parse(data: dict, source: str = "") -> Spec:
     halves = data.get("halves", 1)
     if isinstance(halves, bool) or halves not in HALVES:
         raise SpecError("halves", f"{halves!r} is not one of {HALVES}")
-    if halves == 2 and legs % 4:
-        raise SpecError("halves", f"two halves need a multiple of 4 legs, not {legs}")
+    if halves == 2 and legs % 8:
+        # each half's footer must land on an N row: an even number of leg rows a half
+        raise SpecError("halves", f"two halves need a multiple of 8 legs, not {legs}")
     devs = data["devices"]
     if not isinstance(devs, dict):
         raise SpecError("devices", "not a mapping")

@@ -18,10 +18,13 @@ only on its track.  In a slice a track stops TRACK_GAP short of the top and bott
 declares the nets its tracks bring to each edge (edges), and the tiler joins two neighbours' tracks
 with a short Metal2 stitch where both bring the same column net (and refuses to tile two that bring
 different nets to one track).  So no signal Metal2 reaches a column's outer edges.  Pitch: a 0.29 um via pad beside a 0.20 um track at M2.b.
-    S0 VSS strap | T1 FOOT | P1 gate pads / CLK | T2 DYN | P2 gate pads / OUT | T3 FOOT | S1 VDD strap
-DYN runs alone on T2, centred, its nearest neighbours the short gate-pad risers of P1/P2 one pitch away
-and FOOT two pitches away; CLK never runs beside it through the legs (the footer sits beside the head,
-so CLK only spans the rows of the footer, the head and the output stage).
+    S0 VSS strap | T1 FOOT / CLK | P1 gate pads | T2 DYN | P2 gate pads | T3 FOOT / OUT | S1 VDD strap
+DYN runs alone on T2, centred; its nearest neighbours are the legs' short gate-pad risers one pitch away.
+CLK and OUT, which switch against DYN, keep two pitches from it (T1, T3), and CLK never runs through
+the legs: the footer sits beside the head, so CLK spans only the footer's and the head's rows.
+Every slice has a fixed neighbour on each edge: the legs below the footer's VSS edge, the head on its
+VDD edge, the output stage on the head's VSS edge; a two-node column is two mirrored halves about a
+two-row NAND2, so its upper half meets the same edges as its lower one.
 
 Metal3.  Horizontal lines at four fixed heights per row (SLOTS, symmetric about the row's middle), so
 pins of any two abutting columns either coincide or clear M3.b.  Data inputs enter at the left edge;
@@ -31,7 +34,8 @@ the output row.  In every head row the VBIAS / keeper-reference line (VBIAS_SLOT
 input line runs in a head row, so the two never meet.
 
 Column forms (spec `halves`): 1: legs, footer, head, inverter (one dynamic node DYN); 2: two dynamic
-nodes of N/2 legs each, mirrored about a skewed NAND2 (dk_nand2) that merges them.
+nodes of N/2 legs each, mirrored about a skewed two-row NAND2 (dk_nand2) that merges them (N/4 must be
+even, so the footer lands on an N row in both halves).
 """
 import math
 
@@ -74,7 +78,9 @@ PSD_P_TOP = 3.60
 # device bands (row frame, N orientation: y up from the row's VSS edge)
 # lowest NMOS Activ edge under a vertical gate (the gate keeps pSD.j from the substrate tap's pSD)
 N_BOT = _g(TAP_PSD_HALF + R.r("pSD.j"))          # 0.48
-N_TOP = _g(NW_BOT - R.r("NW.d"))                 # 1.48: highest NMOS Activ edge of a cmos row
+# highest NMOS Activ edge of a cmos row: NW.d from the NWell, and (a vertical gate) pSD.j from the
+# PMOS band's pSD
+N_TOP = min(_g(NW_BOT - R.r("NW.d")), _g(PSD_P_BOT - R.r("pSD.j")))       # 1.46
 N_TOP_EDGE = 1.28               # highest NMOS Activ within EDGE_KEEP of a side edge (kit NWell 1.595)
 EDGE_KEEP = 0.60                # kit NWell overhang (0.25) + NW.d, rounded up: NMOS this far in
 P_BOT = _g(NW_BOT + R.r("NW.c"))                 # 2.10: lowest PMOS Activ edge
@@ -85,7 +91,8 @@ NMOS_ROW_TOP = _g(ROW_H - (NW_TOP - ROW_H) - R.r("NW.d"))          # 3.08
 NMOS_ROW_BOT = N_BOT
 
 # ---- Metal2 tracks --------------------------------------------------------------------------------
-TRACK_W = 0.20                  # signal track (M2.a)
+TRACK_W = 0.20                  # signal track (M2.a); T1/T3 hold no wider Metal2 (the straps are M2.b away)
+TRACK_MIN = 0.72                # a lone track segment this long meets M2.d
 STRAP_W = 0.30                  # power strap joining a column's rails (a multi-row macro joins its own)
 PITCH = _g(M2_PAD / 2 + R.r("M2.b") + TRACK_W / 2)                  # 0.455
 STRAP_GAP = _g(STRAP_W / 2 + R.r("M2.b") + TRACK_W / 2)             # 0.46
@@ -134,27 +141,40 @@ LEG_SLOT = {"B0": 0, "B1": 1, "A0": 2, "A1": 3}
 LEG_PAD = {"B0": "P1", "A0": "P1", "A1": "P2", "B1": "P2"}
 
 # ---- the footer of dk_end -------------------------------------------------------------------------
-# FOOT(T1) | gate(P1) | VSS(T2) | gate(P2) | FOOT(T3): two fingers, gates joined by a poly bar above
-# the diffusion, contacted once at P1 onto the CLK track.
+# FOOT(T1) | gate(P1) | VSS(T2) | gate(P2) | FOOT(T3): two fingers hanging from the top of the NMOS
+# row, gates joined by a poly bar above the diffusion, contacted on T1 for CLK (two pitches from DYN);
+# CLK enters on a Metal3 feed-through right there.  The FOOT contacts reach their tracks low in the
+# row, where a Metal3 jumper joins the two tracks.
+FOOT_BAR_Y = _g(ROW_H - (RAIL_W / 2 + R.r("M1.b") + M1_PAD / 2))            # 3.23 (CLK contact)
+FOOT_ACT_TOP = min(_g(FOOT_BAR_Y - POLY_HEAD / 2 - R.r("Gat.c")), NMOS_ROW_TOP)   # 2.90
 FOOT_ACT_BOT = NMOS_ROW_BOT                                                  # 0.48
-FOOT_BAR_Y = _g(ROW_H - (RAIL_W / 2 + R.r("M1.b") + M1_PAD / 2))            # 3.235 (CLK contact)
-FOOT_ACT_TOP = min(_g(FOOT_BAR_Y - POLY_HEAD / 2 - R.r("Gat.c")), NMOS_ROW_TOP)   # 2.905
-FOOT_FINGER_MAX = _g(FOOT_ACT_TOP - FOOT_ACT_BOT)                            # 2.425
-CLK_SLOT = 0                    # the CLK feed-through line of dk_end
-FOOT_JUMP_SLOT = 2              # the Metal3 jumper joining the two FOOT tracks in dk_end
+FOOT_FINGER_MAX = _g(FOOT_ACT_TOP - FOOT_ACT_BOT)                            # 2.42
+FOOT_VIA_Y = 1.2                # FOOT contacts onto T1/T3 (their strips reach down to it)
+CLK_SLOT = 3                    # the CLK feed-through line of dk_end, at the bar's contact
+FOOT_JUMP_SLOT = 0              # the Metal3 jumper joining the two FOOT tracks in dk_end
 
 # ---- the head (precharge + keeper) ----------------------------------------------------------------
-# VDD(T1) | pre | DYN | pre | VDD | keeper | DYN in the PMOS band; the gate heads and the DYN bar below
-# it: CLK contact on P1, OUT contact on P2, DYN via on T2.
-HEAD_GATE_Y = 1.31              # CLK and OUT contacts (row frame)
-HEAD_DYN_Y = 1.79               # the Metal1 bar joining the DYN contacts, its via onto T2
+# VDD(T1) | pre | DYN | pre | VDD | keeper | DYN in the PMOS band; below it the DYN bar (its via on T2)
+# and the gate contacts: the precharge gates' on T1 (CLK, from the footer above), the keeper's on T3
+# (OUT, from the output stage below).
+# A Metal1 strip over a column of Conts ends this far past the lowest Cont's centre
+STRIP_END = _g(CNT / 2 + R.r("M1.c1"))                                      # 0.13
+# lowest end of a PMOS contact column's strip (its lowest Cont is Cnt.c inside the Activ's edge)
+_P_STRIP_BOT = _g(P_BOT + R.r("Cnt.c") + CNT / 2 - STRIP_END)               # 2.12
+HEAD_DYN_Y = _g(_P_STRIP_BOT - R.r("M1.b") - M1_PAD / 2)   # 1.79: the Metal1 bar joining the DYN contacts
+HEAD_GATE_Y = _g(HEAD_DYN_Y - M1_PAD - R.r("M1.b"))         # 1.31: CLK and OUT contacts under it
 
 # ---- the output stages ----------------------------------------------------------------------------
-OUT_SLOT = 1                    # the OUT line of dk_inv / dk_nand2 (left edge)
-INV_DYN_Y = 1.79                # dk_inv: the DYN contact (gate head) in the gap between the bands
-NAND_OUT_Y = 0.55               # dk_nand2: the NMOS drain's Metal1 line onto the OUT track
-NAND_DYN_Y = (1.27, 1.77)       # dk_nand2: gate heads of DYN0 (from below) and DYN1 (from above)
-NAND_N_TOP = 0.96               # dk_nand2: NMOS Activ top (the DYN0 head clears its Metal1)
+# dk_inv: NMOS VSS | g | OUT(P2), PMOS VDD | g | OUT(P2) | g | VDD; DYN's gate contact on T2 in the gap;
+# OUT onto T3 low in the row, where its Metal3 line leaves for the left edge.
+# dk_nand2: two such rows mirrored about their shared VDD edge, one a dynamic node: row 0 (N) takes
+# DYN0 from its VSS edge, row 1 (FS) DYN1 from its; the NMOS stack VSS-[DYN0]-mid-[DYN1]-OUT has mid
+# on P1 between the rows, OUT runs on T3 and CLK on T1 from edge to edge (both heads).
+INV_DYN_Y = HEAD_DYN_Y          # the DYN contact (gate head) in the gap, clear of the PMOS strips
+# OUT's (and the NAND2's middle node's) Metal1 stub onto T3 (T1) in the NMOS band: a line running
+# beside the wide VSS rail, so M1.e from it
+OUT_STUB_Y = _g(RAIL_W / 2 + R.r("M1.e") + M1_PAD / 2)     # 0.59
+OUT_SLOT = 0                    # the OUT line (left edge), at the stub
 
 # ---- slices ---------------------------------------------------------------------------------------
 # kind: nmos/cmos row.  nets: the slice's pins labelled on Metal2 tracks (the others are Metal3 edge pins).
@@ -162,20 +182,21 @@ NAND_N_TOP = 0.96               # dk_nand2: NMOS Activ top (the DYN0 head clears
 # bottom and top edge (row frame) on Metal2, by track; every slice has both straps on both edges.
 _ST = {"S0": "VSS", "S1": "VDD"}
 SLICES = {
-    "dk_pd2": {"kind": "nmos", "nets": ("DYN", "FOOTL", "FOOTR"), "devices": ("leg",),
+    "dk_pd2": {"kind": "nmos", "rows": 1, "nets": ("DYN", "FOOTL", "FOOTR"), "devices": ("leg",),
                "edges": {"bot": {**_ST, "T1": "FOOTL", "T2": "DYN", "T3": "FOOTR"},
                          "top": {**_ST, "T1": "FOOTL", "T2": "DYN", "T3": "FOOTR"}}},
-    "dk_end": {"kind": "nmos", "nets": ("DYN", "FOOT"), "devices": ("foot",),
-               "edges": {"bot": {**_ST, "T1": "FOOT", "P1": "CLK", "T2": "DYN", "T3": "FOOT"},
-                         "top": {**_ST, "T1": "FOOT", "P1": "CLK", "T2": "DYN", "T3": "FOOT"}}},
-    "dk_head_conv": {"kind": "cmos", "nets": ("DYN", "CLK", "OUT"), "devices": ("pre", "keep"),
-                     "edges": {"bot": {**_ST, "P1": "CLK", "T2": "DYN", "P2": "OUT"},
-                               "top": {**_ST, "P1": "CLK", "T2": "DYN", "P2": "OUT"}}},
-    "dk_inv": {"kind": "cmos", "nets": ("DYN",), "devices": ("inv_p", "inv_n"),
-               "edges": {"bot": {**_ST, "T2": "DYN", "P2": "OUT"}, "top": dict(_ST)}},
-    "dk_nand2": {"kind": "cmos", "nets": ("DYN0", "DYN1", "CLK"), "devices": ("nand_p", "nand_n"),
-                 "edges": {"bot": {**_ST, "P1": "CLK", "T2": "DYN0", "P2": "OUT"},
-                           "top": {**_ST, "P1": "CLK", "T2": "DYN1", "P2": "OUT"}}},
+    "dk_end": {"kind": "nmos", "rows": 1, "nets": ("DYN", "FOOT"), "devices": ("foot",),
+               "edges": {"bot": {**_ST, "T1": "FOOT", "T2": "DYN", "T3": "FOOT"},    # the legs
+                         "top": {**_ST, "T1": "CLK", "T2": "DYN"}}},                   # the head
+    "dk_head_conv": {"kind": "cmos", "rows": 1, "nets": ("DYN", "CLK", "OUT"), "devices": ("pre", "keep"),
+                     "edges": {"top": {**_ST, "T1": "CLK", "T2": "DYN"},             # the footer
+                               "bot": {**_ST, "T1": "CLK", "T2": "DYN", "T3": "OUT"}}},   # the output stage
+    "dk_inv": {"kind": "cmos", "rows": 1, "nets": ("DYN",), "devices": ("inv_p", "inv_n"),
+               "edges": {"bot": {**_ST, "T2": "DYN", "T3": "OUT"}, "top": dict(_ST)}},
+    # CLK passes through (a two-node column's two footers and heads are one CLK net)
+    "dk_nand2": {"kind": "cmos", "rows": 2, "nets": ("DYN0", "DYN1", "OUT", "CLK"), "devices": ("nand_p", "nand_n"),
+                 "edges": {"bot": {**_ST, "T1": "CLK", "T2": "DYN0", "T3": "OUT"},
+                           "top": {**_ST, "T1": "CLK", "T2": "DYN1", "T3": "OUT"}}},
 }
 HEADS = ("dk_head_conv",)
 
@@ -187,13 +208,13 @@ W_MAX = {
     "keep": _g(P_TOP - P_BOT),                 # one finger, no wider than a precharge finger
     "inv_p": _g(2 * (P_TOP - P_BOT)),          # two fingers
     "inv_n": _g(N_TOP - N_BOT),                # one finger
-    "nand_p": _g(P_TOP - P_BOT),               # one finger per input
-    "nand_n": _g(NAND_N_TOP - N_BOT),          # one finger (a stack of two)
+    "nand_p": _g(2 * (P_TOP - P_BOT)),         # two fingers per input
+    "nand_n": _g(N_TOP - N_BOT),               # one finger each, a stack of two
 }
-FINGERS = {"leg": 1, "foot": 2, "pre": 2, "keep": 1, "inv_p": 2, "inv_n": 1, "nand_p": 1, "nand_n": 1}
+FINGERS = {"leg": 1, "foot": 2, "pre": 2, "keep": 1, "inv_p": 2, "inv_n": 1, "nand_p": 2, "nand_n": 1}
 # longest gates the geometry holds
 L_MAX = {"leg": LEG_L, "foot": 0.40, "pre": 0.15, "keep": 0.50, "inv_p": 0.30, "inv_n": 0.30,
-         "nand_p": 0.13, "nand_n": 0.13}
+         "nand_p": 0.30, "nand_n": 0.30}
 
 
 def row_orient(k: int) -> str:
@@ -202,11 +223,11 @@ def row_orient(k: int) -> str:
 
 
 def column_rows(legs: int, halves: int = 1, keeper: str = "conv") -> list:
-    """(slice, row, mirrored, role) from the bottom.  role names the slice's place: 'legs<h>' for a
-    dk_pd2 of half h, 'foot<h>', 'head<h>', 'out'.  Legs are numbered bottom to top, two a dk_pd2 row.
-    A slice is drawn N and mirrored about X in an FS row.
+    """(slice, first row, mirrored, role) from the bottom.  role names the slice's place: 'legs<h>' for
+    a dk_pd2 of half h, 'foot<h>', 'head<h>', 'out'.  Legs are numbered bottom to top, two a dk_pd2 row.
+    A slice is drawn from an N row and mirrored about X when its first row is FS.
       halves 1: dk_pd2 x N/2, dk_end, head, dk_inv
-      halves 2: dk_pd2 x N/4, dk_end, head, dk_nand2, head, dk_end, dk_pd2 x N/4 (half 0 below)"""
+      halves 2: dk_pd2 x N/4, dk_end, head, dk_nand2 (two rows), head, dk_end, dk_pd2 x N/4"""
     head = f"dk_head_{keeper}"
     if halves == 1:
         names = [("dk_pd2", "legs0")] * (legs // 2)
@@ -219,15 +240,20 @@ def column_rows(legs: int, halves: int = 1, keeper: str = "conv") -> list:
         names += [("dk_pd2", "legs1")] * q
     else:
         raise ValueError(f"halves must be 1 or 2, not {halves}")
-    return [(n, k, row_orient(k) == "FS", role) for k, (n, role) in enumerate(names)]
+    out, k = [], 0
+    for n, role in names:
+        out.append((n, k, row_orient(k) == "FS", role))
+        k += SLICES[n]["rows"]
+    return out
 
 
 def rows_of(legs: int, halves: int = 1) -> int:
-    return legs // 2 + (3 if halves == 1 else 5)
+    return legs // 2 + (3 if halves == 1 else 6)
 
 
 def edge_nets(name: str, mirrored: bool) -> dict:
-    """{'bot': {track: net}, 'top': {...}} of a slice as placed (mirrored swaps its edges)."""
+    """{'bot': {track: net}, 'top': {...}} of a slice as placed (mirrored swaps its edges; 'bot' is
+    the edge of the slice's first row as drawn, 'top' that of its last)."""
     e = SLICES[name]["edges"]
     return {"bot": e["top"], "top": e["bot"]} if mirrored else {"bot": e["bot"], "top": e["top"]}
 
@@ -235,8 +261,8 @@ def edge_nets(name: str, mirrored: bool) -> dict:
 def check_numbers():
     """The template's own consistency (grid, site fit, track spacing); raises AssertionError."""
     vals = [WIDTH, ROW_H, RAIL_W, NW_BOT, NW_TOP, PSD_P_BOT, PSD_P_TOP, *X.values(), *SLOTS,
-            *LEG_HEAD_Y.values(), LEG_ACT_BOT, LEG_ACT_TOP, FOOT_ACT_TOP, FOOT_BAR_Y, HEAD_GATE_Y,
-            HEAD_DYN_Y, INV_DYN_Y, NAND_OUT_Y, *NAND_DYN_Y, NAND_N_TOP]
+            *LEG_HEAD_Y.values(), LEG_ACT_BOT, LEG_ACT_TOP, FOOT_ACT_TOP, FOOT_BAR_Y, FOOT_VIA_Y,
+            HEAD_GATE_Y, HEAD_DYN_Y, INV_DYN_Y, OUT_STUB_Y]
     for v in vals:
         assert R.on_grid(v), v
     assert abs(WIDTH / SITE_W - round(WIDTH / SITE_W)) < 1e-9

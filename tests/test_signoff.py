@@ -1,17 +1,25 @@
-"""Kit DRC and LVS of every slice, the column and the abutment array, and the damaged copies they catch.
+"""Kit DRC and LVS of every slice, every column and the library's abutment array, the template's
+extreme device sizes, the read select running through columns side by side, and the damaged copies
+these gates catch.
 
-DRC: the kit's run_drc.py with --no_density only, zero items in the report; arrays also flat.
-LVS: the kit's run_lvs.py (deep) against the hand CDL; pass only on the log's match line.
+DRC: the kit's run_drc.py with --no_density only, zero items in the report; columns and arrays also
+flat.  LVS: the kit's run_lvs.py (deep) against the hand CDL; pass only on the log's match line.
 """
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import gdstk
 import pytest
+import yaml
 
 from drokeep import netlist, rules as R, spec as S, template as T
-from drokeep.layout import arrays, column, slices
+from drokeep.layout import abut, column, slices
+from drokeep.layout.prims import LAYER, PIN_DT, TEXT_DT
 from drokeep.signoff import damage, drc, lvs
 
 JOBS = 4
+ARRAY = "dk_abut"
 
 
 @pytest.fixture(scope="module")
@@ -22,130 +30,220 @@ def work(build_root):
 
 
 @pytest.fixture(scope="module")
-def built(spec, work):
-    """A fresh build of the default column (GDS + CDL) and its abutment array, in this test's folder."""
-    gds = column.build(spec, work)
-    cdl = netlist.write_cdls(spec, work)
-    gds["abut"] = arrays.abutment(gds[spec.name], spec.name, work / "gds" / f"{spec.name}_abut.gds")
+def built(library, work):
+    """A fresh build of every column (GDS + CDL) and the library's abutment array, in this test's
+    folder."""
+    gds, cdl = {}, {}
+    for sp in library:
+        gds.update(column.build(sp, work))
+        cdl.update(netlist.write_cdls(sp, work))
+    gds[ARRAY] = abut.array([(gds[sp.name], sp.name) for sp in library], work / "gds" / f"{ARRAY}.gds")
     return gds, cdl
 
 
-def _head(spec):
-    return f"dk_head_{spec.keeper}"
+def _extreme(spec, work, which: str):
+    """A spec with every device at the template's widest (or narrowest) width, built as slices."""
+    data = yaml.safe_load(open(spec.source))
+    data["name"] = f"{spec.name}_{which}"
+    for d, dev in data["devices"].items():
+        f = T.FINGERS[d]
+        dev["w"] = T.W_MAX[d] if which == "max" else round(f * S.W_MIN, 3)
+        if which == "max" and d == "keep":
+            dev["w"] = round(min(T.W_MAX["keep"], T.W_MAX["pre"] / T.FINGERS["pre"]), 3)
+    if which == "min":
+        data["devices"]["keep"]["w"] = S.W_MIN
+    sp = S.parse(data, spec.source)
+    out = work / f"extreme_{which}_{spec.halves}"
+    return sp, column.build(sp, out), netlist.write_cdls(sp, out)
 
 
 @pytest.fixture(scope="module")
-def damaged(spec, work, built):
-    """Damaged copies: (name, kind, gds, top, cdl)."""
-    gds, cdl = built
-    out = []
-    # a Metal1 spacing cut below M1.b: the head drawn from a rule table whose M1.b is one step low
-    m1b = R.RULES["M1.b"]
-    try:
-        R.RULES["M1.b"] = R.Rule(m1b.name, round(m1b.value - R.GRID, 6), m1b.key, m1b.kind, m1b.layers)
-        c = slices.BUILDERS[_head(spec)](spec)
-    finally:
-        R.RULES["M1.b"] = m1b
-    p = work / "damaged" / "m1b_low.gds"
-    column.write(c, p)
-    out.append(("m1b_low", "drc", p, _head(spec), None))
-    col = gds[spec.name]
-    ccdl = cdl[spec.name]
-    # the only contact of the inverter's input node (its gate head) removed
-    xh, ymid = _inv_head(spec)
-    out.append(("inv_head_cont", "lvs",
-                damage.remove_shape(col, "dk_inv", "Cont", xh, ymid, work / "damaged" / "inv_head_cont.gds"),
-                spec.name, ccdl))
-    # keeper feedback from OUT cut: the Via1 that lands the keeper's gate line on the OUT track
-    xo, yo = T.X["OUT"], _head_out_via_y(spec)
-    out.append(("keeper_fb_cut", "lvs",
-                damage.remove_shape(col, _head(spec), "Via1", xo, yo, work / "damaged" / "keeper_fb_cut.gds"),
-                spec.name, ccdl))
-    # FOOT cut between the legs and the footer: the footer's Via1 onto the FOOT track
-    out.append(("foot_cut", "lvs",
-                damage.remove_shape(col, "dk_end", "Via1", T.X["FOOT"], _foot_via_y(spec),
-                                    work / "damaged" / "foot_cut.gds"), spec.name, ccdl))
-    # CLK and a data input swapped on a leg of dk_pd2 (the schematic side of the swap): MA0's gate is
-    # CLK and A0 goes where CLK went (the slice's feed-through)
-    text = netlist.column_cdl(spec)
-    assert text.count("MA0 DYN A0 NL0") == 1
-    sw = work / "damaged" / "pd2_clk_a0_swapped.cdl"
-    sw.write_text(text.replace("MA0 DYN A0 NL0", "MA0 DYN CLK NL0"))
-    out.append(("pd2_clk_a0_swapped", "lvs", col, spec.name, sw))
+def extremes(library, work):
+    """The slices at the template's device-size limits: {(which, slice): (gds, cdl)}."""
+    out = {}
+    for sp in library:
+        for which in ("max", "min"):
+            xs, gds, cdl = _extreme(sp, work, which)
+            for sl in netlist.slice_names(xs):
+                out[(which, sl)] = (gds[sl], cdl[sl])
     return out
 
 
-def _inv_head(spec):
-    pn = spec.dev("inv_n")
-    xdn = T.GATE_X + pn.l / 2 + R.r("Cnt.f") + R.r("Cnt.a") / 2
-    xh = round(xdn - R.r("Cnt.a") / 2 - R.r("M1.b") - 0.15, 6)
-    ymid = round(round(((T.N_TOP_EDGE + T.P_BOT) / 2) / R.GRID) * R.GRID, 6)
-    return xh, ymid
-
-
-def _head_out_via_y(spec):
-    import gdstk
-    c = slices.BUILDERS[_head(spec)](spec)
-    ys = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == (19, 0)]
-    ys = [((a[1] + b[1]) / 2) for a, b in ys if abs((a[0] + b[0]) / 2 - T.X["OUT"]) < 1e-6]
-    assert len(ys) == 1
-    return ys[0]
-
-
-def _foot_via_y(spec):
-    c = slices.dk_end(spec)
-    ys = [p.bounding_box() for p in c.polygons if (p.layer, p.datatype) == (19, 0)]
-    ys = [((a[1] + b[1]) / 2) for a, b in ys if abs((a[0] + b[0]) / 2 - T.X["FOOT"]) < 1e-6]
-    assert len(ys) == 1
-    return ys[0]
+def _via_at(cell, layer, x):
+    ln, dt = LAYER[layer]
+    ys = [(p.bounding_box()[0][1] + p.bounding_box()[1][1]) / 2 for p in cell.polygons
+          if (p.layer, p.datatype) == (ln, dt) and abs((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2 - x) < 1e-6]
+    return ys
 
 
 @pytest.fixture(scope="module")
-def results(spec, work, built, damaged):
+def damaged(library, work, built):
+    """Damaged copies: (name, kind, gds, top, cdl)."""
+    gds, cdl = built
+    spec = library[0]
+    head = f"dk_head_{spec.keeper}"
+    out = []
+    # a Metal1 spacing cut below M1.b: the head drawn by a fresh process whose rule table has M1.b one
+    # step low (the template derives its positions from the table when it is imported)
+    p = work / "damaged" / "m1b_low.gds"
+    code = ("import sys; from drokeep import rules as R; m = R.RULES['M1.b']; "
+            "R.RULES['M1.b'] = R.Rule(m.name, round(m.value - R.GRID, 6), m.key, m.kind, m.layers); "
+            "from drokeep import spec as S; from drokeep.layout import slices, column; "
+            "from pathlib import Path; sp = S.load(sys.argv[1]); "
+            f"column.write(slices.BUILDERS['{head}'](sp), Path(sys.argv[2]))")
+    r = subprocess.run([sys.executable, "-c", code, str(spec.source), str(p)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out.append(("m1b_low", "drc", p, head, None))
+    col, ccdl = gds[spec.name], cdl[spec.name]
+    d = work / "damaged"
+    # the only contact of the inverter's input node (its gate head on the DYN track)
+    out.append(("inv_head_cont", "lvs",
+                damage.remove_shape(col, "dk_inv", "Cont", T.X["T2"], T.INV_DYN_Y, d / "inv_head_cont.gds"),
+                spec.name, ccdl))
+    # keeper feedback from OUT cut: the Via1 that lands the keeper's gate head on the OUT track
+    out.append(("keeper_fb_cut", "lvs",
+                damage.remove_shape(col, head, "Via1", T.X["P2"], T.HEAD_GATE_Y, d / "keeper_fb_cut.gds"),
+                spec.name, ccdl))
+    # an inner node cut: the Metal3 jumper's Via2 that joins the two FOOT tracks in the footer
+    out.append(("foot_jumper_cut", "lvs",
+                damage.remove_shape(col, "dk_end", "Via2", T.X["T3"], T.SLOTS[T.FOOT_JUMP_SLOT],
+                                    d / "foot_jumper_cut.gds"), spec.name, ccdl))
+    # the only contact of a leg's internal node: none (series devices share diffusion); the leg's A
+    # gate head contact instead: A0's gate floats
+    out.append(("leg_a0_cont", "lvs",
+                damage.remove_shape(col, "dk_pd2", "Cont", T.X["P1"], T.LEG_HEAD_Y["A"], d / "leg_a0_cont.gds"),
+                spec.name, ccdl))
+    # CLK and a data input swapped on a leg (the schematic side of the swap): MA0's gate is CLK
+    text = netlist.column_cdl(spec)
+    assert text.count("MA0 DYN A0 NL0") == 1
+    sw = d / "leg_clk_a0_swapped.cdl"
+    sw.write_text(text.replace("MA0 DYN A0 NL0", "MA0 DYN CLK NL0"))
+    out.append(("leg_clk_a0_swapped", "lvs", col, spec.name, sw))
+    # two inputs of the asymmetric leg swapped: B0's device next to DYN, A0's next to the foot
+    sw = d / "leg_a0_b0_swapped.cdl"
+    sw.write_text(text.replace("MA0 DYN A0 NL0", "MA0 DYN B0 NL0").replace("MB0 NL0 B0 FOOTL", "MB0 NL0 A0 FOOTL"))
+    out.append(("leg_a0_b0_swapped", "lvs", col, spec.name, sw))
+    return out
+
+
+# ---- B<i> and CLK run through columns abutted side by side ------------------------------------------
+def _pair(spec, gds, out, gap: float):
+    """Two copies of a column side by side (gap 0: abutted), labelled as one top cell: the first's
+    pins at its left edge, the second's A<i> and OUT as pins of their own; B<i> and CLK labelled only
+    on the first.  The schematic: the two columns share every B<i>, CLK and the supplies."""
+    lib = gdstk.read_gds(str(gds))
+    col = next(c for c in lib.cells if c.name == spec.name)
+    top = gdstk.Cell(f"{spec.name}_pair")
+    dx = T.WIDTH + gap
+    top.add(gdstk.Reference(col, (0, 0)), gdstk.Reference(col, (round(dx, 6), 0)))
+    for poly in col.polygons:
+        if poly.datatype != PIN_DT:
+            continue
+        (x0, y0), (x1, y1) = poly.bounding_box()
+        lab = [t for t in col.labels if t.texttype == TEXT_DT and t.layer == poly.layer
+               and x0 <= t.origin[0] <= x1 and y0 <= t.origin[1] <= y1]
+        if not lab:
+            continue
+        net = lab[0].text
+        shapes = [(net, 0.0)]
+        if net[0] == "A" or net == "OUT":
+            shapes.append((f"{net}_2", dx))
+        for name, off in shapes:
+            if x1 >= T.WIDTH - 1e-9 and off == 0.0 and net[0] in "BC":
+                continue          # the right-edge shapes of B/CLK: named by the left ones
+            top.add(gdstk.rectangle((x0 + off, y0), (x1 + off, y1), layer=poly.layer, datatype=PIN_DT))
+            top.add(gdstk.Label(name, (round((x0 + x1) / 2 + off, 3), round((y0 + y1) / 2, 3)),
+                                layer=poly.layer, texttype=TEXT_DT))
+    p = out / f"{top.name}_gap{round(gap * 1000)}.gds"
+    column.write(top, p)
+    pins = netlist.column_pins(spec)
+    two = [f"{q}_2" if q[0] == "A" or q == "OUT" else q for q in pins]
+    allp = list(dict.fromkeys(pins + two))
+    c = out / f"{top.name}_gap{round(gap * 1000)}.cdl"
+    c.write_text(netlist.column_cdl(spec) + f".SUBCKT {top.name} {' '.join(allp)}\n"
+                 f"X1 {' '.join(pins)} {spec.name}\nX2 {' '.join(two)} {spec.name}\n.ENDS\n")
+    return p, c, top.name
+
+
+@pytest.fixture(scope="module")
+def results(library, work, built, damaged, extremes):
     """All DRC and LVS runs of this module, side by side (one run folder each)."""
     gds, cdl = built
+    cells = []
+    for sp in library:
+        cells += [n for n in netlist.slice_names(sp) + [sp.name] if n not in cells]
     jobs = {}
-    for name in netlist.slice_names(spec) + [spec.name]:
+    for name in cells:
         jobs[("drc", name)] = (drc.run, gds[name], name, work / "drc" / name, False)
         jobs[("lvs", name)] = (lvs.run, gds[name], cdl[name], name, work / "lvs" / name)
-    jobs[("drcflat", spec.name)] = (drc.run, gds[spec.name], spec.name, work / "drcflat" / spec.name, True)
-    ab = f"{spec.name}_abut"
-    jobs[("drc", "abut")] = (drc.run, gds["abut"], ab, work / "drc" / ab, False)
-    jobs[("drcflat", "abut")] = (drc.run, gds["abut"], ab, work / "drcflat" / ab, True)
+    for name in [sp.name for sp in library] + [ARRAY]:
+        jobs[("drcflat", name)] = (drc.run, gds[name], name, work / "drcflat" / name, True)
+    jobs[("drc", ARRAY)] = (drc.run, gds[ARRAY], ARRAY, work / "drc" / ARRAY, False)
     for name, kind, g, top, c in damaged:
         if kind == "drc":
             jobs[("damage", name)] = (drc.run, g, top, work / "drc_damaged" / name, False)
         else:
             jobs[("damage", name)] = (lvs.run, g, c, top, work / "lvs_damaged" / name)
+    for (which, sl), (g, c) in extremes.items():
+        jobs[("xdrc", which, sl)] = (drc.run, g, sl, work / "xdrc" / f"{which}_{sl}", False)
+        jobs[("xlvs", which, sl)] = (lvs.run, g, c, sl, work / "xlvs" / f"{which}_{sl}")
+    spec = library[0]
+    for gap in (0.0, 1.2):
+        g, c, top = _pair(spec, gds[spec.name], work / "pair", gap)
+        jobs[("pair", gap)] = (lvs.run, g, c, top, work / "pair" / f"lvs_{round(gap * 1000)}")
     with ThreadPoolExecutor(JOBS) as ex:
         futs = {k: ex.submit(f, *a) for k, (f, *a) in jobs.items()}
         return {k: f.result() for k, f in futs.items()}
 
 
-CELLS = ["dk_end", "dk_pd2", "dk_head_conv", "dk_inv"]
+def _cells(library):
+    out = []
+    for sp in library:
+        out += [n for n in netlist.slice_names(sp) + [sp.name] if n not in out]
+    return out
 
 
-@pytest.mark.parametrize("cell", CELLS + ["dk_col4_conv"])
+CELLS = ["dk_pd2", "dk_end", "dk_head_conv", "dk_inv", "dk_col4_conv", "dk_nand2", "dk_col32_conv"]
+
+
+def test_the_cell_list_is_the_librarys(library):
+    assert _cells(library) == CELLS
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_kit_drc_reports_zero_errors_on_each_cell(results, cell):
     r = results[("drc", cell)]
     assert r.ok, r.verdict()
 
 
-def test_kit_drc_flat_reports_zero_errors_on_the_column(results, spec):
-    r = results[("drcflat", spec.name)]
+@pytest.mark.parametrize("cell", ["dk_col4_conv", "dk_col32_conv", ARRAY])
+def test_kit_drc_flat_reports_zero_errors_on_each_column_and_the_abutment_array(results, cell):
+    r = results[("drcflat", cell)]
     assert r.ok, r.verdict()
 
 
-@pytest.mark.parametrize("mode", ["drc", "drcflat"])
-def test_kit_drc_reports_zero_errors_on_the_abutment_array(results, mode):
-    r = results[(mode, "abut")]
+def test_kit_drc_deep_reports_zero_errors_on_the_abutment_array(results):
+    r = results[("drc", ARRAY)]
     assert r.ok, r.verdict()
 
 
-@pytest.mark.parametrize("cell", CELLS + ["dk_col4_conv"])
+@pytest.mark.parametrize("cell", CELLS)
 def test_kit_lvs_matches_each_cell_against_its_hand_cdl(results, cell):
     r = results[("lvs", cell)]
     assert r.match, f"{cell}: {r.reason} ({r.log})"
+
+
+@pytest.mark.parametrize("which", ["max", "min"])
+@pytest.mark.parametrize("sl", ["dk_pd2", "dk_end", "dk_head_conv", "dk_inv", "dk_nand2"])
+def test_every_slice_is_drc_clean_and_lvs_matches_at_the_templates_device_size_limits(results, which, sl):
+    r = results[("xdrc", which, sl)]
+    assert r.ok, r.verdict()
+    r = results[("xlvs", which, sl)]
+    assert r.match, f"{which} {sl}: {r.reason} ({r.log})"
+
+
+def test_the_widest_leg_the_template_holds_is_at_least_1p5_um(extremes):
+    assert T.W_MAX["leg"] >= 1.5 and ("max", "dk_pd2") in extremes
 
 
 def test_a_metal1_spacing_cut_below_m1b_is_caught_by_drc(results):
@@ -153,19 +251,27 @@ def test_a_metal1_spacing_cut_below_m1b_is_caught_by_drc(results):
     assert not r.ok and r.counts.get("M1.b", 0) >= 1, r.verdict()
 
 
-@pytest.mark.parametrize("name", ["inv_head_cont", "keeper_fb_cut", "foot_cut", "pd2_clk_a0_swapped"])
+@pytest.mark.parametrize("name", ["inv_head_cont", "keeper_fb_cut", "foot_jumper_cut", "leg_a0_cont",
+                                  "leg_clk_a0_swapped", "leg_a0_b0_swapped"])
 def test_each_damaged_copy_is_caught_by_lvs(results, name):
     r = results[("damage", name)]
     assert not r.match and "don't match" in r.reason, f"{name}: {r.reason}"
 
 
-def test_the_abutment_array_holds_kit_cells_on_both_long_sides(built, spec):
+def test_columns_abutted_side_by_side_share_every_b_input_and_clk_and_lvs_shows_it(results):
+    r = results[("pair", 0.0)]
+    assert r.match, f"{r.reason} ({r.log})"
+
+
+def test_with_a_gap_between_them_the_two_columns_b_inputs_are_apart_and_lvs_fails(results):
+    r = results[("pair", 1.2)]
+    assert not r.match and "don't match" in r.reason, r.reason
+
+
+def test_the_abutment_array_holds_every_column_and_kit_cells(built, library):
     import klayout.db as db
     gds, _ = built
     ly = db.Layout()
-    ly.read(str(gds["abut"]))
-    top = ly.cell(f"{spec.name}_abut")
-    names = {ly.cell(i.cell_index).name for i in top.each_inst()}
-    assert set(arrays.KIT_NEIGHBOURS) <= names and spec.name in names
-    xs = sorted({i.trans.disp.x for i in top.each_inst() if ly.cell(i.cell_index).name in arrays.KIT_NEIGHBOURS})
-    assert xs[0] < 0 and xs[-1] >= round(3 * T.WIDTH / ly.dbu)
+    ly.read(str(gds[ARRAY]))
+    names = {ly.cell(i.cell_index).name for i in ly.cell(ARRAY).each_inst()}
+    assert {sp.name for sp in library} | set(abut.KIT_NEIGHBOURS) <= names

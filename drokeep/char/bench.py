@@ -299,7 +299,7 @@ def rename_nets(text: str, top: str, mapping: dict) -> str:
         elif k == ".ends":
             inside = False
         elif inside:
-            ln = " ".join(up.get(x.upper(), x) if "=" not in x else x for x in t)
+            ln = " ".join([t[0]] + [up.get(x.upper(), x) if "=" not in x else x for x in t[1:]])
         out.append(ln)
     return "\n".join(out) + "\n"
 
@@ -336,6 +336,10 @@ def prepare(spec, text: str, what: str = "given", kind: str = "given") -> Dut:
         if clash:
             raise BenchError(f"{what}: net {clash[0]} exists but is not the {clash[0]} of the topology")
         ren = {old: new for new, old in found.items() if old != new}
+        deep = [old for old in ren if "." in old]
+        if deep:
+            raise BenchError(f"{what}: internal net {deep[0]} lies inside an instance of the column's subckt and "
+                             f"has no label: name it {'/'.join(names)} in the netlist")
         text = rename_nets(text, spec.name, ren)
         flat = flatten(text, spec.name)
         notes.append("internal nets found by topology and renamed: "
@@ -748,6 +752,11 @@ def judge(measured: float, target, digits: int = 1) -> str:
     return "met" if round(measured, digits) <= target + 1e-9 else "not met"
 
 
+def _anonymous(net: str) -> bool:
+    """An extractor's or a subcircuit's own net (a_218_228#, XCORE.$15, XPD0.NL0), not a labelled one."""
+    return bool(re.search(r"[#$.]", net))
+
+
 def _f1(x: float) -> str:
     """One decimal, never '-0.0'."""
     t = f"{x:.1f}"
@@ -776,8 +785,11 @@ def rows(spec, f: dict) -> list[tuple[str, str, str, str]]:
         "ps")
     add("area", "area_um2", f"{f['area_um2']:.1f} um2", "um2")
     for dn, c in f["dyn_cap_typ"].items():
-        nb = ", ".join(f"{k} {v:.2f}" for k, v in sorted(c["neighbours"].items(), key=lambda x: (-x[1], x[0]))
-                       if v >= 0.005)
+        named = {k: v for k, v in c["neighbours"].items() if not _anonymous(k)}
+        anon = {k: v for k, v in c["neighbours"].items() if _anonymous(k)}
+        nb = ", ".join(f"{k} {v:.2f}" for k, v in sorted(named.items(), key=lambda x: (-x[1], x[0])) if v >= 0.005)
+        if anon:
+            nb += (", " if nb else "") + f"{len(anon)} unnamed internal nets {sum(anon.values()):.2f}"
         out.append((f"{dn} capacitance typ", f"{c['total_ff']:.2f} fF", "-", "-"))
         out.append((f"  {dn} wiring (netlist C elements)",
                     f"{c['wiring_ff']:.2f} fF: ground {c['ground_ff']:.2f}, inputs A/B {c['inputs_ff']:.2f}, "

@@ -21,48 +21,59 @@ def _rows(rs):
 def problems(gds, name: str) -> list[str]:
     ly, c = I.load(gds, name)
     out = []
-    W, H, X = T.WIDTH, T.ROW_H, T.X
+    W, X = T.WIDTH, T.X
     kind = T.SLICES[name]["kind"]
+    nrows = T.SLICES[name]["rows"]
+    H = round(nrows * T.ROW_H, 6)
     if I.boxes(I.region(ly, c, "prBoundary")) != [(0.0, 0.0, W, H)]:
         out.append(f"prBoundary is not 0 0 {W} {H}")
     m1, m2, m3 = (I.region(ly, c, n) for n in ("Metal1", "Metal2", "Metal3"))
     act, nw, psd = (I.region(ly, c, n) for n in ("Activ", "NWell", "pSD"))
     hr = T.RAIL_W / 2
-    # rails and taps
-    for yc, rail in ((0.0, "VSS"), (H, "VDD")):
-        if not (_box(0, yc - hr, W, yc + hr) - m1).is_empty():
-            out.append(f"{rail} rail is not {T.RAIL_W} um of Metal1 over the full width")
-    if not (_box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF) - act).is_empty() or \
-            not (_box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF) - psd).is_empty():
-        out.append("substrate tap under VSS is not full width under pSD")
-    vdd_tap = _box(0, H - T.TAP_ACT_HALF, W, H + T.TAP_ACT_HALF)
-    if not (vdd_tap & psd).is_empty():
-        out.append("pSD over the VDD edge")
-    dev = act - _box(-1, -T.TAP_ACT_HALF, W + 1, T.TAP_ACT_HALF) - vdd_tap
-    edges = _box(0, 0, T.EDGE_KEEP, H) + _box(W - T.EDGE_KEEP, 0, W, H)
-    if kind == "cmos":
-        if not (vdd_tap - act).is_empty():
-            out.append("NWell tap under VDD is not full width")
-        if not (_box(-T.NW_SIDE, T.NW_BOT, W + T.NW_SIDE, T.NW_TOP) - nw).is_empty():
-            out.append(f"NWell band {T.NW_BOT}..{T.NW_TOP} not covered")
-        if not (_box(-T.NW_SIDE, -1, W + T.NW_SIDE, T.NW_BOT - R.GRID) & nw).is_empty():
-            out.append(f"NWell below {T.NW_BOT} in the NMOS band")
-        n = dev & _box(0, 0, W, T.NW_BOT)
-        if not (n - _box(0, T.N_BOT, W, T.N_TOP)).is_empty():
-            out.append(f"NMOS Activ outside {T.N_BOT}..{T.N_TOP}")
-        if not ((n & _box(0, T.N_TOP_EDGE + R.GRID, W, T.NW_BOT)) & edges).is_empty():
-            out.append(f"NMOS Activ above {T.N_TOP_EDGE} within {T.EDGE_KEEP} um of a side")
-    else:
-        if not nw.is_empty():
-            out.append("NWell in an nmos row")
-        if not (vdd_tap & act).is_empty():
-            out.append("Activ under VDD in an nmos row (no well to tap)")
-        if not (psd - _box(-1, -T.TAP_PSD_HALF, W + 1, T.TAP_PSD_HALF)).is_empty():
-            out.append("pSD outside the substrate tap in an nmos row")
-        if not (dev - _box(0, T.NMOS_ROW_BOT, W, T.NMOS_ROW_TOP)).is_empty():
-            out.append(f"NMOS Activ outside {T.NMOS_ROW_BOT}..{T.NMOS_ROW_TOP}")
-        if not (dev & edges).is_empty():
-            out.append(f"NMOS Activ within {T.EDGE_KEEP} um of a side")
+    RH = T.ROW_H
+    for k in range(nrows):
+        # row k of the slice as drawn: N for even k (VSS at its bottom), FS for odd k
+        yb = k * RH
+        fs = k % 2 == 1
+
+        def box(x0, ya, x1, yb_):
+            f = (lambda y: yb + RH - y) if fs else (lambda y: yb + y)
+            return _box(x0, f(ya), x1, f(yb_))
+        for yc, rail in ((0.0, "VSS"), (RH, "VDD")):
+            if not (box(0, yc - hr, W, yc + hr) - m1).is_empty():
+                out.append(f"row {k}: {rail} rail is not {T.RAIL_W} um of Metal1 over the full width")
+        vss_tap = box(0, -T.TAP_ACT_HALF, W, T.TAP_ACT_HALF)
+        if not (vss_tap - act).is_empty() or not (vss_tap - psd).is_empty():
+            out.append(f"row {k}: substrate tap under VSS is not full width under pSD")
+        vdd_tap = box(0, RH - T.TAP_ACT_HALF, W, RH + T.TAP_ACT_HALF)
+        if not (vdd_tap & psd).is_empty():
+            out.append(f"row {k}: pSD over the VDD edge")
+        inrow = box(-1, T.TAP_ACT_HALF, W + 1, RH - T.TAP_ACT_HALF)
+        dev = act & inrow
+        edges = box(0, 0, T.EDGE_KEEP, RH) + box(W - T.EDGE_KEEP, 0, W, RH)
+        if kind == "cmos":
+            if not (vdd_tap - act).is_empty():
+                out.append(f"row {k}: NWell tap under VDD is not full width")
+            if not (box(-T.NW_SIDE, T.NW_BOT, W + T.NW_SIDE, T.NW_TOP) - nw).is_empty():
+                out.append(f"row {k}: NWell band {T.NW_BOT}..{T.NW_TOP} not covered")
+            if not (box(-T.NW_SIDE, 0, W + T.NW_SIDE, T.NW_BOT - R.GRID) & nw).is_empty():
+                out.append(f"row {k}: NWell below {T.NW_BOT} in the NMOS band")
+            n = dev & box(0, 0, W, T.NW_BOT)
+            if not (n - box(0, T.N_BOT, W, T.N_TOP)).is_empty():
+                out.append(f"row {k}: NMOS Activ outside {T.N_BOT}..{T.N_TOP}")
+            if not ((n & box(0, T.N_TOP_EDGE + R.GRID, W, T.NW_BOT)) & edges).is_empty():
+                out.append(f"row {k}: NMOS Activ above {T.N_TOP_EDGE} within {T.EDGE_KEEP} um of a side")
+        else:
+            if not (nw & box(-1, -1, W + 1, RH)).is_empty():
+                out.append(f"row {k}: NWell in an nmos row")
+            if not (vdd_tap & act).is_empty():
+                out.append(f"row {k}: Activ under VDD in an nmos row (no well to tap)")
+            if not ((psd & inrow) - box(-1, -T.TAP_PSD_HALF, W + 1, T.TAP_PSD_HALF)).is_empty():
+                out.append(f"row {k}: pSD outside the substrate tap in an nmos row")
+            if not (dev - box(0, T.NMOS_ROW_BOT, W, T.NMOS_ROW_TOP)).is_empty():
+                out.append(f"row {k}: NMOS Activ outside {T.NMOS_ROW_BOT}..{T.NMOS_ROW_TOP}")
+            if not (dev & edges).is_empty():
+                out.append(f"row {k}: NMOS Activ within {T.EDGE_KEEP} um of a side")
     # straps, and what Metal2 brings to the top and bottom edges
     straps = db.Region()
     for net, key in T.STRAP.items():
@@ -88,13 +99,17 @@ def problems(gds, name: str) -> list[str]:
     if not (m2 & sides).is_empty():
         out.append(f"Metal2 within {T.EDGE_CLEAR} um of a side edge")
     slots = db.Region()
-    for ys in T.SLOTS:
-        slots += _box(-1, ys - T.PIN_H / 2, W + 1, ys + T.PIN_H / 2)
+    slot_y = []
+    for k in range(nrows):
+        for ys in T.SLOTS:
+            y = k * RH + (RH - ys if k % 2 else ys)
+            slot_y.append(y)
+            slots += _box(-1, y - T.PIN_H / 2, W + 1, y + T.PIN_H / 2)
     if not (m3 - slots).is_empty():
         out.append("Metal3 outside the slot bands")
     pins3 = I.region(ly, c, "Metal3", dt=2)
     for b in _rows(m3 & sides):
-        if not any(abs((b[1] + b[3]) / 2 - ys) < 1e-6 for ys in T.SLOTS) or \
+        if not any(abs((b[1] + b[3]) / 2 - ys) < 1e-6 for ys in slot_y) or \
                 (_box(*b) - pins3).count():
             out.append(f"Metal3 at a side edge that is not a slot pin: {b}")
     if name in T.HEADS:

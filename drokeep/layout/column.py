@@ -54,7 +54,7 @@ def stitches(insts) -> list:
         b = T.edge_nets(hi["slice"], hi["mirrored"])["bot"]
         for key in sorted(set(a) & set(b)):
             if key not in T.STRAP.values():
-                out.append((T.X[key], g(hi["row"] * T.ROW_H)))
+                out.append((T.X[key], g(hi["row"] * T.ROW_H)))     # hi's first row starts at the edge
     return out
 
 
@@ -84,12 +84,13 @@ def column_cell(spec, cells: dict[str, gdstk.Cell]) -> gdstk.Cell:
     for it in insts:
         cell = cells[it["slice"]]
         y0 = it["row"] * T.ROW_H
+        h = T.SLICES[it["slice"]]["rows"] * T.ROW_H
         mir = it["mirrored"]
         if mir:
-            top.add(gdstk.Reference(cell, (0, g(y0 + T.ROW_H)), x_reflection=True))
+            top.add(gdstk.Reference(cell, (0, g(y0 + h)), x_reflection=True))
         else:
             top.add(gdstk.Reference(cell, (0, g(y0))))
-        fy = (lambda y: y0 + T.ROW_H - y) if mir else (lambda y: y0 + y)
+        fy = (lambda y: y0 + h - y) if mir else (lambda y: y0 + y)
         for text, layer, (bx0, by0, bx1, by1) in _pin_shapes(cell):
             net = it["nets"].get(text)
             if layer == m3 and net is not None:
@@ -98,7 +99,7 @@ def column_cell(spec, cells: dict[str, gdstk.Cell]) -> gdstk.Cell:
         for kind, key in (("DYN", "T2"), ("FOOT", "T1")):
             for net in NL.internal_nets(spec)[kind]:
                 if net in it["nets"].values() and net not in named and it["slice"] == "dk_end":
-                    named[net] = (T.X[key], fy(T.ROW_H / 2))
+                    named[net] = (T.X[key], fy(0.7))
     hr = T.RAIL_W / 2
     pins.append((LAYER["Metal1"][0], "VSS", (0, -hr, T.WIDTH, hr)))
     pins.append((LAYER["Metal1"][0], "VDD", (0, T.ROW_H - hr, T.WIDTH, T.ROW_H + hr)))

@@ -148,8 +148,13 @@ def dk_pd2(spec) -> gdstk.Cell:
         gate_head(f, xg, l, xp, yh)
         ys = T.SLOTS[T.LEG_SLOT[name]]
         lo, hi = min(yh, ys) - HM2, max(yh, ys) + HM2
-        grow = max(0.0, T.M2_PAD_LEN - (hi - lo)) / 2          # a short pad grows to M2.d's area
-        f.rect("Metal2", xp - HM2, _snap_down(lo - grow), xp + HM2, R.snap_up(hi + grow))
+        if hi - lo < T.M2_PAD_LEN:                 # two vias close together: one pad, grown to M2.d
+            grow = (T.M2_PAD_LEN - (hi - lo)) / 2
+            f.rect("Metal2", xp - HM2, _snap_down(lo - grow), xp + HM2, R.snap_up(hi + grow))
+        else:                                      # a riser, a track's width, away from DYN's track
+            f.m2_pad(xp, yh)
+            f.m2_pad(xp, ys)
+            f.rect("Metal2", xp - T.TRACK_W / 2, lo, xp + T.TRACK_W / 2, hi)
         f.via2(xp, ys)
         # A enters at the left edge only; B runs on to the right edge (feed-through)
         m3_line(f, ys, 0, W if side == "B" else xp + HM2)
@@ -167,37 +172,39 @@ def dk_pd2(spec) -> gdstk.Cell:
 
 # ---------------------------------------------------------------------------------- dk_end
 def dk_end(spec) -> gdstk.Cell:
-    """The clock footer, FOOT to VSS on CLK, two fingers on one diffusion:
+    """The clock footer, FOOT to VSS on CLK, two fingers on one diffusion hanging from the row's top:
         FOOT(T1) | gate(P1) | VSS(T2) | gate(P2) | FOOT(T3)
-    The gates join in a poly bar above the diffusion, contacted at P1 onto the CLK track; CLK enters
-    on a Metal3 feed-through.  A Metal3 jumper joins the two FOOT tracks.  DYN passes through on T2."""
+    The gates join in a poly bar above the diffusion, contacted on T1 under the CLK feed-through line;
+    T1 carries CLK on to the head above.  The FOOT strips reach down to their vias low in the row, where
+    a Metal3 jumper joins the two FOOT tracks coming up from the legs below.  DYN passes on T2."""
     d = spec.dev("foot")
     fw, l = d.w / 2, d.l
     c = gdstk.Cell("dk_end")
     f = Frame(c)
     row_common(f, "nmos")
-    y0 = T.FOOT_ACT_BOT
-    y1 = g(y0 + fw)
-    assert y1 <= T.FOOT_ACT_TOP + 1e-9, "footer finger taller than the template holds"
+    y1 = T.FOOT_ACT_TOP
+    y0 = g(y1 - fw)
+    assert y0 >= T.FOOT_ACT_BOT - 1e-9, "footer finger taller than the template holds"
     xf0, xs, xf1 = X["T1"], X["T2"], X["T3"]
     f.rect("Activ", xf0 - HC - CC, y0, xf1 + HC + CC, y1)
-    ym = _snap((y0 + y1) / 2)
+    yv = T.FOOT_VIA_Y
     for x in (xf0, xf1):
-        contact_column(f, x, y0, y1)
-        via_pad(f, x, ym)
+        cs = f.contacts_along("y", y0, y1, x)
+        f.rect("Metal1", x - HC, min(cs[0] - STRIP_END, yv - HP), x + HC, cs[-1] + STRIP_END)
+        via_pad(f, x, yv)
+        track(f, "T1" if x == xf0 else "T3", 0, yv + HM2)
     cs = f.contacts_along("y", y0, y1, xs)
     f.rect("Metal1", xs - HC, 0, xs + HC, cs[-1] + STRIP_END)        # VSS into the rail
-    yb = g(y1 + GC + HH)                         # the bar's centre: its lower edge is the gates' end cap
+    yb = T.FOOT_BAR_Y
     for key in ("P1", "P2"):
         x = X[key]
         assert x - l / 2 - (xf0 + HC) >= CF - 1e-9
         f.rect("GatPoly", x - l / 2, y0 - GC, x + l / 2, yb)
-    f.rect("GatPoly", X["P1"] - HH, yb - HH, X["P2"] + l / 2, yb + HH)
-    f.poly_contact(X["P1"], yb, via=True)
-    for key in ("T1", "P1", "T2", "T3"):
-        track(f, key, 0, H)
+    f.rect("GatPoly", xf0 - HH, yb - HH, X["P2"] + l / 2, yb + HH)
+    f.poly_contact(xf0, yb, via=True)
     ys = T.SLOTS[T.CLK_SLOT]
-    f.via2(X["P1"], ys)
+    track(f, "T1", H - T.TRACK_GAP - T.TRACK_MIN, H)           # CLK up to the head
+    f.via2(xf0, ys)
     m3_line(f, ys, 0, W)
     edge_pin(f, "CLK", ys, "left")
     edge_pin(f, "CLK", ys, "right")
@@ -205,8 +212,9 @@ def dk_end(spec) -> gdstk.Cell:
     f.via2(xf0, yj)
     f.via2(xf1, yj)
     m3_line(f, yj, xf0 - HM2, xf1 + HM2)
-    track_pin(c, "FOOT", "T1", ym)
-    track_pin(c, "DYN", "T2", ym)
+    track(f, "T2", 0, H)
+    track_pin(c, "FOOT", "T1", 0.7)
+    track_pin(c, "DYN", "T2", 0.7)
     boundary(c, W, H)
     return c
 
@@ -216,8 +224,9 @@ def dk_head_conv(spec) -> gdstk.Cell:
     """Precharge PMOS (gate CLK, two fingers) and the conventional keeper (gate OUT) in the PMOS band:
         VDD(T1) | pre | DYN | pre | VDD | keeper | DYN
     The keeper's diffusion narrows to its width past the shared VDD contact.  Below the band: a Metal1
-    bar joins the two DYN contacts (Via1 onto T2), the precharge gates' poly bar has its contact on P1
-    (CLK track), the keeper's head on P2 (OUT track)."""
+    bar joins the two DYN contacts (Via1 onto T2); the precharge gates' poly bar has its contact on T1
+    (CLK, from the footer on the VDD edge), the keeper's head is on T3 (OUT, from the output stage on
+    the VSS edge), both two pitches from DYN."""
     pre, kp = spec.dev("pre"), spec.dev("keep")
     pw = pre.w / 2
     c = gdstk.Cell(f"dk_head_{spec.keeper}")
@@ -249,21 +258,21 @@ def dk_head_conv(spec) -> gdstk.Cell:
     gp = [g(c0 + pitch / 2), g(c1 + pitch / 2)]
     for x in gp:
         f.rect("GatPoly", x - pre.l / 2, yg, x + pre.l / 2, y0 + pw + GC)
-    f.rect("GatPoly", min(gp[0] - pre.l / 2, X["P1"] - HH), yg - HH, max(gp[1] + pre.l / 2, X["P1"] + HH),
-           yg + HH)
-    f.poly_contact(X["P1"], yg, via=True)
+    f.rect("GatPoly", c0 - HH, yg - HH, gp[1] + pre.l / 2, yg + HH)
+    f.poly_contact(c0, yg, via=True)
     f.rect("GatPoly", xk - kp.l / 2, yg, xk + kp.l / 2, y0 + kp.w + GC)
-    gate_head(f, xk, kp.l, X["P2"], yg)
-    for key in ("P1", "T2", "P2"):
-        track(f, key, 0, H)
-    track_pin(c, "CLK", "P1", 3.0)
+    gate_head(f, xk, kp.l, X["T3"], yg)
+    track(f, "T1", 0, H)                         # CLK from the footer (on through a NAND2)
+    track(f, "T2", 0, H)                         # DYN from the footer on to the output stage
+    track(f, "T3", 0, yg + HM2)                  # OUT from the output stage
+    track_pin(c, "CLK", "T1", 3.0)
     track_pin(c, "DYN", "T2", 3.0)
-    track_pin(c, "OUT", "P2", 3.0)
+    track_pin(c, "OUT", "T3", 0.6)
     boundary(c, W, H)
     return c
 
 
-# ---------------------------------------------------------------------------------- dk_inv
+# ---------------------------------------------------------------------------------- output stages
 def _out_stage_x(l: float):
     """x of the output stages' columns: OUT contact on P2, gates either side, outer contacts."""
     half = T.SD_PITCH / 2 + l / 2
@@ -272,102 +281,97 @@ def _out_stage_x(l: float):
     return xo, g1, g2, g(g1 - half), g(g2 + half)
 
 
-def dk_inv(spec) -> gdstk.Cell:
-    """Skewed inverter DYN -> OUT:
-        NMOS  VSS | g1 | OUT(P2)              PMOS  VDD | g1 | OUT(P2) | g2 | VDD
-    g1 and g2 join in the gap between the bands, where the DYN head sits on T2; OUT leaves on P2
-    (down to the keeper) and on a Metal3 line to the left edge."""
-    pn, pp = spec.dev("inv_n"), spec.dev("inv_p")
+def _out_row(f: Frame, pn, pp, low: str, high: str):
+    """One row of an output stage, input DYN on T2 from its VSS edge:
+        NMOS  <low>(cl) | g1 | <high>(P2)         PMOS  VDD | g1 | OUT(P2) | g2 | VDD
+    low/high name the NMOS's two ends: 'VSS'/'OUT' (inverter), 'mid'/'VSS' and 'mid'/'OUT' (the two
+    rows of the NAND2).  OUT reaches T3 on a stub in the NMOS band (if the NMOS drives it) or in the
+    gap (the PMOS alone); 'mid' reaches P1 on a stub in the NMOS band.  Returns the stubs' (net, y)."""
     l = pp.l
     fp = pp.w / 2
-    c = gdstk.Cell("dk_inv")
-    f = Frame(c)
-    row_common(f, "cmos")
     xo, g1, g2, cl, cr = _out_stage_x(l)
     ny0, ny1 = T.N_BOT, g(T.N_BOT + pn.w)
     py0, py1 = T.P_BOT, g(T.P_BOT + fp)
     f.rect("Activ", cl - HC - CC, ny0, xo + HC + CC, ny1)
     f.rect("Activ", cl - HC - CC, py0, cr + HC + CC, py1)
-    cs = f.contacts_along("y", ny0, ny1, cl)
-    f.rect("Metal1", cl - HC, 0, cl + HC, cs[-1] + STRIP_END)            # VSS
     for x in (cl, cr):
         cs = f.contacts_along("y", py0, py1, x)
         f.rect("Metal1", x - HC, cs[0] - STRIP_END, x + HC, H)           # VDD
-    cn = f.contacts_along("y", max(ny0, C_LO - HC - CC), ny1, xo)
     cp = f.contacts_along("y", py0, py1, xo)
-    f.rect("Metal1", xo - HC, cn[0] - STRIP_END, xo + HC, cp[-1] + STRIP_END)   # OUT
-    yo = _snap((py0 + py1) / 2)
-    via_pad(f, xo, yo)
+    stubs = []
+    for x, net in ((cl, low), (xo, high)):
+        if net == "VSS":
+            cs = f.contacts_along("y", ny0, ny1, x)
+            f.rect("Metal1", x - HC, 0, x + HC, cs[-1] + STRIP_END)
+            continue
+        cs = f.contacts_along("y", max(ny0, C_LO - HC - CC), ny1, x)
+        yn = T.OUT_STUB_Y
+        top = cp[-1] + STRIP_END if net == "OUT" else cs[-1] + STRIP_END
+        f.rect("Metal1", x - HC, min(cs[0] - STRIP_END, yn - HP), x + HC, top)
+        key = "T3" if net == "OUT" else "P1"
+        f.rect("Metal1", min(x, X[key]) - HP, yn - HP, max(x, X[key]) + HP, yn + HP)
+        f.via1(X[key], yn)
+        stubs.append((net, yn))
+    if high != "OUT":                            # the PMOS drain alone: onto T3 in the gap
+        yd = T.INV_DYN_Y
+        f.rect("Metal1", xo - HC, yd - HP, xo + HC, cp[-1] + STRIP_END)
+        f.rect("Metal1", xo - HC, yd - HP, X["T3"] + HP, yd + HP)
+        f.via1(X["T3"], yd)
+        stubs.append(("OUT", yd))
     yd = T.INV_DYN_Y
     f.rect("GatPoly", g1 - l / 2, ny0 - GC, g1 + l / 2, py1 + GC)
     f.rect("GatPoly", g2 - l / 2, yd, g2 + l / 2, py1 + GC)
     f.rect("GatPoly", X["T2"] - HH, yd - HH, g2 + l / 2, yd + HH)
     f.poly_contact(X["T2"], yd, via=True)
     track(f, "T2", 0, yd + HM2)
-    track(f, "P2", 0, yo + HM2)
+    return stubs
+
+
+def dk_inv(spec) -> gdstk.Cell:
+    """Skewed inverter DYN -> OUT:
+        NMOS  VSS | g1 | OUT(P2)              PMOS  VDD | g1 | OUT(P2) | g2 | VDD
+    g1 and g2 join in the gap between the bands, where the DYN head sits on T2 (DYN comes from the head
+    on the VSS edge); OUT leaves on T3 (down to the keeper) and on a Metal3 line to the left edge."""
+    c = gdstk.Cell("dk_inv")
+    f = Frame(c)
+    row_common(f, "cmos")
+    (_, yn), = _out_row(f, spec.dev("inv_n"), spec.dev("inv_p"), "VSS", "OUT")
+    track(f, "T3", 0, max(yn + HM2, T.TRACK_GAP + T.TRACK_MIN))
     ys = T.SLOTS[T.OUT_SLOT]
-    f.via2(xo, ys)
-    m3_line(f, ys, 0, xo + HM2)
+    f.via2(X["T3"], ys)
+    m3_line(f, ys, 0, X["T3"] + HM2)
     edge_pin(f, "OUT", ys, "left")
-    track_pin(c, "DYN", "T2", 0.6)
+    track_pin(c, "DYN", "T2", 1.0)
     boundary(c, W, H)
     return c
 
 
-# ---------------------------------------------------------------------------------- dk_nand2
 def dk_nand2(spec) -> gdstk.Cell:
-    """Skewed NAND2 (DYN0, DYN1) -> OUT merging the two dynamic nodes of a two-half column:
-        NMOS  VSS | g1 | g2 | OUT                 PMOS  VDD | g1 | OUT(P2) | g2 | VDD
-    g1 = DYN0 arrives on T2 from the bottom edge, g2 = DYN1 on T2 from the top edge; their heads sit
-    one above the other in the gap.  OUT runs on P2 edge to edge (both heads' keepers) and on a Metal3
-    line to the left edge; CLK passes through on P1."""
+    """Skewed NAND2 (DYN0, DYN1) -> OUT merging the two dynamic nodes of a two-half column: two rows
+    mirrored about their shared VDD edge, each like dk_inv with one input (DYN0 in the lower row,
+    DYN1 in the upper, each from its own VSS edge where its head sits).  PMOS in parallel (one per
+    row); the NMOS stack VSS-[DYN0]-mid-[DYN1]-OUT has its middle node on T1 between the rows.  OUT
+    runs on T3 from edge to edge (both heads' keepers) and on a Metal3 line to the left edge."""
     pn, pp = spec.dev("nand_n"), spec.dev("nand_p")
-    l = pp.l
     c = gdstk.Cell("dk_nand2")
-    f = Frame(c)
-    row_common(f, "cmos")
-    xo, g1, g2, cl, cr = _out_stage_x(l)
-    ny0, ny1 = T.N_BOT, g(T.N_BOT + pn.w)
-    py0, py1 = T.P_BOT, g(T.P_BOT + pp.w)
-    assert ny1 <= T.NAND_N_TOP + 1e-9
-    f.rect("Activ", cl - HC - CC, ny0, cr + HC + CC, ny1)
-    f.rect("Activ", cl - HC - CC, py0, cr + HC + CC, py1)
-    cs = f.contacts_along("y", ny0, ny1, cl)
-    f.rect("Metal1", cl - HC, 0, cl + HC, cs[-1] + STRIP_END)            # VSS
-    for x in (cl, cr):
-        cs = f.contacts_along("y", py0, py1, x)
-        f.rect("Metal1", x - HC, cs[0] - STRIP_END, x + HC, H)           # VDD
-    # NMOS drain (OUT) at cr: its strip down to a bar that carries it onto the OUT track
-    yn = T.NAND_OUT_Y
-    cn = f.contacts_along("y", max(ny0, C_LO - HC - CC), ny1, cr)
-    f.rect("Metal1", cr - HC, min(yn, cn[0] - STRIP_END), cr + HC, cn[-1] + STRIP_END)
-    f.rect("Metal1", xo - HP, yn - HP, cr + HC, yn + HP)
-    f.via1(xo, yn)
-    # PMOS drain (OUT) at P2
-    cp = f.contacts_along("y", py0, py1, xo)
-    f.rect("Metal1", xo - HC, cp[0] - STRIP_END, xo + HC, cp[-1] + STRIP_END)
-    yo = _snap((py0 + py1) / 2)
-    via_pad(f, xo, yo)
-    # gates: g1 (DYN0) head on T2 low, g2 (DYN1) head on g2 high, its Metal1 back to T2
-    y_0, y_1 = T.NAND_DYN_Y
-    for x in (g1, g2):
-        f.rect("GatPoly", x - l / 2, ny0 - GC, x + l / 2, py1 + GC)
-    gate_head(f, g1, l, X["T2"], y_0)
-    gate_head(f, g2, l, g2, y_1, via=False)
-    f.rect("Metal1", X["T2"] - HP, y_1 - HP, g2 + HP, y_1 + HP)
-    f.via1(X["T2"], y_1)
-    track(f, "T2", 0, y_0 + HM2)                 # DYN0 from below
-    track(f, "T2", y_1 - HM2, H)                 # DYN1 from above
-    track(f, "P1", 0, H)                         # CLK passes through
-    track(f, "P2", 0, H)                         # OUT to both heads
+    rows = [Frame(c, 0.0, False), Frame(c, H, True)]
+    for f in rows:
+        row_common(f, "cmos")
+    s0 = dict((n, y) for n, y in _out_row(rows[0], pn, pp, "mid", "VSS"))
+    s1 = dict((n, y) for n, y in _out_row(rows[1], pn, pp, "mid", "OUT"))
+    rows[0].rect("Metal2", X["P1"] - T.TRACK_W / 2, s0["mid"] - HM2, X["P1"] + T.TRACK_W / 2,
+                 2 * H - s1["mid"] + HM2)
+    for key in ("T1", "T3"):                     # CLK and OUT, edge to edge
+        rows[0].rect("Metal2", X[key] - T.TRACK_W / 2, T.TRACK_GAP, X[key] + T.TRACK_W / 2, 2 * H - T.TRACK_GAP)
     ys = T.SLOTS[T.OUT_SLOT]
-    f.via2(xo, ys)
-    m3_line(f, ys, 0, xo + HM2)
-    edge_pin(f, "OUT", ys, "left")
-    track_pin(c, "DYN0", "T2", 0.6)
-    track_pin(c, "DYN1", "T2", 3.0)
-    track_pin(c, "CLK", "P1", 3.0)
-    boundary(c, W, H)
+    rows[0].via2(X["T3"], ys)
+    m3_line(rows[0], ys, 0, X["T3"] + HM2)
+    edge_pin(rows[0], "OUT", ys, "left")
+    track_pin(c, "DYN0", "T2", 1.0)
+    track_pin(c, "DYN1", "T2", 2 * H - 1.0)
+    track_pin(c, "OUT", "T3", H)
+    track_pin(c, "CLK", "T1", H)
+    boundary(c, W, 2 * H)
     return c
 
 
