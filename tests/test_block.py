@@ -245,7 +245,7 @@ def test_the_column_sits_on_an_n_row_with_its_legs_on_the_core_rows(routed, stag
     assert x == round((core[0] + block_spec.macro_site * T.SITE_W) * 1000)
     assert y == round((core[1] + block_spec.macro_row * T.ROW_H) * 1000)
     rows = {int(r[1]): r[2] for r in re.findall(r"^ROW (\S+) CoreSite \d+ (\d+) (N|FS) ", d, re.M)}
-    nrows = T.column_rows(spec.legs)[-1][1] + 1
+    nrows = T.rows_of(spec.legs, spec.halves)
     for k in range(nrows):
         yk = y + round(k * T.ROW_H * 1000)
         assert rows.get(yk) == T.row_orient(k), f"column row {k} at y={yk / 1000}"

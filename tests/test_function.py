@@ -1,11 +1,11 @@
-"""The column's function, phase by phase.
+"""Each column's function, phase by phase.
 
 ngspice on the column netlist (extracted when build/pex has it, else the schematic) at typ and slow runs
 a vector set (precharge, each leg on alone, all off, A_i alone, B_i alone, all on), one vector a clock
 cycle, and reads OUT near the end of every precharge and every evaluate phase as a logic value (at or
 under 20 % VDD is 0, at or over 80 % is 1, anything between is X and fails).  The OUT values equal the
 function's, and equal what the Verilog model verilog/drokeep.v gives in Icarus on the same vectors.
-A damaged dk_pd2 (CLK and A0 swapped) is caught; a cut keeper feedback is exercised and reported.
+A leg with CLK wired in for A0 is caught; a cut keeper feedback is exercised and reported.
 """
 import pytest
 
@@ -17,8 +17,20 @@ CORNERS = list(S.CORNERS)
 VERILOG = REPO / "verilog" / "drokeep.v"
 
 
+@pytest.fixture(scope="module", params=[0, 1], ids=["col4", "col32"])
+def col(request, library):
+    """Each column of the library in turn."""
+    return library[request.param]
+
+
+@pytest.fixture(scope="module")
+def col_runs(col):
+    return {c: V.simulate(col, c) for c in CORNERS}
+
+
 @pytest.fixture(scope="module")
 def runs(spec):
+    """The default column's runs (the runs of the Liberty comparison and the damage cases)."""
     return {c: V.simulate(spec, c) for c in CORNERS}
 
 
@@ -56,31 +68,31 @@ def test_every_vector_is_one_cycle_with_inputs_changing_only_while_clk_is_low(sp
 
 # ----------------------------------------------------------------------------- ngspice, both corners
 
-def test_the_vector_check_runs_on_the_extracted_column(runs, spec):
-    pex = build_root() / "pex" / f"{spec.name}.spice"
+def test_the_vector_check_runs_on_the_extracted_column(col_runs, col):
+    pex = build_root() / "pex" / f"{col.name}.spice"
     assert pex.exists(), f"{pex} missing (make pex): the vector check would run on the schematic"
-    assert all(r.netlist.startswith("extracted") for r in runs.values())
+    assert all(r.netlist.startswith("extracted") for r in col_runs.values())
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_ngspice_out_in_every_phase_is_the_function(runs, spec, corner):
-    r = runs[corner]
-    bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
+def test_ngspice_out_in_every_phase_is_the_function(col_runs, col, corner):
+    r = col_runs[corner]
+    bad = V.compare(r.values(), V.expected(V.vector_set(col)))
     assert not bad, f"{corner} ({r.netlist}): " + "; ".join(bad)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_no_sampled_out_lies_between_20_and_80_percent_of_vdd(runs, corner):
-    xs = [(v, p, volts) for v, p, x, volts in runs[corner].phases if x == "X"]
+def test_no_sampled_out_lies_between_20_and_80_percent_of_vdd(col_runs, corner):
+    xs = [(v, p, volts) for v, p, x, volts in col_runs[corner].phases if x == "X"]
     assert not xs
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_ngspice_equals_the_verilog_model_in_icarus(runs, spec, corner, tmp_path):
+def test_ngspice_equals_the_verilog_model_in_icarus(col_runs, col, corner, tmp_path):
     assert VERILOG.exists(), "verilog/drokeep.v missing (python -m drokeep.views.verilog writes it)"
-    ic = V.icarus_phases(spec, VERILOG, tmp_path / "icarus")
-    assert V.compare(ic, V.expected(V.vector_set(spec))) == []
-    bad = V.compare(runs[corner].values(), ic)
+    ic = V.icarus_phases(col, VERILOG, tmp_path / "icarus")
+    assert V.compare(ic, V.expected(V.vector_set(col))) == []
+    bad = V.compare(col_runs[corner].values(), ic)
     assert not bad, f"{corner}: ngspice against Icarus: " + "; ".join(bad)
 
 
@@ -143,16 +155,15 @@ def test_the_phase_comparison_fails_on_one_flipped_phase_an_x_or_a_reordered_pha
 # ------------------------------------------------------------------------------------------ damage
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_clk_and_a_data_input_swapped_on_dk_pd2_is_caught_by_the_vector_check(spec, corner):
-    net = V.damaged_netlist(spec, "pd2_clk_a0_swap")
-    r = V.simulate(spec, corner, net, tag="damage_pd2_clk_a0_swap")
+def test_clk_wired_into_a_legs_a_input_is_caught_by_the_vector_check(spec, corner):
+    net = V.damaged_netlist(spec, "leg_clk_a0_swap")
+    r = V.simulate(spec, corner, net, tag="damage_leg_clk_a0_swap")
     bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
-    assert bad, "the vector check passed a dk_pd2 with CLK and A0 swapped"
-    # leg 0 of each dk_pd2 is now CLK AND B: B alone fires it
+    assert bad, "the vector check passed a leg with CLK for A0"
+    # leg 0 is now CLK AND B0: B0 alone fires it
     assert any(b.startswith("B0_alone eva") for b in bad), bad
-    cdl = (build_root() / "damage" / "dk_pd2_pd2_clk_a0_swap.cdl").read_text()
-    assert ".SUBCKT dk_pd2 DYN FOOT A0 CLK " in cdl
-    assert (REPO / "cdl" / "dk_pd2.cdl").read_text() != cdl
+    cdl = (build_root() / "damage" / f"{spec.name}_leg_clk_a0_swap.cdl").read_text()
+    assert "XPD0 DYN FOOT FOOT CLK B0 " in cdl
 
 
 @pytest.mark.parametrize("kind", ["keeper_gate_vdd", "keeper_gate_vss"])

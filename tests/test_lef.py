@@ -195,7 +195,7 @@ def test_the_column_pins_and_directions_are_the_cdls(spec, committed):
 def test_the_column_power_pins_are_its_rails_on_every_row_edge(spec, committed):
     from drokeep import template as T
     col = lef.parse(committed)[spec.name]
-    rows = T.column_rows(spec.legs)[-1][1] + 1
+    rows = T.rows_of(spec.legs, spec.halves)
     edges = {"VSS": [], "VDD": []}
     for k in range(rows + 1):
         # row k is N for even k: VSS at its bottom edge
@@ -205,9 +205,16 @@ def test_the_column_power_pins_are_its_rails_on_every_row_edge(spec, committed):
         assert got == ys, net
 
 
-def test_the_vbias_track_is_blocked_on_metal3_over_the_full_height(spec, committed):
-    for name, m in lef.parse(committed).items():
-        assert lef.vbias_rect(m["size"][1]) in m["obs"]["Metal3"], name
+def test_the_vbias_line_of_every_head_row_is_blocked_on_metal3_full_width(spec, committed):
+    from drokeep import template as T
+    macros = lef.parse(committed)
+    heads = [it for it in netlist.column_instances(spec) if it["slice"] in T.HEADS]
+    assert len(lef.vbias_rects(spec.name, spec)) == len(heads) >= 1
+    for name in (spec.name, *T.HEADS):
+        obs = lef._region(macros[name]["obs"]["Metal3"])
+        for r in lef.vbias_rects(name, spec):
+            assert r[2] - r[0] == round(T.WIDTH * 1000)
+            assert (lef._region([r]) - obs).is_empty(), (name, r)
 
 
 @pytest.mark.parametrize("dx,dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP)])

@@ -1,6 +1,7 @@
-"""Extraction of the column, flattened: Magic (C only) as the upper bound of the parasitics and
-klayout-pex 2.5D as the lower; both keep the hand schematic's devices and pins, and the extracted
-clk-to-out lies between the schematic's and Magic's with klayout-pex's in between."""
+"""Extraction of each column, flattened: Magic (C only) as the upper bound of the parasitics and
+klayout-pex 2.5D as the lower; both keep the hand schematic's devices and pins, name the dynamic
+nodes, and the extracted clk-to-out lies between the schematic's and Magic's with klayout-pex's in
+between."""
 import re
 from collections import Counter
 
@@ -12,45 +13,70 @@ from drokeep.layout import column
 from drokeep.signoff import pex
 
 
+@pytest.fixture(scope="module", params=[0, 1], ids=["col4", "col32"])
+def spec(request, library):
+    """Each column of the library in turn."""
+    return library[request.param]
+
+
 @pytest.fixture(scope="module")
 def work(spec, build_root):
-    d = build_root / "test" / "pex"
+    d = build_root / "test" / "pex" / spec.name
     gds = column.build(spec, d)[spec.name]
     cdl = netlist.write_cdls(spec, d)[spec.name]
     return d, gds, cdl
 
 
+def _internal(spec):
+    return [n for ns in netlist.internal_nets(spec).values() for n in ns]
+
+
 @pytest.fixture(scope="module")
 def extracted(spec, work):
     d, gds, _ = work
-    return pex.extract(gds, spec.name, netlist.column_pins(spec), d / f"{spec.name}.spice", d / "run")
+    return pex.extract(gds, spec.name, netlist.column_pins(spec), d / f"{spec.name}.spice", d / "run",
+                       _internal(spec))
 
 
 @pytest.fixture(scope="module")
 def extracted_kpex(spec, work):
     d, gds, cdl = work
     return pex.extract_kpex(gds, spec.name, netlist.column_pins(spec), cdl, d / f"{spec.name}_kpex.spice",
-                            d / "kpex_run")
+                            d / "kpex_run", _internal(spec))
 
 
 def _devices(text):
-    out = Counter()
+    """Devices as (model, total width, length), the fingers of one device (same terminals: drain and
+    source either way round, gate, bulk) merged as the kit's LVS merges them."""
+    merged = Counter()
     for ln in text.replace("\n+", " ").splitlines():
-        m = re.match(r"^[XM]\S*\s+(\S+\s+){4}(sg13_lv_[np]mos)\s+(.*)$", ln, re.I)
+        m = re.match(r"^[XM]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", ln, re.I)
         if m:
             def um(k):
-                v = re.search(rf"\b{k}=([\d.e+-]+)(u?)", m.group(3))
+                v = re.search(rf"\b{k}=([\d.e+-]+)(u?)", m.group(6))
                 return float(v.group(1)) * (1.0 if v.group(2) else 1e6)
-            out[(m.group(2).lower(), round(um("w"), 3), round(um("l"), 3))] += 1
-    return out
+            d, g, s_, b = m.group(1), m.group(2), m.group(3), m.group(4)
+            merged[(m.group(5).lower(), tuple(sorted((d, s_))), g, b, round(um("l"), 3))] += um("w")
+    return Counter((k[0], round(w, 3), k[4]) for k, w in merged.items())
 
 
 def _schematic_devices(spec):
-    want = Counter()
-    per_slice = {s: _devices(netlist.slice_cdl(s, spec)) for s in netlist.slice_names(spec)}
-    for _inst, sl, _nets in netlist.column_instances(spec):
-        want.update(per_slice[sl])
-    return want
+    """The column's devices from the hand CDLs, each slice instance's with its nets (so fingers of
+    one device in two slices stay two devices)."""
+    text = netlist.column_cdl(spec)
+    per_slice = {}
+    for sl in netlist.slice_names(spec):
+        body = netlist.slice_cdl(sl, spec)
+        per_slice[sl] = [ln for ln in body.splitlines() if ln.startswith("M")]
+    lines = []
+    for it in netlist.column_instances(spec):
+        pins = netlist.slice_pins(it["slice"])
+        for ln in per_slice[it["slice"]]:
+            tok = ln.split()
+            tok[1:5] = [it["nets"].get(t, f"{it['inst']}.{t}") for t in tok[1:5]]
+            lines.append(" ".join(tok))
+    assert text
+    return _devices("\n".join(lines))
 
 
 @pytest.mark.parametrize("which", ["magic", "kpex"])
@@ -62,8 +88,27 @@ def test_extraction_keeps_every_device_of_the_hand_schematic(extracted, extracte
 @pytest.mark.parametrize("which", ["magic", "kpex"])
 def test_the_extracted_subckt_has_the_schematic_pins_in_order(extracted, extracted_kpex, spec, which):
     path = extracted if which == "magic" else extracted_kpex
-    head = next(l for l in path.read_text().splitlines() if l.lower().startswith(".subckt"))
-    assert head.split()[1:] == [spec.name] + netlist.column_pins(spec)
+    heads = [l.split()[1:] for l in path.read_text().splitlines() if l.lower().startswith(".subckt")]
+    assert [spec.name] + netlist.column_pins(spec) in heads
+
+
+@pytest.mark.parametrize("which", ["magic", "kpex"])
+def test_the_dynamic_nodes_and_feet_are_named_in_the_extracted_netlist(extracted, extracted_kpex, spec, which):
+    """The benches reach v(XDUT.DYN): the column's labels name its internal nets."""
+    text = (extracted if which == "magic" else extracted_kpex).read_text()
+    for net in _internal(spec):
+        assert re.search(rf"(^|\s){net}(\s|$)", text, re.M), net
+
+
+def test_only_the_internal_nets_may_be_extra_ports_and_a_wrapper_keeps_the_pins(spec):
+    pins = netlist.column_pins(spec)
+    text = f".subckt {spec.name} {' '.join(pins)} DYNX\n.ends\n"
+    with pytest.raises(RuntimeError, match="extra"):
+        pex.reorder_pins(text, spec.name, pins, _internal(spec))
+    text = f".subckt {spec.name} {' '.join(pins)} {_internal(spec)[0]}\n.ends\n"
+    out = pex.reorder_pins(text, spec.name, pins, _internal(spec))
+    assert f".subckt {spec.name}_core {' '.join(pins)} {_internal(spec)[0]}" in out
+    assert f".subckt {spec.name} {' '.join(pins)}" in out
 
 
 def test_the_dynamic_node_carries_parasitic_capacitance(extracted):
@@ -75,7 +120,7 @@ def test_the_dynamic_node_carries_parasitic_capacitance(extracted):
 
 
 def test_a_missing_pin_label_is_an_error_not_a_floating_net(spec):
-    text = ".subckt dk_col4_conv CLK A0 OUT VDD VSS\n.ends\n"
+    text = f".subckt {spec.name} CLK A0 OUT VDD VSS\n.ends\n"
     with pytest.raises(RuntimeError, match="missing"):
         pex.reorder_pins(text, spec.name, netlist.column_pins(spec))
 

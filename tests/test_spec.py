@@ -45,7 +45,9 @@ def good(spec_path):
 def test_every_kind_of_bad_spec_has_a_case():
     kinds = {c.stem for c in BAD}
     for need in ("keeper_unknown", "legs_6", "width_under_min", "vbias_over_vdd", "vbias_negative",
-                 "missing_vbias", "width_over_max", "offgrid_width"):
+                 "missing_vbias", "width_over_max", "offgrid_width", "finger_offgrid", "halves_3",
+                 "halves_2_legs_4", "nand_in_one_node_column", "keeper_wider_than_a_precharge_finger",
+                 "target_unknown", "target_negative"):
         assert need in kinds
 
 
@@ -104,29 +106,105 @@ def test_vbias_one_step_outside_fails(v, good, tmp_path):
     assert e.value.field == "vbias"
 
 
-@pytest.mark.parametrize("dev", S.DEVICES)
+ONE_NODE = S.DEVICES + S.OUT_DEVICES[1]
+
+
+@pytest.mark.parametrize("dev", ONE_NODE)
 def test_width_exactly_the_minimum_passes_and_one_grid_step_under_fails(dev, good, tmp_path):
-    good["devices"][dev]["w"] = S.W_MIN
-    if dev == "pre":  # the keeper may not be wider than the precharge device
+    wmin = round(S.W_MIN * T.FINGERS[dev], 6)          # every finger at the minimum
+    good["devices"][dev]["w"] = wmin
+    if dev == "pre":  # the keeper may not be wider than a precharge finger
         good["devices"]["keep"]["w"] = S.W_MIN
-    assert S.load(write_spec(tmp_path, good)).devices[dev].w == S.W_MIN
-    good["devices"][dev]["w"] = round(S.W_MIN - GRID, 6)
+    assert S.load(write_spec(tmp_path, good)).devices[dev].w == wmin
+    good["devices"][dev]["w"] = round(wmin - GRID * T.FINGERS[dev], 6)
     with pytest.raises(S.SpecError) as e:
         S.load(write_spec(tmp_path, good))
     assert e.value.field == f"devices.{dev}.w"
 
 
-@pytest.mark.parametrize("dev", S.DEVICES)
+@pytest.mark.parametrize("dev", ONE_NODE)
 def test_width_exactly_the_template_maximum_passes_and_one_grid_step_over_fails(dev, good, tmp_path):
     wmax = S.W_MAX[dev]
     good["devices"][dev]["w"] = wmax
-    if dev == "keep":  # the keeper may not be wider than the precharge device
-        good["devices"]["pre"]["w"] = wmax
+    if dev == "keep":  # the keeper may not be wider than a precharge finger
+        good["devices"]["pre"]["w"] = round(wmax * T.FINGERS["pre"], 6)
     assert S.load(write_spec(tmp_path, good)).devices[dev].w == wmax
-    good["devices"][dev]["w"] = round(wmax + GRID, 6)
+    good["devices"][dev]["w"] = round(wmax + GRID * T.FINGERS[dev], 6)
     with pytest.raises(S.SpecError) as e:
         S.load(write_spec(tmp_path, good))
     assert e.value.field == f"devices.{dev}.w"
+
+
+@pytest.mark.parametrize("dev", S.OUT_DEVICES[2])
+def test_a_nand2_width_exactly_at_its_limits_passes_and_one_step_past_fails(dev, library, tmp_path):
+    data = yaml.safe_load(Path(library[1].source).read_text())
+    for w, ok in ((round(S.W_MIN * T.FINGERS[dev], 6), True), (S.W_MAX[dev], True),
+                  (round(S.W_MAX[dev] + GRID * T.FINGERS[dev], 6), False),
+                  (round((S.W_MIN - GRID) * T.FINGERS[dev], 6), False)):
+        data["devices"][dev]["w"] = w
+        if ok:
+            assert S.load(write_spec(tmp_path, data)).devices[dev].w == w
+        else:
+            with pytest.raises(S.SpecError) as e:
+                S.load(write_spec(tmp_path, data))
+            assert e.value.field == f"devices.{dev}.w"
+
+
+@pytest.mark.parametrize("legs,ok", [(8, True), (16, True), (32, True), (4, False), (20, False)])
+def test_two_halves_take_a_multiple_of_8_legs(legs, ok, library, tmp_path):
+    data = yaml.safe_load(Path(library[1].source).read_text())
+    data["legs"] = legs
+    if ok:
+        assert S.load(write_spec(tmp_path, data)).halves == 2
+    else:
+        with pytest.raises(S.SpecError) as e:
+            S.load(write_spec(tmp_path, data))
+        assert e.value.field == "halves"
+
+
+def test_a_spec_without_halves_has_one_dynamic_node_and_without_targets_none(good, tmp_path):
+    del good["halves"], good["targets"]
+    sp = S.load(write_spec(tmp_path, good))
+    assert sp.halves == 1 and sp.targets == {}
+
+
+@pytest.mark.parametrize("v,ok", [(1e-3, True), (0.0, False), (-1.0, False), ("80", False), (True, False)])
+def test_a_target_must_be_a_positive_number(v, ok, good, tmp_path):
+    good["targets"]["area_um2"] = v
+    if ok:
+        assert S.load(write_spec(tmp_path, good)).targets["area_um2"] == v
+    else:
+        with pytest.raises(S.SpecError) as e:
+            S.load(write_spec(tmp_path, good))
+        assert e.value.field == "targets.area_um2"
+
+
+def test_the_library_columns_draw_their_shared_slices_alike(library):
+    assert [sp.name for sp in library] == ["dk_col4_conv", "dk_col32_conv"]
+
+
+def test_two_columns_that_draw_a_shared_slice_differently_are_refused(library, tmp_path):
+    data = yaml.safe_load(Path(library[1].source).read_text())
+    data["devices"]["pre"]["w"] = round(data["devices"]["pre"]["w"] + 2 * GRID, 6)
+    other = S.load(write_spec(tmp_path, data))
+    with pytest.raises(S.SpecError) as e:
+        S.library([library[0], other])
+    assert e.value.field == "devices.pre" and "dk_head_conv" in str(e.value)
+    with pytest.raises(S.SpecError) as e:
+        S.library([library[0], library[0]])
+    assert e.value.field == "name"
+
+
+def test_build_of_two_columns_that_disagree_exits_2_with_one_line_and_writes_nothing(repo_root, library,
+                                                                                    tmp_path):
+    data = yaml.safe_load(Path(library[1].source).read_text())
+    data["devices"]["leg"]["w"] = round(data["devices"]["leg"]["w"] + GRID, 6)
+    other = write_spec(tmp_path, data, "other.yaml")
+    out = tmp_path / "D"
+    r = cli(repo_root, "build", "--spec", str(library[0].source), "--spec", str(other), "--out", str(out))
+    lines = [ln for ln in (r.stdout + r.stderr).splitlines() if ln.strip()]
+    assert r.returncode == 2 and len(lines) == 1 and "'devices.leg'" in lines[0], lines
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("legs", S.LEGS)
@@ -153,4 +231,6 @@ def test_a_width_one_nanometre_off_grid_fails(good, tmp_path):
 def test_the_template_limits_are_on_the_grid():
     for v in [S.W_MIN, *S.W_MAX.values()]:
         assert abs(round(v / GRID) * GRID - v) < 1e-9, v
+    for d, v in S.W_MAX.items():
+        assert abs(round(v / T.FINGERS[d] / GRID) * GRID - v / T.FINGERS[d]) < 1e-9, d
     assert T.LEG_W_MAX == S.W_MAX["leg"]

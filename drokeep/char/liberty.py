@@ -52,7 +52,7 @@ THRESHOLDS = {
 
 
 def area(spec) -> float:
-    rows = sum(T.SLICES[sl]["rows"] for sl, _r, _m in T.column_rows(spec.legs))
+    rows = T.rows_of(spec.legs, spec.halves)
     return round(T.WIDTH * T.ROW_H * rows, 6)
 
 

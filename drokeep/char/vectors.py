@@ -142,22 +142,28 @@ def dut_netlist(spec, netlist=None, what="given") -> tuple[str, str]:
     return NL.spice_from_cdl(NL.column_cdl(spec)), "schematic (cdl/*.cdl)"
 
 
-DAMAGES = ("pd2_clk_a0_swap", "keeper_gate_vdd", "keeper_gate_vss")
+DAMAGES = ("leg_clk_a0_swap", "keeper_gate_vdd", "keeper_gate_vss")
 
 
 def damaged_netlist(spec, kind: str, out_dir=None) -> str:
-    """A column netlist with one slice damaged.  The slice CDL is copied from cdl/, modified, and written
-    to out_dir (build/damage/ by default); the column is composed from it as column_cdl does.
-      pd2_clk_a0_swap: dk_pd2 with its CLK and A0 pins swapped (leg 0 of each slice gated by CLK);
-      keeper_gate_vdd / keeper_gate_vss: dk_head_conv with the keeper gate off OUT, tied to VDD / VSS."""
+    """A column netlist with one damage, written to out_dir (build/damage/ by default; cdl/ is never
+    touched):
+      leg_clk_a0_swap: leg 0's A input wired to CLK instead of A0 (the column's XPD0 line), so leg 0
+        is CLK AND B0;
+      keeper_gate_vdd / keeper_gate_vss: dk_head_conv with the keeper gate off OUT, tied to VDD / VSS
+        (the slice CDL copied and modified, the column composed from it)."""
     out_dir = Path(out_dir) if out_dir else build_root() / "damage"
     out_dir.mkdir(parents=True, exist_ok=True)
-    if kind == "pd2_clk_a0_swap":
-        sl = "dk_pd2"
-        text = (NL.CDL_DIR / f"{sl}.cdl").read_text()
-        hdr = re.compile(r"^(\.SUBCKT dk_pd2 DYN FOOT )CLK A0 ", re.M)
-        new = hdr.sub(r"\1A0 CLK ", text)
-    elif kind in ("keeper_gate_vdd", "keeper_gate_vss"):
+    col = NL.column_cdl(spec)
+    if kind == "leg_clk_a0_swap":
+        line = next(ln for ln in col.splitlines() if ln.startswith("XPD0 "))
+        tok = line.split()
+        pins = NL.slice_pins("dk_pd2")
+        tok[1 + pins.index("A0")] = "CLK"
+        new = col.replace(line, " ".join(tok))
+        (out_dir / f"{spec.name}_{kind}.cdl").write_text(new)
+        return NL.spice_from_cdl(new)
+    if kind in ("keeper_gate_vdd", "keeper_gate_vss"):
         sl = f"dk_head_{spec.keeper}"
         text = (NL.CDL_DIR / f"{sl}.cdl").read_text()
         tie = "VDD" if kind.endswith("vdd") else "VSS"
@@ -169,7 +175,6 @@ def damaged_netlist(spec, kind: str, out_dir=None) -> str:
     (out_dir / f"{sl}_{kind}.cdl").write_text(new)
     good = NL.slice_cdl(sl, spec)
     bad = new.format(**NL.sizes(spec))
-    col = NL.column_cdl(spec)
     assert col.count(good) == 1
     return NL.spice_from_cdl(col.replace(good, bad))
 

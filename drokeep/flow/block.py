@@ -376,7 +376,7 @@ library ({name}) {{
     index_2 ("{i2}");
   }}
   cell ({spec.name}) {{
-    area : {_n(T.WIDTH * T.ROW_H * (T.column_rows(spec.legs)[-1][1] + 1))};
+    area : {_n(T.WIDTH * T.ROW_H * (T.rows_of(spec.legs, spec.halves)))};
     dont_use : true;
     dont_touch : true;
     pg_pin (VDD) {{ voltage_name : VDD; pg_type : primary_power; }}
@@ -467,7 +467,7 @@ def stage(bs: BlockSpec, spec, out) -> Staged:
     put("verilog", verilog_text(bs, spec))
     put("sdc", sdc_text(bs))
     put("rc", rc_text(bs, (pdir / "setRC.tcl").read_text()))
-    nrows = T.column_rows(spec.legs)[-1][1] + 1
+    nrows = T.rows_of(spec.legs, spec.halves)
     put("macro", _fill("macro_place.tcl.in", INST=bs.instance, ROW=bs.macro_row,
                                        SITE=bs.macro_site, NROWS=nrows))
     put("tapcell", _fill("tapcell.tcl.in"))

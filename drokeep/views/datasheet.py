@@ -46,8 +46,7 @@ def seeds_dir() -> Path:
 # ------------------------------------------------------------------------------------ figures
 
 def area(spec) -> dict:
-    rows = sum(T.SLICES[sl if sl in T.SLICES else f"dk_head_{spec.keeper}"]["rows"]
-               for sl, _r, _m in T.column_rows(spec.legs))
+    rows = T.rows_of(spec.legs, spec.halves)
     h = round(rows * T.ROW_H, 6)
     return {"width_um": T.WIDTH, "height_um": h, "rows": rows, "sites": T.SITES,
             "area_um2": round(T.WIDTH * h, 6)}

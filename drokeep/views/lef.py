@@ -9,8 +9,8 @@ Conventions of build/gds/<cell>.gds (drokeep.layout):
   size     the prBoundary 189/4 rectangle.
 The LEF holds, per macro: CLASS BLOCK, ORIGIN 0 0, FOREIGN name 0 0, SIZE, pins (DIRECTION from the
 hand CDL's *.PININFO), and OBS: every other shape on Metal1..Metal3, Via1, Via2 (merged, exact
-rectangles, pin rectangles cut out so the pins stay reachable), plus Metal3 over the reserved VBIAS track,
-full height, so no router ever uses it.
+rectangles, pin rectangles cut out so the pins stay reachable), plus Metal3 over the reserved VBIAS
+line of every head row, full width, so no router ever uses it.
 
     python -m drokeep.views.lef [--gds build/gds] [--out lef/drokeep.lef] [--check]
 """
@@ -213,15 +213,23 @@ def pininfo(cdl_text: str, cell: str) -> list:
 
 # ---- macros ------------------------------------------------------------------------------------
 
-def vbias_rect(h_nm: int) -> tuple:
-    """The reserved Metal3 VBIAS track, full height (nm)."""
-    x0 = round((T.VBIAS_X - T.VBIAS_W / 2) * NM)
-    x1 = round((T.VBIAS_X + T.VBIAS_W / 2) * NM)
-    return (x0, 0, x1, h_nm)
+def vbias_rects(cell: str, spec) -> list:
+    """The reserved Metal3 VBIAS line of every head row of `cell` (a head slice, or a column), full
+    width, as LEF rectangles (nm)."""
+    ys = []
+    if cell in T.HEADS:
+        ys.append(T.SLOTS[T.VBIAS_SLOT])
+    elif cell == spec.name:
+        for it in netlist.column_instances(spec):
+            if it["slice"] in T.HEADS:
+                y = T.SLOTS[T.VBIAS_SLOT]
+                ys.append(it["row"] * T.ROW_H + (T.ROW_H - y if it["mirrored"] else y))
+    h = T.M3_W / 2
+    return [(0, round((y - h) * NM), round(T.WIDTH * NM), round((y + h) * NM)) for y in ys]
 
 
-def macro(gds, cell: str, cdl_text: str) -> Macro:
-    """One macro from its GDS and its hand CDL."""
+def macro(gds, cell: str, cdl_text: str, reserve=()) -> Macro:
+    """One macro from its GDS and its hand CDL; `reserve`: Metal3 rectangles kept off limits (OBS)."""
     g = CellGeom(gds, cell)
     ports = pininfo(cdl_text, cell)
     shapes = g.pins()
@@ -239,8 +247,8 @@ def macro(gds, cell: str, cdl_text: str) -> Macro:
     # OBS: all other metal (pins cut out), all vias, and the VBIAS track
     for lay in METALS:
         reg = g.drawn[lay].merged()
-        if lay == "Metal3":
-            reg = (reg + _region([vbias_rect(g.size[1])])).merged()
+        if lay == "Metal3" and reserve:
+            reg = (reg + _region(list(reserve))).merged()
         for p in names:
             if lay in shapes[p]:
                 reg = reg - shapes[p][lay]
@@ -306,7 +314,7 @@ def cells(spec) -> list:
 
 def generate(spec, gds_dir) -> str:
     gds_dir = Path(gds_dir)
-    return lef_text([macro(gds_dir / f"{c}.gds", c, cdl) for c, cdl in cells(spec)])
+    return lef_text([macro(gds_dir / f"{c}.gds", c, cdl, vbias_rects(c, spec)) for c, cdl in cells(spec)])
 
 
 
