@@ -86,13 +86,26 @@ def _seams(insts, names):
     return out
 
 
-# ---- the project's column ---------------------------------------------------------------------------
+# ---- the library's columns ----------------------------------------------------------------------------
+# The array of every column of the library (make abut: build/gds/dk_abut.gds) is signed off by the kit
+# DRC, deep and flat, in tests/test_signoff.py; here: it holds what it claims.
 
-def test_kit_drc_flat_is_clean_on_the_columns_abutment_array(built_gds, spec, work):
-    gds = abut.array([(built_gds / f"{spec.name}.gds", spec.name)],
-                     work / "gds" / f"{spec.name}_abut_all.gds")
-    r = drc.run(gds, gds.stem, work / "drc_column_flat", flat=True, threads=2)
-    assert r.ok, r.verdict()
+def test_the_library_array_holds_every_ordered_pair_of_columns_in_every_legal_orientation(built_gds,
+                                                                                           library, work):
+    cols = [(built_gds / f"{sp.name}.gds", sp.name) for sp in library]
+    gds = abut.array(cols, work / "gds" / "dk_abut_check.gds")
+    insts, _ = _instances(gds)
+    seams = _seams(insts, {sp.name for sp in library})
+    for a in library:
+        for b in library:
+            for band, pairs in (("N", [("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")]),
+                                ("FS", [("MX", "MX"), ("MX", "R180"), ("R180", "MX"), ("R180", "R180")])):
+                for oa, ob in pairs:
+                    assert seams.get(("side", a.name, oa, b.name, ob)), (a.name, oa, b.name, ob)
+            for oa in ("R0", "MY"):
+                for ob in ("MX", "R180"):
+                    assert seams.get(("stack", a.name, oa, b.name, ob)), (a.name, oa, b.name, ob)
+                    assert seams.get(("stack", a.name, ob, b.name, oa)), (a.name, ob, b.name, oa)
 
 
 # ---- the checker can fail: Metal2 at the side edges, one step inside M2.b and exactly at it --------

@@ -91,7 +91,7 @@ def test_the_area_is_the_lef_macro_size(spec, fig):
     assert m, "no macro size in the LEF"
     w, h = float(m.group(1)), float(m.group(2))
     a = fig["area"]
-    assert (a["width_um"], a["height_um"]) == (w, h) == (5.76, 26.46)
+    assert (a["width_um"], a["height_um"]) == (w, h) == (3.36, 18.9)
     assert a["area_um2"] == pytest.approx(w * h, abs=1e-6)
     assert f"{w:g} um x {h:g} um = {w * h:.2f} um2" in DOC.read_text()
 

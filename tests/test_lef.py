@@ -65,7 +65,6 @@ EXPECTED_CASE = """MACRO dk_lefcase
       RECT 0.5 0.5 0.9 1.2 ;
       RECT 1.45 1.5 1.75 4 ;
     LAYER Metal3 ;
-      RECT 5.3 0 5.5 3.78 ;
       RECT 0.3 2 0.8 2.4 ;
   END
 END dk_lefcase
@@ -224,16 +223,16 @@ def test_a_column_pin_moved_one_grid_step_is_caught(built_gds, spec, committed, 
 
 
 def test_a_column_pin_moved_off_its_shape_is_caught(built_gds, spec, committed):
-    bad = lef.check(move_pin(committed, spec.name, "OUT", dx=-1.0), built_gds, [spec.name])
-    assert any("LEF pin OUT on Metal2 lies off" in b for b in bad), bad
-    assert any("GDS pin OUT on Metal2 not covered" in b for b in bad), bad
+    bad = lef.check(move_pin(committed, spec.name, "OUT", dy=-1.0), built_gds, [spec.name])
+    assert any("LEF pin OUT on Metal3 lies off" in b for b in bad), bad
+    assert any("GDS pin OUT on Metal3 not covered" in b for b in bad), bad
 
 
 @pytest.mark.parametrize("grow", [STEP, -STEP])
 def test_a_column_pin_one_grid_step_too_wide_or_too_narrow_is_caught(built_gds, spec, committed, grow):
     bad = lef.check(move_pin(committed, spec.name, "CLK", grow=grow), built_gds, [spec.name])
     want = "lies off its GDS pin shape" if grow > 0 else "not covered by its LEF pin"
-    assert any(f"CLK on Metal2 {want}" in b or ("CLK" in b and want in b) for b in bad), bad
+    assert any(f"CLK on Metal3 {want}" in b for b in bad), bad
 
 
 def test_a_gds_pin_without_its_lef_pin_is_caught(built_gds, spec, committed):
@@ -242,7 +241,7 @@ def test_a_gds_pin_without_its_lef_pin_is_caught(built_gds, spec, committed):
 
 
 def test_a_wrong_size_is_caught(built_gds, spec, committed):
-    damaged = committed.replace("SIZE 5.76 BY 26.46 ;", "SIZE 5.76 BY 26.455 ;")
+    damaged = committed.replace("SIZE 3.36 BY 18.9 ;", "SIZE 3.36 BY 18.895 ;")
     assert damaged != committed
     bad = lef.check(damaged, built_gds, [spec.name])
     assert any("SIZE" in b for b in bad), bad

@@ -58,9 +58,10 @@ def _kit_header(text: str) -> str:
 
 def test_the_cell_has_the_template_area_every_pin_and_the_power_pins(spec, texts):
     cell = LB.parse(texts["typ"]).one("cell", spec.name)
-    rows = 1 + 2 * (spec.legs // 2) + 1 + 1
+    rows = spec.legs // 2 + 3          # leg rows, footer, head, inverter
+    assert rows == T.rows_of(spec.legs, spec.halves)
     assert float(cell.get("area")) == pytest.approx(T.WIDTH * T.ROW_H * rows, abs=1e-9)
-    assert float(cell.get("area")) == pytest.approx(5.76 * 26.46, abs=1e-9)
+    assert float(cell.get("area")) == pytest.approx(3.36 * 18.9, abs=1e-9)
     pins = {g.args[0]: g.get("direction") for g in cell.find("pin")}
     assert pins == {p: ("output" if p == "OUT" else "input")
                     for p in NL.column_pins(spec) if p not in ("VDD", "VSS")}
@@ -152,7 +153,7 @@ def test_the_opensta_gate_fails_when_an_arc_is_missing(spec, texts, tmp_path):
 # ------------------------------------------------------------------------------------- damage
 
 DAMAGE = {
-    "a missing ';'": lambda t: t.replace("    area : 152.4096;", "    area : 152.4096", 1),
+    "a missing ';'": lambda t: t.replace("    area : 63.504;", "    area : 63.504", 1),
     "a 1000x time unit": lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1),
     "a 1000x capacitance unit": lambda t: t.replace("capacitive_load_unit (1,pf);",
                                                    "capacitive_load_unit (1,ff);", 1),

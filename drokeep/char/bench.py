@@ -8,10 +8,10 @@ Figures (per column; `figures(spec, netlist_text)` returns them as a dict):
 1. clk-to-out at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V 125 C), the vector bench's
    conditions: CLK 80 ps 20-80 % (linear ramp), 8 fF on OUT, 2 ns cycles, one leg on (A_i = B_i = 1 set
    in the middle of the precharge before, every other input 0), CLK 50 % rise to OUT 50 % rise on the
-   evaluate edge after that precharge.  Every measured leg has the same history, three cycles: every
-   leg off, then its partner leg (the other leg of its dk_pd2 pair) on, discharging DYN, then the leg
-   itself, its inputs rising as the partner's fall (as the vector bench's legs 1..N-1 see a discharge
-   through the leg before).  One transient per corner.  The worst
+   evaluate edge after that precharge.  Every measured leg has the same history, the worst one: a
+   cycle with every input high and CLK low throughout (the vector bench's 'precharge' vector: FOOT and
+   every leg's inner node charge through the legs), then every input but the leg's falls in the middle
+   of the next precharge and CLK rises: the measured evaluate.  One transient per corner.  The worst
    leg is the maximum over the measured legs: every leg up to 8 legs; above that, in each half, the leg
    farthest from the footer and head, the leg nearest them, and one in the middle (legs_measured names
    the rule and the legs).
@@ -451,19 +451,15 @@ def _v(node: str, inst="XDUT") -> str:
     return f"v({inst}.{node})"
 
 
-def partner(spec, i: int) -> int:
-    """The other leg of leg i's dk_pd2 pair (legs 2j and 2j+1 share one DYN contact)."""
-    return i ^ 1
+ALL = "all"        # a cycle with every input high and no evaluate
 
 
 def clk_to_out_cycles(spec, legs) -> list:
-    """The leg on in each cycle (None: every leg off).  Every measured leg gets the same three cycles:
-    every leg off (the last leg's inputs fall in the middle of its precharge), its partner leg on (DYN
-    discharges through the same pair), then the leg itself (its inputs rise in the middle of that
-    precharge as the partner's fall): the measured evaluate."""
+    """What is on in each cycle: ALL (every input high, CLK low throughout), then leg i alone (its
+    inputs stay high as the others fall in the middle of the precharge): the measured evaluate."""
     out = []
     for i in legs:
-        out += [None, partner(spec, i), i]
+        out += [ALL, i]
     return out
 
 
@@ -472,16 +468,17 @@ def clk_to_out_deck(spec, corner: str, d: Dut, legs) -> SP.Deck:
     T_ = PERIOD_NS
     cyc = clk_to_out_cycles(spec, legs)
     clk = []
-    for k in range(len(cyc)):
-        clk += [(k * T_ + T_ / 2, 1), ((k + 1) * T_, 0)]
-    L = [f"* clk-to-out of {spec.name} at {corner}: per measured leg, a cycle with every leg off, one with its "
-         f"partner leg on, then the leg's own ({d.what})",
+    for k, c in enumerate(cyc):
+        if c != ALL:
+            clk += [(k * T_ + T_ / 2, 1), ((k + 1) * T_, 0)]
+    L = [f"* clk-to-out of {spec.name} at {corner}: per measured leg, a precharge-only cycle with every "
+         f"input high, then the leg alone ({d.what})",
          ".include dut.spice",
          f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0",
          f"VCLK CLK 0 {_edges(clk, vdd)}"]
     ins = {}
-    for i in sorted(set(c for c in cyc if c is not None)):
-        lv = [int(c == i) for c in cyc]
+    for i in range(spec.legs):
+        lv = [int(c == ALL or c == i) for c in cyc]
         e = [(k * T_ + T_ / 4, lv[k]) for k in range(1, len(lv)) if lv[k] != lv[k - 1]]
         for p in (f"A{i}", f"B{i}"):
             L.append(f"V{p} {p} 0 {_edges(e, vdd, init=lv[0])}")
@@ -492,7 +489,7 @@ def clk_to_out_deck(spec, corner: str, d: Dut, legs) -> SP.Deck:
     L.append(f".tran {STEP_NS}n {t_end:.6g}n 0 {STEP_NS}n")
     names = []
     for m, leg in enumerate(legs):
-        t0 = (3 * m + 2) * T_
+        t0 = (2 * m + 1) * T_
         L.append(f".meas tran d{leg} trig v(CLK) val={vdd / 2:g} td={t0:g}n rise=1 "
                  f"targ v(OUT) val={vdd / 2:g} td={t0:g}n rise=1")
         names.append(f"d{leg}")
@@ -853,8 +850,8 @@ under its target (as printed).
 Conditions: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; CLK 80 ps 20-80 % (linear ramp), 8 fF
 on OUT, 2 ns cycles (the vector bench's).
 - clk-to-out: one leg on (A_i = B_i = 1 set in the middle of the precharge before, every other input 0),
-  CLK 50 % rise to OUT 50 % rise; the cycle before discharged DYN through the leg's dk_pd2 partner, the
-  one before that had every leg off; the worst of the legs measured.
+  CLK 50 % rise to OUT 50 % rise; the cycle before had every input high and CLK low throughout (FOOT and
+  every leg's inner node charged: the worst history); the worst of the legs measured.
 - precharge: every leg on through the evaluate before and the precharge, CLK 50 % fall to DYN 90 % VDD
   rise; with two dynamic nodes, the later.
 - DYN capacitance: CLK high, every leg off, the node forced from VDD 50 mV down in 0.2 ns and in 0.4 ns;
