@@ -128,8 +128,9 @@ $(ST)/pex-%: $(ST)/build $(wildcard drokeep/signoff/pex.py) | $(KPEX_VENV)/pins.
 
 ## vectors: each column's vector set in ngspice at each corner against the Verilog model
 vectors: $(foreach c,$(COLUMNS),$(foreach k,$(CORNERS),$(ST)/vectors-$(c)-$(k)))
+# (after views: the Verilog model of every column is written there)
 define COLUMN_VECTORS
-$(ST)/vectors-$(1)-%: $(ST)/pex-$(1) $(CHAR_SRC)
+$(ST)/vectors-$(1)-%: $(ST)/pex-$(1) $(ST)/views $(CHAR_SRC)
 	$(PY) -m drokeep --spec specs/$(1).yaml --out $(BUILD) vectors --corner $$*
 	@touch $$@
 endef

@@ -194,7 +194,7 @@ def do_views(spec, out: Path, a) -> int:
     # the build copy (the block reads it) and the committed one
     _say(f"views: {lef.write(spec, out)}")
     _say(f"views: {lef.write(spec, out, lef.LEF_PATH)}")
-    bad = lef.check(lef.LEF_PATH.read_text(), gds, [c for c, _ in lef.cells(spec)])
+    bad = lef.check(lef.LEF_PATH.read_text(), gds, [c for c, _ in lef.cells(spec)], spec)
     for b in bad:
         _say(f"views: LEF: {b}")
     try:

@@ -58,20 +58,20 @@ library (drokeep_slow_1p08V_125C) {
     index_2 ("0.02, 0.08, 0.32");
   }
   cell (dk_col4_conv) {
-    area : 152.4096;
-    cell_leakage_power : 549.714;
+    area : 63.504;
+    cell_leakage_power : 1109.16;
     leakage_power () {
-      value : 567.393;
+      value : 1175.28;
       when : "!CLK";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 612.544;
+      value : 1322.41;
       when : "CLK&!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 469.206;
+      value : 829.804;
       when : "CLK&((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
       related_pg_pin : "VDD";
     }
@@ -96,36 +96,36 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.294394, 0.334197, 0.454969", \
-            "0.320741, 0.360702, 0.481685", \
-            "0.405835, 0.44608, 0.568075" \
+            "0.154331, 0.173464, 0.230881", \
+            "0.178844, 0.197975, 0.255469", \
+            "0.242901, 0.262668, 0.321093" \
           );
         }
         rise_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0771066, 0.109898, 0.242001", \
-            "0.0771317, 0.109862, 0.241975", \
-            "0.0774677, 0.110136, 0.241944" \
+            "0.0371891, 0.0537169, 0.119266", \
+            "0.0372269, 0.0537614, 0.119267", \
+            "0.0389651, 0.0553771, 0.120048" \
           );
         }
         cell_fall (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.301322, 0.366802, 0.602852", \
-            "0.321815, 0.387309, 0.623703", \
-            "0.426987, 0.491927, 0.728656" \
+            "0.226172, 0.276965, 0.459811", \
+            "0.249899, 0.300696, 0.483466", \
+            "0.359137, 0.40896, 0.590365" \
           );
         }
         fall_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.114471, 0.188116, 0.491829", \
-            "0.114429, 0.188133, 0.4918", \
-            "0.114478, 0.188123, 0.491724" \
+            "0.0829848, 0.138929, 0.368324", \
+            "0.0830504, 0.138927, 0.36828", \
+            "0.0821532, 0.138235, 0.367877" \
           );
         }
       }
@@ -136,18 +136,18 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0174786, 0.0180029, 0.0192374", \
-            "0.0173612, 0.0178996, 0.0191615", \
-            "0.0173521, 0.017901, 0.0192692" \
+            "0.0253374, 0.025714, 0.0264001", \
+            "0.0250467, 0.0254196, 0.0261255", \
+            "0.0250248, 0.025402, 0.0261759" \
           );
         }
         fall_power (dk_power_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0188964, 0.0190044, 0.0190808", \
-            "0.0181244, 0.0182324, 0.0183322", \
-            "0.0174373, 0.0175128, 0.0176351" \
+            "0.0215878, 0.0217965, 0.0222372", \
+            "0.0207424, 0.0209501, 0.0213858", \
+            "0.0202109, 0.020366, 0.0207162" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00904987;
-      rise_capacitance : 0.00943176;
-      fall_capacitance : 0.00866799;
+      capacitance : 0.0110188;
+      rise_capacitance : 0.0111263;
+      fall_capacitance : 0.0109114;
       max_transition : 0.32;
       internal_power () {
         when : "!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
         related_pg_pin : "VDD";
         rise_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("0.00223068, 0.00223265, 0.00223732");
+          values ("0.00323963, 0.00324767, 0.003249");
         }
         fall_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("-0.00100142, -0.00122562, -0.0013948");
+          values ("-0.00211502, -0.00236967, -0.00252004");
         }
       }
     }
@@ -178,9 +178,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00177857;
-      rise_capacitance : 0.00178688;
-      fall_capacitance : 0.00177027;
+      capacitance : 0.00287912;
+      rise_capacitance : 0.00292094;
+      fall_capacitance : 0.00283731;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -189,14 +189,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0351562, -0.065625, -0.144531" \
+            "-0.003125, -0.0289063, -0.0835938" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.235156, -0.261719, -0.346875" \
+            "-0.127344, -0.151563, -0.214063" \
           );
         }
       }
@@ -207,7 +207,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.178906, -0.173438, -0.20625" \
+            "-0.0929688, -0.090625, -0.101562" \
           );
         }
       }
@@ -216,9 +216,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00177772;
-      rise_capacitance : 0.00178614;
-      fall_capacitance : 0.00176931;
+      capacitance : 0.002751;
+      rise_capacitance : 0.00279767;
+      fall_capacitance : 0.00270434;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -227,14 +227,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0351562, -0.065625, -0.144531" \
+            "-0.00390625, -0.0296875, -0.084375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.235156, -0.261719, -0.346875" \
+            "-0.128125, -0.152344, -0.214844" \
           );
         }
       }
@@ -245,7 +245,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.179688, -0.173438, -0.20625" \
+            "-0.0921875, -0.0898438, -0.1" \
           );
         }
       }
@@ -254,9 +254,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00177776;
-      rise_capacitance : 0.00178619;
-      fall_capacitance : 0.00176934;
+      capacitance : 0.00287869;
+      rise_capacitance : 0.00292049;
+      fall_capacitance : 0.00283688;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -265,14 +265,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0351562, -0.065625, -0.144531" \
+            "-0.003125, -0.0289063, -0.0835938" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.235156, -0.261719, -0.346875" \
+            "-0.127344, -0.151563, -0.214063" \
           );
         }
       }
@@ -283,7 +283,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.179688, -0.173438, -0.20625" \
+            "-0.0929688, -0.090625, -0.101562" \
           );
         }
       }
@@ -292,9 +292,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00178204;
-      rise_capacitance : 0.00179058;
-      fall_capacitance : 0.0017735;
+      capacitance : 0.00275057;
+      rise_capacitance : 0.00279723;
+      fall_capacitance : 0.00270392;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -303,14 +303,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0351562, -0.065625, -0.144531" \
+            "-0.00390625, -0.0296875, -0.084375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.235156, -0.261719, -0.346875" \
+            "-0.128125, -0.152344, -0.214844" \
           );
         }
       }
@@ -321,7 +321,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.179688, -0.173438, -0.20625" \
+            "-0.0921875, -0.0898438, -0.1" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00184646;
-      rise_capacitance : 0.00199501;
-      fall_capacitance : 0.00169792;
+      capacitance : 0.00313367;
+      rise_capacitance : 0.00342357;
+      fall_capacitance : 0.00284377;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -341,14 +341,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0210938, -0.0515625, -0.128906" \
+            "0.0078125, -0.01875, -0.071875" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.220312, -0.246875, -0.332031" \
+            "-0.11875, -0.142969, -0.205469" \
           );
         }
       }
@@ -359,7 +359,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.192969, -0.186719, -0.221094" \
+            "-0.100781, -0.0992188, -0.120312" \
           );
         }
       }
@@ -368,9 +368,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00184592;
-      rise_capacitance : 0.00199446;
-      fall_capacitance : 0.00169737;
+      capacitance : 0.00344026;
+      rise_capacitance : 0.00372126;
+      fall_capacitance : 0.00315927;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -379,14 +379,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0210938, -0.0515625, -0.128906" \
+            "0.00859375, -0.0179688, -0.0703125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.220312, -0.246875, -0.332031" \
+            "-0.117969, -0.142188, -0.203906" \
           );
         }
       }
@@ -397,7 +397,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.192969, -0.186719, -0.221094" \
+            "-0.101562, -0.1, -0.121875" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00184599;
-      rise_capacitance : 0.00199454;
-      fall_capacitance : 0.00169744;
+      capacitance : 0.00316967;
+      rise_capacitance : 0.00344919;
+      fall_capacitance : 0.00289015;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -417,14 +417,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0210938, -0.0515625, -0.128906" \
+            "0.0078125, -0.01875, -0.071875" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.220312, -0.246875, -0.332031" \
+            "-0.11875, -0.142969, -0.205469" \
           );
         }
       }
@@ -435,7 +435,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.192969, -0.186719, -0.221094" \
+            "-0.100781, -0.0992188, -0.121094" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (drokeep_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00184678;
-      rise_capacitance : 0.00199539;
-      fall_capacitance : 0.00169817;
+      capacitance : 0.00343965;
+      rise_capacitance : 0.00372049;
+      fall_capacitance : 0.00315881;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -455,14 +455,14 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0210938, -0.0515625, -0.128906" \
+            "0.00859375, -0.0179688, -0.0703125" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.220312, -0.246875, -0.332031" \
+            "-0.117969, -0.142188, -0.203906" \
           );
         }
       }
@@ -473,7 +473,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.192969, -0.186719, -0.221094" \
+            "-0.101562, -0.1, -0.121875" \
           );
         }
       }

@@ -58,20 +58,20 @@ library (drokeep_typ_1p20V_25C) {
     index_2 ("0.02, 0.08, 0.32");
   }
   cell (dk_col4_conv) {
-    area : 152.4096;
-    cell_leakage_power : 86.3148;
+    area : 63.504;
+    cell_leakage_power : 169.45;
     leakage_power () {
-      value : 96.2287;
+      value : 188.502;
       when : "!CLK";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 88.2988;
+      value : 178.546;
       when : "CLK&!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
       related_pg_pin : "VDD";
     }
     leakage_power () {
-      value : 74.417;
+      value : 141.302;
       when : "CLK&((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
       related_pg_pin : "VDD";
     }
@@ -96,36 +96,36 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.178863, 0.203808, 0.280259", \
-            "0.203891, 0.228907, 0.305562", \
-            "0.2684, 0.294248, 0.372105" \
+            "0.0976123, 0.109881, 0.146676", \
+            "0.118543, 0.130797, 0.167662", \
+            "0.161611, 0.174721, 0.213055" \
           );
         }
         rise_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0485802, 0.0698764, 0.155676", \
-            "0.0485588, 0.0699548, 0.155581", \
-            "0.050093, 0.0712742, 0.156039" \
+            "0.0237712, 0.0346094, 0.0770682", \
+            "0.023791, 0.0346461, 0.077064", \
+            "0.0259932, 0.036863, 0.0788946" \
           );
         }
         cell_fall (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.189548, 0.228732, 0.367868", \
-            "0.211271, 0.250414, 0.389757", \
-            "0.312245, 0.351133, 0.490702" \
+            "0.144664, 0.175182, 0.283731", \
+            "0.168495, 0.198959, 0.3073", \
+            "0.269437, 0.29931, 0.40646" \
           );
         }
         fall_transition (dk_delay_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0698988, 0.112802, 0.290887", \
-            "0.0700198, 0.112793, 0.290884", \
-            "0.0707612, 0.113287, 0.290879" \
+            "0.0509981, 0.0838296, 0.219617", \
+            "0.0509199, 0.0837904, 0.219611", \
+            "0.0520755, 0.0840495, 0.219172" \
           );
         }
       }
@@ -136,18 +136,18 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.021744, 0.0224119, 0.0239863", \
-            "0.0215902, 0.0222674, 0.0238937", \
-            "0.0217325, 0.0224561, 0.0242664" \
+            "0.0321121, 0.0326185, 0.0335329", \
+            "0.0317406, 0.0322346, 0.033185", \
+            "0.0320355, 0.0325494, 0.0336189" \
           );
         }
         fall_power (dk_power_3x3) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0231636, 0.0232923, 0.0234059", \
-            "0.0222023, 0.022323, 0.0224663", \
-            "0.0216868, 0.0217572, 0.0219282" \
+            "0.0263301, 0.0265895, 0.0271625", \
+            "0.0252909, 0.0255422, 0.0260802", \
+            "0.0255206, 0.0256754, 0.0260752" \
           );
         }
       }
@@ -157,20 +157,20 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00935304;
-      rise_capacitance : 0.00974008;
-      fall_capacitance : 0.008966;
+      capacitance : 0.0115848;
+      rise_capacitance : 0.0116855;
+      fall_capacitance : 0.0114841;
       max_transition : 0.32;
       internal_power () {
         when : "!((A0&B0)|(A1&B1)|(A2&B2)|(A3&B3))";
         related_pg_pin : "VDD";
         rise_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("0.00281116, 0.00280923, 0.00281034");
+          values ("0.00415711, 0.00415916, 0.0041609");
         }
         fall_power (dk_passive_3) {
           index_1 ("0.02, 0.08, 0.32");
-          values ("-0.00136401, -0.00164154, -0.00183237");
+          values ("-0.00284088, -0.0031452, -0.00331171");
         }
       }
     }
@@ -178,9 +178,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179523;
-      rise_capacitance : 0.00179916;
-      fall_capacitance : 0.00179131;
+      capacitance : 0.00291771;
+      rise_capacitance : 0.00294548;
+      fall_capacitance : 0.00288993;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -189,14 +189,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0125, -0.0390625, -0.0953125" \
+            "0.00859375, -0.0125, -0.0484375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.15625, -0.18125, -0.244531" \
+            "-0.0929688, -0.114063, -0.153906" \
           );
         }
       }
@@ -207,7 +207,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.114063, -0.1125, -0.142969" \
+            "-0.065625, -0.0632812, -0.0664062" \
           );
         }
       }
@@ -216,9 +216,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0017944;
-      rise_capacitance : 0.00179844;
-      fall_capacitance : 0.00179035;
+      capacitance : 0.00279051;
+      rise_capacitance : 0.00282422;
+      fall_capacitance : 0.00275681;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -227,14 +227,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0125, -0.0390625, -0.0953125" \
+            "0.00859375, -0.0132813, -0.0492188" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.15625, -0.18125, -0.244531" \
+            "-0.09375, -0.114063, -0.154688" \
           );
         }
       }
@@ -245,7 +245,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.114063, -0.1125, -0.142969" \
+            "-0.0648438, -0.0625, -0.065625" \
           );
         }
       }
@@ -254,9 +254,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179444;
-      rise_capacitance : 0.00179848;
-      fall_capacitance : 0.00179039;
+      capacitance : 0.00291727;
+      rise_capacitance : 0.00294504;
+      fall_capacitance : 0.00288949;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -265,14 +265,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0125, -0.0390625, -0.0953125" \
+            "0.00859375, -0.0125, -0.0484375" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.15625, -0.18125, -0.244531" \
+            "-0.0929688, -0.114063, -0.153906" \
           );
         }
       }
@@ -283,7 +283,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.114063, -0.1125, -0.142969" \
+            "-0.065625, -0.0632812, -0.0664062" \
           );
         }
       }
@@ -292,9 +292,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00179873;
-      rise_capacitance : 0.0018029;
-      fall_capacitance : 0.00179457;
+      capacitance : 0.00279008;
+      rise_capacitance : 0.00282378;
+      fall_capacitance : 0.00275638;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -303,14 +303,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.0125, -0.0390625, -0.0953125" \
+            "0.00859375, -0.0132813, -0.0492188" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.15625, -0.18125, -0.244531" \
+            "-0.09375, -0.114063, -0.154688" \
           );
         }
       }
@@ -321,7 +321,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.114063, -0.1125, -0.142969" \
+            "-0.0648438, -0.0625, -0.065625" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00186719;
-      rise_capacitance : 0.00201433;
-      fall_capacitance : 0.00172005;
+      capacitance : 0.00316321;
+      rise_capacitance : 0.00343364;
+      fall_capacitance : 0.00289278;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -341,14 +341,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00390625, -0.03125, -0.0859375" \
+            "0.0140625, -0.0078125, -0.0414063" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.145313, -0.170313, -0.233594" \
+            "-0.0859375, -0.10625, -0.146094" \
           );
         }
       }
@@ -359,7 +359,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.121094, -0.119531, -0.153125" \
+            "-0.0695313, -0.0703125, -0.0820313" \
           );
         }
       }
@@ -368,9 +368,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00186665;
-      rise_capacitance : 0.00201379;
-      fall_capacitance : 0.00171951;
+      capacitance : 0.00347004;
+      rise_capacitance : 0.00373184;
+      fall_capacitance : 0.00320824;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -379,14 +379,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00390625, -0.03125, -0.0859375" \
+            "0.0148437, -0.00703125, -0.040625" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.145313, -0.170313, -0.233594" \
+            "-0.0851563, -0.10625, -0.145313" \
           );
         }
       }
@@ -397,7 +397,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.121094, -0.119531, -0.153125" \
+            "-0.0703125, -0.0703125, -0.0828125" \
           );
         }
       }
@@ -406,9 +406,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00186673;
-      rise_capacitance : 0.00201387;
-      fall_capacitance : 0.00171958;
+      capacitance : 0.0031976;
+      rise_capacitance : 0.00345667;
+      fall_capacitance : 0.00293854;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -417,14 +417,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00390625, -0.03125, -0.0859375" \
+            "0.0148437, -0.0078125, -0.0414063" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.145313, -0.170313, -0.233594" \
+            "-0.0859375, -0.10625, -0.146094" \
           );
         }
       }
@@ -435,7 +435,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.121094, -0.119531, -0.153125" \
+            "-0.0695313, -0.0703125, -0.0820313" \
           );
         }
       }
@@ -444,9 +444,9 @@ library (drokeep_typ_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00186758;
-      rise_capacitance : 0.00201483;
-      fall_capacitance : 0.00172033;
+      capacitance : 0.0034694;
+      rise_capacitance : 0.00373104;
+      fall_capacitance : 0.00320776;
       max_transition : 0.32;
       timing () {
         related_pin : "CLK";
@@ -455,14 +455,14 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.00390625, -0.03125, -0.0859375" \
+            "0.0148437, -0.00703125, -0.040625" \
           );
         }
         fall_constraint (dk_constraint_1x3) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.145313, -0.170313, -0.233594" \
+            "-0.0851563, -0.10625, -0.145313" \
           );
         }
       }
@@ -473,7 +473,7 @@ library (drokeep_typ_1p20V_25C) {
           index_1 ("0.08");
           index_2 ("0.02, 0.08, 0.32");
           values ( \
-            "-0.121094, -0.119531, -0.153125" \
+            "-0.0703125, -0.0703125, -0.0828125" \
           );
         }
       }

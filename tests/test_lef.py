@@ -179,7 +179,7 @@ def test_the_lef_holds_every_slice_and_the_column(spec, committed):
 
 
 def test_every_lef_pin_lies_on_its_gds_pin_shape_and_every_gds_pin_has_one(built_gds, spec, committed):
-    assert lef.check(committed, built_gds, macro_names(spec)) == []
+    assert lef.check(committed, built_gds, macro_names(spec), spec) == []
 
 
 def test_the_column_pins_and_directions_are_the_cdls(spec, committed):
@@ -218,30 +218,30 @@ def test_the_vbias_line_of_every_head_row_is_blocked_on_metal3_full_width(spec, 
 
 @pytest.mark.parametrize("dx,dy", [(STEP, 0), (-STEP, 0), (0, STEP), (0, -STEP)])
 def test_a_column_pin_moved_one_grid_step_is_caught(built_gds, spec, committed, dx, dy):
-    bad = lef.check(move_pin(committed, spec.name, "A0", dx, dy), built_gds, [spec.name])
+    bad = lef.check(move_pin(committed, spec.name, "A0", dx, dy), built_gds, [spec.name], spec)
     assert any("LEF pin A0 on Metal3 lies off its GDS pin shape" in b for b in bad), bad
 
 
 def test_a_column_pin_moved_off_its_shape_is_caught(built_gds, spec, committed):
-    bad = lef.check(move_pin(committed, spec.name, "OUT", dy=-1.0), built_gds, [spec.name])
+    bad = lef.check(move_pin(committed, spec.name, "OUT", dy=-1.0), built_gds, [spec.name], spec)
     assert any("LEF pin OUT on Metal3 lies off" in b for b in bad), bad
     assert any("GDS pin OUT on Metal3 not covered" in b for b in bad), bad
 
 
 @pytest.mark.parametrize("grow", [STEP, -STEP])
 def test_a_column_pin_one_grid_step_too_wide_or_too_narrow_is_caught(built_gds, spec, committed, grow):
-    bad = lef.check(move_pin(committed, spec.name, "CLK", grow=grow), built_gds, [spec.name])
+    bad = lef.check(move_pin(committed, spec.name, "CLK", grow=grow), built_gds, [spec.name], spec)
     want = "lies off its GDS pin shape" if grow > 0 else "not covered by its LEF pin"
     assert any(f"CLK on Metal3 {want}" in b for b in bad), bad
 
 
 def test_a_gds_pin_without_its_lef_pin_is_caught(built_gds, spec, committed):
-    bad = lef.check(drop_pin(committed, spec.name, "B3"), built_gds, [spec.name])
+    bad = lef.check(drop_pin(committed, spec.name, "B3"), built_gds, [spec.name], spec)
     assert f"{spec.name}: GDS pin B3 has no LEF pin" in bad
 
 
 def test_a_wrong_size_is_caught(built_gds, spec, committed):
     damaged = committed.replace("SIZE 3.36 BY 18.9 ;", "SIZE 3.36 BY 18.895 ;")
     assert damaged != committed
-    bad = lef.check(damaged, built_gds, [spec.name])
+    bad = lef.check(damaged, built_gds, [spec.name], spec)
     assert any("SIZE" in b for b in bad), bad

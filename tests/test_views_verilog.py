@@ -120,9 +120,19 @@ def lib_text():
 
 # ------------------------------------------------------------------------------------------ tests
 
-def test_the_committed_model_is_what_the_typ_liberty_gives(spec):
+def test_the_committed_model_is_what_the_typ_liberty_gives(spec, library):
     assert VERILOG.exists()
-    assert VERILOG.read_text() == VV.render(spec, TYP_LIB)
+    assert VERILOG.read_text() == VV.render_library(library, TYP_LIB)
+    assert VV.render(spec, TYP_LIB) in VERILOG.read_text()
+
+
+def test_every_column_has_a_module_and_a_column_without_liberty_timing_has_no_specify(library):
+    text = VERILOG.read_text()
+    timed = {sp.name for sp in library if f"cell ({sp.name})" in TYP_LIB.read_text()}
+    for sp in library:
+        body = text.split(f"module {sp.name} (")[1].split("endmodule")[0]
+        assert ("specify" in body) == (sp.name in timed), sp.name
+        assert f"assign f = {' | '.join(f'(A{i} & B{i})' for i in range(sp.legs))};" in body
 
 
 def test_the_specify_delays_and_checks_equal_the_typ_liberty(spec, lib_text):

@@ -793,9 +793,11 @@ def rows(spec, f: dict) -> list[tuple[str, str, str, str]]:
                     f"neighbours {c['neighbours_ff']:.2f}" + (f" ({nb})" if nb else ""), "-", "-"))
         out.append((f"  {dn} devices (total - wiring)", f"{c['device_ff']:.2f} fF: output-stage gates "
                     f"{c['gate_ff']:.2f}, junctions and drain overlaps {c['junction_ff']:.2f}", "-", "-"))
-    out.append(("energy per cycle typ, one leg switching (VDD)", f"{_f1(f['energy_switch_typ_fj'])} fJ", "-", "-"))
-    out.append(("energy per cycle typ, clock only (VDD)", f"{_f1(f['energy_clock_typ_fj'])} fJ", "-", "-"))
-    out.append(("  CLK input, clock only (VDD x CLK's charge on its rise)", f"{_f1(f['energy_clk_input_typ_fj'])} fJ",
+    sw, ck = f["energy_switch_typ_fj"], f["energy_clk_input_switch_typ_fj"]
+    out.append(("energy per cycle typ, one leg switching", f"{_f1(sw + ck)} fJ: VDD {_f1(sw)}, CLK driver "
+                f"{_f1(ck)}", "-", "-"))
+    sw, ck = f["energy_clock_typ_fj"], f["energy_clk_input_typ_fj"]
+    out.append(("energy per cycle typ, clock only", f"{_f1(sw + ck)} fJ: VDD {_f1(sw)}, CLK driver {_f1(ck)}",
                 "-", "-"))
     return out
 
@@ -832,8 +834,11 @@ as `assign OUT = |(A & B);` synthesized and routed from sg13g2_stdcell.
 |---|---|---|---|---|---|
 | old template, 4 legs (measured) | 220.7 ps | 348.5 ps (rise) | 152.4 um2 | 4.8 fF | 44.6 fJ |
 | old template tiled to 32 legs (issue) | 644 ps | 1058 ps | 762 um2 | - | - |
-| yardstick, 4 legs (sg13g2_stdcell) | 208 ps | 317 ps | 33 um2 | - | - |
-| yardstick, 32 legs (sg13g2_stdcell) | 499 ps | 780 ps | 232 um2 | - | - |
+| yardstick, 4 legs (sg13g2_stdcell, the issue's run) | 208 ps | 317 ps | 33 um2 | - | - |
+| yardstick, 32 legs (sg13g2_stdcell, the issue's run) | 499 ps | 780 ps | 232 um2 | - | - |
+
+The yardstick measured here, under the same conditions (`python -m drokeep.flow.yardstick`), is in
+`doc/yardstick.md`: its worst input-to-OUT delays are the slower of its rise and fall there.
 
 The old column's energy is the datasheet's: the Liberty's internal energy of the two edges, which leaves
 out the 8 fF load's C VDD^2 (11.5 fJ).  The bench above counts VDD x the charge from VDD over a whole

@@ -89,9 +89,10 @@ def _region(rs):
 
 
 class CellGeom:
-    """The flattened layers, the boundary and the cell's own pin labels of one GDS cell (nm)."""
+    """The flattened layers, the boundary and the cell's own pin labels of one GDS cell (nm); labels
+    naming the cell's internal nets (`internal`: DYN, FOOT, ...) are not pins."""
 
-    def __init__(self, gds, cell: str):
+    def __init__(self, gds, cell: str, internal=()):
         db = _db()
         self.gds, self.name = Path(gds), cell
         if not self.gds.is_file():
@@ -123,7 +124,7 @@ class CellGeom:
             if li is None:
                 continue
             for s in top.shapes(li).each():
-                if s.is_text():
+                if s.is_text() and s.text.string not in internal:
                     tr = s.text.trans.disp
                     self.labels.append((s.text.string, m, tr.x, tr.y))
         self.labels.sort()
@@ -228,9 +229,10 @@ def vbias_rects(cell: str, spec) -> list:
     return [(0, round((y - h) * NM), round(T.WIDTH * NM), round((y + h) * NM)) for y in ys]
 
 
-def macro(gds, cell: str, cdl_text: str, reserve=()) -> Macro:
-    """One macro from its GDS and its hand CDL; `reserve`: Metal3 rectangles kept off limits (OBS)."""
-    g = CellGeom(gds, cell)
+def macro(gds, cell: str, cdl_text: str, reserve=(), internal=()) -> Macro:
+    """One macro from its GDS and its hand CDL; `reserve`: Metal3 rectangles kept off limits (OBS);
+    `internal`: labels that name internal nets, not pins."""
+    g = CellGeom(gds, cell, internal)
     ports = pininfo(cdl_text, cell)
     shapes = g.pins()
     names = [p for p, _ in ports]
@@ -314,7 +316,13 @@ def cells(spec) -> list:
 
 def generate(spec, gds_dir) -> str:
     gds_dir = Path(gds_dir)
-    return lef_text([macro(gds_dir / f"{c}.gds", c, cdl, vbias_rects(c, spec)) for c, cdl in cells(spec)])
+    return lef_text([macro(gds_dir / f"{c}.gds", c, cdl, vbias_rects(c, spec), internal(c, spec))
+                     for c, cdl in cells(spec)])
+
+
+def internal(cell: str, spec) -> tuple:
+    """The labels of a column that name its internal nets (not pins)."""
+    return tuple(n for ns in netlist.internal_nets(spec).values() for n in ns) if cell == spec.name else ()
 
 
 
@@ -369,7 +377,7 @@ def parse(text: str) -> dict:
     return out
 
 
-def check(lef: str, gds_dir, names) -> list:
+def check(lef: str, gds_dir, names, spec=None) -> list:
     """Problems (empty when the LEF matches the GDS): per macro the SIZE equals the prBoundary, each LEF
     pin rectangle lies on the GDS pin shapes of that pin on its layer, the LEF rectangles cover them,
     each GDS pin has its LEF pin, and no OBS rectangle overlaps a pin on the same layer."""
@@ -380,7 +388,7 @@ def check(lef: str, gds_dir, names) -> list:
             bad.append(f"{cell}: no MACRO in the LEF")
             continue
         lm = got[cell]
-        g = CellGeom(Path(gds_dir) / f"{cell}.gds", cell)
+        g = CellGeom(Path(gds_dir) / f"{cell}.gds", cell, internal(cell, spec) if spec else ())
         if lm["size"] != g.size:
             bad.append(f"{cell}: SIZE {lm['size']} nm, prBoundary {g.size} nm")
         shapes = g.pins()
@@ -428,7 +436,7 @@ def main(argv=None) -> int:
         if not a.check:
             changed = write_if_changed(a.out, generate(sp, a.gds))
             print(f"{a.out}: {'written' if changed else 'unchanged'}")
-        bad = check(Path(a.out).read_text(), a.gds, names)
+        bad = check(Path(a.out).read_text(), a.gds, names, sp)
     except (S.SpecError, LefError) as e:
         print(f"error: {e}")
         return 1

@@ -20,19 +20,19 @@ CLK low precharges the dynamic node: OUT = 0. CLK high evaluates: OUT = (A0 & B0
 
 ## Size
 
-5.76 um x 26.46 um = 152.41 um2 (12 sites of 0.48 um x 7 rows of 3.78 um).
+3.36 um x 18.9 um = 63.50 um2 (7 sites of 0.48 um x 5 rows of 3.78 um).
 
 ## Timing
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 228.9 ps | 360.7 ps |
-| clk-to-out, OUT fall (CLK fall, precharge) | 250.4 ps | 387.3 ps |
-| OUT rise transition (20-80 %) | 70.0 ps | 109.9 ps |
-| OUT fall transition (20-80 %) | 112.8 ps | 188.1 ps |
-| setup, rising data to CLK rise (largest over A/B) | -31.2 ps (B0) | -51.6 ps (B0) |
-| setup, falling data to CLK rise (largest over A/B) | -170.3 ps (B0) | -246.9 ps (B0) |
-| hold, rising data after CLK fall (largest over A/B) | -112.5 ps (A0) | -173.4 ps (A0) |
+| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 130.8 ps | 198.0 ps |
+| clk-to-out, OUT fall (CLK fall, precharge) | 199.0 ps | 300.7 ps |
+| OUT rise transition (20-80 %) | 34.6 ps | 53.8 ps |
+| OUT fall transition (20-80 %) | 83.8 ps | 138.9 ps |
+| setup, rising data to CLK rise (largest over A/B) | -7.0 ps (B1) | -18.0 ps (B1) |
+| setup, falling data to CLK rise (largest over A/B) | -106.2 ps (B0) | -142.2 ps (B1) |
+| hold, rising data after CLK fall (largest over A/B) | -62.5 ps (A1) | -89.8 ps (A1) |
 
 ## Power
 
@@ -40,16 +40,16 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 
 | figure | typ | slow |
 |---|---|---|
-| evaluate edge, OUT rising (CLK->OUT rise_power) | 22.27 fJ | 17.90 fJ |
-| precharge edge, OUT falling (CLK->OUT fall_power) | 22.32 fJ | 18.23 fJ |
-| cycle with OUT switching (sum of the two) | 44.59 fJ | 36.13 fJ |
-| evaluate edge at CLK 320 ps, load 32 fF | 24.27 fJ | 19.27 fJ |
-| precharge edge at CLK 320 ps, load 32 fF | 21.93 fJ | 17.64 fJ |
-| cycle with OUT staying low (pin CLK rise + fall) | 1.17 fJ | 1.01 fJ |
-| leakage when `!CLK` | 96.2 pW | 567.4 pW |
-| leakage when `CLK&!((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 88.3 pW | 612.5 pW |
-| leakage when `CLK&((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 74.4 pW | 469.2 pW |
-| leakage, cell_leakage_power | 86.3 pW | 549.7 pW |
+| evaluate edge, OUT rising (CLK->OUT rise_power) | 32.23 fJ | 25.42 fJ |
+| precharge edge, OUT falling (CLK->OUT fall_power) | 25.54 fJ | 20.95 fJ |
+| cycle with OUT switching (sum of the two) | 57.78 fJ | 46.37 fJ |
+| evaluate edge at CLK 320 ps, load 32 fF | 33.62 fJ | 26.18 fJ |
+| precharge edge at CLK 320 ps, load 32 fF | 26.08 fJ | 20.72 fJ |
+| cycle with OUT staying low (pin CLK rise + fall) | 1.01 fJ | 0.88 fJ |
+| leakage when `!CLK` | 188.5 pW | 1175.3 pW |
+| leakage when `CLK&!((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 178.5 pW | 1322.4 pW |
+| leakage when `CLK&((A0&B0)\|(A1&B1)\|(A2&B2)\|(A3&B3))` | 141.3 pW | 829.8 pW |
+| leakage, cell_leakage_power | 169.4 pW | 1109.2 pW |
 
 ## Keeper ratio
 
@@ -57,8 +57,8 @@ I_keeper / I_leg, both at DYN = VDD/2. I_keeper: the keeper PMOS with its gate a
 
 | corner | I_keeper | I_leg | keeper ratio |
 |---|---|---|---|
-| typ (mos_tt 1.20 V 25 C) | 29.88 uA | 102.65 uA | 0.291 |
-| slow (mos_ss 1.08 V 125 C) | 17.17 uA | 55.63 uA | 0.309 |
+| typ (mos_tt 1.20 V 25 C) | 29.88 uA | 266.73 uA | 0.112 |
+| slow (mos_ss 1.08 V 125 C) | 17.17 uA | 147.05 uA | 0.117 |
 
 ## The papers' conventional keeper (comparison only)
 
@@ -69,11 +69,11 @@ From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
 | Number of legs | 20 | 4 |
-| Delay (20 legs) | 234ps | 228.9 ps (clk-to-out rise, 4 legs, typ) |
-| Delay (32 legs) | ----- | 228.9 ps (clk-to-out rise, 4 legs, typ) |
+| Delay (20 legs) | 234ps | 130.8 ps (clk-to-out rise, 4 legs, typ) |
+| Delay (32 legs) | ----- | 130.8 ps (clk-to-out rise, 4 legs, typ) |
 | Process Tracking | No | - |
-| Keeper Ratio (20 legs) | 0.7 | 0.291 (typ, defined above) |
-| Power | 49 μ W | 44.59 fJ per switching cycle (typ; an energy, not a power) |
+| Keeper Ratio (20 legs) | 0.7 | 0.112 (typ, defined above) |
+| Power | 49 μ W | 57.78 fJ per switching cycle (typ; an energy, not a power) |
 | Noise Overhead | 50% | - |
 | VDD tracking | No | - |
 
@@ -81,8 +81,8 @@ From `shared/seeds/001_ac7861748d8f6c65.txt` (Comparative Analysis of Keeper Tec
 
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
-| AREA (μm ²) | 107.1 | 152.41 um2 (4 legs) |
-| Power (μW) | 12.788 | 44.59 fJ per switching cycle (typ; an energy, not a power) |
-| Delay (ns) | 0.650 | 228.9 ps (clk-to-out rise, 4 legs, typ) |
+| AREA (μm ²) | 107.1 | 63.50 um2 (4 legs) |
+| Power (μW) | 12.788 | 57.78 fJ per switching cycle (typ; an energy, not a power) |
+| Delay (ns) | 0.650 | 130.8 ps (clk-to-out rise, 4 legs, typ) |
 | PDP (fJ) | 8.312 | - |
 

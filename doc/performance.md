@@ -7,8 +7,8 @@ under its target (as printed).
 Conditions: typ = mos_tt 1.20 V 25 C, slow = mos_ss 1.08 V 125 C; CLK 80 ps 20-80 % (linear ramp), 8 fF
 on OUT, 2 ns cycles (the vector bench's).
 - clk-to-out: one leg on (A_i = B_i = 1 set in the middle of the precharge before, every other input 0),
-  CLK 50 % rise to OUT 50 % rise; the cycle before discharged DYN through the leg's dk_pd2 partner, the
-  one before that had every leg off; the worst of the legs measured.
+  CLK 50 % rise to OUT 50 % rise; the cycle before had every input high and CLK low throughout (FOOT and
+  every leg's inner node charged: the worst history); the worst of the legs measured.
 - precharge: every leg on through the evaluate before and the precharge, CLK 50 % fall to DYN 90 % VDD
   rise; with two dynamic nodes, the later.
 - DYN capacitance: CLK high, every leg off, the node forced from VDD 50 mV down in 0.2 ns and in 0.4 ns;
@@ -24,33 +24,32 @@ on OUT, 2 ns cycles (the vector bench's).
 <!-- column dk_col4_conv -->
 ## dk_col4_conv: 4 legs, one dynamic node
 
-Spec `specs/col4_conv.yaml`; netlist: Magic (dk_col4_conv.spice); area: prBoundary of dk_col4_conv.gds, 3.36 x 18.9 um.
+Spec `specs/col4_conv.yaml`; netlist: Magic (build/pex/dk_col4_conv.spice); area: prBoundary of build/gds/dk_col4_conv.gds, 3.36 x 18.9 um.
 
 | figure | measured | target | verdict |
 |---|---|---|---|
-| clk-to-out typ (worst leg) | 124.5 ps (leg 2, A2/B2) | 160 ps | met |
-| clk-to-out slow (worst leg) | 189.1 ps (leg 2, A2/B2) | 245 ps | met |
+| clk-to-out typ (worst leg) | 127.0 ps (leg 0, A0/B0) | 160 ps | met |
+| clk-to-out slow (worst leg) | 194.0 ps (leg 0, A0/B0) | 245 ps | met |
 | precharge slow (CLK fall to DYN 90 %) | 268.1 ps | - | - |
 | area | 63.5 um2 | 80 um2 | met |
 | DYN capacitance typ | 13.92 fF | - | - |
 |   DYN wiring (netlist C elements) | 4.93 fF: ground 0.74, inputs A/B 1.64, neighbours 2.55 (FOOT 0.96, VDD 0.81, CLK 0.38, OUT 0.35, 4 unnamed internal nets 0.05) | - | - |
 |   DYN devices (total - wiring) | 8.99 fF: output-stage gates 3.18, junctions and drain overlaps 5.81 | - | - |
-| energy per cycle typ, one leg switching (VDD) | 66.3 fJ | - | - |
-| energy per cycle typ, clock only (VDD) | 0.0 fJ | - | - |
-|   CLK input, clock only (VDD x CLK's charge on its rise) | 16.6 fJ | - | - |
+| energy per cycle typ, one leg switching | 86.5 fJ: VDD 66.3, CLK driver 20.3 | - | - |
+| energy per cycle typ, clock only | 16.6 fJ: VDD 0.0, CLK driver 16.6 | - | - |
 
-Legs measured: every leg. clk-to-out per leg, ps: typ 0: 124.4, 1: 124.3, 2: 124.5, 3: 124.2; slow 0: 189.0, 1: 188.8, 2: 189.1, 3: 188.7.
+Legs measured: every leg. clk-to-out per leg, ps: typ 0: 127.0, 1: 124.5, 2: 124.6, 3: 124.4; slow 0: 194.0, 1: 189.3, 2: 189.3, 3: 189.1.
 <!-- end dk_col4_conv -->
 
 <!-- column dk_col32_conv -->
 ## dk_col32_conv: 32 legs, 2 dynamic nodes of 16 legs
 
-Spec `specs/col32_conv.yaml`; netlist: Magic (dk_col32_conv.spice); area: prBoundary of dk_col32_conv.gds, 3.36 x 83.16 um.
+Spec `specs/col32_conv.yaml`; netlist: Magic (build/pex/dk_col32_conv.spice); area: prBoundary of build/gds/dk_col32_conv.gds, 3.36 x 83.16 um.
 
 | figure | measured | target | verdict |
 |---|---|---|---|
-| clk-to-out typ (worst leg) | 223.8 ps (leg 0, A0/B0) | 330 ps | met |
-| clk-to-out slow (worst leg) | 346.7 ps (leg 0, A0/B0) | 540 ps | met |
+| clk-to-out typ (worst leg) | 226.3 ps (leg 0, A0/B0) | 330 ps | met |
+| clk-to-out slow (worst leg) | 356.3 ps (leg 0, A0/B0) | 540 ps | met |
 | precharge slow (CLK fall to DYN 90 %) | 725.7 ps (DYN1, the later) | 1000 ps | met |
 | area | 279.4 um2 | 300 um2 | met |
 | DYN0 capacitance typ | 34.92 fF | - | - |
@@ -59,11 +58,10 @@ Spec `specs/col32_conv.yaml`; netlist: Magic (dk_col32_conv.spice); area: prBoun
 | DYN1 capacitance typ | 34.89 fF | - | - |
 |   DYN1 wiring (netlist C elements) | 13.04 fF: ground 0.98, inputs A/B 6.55, neighbours 5.51 (FOOT1 3.26, VDD 0.92, CLK 0.42, OUT 0.39, DYN0 0.01, 17 unnamed internal nets 0.51) | - | - |
 |   DYN1 devices (total - wiring) | 21.84 fF: output-stage gates 3.57, junctions and drain overlaps 18.27 | - | - |
-| energy per cycle typ, one leg switching (VDD) | 134.3 fJ | - | - |
-| energy per cycle typ, clock only (VDD) | 0.0 fJ | - | - |
-|   CLK input, clock only (VDD x CLK's charge on its rise) | 38.1 fJ | - | - |
+| energy per cycle typ, one leg switching | 174.2 fJ: VDD 134.3, CLK driver 40.0 | - | - |
+| energy per cycle typ, clock only | 38.1 fJ: VDD 0.0, CLK driver 38.1 | - | - |
 
-Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15, 16, 23, 31. clk-to-out per leg, ps: typ 0: 223.8, 8: 223.7, 15: 223.7, 16: 217.8, 23: 217.7, 31: 217.7; slow 0: 346.7, 8: 346.7, 15: 346.6, 16: 337.4, 23: 337.2, 31: 337.2.
+Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15, 16, 23, 31. clk-to-out per leg, ps: typ 0: 226.3, 8: 223.9, 15: 223.9, 16: 215.2, 23: 217.6, 31: 217.8; slow 0: 356.3, 8: 347.7, 15: 347.7, 16: 334.4, 23: 337.6, 31: 338.0.
 Precharge per dynamic node, ps: DYN0 725.6, DYN1 725.7.
 <!-- end dk_col32_conv -->
 
@@ -77,8 +75,11 @@ as `assign OUT = |(A & B);` synthesized and routed from sg13g2_stdcell.
 |---|---|---|---|---|---|
 | old template, 4 legs (measured) | 220.7 ps | 348.5 ps (rise) | 152.4 um2 | 4.8 fF | 44.6 fJ |
 | old template tiled to 32 legs (issue) | 644 ps | 1058 ps | 762 um2 | - | - |
-| yardstick, 4 legs (sg13g2_stdcell) | 208 ps | 317 ps | 33 um2 | - | - |
-| yardstick, 32 legs (sg13g2_stdcell) | 499 ps | 780 ps | 232 um2 | - | - |
+| yardstick, 4 legs (sg13g2_stdcell, the issue's run) | 208 ps | 317 ps | 33 um2 | - | - |
+| yardstick, 32 legs (sg13g2_stdcell, the issue's run) | 499 ps | 780 ps | 232 um2 | - | - |
+
+The yardstick measured here, under the same conditions (`python -m drokeep.flow.yardstick`), is in
+`doc/yardstick.md`: its worst input-to-OUT delays are the slower of its rise and fall there.
 
 The old column's energy is the datasheet's: the Liberty's internal energy of the two edges, which leaves
 out the 8 fF load's C VDD^2 (11.5 fJ).  The bench above counts VDD x the charge from VDD over a whole
