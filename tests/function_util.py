@@ -129,7 +129,9 @@ def run_bench(name: str, subs: dict, run_dir, files=None) -> dict:
                        stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (d / "bench.out").write_text(p.stdout + "\n---- stderr\n" + p.stderr)
     bad = [ln for ln in p.stdout.splitlines() if re.search(r"error|failed|singular|too small", ln, re.I)]
-    bad += [ln for ln in p.stderr.splitlines() if ln.strip()]
+    # the convergence notes ngspice prints (gmin stepping) are no complaint, as in drokeep.char.spice
+    from drokeep.char import spice as SP
+    bad += [ln for ln in p.stderr.splitlines() if ln.strip() and not ln.strip().startswith(SP._BENIGN)]
     if p.returncode or bad:
         raise RuntimeError(f"{d}/bench.sp: rc={p.returncode}: {' | '.join(bad[:5])}")
     out = {}

@@ -12,6 +12,7 @@ import klayout.db as db
 import pytest
 
 from drokeep import rules as R
+from drokeep import template as T
 from drokeep.layout import abut
 from drokeep.signoff import drc
 
@@ -96,16 +97,19 @@ def test_the_library_array_holds_every_ordered_pair_of_columns_in_every_legal_or
     gds = abut.array(cols, work / "gds" / "dk_abut_check.gds")
     insts, _ = _instances(gds)
     seams = _seams(insts, {sp.name for sp in library})
+    rows = {sp.name: T.rows_of(sp.legs, sp.halves) for sp in library}
+    orients = ("R0", "MY", "MX", "R180")
     for a in library:
         for b in library:
-            for band, pairs in (("N", [("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")]),
-                                ("FS", [("MX", "MX"), ("MX", "R180"), ("R180", "MX"), ("R180", "R180")])):
-                for oa, ob in pairs:
-                    assert seams.get(("side", a.name, oa, b.name, ob)), (a.name, oa, b.name, ob)
-            for oa in ("R0", "MY"):
-                for ob in ("MX", "R180"):
-                    assert seams.get(("stack", a.name, oa, b.name, ob)), (a.name, oa, b.name, ob)
-                    assert seams.get(("stack", a.name, ob, b.name, oa)), (a.name, ob, b.name, oa)
+            na, nb = rows[a.name], rows[b.name]
+            for oa in orients:
+                for ob in orients:
+                    # side by side where both bottom rows can sit on one placement row
+                    want = _bottom(na, oa) == _bottom(nb, ob)
+                    assert bool(seams.get(("side", a.name, oa, b.name, ob))) == want, (a.name, oa, b.name, ob)
+                    # stacked where b's bottom row continues the alternation above a's top row
+                    want = _bottom(nb, ob) != _top(na, oa)
+                    assert bool(seams.get(("stack", a.name, oa, b.name, ob))) == want, (a.name, oa, b.name, ob)
 
 
 # ---- the checker can fail: Metal2 at the side edges, one step inside M2.b and exactly at it --------

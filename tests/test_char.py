@@ -9,14 +9,15 @@ is compared at the spec's middle slew and middle load, at both corners.  Toleran
   and a neighbouring index (the minimum of the table for its middle).
 - internal energy: max(3 %, 0.2 fJ): the integrals are taken over the same 2.5 ns windows; the edges'
   energies differ by 15 % (arc) and in sign (pin CLK).
-- pin capacitance: max(2 %, 0.01 fF).  A rise and fall capacitance of A_i lie within 1 % of each other,
-  so a swap there cannot matter; for B_i and CLK they are 9-17 % apart and the test shows it.
+- pin capacitance: max(0.5 %, 0.01 fF) (bench and table agree within 0.3 %).  A rise and fall
+  capacitance of A_i lie within 2 % of each other, so a swap there matters little; for CLK they are
+  1.8 % apart and for B_i 17 %, and the test shows each would be caught.
 - leakage: 2 % per state; the states lie 8-16 % apart, their mean (cell_leakage_power) 14 % over the
   smallest (min for mean).
-- setup and hold: the bench probes the table's value DLT = 2 ps on either side (the search resolution
+- setup and hold: the bench probes the table's value DLT = 1.5 ps on either side (the search resolution
   is 0.78 ps, time steps move the bound < 0.5 ps): the pass side must pass and the other must fail.  The
   figures it could be confused with (the other pin kind A/B, the other data edge, setup for hold, half
-  the value) lie further than 2 * DLT away, which each test checks.
+  the value: the smallest setup is under 8 ps) lie further than 2 * DLT away, which each test checks.
 The issue's step 7 gate (one arc within 5 % or 2 ps, whichever is larger) has its own limit cases.
 """
 import math
@@ -34,9 +35,9 @@ from char_util import (apart, build_root, close, committed, corner_subs, dut_for
 CORNERS = list(S.CORNERS)
 TOL_TIME = (0.01, 0.001)      # ns
 TOL_ENERGY = (0.03, 0.0002)   # pJ
-TOL_CAP = (0.02, 0.00001)     # pF
+TOL_CAP = (0.005, 0.00001)    # pF
 TOL_LEAK = (0.02, 0.0)        # pW
-DLT = 0.002                   # ns, constraint probe offset
+DLT = 0.0015                  # ns, constraint probe offset
 
 
 def mid(rows):

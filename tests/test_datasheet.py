@@ -22,7 +22,7 @@ LEF = REPO / "lef" / "drokeep.lef"
 
 # tolerances: (relative, absolute)
 TOL_DELAY = (0.02, 0.001)       # ns
-TOL_ENERGY = (0.02, 0.0001)     # pJ
+TOL_ENERGY = (0.005, 0.0001)    # pJ: bench and table agree within 0.2 %; a table's corners lie 1.5 % off
 TOL_LEAK = (0.03, 1.0)          # pW
 TOL_RATIO = (0.01, 0.0)
 SETUP_STEP = (0.02, 0.002)      # probe offset past a constraint, (relative, ns): the bench finds

@@ -144,12 +144,15 @@ def test_the_bracket_gate_fails_just_past_each_side(sch, lo, hi, ok):
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_clk_to_out_of_the_extracted_column_lies_in_the_bracket(spec, extracted, extracted_kpex, corner):
-    res = {}
-    for tag, text in (("sch", netlist.spice_from_cdl(netlist.column_cdl(spec))),
-                      ("kpex", extracted_kpex.read_text()), ("magic", extracted.read_text())):
-        r = V.simulate(spec, corner, netlist=text, tag=f"bracket_{tag}", what=tag)
+    from concurrent.futures import ThreadPoolExecutor
+    nets = {"sch": netlist.spice_from_cdl(netlist.column_cdl(spec)), "kpex": extracted_kpex.read_text(),
+            "magic": extracted.read_text()}
+    with ThreadPoolExecutor(3) as ex:       # three ngspice runs at once, one run folder each
+        futs = {tag: ex.submit(V.simulate, spec, corner, text, f"bracket_{tag}", None, tag)
+                for tag, text in nets.items()}
+        res = {tag: f.result() for tag, f in futs.items()}
+    for r in res.values():
         assert V.compare(r.values(), V.expected(V.vector_set(spec))) == []
-        res[tag] = r
     for leg in res["sch"].rise_ns:
         for edge in ("rise_ns", "fall_ns"):
             s, lo, hi = (getattr(res[t], edge)[leg] for t in ("sch", "kpex", "magic"))

@@ -102,7 +102,7 @@ def damaged(library, work, built):
                 spec.name, ccdl))
     # keeper feedback from OUT cut: the Via1 that lands the keeper's gate head on the OUT track
     out.append(("keeper_fb_cut", "lvs",
-                damage.remove_shape(col, head, "Via1", T.X["P2"], T.HEAD_GATE_Y, d / "keeper_fb_cut.gds"),
+                damage.remove_shape(col, head, "Via1", T.X["T3"], T.HEAD_GATE_Y, d / "keeper_fb_cut.gds"),
                 spec.name, ccdl))
     # an inner node cut: the Metal3 jumper's Via2 that joins the two FOOT tracks in the footer
     out.append(("foot_jumper_cut", "lvs",

@@ -9,9 +9,10 @@ Figures (per column; `figures(spec, netlist_text)` returns them as a dict):
    conditions: CLK 80 ps 20-80 % (linear ramp), 8 fF on OUT, 2 ns cycles, one leg on (A_i = B_i = 1 set
    in the middle of the precharge before, every other input 0), CLK 50 % rise to OUT 50 % rise on the
    evaluate edge after that precharge.  Every measured leg has the same history, the worst one: a
-   cycle with every input high and CLK low throughout (the vector bench's 'precharge' vector: FOOT and
-   every leg's inner node charge through the legs), then every input but the leg's falls in the middle
-   of the next precharge and CLK rises: the measured evaluate.  One transient per corner.  The worst
+   cycle with every input high and CLK low throughout, from the DC state (the vector bench's
+   'precharge' vector: FOOT and every leg's inner node charged through the legs), then every input
+   but the leg's falls in the middle of the next precharge and CLK rises: the measured evaluate.  One
+   transient per leg and corner.  The worst
    leg is the maximum over the measured legs: every leg up to 8 legs; above that, in each half, the leg
    farthest from the footer and head, the leg nearest them, and one in the middle (legs_measured names
    the rule and the legs).
@@ -451,52 +452,30 @@ def _v(node: str, inst="XDUT") -> str:
     return f"v({inst}.{node})"
 
 
-ALL = "all"        # a cycle with every input high and no evaluate
-
-
-def clk_to_out_cycles(spec, legs) -> list:
-    """What is on in each cycle: ALL (every input high, CLK low throughout), then leg i alone (its
-    inputs stay high as the others fall in the middle of the precharge): the measured evaluate."""
-    out = []
-    for i in legs:
-        out += [ALL, i]
-    return out
-
-
-def clk_to_out_deck(spec, corner: str, d: Dut, legs) -> SP.Deck:
+def clk_to_out_deck(spec, corner: str, d: Dut, leg: int) -> SP.Deck:
+    """One leg's clk-to-out, from the worst history: a first cycle with every input high and CLK low
+    throughout (from the DC state: FOOT and every leg's inner node charged through the legs), then every
+    input but the leg's falls in the middle of the second cycle's precharge and CLK rises."""
     vdd = S.CORNERS[corner][1]
     T_ = PERIOD_NS
-    cyc = clk_to_out_cycles(spec, legs)
-    clk = []
-    for k, c in enumerate(cyc):
-        if c != ALL:
-            clk += [(k * T_ + T_ / 2, 1), ((k + 1) * T_, 0)]
-    L = [f"* clk-to-out of {spec.name} at {corner}: per measured leg, a precharge-only cycle with every "
-         f"input high, then the leg alone ({d.what})",
+    L = [f"* clk-to-out of {spec.name} leg {leg} at {corner}: a precharge-only cycle with every input high, "
+         f"then the leg alone ({d.what})",
          ".include dut.spice",
          f"VVDD VDD 0 {vdd:g}", "VVSS VSS 0 0",
-         f"VCLK CLK 0 {_edges(clk, vdd)}"]
-    ins = {}
-    for i in range(spec.legs):
-        lv = [int(c == ALL or c == i) for c in cyc]
-        e = [(k * T_ + T_ / 4, lv[k]) for k in range(1, len(lv)) if lv[k] != lv[k - 1]]
-        for p in (f"A{i}", f"B{i}"):
-            L.append(f"V{p} {p} 0 {_edges(e, vdd, init=lv[0])}")
-            ins[p] = p
+         f"VCLK CLK 0 {_edges([(T_ + T_ / 2, 1), (2 * T_, 0)], vdd)}",
+         f"VON ON 0 {vdd:g}",
+         f"VOFF OFF 0 {_edges([(T_ + T_ / 4, 0)], vdd, init=1)}"]
+    ins = {p: ("ON" if p in (f"A{leg}", f"B{leg}") else "OFF")
+           for p in NL.column_pins(spec) if p[0] in "AB"}
     L.append(_inst(spec, "XDUT", ins))
     L.append(f"COUT OUT 0 {LOAD_PF * 1e3:g}f")
-    t_end = len(cyc) * T_ + 0.2
-    L.append(f".tran {STEP_NS}n {t_end:.6g}n 0 {STEP_NS}n")
-    names = []
-    for m, leg in enumerate(legs):
-        t0 = (2 * m + 1) * T_
-        L.append(f".meas tran d{leg} trig v(CLK) val={vdd / 2:g} td={t0:g}n rise=1 "
-                 f"targ v(OUT) val={vdd / 2:g} td={t0:g}n rise=1")
-        names.append(f"d{leg}")
-        for j, dn in enumerate(d.dyn):
-            L.append(f".meas tran p{leg}_{j} find {_v(dn)} at={t0 + T_ / 2 - RAMP_NS / 2:.6g}n")
-            names.append(f"p{leg}_{j}")
-    return SP.Deck(f"clk_to_out_{corner}", corner, "\n".join(L) + "\n", tuple(names),
+    L.append(f".tran {STEP_NS}n {2 * T_ + 0.2:.6g}n 0 {STEP_NS}n")
+    L.append(f".meas tran d{leg} trig v(CLK) val={vdd / 2:g} rise=1 targ v(OUT) val={vdd / 2:g} rise=1")
+    names = [f"d{leg}"]
+    for j, dn in enumerate(d.dyn):
+        L.append(f".meas tran p{leg}_{j} find {_v(dn)} at={T_ + T_ / 2 - RAMP_NS / 2:.6g}n")
+        names.append(f"p{leg}_{j}")
+    return SP.Deck(f"clk_to_out_{corner}_leg{leg}", corner, "\n".join(L) + "\n", tuple(names),
                    {"dut.spice": _dut_file(d.text)})
 
 
@@ -681,11 +660,15 @@ def figures(spec, netlist_text, what: str = "given", kind: str = "given", run_ro
     d = netlist_text if isinstance(netlist_text, Dut) else prepare(spec, netlist_text, what, kind)
     run_root = Path(run_root) if run_root else build_root() / "bench" / f"{spec.name}_{d.kind}"
     legs, rule = legs_measured(spec)
-    decks = [clk_to_out_deck(spec, "typ", d, legs), clk_to_out_deck(spec, "slow", d, legs),
-             precharge_deck(spec, d), cap_deck(spec, d), energy_deck(spec, d)]
+    c2o_decks = [clk_to_out_deck(spec, c, d, leg) for c in ("typ", "slow") for leg in legs]
+    decks = [precharge_deck(spec, d), cap_deck(spec, d), energy_deck(spec, d)] + c2o_decks
     c2o = {}
     res = SP.run_many(decks, run_root, jobs)
     notes = list(d.notes)
+    per = {}
+    for dk, m in zip(c2o_decks, res[3:]):
+        per.setdefault(dk.corner, {}).update(m)
+    res = [per["typ"], per["slow"]] + res[:3]
     for corner, m in zip(("typ", "slow"), res[:2]):
         vdd = S.CORNERS[corner][1]
         low = min(m[f"p{leg}_{j}"] for leg in legs for j in range(len(d.dyn)))

@@ -202,9 +202,41 @@ def _t(ns: float) -> str:
     return f"{ns * 1000:.1f} ps"
 
 
+def pin_places(spec, lef_text=None) -> list:
+    """[(pins, direction, where)] of the column from its LEF macro (lef/drokeep.lef): each signal pin's
+    layer and the edges its shapes touch; neighbouring pins that sit alike are one row (A0..A3)."""
+    from . import lef as LEF
+    text = lef_text if lef_text is not None else LEF.LEF_PATH.read_text()
+    m = LEF.parse(text).get(spec.name)
+    if m is None:
+        raise FileNotFoundError(f"no macro {spec.name} in {LEF.LEF_PATH} (python -m drokeep views writes it)")
+    w, h = m["size"]
+    dirs = {p: d for p, d in re.findall(r"^  PIN (\S+)\n    DIRECTION (\S+) ;",
+                                         text.split(f"MACRO {spec.name}\n")[1], re.M)}
+    rows = []
+    for p in NL.column_pins(spec):
+        if p in ("VDD", "VSS"):
+            continue
+        where = []
+        for layer, rs in m["pins"][p].items():
+            edges = [e for e, hit in (("left", any(r[0] <= 0 for r in rs)), ("right", any(r[2] >= w for r in rs)),
+                                      ("bottom", any(r[1] <= 0 for r in rs)), ("top", any(r[3] >= h for r in rs)))
+                     if hit]
+            where.append(f"{layer}, {' and '.join(edges)} edge{'s' if len(edges) > 1 else ''}"
+                         + (" (runs through)" if {"left", "right"} <= set(edges) else ""))
+        rows.append([p, dirs[p].lower(), "; ".join(where)])
+    out = []
+    for p, d, wh in rows:
+        if out and out[-1][1:] == [d, wh] and p[0] == out[-1][0][0] and p[0] in "AB":
+            out[-1][0] = out[-1][0].split("..")[0] + f"..{p}"
+        else:
+            out.append([p, d, wh])
+    return [tuple(r) for r in out]
+
+
 def figures(spec, out=None, lib_dir=None) -> dict:
     """Every figure of the page, by name (what `python -m drokeep figures` prints)."""
-    f = {"area": area(spec)}
+    f = {"area": area(spec), "pins": pin_places(spec)}
     for c in S.CORNERS:
         f[c] = liberty_figures(spec, c, lib_dir)
         f[f"keeper_{c}"] = keeper_ratio(spec, c, out)
@@ -233,12 +265,10 @@ def render(spec, fig: dict, papers: list) -> str:
          "## Pins",
          "",
          "| pin | direction | where |",
-         "|---|---|---|",
-         "| CLK | input | Metal2, bottom edge |"]
-    for i in range(spec.legs):
-        L.append(f"| A{i}, B{i} | input | Metal3, left edge (leg {i}) |")
-    L += ["| OUT | output | Metal2, top edge |",
-          "| VDD, VSS | supply | Metal1 rails on row edges, Metal2 straps |",
+         "|---|---|---|"]
+    for p, d, wh in fig["pins"]:
+        L.append(f"| {p} | {d} | {wh} |")
+    L += ["| VDD, VSS | supply | Metal1 rails on row edges, Metal2 straps |",
           "",
           "## Size",
           "",

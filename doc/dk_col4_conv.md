@@ -10,12 +10,10 @@ CLK low precharges the dynamic node: OUT = 0. CLK high evaluates: OUT = (A0 & B0
 
 | pin | direction | where |
 |---|---|---|
-| CLK | input | Metal2, bottom edge |
-| A0, B0 | input | Metal3, left edge (leg 0) |
-| A1, B1 | input | Metal3, left edge (leg 1) |
-| A2, B2 | input | Metal3, left edge (leg 2) |
-| A3, B3 | input | Metal3, left edge (leg 3) |
-| OUT | output | Metal2, top edge |
+| CLK | input | Metal3, left and right edges (runs through) |
+| A0..A3 | input | Metal3, left edge |
+| B0..B3 | input | Metal3, left and right edges (runs through) |
+| OUT | output | Metal3, left edge |
 | VDD, VSS | supply | Metal1 rails on row edges, Metal2 straps |
 
 ## Size

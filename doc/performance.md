@@ -28,8 +28,8 @@ Spec `specs/col4_conv.yaml`; netlist: Magic (build/pex/dk_col4_conv.spice); area
 
 | figure | measured | target | verdict |
 |---|---|---|---|
-| clk-to-out typ (worst leg) | 127.0 ps (leg 0, A0/B0) | 160 ps | met |
-| clk-to-out slow (worst leg) | 194.0 ps (leg 0, A0/B0) | 245 ps | met |
+| clk-to-out typ (worst leg) | 127.2 ps (leg 2, A2/B2) | 160 ps | met |
+| clk-to-out slow (worst leg) | 194.2 ps (leg 2, A2/B2) | 245 ps | met |
 | precharge slow (CLK fall to DYN 90 %) | 268.1 ps | - | - |
 | area | 63.5 um2 | 80 um2 | met |
 | DYN capacitance typ | 13.92 fF | - | - |
@@ -38,7 +38,7 @@ Spec `specs/col4_conv.yaml`; netlist: Magic (build/pex/dk_col4_conv.spice); area
 | energy per cycle typ, one leg switching | 86.5 fJ: VDD 66.3, CLK driver 20.3 | - | - |
 | energy per cycle typ, clock only | 16.6 fJ: VDD 0.0, CLK driver 16.6 | - | - |
 
-Legs measured: every leg. clk-to-out per leg, ps: typ 0: 127.0, 1: 124.5, 2: 124.6, 3: 124.4; slow 0: 194.0, 1: 189.3, 2: 189.3, 3: 189.1.
+Legs measured: every leg. clk-to-out per leg, ps: typ 0: 127.0, 1: 127.1, 2: 127.2, 3: 127.1; slow 0: 194.0, 1: 194.0, 2: 194.2, 3: 194.0.
 <!-- end dk_col4_conv -->
 
 <!-- column dk_col32_conv -->
@@ -48,8 +48,8 @@ Spec `specs/col32_conv.yaml`; netlist: Magic (build/pex/dk_col32_conv.spice); ar
 
 | figure | measured | target | verdict |
 |---|---|---|---|
-| clk-to-out typ (worst leg) | 226.3 ps (leg 0, A0/B0) | 330 ps | met |
-| clk-to-out slow (worst leg) | 356.3 ps (leg 0, A0/B0) | 540 ps | met |
+| clk-to-out typ (worst leg) | 226.3 ps (leg 15, A15/B15) | 330 ps | met |
+| clk-to-out slow (worst leg) | 356.4 ps (leg 15, A15/B15) | 540 ps | met |
 | precharge slow (CLK fall to DYN 90 %) | 725.7 ps (DYN1, the later) | 1000 ps | met |
 | area | 279.4 um2 | 300 um2 | met |
 | DYN0 capacitance typ | 34.92 fF | - | - |
@@ -61,7 +61,7 @@ Spec `specs/col32_conv.yaml`; netlist: Magic (build/pex/dk_col32_conv.spice); ar
 | energy per cycle typ, one leg switching | 174.2 fJ: VDD 134.3, CLK driver 40.0 | - | - |
 | energy per cycle typ, clock only | 38.1 fJ: VDD 0.0, CLK driver 38.1 | - | - |
 
-Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15, 16, 23, 31. clk-to-out per leg, ps: typ 0: 226.3, 8: 223.9, 15: 223.9, 16: 215.2, 23: 217.6, 31: 217.8; slow 0: 356.3, 8: 347.7, 15: 347.7, 16: 334.4, 23: 337.6, 31: 338.0.
+Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15, 16, 23, 31. clk-to-out per leg, ps: typ 0: 226.3, 8: 226.3, 15: 226.3, 16: 220.5, 23: 220.5, 31: 220.5; slow 0: 356.3, 8: 356.3, 15: 356.4, 16: 347.4, 23: 347.3, 31: 347.3.
 Precharge per dynamic node, ps: DYN0 725.6, DYN1 725.7.
 <!-- end dk_col32_conv -->
 
