@@ -324,3 +324,45 @@ def test_the_command_line_names_a_missing_netlist(tmp_path, python):
     r = subprocess.run([python, "-m", "drokeep.char.bench", "--netlist", "spice"], cwd=B.ROOT,
                        capture_output=True, text=True)
     assert r.returncode == 2
+
+
+# ------------------------------------------------------------------------------- the 32-leg column
+
+@pytest.fixture(scope="module")
+def spec32():
+    return S.load(B.ROOT / "specs" / "col32_conv.yaml")
+
+
+@pytest.fixture(scope="module")
+def dut32(spec32):
+    kind = "magic" if B.netlist_path(spec32, "magic").exists() else "schematic"
+    return B.dut(spec32, kind)
+
+
+@pytest.fixture(scope="module")
+def fig32(spec32, dut32):
+    return B.figures(spec32, dut32, run_root=build_root() / "bench" / f"test32_{dut32.kind}")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_32_leg_columns_clk_to_out_and_precharge_equal_a_hand_bench(spec32, dut32, fig32, corner):
+    """The targets' figures of the two-node column: its worst leg's clk-to-out at both corners, and the
+    precharge of both dynamic nodes at slow (the later one is the figure)."""
+    leg = fig32[f"clk_to_out_{corner}_leg"]
+    n = spec32.legs
+    pins1 = " ".join("leg" if i == leg else "off" for _ in "AB" for i in range(n))
+    pins2 = " ".join(["vdd"] * 2 * n)
+    b = hand("bench_col32.sp", corner, dut32, ("r1", "lo0", "lo1", "p0", "p1"),
+             {"LEG": leg, "PINS1": pins1, "PINS2": pins2})
+    assert fig32[f"clk_to_out_{corner}_ps"] == pytest.approx(b["r1"] * 1e12, abs=TOL_PS)
+    assert fig32[f"clk_to_out_{corner}_ps"] == max(fig32[f"clk_to_out_{corner}_per_leg"].values())
+    if corner == "slow":
+        vdd = S.CORNERS[corner][1]
+        assert b["lo0"] < 0.1 * vdd and b["lo1"] < 0.1 * vdd, "both nodes discharged in the evaluate before"
+        pre = {"DYN0": b["p0"] * 1e12, "DYN1": b["p1"] * 1e12}
+        for k, v in pre.items():
+            assert fig32["precharge_slow_per_node"][k] == pytest.approx(v, abs=TOL_PS), k
+        assert fig32["precharge_slow_ps"] == pytest.approx(max(pre.values()), abs=TOL_PS)
+    # the corners are not confused
+    other = "slow" if corner == "typ" else "typ"
+    assert abs(fig32[f"clk_to_out_{other}_ps"] - b["r1"] * 1e12) > 3 * TOL_PS
