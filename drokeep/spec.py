@@ -187,8 +187,7 @@ def library(specs) -> list:
         if sp.name in seen:
             raise SpecError("name", f"{sp.name} given twice ({seen[sp.name]} and {sp.source})")
         seen[sp.name] = sp.source
-        from . import netlist
-        for sl in netlist.slice_names(sp):
+        for sl in dict.fromkeys(n for n, *_ in T.column_rows(sp.legs, sp.halves, sp.keeper)):
             for d in T.SLICES[sl]["devices"]:
                 key = (sl, d)
                 if key in first and first[key][0] != sp.dev(d):

@@ -46,10 +46,6 @@ def _g(x: float) -> float:
     return round(x, 6)
 
 
-def _snap_up(x):
-    return R.snap_up(x)
-
-
 # ---- placement grid of the kit (CoreSite) ---------------------------------------------------------
 SITE_W = 0.48
 ROW_H = 3.78
@@ -249,6 +245,11 @@ def column_rows(legs: int, halves: int = 1, keeper: str = "conv") -> list:
 
 def rows_of(legs: int, halves: int = 1) -> int:
     return legs // 2 + (3 if halves == 1 else 6)
+
+
+def column_area(legs: int, halves: int = 1) -> float:
+    """um2: the column's width x its rows x the row height (its prBoundary)."""
+    return _g(WIDTH * ROW_H * rows_of(legs, halves))
 
 
 def edge_nets(name: str, mirrored: bool) -> dict:

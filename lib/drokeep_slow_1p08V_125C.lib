@@ -145,7 +145,7 @@ library (drokeep_slow_1p08V_125C) {
           index_1 ("0.02, 0.08, 0.32");
           index_2 ("0.002, 0.008, 0.032");
           values ( \
-            "0.0215878, 0.0217965, 0.0222372", \
+            "0.0215878, 0.0217965, 0.0222371", \
             "0.0207424, 0.0209501, 0.0213858", \
             "0.0202109, 0.020366, 0.0207162" \
           );

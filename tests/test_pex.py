@@ -63,19 +63,16 @@ def _devices(text):
 def _schematic_devices(spec):
     """The column's devices from the hand CDLs, each slice instance's with its nets (so fingers of
     one device in two slices stay two devices)."""
-    text = netlist.column_cdl(spec)
     per_slice = {}
     for sl in netlist.slice_names(spec):
         body = netlist.slice_cdl(sl, spec)
         per_slice[sl] = [ln for ln in body.splitlines() if ln.startswith("M")]
     lines = []
     for it in netlist.column_instances(spec):
-        pins = netlist.slice_pins(it["slice"])
         for ln in per_slice[it["slice"]]:
             tok = ln.split()
             tok[1:5] = [it["nets"].get(t, f"{it['inst']}.{t}") for t in tok[1:5]]
             lines.append(" ".join(tok))
-    assert text
     return _devices("\n".join(lines))
 
 

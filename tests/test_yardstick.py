@@ -167,10 +167,7 @@ def test_no_kit_is_one_nokit_line(tmp_path, repo_root):
 
 
 def test_stage_writes_only_on_change(tmp_path):
-    try:
-        Y.check_tools()
-    except kit.NoKit as e:
-        pytest.skip(str(e))
+    Y.check_tools()        # a missing tool or kit is nokit: a failure here, never a skip
     run = Y.stage(4, tmp_path)
     names = sorted(p.name for p in run.iterdir())
     assert names == sorted(["ys_andor4.v", "constraint.sdc", "config.mk", "bbox.tcl", "sta_typ_kit.tcl",

@@ -635,8 +635,7 @@ def gds_area(gds: Path, cell: str):
 
 
 def template_area(spec) -> float:
-    rows = T.rows_of(spec.legs, spec.halves)
-    return round(T.WIDTH * rows * T.ROW_H, 6)
+    return T.column_area(spec.legs, spec.halves)
 
 
 def area(spec, gds=None) -> dict:

@@ -52,8 +52,7 @@ THRESHOLDS = {
 
 
 def area(spec) -> float:
-    rows = T.rows_of(spec.legs, spec.halves)
-    return round(T.WIDTH * T.ROW_H * rows, 6)
+    return T.column_area(spec.legs, spec.halves)
 
 
 # ------------------------------------------------------------------------------------------ writer

@@ -376,7 +376,7 @@ library ({name}) {{
     index_2 ("{i2}");
   }}
   cell ({spec.name}) {{
-    area : {_n(T.WIDTH * T.ROW_H * (T.rows_of(spec.legs, spec.halves)))};
+    area : {_n(T.column_area(spec.legs, spec.halves))};
     dont_use : true;
     dont_touch : true;
     pg_pin (VDD) {{ voltage_name : VDD; pg_type : primary_power; }}

@@ -20,12 +20,11 @@ X = T.X
 CC = R.r("Cnt.c")            # Activ enclosure of Cont
 CF = R.r("Cnt.f")            # Cont on Activ to gate
 GC = R.r("Gat.c")            # gate end cap
-M1C1 = R.r("M1.c1")          # Metal1 end cap over Cont
 HP = M1_PAD / 2
 HM2 = M2_PAD / 2
 HH = POLY_HEAD / 2
 HC = CNT / 2
-STRIP_END = HC + M1C1        # a Metal1 strip ends this far past its last Cont centre
+STRIP_END = T.STRIP_END      # a Metal1 strip ends this far past its last Cont centre
 HM3 = T.M3_W / 2
 # lowest Cont centre of a strip that must clear the VSS rail (M1.b): drains in a cmos row's NMOS band
 C_LO = g(T.RAIL_W / 2 + R.r("M1.b") + STRIP_END)                        # 0.53

@@ -49,7 +49,7 @@ def area(spec) -> dict:
     rows = T.rows_of(spec.legs, spec.halves)
     h = round(rows * T.ROW_H, 6)
     return {"width_um": T.WIDTH, "height_um": h, "rows": rows, "sites": T.SITES,
-            "area_um2": round(T.WIDTH * h, 6)}
+            "area_um2": T.column_area(spec.legs, spec.halves)}
 
 
 def _lib(corner, lib_dir=None):
