@@ -54,6 +54,7 @@ class Spec:
     loads_pf: tuple
     halves: int = 1
     targets: dict = field(default_factory=dict)
+    vout_noise: float = None  # V: the output noise limit (always set by parse)
     source: str = field(default="", compare=False)
 
     def dev(self, name: str) -> Device:
@@ -77,7 +78,7 @@ def _grid(v, fld):
 def parse(data: dict, source: str = "") -> Spec:
     if not isinstance(data, dict):
         raise SpecError("(top)", "not a mapping")
-    for k in ("name", "legs", "keeper", "vdd", "vbias", "devices", "char"):
+    for k in ("name", "legs", "keeper", "vdd", "vbias", "vout_noise", "devices", "char"):
         # halves (default 1) and targets (default none) may be left out
         if k not in data:
             raise SpecError(k, "missing")
@@ -96,6 +97,10 @@ def parse(data: dict, source: str = "") -> Spec:
     vbias = _num(data, "vbias", "")
     if not 0.0 <= vbias <= vdd:
         raise SpecError("vbias", f"{vbias} V outside 0..VDD ({vdd} V)")
+    vout_noise = _num(data, "vout_noise", "")
+    if not 0.0 < vout_noise < vdd / 2:
+        # a level OUT may reach with its legs off: above 0, and below VDD/2, where it would read as a 1
+        raise SpecError("vout_noise", f"{vout_noise} V outside 0..VDD/2 ({vdd / 2:g} V), both ends excluded")
     halves = data.get("halves", 1)
     if isinstance(halves, bool) or halves not in HALVES:
         raise SpecError("halves", f"{halves!r} is not one of {HALVES}")
@@ -161,7 +166,7 @@ def parse(data: dict, source: str = "") -> Spec:
             raise SpecError(f"char.{k}", "must rise strictly")
         idx[k] = tuple(float(x) for x in v)
     return Spec(name, legs, keeper, vdd, vbias, out, idx["slews_ns"], idx["loads_pf"], halves, targets,
-                source)
+                vout_noise, source)
 
 
 def read_yaml(path, what: str = "spec"):

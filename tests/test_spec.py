@@ -47,7 +47,8 @@ def test_every_kind_of_bad_spec_has_a_case():
     for need in ("keeper_unknown", "legs_6", "width_under_min", "vbias_over_vdd", "vbias_negative",
                  "missing_vbias", "width_over_max", "offgrid_width", "finger_offgrid", "halves_3",
                  "halves_2_legs_4", "nand_in_one_node_column", "keeper_wider_than_a_precharge_finger",
-                 "target_unknown", "target_negative"):
+                 "target_unknown", "target_negative", "vout_noise_missing", "vout_noise_zero",
+                 "vout_noise_half_vdd"):
         assert need in kinds
 
 
@@ -104,6 +105,25 @@ def test_vbias_one_step_outside_fails(v, good, tmp_path):
     with pytest.raises(S.SpecError) as e:
         S.load(write_spec(tmp_path, good))
     assert e.value.field == "vbias"
+
+
+@pytest.mark.parametrize("v,ok", [("just_over_zero", True), ("just_under_half", True), ("zero", False),
+                                  ("below_zero", False), ("half", False), ("over_half", False)])
+def test_the_output_noise_limit_lies_strictly_between_zero_and_half_of_vdd(v, ok, good, tmp_path):
+    half = good["vdd"] / 2
+    good["vout_noise"] = {"just_over_zero": VSTEP, "just_under_half": half - VSTEP, "zero": 0.0,
+                          "below_zero": -VSTEP, "half": half, "over_half": half + VSTEP}[v]
+    if ok:
+        assert S.load(write_spec(tmp_path, good)).vout_noise == good["vout_noise"]
+    else:
+        with pytest.raises(S.SpecError) as e:
+            S.load(write_spec(tmp_path, good))
+        assert e.value.field == "vout_noise"
+
+
+def test_every_column_of_the_library_states_its_output_noise_limit(library):
+    for sp in library:
+        assert 0 < sp.vout_noise < sp.vdd / 2, sp.name
 
 
 ONE_NODE = S.DEVICES + S.OUT_DEVICES[1]

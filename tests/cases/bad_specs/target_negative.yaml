@@ -9,6 +9,7 @@ halves: 1             # one dynamic node: legs, footer, head, inverter
 keeper: conv
 vdd: 1.20
 vbias: 0.0            # V; unused by the conventional keeper, checked all the same
+vout_noise: 0.12       # V: output noise limit, the most OUT may rise with every leg off (setup fall, hold)
 devices:
   leg:   {w: 1.50, l: 0.13}   # each of the two series NMOS of a leg (A next to DYN, B next to FOOT)
   foot:  {w: 4.00, l: 0.13}   # clock footer
