@@ -35,6 +35,7 @@ import random
 import re
 
 import pytest
+import yaml
 
 from drokeep import netlist as NL
 from drokeep import spec as S
@@ -234,7 +235,7 @@ def test_a_pass_below_a_fail_is_an_error():
 
 
 def test_a_hold_probe_must_start_from_the_evaluate_state_with_out_low(spec, tmp_path):
-    """The settled evaluation a hold probe starts from holds OUT under 10 % of VDD: just under passes
+    """The settled evaluation a hold probe starts from holds OUT under vout_noise: just under passes
     the probe on to the search, just over is an error naming it."""
     kind, text = arcs.netlist_source(spec)
     ctx = arcs.Ctx(spec, "typ", text, kind, tmp_path)
@@ -255,10 +256,12 @@ def test_the_search_is_limited_by_a_count_not_by_time():
     assert isinstance(arcs.MAX_PROBES, int)
 
 
-def test_pass_rules():
-    assert arcs.passes("setup_rise", 0.6, 1.2) and not arcs.passes("setup_rise", 0.5999, 1.2)
-    assert arcs.passes("setup_fall", 0.1199, 1.2) and not arcs.passes("setup_fall", 0.12, 1.2)
-    assert arcs.passes("hold_rise", 0.1079, 1.08) and not arcs.passes("hold_rise", 0.1081, 1.08)
+def test_pass_rules_read_the_spec_output_noise_limit_just_inside_and_just_past():
+    assert arcs.passes("setup_rise", 0.6, 1.2, 0.12) and not arcs.passes("setup_rise", 0.5999, 1.2, 0.12)
+    assert arcs.passes("setup_fall", 0.1199, 1.2, 0.12) and not arcs.passes("setup_fall", 0.12, 1.2, 0.12)
+    # the same limit at slow, where 10 % of VDD (0.108 V) would be another figure
+    assert arcs.passes("hold_rise", 0.1199, 1.08, 0.12) and not arcs.passes("hold_rise", 0.1201, 1.08, 0.12)
+    assert arcs.passes("hold_rise", 0.0499, 1.08, 0.05) and not arcs.passes("hold_rise", 0.0501, 1.08, 0.05)
 
 
 @pytest.mark.parametrize("kind,m,vdd", [("setup_rise", 0.6, 1.2), ("setup_rise", 0.5999, 1.2),
@@ -266,8 +269,8 @@ def test_pass_rules():
                                         ("setup_fall", 0.1199, 1.2), ("hold_rise", -0.001, 1.08),
                                         ("hold_rise", 1.3, 1.08)])
 def test_the_margin_has_the_sign_of_the_pass_rule(kind, m, vdd):
-    g = arcs.margin(kind, m, vdd)
-    assert math.isfinite(g) and (g > 0) == arcs.passes(kind, m, vdd)
+    g = arcs.margin(kind, m, vdd, 0.12)
+    assert math.isfinite(g) and (g > 0) == arcs.passes(kind, m, vdd, 0.12)
 
 
 # ----------------------------------------------------------------------- representative legs
@@ -380,7 +383,12 @@ def arc_bench_far(spec):
 
 
 def _arc_table(c, kind):
-    return LB.lookup(committed(c), "dk_col4_conv", "OUT", "CLK", "combinational", kind)[2]
+    return LB.lookup(committed(c), "dk_col4_conv", "OUT", "CLK", _ARC_TYPE[kind], kind)[2]
+
+
+# the CLK->OUT arc that holds each table: evaluate (rise) on CLK's rising edge, precharge on its fall
+_ARC_TYPE = {"cell_rise": "rising_edge", "rise_transition": "rising_edge", "cell_fall": "falling_edge",
+             "fall_transition": "falling_edge"}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -558,16 +566,21 @@ def _bench_constraint(spec, corner, kd, a_pin, b_pin, offsets, tag):
                      {"dut.spice": text}, meas)
 
 
-def _bench_verdicts(kd, r, vdd):
+def _vnoise(spec) -> float:
+    """The column's output noise limit, read from its spec file by this test (not through drokeep.spec)."""
+    return float(yaml.safe_load(open(spec.source))["vout_noise"])
+
+
+def _bench_verdicts(kd, r, vdd, vnoise):
     """{copy: passed} by the Liberty's own rule, read from the bench: setup_rise's delay at most 10 %
-    over its reference column's, the others' OUT peak under 10 % of VDD."""
+    over its reference column's, the others' OUT peak under the spec's vout_noise."""
     out = {}
     for p in "ab":
         for side in "io":
             if kd == "setup_rise":
                 out[f"{p}{side}"] = r[f"d_{p}{side}"] <= 1.1 * r[f"d_r{p}"]
             else:
-                out[f"{p}{side}"] = r[f"pk_{p}{side}"] < 0.1 * vdd
+                out[f"{p}{side}"] = r[f"pk_{p}{side}"] < vnoise
     return out
 
 
@@ -603,7 +616,7 @@ def test_each_constraint_is_tight_for_the_probed_leg_that_set_it_at_an_independe
     vb = _constraint(corner, "B0", ttype, kind, sp.name)[0]
     r = _bench_constraint(sp, corner, kd, worst["A"], worst["B"],
                           {"A_IN": va + DLT, "A_OUT": va - DLT, "B_IN": vb + DLT, "B_OUT": vb - DLT}, "tight")
-    ok = _bench_verdicts(kd, r, S.CORNERS[corner][1])
+    ok = _bench_verdicts(kd, r, S.CORNERS[corner][1], _vnoise(sp))
     for p, pin in (("a", worst["A"]), ("b", worst["B"])):
         assert ok[f"{p}i"], f"{sp.name} {pin}: fails {DLT} ns past the table's {kd} ({r})"
         assert not ok[f"{p}o"], f"{sp.name} {pin}: still passes {DLT} ns before the table's {kd}: not tight ({r})"
@@ -674,8 +687,8 @@ def test_one_clk_to_out_arc_of_each_column_resimulated_by_its_own_bench_lies_wit
         col_arc, library, col, corner):
     sp = next(s for s in library if s.source.endswith(f"{col}.yaml"))
     b = col_arc(sp, corner)
-    x1, x2, rise = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "combinational", "cell_rise")
-    fall = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "combinational", "cell_fall")[2]
+    x1, x2, rise = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "rising_edge", "cell_rise")
+    fall = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "falling_edge", "cell_fall")[2]
     assert LB.arc_within(b["d_rise"] * 1e9, mid(rise)), (b["d_rise"] * 1e9, mid(rise))
     assert LB.arc_within(b["d_fall"] * 1e9, mid(fall)), (b["d_fall"] * 1e9, mid(fall))
     # the gate tells the evaluate edge from the precharge edge, and a factor 2
@@ -697,7 +710,7 @@ def test_a_leg_not_simulated_for_the_liberty_passes_at_its_bound_and_lies_in_the
     r = _bench_constraint(sp, corner, kd, f"A{leg}", f"B{leg}",
                           {"A_IN": table["A"] + DLT, "A_OUT": lowest["A"] - DLT,
                            "B_IN": table["B"] + DLT, "B_OUT": lowest["B"] - DLT}, f"leg{leg}")
-    ok = _bench_verdicts(kd, r, S.CORNERS[corner][1])
+    ok = _bench_verdicts(kd, r, S.CORNERS[corner][1], _vnoise(sp))
     for p, k in (("a", "A"), ("b", "B")):
         assert ok[f"{p}i"], f"{sp.name} {k}{leg}: fails {DLT} ns past the table's {kd} {table[k]} ({r})"
         assert not ok[f"{p}o"], (f"{sp.name} {k}{leg}: still passes {DLT} ns before the smallest probed "

@@ -93,18 +93,37 @@ def test_every_cell_has_the_template_area_every_pin_and_the_power_pins(library, 
     assert float(lib.one("cell", "dk_col4_conv").get("area")) == pytest.approx(3.36 * 18.9, abs=1e-9)
 
 
-def test_out_is_a_domino_output_without_a_function_and_its_arc_is_clk_positive_unate(library, texts):
-    """No Boolean function on OUT (a synthesis tool could otherwise map logic onto the column); the
-    CLK->OUT arc is combinational and positive unate, with rise = evaluate and fall = precharge."""
+def test_out_is_a_domino_output_without_a_function_clocked_by_clk_on_both_edges(library, texts):
+    """No Boolean function on OUT (a synthesis tool could otherwise map logic onto the column); OUT is a
+    clocked output: a rising_edge arc holds the evaluate edge (cell_rise, rise_transition) and a
+    falling_edge arc the precharge edge (cell_fall, fall_transition), each over the spec's slews x loads
+    (doc/liberty.md says why not one combinational arc)."""
     for spec in library:
         out = LB.parse(texts["typ"]).one("cell", spec.name).one("pin", "OUT")
         assert out.get("function") is None
-        t = out.one("timing")
-        assert (t.get("related_pin"), t.get("timing_type"), t.get("timing_sense")) == \
-            ("CLK", "combinational", "positive_unate")
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            x1, x2, rows = LB.table(t.one(k))
-            assert x1 == list(spec.slews_ns) and x2 == list(spec.loads_pf)
+        arcs_ = {t.get("timing_type"): t for t in out.find("timing")}
+        assert len(out.find("timing")) == 2 and set(arcs_) == {"rising_edge", "falling_edge"}
+        for tt, kinds in (("rising_edge", ("cell_rise", "rise_transition")),
+                          ("falling_edge", ("cell_fall", "fall_transition"))):
+            t = arcs_[tt]
+            assert t.get("related_pin") == "CLK"
+            assert sorted(g.kind for g in t.groups) == sorted(kinds)
+            for k in kinds:
+                x1, x2, rows = LB.table(t.one(k))
+                assert x1 == list(spec.slews_ns) and x2 == list(spec.loads_pf)
+
+
+def test_the_sanity_check_wants_both_clocked_arcs_on_out(library, texts):
+    t = texts["typ"]
+    assert LB.check_text(t, library, "typ") == []
+    one = t.replace("timing_type : falling_edge;", "timing_type : rising_edge;", 1)
+    assert any("two CLK arcs" in b for b in LB.check_text(one, library, "typ"))
+    comb = t.replace("timing_type : rising_edge;", "timing_type : combinational;", 1)
+    assert any("two CLK arcs" in b for b in LB.check_text(comb, library, "typ"))
+    # the evaluate edge's table under the precharge arc
+    c = t.index("  cell (dk_col8_conv) {")
+    moved = t[:c] + t[c:].replace("cell_rise (dk_delay", "cell_fall (dk_delay", 1)
+    assert LB.check_text(moved, library, "typ")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -149,6 +168,39 @@ def test_the_header_says_how_each_constraint_bound_was_made(library, texts, corn
     assert "fixed seed" in head
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_header_states_each_criterion_and_each_cells_output_noise_limit(library, texts, corner):
+    """Setup rise by push-out, setup fall and hold by the spec's vout_noise (each cell's own, read from
+    its YAML here), the pulse widths and the period by their levels."""
+    import yaml
+    head = texts[corner][:texts[corner].index("library (")].replace("\n ", " ")
+    assert f"at most {arcs.PUSHOUT * 100:g} % over that of a datum {arcs.RANGE[1]:g} ns early" in head
+    assert "OUT's peak stays under the cell's output noise limit vout_noise" in head
+    assert "10 % of VDD" not in head
+    for sp in library:
+        want = float(yaml.safe_load(open(sp.source))["vout_noise"])
+        line = next(ln for ln in texts[corner].splitlines() if ln.strip().startswith(f"{sp.name}:"))
+        assert re.search(rf"vout_noise {want:g} V$", line), line
+    assert "rising_edge arc" in head and "falling_edge arc" in head
+    assert "min_pulse_width" in head and "min_period" in head and "90 % of VDD" in head
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pin_clk_has_a_pulse_width_per_slew_and_one_min_period_longer_than_its_widths(library, texts, corner):
+    lib = LB.parse(texts[corner])
+    for sp in library:
+        clk = lib.one("cell", sp.name).one("pin", "CLK")
+        t = clk.one("timing")
+        assert (t.get("related_pin"), t.get("timing_type")) == ("CLK", "min_pulse_width")
+        hi, lo = (LB.table(t.one(k)) for k in ("rise_constraint", "fall_constraint"))
+        assert hi[0] == lo[0] == list(sp.slews_ns) and hi[1] is None
+        period = float(clk.get("min_period"))
+        # a 50 % duty clock's phases at min_period are each at least the slowest slew's widths
+        assert period / 2 >= 0.95 * max(hi[2][0][-1], lo[2][0][-1]), sp.name
+        # the pulses lengthen with a slower CLK edge
+        assert hi[2][0] == sorted(hi[2][0]) and lo[2][0] == sorted(lo[2][0]), sp.name
+
+
 def test_the_text_is_deterministic_and_written_only_on_change(texts, tmp_path):
     for t in texts.values():
         assert not re.search(r"\bdate\b|\b20\d\d\b|/work/|/tmp/|/home/", t)
@@ -166,7 +218,9 @@ def test_the_text_is_deterministic_and_written_only_on_change(texts, tmp_path):
 def test_opensta_reads_each_liberty_without_any_warning_and_lists_every_arc_of_every_cell(library, corner):
     bad, log = LB.sta_check(lib_path(corner), LB.sta_cells(library))
     assert bad == [], log
-    assert log.count("CLK -> OUT") == len(library) and "combinational" in log
+    # each cell: the evaluate and the precharge edge as a register's clock-to-output, the CLK pulse widths
+    assert log.count("CLK -> OUT") == 2 * len(library) and log.count("Reg Clk to Q") == 2 * len(library)
+    assert log.count("CLK -> CLK") == len(library)
 
 
 # a `when` names at most this many pins: OpenSTA's power analysis walks every path of a when's BDD, so
@@ -242,7 +296,7 @@ def test_opensta_reports_the_power_of_every_column_and_its_leakage_lies_between_
 
 @pytest.mark.parametrize("edit", [
     ("timing_type : hold_falling;", "timing_type : hold_bogus;"),
-    ("timing_sense : positive_unate;", "timing_sense : positive_bogus;"),
+    ("timing_sense : non_unate;", "timing_sense : non_bogus;"),
     ("cell_rise (dk_delay_3x3)", "cell_rise (no_such_template)"),
 ])
 def test_the_opensta_gate_fails_on_a_warning(library, texts, tmp_path, edit):
@@ -292,6 +346,10 @@ DAMAGE = {
     "delays in ps in the 32-leg column": lambda t: _scale_table(t, "cell_rise", 1000.0, "dk_col32_conv"),
     "a negative setup table in the 20-leg column (2 ns, out of range)":
         lambda t: _scale_table(t, "fall_constraint", 40.0, "dk_col20_conv"),
+    "no min_period on a CLK pin": lambda t: re.sub(r"\n      min_period : [^;]*;", "", t, count=1),
+    "no CLK pulse width check": lambda t: t.replace("timing_type : min_pulse_width;", "timing_type : bogus_width;", 1),
+    "a CLK pulse width table of one entry less": lambda t: re.sub(
+        r"(rise_constraint \(dk_mpw_3\) \{\n\s*index_1 \()\"[^\"]*\"", r'\1"0.02, 0.08"', t, count=1),
     "the 16-leg column's area of the 8-leg one": lambda t: t.replace(
         f"    area : {LB.area(_spec('col16_conv')):.10g};", f"    area : {LB.area(_spec('col8_conv')):.10g};", 1),
 }
@@ -360,7 +418,7 @@ def test_the_consistency_gate_on_whole_files_just_inside_and_just_past_its_limit
     t = texts["typ"]
     lib = LB.parse(t)
     # a relative case: the first cell_rise entry; an absolute case: a setup figure under 50 ps
-    rise = LB.table(lib.one("cell", "dk_col4_conv").one("pin", "OUT").one("timing").one("cell_rise"))
+    rise = LB.clk_to_out(lib, "dk_col4_conv", "cell_rise")
     v = rise[2][0][0]
     old = f"{v:.6g}"
     assert v > 0.05
@@ -381,7 +439,7 @@ def test_the_consistency_gate_on_whole_files_just_inside_and_just_past_its_limit
 def test_one_delay_halved_in_any_cell_fails_the_consistency_gate(texts, cell):
     t = texts["typ"]
     lib = LB.parse(t)
-    rows = LB.table(lib.one("cell", cell).one("pin", "OUT").one("timing").one("cell_fall"))[2]
+    rows = LB.clk_to_out(lib, cell, "cell_fall")[2]
     v = rows[1][1]
     at = t.index(f"  cell ({cell}) {{")
     bad = LB.compare(t[:at] + _edit_number(t[at:], f"{v:.6g}", v / 2), t)

@@ -15,24 +15,31 @@ rise_power/fall_power, where VDD-only charge misses by a factor of 2 or more.  P
 the pin's source delivers over its own 0-100 % ramp / VDD (sg13g2_inv_1: 3.0 fF against the kit's 2.9 fF).
 
 Entries:
-- CLK->OUT, positive_unate, combinational, tables slews x loads.  Rise = evaluate: CLK rises with one leg
-  on (A0 = B0 = 1 held since the start, all other inputs 0).  Fall = precharge: CLK falls after that
-  evaluation.
+- CLK->OUT, tables slews x loads, a clocked output (two arcs, doc/liberty.md): rising_edge = evaluate:
+  CLK rises with one leg on (A0 = B0 = 1 held since the start, all other inputs 0); falling_edge =
+  precharge: CLK falls after that evaluation.
 - setup_rising of each A_i, B_i to CLK, a 1 x len(slews) table: one data slew (the spec's middle slew) by
   every CLK slew; the output carries the spec's middle load.
   rise_constraint: a rising datum (partner input 1) that arrives `setup` before CLK's 50 % point makes the
   CLK->OUT delay at most 10 % longer than a datum that arrived RANGE[1] (0.8 ns) before CLK.
   fall_constraint: a falling datum (its leg on during precharge, partner 1) that leaves `setup` before
-  CLK rises keeps OUT under 10 % of VDD through the evaluation (no false evaluate).
+  CLK rises keeps OUT's peak under the spec's output noise limit vout_noise through the evaluation (no
+  false evaluate).
 - hold_falling of each A_i, B_i to CLK, rise_constraint only: a datum (partner 1, its leg off through a
   settled evaluation: the DC point with CLK high) that rises `hold` after CLK's falling 50 % point keeps
-  OUT under 10 % of VDD.  A datum that falls after CLK falls cannot make OUT wrong (OUT is precharged
+  OUT's peak under vout_noise.  A datum that falls after CLK falls cannot make OUT wrong (OUT is precharged
   low either way): no fall_constraint.
 - Pin capacitance: CLK with every leg off (its edges do not switch OUT); each A/B with CLK low
   (precharge, when inputs change in use) and its partner input high; middle slew; rise and fall edge.
 - Leakage = VDD * I(VDD) at the DC operating point in three states: precharged (CLK = 0, inputs 0),
   evaluating with every leg off (CLK = 1, inputs 0, OUT low), evaluating with OUT high (CLK = 1,
   A0 = B0 = 1).  cell_leakage_power is their mean (equal weights).
+- Pin CLK's min_pulse_width (rise_constraint: high, fall_constraint: low, by CLK slew) and min_period, OUT
+  at the largest load: the shortest CLK high in which leg 0 alone brings OUT to PULSE_LEVEL (90 %) of
+  VDD; the shortest CLK low in which, every leg on, every dynamic node regains 90 % of VDD; the shortest
+  period of a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, leg 0 alone,
+  none) that work (_pulse_deck).  Each a BoundSearch of its own range and PULSE_RES, started from a run
+  with one CLK edge (the time its node takes to reach the level).
 - Internal power: on the CLK->OUT arc (rise = evaluate edge, fall = precharge edge, slews x loads), and
   on pin CLK for clock edges with every leg off (OUT stays low), a table by CLK slew.
 
@@ -59,6 +66,7 @@ column-corner's figures are saved with what they were made from (made_from), so 
 import hashlib
 import json
 import math
+import re
 import os
 import resource
 import shutil
@@ -79,7 +87,6 @@ MAX_PROBES = 40       # probes of one search at most (a count, never a time)
 # first step of a search from its guess, ns: leg 0's first search knows nothing; its searches at the other
 # slews and of its B pin start within tens of ps (the other legs step by leg 0's final bracket)
 STEP = {"root": 0.016, "slew": 0.008, "pin": 0.004}
-GLITCH = 0.10         # OUT limit, fraction of VDD
 PUSHOUT = 0.10        # allowed growth of the clk-to-out delay for a late rising datum
 PK_FLOOR = 1e-6       # V: an OUT peak under this counts as this in the margin's logarithm
 TMAX = "10p"          # largest time step, timing decks (10 ps against 1 ps moves a delay < 0.3 ps)
@@ -200,6 +207,11 @@ class Ctx:
     @property
     def temp(self) -> float:
         return S.CORNERS[self.corner][2]
+
+    @property
+    def vnoise(self) -> float:
+        """The output noise limit (V): the most OUT may rise where it must stay low."""
+        return self.spec.vout_noise
 
     @property
     def data(self):
@@ -433,29 +445,30 @@ def _probe_deck(ctx, kind: str, i: int, pin: str, x: float, ref_ns: float = None
     return ctx.deck(name or f"{kind}_s{i}_{pin}", "\n".join(body), ["m"] + (["m0"] if kind == "hold_rise" else []))
 
 
-def passes(kind: str, m: float, vdd: float) -> bool:
+def passes(kind: str, m: float, vdd: float, vnoise: float) -> bool:
     """The pass rule of one probe: OUT at VDD/2 or over at the allowed time (setup_rise), or the OUT
-    peak under GLITCH * VDD (setup_fall, hold_rise)."""
+    peak under the spec's output noise limit vnoise (V; setup_fall, hold_rise)."""
     if kind == "setup_rise":
         return m >= vdd / 2
-    return m < GLITCH * vdd
+    return m < vnoise
 
 
-def margin(kind: str, m: float, vdd: float) -> float:
+def margin(kind: str, m: float, vdd: float, vnoise: float) -> float:
     """How far a probe passed (> 0) or failed (< 0), continuous in the offset near the bound, for the
-    search to place its next probe: OUT - VDD/2 at the allowed time (setup_rise, V), ln(GLITCH * VDD /
-    peak) (setup_fall, hold_rise: the peak rises over decades, so its logarithm is near linear).  Its
-    sign is passes()'s."""
+    search to place its next probe: OUT - VDD/2 at the allowed time (setup_rise, V), ln(vnoise / peak)
+    (setup_fall, hold_rise: the peak rises over decades, so its logarithm is near linear).  Its sign is
+    passes()'s."""
     if kind == "setup_rise":
         g = m - vdd / 2
     else:
-        g = math.log(GLITCH * vdd / max(m, PK_FLOOR))
-    ok = passes(kind, m, vdd)
+        g = math.log(vnoise / max(m, PK_FLOOR))
+    ok = passes(kind, m, vdd, vnoise)
     return max(g, 1e-12) if ok else min(g, -1e-12)
 
 
 class BoundSearch:
-    """The smallest passing offset x0 in RANGE (pass for x >= x0, fail below) to within RES.
+    """The smallest passing offset x0 in RANGE, or the range given (pass for x >= x0, fail below), to
+    within RES.
 
     probe() gives the next offset (None when done), result(ok, margin) takes its outcome.  From the
     guess it steps away from the side it saw (first `step`, then a secant through the last two probes,
@@ -466,9 +479,11 @@ class BoundSearch:
     it is at most RES wide.
     """
 
-    def __init__(self, what: str, guess: float = 0.0, step: float = STEP["root"]):
+    def __init__(self, what: str, guess: float = 0.0, step: float = STEP["root"], rng: tuple = None,
+                 res: float = None):
         self.what = what
-        self.lo, self.hi = RANGE
+        self.lo, self.hi = rng or RANGE
+        self.res = res or RES
         self.x = min(max(guess, self.lo), self.hi)
         self.step = step
         self.last_step = None
@@ -517,11 +532,11 @@ class BoundSearch:
             if self.b <= self.a:
                 raise CharError(f"{self.what}: a pass at {self.b:.5f} ns below a fail at {self.a:.5f} ns "
                                 f"(the pass rule is not monotonic)")
-            if self.b - self.a <= RES:
+            if self.b - self.a <= self.res:
                 self.done = True
                 return
         if len(self.probes) >= MAX_PROBES:
-            raise CharError(f"{self.what}: no bracket of {RES * 1000:.3g} ps after {MAX_PROBES} probes "
+            raise CharError(f"{self.what}: no bracket of {self.res * 1000:.3g} ps after {MAX_PROBES} probes "
                             f"({self._span()})")
         if self.bracketed():
             a, b = self.a, self.b
@@ -531,13 +546,15 @@ class BoundSearch:
             else:
                 fa, fb = self.fa * self.wa, self.fb * self.wb
                 c = b - fb * (b - a) / (fb - fa)
-            self.x = min(max(c, a + RES / 2), b - RES / 2)
+            self.x = min(max(c, a + self.res / 2), b - self.res / 2)
             return
         x, ok, g = self.probes[-1]
         if ok and x <= self.lo:
-            raise CharError(f"{self.what}: no probe failed down to {self.lo:.4f} ns: bound outside {RANGE}")
+            raise CharError(f"{self.what}: no probe failed down to {self.lo:.4f} ns: bound outside "
+                            f"{(self.lo, self.hi)}")
         if not ok and x >= self.hi:
-            raise CharError(f"{self.what}: no probe passed up to {self.hi:.4f} ns: bound outside {RANGE}")
+            raise CharError(f"{self.what}: no probe passed up to {self.hi:.4f} ns: bound outside "
+                            f"{(self.lo, self.hi)}")
         d = -1.0 if ok else 1.0
         if self.last_step is None:
             dist = self.step
@@ -546,7 +563,7 @@ class BoundSearch:
             x0, _, g0 = self.probes[-2]
             slope = (g - g0) / (x - x0)
             if slope > 0:                   # the margin grows with the offset, as it should
-                dist = min(max(dist, 1.25 * abs(g / slope) + RES / 2), 8 * self.last_step)
+                dist = min(max(dist, 1.25 * abs(g / slope) + self.res / 2), 8 * self.last_step)
         self.last_step = dist
         self.x = min(max(x + d * dist, self.lo), self.hi)
 
@@ -568,12 +585,188 @@ def _search_job(ctx, kind: str, i: int, pin: str, guess: float, step: float, ref
         x = srch.probe()
         d = _probe_deck(ctx, kind, i, pin, x, ref_ns, name=f"{kind}_s{i}_{pin}_p{n}")
         r = yield d, ctx.where(d)
-        if r.get("m0", 0.0) >= GLITCH * ctx.vdd:
+        if r.get("m0", 0.0) >= ctx.vnoise:
             raise CharError(f"{srch.what}: the evaluate state starts with OUT at {r['m0']:.3f} V")
         m = r["m"]
-        srch.result(passes(kind, m, ctx.vdd), margin(kind, m, ctx.vdd))
+        srch.result(passes(kind, m, ctx.vdd, ctx.vnoise), margin(kind, m, ctx.vdd, ctx.vnoise))
         n += 1
     return {"value": srch.value(), "probes": n, "bracket": [srch.a, srch.b]}
+
+
+# ------------------------------------------------------------------ clock pulse widths and period
+
+PULSE_LEVEL = 0.9          # OUT (evaluate) and every DYN (precharge) must reach this fraction of VDD
+PULSE_RANGE = (0.005, 4.0)  # ns, where a minimum pulse width must lie
+PERIOD_RANGE = (0.01, 8.0)  # ns, where a minimum period must lie
+PULSE_RES = 0.002           # ns: the widest final bracket of a pulse or period search (its figures are
+                            # judged 5 % apart, not to the constraint searches' 0.78 ps)
+PULSE_GUARD = 0.02          # each pulse figure is its bracket's passing end plus 2 %: at the bound itself
+                            # a node sits at its level, where another bench's time steps decide the side
+TMAX_PULSE = "5p"           # largest time step of a pulse deck
+SETTLE_PULSE = 0.6          # ns simulated after the last CLK edge of a pulse deck
+PULSES = ("mpw_high", "mpw_low", "min_period")
+
+
+def clock_wave(v0: float, vdd: float, crossings, slew: float) -> str:
+    """PWL of a clock starting at level v0 that crosses VDD/2 at each given time (ns, alternately away
+    from v0 and back), each edge a linear ramp of 20-80 % time slew; where two crossings lie closer than
+    a whole ramp the wave turns at their midpoint without reaching the rail (a pulse narrower than its
+    edges, as a slow clock's narrowest pulse is)."""
+    T = ramp(slew)
+    rail = (v0, vdd - v0)
+    pts = [(0.0, v0)]
+    if crossings[0] - T / 2 <= 0:
+        raise CharError("the first clock edge starts before t = 0")
+    pts.append((crossings[0] - T / 2, v0))
+    for k, c in enumerate(crossings):
+        toward = rail[(k + 1) % 2]            # the level this edge heads for
+        sign = 1.0 if toward > rail[k % 2] else -1.0
+        nxt = crossings[k + 1] if k + 1 < len(crossings) else None
+        if nxt is not None and nxt <= c:
+            raise CharError("clock crossings must rise strictly")
+        if nxt is None or nxt - c >= T:
+            pts.append((c + T / 2, toward))
+            if nxt is not None:
+                pts.append((nxt - T / 2, toward))
+        else:
+            m = (c + nxt) / 2
+            pts.append((m, vdd / 2 + sign * vdd * (m - c) / T))
+    return "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")"
+
+
+def _dyn(ctx) -> list:
+    return [d.lower() for d in NL.internal_nets(ctx.spec)["DYN"]]
+
+
+def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None) -> spice.Deck:
+    """One column, CLK at slew index i, OUT at the largest load of the tables.
+    mpw_high: leg 0 on from the start (a settled precharge), CLK high for w (50 % to 50 %); m = OUT's
+    peak from CLK's rise on.  mpw_low: every leg on from a settled evaluation (DYN low, OUT high), CLK
+    low for w; y<k> = the peak of dynamic node k from CLK's fall to its next rise's 50 % point.
+    min_period: a 50 % duty clock of period w, three evaluations: every leg on, then leg 0 alone, then
+    none; the data change a quarter period after each CLK fall (as the block's falling-edge launch flops
+    give them); o1, o2 = OUT's peaks in the first two evaluations (to the next rise), o3 = OUT at the end
+    of the third (CLK's fall), d<c>_<k> = the peak of dynamic node k in precharge c (c = 1, 2)."""
+    s = ctx.spec.slews_ns[i]
+    T = ramp(s)
+    V = ctx.vdd
+    v = f"{V:g}"
+    load = ctx.spec.loads_pf[-1]
+    t1 = 0.2 + T / 2
+    body, meas = [], []
+    dyn = _dyn(ctx)
+    if kind == "mpw_high":
+        tstop = t1 + w + T / 2 + SETTLE_PULSE
+        body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1, t1 + w], s), "A0": v, "B0": v}, load))
+        body.append(f".measure tran m max v(d_out) from={t1:.6g}n to={tstop:.6g}n")
+        meas.append("m")
+    elif kind == "mpw_low":
+        tstop = t1 + w + T / 2 + 0.05
+        drive = {p: v for p in ctx.data}
+        drive["CLK"] = clock_wave(V, V, [t1, t1 + w], s)
+        body.append(ctx.dut("d", drive, load))
+        body.append(".nodeset v(d_out)=" + v + " " + " ".join(f"v(xd.{d})=0" for d in dyn))
+        body.append(".measure tran m0 find v(d_out) at=0")
+        meas.append("m0")
+        for k, d in enumerate(dyn):
+            body.append(f".measure tran y{k} max v(xd.{d}) from={t1:.6g}n to={t1 + w:.6g}n")
+            meas.append(f"y{k}")
+    elif kind == "min_period":
+        P = w
+        rises = [t1 + k * P for k in range(3)]
+        falls = [r + P / 2 for r in rises]
+        cross = [x for pair in zip(rises, falls) for x in pair]
+        tstop = falls[-1] + T / 2 + SETTLE_PULSE
+        sd = min(ctx.mid_slew, 0.6 * P / 4)       # a data edge fits in a quarter period
+        drive = {"CLK": clock_wave(0.0, V, cross, s)}
+        for p in ctx.data:
+            leg0 = p[1:] == "0"
+            drive[p] = pwl(V, V, [(falls[1 if leg0 else 0] + P / 4, sd)])
+        body.append(ctx.dut("d", drive, load))
+        for c in range(2):
+            body.append(f".measure tran o{c + 1} max v(d_out) from={rises[c]:.6g}n to={rises[c + 1]:.6g}n")
+            meas.append(f"o{c + 1}")
+        # the third evaluation reads OUT where the block's latch closes: OUT may still be falling from the
+        # second one when it starts (a slow precharge edge, not a false evaluation)
+        body.append(f".measure tran o3 find v(d_out) at={falls[2]:.6g}n")
+        meas.append("o3")
+        for c in range(2):
+            for k, d in enumerate(dyn):
+                body.append(f".measure tran d{c + 1}_{k} max v(xd.{d}) from={falls[c]:.6g}n "
+                            f"to={rises[c + 1]:.6g}n")
+                meas.append(f"d{c + 1}_{k}")
+    elif kind in ("ref_high", "ref_low"):
+        # the search's starting guess: the same start with one CLK edge and no second, the time from its
+        # 50 % point to OUT (ref_high) or the last dynamic node (ref_low) at PULSE_LEVEL * VDD
+        lvl = PULSE_LEVEL * V
+        tstop = t1 + 4.0
+        if kind == "ref_high":
+            body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1], s), "A0": v, "B0": v}, load))
+            body.append(f".measure tran t0 when v(d_out)={lvl:g} rise=1")
+            meas.append("t0")
+        else:
+            drive = {p: v for p in ctx.data}
+            drive["CLK"] = clock_wave(V, V, [t1], s)
+            body.append(ctx.dut("d", drive, load))
+            body.append(".nodeset v(d_out)=" + v + " " + " ".join(f"v(xd.{d})=0" for d in dyn))
+            for k, d in enumerate(dyn):
+                body.append(f".measure tran t{k} when v(xd.{d})={lvl:g} rise=1")
+                meas.append(f"t{k}")
+        body.append(f".measure tran tclk when v(d_clk)={V / 2:g} cross=1")
+        meas.append("tclk")
+    else:
+        raise ValueError(f"unknown pulse kind {kind}")
+    body.append(f".tran 1p {tstop:.6g}n 0 {TMAX_PULSE}")
+    return ctx.deck(name or f"{kind}_s{i}", "\n".join(body), meas)
+
+
+def _ref_time(r: dict) -> float:
+    """ns from the reference run's CLK edge to its last node at the level."""
+    return max(v for k, v in r.items() if re.fullmatch(r"t\d+", k)) * 1e9 - r["tclk"] * 1e9
+
+
+def _pulse_guess(kind: str, t: float) -> tuple:
+    """(guess, first step) of a pulse search from its reference time t (ns): OUT goes on rising for a
+    while after CLK falls, so the high pulse lies near 0.8 t (0.76-0.80 measured on the 32-leg column at
+    slow); the low pulse near t itself, the period (t: 2.2 times the larger pulse width) likewise."""
+    g = 0.8 * t if kind == "mpw_high" else t
+    return g, 0.05 * g
+
+
+def pulse_margins(kind: str, r: dict, vdd: float, vnoise: float) -> list:
+    """Each criterion of a pulse probe as a margin in V (>= 0: met): OUT or DYN at least PULSE_LEVEL *
+    VDD where it must rise, OUT under vnoise where it must stay low."""
+    lvl = PULSE_LEVEL * vdd
+    if kind == "mpw_high":
+        return [r["m"] - lvl]
+    if kind == "mpw_low":
+        return [r[k] - lvl for k in sorted(r) if re.fullmatch(r"y\d+", k)]
+    if kind == "min_period":
+        return ([r["o1"] - lvl, r["o2"] - lvl, vnoise - r["o3"]]
+                + [r[k] - lvl for k in sorted(r) if re.fullmatch(r"d\d_\d+", k)])
+    raise ValueError(kind)
+
+
+def pulse_passes(kind: str, r: dict, vdd: float, vnoise: float) -> bool:
+    return min(pulse_margins(kind, r, vdd, vnoise)) >= 0
+
+
+def _pulse_job(ctx, kind: str, i: int, guess: float, step: float):
+    """A generator: the probes of one pulse-width or period search; returns its record."""
+    rng = PERIOD_RANGE if kind == "min_period" else PULSE_RANGE
+    srch = BoundSearch(f"{ctx.corner} {ctx.spec.name} {kind} CLK slew {ctx.spec.slews_ns[i]}", guess, step,
+                       rng, PULSE_RES)
+    n = 0
+    while srch.probe() is not None:
+        x = srch.probe()
+        d = _pulse_deck(ctx, kind, i, x, name=f"{kind}_s{i}_p{n}")
+        r = yield d, ctx.where(d)
+        if kind == "mpw_low" and r["m0"] < ctx.vdd - ctx.vnoise:
+            raise CharError(f"{srch.what}: the evaluate state starts with OUT at {r['m0']:.3f} V")
+        g = min(pulse_margins(kind, r, ctx.vdd, ctx.vnoise))
+        srch.result(g >= 0, g)
+        n += 1
+    return {"value": srch.value() * (1 + PULSE_GUARD), "probes": n, "bracket": [srch.a, srch.b]}
 
 
 def _one(ctx, deck):
@@ -584,10 +777,14 @@ def _one(ctx, deck):
 
 # ------------------------------------------------------------------------------------------- driver
 
-METHOD = {"range_ns": list(RANGE), "resolution_ns": RES, "max_probes": MAX_PROBES, "glitch": GLITCH,
+METHOD = {"range_ns": list(RANGE), "resolution_ns": RES, "max_probes": MAX_PROBES, "glitch": "spec vout_noise",
           "pushout": PUSHOUT, "search": "bracket, false position (Illinois), bisection on stall",
           "steps_ns": STEP, "hold_from": "settled evaluation (DC, CLK high)", "tmax": TMAX,
-          "tmax_probe": TMAX_PROBE, "edge_window_ns": EDGE_WINDOW, "settle_ns": SETTLE}
+          "tmax_probe": TMAX_PROBE, "edge_window_ns": EDGE_WINDOW, "settle_ns": SETTLE,
+          "pulse": {"level": PULSE_LEVEL, "range_ns": list(PULSE_RANGE), "period_range_ns": list(PERIOD_RANGE),
+                    "settle_ns": SETTLE_PULSE, "load": "largest", "resolution_ns": PULSE_RES,
+                    "guard": PULSE_GUARD, "tmax": TMAX_PULSE,
+                    "period": "50 % duty, three evaluations, slowest CLK slew"}}
 
 
 def spec_record(spec) -> dict:
@@ -644,6 +841,23 @@ def _jobs_for(ctx) -> list:
             return _search_job(ctx, kd, i, p, g, step, ref)
         return J(key + ("search", kd, p, i), start, deps, cost)
 
+    # clock pulse widths at every CLK slew, each from the time its one-edge reference run takes to reach
+    # the level; then the shortest period from twice the larger pulse width
+    for kd in ("mpw_high", "mpw_low"):
+        for i in range(n_s):
+            ref = f"ref_{kd[4:]}"
+            jobs.append(J(key + ("pulseref", kd, i),
+                          lambda d=_pulse_deck(ctx, ref, i, 0.0, name=f"{ref}_s{i}"): _one(ctx, d), (), cost))
+            jobs.append(J(key + ("pulse", kd, i),
+                          lambda r, kd=kd, i=i: _pulse_job(ctx, kd, i, *_pulse_guess(kd, _ref_time(r))),
+                          (key + ("pulseref", kd, i),), cost))
+    # the period at the slowest CLK slew only, where it is longest (a test shows the fastest slew's is
+    # shorter): one figure for every slew
+    last = n_s - 1
+    jobs.append(J(key + ("pulse", "min_period", last),
+                  lambda h, lo: _pulse_job(ctx, "min_period", last,
+                                           *_pulse_guess("min_period", 2.2 * max(h["value"], lo["value"]))),
+                  (key + ("pulse", "mpw_high", last), key + ("pulse", "mpw_low", last)), cost))
     A, B = f"A{far}", f"B{far}"
     for kd in KINDS:
         # leg 0's A pin at the middle slew first, from nothing; leg 0's other searches from that figure
@@ -698,7 +912,8 @@ def characterize_library(specs, corners, run_root, jobs: int = 2, netlists: dict
             part = {}
             for k, (d, sec) in stats.items():
                 if k[:2] == (ctx.corner, ctx.spec.name):
-                    g = "constraints" if k[2] in ("search", "ref") else k[2]
+                    g = "constraints" if k[2] in ("search", "ref") else "clock pulses" if k[2] == "pulse" \
+                        else k[2]
                     nd, ns = part.get(g, (0, 0.0))
                     part[g] = (nd + d, ns + sec)
             log(f"char: {ctx.spec.name} {ctx.corner}: " + ", ".join(
@@ -755,7 +970,7 @@ def _collect(ctx, vals) -> dict:
     dc = {}
     for k, st in enumerate(_DC_STATES):
         o = lr[f"k{k}_o"]
-        if (st == "eval_on" and o < 0.9 * V) or (st != "eval_on" and o > 0.1 * V):
+        if (st == "eval_on" and o < V - ctx.vnoise) or (st != "eval_on" and o > ctx.vnoise):
             raise CharError(f"{c} {spec.name}: DC state {st} has OUT at {o:.3f} V")
         dc[st] = (lr[f"k{k}_d"], lr[f"k{k}_s"])
     ch = {"cell": spec.name, "corner": c, "model": S.CORNERS[c][0], "vdd": V, "temp": ctx.temp,
@@ -780,7 +995,7 @@ def _collect(ctx, vals) -> dict:
         for k, row in rows.items():
             ch[k].append(row)
         r = vals[key + ("clock", i)]
-        if r["n_pk"] >= GLITCH * V:
+        if r["n_pk"] >= ctx.vnoise:
             raise CharError(f"{c} {spec.name}: OUT rose to {r['n_pk']:.3f} V with every leg off")
         ch["clk_rise_power"].append(_energy(r, "n", "1", w1, V, 0.0, dc["eval_off"]))
         ch["clk_fall_power"].append(_energy(r, "n", "2", w2, V, 0.0, dc["precharge"]))
@@ -791,13 +1006,18 @@ def _collect(ctx, vals) -> dict:
         pr = vals[key + ("pincap", k)]
         for p in pins:
             t = f"c{p.lower()}"
-            if pr[f"{t}_pk"] >= GLITCH * V:
+            if pr[f"{t}_pk"] >= ctx.vnoise:
                 raise CharError(f"{c} {spec.name}: OUT moved while measuring the capacitance of {p}")
             caps[p] = [-pr[f"{t}_qr"] / V * 1e12, pr[f"{t}_qf"] / V * 1e12]
     ch["pin_cap"] = caps
     ch["leakage"] = {st: dc[st][0] * V * 1e12 for st in LEAK_STATES}
     ch["leakage_when"] = leak_when(spec)
     ch["cell_leakage"] = sum(ch["leakage"].values()) / len(LEAK_STATES)
+    ch["mpw_high"] = [vals[key + ("pulse", "mpw_high", i)]["value"] for i in range(n_s)]
+    ch["mpw_low"] = [vals[key + ("pulse", "mpw_low", i)]["value"] for i in range(n_s)]
+    ch["min_period"] = vals[key + ("pulse", "min_period", n_s - 1)]["value"]
+    ch["min_period_slew"] = spec.slews_ns[-1]
+    ch["pulse_probes"] = sum(v["probes"] for k, v in vals.items() if k[:3] == key + ("pulse",))
     ch["constraint_data_slew"] = ctx.mid_slew
     ch["constraint_load"] = ctx.mid_load
     ch["constraint_resolution"] = RES

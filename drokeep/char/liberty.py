@@ -100,11 +100,28 @@ def _header(chs, specs, corner: str) -> list:
          f"{kinds[0] if len(kinds) == 1 else 'mixed (' + ', '.join(kinds) + ')'} netlist.",
          " Generated file: edit drokeep/char, not this text.",
          " Units and thresholds as sg13g2_stdcell; internal energy = VDD*(Q_VDD+Q_VSS)/2 - C*VDD^2/2.",
-         " CLK->OUT: leg 0 on.  Leakage states: precharge, evaluate with every leg off, evaluate with OUT high,",
+         " CLK->OUT, leg 0 on: a rising_edge arc (OUT rises as CLK rises: evaluate) and a falling_edge arc",
+         " (OUT falls as CLK falls: precharge), so a flow times OUT as data the clock launches (doc/liberty.md).",
+         " Leakage states: precharge, evaluate with every leg off, evaluate with OUT high,",
          " named by CLK and OUT as the kit names a flop's by Q (a `when` over every leg stalls OpenSTA's",
          " power analysis); pin CLK's internal power: its edges while OUT stays low.",
-         " Constraints, data slew by CLK slew, OUT at the middle load: setup rise: clk-to-out delay at most",
-         " 10 % over a datum 0.8 ns early; setup fall and hold: OUT under 10 % of VDD.",
+         " Constraints, data slew by CLK slew, OUT at the middle load.  Setup rise (a rising datum, its partner",
+         f" high): the clk-to-out delay at most {_n(arcs.PUSHOUT * 100)} % over that of a datum "
+         f"{_n(arcs.RANGE[1])} ns early (push-out).  Setup fall",
+         " (a falling datum) and hold (a datum rising after CLK falls): OUT's peak stays under the cell's",
+         " output noise limit vout_noise (listed below; a false evaluation).",
+         " CLK pulse widths (min_pulse_width: rise_constraint = high, fall_constraint = low; by CLK slew, OUT at",
+         f" the largest load): high: the shortest evaluate phase in which leg 0 alone brings OUT to "
+         f"{_n(arcs.PULSE_LEVEL * 100)} % of VDD;",
+         f" low: the shortest precharge, every leg on, in which every dynamic node regains "
+         f"{_n(arcs.PULSE_LEVEL * 100)} % of VDD.",
+         " min_period: the shortest period of a 50 % duty clock at the slowest CLK slew (the longest) over",
+         " three evaluations (every leg on, leg 0 alone, none; data changing a quarter period after CLK",
+         f" falls) in which OUT reaches {_n(arcs.PULSE_LEVEL * 100)} % of VDD in the first two, every dynamic "
+         "node regains it in each",
+         " precharge, and OUT ends the third under vout_noise.  Each is a bracketed search "
+         f"{_n(arcs.PULSE_RES * 1000)} ps wide, its passing end",
+         f" plus {_n(arcs.PULSE_GUARD * 100)} %.",
          " How each constraint bound was made: setup and hold are simulated on representative legs only,",
          " the legs nearest and farthest from the footer and head of each dynamic node and one middle leg;",
          " each probed leg's A and B pins are searched at every CLK slew, and every A<i> of the cell takes,",
@@ -113,7 +130,8 @@ def _header(chs, specs, corner: str) -> list:
     for sp, ch in zip(specs, chs):
         reps = arcs.representatives(sp)
         L.append(f"   {sp.name}: " + ", ".join(f"{k} ({v})" for k, v in reps.items())
-                 + f"; data slew {_n(ch['constraint_data_slew'])} ns, load {_n(ch['constraint_load'])} pF")
+                 + f"; data slew {_n(ch['constraint_data_slew'])} ns, load {_n(ch['constraint_load'])} pF; "
+                 f"vout_noise {_n(sp.vout_noise)} V")
     L += [" Search per figure (one transient per probe): from a guess (leg 0's first figure from 0, its",
           " others from that one, the other legs from leg 0's final bracket, in an upper half from that",
           " half's nearest leg's), steps out to a pass and a fail, then false position (Illinois) on a",
@@ -185,6 +203,10 @@ def render_library(chs, specs, corner: str) -> str:
             a("    variable_1 : input_transition_time;")
             a(f"    index_1 ({_list(slews)});")
             a("  }")
+            a(f"  lu_table_template (dk_mpw_{ns}) {{")
+            a("    variable_1 : related_pin_transition;")
+            a(f"    index_1 ({_list(slews)});")
+            a("  }")
             a(f"  lu_table_template (dk_constraint_1x{ns}) {{")
             a("    variable_1 : constrained_pin_transition;")
             a("    variable_2 : related_pin_transition;")
@@ -234,13 +256,17 @@ def _cell(ch: dict, spec) -> list:
     a('      related_power_pin : "VDD";')
     a('      related_ground_pin : "VSS";')
     a(f"      max_capacitance : {_n(loads[-1])};")
-    a("      timing () {")
-    a('        related_pin : "CLK";')
-    a("        timing_sense : positive_unate;")
-    a("        timing_type : combinational;")
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        L += _table(k, f"dk_delay_{ns}x{nl}", slews, loads, ch[k], "        ")
-    a("      }")
+    # CLK->OUT as a clocked output (doc/liberty.md): OUT rises on CLK's rising edge (evaluate) and falls
+    # on its falling edge (precharge), so a flow times OUT as data launched by the clock, not as a clock
+    for ttype, ks in (("rising_edge", ("cell_rise", "rise_transition")),
+                      ("falling_edge", ("cell_fall", "fall_transition"))):
+        a("      timing () {")
+        a('        related_pin : "CLK";')
+        a("        timing_sense : non_unate;")
+        a(f"        timing_type : {ttype};")
+        for k in ks:
+            L += _table(k, f"dk_delay_{ns}x{nl}", slews, loads, ch[k], "        ")
+        a("      }")
     a("      internal_power () {")
     a('        related_pin : "CLK";')
     a('        related_pg_pin : "VDD";')
@@ -259,6 +285,13 @@ def _cell(ch: dict, spec) -> list:
     a(f"      rise_capacitance : {_n(cr)};")
     a(f"      fall_capacitance : {_n(cf)};")
     a(f"      max_transition : {_n(slews[-1])};")
+    a(f"      min_period : {_n(ch['min_period'])};")
+    a("      timing () {")
+    a('        related_pin : "CLK";')
+    a("        timing_type : min_pulse_width;")
+    L += _table("rise_constraint", f"dk_mpw_{ns}", slews, None, ch["mpw_high"], "        ")
+    L += _table("fall_constraint", f"dk_mpw_{ns}", slews, None, ch["mpw_low"], "        ")
+    a("      }")
     a("      internal_power () {")
     a(f'        when : "{arcs.CLK_POWER_WHEN}";')
     a('        related_pg_pin : "VDD";')
@@ -498,7 +531,7 @@ def figures(lib: Group) -> dict:
                 put(key, "leakage", float(v))
             elif k in _CAP_ATTRS:
                 put(key, "cap", float(v))
-            elif k == "max_transition":
+            elif k in ("max_transition", "min_period"):
                 put(key, "time", float(v))
             elif k == "area":
                 put(key, "area", float(v))
@@ -661,6 +694,23 @@ def check_text(text: str, specs, corner: str) -> list:
     return bad
 
 
+# how OpenSTA's report_lib_cell lists the CLK->OUT arcs (a register's clock-to-output, each edge) and
+# the CLK pulse width check
+STA_OUT_ARCS = (("Reg Clk to Q", "^ -> ^"), ("Reg Clk to Q", "v -> v"))
+STA_WIDTH = "width"
+# the CLK->OUT arcs on pin OUT: timing_type -> its tables
+OUT_ARCS = {"rising_edge": ("cell_rise", "rise_transition"), "falling_edge": ("cell_fall", "fall_transition")}
+
+
+ARC_OF = {k: tt for tt, ks in OUT_ARCS.items() for k in ks}
+
+
+def clk_to_out(lib: Group, cell: str, kind: str) -> tuple:
+    """(index_1, index_2, rows) of one CLK->OUT table (cell_rise, rise_transition, cell_fall,
+    fall_transition), from the arc that holds it."""
+    return lookup(lib, cell, "OUT", "CLK", ARC_OF[kind], kind)
+
+
 def _check_cell(lib: Group, spec) -> list:
     bad = []
     cells = lib.find("cell", spec.name)
@@ -694,15 +744,17 @@ def _check_cell(lib: Group, spec) -> list:
         if p == "OUT":
             if pg.get("direction") != "output":
                 bad.append("OUT is not an output")
-            tims = pg.find("timing")
-            if len(tims) != 1 or tims[0].get("related_pin") != "CLK" or \
-                    tims[0].get("timing_type") != "combinational" or \
-                    tims[0].get("timing_sense") != "positive_unate":
-                bad.append("OUT needs one CLK combinational positive_unate arc")
+            tims = {t.get("timing_type"): t for t in pg.find("timing") if t.get("related_pin") == "CLK"}
+            if len(pg.find("timing")) != 2 or set(tims) != set(OUT_ARCS):
+                bad.append("OUT needs two CLK arcs: rising_edge (evaluate) and falling_edge (precharge)")
+                continue
+            if any(sorted(g.kind for g in tims[tt].groups) != sorted(ks) for tt, ks in OUT_ARCS.items()):
+                bad.append("OUT: " + ", ".join(f"{tt} holds {sorted(g.kind for g in tims[tt].groups)}"
+                                               for tt in OUT_ARCS) + f", not {OUT_ARCS}")
                 continue
             for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 try:
-                    x1, x2, rows = table(tims[0].one(k))
+                    x1, x2, rows = table(tims[ARC_OF[k]].one(k))
                 except LibertyError as e:
                     bad.append(f"OUT {k}: {e}")
                     continue
@@ -731,6 +783,21 @@ def _check_cell(lib: Group, spec) -> list:
         if p == "CLK":
             if pg.get("clock") != "true":
                 bad.append("CLK is not a clock pin")
+            rng("delay", float(pg.get("min_period", "nan")), "CLK min_period")
+            mpw = [t for t in pg.find("timing") if t.get("timing_type") == "min_pulse_width"]
+            if len(mpw) != 1 or mpw[0].get("related_pin") != "CLK":
+                bad.append("CLK needs one min_pulse_width timing group related to CLK")
+                continue
+            for k in ("rise_constraint", "fall_constraint"):
+                try:
+                    x1, x2, rows = table(mpw[0].one(k))
+                except LibertyError as e:
+                    bad.append(f"CLK min_pulse_width {k}: {e}")
+                    continue
+                if x1 != list(spec.slews_ns) or x2 is not None:
+                    bad.append(f"CLK min_pulse_width {k}: index {x1} is not the spec's slews")
+                for v in rows[0]:
+                    rng("delay", v, f"CLK min_pulse_width {k}")
             continue
         tims = {(t.get("related_pin"), t.get("timing_type")): t for t in pg.find("timing")}
         for tt, kinds in (("setup_rising", ("rise_constraint", "fall_constraint")),
@@ -789,9 +856,12 @@ def sta_check(path, cells: dict) -> tuple:
             if got is None:
                 bad.append(f"report_lib_cell lists no cell {cell}")
                 continue
-            if ("CLK", "OUT", "combinational", "^ -> ^") not in got or \
-                    ("CLK", "OUT", "combinational", "v -> v") not in got:
-                bad.append(f"{cell}: report_lib_cell lists no CLK -> OUT arc (rise and fall)")
+            for role, e in STA_OUT_ARCS:
+                if ("CLK", "OUT", role, e) not in got:
+                    bad.append(f"{cell}: report_lib_cell lists no CLK -> OUT {role} arc ({e})")
+            for e in ("^ -> v", "v -> ^"):
+                if ("CLK", "CLK", STA_WIDTH, e) not in got:
+                    bad.append(f"{cell}: report_lib_cell lists no CLK pulse width check ({e})")
             for dp in data_pins:
                 for role, edges in (("setup", ("^ -> ^", "^ -> v")), ("hold", ("v -> ^",))):
                     for e in edges:
@@ -817,7 +887,7 @@ def _sta_arcs(log: str) -> dict:
         if m:
             frm, to, role = m.group(1), m.group(2), None
             continue
-        m = re.match(r"^  ([a-z_ ]+?)\s*$", ln)
+        m = re.match(r"^  ([A-Za-z_ ]+?)\s*$", ln)
         if m and frm is not None and not re.match(r"^  [v^]", ln):
             role = m.group(1).strip()
             continue

@@ -57,8 +57,14 @@ test`).
 
 Every column on its Magic-extracted netlist, at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V
 125 C), in one pool of ngspice runs (one thread each; the results do not depend on the worker count).
-CLK->OUT rise (evaluate) and fall (precharge), transitions and internal energy over the spec's slews x
-loads with leg 0 on; pin capacitance of every pin; leakage in three states named by CLK and OUT.
+CLK->OUT as a clocked output, a `rising_edge` arc (evaluate) and a `falling_edge` arc (precharge), with
+transitions and internal energy over the spec's slews x loads with leg 0 on (`doc/liberty.md` says why
+not one combinational arc); pin capacitance of every pin; leakage in three states named by CLK and OUT;
+pin CLK's `min_pulse_width` (high: leg 0 alone brings OUT to 90 % of VDD; low: every dynamic node
+regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over three
+evaluations at the slowest CLK slew), OUT at the largest load. Setup rise is the push-out of clk-to-out
+(10 %); setup fall and hold keep OUT's peak under the column spec's output noise limit `vout_noise`
+(0.12 V), the figure the keeper sizing uses.
 Setup and hold at every CLK slew on representative legs only: the legs nearest and farthest from the
 footer and head of each dynamic node and one middle leg (3 legs on a one-node column, 5 on the 32-leg
 one); each A pin takes the worst over the probed A pins, each B pin over the B pins, as the Liberty
