@@ -21,7 +21,59 @@ TOL_PS = 0.5          # clk-to-out and precharge, ps
 TOL_CAP = 0.03        # capacitances, relative
 TOL_E = 0.02          # energies, relative
 TOL_E_ABS = 0.2       # fJ (the clock-only VDD energy is near zero)
+APART_PS = 3          # two figures a bench could confuse lie more than this many TOL_PS apart
+APART_CAP = 2         # ... and two capacitances more than this many TOL_CAP apart
+TOL_TALLY_FF = 1e-6   # fF: the wiring figures against the netlist's C elements summed here (rounding only)
+TOL_AREA = 1e-3       # um2: the area against the prBoundary or the template (rounding only)
 CORNERS = ("typ", "slow")
+
+
+# The gates of this file, one function each (tests/test_gate_limits.py tries each just inside and just
+# past its limits).  `bench` is the hand bench's figure: a relative limit is a fraction of it.
+
+def same_ps(x: float, bench: float) -> bool:
+    """A time (ps) equals the bench's within 0.5 ps, whatever its size."""
+    return abs(x - bench) <= TOL_PS
+
+
+def apart_ps(x: float, y: float) -> bool:
+    """Two times (ps) lie more than 3 x 0.5 ps apart: a bench that confused them would be caught."""
+    return abs(x - y) > APART_PS * TOL_PS
+
+
+def same_cap(x: float, bench: float) -> bool:
+    """A capacitance equals the bench's within 3 % of the bench's."""
+    return abs(x - bench) <= TOL_CAP * abs(bench)
+
+
+def apart_cap(x: float, bench: float) -> bool:
+    """Two capacitances lie more than 2 x 3 % of the bench's apart."""
+    return abs(x - bench) > APART_CAP * TOL_CAP * abs(bench)
+
+
+def same_energy(x: float, bench: float) -> bool:
+    """An energy (fJ) equals the bench's within 2 % of the bench's."""
+    return abs(x - bench) <= TOL_E * abs(bench)
+
+
+def same_energy_near_zero(x: float, bench: float) -> bool:
+    """An energy near zero (fJ: the clock-only VDD energy) equals the bench's within 0.2 fJ."""
+    return abs(x - bench) <= TOL_E_ABS
+
+
+def same_energy_or_near_zero(x: float, bench: float) -> bool:
+    """An energy (fJ) equals the bench's within 2 % of the bench's or 0.2 fJ, whichever is larger."""
+    return abs(x - bench) <= max(TOL_E * abs(bench), TOL_E_ABS)
+
+
+def same_tally(x: float, mine: float) -> bool:
+    """A wiring capacitance (fF) equals the one summed here from the netlist within 1e-6 fF."""
+    return abs(x - mine) <= TOL_TALLY_FF
+
+
+def same_area(x: float, want: float) -> bool:
+    """An area (um2) equals the drawn one within 0.001 um2."""
+    return abs(x - want) <= TOL_AREA
 
 
 def _dut_file(text: str) -> str:
@@ -62,16 +114,16 @@ def test_clk_to_out_of_every_leg_equals_a_hand_bench(fig, c2o, corner):
     got = fig[f"clk_to_out_{corner}_per_leg"]
     assert sorted(got) == [0, 1, 2, 3], "every leg of a 4-leg column is measured"
     for i in range(4):
-        assert got[i] == pytest.approx(b[i], abs=TOL_PS), f"leg {i} at {corner}"
+        assert same_ps(got[i], b[i]), f"leg {i} at {corner}: {got[i]} ps, bench {b[i]} ps"
     # the worst leg: the largest of the legs and the leg it belongs to
     assert fig[f"clk_to_out_{corner}_ps"] == max(got.values())
     assert got[fig[f"clk_to_out_{corner}_leg"]] == max(got.values())
-    assert fig[f"clk_to_out_{corner}_ps"] == pytest.approx(max(b.values()), abs=TOL_PS)
+    assert same_ps(fig[f"clk_to_out_{corner}_ps"], max(b.values()))
     # a swapped edge (CLK fall to OUT fall) lies further away than the tolerance
-    assert abs(c2o[corner]["f0"] * 1e12 - b[0]) > 3 * TOL_PS
+    assert apart_ps(c2o[corner]["f0"] * 1e12, b[0])
     # the corners are not confused
     other = "slow" if corner == "typ" else "typ"
-    assert abs(fig[f"clk_to_out_{other}_ps"] - fig[f"clk_to_out_{corner}_ps"]) > 3 * TOL_PS
+    assert apart_ps(fig[f"clk_to_out_{other}_ps"], fig[f"clk_to_out_{corner}_ps"])
 
 
 def test_the_worst_leg_is_the_largest_and_the_lowest_leg_on_a_tie():
@@ -108,11 +160,11 @@ def test_precharge_time_equals_a_hand_bench(fig, dut):
     b = hand("bench_precharge.sp", "slow", dut, ("t90", "t50", "tdis", "dynlo"))
     assert b["dynlo"] < 0.1, "DYN discharged in the evaluate before"
     t90 = b["t90"] * 1e12
-    assert fig["precharge_slow_ps"] == pytest.approx(t90, abs=TOL_PS)
+    assert same_ps(fig["precharge_slow_ps"], t90), (fig["precharge_slow_ps"], t90)
     assert fig["precharge_slow_per_node"] == {"DYN": fig["precharge_slow_ps"]}
     # the 50 % point and DYN's fall (a swapped sense) lie further away than the tolerance
-    assert abs(b["t50"] * 1e12 - t90) > 3 * TOL_PS
-    assert abs(b["tdis"] * 1e12 - t90) > 3 * TOL_PS
+    assert apart_ps(b["t50"] * 1e12, t90)
+    assert apart_ps(b["tdis"] * 1e12, t90)
 
 
 # ------------------------------------------------------------------------------- DYN capacitance
@@ -148,12 +200,12 @@ def test_dyn_capacitance_and_its_gate_part_equal_a_small_signal_bench(fig, dut):
     b = hand("bench_dyncap.sp", "typ", dut, ("cdyn", "cgate"), _inverter(dut.text))
     c = fig["dyn_cap_typ"]["DYN"]
     assert b["cdyn"] > 0 and b["cgate"] > 0
-    assert c["total_ff"] == pytest.approx(b["cdyn"] * 1e15, rel=TOL_CAP)
-    assert c["gate_ff"] == pytest.approx(b["cgate"] * 1e15, rel=TOL_CAP)
+    assert same_cap(c["total_ff"], b["cdyn"] * 1e15), (c["total_ff"], b["cdyn"] * 1e15)
+    assert same_cap(c["gate_ff"], b["cgate"] * 1e15), (c["gate_ff"], b["cgate"] * 1e15)
     assert c["device_ff"] == pytest.approx(c["total_ff"] - c["wiring_ff"], abs=1e-9)
     assert c["junction_ff"] == pytest.approx(c["device_ff"] - c["gate_ff"], abs=1e-9)
     # the gate part is not the total (the two measurements are not swapped)
-    assert abs(b["cgate"] - b["cdyn"]) > 2 * TOL_CAP * b["cdyn"]
+    assert apart_cap(b["cgate"] * 1e15, b["cdyn"] * 1e15)
 
 
 def _tally(text, node="DYN"):
@@ -179,11 +231,11 @@ def _tally(text, node="DYN"):
 def test_the_wiring_breakdown_equals_the_netlists_own_c_elements(fig, dut):
     g, i, n = _tally(dut.text)
     c = fig["dyn_cap_typ"]["DYN"]
-    assert c["ground_ff"] == pytest.approx(g, abs=1e-6)
-    assert c["inputs_ff"] == pytest.approx(i, abs=1e-6)
-    assert c["neighbours_ff"] == pytest.approx(n, abs=1e-6)
-    assert c["wiring_ff"] == pytest.approx(g + i + n, abs=1e-6)
-    assert sum(c["neighbours"].values()) == pytest.approx(n, abs=1e-6)
+    assert same_tally(c["ground_ff"], g), (c["ground_ff"], g)
+    assert same_tally(c["inputs_ff"], i), (c["inputs_ff"], i)
+    assert same_tally(c["neighbours_ff"], n), (c["neighbours_ff"], n)
+    assert same_tally(c["wiring_ff"], g + i + n), (c["wiring_ff"], g + i + n)
+    assert same_tally(sum(c["neighbours"].values()), n)
 
 
 def test_the_wiring_groups_of_known_c_elements(spec):
@@ -232,9 +284,9 @@ def test_energy_per_cycle_equals_a_hand_bench(fig, dut):
     vdd = S.CORNERS["typ"][1]
     assert b["o1hi"] > 0.9 * vdd and b["o1lo"] < 0.1 * vdd, "OUT switched in the measured cycle"
     e1, e2, ec = (-b[k] * vdd * 1e15 for k in ("q1", "q2", "qc2"))
-    assert fig["energy_switch_typ_fj"] == pytest.approx(e1, rel=TOL_E)
-    assert fig["energy_clock_typ_fj"] == pytest.approx(e2, abs=TOL_E_ABS)
-    assert fig["energy_clk_input_typ_fj"] == pytest.approx(ec, rel=TOL_E, abs=TOL_E_ABS)
+    assert same_energy(fig["energy_switch_typ_fj"], e1), (fig["energy_switch_typ_fj"], e1)
+    assert same_energy_near_zero(fig["energy_clock_typ_fj"], e2), (fig["energy_clock_typ_fj"], e2)
+    assert same_energy_or_near_zero(fig["energy_clk_input_typ_fj"], ec), (fig["energy_clk_input_typ_fj"], ec)
     # the load's C VDD^2 is in it: the switching cycle draws at least that
     assert e1 > 8e-15 * vdd ** 2 * 1e15
 
@@ -254,7 +306,7 @@ def test_area_is_the_columns_prboundary_or_the_template(spec, fig):
     else:
         want = T.WIDTH * T.rows_of(spec.legs, spec.halves) * T.ROW_H
         assert "template" in fig["area_source"]
-    assert fig["area_um2"] == pytest.approx(want, abs=1e-3)
+    assert same_area(fig["area_um2"], want), (fig["area_um2"], want)
 
 
 def test_the_area_reads_the_prboundary_layer_only(spec, tmp_path):
@@ -354,18 +406,18 @@ def test_the_32_leg_columns_clk_to_out_and_precharge_equal_a_hand_bench(spec32, 
     pins2 = " ".join(["vdd"] * 2 * n)
     b = hand("bench_col32.sp", corner, dut32, ("r1", "lo0", "lo1", "p0", "p1"),
              {"LEG": leg, "PINS1": pins1, "PINS2": pins2})
-    assert fig32[f"clk_to_out_{corner}_ps"] == pytest.approx(b["r1"] * 1e12, abs=TOL_PS)
+    assert same_ps(fig32[f"clk_to_out_{corner}_ps"], b["r1"] * 1e12)
     assert fig32[f"clk_to_out_{corner}_ps"] == max(fig32[f"clk_to_out_{corner}_per_leg"].values())
     if corner == "slow":
         vdd = S.CORNERS[corner][1]
         assert b["lo0"] < 0.1 * vdd and b["lo1"] < 0.1 * vdd, "both nodes discharged in the evaluate before"
         pre = {"DYN0": b["p0"] * 1e12, "DYN1": b["p1"] * 1e12}
         for k, v in pre.items():
-            assert fig32["precharge_slow_per_node"][k] == pytest.approx(v, abs=TOL_PS), k
-        assert fig32["precharge_slow_ps"] == pytest.approx(max(pre.values()), abs=TOL_PS)
+            assert same_ps(fig32["precharge_slow_per_node"][k], v), k
+        assert same_ps(fig32["precharge_slow_ps"], max(pre.values()))
     # the corners are not confused
     other = "slow" if corner == "typ" else "typ"
-    assert abs(fig32[f"clk_to_out_{other}_ps"] - b["r1"] * 1e12) > 3 * TOL_PS
+    assert apart_ps(fig32[f"clk_to_out_{other}_ps"], b["r1"] * 1e12)
 
 
 # ------------------------------------------------------------------ the other one-node columns
@@ -397,11 +449,11 @@ def test_each_one_node_columns_clk_to_out_and_precharge_equal_a_hand_bench(col1,
     pins2 = " ".join(["vdd"] * 2 * n)
     b = hand("bench_col1node.sp", corner, d, ("r1", "lo", "p"),
              {"CELL": sp.name, "LEGS": n, "LEG": leg, "PINS1": pins1, "PINS2": pins2}, tag=f"_{sp.name}")
-    assert f[f"clk_to_out_{corner}_ps"] == pytest.approx(b["r1"] * 1e12, abs=TOL_PS)
+    assert same_ps(f[f"clk_to_out_{corner}_ps"], b["r1"] * 1e12)
     assert f[f"clk_to_out_{corner}_ps"] == max(f[f"clk_to_out_{corner}_per_leg"].values())
     if corner == "slow":
         vdd = S.CORNERS[corner][1]
         assert b["lo"] < 0.1 * vdd, "the node discharged in the evaluate before"
-        assert f["precharge_slow_ps"] == pytest.approx(b["p"] * 1e12, abs=TOL_PS)
+        assert same_ps(f["precharge_slow_ps"], b["p"] * 1e12)
     other = "slow" if corner == "typ" else "typ"
-    assert abs(f[f"clk_to_out_{other}_ps"] - b["r1"] * 1e12) > 3 * TOL_PS
+    assert apart_ps(f[f"clk_to_out_{other}_ps"], b["r1"] * 1e12)

@@ -15,7 +15,19 @@ from function_util import REPO, build_root
 
 CORNERS = list(S.CORNERS)
 VERILOG = REPO / "verilog" / "drokeep.v"
+VEC_REL = 0.05       # the vector run's clk-to-out against the Liberty's middle entry: 5 % ...
+VEC_ABS = 0.002      # ... or 2 ps (ns), whichever is larger
 
+
+def agrees_with_liberty(x_ns: float, lib_ns: float) -> bool:
+    """The vector run's clk-to-out lies within 5 % or 2 ps (whichever is larger) of the Liberty's."""
+    return abs(x_ns - lib_ns) <= max(VEC_REL * abs(lib_ns), VEC_ABS)
+
+
+def icarus_sample_after_edge_ns() -> float:
+    """How long after each CLK edge Icarus reads OUT (as ngspice does): a model whose CLK->OUT delay
+    is longer reads the old value there, and the comparison with ngspice fails."""
+    return V.PERIOD_NS / 2 - V.SAMPLE_BEFORE_NS
 
 
 @pytest.fixture(scope="module", params=range(len(S.COLUMNS)), ids=[c.split("_")[0] for c in S.COLUMNS])
@@ -122,7 +134,7 @@ def test_clk_to_out_for_one_leg_on_is_reported_and_agrees_with_the_liberty(runs,
         want = float(t.mid())
         # leg 0 follows the precharge vector, in which leg 0 was already on: the state the Liberty bench starts from
         x = got["leg0"]
-        assert abs(x - want) <= max(0.05 * want, 0.002), f"{corner} {key}: vectors {x:.4f} ns, Liberty {want:.4f} ns"
+        assert agrees_with_liberty(x, want), f"{corner} {key}: vectors {x:.4f} ns, Liberty {want:.4f} ns"
 
 
 # --------------------------------------------------------------------------------- the gates' limits
