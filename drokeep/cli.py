@@ -20,6 +20,7 @@ and `views` write the committed files (lib/, lef/, verilog/, doc/), and only whe
 import argparse
 import importlib
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -261,39 +262,159 @@ def verdicts(specs, out: Path) -> list[str]:
     return lines
 
 
-def figure_table(spec, fig: dict, worst) -> list[str]:
-    """A short table of one column: the datasheet's index figures at both corners."""
-    a = fig["area"]
-    ty, sl = fig["typ"], fig["slow"]
-    ps = lambda x: f"{x * 1000:.1f} ps"                        # noqa: E731
-    fj = lambda f: f"{(f['energy_rise'] + f['energy_fall']) * 1000:.2f} fJ"    # noqa: E731
+# ------------------------------------------------------------------------- make's closing summary
 
-    def cons(kind):
-        w = worst(fig, kind)
-        return "-" if w is None else f"{ps(w[0])} ({w[1]}, {'rising' if w[2] == 'rise' else 'falling'} data, {w[3]})"
+FIGURE_HEAD = ("figure", "typ", "slow", "unit")
+PERF_DOC = REPO / "doc" / "performance.md"
+# the bench's targets in doc/performance.md: (its row, our row, the corner column it goes in, unit)
+BENCH_ROWS = (("clk-to-out typ (worst leg)", "bench clk-to-out, worst leg", "typ", "ps"),
+              ("clk-to-out slow (worst leg)", "bench clk-to-out, worst leg", "slow", "ps"),
+              ("precharge slow (CLK fall to DYN 90 %)", "bench precharge, CLK fall to DYN 90 %", "slow", "ps"),
+              ("area", "bench area", "typ", "um2"))
 
-    rows = [("area", f"{a['area_um2']:.2f} um2 ({a['width_um']:g} x {a['height_um']:g} um, {a['rows']} rows)"),
-            ("clk-to-out (evaluate)", f"typ {ps(ty['cell_rise'])}   slow {ps(sl['cell_rise'])}"),
-            ("OUT fall (CLK fall)", f"typ {ps(ty['cell_fall'])}   slow {ps(sl['cell_fall'])}"),
-            ("energy per cycle", f"typ {fj(ty)}   slow {fj(sl)}"),
-            ("leakage", f"typ {ty['cell_leakage']:.1f} pW   slow {sl['cell_leakage']:.1f} pW"),
-            ("worst setup", cons("setup")),
-            ("worst hold", cons("hold"))]
-    head = f"{spec.name}: {spec.legs} legs, {spec.halves} dynamic node{'s' if spec.halves > 1 else ''} ({spec.source})"
-    return [head] + [f"  {k:<22} {v}" for k, v in rows]
+
+def _clk_limits(lib, name: str) -> dict:
+    """min_period and the min_pulse_width tables (CLK high: rise_constraint, CLK low: fall_constraint;
+    their middle entries) of pin CLK, in ns, where the Liberty holds them ({} where it does not)."""
+    from .views import verilog as VV
+    sc = VV.time_scale(lib)
+    clk = VV.cell(lib, name).one("pin", "CLK")
+    out = {}
+    if clk.get("min_period") is not None:
+        out["min_period"] = float(clk.attr("min_period")) * sc
+    for t in clk.sub("timing"):
+        if t.get("timing_type") == "min_pulse_width":
+            for kind, key in (("rise_constraint", "mpw_high"), ("fall_constraint", "mpw_low")):
+                for g in t.sub(kind):
+                    out[key] = float(VV.table(lib, g).mid()) * sc
+    return out
+
+
+def _pin_caps(lib, spec) -> dict:
+    """Pin capacitance (pF): CLK's, and the largest of the A pins and of the B pins."""
+    from .views import verilog as VV
+    from . import netlist
+    if lib.cplx("capacitive_load_unit") not in (["1", "pf"], ["1", "pF"]):
+        raise StepError(f"{lib.args}: capacitive_load_unit {lib.cplx('capacitive_load_unit')} is not 1 pf")
+    c = VV.cell(lib, spec.name)
+    cap = lambda p: float(c.one("pin", p).attr("capacitance"))        # noqa: E731
+    pins = netlist.column_pins(spec)
+    return {"CLK": cap("CLK"), **{k: max(cap(p) for p in pins if p[0] == k) for k in "AB"}}
+
+
+def bench_targets(spec, doc_text: str) -> list:
+    """(row, corner, measured, target or None, verdict, unit) of the bench's figures that may have a
+    target, numbers as printed, from the column's section of doc/performance.md (none when the bench has
+    not written one)."""
+    from .char import bench as B
+    sec = B.read_sections(doc_text).get(spec.name)
+    if sec is None:
+        return []
+    cells = {}
+    for ln in sec.splitlines():
+        m = re.match(r"^\|\s*(.*?)\s*\|\s*(.*?)\s*\|\s*(.*?)\s*\|\s*(.*?)\s*\|$", ln)
+        if m:
+            cells[m.group(1)] = m.groups()[1:]
+    out = []
+    for theirs, ours, corner, unit in BENCH_ROWS:
+        if theirs not in cells:
+            continue
+        measured, target, verdict = cells[theirs]
+        num = lambda s: re.match(r"[-+]?[0-9.]+", s).group()           # noqa: E731  (as the page prints it)
+        out.append((ours, corner, num(measured), None if target == "-" else num(target), verdict, unit))
+    return out
+
+
+def figure_rows(spec, lib_dir=None, perf_doc=None) -> list:
+    """The summary's rows of one column: (figure, typ, slow, unit), from the committed Liberty (the
+    datasheet's readings: the middle entry of each table) and the bench's section of doc/performance.md."""
+    datasheet = _module("drokeep.views.datasheet")
+    from . import netlist
+    from . import spec as S
+    try:
+        fig = datasheet.index_figures(spec, lib_dir)
+    except FileNotFoundError as e:
+        raise StepError(str(e))
+    from .views import verilog as VV
+    corners = list(S.CORNERS)
+    libs = {c: VV.load_liberty(Path(lib_dir or REPO / "lib") / f"{S.LIB_NAME[c]}.lib") for c in corners}
+    caps = {c: _pin_caps(libs[c], spec) for c in corners}
+    lims = {c: _clk_limits(libs[c], spec.name) for c in corners}
+    ps = lambda ns: f"{ns * 1000:.1f}"                                  # noqa: E731
+    fj = lambda pj: f"{pj * 1000:.2f}"                                   # noqa: E731
+    ff = lambda pf: f"{pf * 1000:.2f}"                                   # noqa: E731
+
+    def both(fn):
+        return [fn(c) for c in corners]
+
+    def worst(c, kind):
+        got = [fig[c][f"{kind}_{d}"] + (d,) for d in ("rise", "fall") if f"{kind}_{d}" in fig[c]]
+        if not got:
+            return "-"
+        v, pins, _edge, _all, d = max(got, key=lambda g: g[0])
+        return f"{ps(v)} ({pins}, {'rising' if d == 'rise' else 'falling'} data)"
+
+    rows = [("clk-to-out rise (CLK rise, evaluate)", *both(lambda c: ps(fig[c]["cell_rise"])), "ps"),
+            ("clk-to-out fall (CLK fall, precharge)", *both(lambda c: ps(fig[c]["cell_fall"])), "ps"),
+            ("OUT rise transition", *both(lambda c: ps(fig[c]["rise_transition"])), "ps"),
+            ("OUT fall transition", *both(lambda c: ps(fig[c]["fall_transition"])), "ps"),
+            ("internal energy, evaluate edge", *both(lambda c: fj(fig[c]["energy_rise"])), "fJ"),
+            ("internal energy, precharge edge", *both(lambda c: fj(fig[c]["energy_fall"])), "fJ"),
+            ("internal energy per cycle, CLK only", *both(lambda c: fj(fig[c]["clk_energy_rise"]
+                                                                      + fig[c]["clk_energy_fall"])), "fJ"),
+            ("leakage (mean of the states)", *both(lambda c: f"{fig[c]['cell_leakage']:.1f}"), "pW"),
+            ("worst setup", *both(lambda c: worst(c, "setup")), "ps"),
+            ("worst hold", *both(lambda c: worst(c, "hold")), "ps"),
+            ("CLK capacitance", *both(lambda c: ff(caps[c]["CLK"])), "fF")]
+    for k in "AB":
+        label = datasheet.pin_label([p for p in netlist.column_pins(spec) if p[0] == k])
+        rows.append((f"{k} pin capacitance, largest of {label}", *both(lambda c: ff(caps[c][k])), "fF"))
+    for key, name in (("min_period", "min period (CLK)"), ("mpw_high", "min pulse width, CLK high"),
+                      ("mpw_low", "min pulse width, CLK low")):
+        if any(key in lims[c] for c in corners):
+            rows.append((name, *both(lambda c: ps(lims[c][key]) if key in lims[c] else "-"), "ps"))
+    rows.append(("area", *both(lambda c: f"{fig['area']['area_um2']:.2f}"), "um2"))
+    doc = Path(perf_doc) if perf_doc else PERF_DOC
+    if doc.is_file():
+        got = {}
+        for name, corner, measured, target, verdict, unit in bench_targets(spec, doc.read_text()):
+            text = measured + (f" (target {target}, {verdict})" if target is not None else " (no target)")
+            got.setdefault((name, unit), {})[corner] = text
+        for (name, unit), by in got.items():
+            rows.append((name, *[by.get(c, "-") for c in corners], unit))
+    return rows
+
+
+def table_lines(rows, head=FIGURE_HEAD) -> list:
+    """Rows as an aligned table, columns two spaces apart (a cell holds single spaces only)."""
+    rows = [tuple(head)] + [tuple(r) for r in rows]
+    w = [max(len(r[k]) for r in rows) for k in range(len(head))]
+    return ["  " + "  ".join(x.ljust(w[k]) for k, x in enumerate(r)).rstrip() for r in rows]
+
+
+def summary_lines(specs, lib_dir=None, perf_doc=None) -> list:
+    """make's closing summary: per column a line naming it and where its figures come from, its table."""
+    from . import spec as S
+    libs = " and ".join(f"{S.LIB_NAME[c]}.lib" for c in S.CORNERS)
+    doc = Path(perf_doc) if perf_doc else PERF_DOC
+    out = []
+    for sp in specs:
+        rows = figure_rows(sp, lib_dir, perf_doc)
+        nodes = f"{sp.halves} dynamic node{'s' if sp.halves > 1 else ''}"
+        cond = (f"CLK slew {sp.slews_ns[len(sp.slews_ns) // 2] * 1000:g} ps, "
+                f"OUT load {sp.loads_pf[len(sp.loads_pf) // 2] * 1000:g} fF")
+        out.append(f"{sp.name}: {sp.legs} legs, {nodes} ({Path(sp.source).name})")
+        out.append(f"  from {libs}, the middle table entries ({cond}); bench rows from {doc.name}")
+        out += table_lines(rows)
+        out.append("")
+    return out
 
 
 def do_figures(specs, out: Path, a) -> int:
-    """A short table per column (the datasheets' figures, from the committed Liberty), then the
-    sign-off verdicts the steps left."""
-    datasheet = _module("drokeep.views.datasheet")
-    for sp in specs:
-        try:
-            fig = datasheet.index_figures(sp)
-        except FileNotFoundError as e:
-            raise StepError(str(e))
-        for ln in figure_table(sp, fig, datasheet.worst):
-            _say(ln)
+    """One table per column (figure, typ, slow, unit) from the committed Liberty and the bench's
+    doc/performance.md, then the sign-off verdicts the steps left."""
+    for ln in summary_lines(specs):
+        _say(ln)
     for ln in verdicts(specs, out):
         _say(f"  {ln}")
     return 0

@@ -28,9 +28,19 @@ What is built now, template v2 (`drokeep/template.py`):
 On a fresh machine of the project's kind (Debian 13 with the EDA tools and the kit, see below):
 
     make          # builds the library's columns, signs them off, benches and characterizes them,
-                  # gives every one every view, routes the block, prints a short table per column
+                  # gives every one every view, routes the block, ends with a table per column
     make test     # every check: builds and characterizes what the tests need, runs pytest, and
                   # ends with the wall time of each step and of each test file
+
+`make` ends with `python -m drokeep figures`: for each column a line naming it and where the figures
+come from, then a table `figure | typ | slow | unit` (columns two spaces apart): clk-to-out rise (CLK
+rise, evaluate) and fall (CLK fall, precharge), OUT rise and fall transitions, internal energy of the
+evaluate and the precharge edge and of a clock-only cycle, leakage, the worst setup and hold with their
+pins and data edge, the capacitance of CLK and the largest of the A and of the B pins, min period and
+min pulse width of CLK high and low where the Liberty holds them, and the area: each the committed
+Liberty's middle table entry (ps, fJ, pW, fF, um2); then the bench's figures with a target from
+`doc/performance.md` (clk-to-out of the worst leg, precharge, area) as `measured (target T, met)` or
+`not met`; then the DRC, LVS and XOR verdicts the build left.
 
 Both create the Python venvs with the pinned packages first (`make setup`). `make help` lists the
 steps, each its own target: `build abut drc lvs pex vectors bench char lib views block xor figures`.
@@ -38,7 +48,8 @@ They run in parallel where they do not share a run folder; `JOBS=N` caps the cor
 `COLUMNS` names the library's columns (default `col4_conv col8_conv col16_conv col20_conv col32_conv`,
 files `specs/<column>.yaml`). `char` characterizes every column at both corners in one ngspice pool and
 regenerates the Liberty under `build/lib`; `lib` renders the committed `lib/` from the same runs.
-CI (`.ci/run`) installs the Debian packages it needs, then runs `make test` with an empty HOME on every
+CI (`.ci/run`) installs the Debian packages it needs, checks every tool the build uses (`.ci/tools`, see
+"What comes from where"), then runs `make test` with an empty HOME on every
 core `nproc` gives (`DROKEEP_JOBS=N` caps it), prints each step's wall time and `UNMET.md`, the list of
 figures not yet met. Test files run side by side (pytest-xdist, one file per worker; the files whose
 fixtures are made per column, `SPLIT_BY_COLUMN` in `tests/conftest.py`, one column per worker), so
@@ -86,15 +97,28 @@ and on top of every column in every legal orientation, with kit cells on both si
 Python packages, pinned in the Makefile and installed into `.venv` from PyPI: gdstk 1.0.2, klayout
 0.30.12 (the `klayout.db` module), NumPy, PyYAML, pytest, pytest-xdist (runs test files side by side).
 
-Taken from the machine, not installed by the project (on PATH, or as named):
-- KLayout (the `klayout` program the kit's run_drc.py / run_lvs.py call; they run with `$PYTHON_EXE`
-  when set, else the venv's Python),
-- Magic and Netgen (extraction with Magic, C only, flattened),
-- ngspice (one thread per run, the kit's `.spiceinit` copied beside each deck),
-- OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` (ihp-sg13g2 platform), OpenSTA (`sta`), Yosys,
-- Icarus Verilog (`iverilog`, the Verilog model against the simulated vectors),
-- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (or the folder `$DROKEEP_KIT` names): models,
-  DRC/LVS decks, Magic and Netgen set-up, sg13g2_stdcell.
+Taken from the machine, not installed by the project (on PATH, or as named). `.ci/run` checks each
+before the build with `.ci/tools`: a program missing from PATH that Debian 13 packages is installed
+with apt-get (the package is named below); anything else missing stops it at once with one line naming
+what is missing and where it looked, exit 1 (`.ci/tools --check` only checks, never installs):
+- KLayout (`klayout`, Debian package `klayout`): the program the kit's run_drc.py / run_lvs.py call;
+  they run with `$PYTHON_EXE` when it names a program, which must then import `klayout.db`, else with
+  the venv's Python (klayout pinned above),
+- Magic (`magic`, not packaged by Debian 13) and Netgen (`netgen`, Debian package `netgen-lvs`):
+  extraction with Magic, C only, flattened,
+- ngspice (`ngspice`, Debian package `ngspice`): one thread per run, the kit's `.spiceinit` copied
+  beside each deck,
+- OpenROAD (`openroad`, not packaged by Debian 13) and OpenROAD-flow-scripts in `$FLOW_HOME` (its
+  `Makefile` and `platforms/ihp-sg13g2/config.mk`; not packaged), OpenSTA (`sta`, Debian package
+  `opensta`), Yosys (`yosys`, Debian package `yosys`),
+- Icarus Verilog (`iverilog` and `vvp`, Debian package `iverilog`): the Verilog model against the
+  simulated vectors,
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (or the folder `$DROKEEP_KIT` names; not packaged):
+  models, DRC/LVS decks, Magic and Netgen set-up, sg13g2_stdcell; checked for the files
+  `drokeep/kit.py` names,
+- `make` (Debian package `make`) and `python3` (Debian package `python3`, make setup's venv), and the
+  Python for `.kpex`: `$KPEX_PY` (default `/usr/bin/python3`), 3.12 or newer with `venv` (Debian
+  packages `python3`, `python3-venv`).
 
 Extraction: both extractors the requirement names. Magic (C only, flattened) gives the netlist the
 Liberty and the bench run on (the upper bound of the parasitics); klayout-pex 2.5D (pinned 0.6.12, in a
