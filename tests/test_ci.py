@@ -457,6 +457,20 @@ def test_the_clk_limit_rows_are_printed_where_the_liberty_holds_them_and_left_ou
         assert not set(CLK_LIMIT_ROWS) & set(rows)
 
 
+def test_a_target_not_met_on_the_page_is_printed_not_met(tmp_path):
+    perf = (REPO / "doc" / "performance.md").read_text()
+    row = re.search(r"^\| clk-to-out typ \(worst leg\) \| ([0-9.]+) ps (.*?) \| ([0-9.]+) ps \| met \|$", perf, re.M)
+    assert row, "no clk-to-out typ row with a met target on the page"
+    under = f"{float(row.group(1)) - 1:g}"
+    doc = tmp_path / "performance.md"
+    doc.write_text(perf.replace(row.group(0), row.group(0).replace(f"| {row.group(3)} ps | met |",
+                                                                   f"| {under} ps | not met |"), 1))
+    text = "\n".join(cli.summary_lines(S.load_library(), perf_doc=doc))
+    libs = {c: (REPO / "lib" / f"{S.LIB_NAME[c]}.lib").read_text() for c in S.CORNERS}
+    check_summary(text, libs, doc.read_text())
+    assert f"(target {under}, not met)" in text
+
+
 def test_a_column_the_bench_has_not_written_gets_no_bench_rows(tmp_path):
     doc = tmp_path / "performance.md"
     perf = (REPO / "doc" / "performance.md").read_text()

@@ -462,10 +462,14 @@ def _parse(data):
     return S.parse(data, "case.yaml")
 
 
+# the longest gate each device's geometry holds (um), as the template draws it
+L_MAX = {"leg": 0.13, "foot": 0.40, "pre": 0.15, "keep": 0.50, "inv_p": 0.30, "inv_n": 0.30, "nand_p": 0.30,
+         "nand_n": 0.30}
+
+
 def test_the_spec_limits_are_the_kits_and_the_templates():
     assert R.r("Gat.a") == GAT_A
-    assert T.L_MAX == {"leg": 0.13, "foot": 0.40, "pre": 0.15, "keep": 0.50, "inv_p": 0.30, "inv_n": 0.30,
-                       "nand_p": 0.30, "nand_n": 0.30}
+    assert T.L_MAX == L_MAX
 
 
 def _set_l(data, dev, l, both=True):
@@ -481,7 +485,7 @@ def _length_cases():
     out = []
     for col, devs in (("col4_conv", ("foot", "pre", "keep", "inv_p", "inv_n")), ("col32_conv", ("nand_p", "nand_n"))):
         for d in devs:
-            lo, hi = GAT_A, T.L_MAX[d]
+            lo, hi = GAT_A, L_MAX[d]
             out += [(col, d, "min: at Gat.a", lo, None),
                     (col, d, "min: one step inside", round(lo + L_STEP, 6), None) if lo + L_STEP <= hi + 1e-9 else None,
                     (col, d, "min: one step past", round(lo - L_STEP, 6), "under Gat.a"),
@@ -511,7 +515,7 @@ def test_a_device_length_a_relative_step_off_its_limit_is_refused_by_the_grid_ei
     """A gate length is a grid quantity: a relative step of 1e-6 either side of a limit is off the
     manufacturing grid and refused on the same field (no length lies strictly between two grid steps);
     a rounding error of the float (under 1 pm) is no step and passes."""
-    lim = GAT_A if end == "min" else T.L_MAX[dev]
+    lim = GAT_A if end == "min" else L_MAX[dev]
     for l in (lim * (1 - REL_STEP), lim * (1 + REL_STEP)):
         with pytest.raises(S.SpecError) as e:
             _parse(_set_l(_spec_data(), dev, l))
