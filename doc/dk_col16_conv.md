@@ -33,8 +33,8 @@ The layout from its GDS (112 x 1386 pixels of 0.03 um, VSS rail at the bottom): 
 | OUT rise transition (20-80 %) | 48.9 ps | 77.3 ps |
 | OUT fall transition (20-80 %) | 102.5 ps | 166.2 ps |
 | setup, rising data to CLK rise (largest over A/B) | -27.7 ps (B0..B15) | -40.9 ps (B0..B15) |
-| setup, falling data to CLK rise (largest over A/B) | -165.5 ps (B0..B15) | -237.1 ps (B0..B15) |
-| hold, rising data after CLK fall (largest over A/B) | -102.5 ps (A0..A15) | -159.2 ps (A0..A15) |
+| setup, falling data to CLK rise (largest over A/B) | -165.5 ps (B0..B15) | -238.0 ps (B0..B15) |
+| hold, rising data after CLK fall (largest over A/B) | -102.5 ps (A0..A15) | -161.2 ps (A0..A15) |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 

@@ -33,8 +33,8 @@ The layout from its GDS (112 x 1638 pixels of 0.03 um, VSS rail at the bottom): 
 | OUT rise transition (20-80 %) | 53.4 ps | 84.7 ps |
 | OUT fall transition (20-80 %) | 108.8 ps | 176.1 ps |
 | setup, rising data to CLK rise (largest over A/B) | -32.6 ps (B0..B19) | -45.4 ps (B0..B19) |
-| setup, falling data to CLK rise (largest over A/B) | -183.5 ps (B0..B19) | -267.1 ps (B0..B19) |
-| hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -181.3 ps (A0..A19) |
+| setup, falling data to CLK rise (largest over A/B) | -183.5 ps (B0..B19) | -268.1 ps (B0..B19) |
+| hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -184.1 ps (A0..A19) |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 

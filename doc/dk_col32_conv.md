@@ -33,8 +33,8 @@ The layout from its GDS (112 x 2772 pixels of 0.03 um, VSS rail at the bottom): 
 | OUT rise transition (20-80 %) | 62.5 ps | 97.4 ps |
 | OUT fall transition (20-80 %) | 143.3 ps | 233.7 ps |
 | setup, rising data to CLK rise (largest over A/B) | -29.9 ps (B0..B31) | -43.7 ps (B0..B31) |
-| setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -245.7 ps (B0..B31) |
-| hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -173.5 ps (A0..A31) |
+| setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -246.9 ps (B0..B31) |
+| hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -176.0 ps (A0..A31) |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 

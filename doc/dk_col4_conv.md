@@ -33,8 +33,8 @@ The layout from its GDS (112 x 630 pixels of 0.03 um, VSS rail at the bottom): N
 | OUT rise transition (20-80 %) | 34.8 ps | 54.0 ps |
 | OUT fall transition (20-80 %) | 84.1 ps | 139.0 ps |
 | setup, rising data to CLK rise (largest over A/B) | -7.5 ps (B0..B3) | -18.4 ps (B0..B3) |
-| setup, falling data to CLK rise (largest over A/B) | -106.3 ps (B0..B3) | -142.7 ps (B0..B3) |
-| hold, rising data after CLK fall (largest over A/B) | -62.9 ps (A0..A3) | -89.3 ps (A0..A3) |
+| setup, falling data to CLK rise (largest over A/B) | -106.3 ps (B0..B3) | -143.4 ps (B0..B3) |
+| hold, rising data after CLK fall (largest over A/B) | -62.9 ps (A0..A3) | -90.7 ps (A0..A3) |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 

@@ -33,8 +33,8 @@ The layout from its GDS (112 x 882 pixels of 0.03 um, VSS rail at the bottom): N
 | OUT rise transition (20-80 %) | 39.5 ps | 62.0 ps |
 | OUT fall transition (20-80 %) | 89.8 ps | 147.3 ps |
 | setup, rising data to CLK rise (largest over A/B) | -16.5 ps (B0..B7) | -28.4 ps (B0..B7) |
-| setup, falling data to CLK rise (largest over A/B) | -127.5 ps (B0..B7) | -175.5 ps (B0..B7) |
-| hold, rising data after CLK fall (largest over A/B) | -76.4 ps (A0..A7) | -113.0 ps (A0..A7) |
+| setup, falling data to CLK rise (largest over A/B) | -127.5 ps (B0..B7) | -176.4 ps (B0..B7) |
+| hold, rising data after CLK fall (largest over A/B) | -76.4 ps (A0..A7) | -114.7 ps (A0..A7) |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
