@@ -1,0 +1,473 @@
+"""The independent benches of every Liberty entry type (tests/test_lib_benches.py): their decks
+(tests/benches/lib_table_*.sp, written by hand), how they are filled and run, what they give, and a
+small Liberty reader of their own (not drokeep.char.liberty's), which also says where each group lies
+in the text so that a test can damage one table of a copy.
+
+A deck's `*@each NAME` ... `*@end` lines enclose a block written once per item of the list NAME (one
+column copy each); {{KEY}} is filled from the item, then from the deck's own values.  Each bench runs
+in a fresh folder under build/libbench/ with the kit's .spiceinit (one thread) beside it.
+
+What a bench gives is one dict per column and corner (bench()): figures in the Liberty's units (ns,
+pF, pJ, pW) by entry, and for each constraint the probes it ran and the bracket they make.
+"""
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import yaml
+
+from drokeep import kit
+from drokeep.char import spice as SP
+from char_util import BENCHES, build_root, corner_subs, pins
+
+SETUP_REF = 0.8        # ns: the reference datum of a setup rise probe arrives this long before CLK
+PUSHOUT = 0.10         # a setup rise probe passes when its clk-to-out is at most 10 % over the reference's
+DLT = 0.0015           # ns: a constraint is probed this far past (must pass) and before (must fail) its value
+# the constraint kinds: the timing group and table holding each, the deck block that probes it
+CKINDS = {"setup_rise": ("setup_rising", "rise_constraint", "RISE"),
+          "setup_fall": ("setup_rising", "fall_constraint", "FALL"),
+          "hold_rise": ("hold_falling", "rise_constraint", "HOLD")}
+TMAX = {"arcs": "5p", "pincap": "20p", "constraints": "10p"}   # largest time step of each deck
+
+
+# ------------------------------------------------------------------------------------- decks
+
+def expand(text: str, subs: dict, blocks: dict) -> str:
+    """The deck with each `*@each NAME` block written once per item of blocks[NAME] and every {{KEY}}
+    filled (the item's keys first, then subs); a placeholder left over is an error."""
+    out, block, name = [], None, None
+    for ln in text.splitlines():
+        m = re.match(r"\*@each\s+(\w+)\s*$", ln)
+        if m:
+            assert block is None, f"nested *@each {m.group(1)}"
+            block, name = [], m.group(1)
+            continue
+        if ln.strip() == "*@end":
+            assert block is not None, "*@end without *@each"
+            for item in blocks.get(name, []):
+                for b in block:
+                    for k, v in item.items():
+                        b = b.replace("{{" + k + "}}", str(v))
+                    out.append(b)
+            block = None
+            continue
+        (out if block is None else block).append(ln)
+    assert block is None, f"*@each {name} without *@end"
+    text = "\n".join(out) + "\n"
+    for k, v in subs.items():
+        text = text.replace("{{" + k + "}}", str(v))
+    left = sorted(set(re.findall(r"\{\{(\w+)\}\}", text)))
+    assert not left, f"placeholders left: {left}"
+    return text
+
+
+def run_deck(name: str, subs: dict, blocks: dict, run_dir: Path, dut: str, measures) -> dict:
+    """Fill tests/benches/<name>, run it with ngspice in a fresh run_dir; its named results."""
+    text = expand((BENCHES / name).read_text(), subs, blocks)
+    d = Path(run_dir)
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    (d / ".spiceinit").write_text(kit.path("spiceinit").read_text().rstrip() + "\nset num_threads=1\n")
+    (d / "dut.spice").write_text(dut)
+    (d / name).write_text(text)
+    p = subprocess.run([kit.tool("ngspice"), "-b", name], cwd=d, env=kit.spice_env(),
+                       capture_output=True, text=True)
+    (d / "stdout.txt").write_text(p.stdout)
+    (d / "stderr.txt").write_text(p.stderr)
+    try:
+        return SP.parse_output(p.stdout, p.stderr, measures, p.returncode, where=str(d / name))
+    except SP.SpiceError as e:
+        raise AssertionError(str(e))
+
+
+def data_pins(dut: str, cell: str) -> list:
+    return [p for p in _subckt_order(dut, cell) if p[0] in "AB"]
+
+
+def _subckt_order(dut: str, cell: str) -> list:
+    joined = re.sub(r"\n\+", " ", dut)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", joined, re.M | re.I)
+    assert m, f"no .subckt {cell}"
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def dynamic_nodes(dut: str, cell: str) -> list:
+    """The column's dynamic nodes as the netlist names them (DYN, or DYN0 and DYN1)."""
+    joined = re.sub(r"\n\+", " ", dut)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", joined, re.M | re.S | re.I)
+    nodes = sorted(set(re.findall(r"(?<![\w#/.])(DYN\d*)(?![\w#/.])", m.group(0))))
+    assert nodes, f"{cell}: no DYN node in the netlist"
+    return nodes
+
+
+def partner(pin: str) -> str:
+    return ("B" if pin[0] == "A" else "A") + pin[1:]
+
+
+def vout_noise(spec) -> float:
+    """The column spec's output noise limit, read from its YAML here (not through drokeep.spec)."""
+    return float(yaml.safe_load(Path(spec.source).read_text())["vout_noise"])
+
+
+# ------------------------------------------------------------------------------------ benches
+
+def _tag(x) -> str:
+    return str(x).replace(".", "p").replace("-", "m")
+
+
+def arcs_bench(spec, corner, dut, where) -> dict:
+    """Every slew x load point of the CLK->OUT arc and pin CLK's edges at every CLK slew: raw results of
+    one deck per CLK slew."""
+    cell = spec.name
+    out = {}
+    for i, s in enumerate(spec.slews_ns):
+        points, meas = [], []
+        for j, c in enumerate(spec.loads_pf):
+            k = f"s{i}l{j}"
+            points.append({"K": k, "SLEW": s, "LOAD": c,
+                           "PINS": pins(dut, cell, {"CLK": f"clk_{k}", "A0": "on", "B0": "on", "OUT": f"out_{k}",
+                                                    "VDD": f"vdd_{k}", "VSS": f"vss_{k}"})})
+            meas += [f"{q}_{k}" for q in ("dr", "df", "tr", "tf", "qde", "qse", "qdp", "qsp")]
+        k = f"c{i}"
+        clock = {"K": k, "SLEW": s, "LOAD": spec.loads_pf[len(spec.loads_pf) // 2],
+                 "PINS": pins(dut, cell, {"CLK": f"clk_{k}", "OUT": f"out_{k}", "VDD": f"vdd_{k}", "VSS": f"vss_{k}"})}
+        meas += [f"{q}_{k}" for q in ("qcr", "qcf", "qde", "qse", "qdp", "qsp", "pk")]
+        subs = {**corner_subs(corner), "CELL": cell, "TMAX": TMAX["arcs"]}
+        out.update(run_deck("lib_table_arcs.sp", subs, {"POINT": points, "CLOCK": [clock]}, where / f"arcs_s{i}",
+                            dut, meas))
+    return out
+
+
+# the DC states: name -> (CLK, inputs at 1, OUT it must settle to)
+DC_STATES = {"PRE": (0, ("A0", "B0")[:0], 0), "EOFF": (1, (), 0), "EON": (1, ("A0", "B0"), 1),
+             "PREON": (0, ("A0", "B0"), 0)}
+LEAK_STATES = ("PRE", "EOFF", "EON")
+
+
+def dc_bench(spec, corner, dut, where) -> dict:
+    cell = spec.name
+    items, ns, meas = [], [], []
+    vdd = corner_subs(corner)["VDD"]
+    for st, (clk, on, out) in DC_STATES.items():
+        nodes = {"CLK": "on" if clk else "off", "OUT": f"out_{st}", "VDD": f"vdd_{st}", "VSS": f"vss_{st}"}
+        nodes.update({p: "on" for p in on})
+        items.append({"S": st, "PINS": pins(dut, cell, nodes)})
+        ns.append(f"v(out_{st})={vdd if out else 0}")
+        ns += [f"v(x_{st}.{d.lower()})={0 if out else vdd}" for d in dynamic_nodes(dut, cell)]
+        meas += [f"{q}_{st}" for q in ("id", "is", "o")]
+    subs = {**corner_subs(corner), "CELL": cell, "NODESET": " ".join(ns)}
+    return run_deck("lib_table_dc.sp", subs, {"STATE": items}, where / "dc", dut, meas)
+
+
+PINCAP_DECK = 16   # data pins (one column copy each) per capacitance deck: ngspice's set-up grows faster
+                   # than the copy count (64 copies of the 32-leg column in one deck: 40 s, in four: 28 s)
+
+
+def pincap_bench(spec, corner, dut, where) -> dict:
+    cell = spec.name
+    vdd = corner_subs(corner)["VDD"]
+    data = data_pins(dut, cell)
+    out = {}
+    for n in range(0, len(data), PINCAP_DECK):
+        items, meas, ns = [], [], []
+        for p in data[n:n + PINCAP_DECK]:
+            k = p.lower()
+            items.append({"K": k, "PINS": pins(dut, cell, {p: f"p_{k}", partner(p): "on", "CLK": "off",
+                                                           "OUT": f"out_{k}", "VDD": "vdd", "VSS": "vss"})})
+            meas += [f"qr_{k}", f"qf_{k}", f"pk_{k}"]
+            # precharged: OUT low, the dynamic nodes high (the DC point is unique; this only saves Newton
+            # iterations)
+            ns += [f"v(out_{k})=0"] + [f"v(x_{k}.{d.lower()})={vdd}" for d in dynamic_nodes(dut, cell)]
+        subs = {**corner_subs(corner), "CELL": cell, "TMAX": TMAX["pincap"], "NODESET": " ".join(ns),
+                "SLEW": spec.slews_ns[len(spec.slews_ns) // 2], "LOAD": spec.loads_pf[len(spec.loads_pf) // 2]}
+        out.update(run_deck("lib_table_pincap.sp", subs, {"PIN": items}, where / f"pincap{n // PINCAP_DECK}",
+                            dut, meas))
+    return out
+
+
+SETTLE = 0.8   # ns simulated after a constraint deck's last edge
+
+
+def constraints_bench(spec, corner, dut, where, probes) -> dict:
+    """probes: [(key, kind, pin, CLK slew index, offset x ns)]; kind 'ref' is a setup rise reference.
+    One deck per kind and CLK slew (a reference goes with its setup rise probes).  Raw results (d_K for
+    setup rise and its references, pk_K for the others, and o0_K for hold)."""
+    cell = spec.name
+    vdd = corner_subs(corner)["VDD"]
+    td = spec.slews_ns[len(spec.slews_ns) // 2] / 0.6        # the data ramp, 0-100 %
+    decks = {}
+    for key, kind, pin, i, x in probes:
+        blk = "RISE" if kind == "ref" else CKINDS[kind][2]
+        k = key
+        nodes = {"CLK": f"c_{k}", pin: f"d_{k}", partner(pin): "on", "OUT": f"o_{k}", "VDD": "vdd", "VSS": "vss"}
+        item = {"K": k, "SLEW": spec.slews_ns[i], "X": f"{x:.7g}", "PINS": pins(dut, cell, nodes)}
+        if blk == "HOLD":
+            item["NODESET"] = " ".join([f"v(o_{k})=0"] + [f"v(x_{k}.{d.lower()})={vdd}"
+                                                          for d in dynamic_nodes(dut, cell)])
+            meas = [f"pk_{k}", f"o0_{k}"]
+            edges = (0.0, x)          # data edge relative to tc (CLK's own ramp is added below)
+        elif blk == "FALL":
+            meas = [f"pk_{k}"]
+            edges = (0.0, -x)
+        else:
+            meas = [f"d_{k}"]
+            edges = (0.0, -x)
+        d = decks.setdefault((blk, i), {"items": [], "meas": [], "first": 0.0, "last": 0.0})
+        d["items"].append(item)
+        d["meas"] += meas
+        tr = spec.slews_ns[i] / 0.6
+        d["first"] = min(d["first"], -tr / 2, min(edges) - td / 2)
+        d["last"] = max(d["last"], tr / 2, max(edges) + td / 2)
+    out = {}
+    for (blk, i), d in sorted(decks.items()):
+        tc = 0.1 - d["first"]                      # the first ramp starts 0.1 ns after the DC point
+        subs = {**corner_subs(corner), "CELL": cell, "TMAX": TMAX["constraints"], "TC": f"{tc:.6g}",
+                "TSTOP": f"{tc + d['last'] + SETTLE:.6g}",
+                "DSLEW": spec.slews_ns[len(spec.slews_ns) // 2], "LOAD": spec.loads_pf[len(spec.loads_pf) // 2]}
+        blocks = {b: (d["items"] if b == blk else []) for b in ("RISE", "FALL", "HOLD")}
+        out.update(run_deck("lib_table_constraints.sp", subs, blocks, where / f"constraints_{blk.lower()}_s{i}",
+                            dut, d["meas"]))
+    return out
+
+
+# ----------------------------------------------------------------------------- Liberty reader
+
+class Group:
+    """One Liberty group: kind (args) { attrs; complex (...); groups }, and where it lies in the text
+    (start: its name, end: just past its closing brace)."""
+
+    def __init__(self, kind, args, start):
+        self.kind, self.args, self.start, self.end = kind, args, start, None
+        self.attrs, self.complex, self.groups = {}, {}, []
+
+    def sub(self, kind, arg=None) -> list:
+        return [g for g in self.groups if g.kind == kind and (arg is None or g.args[:1] == [arg])]
+
+    def __repr__(self):
+        return f"{self.kind}({', '.join(self.args)})"
+
+
+_TOKEN = re.compile(r'\s+|/\*.*?\*/|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+
+
+def parse_liberty(text: str) -> Group:
+    toks = []
+    pos = 0
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        assert m, f"Liberty: cannot read {text[pos:pos + 30]!r}"
+        t = m.group(0)
+        if not (t.isspace() or t.startswith("/*") or t == "\\\n"):
+            toks.append((t[1:-1] if t[0] == '"' else t, m.start(), t[0] == '"'))
+        pos = m.end()
+    i = 0
+
+    def group(kind, start):
+        nonlocal i
+        args = []
+        assert toks[i][0] == "(", f"Liberty: '(' expected after {kind}"
+        i += 1
+        while toks[i][0] != ")" or toks[i][2]:
+            if toks[i][0] != "," or toks[i][2]:
+                args.append(toks[i][0])
+            i += 1
+        i += 1
+        return args
+
+    def body(g):
+        nonlocal i
+        while True:
+            t, at, quoted = toks[i]
+            if t == "}" and not quoted:
+                g.end = at + 1
+                i += 1
+                return g
+            i += 1
+            if toks[i][0] == ":":
+                g.attrs.setdefault(t, toks[i + 1][0])
+                assert toks[i + 2][0] == ";", f"Liberty: ';' expected after {t}"
+                i += 3
+                continue
+            args = group(t, at)
+            if toks[i][0] == "{":
+                i += 1
+                g.groups.append(body(Group(t, args, at)))
+            else:
+                assert toks[i][0] == ";", f"Liberty: ';' expected after {t} (...)"
+                i += 1
+                g.complex.setdefault(t, args)
+
+    assert toks and toks[0][0] == "library", "Liberty: no library group"
+    i = 1
+    args = group("library", 0)
+    assert toks[i][0] == "{"
+    i += 1
+    lib = body(Group("library", args, 0))
+    assert i == len(toks), "Liberty: text after the library"
+    return lib
+
+
+def numbers(s: str) -> list:
+    return [float(x) for x in s.replace("\\", " ").split(",") if x.strip()]
+
+
+# what a table's variable means for the benches
+AXIS = {"input_net_transition": "slew", "input_transition_time": "slew", "related_pin_transition": "slew",
+        "total_output_net_capacitance": "load", "constrained_pin_transition": "data_slew"}
+
+
+def table(lib: Group, g: Group) -> dict:
+    """{(axis value, ...): value} of a table group, keyed in the order of its axes' names (tuple of
+    names), the axes read from its template's variables and its own (or else the template's)
+    indexes: {'axes': ('slew', 'load'), 'values': {(0.02, 0.002): 0.0975, ...}}."""
+    tmpls = {t.args[0]: t for t in lib.groups if t.kind.endswith("_template")}
+    t = tmpls.get(g.args[0] if g.args else None)
+    assert t is not None, f"{g}: no template {g.args}"
+    axes, idx = [], []
+    for n in (1, 2, 3):
+        v = t.attrs.get(f"variable_{n}")
+        if v is None:
+            break
+        axes.append(AXIS.get(v, v))
+        src = g.complex.get(f"index_{n}") or t.complex.get(f"index_{n}")
+        assert src, f"{g}: no index_{n}"
+        idx.append(numbers(src[0]))
+    rows = [numbers(r) for r in g.complex["values"]]
+    flat = [v for r in rows for v in r]
+    if len(idx) == 1:
+        assert len(flat) == len(idx[0]), f"{g}: {len(flat)} values for {len(idx[0])} indexes"
+        vals = {(x,): v for x, v in zip(idx[0], flat)}
+    else:
+        assert len(rows) == len(idx[0]) and all(len(r) == len(idx[1]) for r in rows), f"{g}: shape"
+        vals = {(a, b): rows[m][n] for m, a in enumerate(idx[0]) for n, b in enumerate(idx[1])}
+    return {"axes": tuple(axes), "values": vals}
+
+
+def entry(tab: dict, **at) -> float:
+    """The entry of a table read by table() at the given axis values (slew=, load=, data_slew=), or None."""
+    key = []
+    for a in tab["axes"]:
+        if a not in at:
+            return None
+        key.append(at[a])
+    for k, v in tab["values"].items():
+        if all(math.isclose(x, y, rel_tol=1e-9, abs_tol=1e-12) for x, y in zip(k, key)):
+            return v
+    return None
+
+
+# ------------------------------------------------------------------------------ the figures
+
+EDGE_WINDOW = 2.5e-9   # s: each edge's energy window (lib_table_arcs.sp: win)
+
+
+def energy(r: dict, k: str, edge: str, static, vdd: float, c_pf: float) -> float:
+    """Internal energy (pJ) of copy k's edge window ('e' evaluate, 'p' precharge): VDD * (Q_VDD + Q_VSS)
+    / 2 - C_load * VDD^2 / 2, the DC currents of the state after the edge (static: A out of VDD, A
+    into VSS) taken off the charges."""
+    q_vdd = -r[f"qd{edge}_{k}"] - static[0] * EDGE_WINDOW
+    q_vss = r[f"qs{edge}_{k}"] - static[1] * EDGE_WINDOW
+    return (vdd * (q_vdd + q_vss) / 2 - c_pf * 1e-12 * vdd * vdd / 2) * 1e12
+
+
+def worst_leg(legs: dict, kind: str, k: str, i: int) -> str:
+    """The probed pin of kind k (A or B) whose own bound is the largest at CLK slew index i
+    (build/char constraint_legs): the one that set the table's value."""
+    per = legs[kind]
+    return max((p for p in per if p[0] == k), key=lambda p: (per[p][i], -int(p[1:])))
+
+
+def constraint_table(lib: Group, cell: str, pin: str, kind: str):
+    """The table (table()) of one constraint kind on one pin, or None."""
+    ttype, tkind, _ = CKINDS[kind]
+    c = lib.sub("cell", cell)
+    p = c[0].sub("pin", pin) if c else []
+    got = [g for t in (p[0].sub("timing") if p else []) if t.attrs.get("related_pin") == "CLK"
+           and t.attrs.get("timing_type") == ttype for g in t.sub(tkind)]
+    return table(lib, got[0]) if len(got) == 1 else None
+
+
+def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: Path) -> dict:
+    """Every bench of one column at one corner, and the figures they give (see the module text).
+    committed_text: the Liberty whose constraint values are probed; legs: build/char's
+    constraint_legs (which probed pin set each table)."""
+    cell = spec.name
+    vdd = float(corner_subs(corner)["VDD"])
+    vn = vout_noise(spec)
+    slews, loads = list(spec.slews_ns), list(spec.loads_pf)
+    mid_s, mid_l = slews[len(slews) // 2], loads[len(loads) // 2]
+    out = {"cell": cell, "corner": corner, "vdd": vdd, "vout_noise": vn, "slews": slews, "loads": loads,
+           "data_slew": mid_s, "data_pins": data_pins(dut, cell)}
+
+    dc = dc_bench(spec, corner, dut, where)
+    static = {st: (dc[f"id_{st}"], dc[f"is_{st}"]) for st in DC_STATES}
+    for st, (_clk, _on, o) in DC_STATES.items():
+        assert (dc[f"o_{st}"] > 0.9 * vdd) if o else (dc[f"o_{st}"] < 0.1 * vdd), \
+            f"{cell} {corner}: DC state {st} has OUT at {dc[f'o_{st}']:.3f} V"
+    out["leakage"] = {}
+    for st in LEAK_STATES:
+        clk, on, o = DC_STATES[st]
+        levels = {p: int(p in on) for p in out["data_pins"]}
+        levels.update(CLK=clk, OUT=o)
+        out["leakage"][st] = {"value": dc[f"id_{st}"] * vdd * 1e12, "levels": levels}
+
+    a = arcs_bench(spec, corner, dut, where)
+    out["arc"], out["clk_power"] = {}, {}
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            k = f"s{i}l{j}"
+            out["arc"][(s, c)] = {
+                "cell_rise": a[f"dr_{k}"] * 1e9, "cell_fall": a[f"df_{k}"] * 1e9,
+                "rise_transition": a[f"tr_{k}"] * 1e9, "fall_transition": a[f"tf_{k}"] * 1e9,
+                "rise_power": energy(a, k, "e", static["EON"], vdd, c),
+                "fall_power": energy(a, k, "p", static["PREON"], vdd, c)}
+        k = f"c{i}"
+        assert a[f"pk_{k}"] < 0.1 * vdd, f"{cell} {corner}: OUT rose to {a[f'pk_{k}']:.3f} V with every leg off"
+        out["clk_power"][s] = {"rise_power": energy(a, k, "e", static["EOFF"], vdd, 0.0),
+                               "fall_power": energy(a, k, "p", static["PRE"], vdd, 0.0)}
+    k = f"c{slews.index(mid_s)}"
+    out["cap"] = {"CLK": {"rise": -a[f"qcr_{k}"] / vdd * 1e12, "fall": a[f"qcf_{k}"] / vdd * 1e12}}
+
+    pc = pincap_bench(spec, corner, dut, where)
+    for p in out["data_pins"]:
+        k = p.lower()
+        assert pc[f"pk_{k}"] < 0.1 * vdd, f"{cell} {corner}: OUT moved while {p} switched"
+        out["cap"][p] = {"rise": -pc[f"qr_{k}"] / vdd * 1e12, "fall": pc[f"qf_{k}"] / vdd * 1e12}
+
+    lib = parse_liberty(committed_text)
+    probes, plan = [], {}
+    for kind in CKINDS:
+        for k in "AB":
+            for i, s in enumerate(slews):
+                pin = worst_leg(legs, kind, k, i)
+                tab = constraint_table(lib, cell, pin, kind)
+                v = entry(tab, data_slew=mid_s, slew=s) if tab else None
+                assert v is not None, f"{cell} {corner}: the committed Liberty has no {kind} of {pin} at {s}"
+                tag = f"{kind[0]}{kind[-4]}{k}{i}"
+                plan[(kind, k, s)] = (pin, tag, v)
+                probes += [(f"{tag}i", kind, pin, i, v + DLT), (f"{tag}o", kind, pin, i, v - DLT)]
+                if kind == "setup_rise":
+                    probes.append((f"{tag}r", "ref", pin, i, SETUP_REF))
+    r = constraints_bench(spec, corner, dut, where, probes)
+    out["constraints"] = {}
+    for (kind, k, s), (pin, tag, v) in plan.items():
+        seen = []
+        for side, x in (("i", v + DLT), ("o", v - DLT)):
+            key = tag + side
+            if kind == "setup_rise":
+                m = r[f"d_{key}"] / r[f"d_{tag}r"] - 1       # clk-to-out growth over the reference
+                ok = m <= PUSHOUT
+            else:
+                if kind == "hold_rise":
+                    assert r[f"o0_{key}"] < 0.1 * vdd, f"{cell} {corner} {key}: the evaluation starts with OUT high"
+                m = r[f"pk_{key}"]                              # OUT's peak, V
+                ok = m < vn
+            seen.append((x, ok, m))
+        fails = [x for x, ok, _ in seen if not ok]
+        passes = [x for x, ok, _ in seen if ok]
+        out["constraints"][(kind, k, s)] = {"pin": pin, "probes": seen, "fail": max(fails) if fails else None,
+                                            "pass": min(passes) if passes else None}
+    return out

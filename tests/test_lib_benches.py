@@ -1,0 +1,634 @@
+"""Every Liberty entry type of every column at both corners against benches of its own, and damaged
+copies of the committed Liberty that those benches must catch.
+
+The benches (tests/benches/lib_table_*.sp, filled and run by tests/lib_bench_util.py) are decks written
+by hand, apart from drokeep.char; they include the column netlist the committed Liberty states it was
+characterized on and reproduce each figure from its definition (drokeep/char/arcs.py's module text and
+the Liberty header): CLK->OUT delays and transitions and OUT's internal energy at every slew x load
+point, pin CLK's energy at every CLK slew, every pin's rise and fall capacitance, the three leakage
+states and their mean, and setup and hold at every CLK slew.  The benches run once per column (both
+corners) and give one dict per corner; complaints(liberty_text, bench) judges a Liberty text against
+it (an empty list: it agrees).  Every table is compared at all its entries (the four corners and the
+middle of each 3 x 3 table among them).
+
+A constraint cannot be read off a bench: for each kind, pin kind (A, B) and CLK slew, the bench probes
+the probed leg whose own bound set the table's value (build/char's constraint_legs: the table is the
+worst over the probed legs) DLT past the committed value (it must pass) and DLT before it (it must
+fail).  That gives a bracket [fail end, pass end] around the leg's bound, and a Liberty agrees when its
+value lies inside (fail end < value <= pass end).  Setup fall and hold pass when OUT's peak stays under
+the column spec's vout_noise (read from its YAML here); setup rise when the clk-to-out is at most 10 %
+over a datum 0.8 ns early.
+
+Tolerances (bench against Liberty: |Liberty - bench| <= max(rel * |bench|, abs)), and why:
+- time (delays, transitions): max(1 %, 1 ps).  Bench and characterizer differ in their time steps
+  (5 ps against 10 ps) and edge times: delays agree within 0.15 %, transitions within 0.85 % (0.6 ps).
+  Rise and fall delays lie 30 % or more apart, the transitions a factor 2, the slew and load corners of
+  a table (its axes swapped) 8 % or more: each is caught, and so are a factor 2 and a half.
+- energy: max(1 %, 0.05 fJ).  The integrals run over windows of the same definition (2.5 ns from 20 ps
+  before each ramp): they agree within 0.45 % (0.03 fJ, pin CLK's 4-13 fJ); OUT's rise and fall
+  energies lie 15 % or more apart, pin CLK's differ in sign.
+- capacitance: max(0.5 %, 0.01 fF).  Same definition, agreement within 0.11 %; a B pin's rise and fall
+  capacitance lie 15 % apart (an A pin's within 2 %: the swap is shown on the pin where they part most).
+- leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the states lie 4 % or
+  more apart, their mean 10 % or more over the smallest.
+- constraints: DLT = 1.5 ps either side of the committed value: the characterizer's search ends on a
+  bracket under 0.78 ps whose passing end it reports, and the benches' time steps and edge times move
+  a bound by under 0.5 ps.  The probed legs of one pin kind often lie within 1 ps of each other (then
+  min for max cannot be told from physics); the 32-leg column's halves part by 5-15 ps in hold.
+"""
+import re
+
+import pytest
+import yaml
+
+from drokeep import spec as S
+from char_util import build_root, dut_for, ensure_regenerated, figures, lib_path
+import lib_bench_util as U
+
+CORNERS = list(S.CORNERS)
+TOL = {"time": (0.01, 0.001),        # ns
+       "energy": (0.01, 0.00005),    # pJ
+       "cap": (0.005, 0.00001),      # pF
+       "leakage": (0.005, 0.01)}     # pW
+DLT = U.DLT
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+FAMILIES = ("arc", "power", "capacitance", "leakage", "setup_rise", "setup_fall", "hold_rise")
+
+
+def agrees(lib_value: float, bench_value: float, tol) -> bool:
+    """|Liberty - bench| <= max(rel * |bench|, abs)."""
+    rel, ab = tol
+    return abs(lib_value - bench_value) <= max(rel * abs(bench_value), ab)
+
+
+def inside(value: float, bracket: dict) -> bool:
+    """The value lies in the bench's bracket: over its fail end, at most its pass end."""
+    a, b = bracket["fail"], bracket["pass"]
+    return a is not None and b is not None and a < value <= b
+
+
+# ------------------------------------------------------------------------------------ the judge
+
+def _num(x):
+    return f"{x:.6g}" if isinstance(x, float) else str(x)
+
+
+def _cmp(out, head, what, lib_value, bench_value, tol):
+    if lib_value is None:
+        out.append(f"{head} {what}: not in the Liberty")
+    elif not agrees(lib_value, bench_value, tol):
+        out.append(f"{head} {what}: Liberty {_num(lib_value)}, bench {_num(bench_value)} "
+                   f"(tolerance {tol[0] * 100:g} % or {tol[1]:g})")
+
+
+def _tables(lib, pin, kinds, group="timing"):
+    """{table kind: [table groups]} of the groups related to CLK on a pin (whatever their timing_type)."""
+    got = {k: [] for k in kinds}
+    for g in pin.sub(group):
+        if g.attrs.get("related_pin") == "CLK":
+            for k in kinds:
+                got[k] += g.sub(k)
+    return got
+
+
+def _arc(lib, cell, b, head):
+    out = []
+    pins = cell.sub("pin", "OUT")
+    if len(pins) != 1:
+        return [f"{head}: {len(pins)} pins OUT"]
+    for kind, gs in _tables(lib, pins[0], ARC_TABLES).items():
+        if len(gs) != 1:
+            out.append(f"{head} OUT {kind}: {len(gs)} tables related to CLK")
+            continue
+        t = U.table(lib, gs[0])
+        for (s, c), f in b["arc"].items():
+            _cmp(out, head, f"OUT {kind} [slew {s}, load {c}]", U.entry(t, slew=s, load=c), f[kind], TOL["time"])
+    return out
+
+
+def _power(lib, cell, b, head):
+    out = []
+    pins = {p: cell.sub("pin", p) for p in ("OUT", "CLK")}
+    for p, found in pins.items():
+        if len(found) != 1:
+            return [f"{head}: {len(found)} pins {p}"]
+    for kind in ("rise_power", "fall_power"):
+        # OUT's: the arc's edges, related to CLK; pin CLK's own: related to no other pin
+        gs = {"OUT": _tables(lib, pins["OUT"][0], (kind,), "internal_power")[kind],
+              "CLK": [t for g in pins["CLK"][0].sub("internal_power") if not g.attrs.get("related_pin")
+                      for t in g.sub(kind)]}
+        for p, found in gs.items():
+            if len(found) != 1:
+                out.append(f"{head} {p} {kind}: {len(found)} internal_power tables")
+                continue
+            t = U.table(lib, found[0])
+            if p == "OUT":
+                for (s, c), f in b["arc"].items():
+                    _cmp(out, head, f"OUT {kind} [slew {s}, load {c}]", U.entry(t, slew=s, load=c), f[kind],
+                         TOL["energy"])
+            else:
+                for s, f in b["clk_power"].items():
+                    _cmp(out, head, f"CLK {kind} [slew {s}]", U.entry(t, slew=s), f[kind], TOL["energy"])
+    return out
+
+
+def _float(x):
+    try:
+        return float(x)
+    except (TypeError, ValueError):
+        return None
+
+
+def _capacitance(lib, cell, b, head):
+    out = []
+    for p, f in b["cap"].items():
+        pins = cell.sub("pin", p)
+        if len(pins) != 1:
+            out.append(f"{head}: {len(pins)} pins {p}")
+            continue
+        a = pins[0].attrs
+        _cmp(out, head, f"{p} rise_capacitance", _float(a.get("rise_capacitance")), f["rise"], TOL["cap"])
+        _cmp(out, head, f"{p} fall_capacitance", _float(a.get("fall_capacitance")), f["fall"], TOL["cap"])
+        # the pin's one figure: the mean of its edges (as the Liberty writer states it)
+        _cmp(out, head, f"{p} capacitance", _float(a.get("capacitance")), (f["rise"] + f["fall"]) / 2, TOL["cap"])
+    return out
+
+
+_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|*+()'])|([01]))")
+
+
+def when_holds(expr: str, levels: dict) -> bool:
+    """A Liberty `when` (! & | * + ' and parentheses) evaluated on pin levels {pin: 0/1}."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _WHEN_TOKEN.match(expr, pos)
+        assert m and m.end() > pos, f"cannot read when {expr!r}"
+        toks.append(m.group(1) or m.group(2) or m.group(3))
+        pos = m.end()
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def atom():
+        nonlocal i
+        t = peek()
+        i += 1
+        if t == "!":
+            return not atom()
+        if t == "(":
+            v = orx()
+            assert peek() == ")", f"unbalanced when {expr!r}"
+            i += 1
+        elif t in ("0", "1"):
+            v = t == "1"
+        else:
+            assert t in levels, f"when {expr!r}: unknown pin {t}"
+            v = bool(levels[t])
+        while peek() == "'":
+            i += 1
+            v = not v
+        return v
+
+    def andx():
+        nonlocal i
+        v = atom()
+        while peek() in ("&", "*"):
+            i += 1
+            v = atom() and v
+        return v
+
+    def orx():
+        nonlocal i
+        v = andx()
+        while peek() in ("|", "+"):
+            i += 1
+            v = andx() or v
+        return v
+
+    v = orx()
+    assert peek() is None, f"when {expr!r}: text left"
+    return v
+
+
+def _leakage(lib, cell, b, head):
+    out = []
+    covered = {st: 0 for st in b["leakage"]}
+    for g in cell.sub("leakage_power"):
+        w = g.attrs.get("when")
+        if w is None:
+            out.append(f"{head} leakage_power without when")
+            continue
+        try:
+            states = [st for st, f in b["leakage"].items() if when_holds(w, f["levels"])]
+        except AssertionError as e:
+            out.append(f"{head} leakage_power when {w}: {e}")
+            continue
+        if len(states) != 1:
+            out.append(f"{head} leakage_power when {w}: holds in {len(states)} bench states {states}")
+            continue
+        covered[states[0]] += 1
+        _cmp(out, head, f"leakage_power when {w} ({states[0]})", _float(g.attrs.get("value")),
+             b["leakage"][states[0]]["value"], TOL["leakage"])
+    for st, n in covered.items():
+        if n != 1:
+            out.append(f"{head} leakage state {st}: {n} leakage_power groups")
+    mean = sum(f["value"] for f in b["leakage"].values()) / len(b["leakage"])
+    _cmp(out, head, "cell_leakage_power (the states' mean)", _float(cell.attrs.get("cell_leakage_power")), mean,
+         TOL["leakage"])
+    return out
+
+
+def _constraint(kind):
+    def judge(lib, cell, b, head):
+        out = []
+        ttype, tkind, _ = U.CKINDS[kind]
+        for p in b["data_pins"]:
+            t = U.constraint_table(lib, b["cell"], p, kind)
+            if t is None:
+                out.append(f"{head} {p} {ttype} {tkind}: no single table related to CLK")
+                continue
+            for s in b["slews"]:
+                br = b["constraints"][(kind, p[0], s)]
+                v = U.entry(t, data_slew=b["data_slew"], slew=s)
+                what = f"{p} {ttype} {tkind} [CLK slew {s}]"
+                if v is None:
+                    out.append(f"{head} {what}: not in the Liberty")
+                elif not inside(v, br):
+                    out.append(f"{head} {what}: Liberty {_num(v)} outside the bench's bracket "
+                               f"[fail {_num(br['fail'])}, pass {_num(br['pass'])}] of {br['pin']}")
+        return out
+    return judge
+
+
+JUDGES = {"arc": _arc, "power": _power, "capacitance": _capacitance, "leakage": _leakage,
+          **{k: _constraint(k) for k in U.CKINDS}}
+
+
+def complaints(liberty_text: str, bench: dict, families=FAMILIES) -> list:
+    """Everything in the Liberty text that disagrees with one column-corner's bench (empty: agrees)."""
+    head = f"{bench['cell']} {bench['corner']}"
+    try:
+        lib = U.parse_liberty(liberty_text)
+    except AssertionError as e:
+        return [f"{head}: the Liberty does not read: {e}"]
+    cells = lib.sub("cell", bench["cell"])
+    if len(cells) != 1:
+        return [f"{head}: {len(cells)} cells named {bench['cell']}"]
+    out = []
+    for f in families:
+        out += JUDGES[f](lib, cells[0], bench, head)
+    return out
+
+
+# ------------------------------------------------------------------------------------ the benches
+
+_LIB = []
+
+
+def _library():
+    if not _LIB:
+        _LIB.extend(S.load_library())
+    return _LIB
+
+
+@pytest.fixture(scope="module", params=S.COLUMNS)
+def col(request):
+    """One column's benches at both corners: (spec, {corner: bench}), run when its tests first ask
+    (each column's tests may run on a worker of their own: tests/conftest.py SPLIT_BY_COLUMN)."""
+    spec = next(s for s in _library() if s.source.endswith(f"{request.param}.yaml"))
+    ensure_regenerated(_library())
+    out = {}
+    for c in CORNERS:
+        out[c] = U.bench(spec, c, dut_for(spec, c), lib_path(c).read_text(), figures(spec, c)["constraint_legs"],
+                         build_root() / "libbench" / f"{spec.name}_{c}")
+    return spec, out
+
+
+def committed_text(corner: str) -> str:
+    return lib_path(corner).read_text()
+
+
+def _states_old_glitch_criterion(corner: str, spec) -> bool:
+    """The committed Liberty still states today's setup fall and hold criterion (OUT under 10 % of VDD),
+    and at this corner that differs from the spec's vout_noise (the lead's change replaces it)."""
+    head = committed_text(corner).split("*/", 1)[0]
+    vdd = S.CORNERS[corner][1]
+    return "OUT under 10 % of VDD" in head and abs(0.1 * vdd - U.vout_noise(spec)) > 1e-9
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_committed_liberty_agrees_with_every_bench(col, corner, family, request):
+    spec, b = col
+    if family in ("setup_fall", "hold_rise") and _states_old_glitch_criterion(corner, spec):
+        request.applymarker(pytest.mark.xfail(strict=True, reason=(
+            "the committed Liberty's setup fall and hold are made for OUT under 10 % of VDD, not the spec's "
+            "vout_noise: pessimistic by 1-3 ps here until the Liberty is regenerated with vout_noise")))
+    bad = complaints(committed_text(corner), b[corner], (family,))
+    assert not bad, "\n".join(bad)
+
+
+def test_every_pin_and_every_slew_load_point_is_benched(col):
+    spec, b = col
+    for c in CORNERS:
+        x = b[c]
+        assert sorted(x["arc"]) == sorted((s, l) for s in spec.slews_ns for l in spec.loads_pf)
+        assert sorted(x["clk_power"]) == sorted(spec.slews_ns)
+        assert sorted(x["cap"]) == sorted(["CLK"] + [f"{k}{i}" for k in "AB" for i in range(spec.legs)])
+        assert sorted(x["constraints"]) == sorted((kd, k, s) for kd in U.CKINDS for k in "AB" for s in spec.slews_ns)
+        assert x["vout_noise"] == yaml.safe_load(open(spec.source))["vout_noise"]
+
+
+# ------------------------------------------------------------------------- damaged copies
+
+def _rows(g):
+    return [U.numbers(r) for r in g.complex["values"]]
+
+
+def _set_rows(text: str, g, rows) -> str:
+    """The text with table group g's values replaced by rows."""
+    seg = text[g.start:g.end]
+    m = re.search(r"\bvalues\s*\(.*?\)\s*;", seg, re.S)
+    assert m, f"{g}: no values"
+    new = "values (" + ", ".join('"' + ", ".join(f"{v:.6g}" for v in r) + '"' for r in rows) + ");"
+    return text[:g.start] + seg[:m.start()] + new + seg[m.end():] + text[g.end:]
+
+
+def _edit(text: str, find, change) -> str:
+    """Parse the text, find one table group (find(lib) -> group), replace its rows by change(rows)."""
+    g = find(U.parse_liberty(text))
+    return _set_rows(text, g, change(_rows(g)))
+
+
+def _cell(lib, b):
+    return lib.sub("cell", b["cell"])[0]
+
+
+def _out_table(b, kind, group="timing"):
+    def find(lib):
+        gs = _tables(lib, _cell(lib, b).sub("pin", "OUT")[0], (kind,), group)[kind]
+        assert len(gs) == 1, (kind, gs)
+        return gs[0]
+    return find
+
+
+def _clk_power(b, kind):
+    def find(lib):
+        pin = _cell(lib, b).sub("pin", "CLK")[0]
+        gs = [t for g in pin.sub("internal_power") if not g.attrs.get("related_pin") for t in g.sub(kind)]
+        assert len(gs) == 1
+        return gs[0]
+    return find
+
+
+def _constraint_table(b, pin, kind):
+    def find(lib):
+        ttype, tkind, _ = U.CKINDS[kind]
+        gs = [t for g in _cell(lib, b).sub("pin", pin)[0].sub("timing")
+              if g.attrs.get("related_pin") == "CLK" and g.attrs.get("timing_type") == ttype for t in g.sub(tkind)]
+        assert len(gs) == 1 and U.table(lib, gs[0])["axes"] == ("data_slew", "slew"), gs
+        return gs[0]
+    return find
+
+
+def _swap_rows(text, find_a, find_b):
+    ra, rb = _rows(find_a(U.parse_liberty(text))), _rows(find_b(U.parse_liberty(text)))
+    text = _edit(text, find_a, lambda _: rb)
+    return _edit(text, find_b, lambda _: ra)
+
+
+def _new_complaints(b, corner, damaged):
+    """The complaints the damaged text adds to those of the committed one."""
+    before = set(complaints(committed_text(corner), b))
+    return [c for c in complaints(damaged, b) if c not in before]
+
+
+def _caught(b, corner, damaged, *names):
+    new = _new_complaints(b, corner, damaged)
+    assert damaged != committed_text(corner)
+    for n in names:
+        assert any(n in c for c in new), f"no complaint names {n!r}; new complaints: {new[:6]}"
+
+
+def _at(b, which):
+    """(slew, load) of a named point: mid, or a corner of the table like (0, -1)."""
+    s, l = b["slews"], b["loads"]
+    if which == "mid":
+        return len(s) // 2, len(l) // 2
+    return which[0] % len(s), which[1] % len(l)
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_delay_table_with_its_slew_and_load_axes_swapped_is_caught(col, corner, kind):
+    """Values transposed under unchanged indexes: the slow-slew-small-load corner and the
+    fast-slew-large-load corner trade places (they lie 8 % or more apart)."""
+    _, b = col
+    damaged = _edit(committed_text(corner), _out_table(b[corner], kind), lambda r: [list(x) for x in zip(*r)])
+    s, l = b[corner]["slews"], b[corner]["loads"]
+    _caught(b[corner], corner, damaged, f"OUT {kind} [slew {s[0]}, load {l[-1]}]", f"OUT {kind} [slew {s[-1]}, load {l[0]}]")
+
+
+@pytest.mark.parametrize("kind", ["setup_rise", "setup_fall"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_setup_entry_at_the_fastest_clk_slew_holding_the_middle_slews_value_is_caught(col, corner, kind):
+    """On A0 (every pin is judged): the fast slew's setup lies 15-30 ps from the middle one's."""
+    _, b = col
+    mid = len(b[corner]["slews"]) // 2
+
+    def change(r):
+        r = [list(x) for x in r]
+        r[0][0] = r[0][mid]
+        return r
+    damaged = _edit(committed_text(corner), _constraint_table(b[corner], "A0", kind), change)
+    ttype, tkind, _ = U.CKINDS[kind]
+    _caught(b[corner], corner, damaged, f"A0 {ttype} {tkind} [CLK slew {b[corner]['slews'][0]}]")
+
+
+@pytest.mark.parametrize("factor,kind,where", [(2.0, "cell_rise", "mid"), (0.5, "cell_fall", (-1, -1)),
+                                               (2.0, "fall_transition", (0, 0)), (0.5, "rise_transition", "mid")])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_delay_or_transition_doubled_or_halved_is_caught(col, corner, factor, kind, where):
+    _, b = col
+    i, j = _at(b[corner], where)
+
+    def change(r):
+        r = [list(x) for x in r]
+        r[i][j] *= factor
+        return r
+    damaged = _edit(committed_text(corner), _out_table(b[corner], kind), change)
+    _caught(b[corner], corner, damaged, f"OUT {kind} [slew {b[corner]['slews'][i]}, load {b[corner]['loads'][j]}]")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cell_rise_and_cell_fall_swapped_is_caught(col, corner):
+    """The evaluate edge for the precharge edge (30 % or more apart)."""
+    _, b = col
+    damaged = _swap_rows(committed_text(corner), _out_table(b[corner], "cell_rise"), _out_table(b[corner], "cell_fall"))
+    _caught(b[corner], corner, damaged, "OUT cell_rise", "OUT cell_fall")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_transition_in_place_of_fall_transition_is_caught(col, corner):
+    _, b = col
+    rise = _rows(_out_table(b[corner], "rise_transition")(U.parse_liberty(committed_text(corner))))
+    damaged = _edit(committed_text(corner), _out_table(b[corner], "fall_transition"), lambda _: rise)
+    _caught(b[corner], corner, damaged, "OUT fall_transition")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_rise_and_fall_constraints_swapped_is_caught(col, corner):
+    """The datum's edge (sense) swapped: a rising datum's push-out bound for a falling datum's noise
+    bound, on A0 and B0 (they lie 90 ps or more apart)."""
+    _, b = col
+    text = committed_text(corner)
+    for p in ("A0", "B0"):
+        text = _swap_rows(text, _constraint_table(b[corner], p, "setup_rise"),
+                          _constraint_table(b[corner], p, "setup_fall"))
+    _caught(b[corner], corner, text, "A0 setup_rising rise_constraint", "A0 setup_rising fall_constraint",
+            "B0 setup_rising rise_constraint", "B0 setup_rising fall_constraint")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hold_holding_the_setup_values_is_caught(col, corner):
+    _, b = col
+    text = committed_text(corner)
+    for p in ("A0", "B1"):
+        setup = _rows(_constraint_table(b[corner], p, "setup_rise")(U.parse_liberty(text)))
+        text = _edit(text, _constraint_table(b[corner], p, "hold_rise"), lambda _, s=setup: s)
+    _caught(b[corner], corner, text, "A0 hold_falling rise_constraint", "B1 hold_falling rise_constraint")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_constraint_table_holding_the_best_probed_leg_instead_of_the_worst_is_caught(col, corner):
+    """Every pin of one kind takes, slew by slew, the smallest of the probed legs' bounds (build/char)
+    instead of the largest, for the constraint kind and pin kind where the probed legs part most.  On
+    one dynamic node the probed legs often lie within 1-2 ps (the search's resolution plus the bench's
+    steps): where even the widest spread stays within DLT the two tables cannot be told apart by
+    physics, and the test says so (skips); the 32-leg column's halves part by 5-15 ps in hold."""
+    spec, b = col
+    legs = figures(spec, corner)["constraint_legs"]
+    n = len(b[corner]["slews"])
+
+    def spread(kind, k):
+        per = [v for p, v in legs[kind].items() if p[0] == k]
+        return [max(x[i] for x in per) - min(x[i] for x in per) for i in range(n)]
+    kind, k = max(((kd, k) for kd in U.CKINDS for k in "AB"), key=lambda kk: max(spread(*kk)))
+    widest = spread(kind, k)
+    if max(widest) <= DLT:
+        pytest.skip(f"{spec.name} {corner}: the probed legs' bounds lie within {max(widest) * 1000:.2f} ps "
+                    f"(<= DLT): best and worst cannot be told apart here")
+    best = [min(v[i] for p, v in legs[kind].items() if p[0] == k) for i in range(n)]
+    text = committed_text(corner)
+    for p in [q for q in b[corner]["data_pins"] if q[0] == k]:
+        text = _edit(text, _constraint_table(b[corner], p, kind), lambda _: [list(best)])
+    ttype, tkind, _ = U.CKINDS[kind]
+    names = [f"{p} {ttype} {tkind} [CLK slew {b[corner]['slews'][i]}]" for p in (f"{k}0", f"{k}{spec.legs - 1}")
+             for i in range(n) if widest[i] > DLT]
+    _caught(b[corner], corner, text, *names)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_and_fall_capacitance_swapped_is_caught(col, corner):
+    """On the pin whose edges part most (a B pin: 15 %; an A pin's lie within 2 %, under the
+    tolerance for some, so the swap is shown where it can be seen)."""
+    _, b = col
+    caps = b[corner]["cap"]
+    p = max(caps, key=lambda q: abs(caps[q]["rise"] - caps[q]["fall"]) / caps[q]["rise"])
+    text = committed_text(corner)
+    lib = U.parse_liberty(text)
+    g = _cell(lib, b[corner]).sub("pin", p)[0]
+    seg = text[g.start:g.end]
+    r, f = g.attrs["rise_capacitance"], g.attrs["fall_capacitance"]
+    seg = re.sub(r"\brise_capacitance\s*:\s*[^;]+;", "rise_capacitance : @F@;", seg, count=1)
+    seg = re.sub(r"\bfall_capacitance\s*:\s*[^;]+;", f"fall_capacitance : {r};", seg, count=1)
+    damaged = text[:g.start] + seg.replace("@F@", f) + text[g.end:]
+    _caught(b[corner], corner, damaged, f"{p} rise_capacitance", f"{p} fall_capacitance")
+
+
+def _leak_groups(text, b):
+    return {g.attrs["when"]: g for g in _cell(U.parse_liberty(text), b).sub("leakage_power")}
+
+
+def _set_attr(text, g, name, value):
+    seg = text[g.start:g.end]
+    seg, n = re.subn(rf"\b{name}\s*:\s*[^;]+;", f"{name} : {value};", seg, count=1)
+    assert n == 1
+    return text[:g.start] + seg + text[g.end:]
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (0, 2), (1, 2)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_leakage_state_swapped_with_another_is_caught(col, corner, pair):
+    _, b = col
+    text = committed_text(corner)
+    whens = sorted(_leak_groups(text, b[corner]))
+    wa, wb = whens[pair[0]], whens[pair[1]]
+    va, vb = (_leak_groups(text, b[corner])[w].attrs["value"] for w in (wa, wb))
+    text = _set_attr(text, _leak_groups(text, b[corner])[wa], "value", vb)
+    text = _set_attr(text, _leak_groups(text, b[corner])[wb], "value", va)
+    _caught(b[corner], corner, text, f"leakage_power when {wa} ", f"leakage_power when {wb} ")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_cell_leakage_power_holding_the_smallest_state_is_caught(col, corner):
+    _, b = col
+    text = committed_text(corner)
+    low = min(_leak_groups(text, b[corner]).values(), key=lambda g: float(g.attrs["value"])).attrs["value"]
+    cell = _cell(U.parse_liberty(text), b[corner])
+    seg = text[cell.start:cell.end]
+    seg, n = re.subn(r"\bcell_leakage_power\s*:\s*[^;]+;", f"cell_leakage_power : {low};", seg, count=1)
+    assert n == 1
+    _caught(b[corner], corner, text[:cell.start] + seg + text[cell.end:], "cell_leakage_power")
+
+
+@pytest.mark.parametrize("pin", ["OUT", "CLK"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_rise_and_fall_power_swapped_is_caught(col, corner, pin):
+    """OUT's evaluate and precharge energies (15 % or more apart), pin CLK's (opposite signs)."""
+    _, b = col
+    if pin == "OUT":
+        fa, fb = _out_table(b[corner], "rise_power", "internal_power"), _out_table(b[corner], "fall_power", "internal_power")
+    else:
+        fa, fb = _clk_power(b[corner], "rise_power"), _clk_power(b[corner], "fall_power")
+    _caught(b[corner], corner, _swap_rows(committed_text(corner), fa, fb), f"{pin} rise_power", f"{pin} fall_power")
+
+
+# -------------------------------------------------------------------------- the gates themselves
+
+@pytest.mark.parametrize("kind", list(TOL))
+def test_each_tolerance_passes_just_inside_and_fails_just_past_on_each_side_and_of_each_kind(kind):
+    rel, ab = TOL[kind]
+    big = 1000 * ab / rel            # the relative limit is the larger one
+    small = ab / rel / 10            # the absolute limit is the larger one
+    for bench in (big, -big):
+        lim = rel * abs(bench)
+        assert agrees(bench + 0.999 * lim, bench, TOL[kind]) and agrees(bench - 0.999 * lim, bench, TOL[kind])
+        assert not agrees(bench + 1.001 * lim, bench, TOL[kind]) and not agrees(bench - 1.001 * lim, bench, TOL[kind])
+    for bench in (small, -small):
+        assert agrees(bench + 0.999 * ab, bench, TOL[kind]) and agrees(bench - 0.999 * ab, bench, TOL[kind])
+        assert not agrees(bench + 1.001 * ab, bench, TOL[kind]) and not agrees(bench - 1.001 * ab, bench, TOL[kind])
+    assert not agrees(float("nan"), big, TOL[kind])
+
+
+def test_a_constraint_lies_in_the_bracket_just_inside_each_end_and_not_just_past_it():
+    v = -0.0131
+    br = {"fail": v - DLT, "pass": v + DLT, "pin": "A0"}
+    eps = 1e-7
+    assert inside(br["fail"] + eps, br) and inside(br["pass"], br) and inside(br["pass"] - eps, br)
+    assert not inside(br["fail"], br) and not inside(br["fail"] - eps, br) and not inside(br["pass"] + eps, br)
+    assert not inside(float("nan"), br)
+    # a bench whose two probes both passed (or both failed) has no bracket: nothing lies inside
+    assert not inside(v, {**br, "fail": None}) and not inside(v, {**br, "pass": None})
+
+
+@pytest.mark.parametrize("when,levels,holds", [
+    ("!CLK", {"CLK": 0, "OUT": 0}, True), ("!CLK", {"CLK": 1, "OUT": 0}, False),
+    ("CLK&!OUT", {"CLK": 1, "OUT": 0}, True), ("CLK&!OUT", {"CLK": 1, "OUT": 1}, False),
+    ("CLK&OUT", {"CLK": 1, "OUT": 1}, True), ("CLK * OUT'", {"CLK": 1, "OUT": 1}, False),
+    ("!(CLK|A0)", {"CLK": 0, "A0": 0}, True), ("CLK + A0", {"CLK": 0, "A0": 1}, True),
+])
+def test_a_leakage_when_is_evaluated_on_the_bench_states_pin_levels(when, levels, holds):
+    assert when_holds(when, levels) is holds
