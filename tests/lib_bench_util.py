@@ -362,6 +362,25 @@ def entry(tab: dict, **at) -> float:
 # ------------------------------------------------------------------------------ the figures
 
 EDGE_WINDOW = 2.5e-9   # s: each edge's energy window (lib_table_arcs.sp: win)
+LOW, HIGH = 0.1, 0.9   # OUT counts as low under LOW * VDD and high over HIGH * VDD (a bench's own state checks)
+
+
+def is_low(v: float, vdd: float) -> bool:
+    return v < LOW * vdd
+
+
+def is_high(v: float, vdd: float) -> bool:
+    return v > HIGH * vdd
+
+
+def setup_rise_passes(growth: float) -> bool:
+    """A rising datum's probe passes when its clk-to-out is at most PUSHOUT over the reference's."""
+    return growth <= PUSHOUT
+
+
+def noise_passes(peak: float, limit: float) -> bool:
+    """A setup fall or hold probe passes when OUT's peak stays under the output noise limit (V)."""
+    return peak < limit
 
 
 def energy(r: dict, k: str, edge: str, static, vdd: float, c_pf: float) -> float:
@@ -405,7 +424,7 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
     dc = dc_bench(spec, corner, dut, where)
     static = {st: (dc[f"id_{st}"], dc[f"is_{st}"]) for st in DC_STATES}
     for st, (_clk, _on, o) in DC_STATES.items():
-        assert (dc[f"o_{st}"] > 0.9 * vdd) if o else (dc[f"o_{st}"] < 0.1 * vdd), \
+        assert (is_high if o else is_low)(dc[f"o_{st}"], vdd), \
             f"{cell} {corner}: DC state {st} has OUT at {dc[f'o_{st}']:.3f} V"
     out["leakage"] = {}
     for st in LEAK_STATES:
@@ -425,7 +444,7 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
                 "rise_power": energy(a, k, "e", static["EON"], vdd, c),
                 "fall_power": energy(a, k, "p", static["PREON"], vdd, c)}
         k = f"c{i}"
-        assert a[f"pk_{k}"] < 0.1 * vdd, f"{cell} {corner}: OUT rose to {a[f'pk_{k}']:.3f} V with every leg off"
+        assert is_low(a[f"pk_{k}"], vdd), f"{cell} {corner}: OUT rose to {a[f'pk_{k}']:.3f} V with every leg off"
         out["clk_power"][s] = {"rise_power": energy(a, k, "e", static["EOFF"], vdd, 0.0),
                                "fall_power": energy(a, k, "p", static["PRE"], vdd, 0.0)}
     k = f"c{slews.index(mid_s)}"
@@ -434,7 +453,7 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
     pc = pincap_bench(spec, corner, dut, where)
     for p in out["data_pins"]:
         k = p.lower()
-        assert pc[f"pk_{k}"] < 0.1 * vdd, f"{cell} {corner}: OUT moved while {p} switched"
+        assert is_low(pc[f"pk_{k}"], vdd), f"{cell} {corner}: OUT moved while {p} switched"
         out["cap"][p] = {"rise": -pc[f"qr_{k}"] / vdd * 1e12, "fall": pc[f"qf_{k}"] / vdd * 1e12}
 
     lib = parse_liberty(committed_text)
@@ -459,12 +478,12 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
             key = tag + side
             if kind == "setup_rise":
                 m = r[f"d_{key}"] / r[f"d_{tag}r"] - 1       # clk-to-out growth over the reference
-                ok = m <= PUSHOUT
+                ok = setup_rise_passes(m)
             else:
                 if kind == "hold_rise":
-                    assert r[f"o0_{key}"] < 0.1 * vdd, f"{cell} {corner} {key}: the evaluation starts with OUT high"
+                    assert is_low(r[f"o0_{key}"], vdd), f"{cell} {corner} {key}: the evaluation starts with OUT high"
                 m = r[f"pk_{key}"]                              # OUT's peak, V
-                ok = m < vn
+                ok = noise_passes(m, vn)
             seen.append((x, ok, m))
         fails = [x for x, ok, _ in seen if not ok]
         passes = [x for x, ok, _ in seen if ok]

@@ -1,33 +1,19 @@
 """Characterization: one ngspice run, the pool and its jobs, the constraint search, the representative
-legs, and every Liberty entry type compared with an independent, hand-written bench (tests/benches/lib_*.sp)
-at one index point.
+legs, and the re-simulations of single arcs and of a leg not simulated for the Liberty.
 
-The benches are separate decks written by hand; they include the same column netlist the committed
-Liberty states it was characterized on (the extracted column, build/pex, when it is there), and take
-the column's pin order from that netlist's own .subckt line.  dk_col4_conv: each entry is compared at
-the spec's middle slew and middle load, at both corners.  Tolerances, and why:
-- delays and transitions: max(1 %, 1 ps).  Bench and characterizer differ only in their time steps
-  (2 ps against 10 ps: under 0.5 ps); 1 % still tells rise from fall (5 % apart at typ), a factor 2,
-  and a neighbouring index (the minimum of the table for its middle).
-- internal energy: max(3 %, 0.2 fJ): the integrals are taken over the same 2.5 ns windows; the edges'
-  energies differ by 15 % (arc) and in sign (pin CLK).
-- pin capacitance: max(0.5 %, 0.01 fF) (bench and table agree within 0.3 %).  A rise and fall
-  capacitance of A_i lie within 2 % of each other, so a swap there matters little; for CLK they are
-  1.8 % apart and for B_i 17 %, and the test shows each would be caught.
-- leakage: 2 % per state; the states lie 8-16 % apart, their mean (cell_leakage_power) 14 % over the
-  smallest (min for mean).
-- setup and hold: the table's value of every A pin (B pin) is the worst over the probed legs' A (B)
-  pins; the bench probes the probed leg that set it (build/char tells which) DLT = 1.5 ps on either side
-  of the table's value (the search's final bracket is under 0.78 ps, time steps move a bound < 0.5 ps):
-  the pass side must pass and the other must fail.  The figures it could be confused with (the other
-  pin kind A/B, the other data edge, setup for hold, half the value) lie further than 2 * DLT away,
-  which each test checks.
-Every column: one CLK->OUT arc (rise and fall at the middle point) re-simulated by lib_col_arc.sp lies
-within 5 % or 2 ps of its table (the requirement's gate, whose limits have their own cases); and one
-leg that was not simulated for the Liberty, chosen per column by a fixed seed, is re-simulated at the
-middle CLK slew for each constraint kind: it passes DLT past the table's bound (the bound holds for it)
-and fails DLT before the smallest of the probed legs' own bounds of its pin kind (its bound lies in the
-range the probed legs span, so the probed legs stand for it; and the bench can fail).
+Every Liberty entry type of every column, at all its table entries and both corners, is compared with
+benches of its own in tests/test_lib_benches.py (with damaged copies of the Liberty they must catch).
+Here the benches (tests/benches/lib_*.sp) are separate decks written by hand that include the same
+column netlist the committed Liberty states it was characterized on (the extracted column, build/pex,
+when it is there) and take the column's pin order from that netlist's own .subckt line:
+- the requirement's one-arc gate: a CLK->OUT arc (rise and fall at the middle point) re-simulated by
+  lib_arc.sp (dk_col4_conv) and lib_col_arc.sp (every column) lies within 5 % or 2 ps of its table
+  (the gate's limits have their own cases);
+- one leg that was not simulated for the Liberty, chosen per column by a fixed seed, is re-simulated at
+  the middle CLK slew for each constraint kind: it passes DLT = 1.5 ps past the table's bound (the
+  bound holds for it) and fails DLT before the smallest of the probed legs' own bounds of its pin kind
+  (its bound lies in the range the probed legs span, so the probed legs stand for it; and the bench
+  can fail).  DLT: the search's final bracket is under 0.78 ps, time steps move a bound < 0.5 ps.
 """
 import inspect
 import math
@@ -41,23 +27,15 @@ from drokeep import spec as S
 from drokeep.char import arcs
 from drokeep.char import liberty as LB
 from drokeep.char import spice as SP
-from char_util import (apart, build_root, close, committed, corner_subs, dut_for, ensure_regenerated,
+from char_util import (build_root, close, committed, corner_subs, dut_for, ensure_regenerated,
                        figures, pins, run_bench)
 
 CORNERS = list(S.CORNERS)
-TOL_TIME = (0.01, 0.001)      # ns
-TOL_ENERGY = (0.03, 0.0002)   # pJ
-TOL_CAP = (0.005, 0.00001)    # pF
-TOL_LEAK = (0.02, 0.0)        # pW
 DLT = 0.0015                  # ns, constraint probe offset
 
 
 def mid(rows):
     return rows[len(rows) // 2][len(rows[0]) // 2]
-
-
-def _ok(bench, table, tol, what):
-    assert close(bench, table, *tol), f"{what}: bench {bench:.6g} against table {table:.6g} (tol {tol})"
 
 
 # --------------------------------------------------------------------------------------- spice.py
@@ -341,7 +319,7 @@ def test_without_an_extraction_the_schematic_column_is_characterized(spec, tmp_p
     assert 0.05e-9 < r["l1_dr"] < mid(_arc_table("typ", "cell_rise")) * 1e-9
 
 
-# ------------------------------------------------------------------------- independent benches
+# ------------------------------------------------------------------------- the one-arc bench
 
 @pytest.fixture(scope="module")
 def point(spec):
@@ -360,138 +338,8 @@ def arc_bench(spec, point):
     return out
 
 
-@pytest.fixture(scope="module")
-def arc_bench_far(spec):
-    """The arc bench again where the OUT rise and fall energies of the committed table part most: an
-    edge swap shows there even where the middle entries agree."""
-    out = {}
-    for c in CORNERS:
-        ip = committed(c).one("cell", "dk_col4_conv").one("pin", "OUT").one("internal_power")
-        r, f = LB.table(ip.one("rise_power"))[2], LB.table(ip.one("fall_power"))[2]
-        i, j = max(((i, j) for i in range(len(r)) for j in range(len(r[0]))),
-                   key=lambda ij: abs(r[ij[0]][ij[1]] - f[ij[0]][ij[1]]))
-        pt = {"SLEW": spec.slews_ns[i], "LOAD": spec.loads_pf[j]}
-        m = [f"q1{s}_{e}" for s in "ds" for e in "ep"] + ["i3d", "i3s", "i4d", "i4s", "out2pk", "out5pk"]
-        m += ["d_rise", "d_fall", "t_rise", "t_fall", "qc_r", "qc_f"]
-        m += [f"q2{s}_{e}" for s in "ds" for e in "ep"] + [f"i{k}{s}" for k in (5, 6) for s in "ds"]
-        out[c] = (run_bench("lib_arc.sp", {**corner_subs(c), **pt}, build_root() / "charbench" / f"arcfar_{c}",
-                            {"dut.spice": dut_for(spec, c)}, m), pt, r[i][j], f[i][j])
-    return out
-
-
 def _arc_table(c, kind):
     return LB.lookup(committed(c), "dk_col4_conv", "OUT", "CLK", "combinational", kind)[2]
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_cell_rise_and_fall_equal_an_independent_bench(arc_bench, corner):
-    b = arc_bench[corner]
-    rise, fall = mid(_arc_table(corner, "cell_rise")), mid(_arc_table(corner, "cell_fall"))
-    _ok(b["d_rise"] * 1e9, rise, TOL_TIME, "cell_rise")
-    _ok(b["d_fall"] * 1e9, fall, TOL_TIME, "cell_fall")
-    # a swapped edge, a factor 2 and the table's minimum for its middle would all be caught
-    assert apart(rise, fall, *TOL_TIME)
-    assert apart(rise, 2 * rise, *TOL_TIME) and apart(rise, rise / 2, *TOL_TIME)
-    assert apart(rise, min(map(min, _arc_table(corner, "cell_rise"))), *TOL_TIME)
-    assert apart(fall, max(map(max, _arc_table(corner, "cell_fall"))), *TOL_TIME)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_rise_and_fall_transitions_equal_an_independent_bench(arc_bench, corner):
-    b = arc_bench[corner]
-    tr, tf = mid(_arc_table(corner, "rise_transition")), mid(_arc_table(corner, "fall_transition"))
-    _ok(b["t_rise"] * 1e9, tr, TOL_TIME, "rise_transition")
-    _ok(b["t_fall"] * 1e9, tf, TOL_TIME, "fall_transition")
-    assert apart(tr, tf, *TOL_TIME)
-    assert apart(tr, mid(_arc_table(corner, "cell_rise")), *TOL_TIME)   # transition for delay
-
-
-def _bench_energy(b, col, edge, static, V, c_pf):
-    q_vdd = -b[f"q{col}d_{edge}"] - static[0] * 2.5e-9
-    q_vss = b[f"q{col}s_{edge}"] - static[1] * 2.5e-9
-    return (V * (q_vdd + q_vss) / 2 - c_pf * 1e-12 * V * V / 2) * 1e12
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_internal_power_of_the_arc_and_of_pin_clk_equals_an_independent_bench(arc_bench, arc_bench_far, corner,
-                                                                             point):
-    b = arc_bench[corner]
-    V = S.CORNERS[corner][1]
-    assert b["out2pk"] < 0.1 * V and b["out5pk"] < 0.1 * V
-    st = {k: (-b[f"i{k}d"], b[f"i{k}s"]) for k in (3, 4, 5, 6)}
-    lib = committed(corner)
-    cell = lib.one("cell", "dk_col4_conv")
-    ip = cell.one("pin", "OUT").one("internal_power")
-    er, ef = mid(LB.table(ip.one("rise_power"))[2]), mid(LB.table(ip.one("fall_power"))[2])
-    cp = cell.one("pin", "CLK").one("internal_power")
-    cr = LB.table(cp.one("rise_power"))[2][0]
-    cf = LB.table(cp.one("fall_power"))[2][0]
-    cr, cf = cr[len(cr) // 2], cf[len(cf) // 2]
-    _ok(_bench_energy(b, 1, "e", st[3], V, point["LOAD"]), er, TOL_ENERGY, "OUT rise_power")
-    _ok(_bench_energy(b, 1, "p", st[4], V, point["LOAD"]), ef, TOL_ENERGY, "OUT fall_power")
-    _ok(_bench_energy(b, 2, "e", st[5], V, 0.0), cr, TOL_ENERGY, "CLK rise_power")
-    _ok(_bench_energy(b, 2, "p", st[6], V, 0.0), cf, TOL_ENERGY, "CLK fall_power")
-    # a swapped edge: where the table's rise and fall energies part most, both match the bench there
-    bf, pt, erf, eff = arc_bench_far[corner]
-    stf = {k: (-bf[f"i{k}d"], bf[f"i{k}s"]) for k in (3, 4)}
-    _ok(_bench_energy(bf, 1, "e", stf[3], V, pt["LOAD"]), erf, TOL_ENERGY, "OUT rise_power (far point)")
-    _ok(_bench_energy(bf, 1, "p", stf[4], V, pt["LOAD"]), eff, TOL_ENERGY, "OUT fall_power (far point)")
-    assert apart(erf, eff, *TOL_ENERGY) and apart(cr, cf, *TOL_ENERGY)
-    assert apart(er, 2 * er, *TOL_ENERGY) and apart(cr, cr / 2, *TOL_ENERGY)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_clk_capacitance_equals_an_independent_bench(arc_bench, corner):
-    b = arc_bench[corner]
-    V = S.CORNERS[corner][1]
-    pin = committed(corner).one("cell", "dk_col4_conv").one("pin", "CLK")
-    r, f = float(pin.get("rise_capacitance")), float(pin.get("fall_capacitance"))
-    _ok(-b["qc_r"] / V * 1e12, r, TOL_CAP, "CLK rise_capacitance")
-    _ok(b["qc_f"] / V * 1e12, f, TOL_CAP, "CLK fall_capacitance")
-    assert float(pin.get("capacitance")) == pytest.approx((r + f) / 2, rel=1e-5)
-    assert apart(r, f, *TOL_CAP)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_data_pin_capacitances_equal_an_independent_bench(spec, corner, point):
-    V = S.CORNERS[corner][1]
-    b = run_bench("lib_pincap.sp", {**corner_subs(corner), "SLEW": point["SLEW"]},
-                  build_root() / "charbench" / f"pincap_{corner}", {"dut.spice": dut_for(spec, corner)},
-                  ["qa_r", "qa_f", "qb_r", "qb_f", "outapk", "outbpk"])
-    assert b["outapk"] < 0.1 * V and b["outbpk"] < 0.1 * V
-    cell = committed(corner).one("cell", "dk_col4_conv")
-    got = {}
-    for p, t in (("A0", "qa"), ("B0", "qb")):
-        pin = cell.one("pin", p)
-        r, f = float(pin.get("rise_capacitance")), float(pin.get("fall_capacitance"))
-        _ok(-b[f"{t}_r"] / V * 1e12, r, TOL_CAP, f"{p} rise_capacitance")
-        _ok(b[f"{t}_f"] / V * 1e12, f, TOL_CAP, f"{p} fall_capacitance")
-        got[p] = (r, f)
-    # B0's edges differ; A0's lie within 1 % (a swap there changes nothing); A for B would be caught
-    assert apart(*got["B0"], *TOL_CAP)
-    assert apart(got["A0"][0], got["B0"][0], *TOL_CAP)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_leakage_per_state_and_the_cell_leakage_equal_an_independent_bench(spec, corner):
-    V = S.CORNERS[corner][1]
-    b = run_bench("lib_leak.sp", corner_subs(corner), build_root() / "charbench" / f"leak_{corner}",
-                  {"dut.spice": dut_for(spec, corner)},
-                  ["leak_pre", "leak_eoff", "leak_eon", "out_pre", "out_eoff", "out_eon"])
-    assert b["out_pre"] < 0.1 * V and b["out_eoff"] < 0.1 * V and b["out_eon"] > 0.9 * V
-    cell = committed(corner).one("cell", "dk_col4_conv")
-    table = {g.get("when"): float(g.get("value")) for g in cell.find("leakage_power")}
-    w = arcs.leak_when(spec)
-    bench = {w["precharge"]: b["leak_pre"] * 1e12, w["eval_off"]: b["leak_eoff"] * 1e12,
-             w["eval_on"]: b["leak_eon"] * 1e12}
-    assert set(table) == set(bench)
-    for k in bench:
-        _ok(bench[k], table[k], TOL_LEAK, f"leakage_power when {k}")
-    mean = sum(bench.values()) / 3
-    _ok(mean, float(cell.get("cell_leakage_power")), TOL_LEAK, "cell_leakage_power")
-    vals = sorted(table.values())
-    assert all(apart(a, c, *TOL_LEAK) for a, c in zip(vals, vals[1:]))
-    assert apart(mean, vals[0], *TOL_LEAK) and apart(mean, vals[-1], *TOL_LEAK)
 
 
 # constraint benches: the Liberty's (timing_type, table) of each kind, its bench and the bench's results
@@ -569,50 +417,6 @@ def _bench_verdicts(kd, r, vdd):
             else:
                 out[f"{p}{side}"] = r[f"pk_{p}{side}"] < 0.1 * vdd
     return out
-
-
-def _worst_legs(per):
-    """The probed pin that set the table's value, per pin kind (the first of equal ones)."""
-    return {k: max((p for p in per if p[0] == k), key=lambda p: (per[p], -int(p[1:]))) for k in "AB"}
-
-
-def _distinct(corner, ttype, kind, va, vb):
-    """The confusable figures lie more than 2 * DLT away: the other pin kind, the other data edge,
-    setup for hold, and half the value."""
-    assert abs(va - vb) > 2 * DLT
-    assert abs(va / 2 - va) > 2 * DLT and abs(vb / 2 - vb) > 2 * DLT
-    others = {("setup_rising", "rise_constraint"), ("setup_rising", "fall_constraint"),
-              ("hold_falling", "rise_constraint")} - {(ttype, kind)}
-    for tt, k in others:
-        assert abs(_constraint(corner, "A0", tt, k)[0] - va) > 2 * DLT
-
-
-@pytest.mark.parametrize("kd", list(CKINDS))
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("col", ["col4_conv", "col32_conv"])
-def test_each_constraint_is_tight_for_the_probed_leg_that_set_it_at_an_independent_bench(
-        library, col, corner, kd):
-    """The probed legs whose own bounds are the table's (A and B) pass DLT past the table's value and
-    fail DLT before it: the 4-leg column, and the 32-leg one, whose halves' hold bounds lie 6-13 ps
-    apart (so a table holding the best probed leg instead of the worst would fail here)."""
-    sp = next(s for s in library if s.source.endswith(f"{col}.yaml"))
-    ttype, kind, _ = CKINDS[kd]
-    per = _legs_figures(sp, corner, kd)
-    worst = _worst_legs(per)
-    va = _constraint(corner, "A0", ttype, kind, sp.name)[0]
-    vb = _constraint(corner, "B0", ttype, kind, sp.name)[0]
-    r = _bench_constraint(sp, corner, kd, worst["A"], worst["B"],
-                          {"A_IN": va + DLT, "A_OUT": va - DLT, "B_IN": vb + DLT, "B_OUT": vb - DLT}, "tight")
-    ok = _bench_verdicts(kd, r, S.CORNERS[corner][1])
-    for p, pin in (("a", worst["A"]), ("b", worst["B"])):
-        assert ok[f"{p}i"], f"{sp.name} {pin}: fails {DLT} ns past the table's {kd} ({r})"
-        assert not ok[f"{p}o"], f"{sp.name} {pin}: still passes {DLT} ns before the table's {kd}: not tight ({r})"
-    if sp.name == "dk_col4_conv":
-        _distinct(corner, ttype, kind, va, vb)
-    if sp.halves == 2 and kd == "hold_rise":
-        # min for max: the best probed leg's bound lies more than 2 * DLT under the table's
-        for k, v in (("A", va), ("B", vb)):
-            assert min(x for q, x in per.items() if q[0] == k) < v - 2 * DLT
 
 
 def test_every_pin_of_a_kind_carries_the_worst_of_the_probed_legs_of_that_kind(library):
