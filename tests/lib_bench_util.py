@@ -114,10 +114,6 @@ def vout_noise(spec) -> float:
 
 # ------------------------------------------------------------------------------------ benches
 
-def _tag(x) -> str:
-    return str(x).replace(".", "p").replace("-", "m")
-
-
 def arcs_bench(spec, corner, dut, where) -> dict:
     """Every slew x load point of the CLK->OUT arc and pin CLK's edges at every CLK slew: raw results of
     one deck per CLK slew."""
@@ -142,7 +138,7 @@ def arcs_bench(spec, corner, dut, where) -> dict:
 
 
 # the DC states: name -> (CLK, inputs at 1, OUT it must settle to)
-DC_STATES = {"PRE": (0, ("A0", "B0")[:0], 0), "EOFF": (1, (), 0), "EON": (1, ("A0", "B0"), 1),
+DC_STATES = {"PRE": (0, (), 0), "EOFF": (1, (), 0), "EON": (1, ("A0", "B0"), 1),
              "PREON": (0, ("A0", "B0"), 0)}
 LEAK_STATES = ("PRE", "EOFF", "EON")
 

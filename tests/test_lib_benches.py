@@ -22,15 +22,18 @@ over a datum 0.8 ns early.
 Tolerances (bench against Liberty: |Liberty - bench| <= max(rel * |bench|, abs)), and why:
 - time (delays, transitions): max(1 %, 1 ps).  Bench and characterizer differ in their time steps
   (5 ps against 10 ps) and edge times: delays agree within 0.15 %, transitions within 0.85 % (0.6 ps).
-  Rise and fall delays lie 30 % or more apart, the transitions a factor 2, the slew and load corners of
-  a table (its axes swapped) 8 % or more: each is caught, and so are a factor 2 and a half.
+  Rise and fall delays lie 28 % or more apart, the transitions a factor 1.8, the fast-slew-large-load
+  and slow-slew-small-load entries of a delay table (which trade places when its axes are swapped)
+  2.5 % or more: each is caught, and so are a factor 2 and a half.
 - energy: max(1 %, 0.05 fJ).  The integrals run over windows of the same definition (2.5 ns from 20 ps
-  before each ramp): they agree within 0.45 % (0.03 fJ, pin CLK's 4-13 fJ); OUT's rise and fall
-  energies lie 15 % or more apart, pin CLK's differ in sign.
+  before each ramp): they agree within 0.45 % (0.03 fJ, pin CLK's 4-13 fJ).  OUT's rise and fall
+  energies part by 3 % or more at some entry of every table (on the 16- and 20-leg columns they cross,
+  within 0.1 % at one entry: a swap of the tables is caught where they part); pin CLK's differ in sign.
 - capacitance: max(0.5 %, 0.01 fF).  Same definition, agreement within 0.11 %; a B pin's rise and fall
-  capacitance lie 15 % apart (an A pin's within 2 %: the swap is shown on the pin where they part most).
-- leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the states lie 4 % or
-  more apart, their mean 10 % or more over the smallest.
+  capacitance lie 16 % or more apart, CLK's 1.3 %, an A pin's up to 5 % (the swap is shown on the pin
+  where they part most).
+- leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the states lie 5.5 % or
+  more apart, their mean 20 % or more over the smallest.
 - constraints: DLT = 1.5 ps either side of the committed value: the characterizer's search ends on a
   bracket under 0.78 ps whose passing end it reports, and the benches' time steps and edge times move
   a bound by under 0.5 ps.  The probed legs of one pin kind often lie within 1 ps of each other (then
@@ -91,6 +94,15 @@ def _tables(lib, pin, kinds, group="timing"):
     return got
 
 
+def _table(lib, g, out, head, what):
+    """The table of group g, or None with a complaint when it does not read (shape, indexes, template)."""
+    try:
+        return U.table(lib, g)
+    except (AssertionError, KeyError, ValueError) as e:
+        out.append(f"{head} {what}: the table does not read: {e}")
+        return None
+
+
 def _arc(lib, cell, b, head):
     out = []
     pins = cell.sub("pin", "OUT")
@@ -100,8 +112,8 @@ def _arc(lib, cell, b, head):
         if len(gs) != 1:
             out.append(f"{head} OUT {kind}: {len(gs)} tables related to CLK")
             continue
-        t = U.table(lib, gs[0])
-        for (s, c), f in b["arc"].items():
+        t = _table(lib, gs[0], out, head, f"OUT {kind}")
+        for (s, c), f in (b["arc"].items() if t else ()):
             _cmp(out, head, f"OUT {kind} [slew {s}, load {c}]", U.entry(t, slew=s, load=c), f[kind], TOL["time"])
     return out
 
@@ -121,7 +133,9 @@ def _power(lib, cell, b, head):
             if len(found) != 1:
                 out.append(f"{head} {p} {kind}: {len(found)} internal_power tables")
                 continue
-            t = U.table(lib, found[0])
+            t = _table(lib, found[0], out, head, f"{p} {kind}")
+            if t is None:
+                continue
             if p == "OUT":
                 for (s, c), f in b["arc"].items():
                     _cmp(out, head, f"OUT {kind} [slew {s}, load {c}]", U.entry(t, slew=s, load=c), f[kind],
@@ -245,7 +259,11 @@ def _constraint(kind):
         out = []
         ttype, tkind, _ = U.CKINDS[kind]
         for p in b["data_pins"]:
-            t = U.constraint_table(lib, b["cell"], p, kind)
+            try:
+                t = U.constraint_table(lib, b["cell"], p, kind)
+            except (AssertionError, KeyError, ValueError) as e:
+                out.append(f"{head} {p} {ttype} {tkind}: the table does not read: {e}")
+                continue
             if t is None:
                 out.append(f"{head} {p} {ttype} {tkind}: no single table related to CLK")
                 continue
@@ -424,7 +442,7 @@ def _at(b, which):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_a_delay_table_with_its_slew_and_load_axes_swapped_is_caught(col, corner, kind):
     """Values transposed under unchanged indexes: the slow-slew-small-load corner and the
-    fast-slew-large-load corner trade places (they lie 8 % or more apart)."""
+    fast-slew-large-load corner trade places (they lie 2.5 % or more apart)."""
     _, b = col
     damaged = _edit(committed_text(corner), _out_table(b[corner], kind), lambda r: [list(x) for x in zip(*r)])
     s, l = b[corner]["slews"], b[corner]["loads"]
@@ -434,7 +452,7 @@ def test_a_delay_table_with_its_slew_and_load_axes_swapped_is_caught(col, corner
 @pytest.mark.parametrize("kind", ["setup_rise", "setup_fall"])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_a_setup_entry_at_the_fastest_clk_slew_holding_the_middle_slews_value_is_caught(col, corner, kind):
-    """On A0 (every pin is judged): the fast slew's setup lies 15-30 ps from the middle one's."""
+    """On A0 (every pin is judged): the fast slew's setup lies 20 ps or more from the middle one's."""
     _, b = col
     mid = len(b[corner]["slews"]) // 2
 
@@ -464,7 +482,7 @@ def test_a_delay_or_transition_doubled_or_halved_is_caught(col, corner, factor, 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_cell_rise_and_cell_fall_swapped_is_caught(col, corner):
-    """The evaluate edge for the precharge edge (30 % or more apart)."""
+    """The evaluate edge for the precharge edge (28 % or more apart)."""
     _, b = col
     damaged = _swap_rows(committed_text(corner), _out_table(b[corner], "cell_rise"), _out_table(b[corner], "cell_fall"))
     _caught(b[corner], corner, damaged, "OUT cell_rise", "OUT cell_fall")
@@ -481,7 +499,7 @@ def test_rise_transition_in_place_of_fall_transition_is_caught(col, corner):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_setup_rise_and_fall_constraints_swapped_is_caught(col, corner):
     """The datum's edge (sense) swapped: a rising datum's push-out bound for a falling datum's noise
-    bound, on A0 and B0 (they lie 90 ps or more apart)."""
+    bound, on A0 and B0 (they lie 97 ps or more apart)."""
     _, b = col
     text = committed_text(corner)
     for p in ("A0", "B0"):
@@ -493,6 +511,7 @@ def test_setup_rise_and_fall_constraints_swapped_is_caught(col, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_hold_holding_the_setup_values_is_caught(col, corner):
+    """Setup rise for hold on A0 and B1 (they lie 5.8 ps or more apart at every CLK slew)."""
     _, b = col
     text = committed_text(corner)
     for p in ("A0", "B1"):
@@ -532,8 +551,8 @@ def test_a_constraint_table_holding_the_best_probed_leg_instead_of_the_worst_is_
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rise_and_fall_capacitance_swapped_is_caught(col, corner):
-    """On the pin whose edges part most (a B pin: 15 %; an A pin's lie within 2 %, under the
-    tolerance for some, so the swap is shown where it can be seen)."""
+    """On the pin whose edges part most (a B pin: 16 % or more; CLK's lie 1.3 % apart, an A pin's up
+    to 5 %: the swap is shown where it is seen best)."""
     _, b = col
     caps = b[corner]["cap"]
     p = max(caps, key=lambda q: abs(caps[q]["rise"] - caps[q]["fall"]) / caps[q]["rise"])
@@ -562,6 +581,7 @@ def _set_attr(text, g, name, value):
 @pytest.mark.parametrize("pair", [(0, 1), (0, 2), (1, 2)])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_a_leakage_state_swapped_with_another_is_caught(col, corner, pair):
+    """Every pair of the three states (they lie 5.5 % or more apart)."""
     _, b = col
     text = committed_text(corner)
     whens = sorted(_leak_groups(text, b[corner]))
@@ -587,7 +607,9 @@ def test_cell_leakage_power_holding_the_smallest_state_is_caught(col, corner):
 @pytest.mark.parametrize("pin", ["OUT", "CLK"])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_rise_and_fall_power_swapped_is_caught(col, corner, pin):
-    """OUT's evaluate and precharge energies (15 % or more apart), pin CLK's (opposite signs)."""
+    """OUT's evaluate and precharge energies (3 % or more apart at some entry of every table: on the 16-
+    and 20-leg columns they cross, within 0.1 % at one entry, and the swap is caught where they part),
+    pin CLK's (opposite signs)."""
     _, b = col
     if pin == "OUT":
         fa, fb = _out_table(b[corner], "rise_power", "internal_power"), _out_table(b[corner], "fall_power", "internal_power")
@@ -622,6 +644,14 @@ def test_a_constraint_lies_in_the_bracket_just_inside_each_end_and_not_just_past
     assert not inside(float("nan"), br)
     # a bench whose two probes both passed (or both failed) has no bracket: nothing lies inside
     assert not inside(v, {**br, "fail": None}) and not inside(v, {**br, "pass": None})
+
+
+def test_a_deck_block_is_written_once_per_copy_and_a_placeholder_left_over_is_an_error():
+    deck = "V {{A}}\n*@each C\nX{{K}} {{A}}\n*@end\n.end\n"
+    assert U.expand(deck, {"A": "a"}, {"C": [{"K": 1}, {"K": 2}]}) == "V a\nX1 a\nX2 a\n.end\n"
+    assert U.expand(deck, {"A": "a"}, {"C": []}) == "V a\n.end\n"
+    with pytest.raises(AssertionError, match="placeholders left"):
+        U.expand(deck, {}, {"C": [{"K": 1}]})
 
 
 @pytest.mark.parametrize("when,levels,holds", [
@@ -688,3 +718,20 @@ def test_the_judge_reads_the_clk_to_out_arc_in_rising_edge_and_falling_edge_grou
     # and a damaged edge group is still caught there
     damaged = _edit(text, _out_table(b[corner], "cell_fall"), lambda r: [[2 * v for v in x] for x in r])
     assert any("OUT cell_fall" in c for c in complaints(damaged, b[corner]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_table_that_does_not_read_lacks_a_benched_point_or_a_leakage_state_is_a_complaint(col, corner):
+    _, b = col
+    text = committed_text(corner)
+    short = _edit(text, _out_table(b[corner], "cell_rise"), lambda r: [list(x) for x in r[:-1]] + [list(r[-1][:-1])])
+    _caught(b[corner], corner, short, "OUT cell_rise: the table does not read")
+    g = _out_table(b[corner], "cell_fall")(U.parse_liberty(text))
+    seg = text[g.start:g.end]
+    s0 = b[corner]["slews"][0]
+    moved = text[:g.start] + re.sub(r'index_1\s*\("' + re.escape(f"{s0:g}"), f'index_1 ("{s0 * 1.5:g}', seg, count=1) \
+        + text[g.end:]
+    _caught(b[corner], corner, moved, f"OUT cell_fall [slew {s0}, load {b[corner]['loads'][0]}]: not in the Liberty")
+    leak = min(_leak_groups(text, b[corner]).values(), key=lambda x: x.start)
+    dropped = text[:leak.start] + text[leak.end:]
+    _caught(b[corner], corner, dropped, ": 0 leakage_power groups")
