@@ -666,46 +666,16 @@ def test_the_benches_pass_rules_and_state_checks_pass_just_inside_and_fail_just_
         assert U.is_high(0.9001 * vdd, vdd) and not U.is_high(0.8999 * vdd, vdd)
 
 
-def _edge_groups(text: str) -> str:
-    """The committed text in the form of the lead's Liberty: on every cell's pin OUT the CLK->OUT arc
-    as a rising_edge group (cell_rise, rise_transition) and a falling_edge one (cell_fall,
-    fall_transition), and on pin CLK a min_period and a min_pulse_width group."""
-    lib = U.parse_liberty(text)
-    edits = []
-    for cell in lib.sub("cell"):
-        for g in cell.sub("pin", "OUT")[0].sub("timing"):
-            if g.attrs.get("related_pin") != "CLK":
-                continue
-            part = {t.kind: text[t.start:t.end] for t in g.groups}
-            new = "\n".join(
-                f'timing () {{\n related_pin : "CLK";\n timing_type : {tt};\n {part[a]}\n {part[b]}\n}}'
-                for tt, a, b in (("rising_edge", "cell_rise", "rise_transition"),
-                                 ("falling_edge", "cell_fall", "fall_transition")))
-            edits.append((g.start, g.end, new))
-        clk = cell.sub("pin", "CLK")[0]
-        mpw = ('min_period : 0.5;\n timing () {\n related_pin : "CLK";\n timing_type : min_pulse_width;\n'
-               ' rise_constraint (dk_mpw_3) { values ("0.1, 0.1, 0.1"); }\n'
-               ' fall_constraint (dk_mpw_3) { values ("0.2, 0.2, 0.2"); }\n }\n')
-        edits.append((clk.end - 1, clk.end - 1, mpw))
-    head = text.index("lu_table_template")
-    edits.append((head, head, 'lu_table_template (dk_mpw_3) {\n variable_1 : related_pin_transition;\n'
-                              ' index_1 ("0.02, 0.08, 0.32");\n }\n'))
-    for a, b, new in sorted(edits, reverse=True):
-        text = text[:a] + new + text[b:]
-    return text
-
-
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_judge_reads_the_clk_to_out_arc_in_rising_edge_and_falling_edge_groups(col, corner):
-    """The tables are found on pin OUT by what they hold, whatever the timing_type of the CLK group
-    holding them; pin CLK's min_period and min_pulse_width are not the benches' (another test's)."""
+    """The tables are found on pin OUT by what they hold, in the committed Liberty's rising_edge and
+    falling_edge groups; pin CLK's min_period and min_pulse_width are not the benches' (test_pulse's)."""
     _, b = col
-    text = _edge_groups(committed_text(corner))
+    text = committed_text(corner)
     lib = U.parse_liberty(text)
     groups = [g.attrs["timing_type"] for g in _cell(lib, b[corner]).sub("pin", "OUT")[0].sub("timing")]
     assert groups == ["rising_edge", "falling_edge"]
-    assert complaints(text, b[corner]) == complaints(committed_text(corner), b[corner])
-    # and a damaged edge group is still caught there
+    # a damaged edge group is caught there
     damaged = _edit(text, _out_table(b[corner], "cell_fall"), lambda r: [[2 * v for v in x] for x in r])
     assert any("OUT cell_fall" in c for c in complaints(damaged, b[corner]))
 
