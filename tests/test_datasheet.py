@@ -1,59 +1,462 @@
-"""doc/<column>.md, doc/<column>.png and doc/README.md: the one-page datasheet of every column of the
-library, its layout picture, and the index of the library.
+"""doc/<column>.md, doc/<column>.png and doc/README.md: every number on each committed page, read from the
+page's own text by the labels a reader sees, against a source of its own.
 
-Every figure on every page is compared with an independent simulation: the hand-written benches
-tests/benches/ds_*.sp, run here on the netlist the Liberty was characterised on (the extracted column
-when build/pex has it).  The tolerances are tight enough to catch a factor of 2, a swapped edge or
-sense, and a min for a max; each test shows that the pair it could confuse lies further apart than its
-tolerance.  The area is compared with the LEF's macro size, the picture with the GDS, the papers' numbers
-with the seed files, and the index's numbers with the pages (which the benches check).
-
-Setup and hold: a figure is the largest over the data pins.  The pin the page names fails one step
-inside the figure (a figure twice too large fails), and passes one step outside it, as does every other
-pin probed (a smallest-over-pins figure fails).  Columns of up to 8 legs probe every pin; wider ones
-probe the A and B of the first and last leg of each half (and the middle leg of a one-node column), the
-pin the page names and the pin an independent reading of the Liberty names; that reading also checks
-that the page's figure is the largest of every pin's entry.
+read_page and read_index take every number of a page by its table, row and column labels, or in a
+sentence by the words around it.  A digit no label takes, a sentence with numbers no grammar reads, or a
+label no check owns fails the page (test_every_number_on_the_page_has_a_label_and_a_check_that_reads_it).
+Each label has one owner (`owner`), a check that reads it and compares it with a source that is neither
+the renderer nor drokeep's Liberty reader:
+- c2o, leak, keeper: the hand-written benches tests/benches/ds_clk2out.sp, ds_leak.sp (on the netlist
+  the Liberty was characterised on) and ds_keeper.sp (single devices): clk-to-out and transitions,
+  internal energy per edge and per cycle at the middle and the far table entry, leakage per state and
+  for the cell, the keeper's and the leg's current and their ratio;
+- constraints: ds_setup_rise.sp and ds_glitch.sp probe the page's setup and hold figures: every probed
+  pin passes one step past the figure (a smallest-over-pins figure fails), and in each class of pins the
+  figure names (A, B) a probed pin fails one step before it (a figure too large, or a class named that
+  is not the worst, fails);
+- lef: lef/drokeep.lef and the kit's CoreSite read here with regexes (size, area, sites, rows, pins,
+  their direction and where they lie), the PNG's own header, the layers in the column's GDS;
+- spec and function: the column spec read with yaml.safe_load (name, legs, keeper, dynamic nodes, the
+  middle and far CLK slew and load, which the benches run at) and the benches' view of the function;
+- rows and corners: the row labels' own numbers (the far entry's slew and load, the 20-80 % of a
+  transition, the CLK edge of a constraint) and the conditions the benches ran at;
+- papers: the seed files, read here (the papers' numbers are comparison only); ours: this column's
+  figures printed beside them, against the same benches, the LEF and the spec;
+- definitions: the numbers that define a measurement (DEFINITIONS, by label), each the value the
+  benches are given.
+The setup and hold probes apply the Liberty's criteria: a rising datum's setup passes while clk-to-out
+is at most 10 % longer than with a datum 0.8 ns early; a falling datum's setup and a hold pass while
+OUT's peak stays under the column spec's vout_noise (read here with yaml.safe_load).  A timing or power
+row no entry of ROWS names (a new figure) fails the page until a check reads it against a bench.
+The index's row of each column is checked with that column's benches, its other numbers with the spec
+files, the corners and the pages.  Damaged copies of the committed pages (MUTATIONS, INDEX_MUTATIONS:
+the OUT rise and fall rows swapped, typ and slow swapped, a setup figure halved, an index number changed,
+...) must each be caught by the check named beside it.
 """
+import hashlib
 import re
+import struct
+from pathlib import Path
 
 import pytest
 import yaml
 
+from drokeep import kit
 from drokeep import netlist as NL
 from drokeep import spec as S
 from drokeep.views import datasheet as D
-from drokeep.views import lef as LEF
-from function_util import (REPO, build_root, corner_subs, dut_text, liberty_tables, mid_entry, run_bench,
-                           within)
+from function_util import (REPO, _lib_blocks, _lib_outer, build_root, corner_subs, dut_text, liberty_tables,
+                           run_bench, within)
 
 CORNERS = list(S.CORNERS)
 COLUMNS = list(S.COLUMNS)
+DOC = REPO / "doc"
 LEF_FILE = REPO / "lef" / "drokeep.lef"
-INDEX = REPO / "doc" / "README.md"
+INDEX = DOC / "README.md"
 # the tests of one column share its module fixtures (ids col4, col8, ...): each column's tests run as
 # one unit, on a worker of its own where there is one (tests/conftest.py SPLIT_BY_COLUMN)
 
-# tolerances: (relative, absolute)
-TOL_DELAY = (0.02, 0.001)       # ns
-TOL_ENERGY = (0.005, 0.0001)    # pJ: bench and table agree within 0.2 %; a table's corners lie 1.5 % off
-TOL_LEAK = (0.03, 1.0)          # pW
-TOL_RATIO = (0.01, 0.0)
-SETUP_STEP = (0.02, 0.002)      # probe offset past a constraint, (relative, ns): the bench finds
-                                # every bound within 1 ps of the Liberty (measured by bisection)
-GLITCH = 0.10                   # a false evaluate: OUT above 10 % VDD (the Liberty's definition)
+# ------------------------------------------------------------------------------------ tolerances
+# (relative, absolute): a page number x passes against the bench's b when |x - b| <= max(rel |b|, abs).
+# Each holds the largest bench-to-page spread measured over the library's five pages (the benches and
+# the characteriser differ in their decks and measurement windows) and the page's rounding, with room,
+# and each is below the distance to the figure it could be confused with (the mutations below show each
+# such confusion fails, on every page).
+TOL_DELAY = (0.02, 0.001)       # ns.  Measured: clk-to-out 0.13 % (0.5 ps), transitions 1.26 % (0.8 ps,
+                                # dk_col8_conv slow rise); rounding 0.05 ps.  Nearest confusion: a table's
+                                # smallest or largest entry for the middle one, 10 % and more away
+TOL_ENERGY = (0.005, 0.0001)    # pJ.  Measured: 0.30 % per edge, 0.19 % per cycle, 0.02 fJ on the clock's
+                                # 1 fJ (the absolute part); rounding 0.005 fJ.  Nearest confusion: a table's
+                                # smallest energy for the middle one, 1.6 % away
+TOL_LEAK = (0.01, 0.5)          # pW.  Measured: 0.03 % (the same DC states; the page's rounding, 0.05
+                                # pW).  Nearest confusion: two states of one corner, 5 % apart
+TOL_RATIO = (0.005, 0.0)        # keeper ratio and its currents.  Measured: 0.23 %, the rounding to three
+                                # digits (at most 0.45 % of 0.112); the devices are the same.  Nearest
+                                # confusion: typ and slow, 4 % apart
+SETUP_STEP = (0.02, 0.002)      # probe offset past a constraint, (relative, ns): the bench finds every
+                                # bound within 1 ps of the Liberty, which ends its search on a bracket of
+                                # 0.78 ps and reports the passing end
 PUSHOUT = 0.10                  # a late rising datum: clk-to-out more than 10 % longer than with
 EARLY = 0.8                     # a datum that arrived this long (ns) before CLK
+# glitch-type criteria (setup of a falling datum, hold): OUT's peak stays under the column spec's
+# vout_noise, read from the spec file below
+
+# --------------------------------------------------------------------------------- definitions
+# Numbers in the page's text that define a measurement, each with the value the benches are given.
+SLEW_PCT = (20, 80)             # transitions between these % of VDD (ds_clk2out LO, HI; and CLK's ramp)
+KEEPER_DYN_DIV = 2              # the keeper and the leg both at DYN = VDD / this (ds_keeper DIV)
+KEEPER_GATE_V = 0               # the keeper's gate (ds_keeper KGATE)
+DEFINITIONS = {
+    ("generated", "slew_def"): f"{SLEW_PCT[0]}-{SLEW_PCT[1]} %",
+    ("keeper definition", "dyn"): f"VDD/{KEEPER_DYN_DIV}",
+    ("keeper definition", "vds"): f"VDD/{KEEPER_DYN_DIV}",
+    ("keeper definition", "gate"): f"{KEEPER_GATE_V} V",
+    ("keeper definition", "leg"): "AND2",       # a leg is two series NMOS (ds_keeper XMA, XMB)
+}
 
 
-@pytest.fixture(scope="module", params=COLUMNS, ids=[c.split("_")[0] for c in COLUMNS])
-def col(request, library):
-    """Each column of the library in turn."""
-    return next(sp for sp in library if sp.name == f"dk_{request.param}")
+def seeds_dir() -> Path:
+    """The seed papers as the tests see them (tests/conftest.py: shared/seeds, else the committed copy)."""
+    import os
+    from conftest import FIXTURE_SEEDS, SHARED_SEEDS
+    return Path(os.environ.get("DROKEEP_SEEDS") or (SHARED_SEEDS if SHARED_SEEDS.is_dir() else FIXTURE_SEEDS))
 
 
-def doc(col):
-    return REPO / "doc" / f"{col.name}.md"
+# ========================================================================= reading a page as a reader
+
+DIGIT = re.compile(r"[0-9]")
+Q = r"-?\d+(?:\.\d+)?"
+
+
+class Page:
+    """The numbers of one page by the labels a reader sees: {label: text as printed}.  A label is a
+    tuple: (sentence, word) for a number in prose, (table, row, column) for a table cell, row '' for a
+    header cell.  problems: sentences no grammar reads, malformed tables, digits no label took."""
+
+    def __init__(self, name, text):
+        self.name, self.text = name, text
+        self.labels, self.spans, self.problems = {}, [], []
+
+    def put(self, label, raw, start):
+        if label in self.labels:
+            self.problems.append(f"two cells labelled {label}")
+        self.labels[label] = raw
+        self.spans.append((start, start + len(raw)))
+
+    def unlabelled_digits(self):
+        taken = bytearray(len(self.text))
+        for a, b in self.spans:
+            taken[a:b] = b"\x01" * (b - a)
+        lines = self.text.split("\n")
+        out = []
+        for m in DIGIT.finditer(self.text):
+            if not taken[m.start()]:
+                k = self.text.count("\n", 0, m.start())
+                out.append(f"line {k + 1}: {lines[k]!r}")
+        return out
+
+
+# Sentences with numbers: each a whole line, every digit inside a named group (the group's name is the
+# label's second word).  Lines without a digit are prose no check reads.
+PAGE_PROSE = {
+    "title": r"# (?P<column>dk_\w+): (?P<legs>\d+)-leg domino read column, (?P<keeper>\w+) keeper",
+    "generated": r"Generated by `drokeep\.views\.datasheet` from `specs/(?P<spec_file>[\w.]+)`, "
+                 r"`lib/(?P<lib_a>[\w.]+)`, `lib/(?P<lib_b>[\w.]+)`, `lef/drokeep\.lef`, the column's GDS and DC "
+                 r"ngspice runs; do not edit\. "
+                 r"Timing and power figures are the Liberty's middle table entries: CLK transition (?P<slew>\d+ ps) "
+                 r"\((?P<slew_def>\d+-\d+ %)\), OUT load (?P<load>[\d.]+ fF)\. Index of the library: "
+                 r"\[README\.md\]\(README\.md\)\.",
+    "function": r"CLK low precharges the dynamic nodes?: OUT = (?P<precharged>\d)\. CLK high evaluates: "
+                r"OUT = (?P<expression>[^.]+(?:\.\.\.[^.]+)?)\. Once OUT has risen it stays (?P<stays>\d) until CLK "
+                r"falls\. Data inputs must be stable from setup before CLK rises until hold after CLK falls\. "
+                r"Structure: (?:one dynamic node|(?P<nodes>\d+) dynamic nodes of (?P<legs_per_node>\d+) legs)"
+                r"(?:, output inverter|, merged by a (?P<merge>NAND\d+))\.",
+    "size": rf"(?P<width>{Q} um) x (?P<height>{Q} um) = (?P<area>{Q} um2) \((?P<sites>\d+) sites of "
+            rf"(?P<site>{Q} um) x (?P<rows>\d+) rows of (?P<row>{Q} um)\)\.",
+    "picture": r"!\[layout of (?P<column>dk_\w+)\]\((?P<file>dk_\w+\.png)\)",
+    "legend": rf"The layout from its GDS \((?P<width>\d+) x (?P<height>\d+) pixels of (?P<pixel>{Q} um), VSS rail at "
+              r"the bottom\): (?P<layers>.+)\.",
+    "keeper definition": r"I_keeper / I_leg, both at DYN = (?P<dyn>VDD/\d+)\. I_keeper: the keeper PMOS with its gate "
+                         r"at (?P<gate>\d+ V) \(OUT low, \|Vgs\| = VDD\), \|Vds\| = (?P<vds>VDD/\d+), precharge off\. "
+                         r"I_leg: one (?P<leg>AND\d) leg \(A = B = VDD\) in series with the clock footer "
+                         r"\(CLK = VDD\), every other leg off\. DC ngspice run of the schematic slices\.",
+    # a paper's source: the seed file, and the line and column, or the row and caption, of its table
+    "from": r"From `shared/seeds/(?P<file>[\w.]+)` \((?P<title>[^)]*)\), "
+            r"(?:table at line (?P<line>\d+)(?:, column '(?P<column>[^']+)')?"
+            r"|(?P<caption>Table \d+:[^(]*?) \(line (?P<row_line>\d+)\), row '(?P<row>[^']+)')"
+            r"(?:, in section '(?P<section>[^']+)')?(?P<whole>, every column as the paper prints it)?:",
+}
+INDEX_PROSE = {
+    "index generated": r"Generated by `drokeep\.views\.datasheet` from the column specs, `lib/(?P<lib_a>[\w.]+)`, "
+                       r"`lib/(?P<lib_b>[\w.]+)` and the template; do not edit\. One page per column of the library; "
+                       r"every figure is the page's \(the Liberty's middle table entries: CLK transition "
+                       r"(?P<slew>\d+ ps), OUT load (?P<load>[\d.]+ fF)\)\. .*Conditions: "
+                       r"(?P<conditions>\w+ = \w+ [\d.]+ V -?\d+ C(?:, \w+ = \w+ [\d.]+ V -?\d+ C)*)\.",
+    "index footer": r"The (?P<whole_a>\d+)- and (?P<whole_b>\d+)-leg pages print the seed paper's delay and power "
+                    r"table beside their figures \(comparison only\)\. Speed, area and energy against the targets "
+                    r"and the yardstick: \[performance\.md\]\(performance\.md\), \[yardstick\.md\]\(yardstick\.md\)\.",
+}
+
+
+def _cells(line, off):
+    """(text, offset) of each cell of a table line, split at every | not escaped as \\|."""
+    bars = [m.start() for m in re.finditer(r"(?<!\\)\|", line)]
+    out = []
+    for a, b in zip(bars, bars[1:]):
+        raw = line[a + 1:b]
+        s = raw.strip()
+        out.append((s, off + a + 1 + (raw.index(s) if s else 0)))
+    return out
+
+
+def read_text(name, text, prose) -> Page:
+    """Every labelled number of a page: sentences by `prose`, table cells by (table, row, column).  A
+    table is named by the page's '## ' heading above it, a paper's table by ('from', seed file) of the
+    sentence above it; the index's one table is 'index'."""
+    P = Page(name, text)
+    lines, offs, o = text.split("\n"), [], 0
+    for ln in lines:
+        offs.append(o)
+        o += len(ln) + 1
+    section, i = "index", 0
+    while i < len(lines):
+        ln, off = lines[i], offs[i]
+        if ln.startswith("## "):
+            section = ln[3:]
+        elif ln.startswith("|"):
+            j = i
+            while j < len(lines) and lines[j].startswith("|"):
+                j += 1
+            head = _cells(ln, off)
+            if j - i < 2 or not re.fullmatch(r"\|(---\|)+", lines[i + 1]) or len(_cells(lines[i + 1], 0)) != len(head):
+                P.problems.append(f"line {i + 1}: a table without its header and separator")
+            cols = [h for h, _ in head]
+            for h, at in head:
+                P.put((section, "", h), h, at)
+            for k in range(i + 2, j):
+                cells = _cells(lines[k], offs[k])
+                if len(cells) != len(cols):
+                    P.problems.append(f"line {k + 1}: {len(cells)} cells under {len(cols)} headers")
+                    continue
+                for h, (c, at) in zip(cols, cells):
+                    P.put((section, cells[0][0], h), c, at)
+            i = j
+            continue
+        elif DIGIT.search(ln):
+            for key, rx in prose.items():
+                m = re.fullmatch(rx, ln)
+                if m:
+                    if key == "from":
+                        key = section = ("from", m["file"])
+                    for g, v in m.groupdict().items():
+                        if v is not None:
+                            P.put((key, g), v, off + m.start(g))
+                    break
+            else:
+                P.problems.append(f"line {i + 1}: numbers in a sentence no grammar reads: {ln!r}")
+        i += 1
+    P.problems += [f"a digit no label took, {d}" for d in P.unlabelled_digits()]
+    return P
+
+
+def read_page(name, text) -> Page:
+    return read_text(name, text, PAGE_PROSE)
+
+
+def read_index(text) -> Page:
+    return read_text("README.md", text, INDEX_PROSE)
+
+
+# Rows of the timing and power tables, by their label as printed: (table, label pattern, check, figure).
+# The label's own numbers are named groups, which the `rows` check compares.
+ROWS = [
+    ("Timing", r"clk-to-out, OUT rise \(CLK rise, evaluate, one leg on\)", "c2o", "d_rise"),
+    ("Timing", r"clk-to-out, OUT fall \(CLK fall, precharge\)", "c2o", "d_fall"),
+    ("Timing", r"OUT rise transition \((?P<def>\d+-\d+ %)\)", "c2o", "t_rise"),
+    ("Timing", r"OUT fall transition \((?P<def>\d+-\d+ %)\)", "c2o", "t_fall"),
+    ("Timing", r"setup, rising data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_rise"),
+    ("Timing", r"setup, falling data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_fall"),
+    ("Timing", r"hold, rising data after CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "hold_rise"),
+    ("Power", r"evaluate edge, OUT rising \(CLK->OUT rise_power\)", "c2o", "e_eval"),
+    ("Power", r"precharge edge, OUT falling \(CLK->OUT fall_power\)", "c2o", "e_pre"),
+    ("Power", r"cycle with OUT switching \(sum of the two\)", "c2o", "e_cycle"),
+    ("Power", r"evaluate edge at CLK (?P<slew>\d+ ps), load (?P<load>\d+ fF)", "c2o", "e_eval_far"),
+    ("Power", r"precharge edge at CLK (?P<slew>\d+ ps), load (?P<load>\d+ fF)", "c2o", "e_pre_far"),
+    ("Power", r"cycle with OUT staying low \(pin CLK rise \+ fall\)", "c2o", "e_clk"),
+    ("Power", r"leakage when `(?P<when>.+)`", "leak", "state"),
+    ("Power", r"leakage, cell_leakage_power", "leak", "cell"),
+]
+CONSTRAINT_CLK = {"setup_rise": "rise", "setup_fall": "rise", "hold_rise": "fall"}   # the benches' CLK edge
+
+
+def row_of(table, label):
+    """(check, figure, the label's own numbers) of a timing or power row, or None."""
+    for t, rx, check, fig in ROWS:
+        m = re.fullmatch(rx, label) if t == table else None
+        if m:
+            return check, fig, m.groupdict()
+    return None
+
+
+def corner_of(head):
+    m = re.match(r"(\w+)\b", head or "")
+    return m.group(1) if m and m.group(1) in CORNERS else None
+
+
+def owner(label):
+    """(check, corner or None) that reads the label; ('nobody', None) where no check does."""
+    sec = label[0]
+    if isinstance(sec, tuple):                                # a paper's source sentence or table
+        if len(label) == 3 and label[1] and label[2].startswith("ours"):
+            return "ours", None
+        return "papers", None
+    if len(label) == 2:
+        if label in DEFINITIONS:
+            return "definitions", None
+        return {"title": ("spec", None), "function": ("function", None), "size": ("lef", None),
+                "picture": ("lef", None), "legend": ("lef", None), "index generated": ("index text", None),
+                "index footer": ("index text", None),
+                "generated": ("corners", None) if label[1].startswith("lib_") else ("spec", None),
+                }.get(sec, ("nobody", None))
+    _, row, head = label
+    if sec in ("Timing", "Power"):
+        if row == "":
+            return "corners", None
+        if head == "figure":
+            return "rows", None
+        r = row_of(sec, row)
+        return (r[0], corner_of(head)) if r and corner_of(head) else ("nobody", None)
+    if sec == "Keeper ratio":
+        if row == "" or head == "corner":
+            return "corners", None
+        return ("keeper", corner_of(row)) if corner_of(row) else ("nobody", None)
+    if sec == "Pins":
+        return "lef", None
+    if sec == "index":
+        m = re.fullmatch(r"\[(dk_\w+)\]\(\1\.md\)", row)
+        return ("index row", m.group(1)) if m else ("index text", None)
+    return "nobody", None
+
+
+class Reader:
+    """A page's labels as one check reads them: what it read, and what it found wrong."""
+
+    def __init__(self, page):
+        self.page, self.read, self.failures = page, set(), []
+
+    def __getitem__(self, label):
+        self.read.add(label)
+        return self.page.labels[label]
+
+    def get(self, label):
+        self.read.add(label)
+        return self.page.labels.get(label)
+
+    def labels(self, pred):
+        return [lb for lb in self.page.labels if pred(lb)]
+
+    def fail(self, label, msg):
+        self.failures.append(f"{label}: {msg}")
+
+    def check(self, ok, label, msg):
+        if not ok:
+            self.fail(label, msg)
+        return ok
+
+
+def qty(text, unit):
+    """The number of '<number> <unit>' (the whole text), or None."""
+    m = re.fullmatch(rf"({Q}) {re.escape(unit)}", text or "")
+    return float(m.group(1)) if m else None
+
+
+def near(R, label, got, want, tol, what=""):
+    """got within tol of want, else a failure naming both."""
+    if got is None:
+        return R.fail(label, f"not a number in the unit expected: {R.page.labels.get(label)!r}")
+    R.check(within(got, want, *tol), label, f"page {got:g}, {what or 'bench'} {want:.6g}")
+
+
+def pins_of(label):
+    """Pins as the page names them ('A0..A3, B1'), written out; None if the text is no such list."""
+    out = []
+    for part in (label or "").split(", "):
+        m = re.fullmatch(r"([A-Z]+)(\d+)(?:\.\.\1(\d+))?", part)
+        if not m:
+            return None
+        a, b = int(m.group(2)), int(m.group(3) or m.group(2))
+        if b < a:
+            return None
+        out += [f"{m.group(1)}{i}" for i in range(a, b + 1)]
+    return out
+
+
+# ======================================================================= the sources the checks use
+
+def lef_macro(name, text=None):
+    """{size: (w, h), pins: {pin: {direction, use, layers: {layer: [rects um]}}}, obs: [layers]} of
+    one macro of lef/drokeep.lef, read with regexes."""
+    text = text if text is not None else LEF_FILE.read_text()
+    m = re.search(rf"^MACRO {name}\n(.*?)^END {name}\n", text, re.S | re.M)
+    assert m, f"no MACRO {name} in {LEF_FILE}"
+    body = m.group(1)
+    w, h = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body).groups())
+    pins = {}
+    for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", body, re.S | re.M):
+        layers, cur = {}, None
+        for ln in pm.group(2).splitlines():
+            lm = re.match(r"\s*LAYER (\S+) ;", ln)
+            if lm:
+                cur = layers.setdefault(lm.group(1), [])
+            rm = re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", ln)
+            if rm:
+                cur.append(tuple(map(float, rm.groups())))
+        pins[pm.group(1)] = {"direction": re.search(r"DIRECTION (\S+) ;", pm.group(2)).group(1),
+                             "use": re.search(r"USE (\S+) ;", pm.group(2)).group(1), "layers": layers}
+    return {"size": (w, h), "pins": pins}
+
+
+def core_site():
+    """(width, height) um of the kit's CoreSite, from the kit's standard-cell LEF."""
+    m = re.search(r"^SITE\s+CoreSite\b.*?SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", kit.path("std_lef").read_text(), re.S | re.M)
+    return float(m.group(1)), float(m.group(2))
+
+
+def png_size(data: bytes):
+    """(width, height) from a PNG's IHDR, read here."""
+    assert data[:8] == b"\x89PNG\r\n\x1a\n" and data[12:16] == b"IHDR", "not a PNG"
+    return struct.unpack(">II", data[16:24])
+
+
+def kit_layers():
+    """{layer name: (GDS layer, datatype)} of the kit's drawing layers (its KLayout layer properties)."""
+    text = (kit.root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").read_text()
+    return {m.group(1): (int(m.group(2)), int(m.group(3)))
+            for m in re.finditer(r"<name>(\w+)\.drawing</name>\s*<source>(\d+)/(\d+)</source>", text)}
+
+
+def seed_tables(path):
+    """Independent reading of one seed file: (title, [tables]); a table: {line (1-based, its header),
+    header cells, rows of cells, section (the Roman-numbered heading above), caption (a 'Table N: ...'
+    line below)}.  A table is a tab-separated header followed by rows of as many cells."""
+    lines = path.read_text().splitlines()
+    title = next(ln.strip() for ln in lines if ln.strip() and ln.strip() != ln.strip().upper())
+    out, i = [], 0
+    while i < len(lines):
+        cols = [c.strip() for c in lines[i].split("\t")]
+        if len(cols) > 2:
+            rows, j = [], i + 1
+            while j < len(lines) and len(lines[j].split("\t")) == len(cols):
+                rows.append([c.strip() for c in lines[j].split("\t")])
+                j += 1
+            sec = next((lines[k].strip() for k in range(i, -1, -1) if re.match(r"^[IVX]+\.\s", lines[k].strip())), None)
+            cap = next((lines[k].strip() for k in range(j, min(j + 4, len(lines)))
+                        if re.match(r"^Table\s+\d+", lines[k].strip())), None)
+            out.append({"line": i + 1, "header": cols, "rows": rows, "section": sec, "caption": cap})
+            i = j
+        else:
+            i += 1
+    return title, out
+
+
+def _edge_energy(b, d, s, vdd, c_pf):
+    """pJ: VDD * (Q_VDD + Q_VSS) / 2 - C VDD^2 / 2 (i(V) is positive into the source's + node)."""
+    return (vdd * (-b[d] + b[s]) / 2 - c_pf * 1e-12 * vdd * vdd / 2) * 1e12
+
+
+def _pwl(v0, vdd, edges):
+    """Levels from v0, toggling at each (t50 ns, 20-80 % slew ns), linear ramps."""
+    pts, v = [(0.0, v0)], v0
+    for t50, s in edges:
+        r = s / ((SLEW_PCT[1] - SLEW_PCT[0]) / 100)
+        nv = vdd if v == 0 else 0.0
+        pts += [(t50 - r / 2, v), (t50 + r / 2, nv)]
+        v = nv
+    return "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")"
+
+
+def _partner(p):
+    return ("B" if p[0] == "A" else "A") + p[1:]
 
 
 def data_pins(col):
@@ -65,136 +468,1143 @@ def wired(col, on=()):
     return " ".join("on" if p in on else "off" for p in data_pins(col))
 
 
-@pytest.fixture(scope="module")
-def fig(col):
-    return D.figures(col)
+def probe_pins(col, named):
+    """Every data pin up to 8 legs; else the A and B of the first, middle and last leg of each dynamic
+    node; and the pins named if none of them is among those."""
+    if col.legs <= 8:
+        pins = data_pins(col)
+    else:
+        per = col.legs // col.halves
+        legs = sorted({h * per + k for h in range(col.halves) for k in (0, per // 2, per - 1)})
+        pins = [f"{x}{i}" for i in legs for x in "AB"]
+    return pins if set(named) & set(pins) else pins + list(named)
+
+
+class Bench:
+    """The hand-written benches of one column, each run when a check first asks for it, then kept."""
+
+    def __init__(self, col):
+        self.col = col
+        self.y = yaml.safe_load(Path(col.source).read_text())
+        self.slews, self.loads = self.y["char"]["slews_ns"], self.y["char"]["loads_pf"]
+        self._dut, self._runs, self._probes = None, {}, {}
+
+    @property
+    def dut(self):
+        if self._dut is None:
+            self._dut = dut_text(self.col)[0]
+        return self._dut
+
+    def dir(self, tag):
+        return build_root() / "dsbench" / self.col.name / tag
+
+    def cond(self, where):
+        """The CLK slew and OUT load of the table's middle entry, or of its far one (slowest, largest)."""
+        k = {"mid": (len(self.slews) // 2, len(self.loads) // 2), "far": (-1, -1)}[where]
+        return {"SLEW": self.slews[k[0]], "LOAD": self.loads[k[1]]}
+
+    def c2o(self, corner, where="mid"):
+        key = ("c2o", corner, where)
+        if key not in self._runs:
+            self._runs[key] = run_bench(
+                "ds_clk2out.sp", {**corner_subs(corner), **self.cond(where), "COL": self.col.name,
+                                  "ON": wired(self.col, ("A0", "B0")), "OFF": wired(self.col),
+                                  "LO": SLEW_PCT[0] / 100, "HI": SLEW_PCT[1] / 100},
+                self.dir(f"clk2out_{where}_{corner}"), {"dut.spice": self.dut})
+        return self._runs[key]
+
+    def leak(self, corner):
+        key = ("leak", corner)
+        if key not in self._runs:
+            vdd = S.CORNERS[corner][1]
+            ns = " ".join(f"v(xe.{d.lower()})={vdd:g} v(xo.{d.lower()})=0" for d in NL.internal_nets(self.col)["DYN"])
+            self._runs[key] = run_bench(
+                "ds_leak.sp", {**corner_subs(corner), "COL": self.col.name, "ON": wired(self.col, ("A0", "B0")),
+                               "OFF": wired(self.col), "NODESET": ns},
+                self.dir(f"leak_{corner}"), {"dut.spice": self.dut})
+        return self._runs[key]
+
+    def keeper(self, corner):
+        key = ("keeper", corner)
+        if key not in self._runs:
+            subs = {**corner_subs(corner), "DIV": KEEPER_DYN_DIV, "KGATE": KEEPER_GATE_V}
+            for dev, k in (("keep", "KEEP"), ("leg", "LEG"), ("foot", "FOOT")):
+                subs[f"{k}_W"], subs[f"{k}_L"] = self.y["devices"][dev]["w"], self.y["devices"][dev]["l"]
+            self._runs[key] = run_bench("ds_keeper.sp", subs, self.dir(f"keeper_{corner}"))
+        return self._runs[key]
+
+    # ---- setup and hold probes
+    def vout_noise(self):
+        return float(self.y["vout_noise"])
+
+    def passes_known(self, corner, kind, pin, x):
+        """Whether a probe at x passes where an earlier probe decides it (a pass at x0 <= x, a fail at
+        x0 >= x: more time for the datum never hurts), else None."""
+        seen = self._probes.get((corner, kind, pin), {})
+        if any(ok and x0 <= x + 1e-12 for x0, (ok, _m) in seen.items()):
+            return True
+        if any(not ok and x0 >= x - 1e-12 for x0, (ok, _m) in seen.items()):
+            return False
+        return None
+
+    def passes(self, corner, kind, pin, x):
+        """Does a probe of `kind` on `pin` at x ns pass (setup: t(CLK rise) - t(data); hold: t(data) -
+        t(CLK fall))?  Run only where no earlier probe decides it.  (One probe a deck: N copies of a
+        column in one deck cost more than N decks, 65 s against 41 s for 24 probes of dk_col32_conv.)"""
+        known = self.passes_known(corner, kind, pin, x)
+        if known is not None:
+            return known
+        seen = self._probes.setdefault((corner, kind, pin), {})
+        m = self._probe_run(corner, kind, pin, x)
+        seen[x] = (probe_ok(kind, m), m)
+        return seen[x][0]
+
+    def margin(self, corner, kind, pin, x):
+        """How near the probe at x came to failing (1 or more fails); 0 where it was not run."""
+        return self._probes.get((corner, kind, pin), {}).get(x, (None, 0.0))[1]
+
+    def _run(self, kind, corner, pin, x, tag):
+        """One probe of the Liberty's definitions; x None: the reference datum of a setup-rise probe."""
+        vdd = S.CORNERS[corner][1]
+        s, tc = self.cond("mid")["SLEW"], 1.5
+        subs = {**corner_subs(corner), "LOAD": self.cond("mid")["LOAD"], "COL": self.col.name,
+                "PINS": " ".join(p.lower() for p in data_pins(self.col)), "TSTOP": "3.5n"}
+        src = {p: "0" for p in data_pins(self.col)}
+        src[_partner(pin)] = f"{vdd:g}"
+        if kind == "setup_rise":        # the reference datum arrives EARLY ns before CLK
+            src[pin] = _pwl(0.0, vdd, [(tc - (EARLY if x is None else x), s)])
+            subs["CLK"] = _pwl(0.0, vdd, [(tc, s)])
+            bench = "ds_setup_rise.sp"
+        elif kind == "setup_fall":
+            src[pin] = _pwl(vdd, vdd, [(tc - x, s)])
+            subs.update(CLK=_pwl(0.0, vdd, [(tc, s)]), PK_FROM=f"{tc - s / 1.2:.6g}n")
+            bench = "ds_glitch.sp"
+        else:                           # hold_rise: CLK rises at 0.3 ns (evaluate) and falls at tc
+            ta = 0.3
+            src[pin] = _pwl(0.0, vdd, [(tc + x, s)])
+            subs.update(CLK=_pwl(0.0, vdd, [(ta, s), (tc, s)]), PK_FROM=f"{ta:.6g}n")
+            bench = "ds_glitch.sp"
+        subs["SOURCES"] = "\n".join(f"V{p} {p.lower()} 0 {v}" for p, v in src.items())
+        r = run_bench(bench, subs, self.dir(f"{kind}_{corner}_{pin}_{tag}"), {"dut.spice": self.dut})
+        return r["d"] if kind == "setup_rise" else r["pk"]
+
+    def _probe_run(self, corner, kind, pin, x):
+        """The margin of one probe: the bench's figure over its limit."""
+        n = len(self._probes[(corner, kind, pin)])
+        if kind == "setup_rise":
+            # the reference is the leg's: with its datum 0.8 ns early both its inputs are high at CLK, so
+            # Ai and Bi give one delay (measured: within 0.01 %, 0.03 ps)
+            ref = ("ref", corner, pin[1:])
+            if ref not in self._runs:
+                self._runs[ref] = self._run(kind, corner, pin, None, "ref")
+            return self._run(kind, corner, pin, x, n) / ((1 + PUSHOUT) * self._runs[ref])
+        return self._run(kind, corner, pin, x, n) / self.vout_noise()
+
+
+def probe_ok(kind, m):
+    """A probe passes at a margin m (the bench's figure over the limit): clk-to-out at most 10 % longer
+    than with the early datum; OUT's peak under vout_noise."""
+    return m <= 1 if kind == "setup_rise" else m < 1
+
+
+def step_of(val):
+    return max(SETUP_STEP[0] * abs(val), SETUP_STEP[1])
+
+
+def first_failing(B, corner, kind, pins, x):
+    """The first of the pins whose probe at x fails, or None; pins an earlier probe decides first (they
+    cost nothing), so a damaged figure is seen at once."""
+    known = [p for p in pins if B.passes_known(corner, kind, p, x) is not None]
+    for p in known + [p for p in pins if p not in known]:
+        if not B.passes(corner, kind, p, x):
+            return p
+    return None
+
+
+def constraint_holds(R, label, B, corner, kind, val, named):
+    """The bench's reading of a setup or hold figure `val` (ns) and the pins it names: every probed pin
+    passes one step past it; in each class of pins named (A, B) a probed pin fails one step before it,
+    tried from the one that came nearest to failing.  The named pins are whole classes: the Liberty
+    gives every A pin the worst over the probed A pins, every B pin over the B pins (its header)."""
+    col = B.col
+    if named is None or not set(named) <= set(data_pins(col)):
+        return R.fail(label, f"names no data pins of {col.name}: {named}")
+    classes = sorted({p[0] for p in named})
+    R.check(set(named) == {p for p in data_pins(col) if p[0] in classes}, label,
+            f"names {len(named)} pins, not every pin of its classes {classes}")
+    st = step_of(val)
+    pins = probe_pins(col, named)
+    bad = first_failing(B, corner, kind, pins, val + st)
+    R.check(not bad, label, f"{kind} {corner}: {bad} fails at {(val + st) * 1e3:.1f} ps, one step past "
+                            f"{val * 1e3:.1f} ps (a figure smaller than the bench's)")
+    for c in classes:
+        tried = []
+        for p in sorted((p for p in pins if p[0] == c), key=lambda p: -B.margin(corner, kind, p, val + st)):
+            tried.append(p)
+            if not B.passes(corner, kind, p, val - st):
+                break
+        else:
+            R.fail(label, f"{kind} {corner}: {tried} still pass at {(val - st) * 1e3:.1f} ps, one step before "
+                          f"{val * 1e3:.1f} ps (a figure larger than the bench's, or class {c} is not the worst)")
+
+
+# ================================================================================ the checks
+
+def check_spec(R, B, corner=None):
+    y = B.y
+    R.check(R[("title", "column")] == y["name"], ("title", "column"), f"spec names {y['name']}")
+    R.check(R[("title", "legs")] == str(y["legs"]), ("title", "legs"), f"spec has {y['legs']} legs")
+    R.check(R[("title", "keeper")] == y["keeper"], ("title", "keeper"), f"spec keeper {y['keeper']}")
+    f = R[("generated", "spec_file")]
+    R.check(f == Path(B.col.source).name and (REPO / "specs" / f).is_file(), ("generated", "spec_file"),
+            f"the column's spec is {Path(B.col.source).name}")
+    mid = B.cond("mid")
+    near(R, ("generated", "slew"), qty(R[("generated", "slew")], "ps"), mid["SLEW"] * 1e3, (0, 1e-6), "spec")
+    near(R, ("generated", "load"), qty(R[("generated", "load")], "fF"), mid["LOAD"] * 1e3, (0, 1e-6), "spec")
+
+
+def _conditions(text):
+    m = re.fullmatch(r"(\w+) \((\w+) ([\d.]+) V (-?\d+) C\)", text or "")
+    return m and (m.group(1), m.group(2), float(m.group(3)), float(m.group(4)))
+
+
+def same_conditions(corner, model, vdd, temp):
+    c = corner_subs(corner)
+    return (model, vdd, temp) == (c["MODEL"], float(c["VDD"]), float(c["TEMP"]))
+
+
+def check_lib_names(R, labels):
+    """The Liberty files named: one per corner, each named by the corner's conditions, each in lib/."""
+    got = set()
+    for lb in labels:
+        m = re.fullmatch(r"drokeep_(\w+?)_(\d+)p(\d+)V_(-?\d+)C\.lib", R[lb])
+        if R.check(m and m.group(1) in CORNERS and (REPO / "lib" / R[lb]).is_file(), lb,
+                   "no Liberty of a corner in lib/"):
+            c = corner_subs(m.group(1))
+            R.check(float(f"{m.group(2)}.{m.group(3)}") == float(c["VDD"]) and float(m.group(4)) == float(c["TEMP"]),
+                    lb, f"the {m.group(1)} benches run at {c['VDD']} V {c['TEMP']} C")
+            got.add(m.group(1))
+    R.check(got == set(CORNERS), labels[0] if labels else "lib", f"Liberty files of {sorted(got)}")
+
+
+def check_corners(R, B, corner=None):
+    """The corners' conditions as printed are those the benches ran at; the column headers name each
+    corner once."""
+    check_lib_names(R, [("generated", "lib_a"), ("generated", "lib_b")])
+    for table in ("Timing", "Power"):
+        heads = R.labels(lambda lb: lb[0] == table and lb[1] == "")
+        R.check(len(heads) == len(CORNERS) + 1 and R[heads[0]] == "figure", heads[0] if heads else table,
+                "a figure column and one per corner")
+        seen = []
+        for lb in heads[1:]:
+            if table == "Power":
+                seen.append(R[lb])
+                continue
+            c = _conditions(R[lb])
+            if R.check(c and c[0] in CORNERS, lb, "no corner with its conditions") and \
+                    R.check(same_conditions(*c), lb, f"the benches' {c[0]} is {corner_subs(c[0])}"):
+                seen.append(c[0])
+        R.check(seen == CORNERS, (table, "", "corners"), f"columns {seen}")
+    heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == "Keeper ratio" and lb[1] == "")]
+    R.check(heads == ["corner", "I_keeper", "I_leg", "keeper ratio"], ("Keeper ratio", "", "corner"), f"{heads}")
+    seen = []
+    for lb in R.labels(lambda lb: lb[0] == "Keeper ratio" and lb[1] and lb[2] == "corner"):
+        c = _conditions(R[lb])
+        if R.check(c and c[0] in CORNERS and same_conditions(*c), lb, "not a corner as the benches ran it"):
+            seen.append(c[0])
+    R.check(seen == CORNERS, ("Keeper ratio", "", "corner"), f"rows {seen}")
+
+
+def check_definitions(R, B=None, corner=None):
+    for lb, want in DEFINITIONS.items():
+        R.check(R[lb] == want, lb, f"the benches measure {want!r}")
+
+
+def check_rows(R, B, corner=None):
+    """Every row of the timing and power tables is a figure a bench measures, once; the numbers in a
+    row's label are the bench's: the transitions' thresholds, the far entry's slew and load, the CLK
+    edge a constraint is measured to."""
+    far = B.cond("far")
+    seen = []
+    for lb in R.labels(lambda lb: lb[0] in ("Timing", "Power") and lb[1] and lb[2] == "figure"):
+        r = row_of(lb[0], R[lb])
+        if not R.check(r, lb, "a row no bench measures"):
+            continue
+        check, fig, g = r
+        seen.append(fig)
+        if "def" in g:
+            R.check(g["def"] == DEFINITIONS[("generated", "slew_def")], lb, f"the bench measures {SLEW_PCT}")
+        if "slew" in g:
+            near(R, lb, qty(g["slew"], "ps"), far["SLEW"] * 1e3, (0, 1e-6), "the far entry's CLK slew")
+            near(R, lb, qty(g["load"], "fF"), far["LOAD"] * 1e3, (0, 1e-6), "the far entry's load")
+        if "clk" in g:
+            R.check(g["clk"] == CONSTRAINT_CLK[fig], lb, f"the bench measures {fig} to CLK {CONSTRAINT_CLK[fig]}")
+    need = [f for t, rx, ch, f in ROWS if ch == "c2o"] + ["cell"]
+    R.check(all(seen.count(f) == 1 for f in need), ("rows",), f"rows {seen}: want each of {need} once")
+    R.check(all(seen.count(f) <= 1 for f in set(seen) - {"state"}), ("rows",), f"a row twice: {seen}")
+    R.check(seen.count("state") == 3, ("rows",), "three leakage states (the bench's)")
+    R.check(any(f.startswith("setup") for f in seen) and any(f.startswith("hold") for f in seen), ("rows",),
+            "no setup or no hold row")
+
+
+def _bench_c2o(B, corner):
+    b, far = B.c2o(corner, "mid"), B.c2o(corner, "far")
+    vdd, ld, ldf = S.CORNERS[corner][1], B.cond("mid")["LOAD"], B.cond("far")["LOAD"]
+    e = {"d_rise": b["d_rise"] * 1e9, "d_fall": b["d_fall"] * 1e9, "t_rise": b["t_rise"] * 1e9,
+         "t_fall": b["t_fall"] * 1e9,
+         "e_eval": _edge_energy(b, "qd1e", "qs1e", vdd, ld), "e_pre": _edge_energy(b, "qd1p", "qs1p", vdd, ld),
+         "e_eval_far": _edge_energy(far, "qd1e", "qs1e", vdd, ldf),
+         "e_pre_far": _edge_energy(far, "qd1p", "qs1p", vdd, ldf),
+         "e_clk": _edge_energy(b, "qd2e", "qs2e", vdd, 0) + _edge_energy(b, "qd2p", "qs2p", vdd, 0)}
+    e["e_cycle"] = e["e_eval"] + e["e_pre"]
+    return e
+
+
+def check_c2o(R, B, corner):
+    """Clk-to-out, transitions (ps) and internal energies (fJ) of one corner's column against ds_clk2out."""
+    e = _bench_c2o(B, corner)
+    for lb in R.labels(lambda lb: owner(lb) == ("c2o", corner)):
+        fig = row_of(lb[0], lb[1])[1]
+        if fig.startswith("e_"):
+            near(R, lb, qty(R[lb], "fJ"), e[fig] * 1e3, (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3), f"ds_clk2out {fig}")
+        else:
+            near(R, lb, qty(R[lb], "ps"), e[fig] * 1e3, (TOL_DELAY[0], TOL_DELAY[1] * 1e3), f"ds_clk2out {fig}")
+
+
+def _state_of(when, states):
+    """The bench states in which a Liberty `when` expression (as printed) is true."""
+    py = when.replace("\\|", "|").replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    if not re.fullmatch(r"[\w\s()]+", py):
+        return []
+    try:
+        return [n for n, env in states.items() if eval(py, {"__builtins__": {}}, dict(env))]  # noqa: S307
+    except (NameError, SyntaxError):
+        return []
+
+
+def check_leak(R, B, corner):
+    """Leakage per state (the `when` as printed, evaluated in each state of ds_leak) and for the cell
+    (the mean of the three states), pW."""
+    b = B.leak(corner)
+    pins = [p for p in NL.column_pins(B.col) if p not in ("VDD", "VSS")]
+    zero = {p: False for p in pins}
+    states = {"p_pre": zero, "p_eoff": {**zero, "CLK": True},
+              "p_eon": {**zero, "CLK": True, "A0": True, "B0": True, "OUT": True}}
+    used = []
+    for lb in R.labels(lambda lb: owner(lb) == ("leak", corner)):
+        fig, g = row_of(lb[0], lb[1])[1:]
+        if fig == "cell":
+            near(R, lb, qty(R[lb], "pW"), sum(b[s] for s in states) / 3 * 1e12, TOL_LEAK, "ds_leak mean")
+            continue
+        hit = _state_of(g["when"], states)
+        if R.check(len(hit) == 1, lb, f"`{g['when']}` holds in {hit} of the bench's states, not one"):
+            used.append(hit[0])
+            near(R, lb, qty(R[lb], "pW"), b[hit[0]] * 1e12, TOL_LEAK, f"ds_leak {hit[0]}")
+    R.check(sorted(used) == sorted(states), (("Power", "leakage"), corner), f"states {used}")
+
+
+def check_keeper(R, B, corner):
+    b = B.keeper(corner)
+    want = {"I_keeper": b["ik"] * 1e6, "I_leg": b["il"] * 1e6, "keeper ratio": b["ik"] / b["il"]}
+    for lb in R.labels(lambda lb: owner(lb) == ("keeper", corner)):
+        got = R[lb] if lb[2] == "keeper ratio" else None
+        v = float(got) if got and re.fullmatch(Q, got) else qty(R[lb], "uA")
+        near(R, lb, v, want[lb[2]], TOL_RATIO, "ds_keeper")
+
+
+def check_constraints(R, B, corner):
+    for lb in R.labels(lambda lb: owner(lb) == ("constraints", corner)):
+        fig = row_of(lb[0], lb[1])[1]
+        m = re.fullmatch(rf"({Q} ps) \((.+)\)", R[lb])
+        if R.check(m, lb, "not '<figure> ps (<pins>)'"):
+            constraint_holds(R, lb, B, corner, fig, qty(m.group(1), "ps") / 1e3, pins_of(m.group(2)))
+
+
+def check_function(R, B, corner=None):
+    """The function as printed: the legs the spec gives, the LEF's pins; OUT = 0 when precharged and 1
+    from evaluate until CLK falls, as the benches see it; the dynamic nodes the spec gives."""
+    y, lef = B.y, lef_macro(B.col.name)
+    lb = ("function", "expression")
+    terms = R[lb].split(" | ")
+    idx = []
+    for t in terms:
+        m = re.fullmatch(r"\(A(\d+) & B(\d+)\)", t)
+        if t == "...":
+            idx.append(None)
+        elif R.check(m and m.group(1) == m.group(2), lb, f"{t!r} is no leg Ai & Bi"):
+            idx.append(int(m.group(1)))
+    n = y["legs"]
+    if None in idx:
+        k = idx.index(None)
+        ok = idx[:k] == list(range(k)) and idx[k + 1:] == list(range(n - len(idx) + k + 1, n)) and k < n
+    else:
+        ok = idx == list(range(n))
+    R.check(ok, lb, f"not the legs 0..{n - 1} of the spec")
+    R.check(all(f"{x}{i}" in lef["pins"] for i in idx if i is not None for x in "AB"), lb, "a pin the LEF lacks")
+    for c in CORNERS:
+        vdd, vn = S.CORNERS[c][1], B.vout_noise()
+        lk, b = B.leak(c), B.c2o(c, "mid")
+        R.check(R[("function", "precharged")] == "0" and lk["o_pre"] < vn and b["out2pk"] < vn,
+                ("function", "precharged"), f"{c}: OUT precharged {lk['o_pre']:.3f} V, legs off {b['out2pk']:.3f} V")
+        R.check(R[("function", "stays")] == "1" and lk["o_eon"] > vdd - vn and b["d_rise"] > 0 and b["d_fall"] > 0,
+                ("function", "stays"), f"{c}: OUT {lk['o_eon']:.3f} V evaluating, falls {b['d_fall']:.3g} s after CLK")
+    h = y["halves"]
+    nodes, per, merge = R.get(("function", "nodes")), R.get(("function", "legs_per_node")), R.get(("function", "merge"))
+    if h == 1:
+        R.check(nodes is None and merge is None, ("function", "nodes"), "the spec has one dynamic node")
+    else:
+        R.check(nodes == str(h) and per == str(n // h) and merge == f"NAND{h}", ("function", "nodes"),
+                f"the spec has {h} dynamic nodes of {n // h} legs")
+
+
+def check_lef(R, B, corner=None):
+    """Size, area, sites and rows against the LEF macro and the kit's CoreSite; the picture's size
+    against its PNG and the macro; the legend's layers against the kit's and the GDS; the pins table
+    against the macro's pins, directions, layers and the edges their shapes touch."""
+    name = B.col.name
+    lef = lef_macro(name)
+    w, h = lef["size"]
+    sw, sh = core_site()
+    g = {k: R[("size", k)] for k in ("width", "height", "area", "sites", "site", "rows", "row")}
+    near(R, ("size", "width"), qty(g["width"], "um"), w, (0, 1e-9), "LEF SIZE")
+    near(R, ("size", "height"), qty(g["height"], "um"), h, (0, 1e-9), "LEF SIZE")
+    near(R, ("size", "area"), qty(g["area"], "um2"), w * h, (0, 0.005 + 1e-9), "LEF width x height")
+    near(R, ("size", "site"), qty(g["site"], "um"), sw, (0, 1e-9), "the kit's CoreSite")
+    near(R, ("size", "row"), qty(g["row"], "um"), sh, (0, 1e-9), "the kit's CoreSite")
+    R.check(g["sites"] == str(round(w / sw)) and abs(w / sw - round(w / sw)) < 1e-9, ("size", "sites"), f"{w} / {sw}")
+    R.check(g["rows"] == str(round(h / sh)) and abs(h / sh - round(h / sh)) < 1e-9, ("size", "rows"), f"{h} / {sh}")
+    # the picture
+    R.check(R[("picture", "column")] == name and R[("picture", "file")] == f"{name}.png", ("picture", "file"), name)
+    png = DOC / f"{name}.png"
+    pw, ph = png_size(png.read_bytes()) if png.is_file() else (None, None)
+    R.check(R[("legend", "width")] == str(pw), ("legend", "width"), f"{png.name} is {pw} pixels wide")
+    R.check(R[("legend", "height")] == str(ph), ("legend", "height"), f"{png.name} is {ph} pixels high")
+    px = qty(R[("legend", "pixel")], "um")
+    R.check(px and pw and abs(pw * px - w) < 1e-9 and abs(ph * px - h) < 1e-9, ("legend", "pixel"),
+            f"{pw} x {ph} pixels of {px} um are not the macro's {w} x {h} um")
+    layers, kl = R[("legend", "layers")].split(", "), kit_layers()
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(build_root() / "gds" / f"{name}.gds"))
+    top = ly.cell(name)
+    for item in layers:
+        lay = item.rsplit(" ", 1)[0]
+        li = ly.find_layer(*kl[lay]) if lay in kl else None
+        R.check(li is not None and not top.begin_shapes_rec(li).at_end(), ("legend", "layers"),
+                f"{lay}: not a kit layer the column's GDS draws on")
+    # the pins table
+    rows = R.labels(lambda lb: lb[0] == "Pins" and lb[1])
+    heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == "Pins" and lb[1] == "")]
+    R.check(heads == ["pin", "direction", "where"], ("Pins", "", "pin"), f"{heads}")
+    listed = []
+    for row in dict.fromkeys(lb[1] for lb in rows):
+        ps = pins_of(R[("Pins", row, "pin")]) or R[("Pins", row, "pin")].split(", ")
+        d, wh = R[("Pins", row, "direction")], R[("Pins", row, "where")]
+        lab = ("Pins", row, "where")
+        for p in ps:
+            listed.append(p)
+            pin = lef["pins"].get(p)
+            if not R.check(pin, ("Pins", row, "pin"), f"{p} is no pin of the LEF macro"):
+                continue
+            if pin["use"] in ("POWER", "GROUND"):
+                R.check(d == "supply", ("Pins", row, "direction"), f"{p} is USE {pin['use']}")
+                m = re.fullmatch(r"(\w+) rails on row edges, (\w+) straps", wh)
+                if R.check(m and set(pin["layers"]) == {m.group(1)}, lab, f"{p}'s LEF layers {set(pin['layers'])}"):
+                    rails = pin["layers"][m.group(1)]
+                    R.check(all(r[0] <= 0 and r[2] >= w and abs((r[1] + r[3]) / 2 / sh - round((r[1] + r[3]) / 2 / sh))
+                                < 1e-9 for r in rails), lab, f"{p}: a {m.group(1)} shape that is no rail on a row edge")
+                    li = ly.find_layer(*kl[m.group(2)]) if m.group(2) in kl else None
+                    R.check(li is not None and not top.begin_shapes_rec(li).at_end(), lab,
+                            f"no {m.group(2)} in the GDS")
+                continue
+            R.check(d == pin["direction"].lower(), ("Pins", row, "direction"), f"{p} is {pin['direction']}")
+            parts = wh.split("; ")
+            R.check(len(parts) == len(pin["layers"]), lab, f"{p} has shapes on {list(pin['layers'])} in the LEF")
+            for (layer, rs), part in zip(pin["layers"].items(), parts):
+                edges = [e for e, hit in (("left", any(r[0] <= 0 for r in rs)), ("right", any(r[2] >= w for r in rs)),
+                                          ("bottom", any(r[1] <= 0 for r in rs)), ("top", any(r[3] >= h for r in rs)))
+                         if hit]
+                m = re.fullmatch(r"(\w+), ((?:\w+)(?: and \w+)*) edges?( \(runs through\))?", part)
+                R.check(m and m.group(1) == layer and m.group(2).split(" and ") == edges
+                        and bool(m.group(3)) == ({"left", "right"} <= set(edges)), lab,
+                        f"{p} is on {layer} at the {edges} edges in the LEF")
+    R.check(sorted(listed) == sorted(lef["pins"]), ("Pins", "", "pin"),
+            f"pins listed {sorted(listed)}, LEF {sorted(lef['pins'])}")
+
+
+def _paper_table(R, src):
+    """(seed file path, title, the seed table the sentence names, how it is printed) or None."""
+    f = seeds_dir() / R[(src, "file")]
+    if not R.check(f.is_file(), (src, "file"), f"no seed file {f.name} in {seeds_dir()}"):
+        return None
+    title, tables = seed_tables(f)
+    R.check(R[(src, "title")] == title, (src, "title"), f"the seed's title is {title!r}")
+    line, row_line = R.get((src, "line")), R.get((src, "row_line"))
+    if line:
+        t = next((t for t in tables if t["line"] == int(line)), None)
+        R.check(t, (src, "line"), f"no table at line {line} of {f.name}")
+        how = "whole" if R.get((src, "whole")) else "column"
+    else:
+        t = next((t for t in tables for k, r in enumerate(t["rows"]) if t["line"] + 1 + k == int(row_line)), None)
+        R.check(t and t["caption"] == R[(src, "caption")].strip(), (src, "caption"),
+                f"the seed's caption {t and t['caption']!r}")
+        how = "row"
+    if t and R.get((src, "section")) is not None:
+        R.check(R[(src, "section")] == t["section"], (src, "section"), f"the seed's section {t['section']!r}")
+    return f, t, how
+
+
+PAPER_HEADS = ["parameter", "paper (comparison only)", "ours, for comparison only"]
+
+
+def check_papers(R, B, corner=None):
+    """The papers' numbers as printed (comparison only) against the seed files, read here: each table
+    the page names, at the line it names, with every row the seed gives; printed whole (every keeper
+    beside ours) where the seed gives a delay at the column's leg count, else its conventional keeper's
+    column (or its 'Standard keeper' row)."""
+    srcs = sorted({lb[0] for lb in R.page.labels if isinstance(lb[0], tuple)})
+    named = set()
+    for src in srcs:
+        got = _paper_table(R, src)
+        if not got or not got[1]:
+            continue
+        f, t, how = got
+        named.add((f.name, t["line"]))
+        heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == src and len(lb) == 3 and lb[1] == "")]
+        body = R.labels(lambda lb: lb[0] == src and len(lb) == 3 and lb[1])
+        rows = list(dict.fromkeys(lb[1] for lb in body))
+        legs = {int(m.group(1)) for r in t["rows"] for m in [re.match(r"Delay \((\d+) legs\)", r[0])] if m}
+        if how == "whole":
+            R.check(B.y["legs"] in legs, (src, "whole"),
+                    f"printed whole, but the seed gives no delay at {B.y['legs']} legs")
+            R.check(heads == t["header"] + [f"ours: {B.y['name']} (conventional keeper, this kit; comparison only)"],
+                    (src, "", "header"), f"the seed's header {t['header']}")
+            want = {r[0]: dict(zip(t["header"], r)) for r in t["rows"]}
+        elif how == "column":
+            R.check(B.y["legs"] not in legs, (src, "line"), "the seed gives a delay at this leg count: print it whole")
+            col = R[(src, "column")]
+            R.check(col in t["header"], (src, "column"), f"no column {col!r} in the seed's header")
+            j = t["header"].index(col) if col in t["header"] else 1
+            R.check(heads == PAPER_HEADS, (src, "", "header"), f"{heads}")
+            want = {r[0]: {"parameter": r[0], "paper (comparison only)": r[j]} for r in t["rows"]}
+        else:
+            r = next(r for k, r in enumerate(t["rows"]) if t["line"] + 1 + k == int(R[(src, "row_line")]))
+            R.check(r[0] == R[(src, "row")], (src, "row"), f"line {R[(src, 'row_line')]} is the seed's row {r[0]!r}")
+            R.check(heads == PAPER_HEADS, (src, "", "header"), f"{heads}")
+            want = {hh: {"parameter": hh, "paper (comparison only)": v} for hh, v in zip(t["header"][1:], r[1:])}
+        R.check(rows == list(want), (src, "rows"), f"rows {rows}, the seed's {list(want)}")
+        for lb in body:
+            if lb[2].startswith("ours"):
+                continue
+            w = want.get(lb[1], {}).get(lb[2])
+            R.check(R[lb] == w, lb, f"the seed prints {w!r}")
+    # every table of the seeds with a conventional keeper column, and every 'Standard keeper' row
+    expect = set()
+    for f in sorted(seeds_dir().glob("*.txt")):
+        for t in seed_tables(f)[1]:
+            if any(c.lower().startswith("conventional keeper") for c in t["header"]):
+                expect.add((f.name, t["line"]))
+            if any(r[0].lower() == "standard keeper" for r in t["rows"]):
+                expect.add((f.name, t["line"]))
+    R.check(named == expect, ("papers",), f"tables printed {sorted(named)}, the seeds' {sorted(expect)}")
+
+
+def check_ours(R, B, corner=None):
+    """This column's figures beside the papers', by the paper's parameter: legs from the spec, the
+    delay (typ and slow, or typ) from ds_clk2out, or a link to the column of the leg count the paper
+    names, the keeper ratio from ds_keeper, the energy per cycle from ds_clk2out, the area from the LEF."""
+    legs, name = B.y["legs"], B.y["name"]
+    e = {c: _bench_c2o(B, c) for c in CORNERS}
+    ratio = B.keeper("typ")["ik"] / B.keeper("typ")["il"]
+    w, h = lef_macro(name)["size"]
+    library = {yaml.safe_load(p.read_text())["legs"]: yaml.safe_load(p.read_text())["name"]
+               for p in (REPO / "specs").glob("col*.yaml")}
+    tol_ps = (TOL_DELAY[0], TOL_DELAY[1] * 1e3)
+    for lb in R.labels(lambda lb: owner(lb) == ("ours", None)):
+        param, v = lb[1].lower(), R[lb]
+        md = re.fullmatch(r"delay \((\d+) legs\)", param)
+        if param == "number of legs":
+            R.check(v == str(legs), lb, f"the spec has {legs} legs")
+        elif md and int(md.group(1)) == legs:
+            m = re.fullmatch(rf"({Q} ps) typ, ({Q} ps) slow \(clk-to-out rise, one leg on\)", v)
+            if R.check(m, lb, "not '<typ> ps typ, <slow> ps slow (clk-to-out rise, one leg on)'"):
+                near(R, lb, qty(m.group(1), "ps"), e["typ"]["d_rise"] * 1e3, tol_ps, "ds_clk2out typ")
+                near(R, lb, qty(m.group(2), "ps"), e["slow"]["d_rise"] * 1e3, tol_ps, "ds_clk2out slow")
+        elif md:
+            n = int(md.group(1))
+            want = f"- ({n} legs: [{library[n]}]({library[n]}.md))" if n in library else "-"
+            R.check(v == want and (n not in library or (DOC / f"{library[n]}.md").is_file()), lb, f"want {want!r}")
+        elif "delay" in param:
+            m = re.fullmatch(rf"({Q} ps) \(clk-to-out rise, (\d+) legs, typ\)", v)
+            if R.check(m and m.group(2) == str(legs), lb, "not '<typ> ps (clk-to-out rise, <legs> legs, typ)'"):
+                near(R, lb, qty(m.group(1), "ps"), e["typ"]["d_rise"] * 1e3, tol_ps, "ds_clk2out typ")
+        elif "keeper ratio" in param:
+            m = re.fullmatch(rf"({Q}) \(typ, defined above\)", v)
+            if R.check(m, lb, "not '<ratio> (typ, defined above)'"):
+                near(R, lb, float(m.group(1)), ratio, TOL_RATIO, "ds_keeper typ")
+        elif param.startswith("power"):
+            m = re.fullmatch(rf"({Q} fJ) per switching cycle \(typ; an energy per cycle, not a power\)", v)
+            if R.check(m, lb, "not '<energy> fJ per switching cycle (typ; ...)'"):
+                near(R, lb, qty(m.group(1), "fJ"), e["typ"]["e_cycle"] * 1e3, (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3),
+                     "ds_clk2out typ")
+        elif "area" in param:
+            m = re.fullmatch(rf"({Q} um2) \((\d+) legs\)", v)
+            if R.check(m and m.group(2) == str(legs), lb, "not '<area> um2 (<legs> legs)'"):
+                near(R, lb, qty(m.group(1), "um2"), w * h, (0, 0.005 + 1e-9), "LEF width x height")
+        else:
+            R.check(v == "-", lb, "we have no figure for this parameter")
+
+
+PAGE_CHECKS = {"spec": check_spec, "corners": check_corners, "definitions": check_definitions,
+               "rows": check_rows, "function": check_function, "lef": check_lef, "papers": check_papers,
+               "ours": check_ours, "c2o": check_c2o, "leak": check_leak, "keeper": check_keeper,
+               "constraints": check_constraints}
+PER_CORNER = ("c2o", "leak", "keeper", "constraints")
+
+
+def run_check(page, name, B, corner=None):
+    """The failures of one check on a page; an error (a label missing, a cell unreadable) is one too."""
+    R = Reader(page)
+    try:
+        (PAGE_CHECKS.get(name) or INDEX_CHECKS[name])(R, B, corner)
+    except (KeyError, TypeError, ValueError, AttributeError) as e:
+        R.fail((name, corner), f"unreadable: {type(e).__name__} {e}")
+    return R
+
+
+def check_page(page, B, corner_checks=None):
+    """{(check, corner): failures} of every check on a page (only those that fail)."""
+    out = {}
+    for name in PAGE_CHECKS:
+        for c in (CORNERS if name in PER_CORNER else [None]):
+            if corner_checks is not None and (name, c) not in corner_checks:
+                continue
+            R = run_check(page, name, B, c)
+            if R.failures:
+                out[(name, c)] = R.failures
+    return out
+
+
+# ============================================================================= the index's checks
+
+INDEX_COLS = ["column", "legs", "dynamic nodes", "area", "clk-to-out typ", "clk-to-out slow", "energy per cycle typ",
+              "energy per cycle slow", "leakage typ", "leakage slow", "worst setup", "worst hold"]
+WORST = {"setup": ("setup_rise", "setup_fall"), "hold": ("hold_rise",)}   # the figures the benches define
+
+
+def check_index_row(R, B, corner=None):
+    """The column's row: legs and dynamic nodes from the spec, area from the LEF, clk-to-out, energy per
+    cycle and cell leakage at each corner from the benches, and the worst setup and hold: the bench's
+    reading of the figure at the data edge and corner named, with its pins, and every other data edge
+    and corner passing one step past it (the largest)."""
+    name = B.y["name"]
+    row = f"[{name}]({name}.md)"
+    lb = lambda c: ("index", row, c)          # noqa: E731
+    R.check(R[lb("column")] == row and (DOC / f"{name}.md").is_file(), lb("column"), "no page")
+    R.check(R[lb("legs")] == str(B.y["legs"]), lb("legs"), f"the spec has {B.y['legs']} legs")
+    R.check(R[lb("dynamic nodes")] == str(B.y["halves"]), lb("dynamic nodes"), f"the spec has {B.y['halves']}")
+    w, h = lef_macro(name)["size"]
+    near(R, lb("area"), qty(R[lb("area")], "um2"), w * h, (0, 0.005 + 1e-9), "LEF width x height")
+    for c in CORNERS:
+        e = _bench_c2o(B, c)
+        near(R, lb(f"clk-to-out {c}"), qty(R[lb(f"clk-to-out {c}")], "ps"), e["d_rise"] * 1e3,
+             (TOL_DELAY[0], TOL_DELAY[1] * 1e3), f"ds_clk2out {c}")
+        near(R, lb(f"energy per cycle {c}"), qty(R[lb(f"energy per cycle {c}")], "fJ"), e["e_cycle"] * 1e3,
+             (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3), f"ds_clk2out {c}")
+        lk = B.leak(c)
+        near(R, lb(f"leakage {c}"), qty(R[lb(f"leakage {c}")], "pW"),
+             (lk["p_pre"] + lk["p_eoff"] + lk["p_eon"]) / 3 * 1e12, TOL_LEAK, f"ds_leak {c} mean")
+    for kind, figs in WORST.items():
+        L = lb(f"worst {kind}")
+        m = re.fullmatch(rf"({Q} ps) \((.+), (rising|falling) data, (\w+)\)", R[L])
+        if not R.check(m and m.group(4) in CORNERS, L, "not '<figure> ps (<pins>, <edge> data, <corner>)'"):
+            continue
+        val, edge, c = qty(m.group(1), "ps") / 1e3, "rise" if m.group(3) == "rising" else "fall", m.group(4)
+        fig = f"{kind}_{edge}"
+        if not R.check(fig in figs, L, f"no bench defines {fig}"):
+            continue
+        constraint_holds(R, L, B, c, fig, val, pins_of(m.group(2)))
+        st = step_of(val)
+        for c2 in CORNERS:
+            for f2 in figs:
+                if (c2, f2) == (c, fig):
+                    continue
+                bad = first_failing(B, c2, f2, probe_pins(B.col, []), val + st)
+                R.check(not bad, L, f"{f2} {c2}: {bad} fails at {(val + st) * 1e3:.1f} ps: larger than the worst")
+
+
+def check_index_text(R, specs, corner=None):
+    """The index's sentences and header: the Liberty files and conditions of the corners, the middle
+    slew and load of every column's spec, the columns in the library's order, and the leg counts whose
+    pages print the seed paper's whole table (the pages, and the seed's delay rows)."""
+    check_lib_names(R, [("index generated", "lib_a"), ("index generated", "lib_b")])
+    ys = [yaml.safe_load(Path(sp.source).read_text()) for sp in specs]
+    for k, key, unit in (("slew", "slews_ns", "ps"), ("load", "loads_pf", "fF")):
+        mids = {y["char"][key][len(y["char"][key]) // 2] * 1e3 for y in ys}
+        R.check(len(mids) == 1, ("index generated", k), f"the columns' middle {k}s differ: {mids}")
+        near(R, ("index generated", k), qty(R[("index generated", k)], unit), min(mids), (0, 1e-6), "the specs")
+    conds = [re.fullmatch(r"(\w+) = (\w+) ([\d.]+) V (-?\d+) C", s)
+             for s in R[("index generated", "conditions")].split(", ")]
+    R.check(all(conds) and [m.group(1) for m in conds] == CORNERS
+            and all(same_conditions(m.group(1), m.group(2), float(m.group(3)), float(m.group(4))) for m in conds),
+            ("index generated", "conditions"), "not the conditions the benches ran at")
+    heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == "index" and lb[1] == "")]
+    R.check(heads == INDEX_COLS, ("index", "", "column"), f"{heads}")
+    rows = list(dict.fromkeys(lb[1] for lb in R.page.labels if lb[0] == "index" and lb[1]))
+    R.check(rows == [f"[{y['name']}]({y['name']}.md)" for y in ys], ("index", "rows"), f"{rows}")
+    whole = set()
+    for y in ys:
+        p = read_page(y["name"], (DOC / f"{y['name']}.md").read_text())
+        if any(lb[1] == "whole" for lb in p.labels if isinstance(lb[0], tuple) and len(lb) == 2):
+            whole.add(y["legs"])
+    seed_legs = {int(m.group(1)) for f in sorted(seeds_dir().glob("*.txt")) for t in seed_tables(f)[1]
+                 if any(c.lower().startswith("conventional keeper") for c in t["header"])
+                 for r in t["rows"] for m in [re.match(r"Delay \((\d+) legs\)", r[0])] if m}
+    said = {int(R[("index footer", "whole_a")]), int(R[("index footer", "whole_b")])}
+    R.check(said == whole == seed_legs & {y["legs"] for y in ys}, ("index footer", "whole_a"),
+            f"the index says {sorted(said)}, the pages print it whole at {sorted(whole)}, "
+            f"the seed at {sorted(seed_legs)}")
+
+
+INDEX_CHECKS = {"index row": check_index_row, "index text": check_index_text}
+
+
+# ==================================================================================== fixtures
+
+@pytest.fixture(scope="module", params=COLUMNS, ids=[c.split("_")[0] for c in COLUMNS])
+def col(request, library):
+    """Each column of the library in turn."""
+    return next(sp for sp in library if sp.name == f"dk_{request.param}")
+
+
+def doc(col):
+    return DOC / f"{col.name}.md"
 
 
 @pytest.fixture(scope="module")
-def dut(col):
-    return dut_text(col)[0]
+def bench(col):
+    return Bench(col)
 
 
 @pytest.fixture(scope="module")
-def cond(col):
-    return {"SLEW": col.slews_ns[len(col.slews_ns) // 2], "LOAD": col.loads_pf[len(col.loads_pf) // 2]}
+def page(col):
+    return read_page(doc(col).name, doc(col).read_text())
 
 
-def _c2o(col, dut, c, cnd, tag):
-    return run_bench("ds_clk2out.sp", {**corner_subs(c), **cnd, "COL": col.name, "ON": wired(col, ("A0", "B0")),
-                                       "OFF": wired(col)},
-                     build_root() / "dsbench" / col.name / f"{tag}_{c}", {"dut.spice": dut})
+def _assert_check(page, name, bench, corner=None):
+    R = run_check(page, name, bench, corner)
+    assert not R.failures, "\n".join([f"{page.name}: {name} {corner or ''}"] + R.failures)
+    mine = (name, corner) if name != "index row" else (name, bench.y["name"])
+    own = {lb for lb in page.labels if owner(lb) == mine}
+    assert own <= R.read, f"{name} {corner}: labels it owns but did not read: {sorted(own - R.read, key=str)}"
 
 
-@pytest.fixture(scope="module")
-def c2o(col, dut, cond):
-    return {c: _c2o(col, dut, c, cond, "clk2out") for c in CORNERS}
+# ================================================================================ the page's tests
+
+def test_every_number_on_the_page_has_a_label_and_a_check_that_reads_it(col, page):
+    assert not page.problems, "\n".join(page.problems)
+    nobody = [lb for lb in page.labels if owner(lb)[0] == "nobody"]
+    assert not nobody, f"labels no check reads: {nobody}"
+    checks = {owner(lb) for lb in page.labels}
+    assert checks == {(n, c) for n in PAGE_CHECKS for c in (CORNERS if n in PER_CORNER else [None])}, checks
 
 
-@pytest.fixture(scope="module")
-def cond_far(col):
-    """The far corner of the tables (slowest CLK, largest load), where the two edges' energies part."""
-    return {"SLEW": col.slews_ns[-1], "LOAD": col.loads_pf[-1]}
+def test_the_column_spec_names_the_title_the_legs_and_the_benches_conditions(col, page, bench):
+    _assert_check(page, "spec", bench)
 
 
-@pytest.fixture(scope="module")
-def c2o_far(col, dut, cond_far):
-    return {c: _c2o(col, dut, c, cond_far, "clk2out_far") for c in CORNERS}
+def test_the_corners_conditions_are_those_the_benches_ran_at(col, page, bench):
+    _assert_check(page, "corners", bench)
 
 
-@pytest.fixture(scope="module")
-def lib_texts():
-    return {c: (REPO / "lib" / f"{S.LIB_NAME[c]}.lib").read_text() for c in CORNERS}
+def test_the_texts_definitions_are_what_the_benches_measure(col, page, bench):
+    _assert_check(page, "definitions", bench)
 
 
-def _apart(a, b, tol):
-    """a and b lie further apart than the tolerance around either (so one cannot pass for the other)."""
-    return not within(a, b, *tol) and not within(b, a, *tol)
+def test_every_timing_and_power_row_is_a_bench_figure_and_its_label_the_benchs_condition(col, page, bench):
+    _assert_check(page, "rows", bench)
 
 
-def page_row(text, name, prefix=False):
-    """The cells after the first of the page's table rows whose first cell is `name` (or starts with it)."""
-    for ln in text.splitlines():
-        if ln.startswith(f"| {name} |") or (prefix and ln.startswith(f"| {name}")):
-            return [c.strip() for c in ln.strip().strip("|").split(" | ")][1:]
-    raise AssertionError(f"no row {name!r}")
+def test_the_function_and_structure_are_the_specs_and_the_benches(col, page, bench):
+    _assert_check(page, "function", bench)
 
 
-# ------------------------------------------------------------------------------------------ the page
+def test_size_pins_and_picture_equal_the_lef_the_kit_site_and_the_png(col, page, bench, built_gds):
+    _assert_check(page, "lef", bench)
 
-def test_the_committed_datasheet_is_the_regenerated_one(col, fig):
+
+def test_the_papers_numbers_are_the_seed_files(col, page, bench):
+    _assert_check(page, "papers", bench)
+
+
+def test_our_figures_beside_the_papers_equal_the_benches(col, page, bench):
+    _assert_check(page, "ours", bench)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_clk_to_out_transitions_and_energies_equal_the_clk_to_out_bench(col, page, bench, corner):
+    _assert_check(page, "c2o", bench, corner)
+    e = _bench_c2o(bench, corner)
+    print(f"\n{col.name} {corner} ds_clk2out (ps, fJ): " + ", ".join(f"{k} {v * 1e3:.2f}" for k, v in e.items()))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_per_state_and_for_the_cell_equals_the_leakage_bench(col, page, bench, corner):
+    _assert_check(page, "leak", bench, corner)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_keeper_ratio_and_its_currents_equal_a_bench_of_single_devices(col, page, bench, corner):
+    _assert_check(page, "keeper", bench, corner)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_setup_and_hold_figures_and_their_pins_hold_at_the_probe_benches(col, page, bench, corner):
+    _assert_check(page, "constraints", bench, corner)
+
+
+# ------------------------------------------------------------------------------ the index's tests
+
+def test_every_number_of_the_index_has_a_label_and_a_check_that_reads_it(library):
+    idx = read_index(INDEX.read_text())
+    assert not idx.problems, "\n".join(idx.problems)
+    nobody = [lb for lb in idx.labels if owner(lb)[0] == "nobody"]
+    assert not nobody, f"labels no check reads: {nobody}"
+    assert {owner(lb) for lb in idx.labels} == {("index text", None)} | {("index row", sp.name) for sp in library}
+    R = Reader(idx)
+    check_index_text(R, library)
+    assert not R.failures, "\n".join(R.failures)
+    own = {lb for lb in idx.labels if owner(lb) == ("index text", None)}
+    assert own <= R.read, sorted(own - R.read, key=str)
+
+
+def test_the_columns_index_row_equals_its_benches(col, bench):
+    _assert_check(read_index(INDEX.read_text()), "index row", bench)
+
+
+# ============================================================================ damaged pages are caught
+
+def _edit(text, pred, fn):
+    """text with fn applied to each line pred picks (at least one)."""
+    out, n = [], 0
+    for ln in text.split("\n"):
+        if pred(ln):
+            ln, n = fn(ln), n + 1
+        out.append(ln)
+    assert n, "the mutation found nothing to damage"
+    return "\n".join(out)
+
+
+def _row_cells(ln):
+    return ln[2:-2].split(" | ")
+
+
+def _row(cells):
+    return "| " + " | ".join(cells) + " |"
+
+
+def swap_rows(text, a, b):
+    """The cells after the label swapped between the rows labelled a and b."""
+    la = next(ln for ln in text.split("\n") if ln.startswith(f"| {a} |"))
+    lb = next(ln for ln in text.split("\n") if ln.startswith(f"| {b} |"))
+    ca, cb = _row_cells(la), _row_cells(lb)
+    return text.replace(la, _row([ca[0]] + cb[1:])).replace(lb, _row([cb[0]] + ca[1:]))
+
+
+def swap_corners(text, heading, i=1, j=2):
+    """Cells i and j swapped in every body row of the table under a '## ' heading."""
+    sec = text.split(f"\n## {heading}\n", 1)[1].split("\n## ", 1)[0]
+    rows = [ln for ln in sec.split("\n") if ln.startswith("| ")][1:]        # the header row stays
+
+    def sw(ln):
+        c = _row_cells(ln)
+        c[i], c[j] = c[j], c[i]
+        return _row(c)
+    return _edit(text, lambda ln: ln in rows, sw)
+
+
+def set_cell(text, row, k, fn):
+    def ed(ln):
+        c = _row_cells(ln)
+        c[k] = fn(c[k])
+        return _row(c)
+    return _edit(text, lambda ln: ln.startswith(f"| {row} |"), ed)
+
+
+def scale_number(s, f, fmt="{:.1f}"):
+    """The first number of a cell, times f, in the page's format."""
+    m = re.search(Q, s)
+    return s[:m.start()] + fmt.format(float(m.group(0)) * f) + s[m.end():]
+
+
+def _lib_out_tables(corner, cell):
+    """The CLK->OUT tables of OUT (any timing_type) and its internal energy, read here from lib/ with
+    regexes: {figure: rows}; only to damage a page with a table's smallest or largest entry."""
+    text = (REPO / "lib" / f"{S.LIB_NAME[corner]}.lib").read_text()
+    t = liberty_tables(text, cell)
+    out = {}
+    for (pin, rel, _tt, kind), rows in t.items():
+        if pin == "OUT" and rel == "CLK":
+            out[{"cell_rise": "d_rise", "cell_fall": "d_fall", "rise_transition": "t_rise",
+                 "fall_transition": "t_fall"}[kind]] = rows
+    cbody = next(b for n, b in _lib_blocks(re.sub(r"/\*.*?\*/", "", text, flags=re.S), "cell") if n == cell)
+    pbody = next(b for n, b in _lib_blocks(cbody, "pin") if n == "OUT")
+    for _n, ib in _lib_blocks(pbody, "internal_power"):
+        if re.search(r'related_pin\s*:\s*"?CLK"?\s*;', _lib_outer(ib)):
+            for kind, fig in (("rise_power", "e_eval"), ("fall_power", "e_pre")):
+                vb = _lib_blocks(ib, kind)[0][1]
+                vals = re.search(r"values\s*\((.*?)\)\s*;", vb, re.S).group(1)
+                out[fig] = [[float(x) for x in r.split(",")] for r in re.findall(r'"([^"]*)"', vals)]
+    return out
+
+
+TIMING_ROW = {fig: rx.replace("\\", "") for t, rx, ch, fig in ROWS if "?P" not in rx}
+TIMING_ROW.update({"t_rise": "OUT rise transition (20-80 %)", "t_fall": "OUT fall transition (20-80 %)"})
+
+
+def table_extreme(text, col, which):
+    """Every clk-to-out, transition and middle-entry energy figure replaced by its table's smallest
+    (which=min) or largest (max) entry: a min or a max printed for the middle entry."""
+    for k, c in enumerate(CORNERS, start=1):
+        tabs = _lib_out_tables(c, col.name)
+        for fig in ("d_rise", "d_fall", "t_rise", "t_fall", "e_eval", "e_pre"):
+            v = which(x for r in tabs[fig] for x in r)
+            s = f"{v * 1e3:.2f} fJ" if fig.startswith("e_") else f"{v * 1e3:.1f} ps"
+            text = set_cell(text, TIMING_ROW[fig], k, lambda _old, s=s: s)
+    return text
+
+
+def ours_slow_for_typ(text):
+    """Beside the papers, the slow clk-to-out printed where the typ one stands."""
+    ty, sl = _row_cells(next(ln for ln in text.split("\n") if ln.startswith(f"| {TIMING_ROW['d_rise']} |")))[1:3]
+    text = text.replace(f"| {ty} typ, {sl} slow (", f"| {sl} typ, {ty} slow (")
+    return text.replace(f"| {ty} (clk-to-out rise, ", f"| {sl} (clk-to-out rise, ")
+
+
+SETUP_RISE_ROW = "setup, rising data to CLK rise (largest over A/B)"
+HOLD_ROW = "hold, rising data after CLK fall (largest over A/B)"
+OTHER_CLASS = {"A": "B", "B": "A"}
+
+# (name, damage(text, col), the checks that must catch it)
+def _swap_far_energies(t, c):
+    return swap_rows(t, *(ln[2:].split(" | ")[0] for ln in t.split("\n") if " edge at CLK " in ln))
+
+
+def _other_class(s):
+    """A0..A3 for B0..B3 and the other way round."""
+    return re.sub(r"\b([AB])(\d)", lambda m: OTHER_CLASS[m.group(1)] + m.group(2), s)
+
+
+def _one_pin_short(s):
+    """A0..A2 for A0..A3."""
+    return re.sub(r"\.\.([AB])(\d+)", lambda m: f"..{m.group(1)}{int(m.group(2)) - 1}", s)
+
+
+def _area_up(t, c):
+    return re.sub(r" = ([\d.]+) um2 \(", lambda m: f" = {float(m.group(1)) + 0.01:.2f} um2 (", t, count=1)
+
+
+def _last_leg_renumbered(t, c):
+    return re.sub(r"\(A(\d+) & B\1\)\. Once", lambda m: f"(A{int(m.group(1)) - 1} & B{int(m.group(1)) - 1}). Once", t)
+
+
+def _picture_taller(t, c):
+    return re.sub(r"\((\d+) x (\d+) pixels", lambda m: f"({m.group(1)} x {int(m.group(2)) + 1} pixels", t)
+
+
+def BOTH(check):
+    return {(check, c) for c in CORNERS}
+
+
+# (name, damage(text, column), the checks that must catch it)
+MUTATIONS = [
+    ("the OUT rise and fall rows swapped", lambda t, c: swap_rows(t, TIMING_ROW["d_rise"], TIMING_ROW["d_fall"]),
+     BOTH("c2o")),
+    ("typ and slow swapped in the timing table", lambda t, c: swap_corners(t, "Timing"),
+     BOTH("c2o") | BOTH("constraints")),
+    ("typ and slow swapped in the power table", lambda t, c: swap_corners(t, "Power"), BOTH("c2o") | BOTH("leak")),
+    ("typ and slow swapped in the keeper table", lambda t, c: swap_corners(t, "Keeper ratio", 2, 3), BOTH("keeper")),
+    ("a setup figure halved", lambda t, c: set_cell(t, SETUP_RISE_ROW, 1, lambda s: scale_number(s, 0.5)),
+     {("constraints", "typ")}),
+    ("the OUT rise and fall transition rows swapped",
+     lambda t, c: swap_rows(t, TIMING_ROW["t_rise"], TIMING_ROW["t_fall"]), BOTH("c2o")),
+    ("evaluate and precharge energies swapped at the far entry", _swap_far_energies, BOTH("c2o")),
+    ("two leakage states swapped", lambda t, c: swap_rows(t, "leakage when `!CLK`", "leakage when `CLK&!OUT`"),
+     BOTH("leak")),
+    ("each figure a min for the middle entry", lambda t, c: table_extreme(t, c, min), BOTH("c2o")),
+    ("each figure a max for the middle entry", lambda t, c: table_extreme(t, c, max), BOTH("c2o")),
+    ("the cycle energy 2 % off the sum of its edges",
+     lambda t, c: set_cell(t, TIMING_ROW["e_cycle"], 1, lambda s: scale_number(s, 1.02, "{:.2f}")), {("c2o", "typ")}),
+    ("the hold names the other class of pins", lambda t, c: set_cell(t, HOLD_ROW, 1, _other_class),
+     {("constraints", "typ")}),
+    ("the hold names one pin short of its class", lambda t, c: set_cell(t, HOLD_ROW, 1, _one_pin_short),
+     {("constraints", "typ")}),
+    ("the area one in its last digit", _area_up, {("lef", None)}),
+    ("a paper's number changed", lambda t, c: t.replace("| 49 μ W |", "| 94 μ W |").replace("| 234ps |", "| 243ps |"),
+     {("papers", None)}),
+    ("ours: the slow delay printed for the typ one", lambda t, c: ours_slow_for_typ(t), {("ours", None)}),
+    ("the far entry's slew in its label", lambda t, c: t.replace("edge at CLK 320 ps", "edge at CLK 80 ps"),
+     {("rows", None)}),
+    ("the setup measured to the other CLK edge in its label",
+     lambda t, c: t.replace("data to CLK rise", "data to CLK fall"), {("rows", None)}),
+    ("the slow corner's voltage", lambda t, c: t.replace("slow (mos_ss 1.08 V", "slow (mos_ss 1.20 V"),
+     {("corners", None)}),
+    ("the keeper's bias point", lambda t, c: t.replace("both at DYN = VDD/2", "both at DYN = VDD/3"),
+     {("definitions", None)}),
+    ("OUT's direction", lambda t, c: t.replace("| OUT | output |", "| OUT | input |"), {("lef", None)}),
+    ("the last leg's number in the function", _last_leg_renumbered, {("function", None)}),
+    ("the picture's height", _picture_taller, {("lef", None)}),
+]
+
+
+def changed_labels(a, b):
+    """The labels of b whose text differs from a's in the same place (pages read in text order)."""
+    assert len(a.labels) == len(b.labels), "the damage added or removed a number"
+    return {lb for (_la, va), (lb, vb) in zip(a.labels.items(), b.labels.items()) if va != vb}
+
+
+def flagged(failures):
+    return [f for fs in failures.values() for f in fs]
+
+
+@pytest.mark.parametrize("name,damage,catchers", MUTATIONS, ids=[m[0] for m in MUTATIONS])
+def test_a_damaged_copy_of_the_page_is_caught_by_the_page_vs_bench_checks(col, page, bench, built_gds, name, damage,
+                                                                         catchers):
+    bad = read_page(page.name, damage(page.text, col))
+    changed = changed_labels(page, bad)
+    assert changed, "the damage changed no number"
+    assert not bad.problems, bad.problems
+    run = {owner(lb) for lb in changed} | set(catchers)
+    fails = check_page(bad, bench, run)
+    assert catchers <= set(fails), \
+        f"{name}: caught by {sorted(fails, key=str)}, not by {sorted(catchers - set(fails), key=str)}"
+    # every number damaged is named by a failure
+    missed = [lb for lb in changed if not any(f.startswith(f"{lb}:") for f in flagged(fails))]
+    assert not missed, f"{name}: not caught at {missed}"
+    print(f"\n{col.name}: {name}: caught by {sorted(fails, key=str)}")
+
+
+@pytest.mark.parametrize("damage", ["| clk-to-out, OUT rise at the far entry | 1.0 ps | 2.0 ps |",
+                                    "The column is 5 % faster than the yardstick."])
+def test_a_number_no_check_reads_fails_the_page(col, page, bench, damage):
+    t = page.text.replace("| OUT fall transition", damage + "\n| OUT fall transition", 1) if damage.startswith("|") \
+        else page.text.replace("\n## Power\n", f"\n{damage}\n\n## Power\n", 1)
+    bad = read_page(page.name, t)
+    nobody = [lb for lb in bad.labels if owner(lb)[0] == "nobody"]
+    assert bad.problems or nobody
+    if damage.startswith("|"):
+        R = run_check(bad, "rows", bench)
+        assert any(f.startswith("('Timing', 'clk-to-out, OUT rise at the far entry', 'figure'): a row no bench")
+                   for f in R.failures), R.failures
+
+
+def _index_mutations(col):
+    """{name: damage(index text)} on the column's row of the index."""
+    row = f"[{col.name}]({col.name}.md)"
+
+    def on_row(fn):
+        return lambda t: _edit(t, lambda ln: ln.startswith(f"| {row} |"), lambda ln: _row(fn(_row_cells(ln))))
+
+    def cell(k, fn):
+        return on_row(lambda cs: [fn(c) if i == k else c for i, c in enumerate(cs)])
+
+    def swap(i, j):
+        return on_row(lambda cs: [cs[{i: j, j: i}.get(k, k)] for k in range(len(cs))])
+
+    def other_corner(s):
+        return s.replace(", typ)", ", slow)") if ", typ)" in s else s.replace(", slow)", ", typ)")
+    return {"clk-to-out typ 10 % longer": cell(4, lambda s: scale_number(s, 1.1)),
+            "energy per cycle typ and slow swapped": swap(6, 7),
+            "leakage typ and slow swapped": swap(8, 9),
+            "the legs": cell(1, lambda s: str(int(s) * 2)),
+            "the area one in its last digit": cell(3, lambda s: f"{float(s.split()[0]) + 0.01:.2f} um2"),
+            "the worst setup's corner": cell(10, other_corner),
+            "the worst hold halved": cell(11, lambda s: scale_number(s, 0.5))}
+
+
+INDEX_MUTATIONS = ["clk-to-out typ 10 % longer", "energy per cycle typ and slow swapped",
+                   "leakage typ and slow swapped", "the legs", "the area one in its last digit",
+                   "the worst setup's corner", "the worst hold halved"]
+
+
+@pytest.mark.parametrize("name", INDEX_MUTATIONS)
+def test_a_damaged_copy_of_the_index_is_caught_by_the_row_vs_bench_check(col, bench, name):
+    good = read_index(INDEX.read_text())
+    damage = _index_mutations(col)[name]
+    bad = read_index(damage(INDEX.read_text()))
+    changed = changed_labels(good, bad)
+    assert changed and not bad.problems
+    R = run_check(bad, "index row", bench)
+    missed = [lb for lb in changed if not any(f.startswith(f"{lb}:") for f in R.failures)]
+    assert not missed, f"{name}: not caught at {missed}; failures {R.failures}"
+
+
+@pytest.mark.parametrize("damage", [lambda t: t.replace("The 20- and 32-leg", "The 16- and 32-leg"),
+                                    lambda t: t.replace("slow = mos_ss 1.08 V 125 C", "slow = mos_ss 1.08 V 25 C"),
+                                    lambda t: t.replace("OUT load 8 fF", "OUT load 32 fF")],
+                         ids=["the whole-table leg counts", "the slow temperature", "the middle load"])
+def test_a_damaged_index_sentence_is_caught(library, damage):
+    bad = read_index(damage(INDEX.read_text()))
+    assert not bad.problems
+    R = Reader(bad)
+    check_index_text(R, library)
+    assert R.failures
+
+
+# ====================================================== the committed files are the regenerated ones
+# (the page against its renderer: it is up to date with the Liberty, the LEF and the GDS; the checks
+# above read the page against the benches)
+
+def test_the_committed_datasheet_is_the_regenerated_one(col):
     assert doc(col).exists(), f"{doc(col)} missing (python -m drokeep views)"
-    assert doc(col).read_text() == D.page(col, fig)
+    assert doc(col).read_text() == D.page(col, D.figures(col))
 
 
 def test_the_committed_picture_is_the_one_the_gds_gives(col, built_gds):
-    png = REPO / "doc" / f"{col.name}.png"
+    png = DOC / f"{col.name}.png"
     assert png.exists(), f"{png} missing (python -m drokeep views)"
     img = D.picture(built_gds / f"{col.name}.gds", col.name)
     w, h, px = D.png_pixels(png.read_bytes())
     assert (w, h) == (img.shape[1], img.shape[0]) == D.picture_size(col)
     assert px == img.tobytes(), f"{png} is stale (python -m drokeep views)"
-    assert f"![layout of {col.name}]({col.name}.png)" in doc(col).read_text()
 
 
 def test_the_picture_shows_metal3_at_every_metal3_pin_and_a_removed_shape_changes_it(col, built_gds, tmp_path):
     """Independent of the rasteriser's code path: the LEF's pin rectangles; a pixel whose centre lies in
     a Metal3 pin is Metal3's colour blended over something, which a pixel without Metal3 is not."""
     import numpy as np
-    w, h, px = D.png_pixels((REPO / "doc" / f"{col.name}.png").read_bytes())
+    w, h, px = D.png_pixels((DOC / f"{col.name}.png").read_bytes())
     img = np.frombuffer(px, np.uint8).reshape(h, w, 3)
-    name, _l, _d, rgb, alpha = next(x for x in D.LAYERS if x[0] == "Metal3")
+    _name, _l, _d, rgb, alpha = next(x for x in D.LAYERS if x[0] == "Metal3")
     over = [{(b * (255 - alpha) + rgb[k] * alpha + 127) // 255 for b in range(256)} for k in range(3)]
-    m = LEF.parse(LEF_FILE.read_text())[col.name]
     n = 0
-    for pin, layers in m["pins"].items():
-        for x0, y0, x1, y1 in layers.get("Metal3", []):
-            i, j = (x0 + x1) // 2 // D.PX_NM, h - 1 - (y0 + y1) // 2 // D.PX_NM
+    for pin, p in lef_macro(col.name)["pins"].items():
+        for x0, y0, x1, y1 in p["layers"].get("Metal3", []):
+            i, j = int((x0 + x1) / 2 * 1000) // D.PX_NM, h - 1 - int((y0 + y1) / 2 * 1000) // D.PX_NM
             assert all(int(img[j, i, k]) in over[k] for k in range(3)), (pin, img[j, i])
             n += 1
     assert n >= 2 * col.legs + 2
-    # the picture follows the layout: the same cell without its Metal3 pins is drawn otherwise
+    # the picture follows the layout: the same cell without its Metal3 is drawn otherwise
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(built_gds / f"{col.name}.gds"))
     top = ly.cell(col.name)
-    li = ly.find_layer(30, 0)
     ly.flatten(top.cell_index(), -1, True)
-    top.shapes(li).clear()
+    top.shapes(ly.find_layer(30, 0)).clear()
     ly.write(str(tmp_path / f"{col.name}.gds"))
-    damaged = D.picture(tmp_path / f"{col.name}.gds", col.name)
-    assert damaged.tobytes() != px
+    assert D.picture(tmp_path / f"{col.name}.gds", col.name).tobytes() != px
 
 
-def test_the_page_states_the_keeper_ratio_definition_and_marks_the_papers_as_comparison_only(col):
-    text = doc(col).read_text()
-    assert "I_keeper / I_leg, both at DYN = VDD/2" in text
-    assert "|Vgs| = VDD), |Vds| = VDD/2" in text
-    assert text.count("comparison only") >= 3
-    assert not re.search(r"\b20\d\d-\d\d-\d\d\b|/work/|/tmp/", text)
-    assert f"[README.md](README.md)" in text
+def test_the_committed_index_is_the_regenerated_one(library):
+    assert INDEX.exists(), f"{INDEX} missing (python -m drokeep views)"
+    figs = {sp.name: D.index_figures(sp) for sp in library}
+    assert INDEX.read_text() == D.render_index(library, figs)
+    assert not re.search(r"\b20\d\d-\d\d-\d\d\b|/work/|/tmp/", INDEX.read_text())
 
 
-def test_the_area_is_the_lef_macro_size(col, fig):
-    lef = LEF_FILE.read_text()
-    m = re.search(rf"MACRO {col.name}\n.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", lef, re.S)
-    assert m, "no macro size in the LEF"
-    w, h = float(m.group(1)), float(m.group(2))
-    a = fig["area"]
-    rows = col.legs // 2 + (3 if col.halves == 1 else 6)        # the template, counted by hand
-    assert (a["width_um"], a["height_um"]) == (w, h) == (3.36, round(rows * 3.78, 6))
-    assert a["area_um2"] == pytest.approx(w * h, abs=1e-6)
-    assert f"{w:g} um x {h:g} um = {w * h:.2f} um2" in doc(col).read_text()
-
-
-def test_the_pins_on_the_page_are_the_lef_macros(col):
-    text = doc(col).read_text()
-    m = LEF.parse(LEF_FILE.read_text())[col.name]
-    for p in ("CLK", "OUT", "A0", "B0"):
-        assert "Metal3" in m["pins"][p]
-    last = col.legs - 1
-    assert f"| A0..A{last} | input |" in text and f"| B0..B{last} | input |" in text
-    assert "| CLK | input |" in text and "| OUT | output |" in text
+def test_no_page_holds_a_date_or_a_machine_path(library):
+    for sp in library:
+        assert not re.search(r"\b20\d\d-\d\d-\d\d\b|/work/|/tmp/", doc(sp).read_text()), sp.name
 
 
 def test_the_committed_seed_copies_equal_the_shared_seed_papers():
@@ -206,462 +1616,19 @@ def test_the_committed_seed_copies_equal_the_shared_seed_papers():
         assert ours == {f.name: f.read_bytes() for f in SHARED_SEEDS.glob("*.txt")}
     for ln in (FIXTURE_SEEDS / "SOURCE.md").read_text().splitlines():
         if ln[:64].isalnum() and len(ln.split()) == 2:
-            import hashlib
             digest, name = ln.split()
             assert hashlib.sha256(ours[name]).hexdigest() == digest, name
 
 
-def _seed_tables():
-    """Independent reading of the seed files: (file, header cells, rows) of every tab-separated table
-    whose header names a 'Conventional Keeper' column, and of every 'Standard keeper' row."""
-    conv, std = [], []
-    for f in sorted(D.seeds_dir().glob("*.txt")):
-        lines = f.read_text().splitlines()
-        for i, ln in enumerate(lines):
-            cols = [c.strip() for c in ln.split("\t")]
-            if any(c.lower().startswith("conventional keeper") for c in cols):
-                rows = []
-                for r in lines[i + 1:]:
-                    rc = [c.strip() for c in r.split("\t")]
-                    if len(rc) != len(cols):
-                        break
-                    rows.append(rc)
-                conv.append((f.name, cols, rows))
-            if cols[0].lower() == "standard keeper":
-                std.append((f.name, [c.strip() for c in lines[i - 1].split("\t")], cols))
-    return conv, std
-
-
-def test_the_papers_numbers_on_the_page_are_the_seed_files(col, fig):
-    text = doc(col).read_text()
-    conv, std = _seed_tables()
-    assert conv and std
-    rows = 0
-    whole_legs = set()
-    for name, hdr, rs in conv:
-        legs = {int(m.group(1)) for r in rs for m in [re.match(r"Delay \((\d+) legs\)", r[0])] if m}
-        whole_legs |= legs
-        assert f"shared/seeds/{name}" in text
-        j = next(k for k, c in enumerate(hdr) if c.lower().startswith("conventional keeper"))
-        if col.legs in legs:
-            # the whole table, every keeper the paper lists, then ours
-            assert "| " + " | ".join(hdr) + f" | ours: {col.name}" in text
-            for r in rs:
-                assert "| " + " | ".join(r) + " | " in text, r
-                rows += 1
-        else:
-            for r in rs:
-                assert f"| {r[0]} | {r[j]} |" in text, r
-                rows += 1
-    for name, hdr, r in std:
-        assert f"shared/seeds/{name}" in text
-        for h, v in zip(hdr[1:], r[1:]):
-            assert f"| {h} | {v} |" in text
-            rows += 1
-    assert rows >= 8
-    assert whole_legs == {20, 32}
-    assert "| Delay (20 legs) | 234ps |" in text and "| Power | 49 μ W |" in text
-    # ours, beside them: this column's delay in its own leg count's row, the other's by reference
-    typ, slow = page_row(text, "clk-to-out, OUT rise (CLK rise, evaluate, one leg on)")
-    for n in sorted(whole_legs):
-        got = page_row(text, f"Delay ({n} legs)")[-1]
-        if n == col.legs:
-            assert got == f"{typ} typ, {slow} slow (clk-to-out rise, one leg on)", got
-        else:
-            assert got == f"- ({n} legs: [dk_col{n}_conv](dk_col{n}_conv.md))", got
-    cyc = page_row(text, "cycle with OUT switching (sum of the two)")[0]
-    assert page_row(text, "Power")[-1].startswith(f"{cyc} per switching cycle (typ")
-    assert page_row(text, "Number of legs")[-1] == str(col.legs)
-
-
-def test_only_the_20_and_32_leg_pages_print_the_whole_table(library):
-    for sp in library:
-        whole = "## The seed paper's delay and power table beside ours (comparison only)" in doc(sp).read_text()
-        assert whole == (sp.legs in (20, 32)), sp.name
-
-
-# ---------------------------------------------------------------------------- timing, by bench
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_clk_to_out_and_transitions_equal_an_independent_bench(col, fig, c2o, cond, corner):
-    f, b = fig[corner], c2o[corner]
-    assert f["slew_ns"] == pytest.approx(cond["SLEW"]) and f["load_pf"] == pytest.approx(cond["LOAD"])
-    pairs = {"cell_rise": b["d_rise"], "cell_fall": b["d_fall"],
-             "rise_transition": b["t_rise"], "fall_transition": b["t_fall"]}
-    pairs = {k: v * 1e9 for k, v in pairs.items()}
-    for k, v in pairs.items():
-        assert within(f[k], v, *TOL_DELAY), f"{corner} {k}: datasheet {f[k]:.4f} ns, bench {v:.4f} ns"
-    # a swapped edge would be caught: rise and fall lie further apart than the tolerance
-    assert _apart(pairs["cell_rise"], pairs["cell_fall"], TOL_DELAY)
-    assert _apart(pairs["rise_transition"], pairs["fall_transition"], TOL_DELAY)
-    print(f"\n{col.name} {corner}: clk-to-out rise {f['cell_rise'] * 1e3:.1f} ps (bench "
-          f"{pairs['cell_rise'] * 1e3:.1f}), fall {f['cell_fall'] * 1e3:.1f} ps (bench {pairs['cell_fall'] * 1e3:.1f})")
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_a_table_corner_would_not_pass_for_the_middle_entry(col, corner):
-    """min for max: the page's entry is the middle one; the table's smallest and largest entries (delay,
-    transition, internal energy) lie further from it than the tolerance, so printing either would fail
-    the bench comparison."""
-    from drokeep.views import verilog as VV
-    lib = VV.load_liberty(REPO / "lib" / f"{S.LIB_NAME[corner]}.lib")
-    for k, t in VV.clk_to_out(lib, col.name).items():
-        mid, lo, hi = float(t.mid()), float(t.lo()), float(t.hi())
-        assert _apart(mid, lo, TOL_DELAY) and _apart(mid, hi, TOL_DELAY), (corner, k, lo, mid, hi)
-    ip = [g for g in VV.cell(lib, col.name).one("pin", "OUT").sub("internal_power")]
-    for k in ("rise_power", "fall_power"):
-        t = VV.table(lib, ip[0].one(k))
-        mid, lo, hi = float(t.mid()), float(t.lo()), float(t.hi())
-        assert _apart(mid, lo, TOL_ENERGY) and _apart(mid, hi, TOL_ENERGY), (corner, k, lo, mid, hi)
-
-
-# ------------------------------------------------------------------------------ energy and leakage
-
-def _edge_energy(b, d, s, vdd, c_pf):
-    """pJ: VDD * (Q_VDD + Q_VSS) / 2 - C VDD^2 / 2 (i(V) is positive into the source's + node)."""
-    return (vdd * (-b[d] + b[s]) / 2 - c_pf * 1e-12 * vdd * vdd / 2) * 1e12
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_internal_energy_per_edge_and_per_cycle_equals_an_independent_bench(col, fig, c2o, cond, c2o_far, cond_far,
-                                                                          corner):
-    f, b = fig[corner], c2o[corner]
-    vdd = S.CORNERS[corner][1]
-    assert b["out2pk"] < GLITCH * vdd, "the legs-off column switched"
-    e_ev = _edge_energy(b, "qd1e", "qs1e", vdd, cond["LOAD"])
-    e_pr = _edge_energy(b, "qd1p", "qs1p", vdd, cond["LOAD"])
-    e_clk = _edge_energy(b, "qd2e", "qs2e", vdd, 0) + _edge_energy(b, "qd2p", "qs2p", vdd, 0)
-    assert within(f["energy_rise"], e_ev, *TOL_ENERGY), (f["energy_rise"], e_ev)
-    assert within(f["energy_fall"], e_pr, *TOL_ENERGY), (f["energy_fall"], e_pr)
-    assert within(f["energy_rise"] + f["energy_fall"], e_ev + e_pr, *TOL_ENERGY)
-    assert within(f["clk_energy_rise"] + f["clk_energy_fall"], e_clk, *TOL_ENERGY), \
-        (f["clk_energy_rise"] + f["clk_energy_fall"], e_clk)
-    # a swapped edge: at the middle point the two edges' energies may agree within the tolerance (then
-    # a swap there misleads by less than it); at the far corner they part, and the page must hold both
-    far, cf = c2o_far[corner], cond_far
-    e_ev_far = _edge_energy(far, "qd1e", "qs1e", vdd, cf["LOAD"])
-    e_pr_far = _edge_energy(far, "qd1p", "qs1p", vdd, cf["LOAD"])
-    assert within(f["energy_rise_far"], e_ev_far, *TOL_ENERGY), (f["energy_rise_far"], e_ev_far)
-    assert within(f["energy_fall_far"], e_pr_far, *TOL_ENERGY), (f["energy_fall_far"], e_pr_far)
-    assert _apart(e_ev_far, e_pr_far, TOL_ENERGY), "evaluate and precharge energies too close to tell a swap"
-    print(f"\n{col.name} {corner}: energy evaluate {f['energy_rise'] * 1e3:.2f} fJ (bench {e_ev * 1e3:.2f}), "
-          f"precharge {f['energy_fall'] * 1e3:.2f} fJ (bench {e_pr * 1e3:.2f}), clock only "
-          f"{(f['clk_energy_rise'] + f['clk_energy_fall']) * 1e3:.2f} fJ (bench {e_clk * 1e3:.2f})")
-
-
-def _state_of(when: str, states: dict) -> str:
-    """The bench state in which the Liberty's `when` expression is true (exactly one)."""
-    py = when.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    hits = [n for n, env in states.items() if eval(py, {}, dict(env))]  # noqa: S307 (own Liberty text)
-    assert len(hits) == 1, (when, hits)
-    return hits[0]
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_leakage_in_each_state_and_the_cell_figure_equal_an_independent_bench(col, fig, dut, corner):
-    dyn = [d.lower() for d in NL.internal_nets(col)["DYN"]]
-    vdd = S.CORNERS[corner][1]
-    ns = " ".join(f"v(xe.{d})={vdd:g} v(xo.{d})=0" for d in dyn)
-    b = run_bench("ds_leak.sp", {**corner_subs(corner), "COL": col.name, "ON": wired(col, ("A0", "B0")),
-                                 "OFF": wired(col), "NODESET": ns},
-                  build_root() / "dsbench" / col.name / f"leak_{corner}", {"dut.spice": dut})
-    vdd = S.CORNERS[corner][1]
-    assert b["o_pre"] < 0.1 * vdd and b["o_eoff"] < 0.1 * vdd and b["o_eon"] > 0.9 * vdd
-    pins = [p for p in NL.column_pins(col) if p not in ("VDD", "VSS")]
-    zero = {p: False for p in pins}
-    # OUT as the bench found it in each state (checked just above): the Liberty names states by it
-    states = {"p_pre": zero, "p_eoff": {**zero, "CLK": True},
-              "p_eon": {**zero, "CLK": True, "A0": True, "B0": True, "OUT": True}}
-    f = fig[corner]
-    assert len(f["leakage"]) == 3
-    got = {}
-    for when, pw in f["leakage"]:
-        st = _state_of(when, states)
-        got[st] = pw
-        assert within(pw, b[st] * 1e12, *TOL_LEAK), f"{corner} {when}: datasheet {pw} pW, bench {b[st] * 1e12:.2f} pW"
-    assert set(got) == set(states)
-    mean = sum(b[s] for s in states) / 3 * 1e12
-    assert within(f["cell_leakage"], mean, *TOL_LEAK)
-    # a state swapped for another would be caught
-    vals = sorted(b[s] * 1e12 for s in states)
-    for x, y in zip(vals, vals[1:]):
-        assert _apart(x, y, TOL_LEAK), f"{corner}: leakage states {x:.1f} and {y:.1f} pW too close to tell apart"
-
-
-# ---------------------------------------------------------------------------------- keeper ratio
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_the_keeper_ratio_equals_a_bench_of_single_devices(col, fig, corner):
-    from pathlib import Path
-    sp = yaml.safe_load(Path(col.source).read_text())["devices"]
-    subs = {**corner_subs(corner)}
-    for dev, key in (("keep", "KEEP"), ("leg", "LEG"), ("foot", "FOOT")):
-        subs[f"{key}_W"] = sp[dev]["w"]
-        subs[f"{key}_L"] = sp[dev]["l"]
-    b = run_bench("ds_keeper.sp", subs, build_root() / "dsbench" / col.name / f"keeper_{corner}")
-    k = fig[f"keeper_{corner}"]
-    assert within(k["i_keeper_ua"], b["ik"] * 1e6, *TOL_RATIO)
-    assert within(k["i_leg_ua"], b["il"] * 1e6, *TOL_RATIO)
-    assert within(k["ratio"], b["ik"] / b["il"], *TOL_RATIO)
-    assert _apart(k["ratio"], b["il"] / b["ik"], TOL_RATIO)        # the inverse would be caught
-    assert f"| {k['ratio']:.3f} |" in doc(col).read_text()
-
-
-# ------------------------------------------------------------------------------- setup and hold
-
-def _pwl(v0, vdd, edges):
-    """Levels from v0, toggling at each (t50 ns, 20-80 % slew ns), linear ramps."""
-    pts, v = [(0.0, v0)], v0
-    for t50, s in edges:
-        r = s / 0.6
-        nv = vdd if v == 0 else 0.0
-        pts += [(t50 - r / 2, v), (t50 + r / 2, nv)]
-        v = nv
-    return "PWL(" + " ".join(f"{t:.6g}n {x:.6g}" for t, x in pts) + ")"
-
-
-def _partner(p):
-    return ("B" if p[0] == "A" else "A") + p[1:]
-
-
-_REF = {}   # (column, corner, pin) -> clk-to-out of the early datum: one run serves every probe of a pin
-
-
-def _constraint_run(col, corner, dut, cond, kind, pin, x, tag):
-    """One probe of the Liberty's definitions: setup x = t(CLK rise) - t(data); hold x = t(data) - t(CLK fall)."""
-    if kind == "setup_rise" and x is None and (col.name, corner, pin) in _REF:
-        return _REF[(col.name, corner, pin)]
-    vdd = S.CORNERS[corner][1]
-    s = cond["SLEW"]
-    subs = {**corner_subs(corner), "LOAD": cond["LOAD"], "COL": col.name,
-            "PINS": " ".join(p.lower() for p in data_pins(col))}
-    src = {p: "0" for p in data_pins(col)}
-    src[_partner(pin)] = f"{vdd:g}"
-    tc = 1.5
-    if kind == "setup_rise":
-        # the reference datum arrives 0.8 ns before CLK (the Liberty's 'early datum')
-        src[pin] = _pwl(0.0, vdd, [(tc - (EARLY if x is None else x), s)])
-        subs.update(CLK=_pwl(0.0, vdd, [(tc, s)]), TSTOP="3.5n")
-        bench = "ds_setup_rise.sp"
-    elif kind == "setup_fall":
-        src[pin] = _pwl(vdd, vdd, [(tc - x, s)])
-        subs.update(CLK=_pwl(0.0, vdd, [(tc, s)]), TSTOP="3.5n", PK_FROM=f"{tc - s / 1.2:.6g}n")
-        bench = "ds_glitch.sp"
-    else:  # hold_rise
-        ta = 0.3
-        src[pin] = _pwl(0.0, vdd, [(tc + x, s)])
-        subs.update(CLK=_pwl(0.0, vdd, [(ta, s), (tc, s)]), TSTOP="3.5n", PK_FROM=f"{ta:.6g}n")
-        bench = "ds_glitch.sp"
-    subs["SOURCES"] = "\n".join(f"V{p} {p.lower()} 0 {v}" for p, v in src.items())
-    r = run_bench(bench, subs, build_root() / "dsbench" / col.name / f"{kind}_{corner}_{tag}", {"dut.spice": dut})
-    got = r["d"] if kind == "setup_rise" else r["pk"]
-    if kind == "setup_rise" and x is None:
-        _REF[(col.name, corner, pin)] = got
-    return got
-
-
-CONSTRAINTS = [("setup_rise", "setup", "rise"), ("setup_fall", "setup", "fall"), ("hold_rise", "hold", "rise")]
-
-
-def liberty_worst(lib_text, col, chk, edge):
-    """(largest middle entry, every pin whose entry it is) of one constraint over the data pins, read
-    independently."""
-    t = liberty_tables(lib_text, col.name)
-    vals = {pin: mid_entry(rows) for (pin, rel, tt, kind), rows in t.items()
-            if pin in data_pins(col) and rel == "CLK" and tt.startswith(chk + "_") and kind == f"{edge}_constraint"}
-    assert set(vals) == set(data_pins(col)), f"{col.name}: {chk} {edge} not on every data pin"
-    top = max(vals.values())
-    return top, [p for p in data_pins(col) if vals[p] == top]
-
-
-def probe_pins(col, named):
-    """Every data pin up to 8 legs; else the A and B of the first, middle and last leg of each half;
-    and the pins the page names if none of them is among those."""
-    if col.legs <= 8:
-        pins = data_pins(col)
-    else:
-        per = col.legs // col.halves
-        legs = sorted({h * per + k for h in range(col.halves) for k in (0, per // 2, per - 1)})
-        pins = [f"{x}{i}" for i in legs for x in "AB"]
-    return pins if set(named) & set(pins) else pins + list(named)
-
-
-def _label(pins):
-    """The page's way of naming pins, written out here again: A0..A3 for a run, commas between runs."""
-    out = []
-    for p in pins:
-        if out and out[-1][0] == p[0] and out[-1][2] == int(p[1:]) - 1:
-            out[-1][2] = int(p[1:])
-        else:
-            out.append([p[0], int(p[1:]), int(p[1:])])
-    return ", ".join(f"{x}{a}" + ("" if a == b else f"..{x}{b}") for x, a, b in out)
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("kind,chk,edge", CONSTRAINTS)
-def test_the_page_figure_is_the_largest_over_every_pin_of_an_independent_liberty_reading(
-        col, fig, lib_texts, corner, kind, chk, edge):
-    val, label, _ck, pins = fig[corner][f"{chk}_{edge}"]
-    want, wpins = liberty_worst(lib_texts[corner], col, chk, edge)
-    assert val == pytest.approx(want, abs=1e-9), (val, want)
-    assert pins == wpins and label == _label(wpins), (label, wpins)
-    row = page_row(doc(col).read_text(), f"{chk}, {'rising' if edge == 'rise' else 'falling'} data", prefix=True)
-    assert f"({label})" in row[CORNERS.index(corner)], row
-
-
-def test_the_pin_names_join_runs_and_keep_single_pins():
-    assert D.pin_label(["A0", "A1", "A2", "A3"]) == "A0..A3" == _label(["A0", "A1", "A2", "A3"])
-    assert D.pin_label(["B1"]) == "B1"
-    assert D.pin_label(["A0", "A2", "A3", "B3"]) == "A0, A2..A3, B3" == _label(["A0", "A2", "A3", "B3"])
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("kind,chk,edge", CONSTRAINTS)
-def test_setup_and_hold_hold_just_past_the_figure_for_every_probed_pin_and_fail_just_before_it(
-        col, fig, dut, cond, corner, kind, chk, edge):
-    """The figure is the largest over the data pins: every pin probed passes at the figure plus a step
-    (so a smallest-over-pins figure would fail), and one of the pins it names fails at the figure less
-    a step (so a figure twice too large would fail); the named pins are tried from the one that came
-    nearest to failing.  Step: 2 % of the figure or 2 ps, the larger: finer than the spread between
-    pins, so the smallest-over-pins figure fails too."""
-    key = f"{chk}_{edge}"
-    assert key in fig[corner], f"no {key} on the datasheet"
-    val, _label_, _ck, named = fig[corner][key]
-    step = max(SETUP_STEP[0] * abs(val), SETUP_STEP[1])
-    vdd = S.CORNERS[corner][1]
-
-    def margin(pin, x, tag):
-        """How far the probe came towards failing: 1 or more fails."""
-        got = _constraint_run(col, corner, dut, cond, kind, pin, x, tag)
-        if kind == "setup_rise":
-            ref = _constraint_run(col, corner, dut, cond, kind, pin, None, f"{pin}_ref")
-            return got / ((1 + PUSHOUT) * ref)
-        return got / (GLITCH * vdd)
-
-    def ok(m):
-        return m <= 1 if kind == "setup_rise" else m < 1    # the Liberty's pass: at most 10 % / under 10 %
-
-    pins = probe_pins(col, named)
-    near = {p: margin(p, val + step, f"{p}_pass") for p in pins}
-    failing = [p for p, m in near.items() if not ok(m)]
-    assert not failing, f"{corner} {kind}: {failing} fail at {val + step:.4f} ns (figure {val:.4f} ns)"
-    tried = []
-    for p in sorted((p for p in pins if p in named), key=lambda p: -near[p]):
-        tried.append(p)
-        if not ok(margin(p, val - step, f"{p}_fail")):
-            break
-    else:
-        pytest.fail(f"{corner} {kind}: {tried} still pass at {val - step:.4f} ns (figure {val:.4f} ns is too large)")
-
-
-def test_the_probed_pins_cover_each_half_and_every_pin_of_a_narrow_column(library):
-    for sp in library:
-        ps = probe_pins(sp, ["A0"])
-        if sp.legs <= 8:
-            assert ps == data_pins(sp)
-        else:
-            per = sp.legs // sp.halves
-            for h in range(sp.halves):
-                assert {f"A{h * per}", f"B{h * per + per // 2}", f"A{h * per + per - 1}"} <= set(ps)
-            assert len(ps) == 6 * sp.halves
-        # pins the page names are probed when none of them is among those
-        assert "B3" in probe_pins(sp, ["B3"]) and "A1" in probe_pins(sp, ["A1"])
-
-
-# ---------------------------------------------------------------------------------------- the index
-
-def _index_rows():
-    rows = {}
-    for ln in INDEX.read_text().splitlines():
-        m = re.match(r"^\| \[(dk_\w+)\]\((dk_\w+)\.md\) \| (.*) \|$", ln)
-        if m:
-            assert m.group(1) == m.group(2)
-            rows[m.group(1)] = [c.strip() for c in m.group(3).split(" | ")]
-    return rows
-
-
-def test_the_committed_index_is_the_regenerated_one(library):
-    assert INDEX.exists(), f"{INDEX} missing (python -m drokeep views)"
-    figs = {sp.name: D.index_figures(sp) for sp in library}
-    assert INDEX.read_text() == D.render_index(library, figs)
-    assert list(_index_rows()) == [sp.name for sp in library]
-    assert not re.search(r"\b20\d\d-\d\d-\d\d\b|/work/|/tmp/", INDEX.read_text())
-
-
-def test_every_index_number_is_its_pages(library):
-    """The index row of each column carries the page's figures (which the benches above check): legs,
-    halves, area, clk-to-out typ and slow, energy per cycle typ and slow, cell leakage typ and slow, and
-    the worst setup and hold: the largest of the page's setup (hold) rows over both corners, with its pin,
-    data edge and corner."""
-    idx = _index_rows()
-    for sp in library:
-        text = doc(sp).read_text()
-        r = idx[sp.name]
-        assert r[0] == str(sp.legs) and r[1] == str(sp.halves)
-        assert re.search(rf"= {re.escape(r[2])} \(", text), (sp.name, r[2])
-        assert r[3:5] == page_row(text, "clk-to-out, OUT rise (CLK rise, evaluate, one leg on)")
-        assert r[5:7] == page_row(text, "cycle with OUT switching (sum of the two)")
-        assert r[7:9] == page_row(text, "leakage, cell_leakage_power")
-        for kind, cell in (("setup", r[9]), ("hold", r[10])):
-            cands = []
-            for ln in text.splitlines():
-                m = re.match(rf"^\| {kind}, (rising|falling) data .*?\(largest over A/B\) \| (.*) \|$", ln)
-                if m:
-                    for c, v in zip(CORNERS, m.group(2).split(" | ")):
-                        val, pin = re.match(r"^(-?[\d.]+) ps \((.+)\)$", v.strip()).groups()
-                        cands.append((float(val), pin, m.group(1), c))
-            assert cands, (sp.name, kind)
-            top = max(v for v, *_ in cands)
-            got = re.match(r"^(-?[\d.]+) ps \((.+), (rising|falling) data, (\w+)\)$", cell)
-            assert got, cell
-            assert float(got.group(1)) == top, (sp.name, kind, cell, cands)
-            assert (top, got.group(2), got.group(3), got.group(4)) in cands, (sp.name, kind, cell, cands)
-
-
-def test_the_index_worst_picks_the_largest_and_would_not_pass_for_the_smallest(library):
-    f = D.index_figures(library[0])
-    for kind in ("setup", "hold"):
-        w = D.worst(f, kind)
-        allv = [f[c][k][0] for c in CORNERS for k in (f"{kind}_rise", f"{kind}_fall") if k in f[c]]
-        assert w[0] == max(allv)
-        if len(set(allv)) > 1:
-            assert w[0] != min(allv)
-    # a made-up case on each side: just larger wins, just smaller does not
-    g = {c: {"setup_rise": (0.010, "A0", "rising", ["A0"])} for c in CORNERS}
-    g["slow"]["setup_fall"] = (0.010 + 1e-6, "B1", "rising", ["B1"])
-    assert D.worst(g, "setup") == (0.010 + 1e-6, "B1", "fall", "slow")
-    g["slow"]["setup_fall"] = (0.010 - 1e-6, "B1", "rising", ["B1"])
-    assert D.worst(g, "setup") == (0.010, "A0", "rise", "typ")
-
-
-# ------------------------------------------------------------------------------ the gates' limits
-
-def test_the_comparison_gate_has_just_past_cases_on_each_side_of_each_kind():
-    # relative limit dominates: 2 % of 0.2 ns = 4 ps
-    assert within(0.2039, 0.2, 0.02, 0.001) and within(0.1961, 0.2, 0.02, 0.001)
-    assert not within(0.2041, 0.2, 0.02, 0.001) and not within(0.1959, 0.2, 0.02, 0.001)
-    # absolute limit dominates: 2 % of 0.01 ns = 0.2 ps < 1 ps
-    assert within(0.0109, 0.01, 0.02, 0.001) and within(0.0091, 0.01, 0.02, 0.001)
-    assert not within(0.0111, 0.01, 0.02, 0.001) and not within(0.0089, 0.01, 0.02, 0.001)
-    # a factor of 2 either way fails every tolerance used here
-    for rel, ab in (TOL_DELAY, TOL_ENERGY, TOL_LEAK, TOL_RATIO):
-        for ref in (0.25, 0.02, 100.0):
-            if ab < ref / 2:
-                assert not within(2 * ref, ref, rel, ab) and not within(ref / 2, ref, rel, ab)
-
-
-def test_the_png_reader_refuses_what_the_writer_does_not_write():
-    import numpy as np
-    img = np.zeros((2, 3, 3), dtype=np.uint8)
-    img[1, 2] = (1, 2, 3)
-    data = D.png_bytes(img)
-    assert D.png_pixels(data) == (3, 2, img.tobytes())
-    with pytest.raises(ValueError):
-        D.png_pixels(b"GIF89a" + data[6:])
-    bad = bytearray(data)
-    bad[24] = 16                                 # IHDR bit depth 16
-    with pytest.raises(ValueError):
-        D.png_pixels(bytes(bad))
+def test_the_seed_documents_come_from_the_named_folder_shared_or_the_committed_copy(monkeypatch, tmp_path):
+    monkeypatch.setenv("DROKEEP_SEEDS", str(tmp_path / "none"))
+    with pytest.raises(FileNotFoundError, match="DROKEEP_SEEDS"):
+        D.seeds_dir()
+    monkeypatch.delenv("DROKEEP_SEEDS")
+    shared = REPO.parent / "shared" / "seeds"
+    assert D.seeds_dir() == (shared if shared.is_dir() else D.SEEDS_COPY)
+    assert sorted(p.name for p in D.SEEDS_COPY.glob("*.txt")) == ["000_c700d54c9bdc7df7.txt",
+                                                                 "001_ac7861748d8f6c65.txt"]
 
 
 def test_the_datasheet_and_its_picture_are_written_only_on_change(spec, built_gds, tmp_path):
@@ -676,16 +1643,142 @@ def test_the_datasheet_and_its_picture_are_written_only_on_change(spec, built_gd
     D.write(spec, root, dest=dest)
     assert dest.stat().st_mtime_ns == t0 and png.stat().st_mtime_ns == p0
     assert dest.read_text() == doc(spec).read_text()
-    assert D.png_pixels(png.read_bytes()) == D.png_pixels((REPO / "doc" / f"{spec.name}.png").read_bytes())
+    assert D.png_pixels(png.read_bytes()) == D.png_pixels((DOC / f"{spec.name}.png").read_bytes())
     assert (root / "datasheet" / spec.name / "keeper_typ").is_dir()
 
 
-def test_the_seed_documents_come_from_the_named_folder_shared_or_the_committed_copy(monkeypatch, tmp_path):
-    monkeypatch.setenv("DROKEEP_SEEDS", str(tmp_path / "none"))
-    with pytest.raises(FileNotFoundError, match="DROKEEP_SEEDS"):
-        D.seeds_dir()
-    monkeypatch.delenv("DROKEEP_SEEDS")
-    shared = REPO.parent / "shared" / "seeds"
-    assert D.seeds_dir() == (shared if shared.is_dir() else D.SEEDS_COPY)
-    assert sorted(p.name for p in D.SEEDS_COPY.glob("*.txt")) == ["000_c700d54c9bdc7df7.txt",
-                                                                 "001_ac7861748d8f6c65.txt"]
+def test_the_png_reader_refuses_what_the_writer_does_not_write():
+    import numpy as np
+    img = np.zeros((2, 3, 3), dtype=np.uint8)
+    img[1, 2] = (1, 2, 3)
+    data = D.png_bytes(img)
+    assert D.png_pixels(data) == (3, 2, img.tobytes()) and png_size(data) == (3, 2)
+    with pytest.raises(ValueError):
+        D.png_pixels(b"GIF89a" + data[6:])
+    bad = bytearray(data)
+    bad[24] = 16                                 # IHDR bit depth 16
+    with pytest.raises(ValueError):
+        D.png_pixels(bytes(bad))
+
+
+def test_the_index_worst_picks_the_largest_and_would_not_pass_for_the_smallest():
+    g = {c: {"setup_rise": (0.010, "A0", "rising", ["A0"])} for c in CORNERS}
+    g["slow"]["setup_fall"] = (0.010 + 1e-6, "B1", "rising", ["B1"])
+    assert D.worst(g, "setup") == (0.010 + 1e-6, "B1", "fall", "slow")
+    g["slow"]["setup_fall"] = (0.010 - 1e-6, "B1", "rising", ["B1"])
+    assert D.worst(g, "setup") == (0.010, "A0", "rise", "typ")
+
+
+# ================================================================= the helpers and the gates' limits
+
+def test_pin_lists_read_as_the_page_writes_them():
+    for pins in (["A0", "A1", "A2", "A3"], ["B1"], ["A0", "A2", "A3", "B3"], [f"B{i}" for i in range(32)]):
+        assert pins_of(D.pin_label(pins)) == pins
+    assert D.pin_label(["A0", "A2", "A3", "B3"]) == "A0, A2..A3, B3"
+    assert pins_of("A3..A1") is None and pins_of("A0..B3") is None and pins_of("VDD") is None
+
+
+def test_the_probed_pins_cover_each_dynamic_node_and_every_pin_of_a_narrow_column(library):
+    for sp in library:
+        ps = probe_pins(sp, ["A0"])
+        if sp.legs <= 8:
+            assert ps == data_pins(sp)
+        else:
+            per = sp.legs // sp.halves
+            for h in range(sp.halves):
+                assert {f"A{h * per}", f"B{h * per + per // 2}", f"A{h * per + per - 1}"} <= set(ps)
+            assert len(ps) == 6 * sp.halves
+        # pins named are probed when none of them is among those
+        assert "B3" in probe_pins(sp, ["B3"]) and "A1" in probe_pins(sp, ["A1"])
+
+
+def test_the_comparison_gate_has_just_past_cases_on_each_side_of_each_kind():
+    """within(x, ref, rel, abs): each tolerance of this file at a reference where its relative part
+    decides and at one where its absolute part does, just inside (passes) and just past (fails), above
+    and below; a factor of 2 fails each."""
+    for rel, ab in (TOL_DELAY, TOL_ENERGY, TOL_LEAK, TOL_RATIO, (0, 0.005 + 1e-9)):
+        # a reference where the relative part decides, and one where the absolute part does
+        refs = [10 * ab / rel, ab / rel / 10] if rel and ab else [0.112] if rel else [1.0]
+        for ref in refs:
+            lim = max(rel * ref, ab)
+            for sign in (1, -1):
+                assert within(ref + sign * lim * 0.999, ref, rel, ab)
+                assert not within(ref + sign * lim * 1.001, ref, rel, ab)
+            if lim < ref / 2:
+                assert not within(2 * ref, ref, rel, ab) and not within(ref / 2, ref, rel, ab)
+
+
+def test_each_check_fails_just_past_its_tolerance_and_passes_just_inside(col, page, bench):
+    """The page-vs-bench check itself, on copies of the committed page with one figure moved to just
+    inside and just past its tolerance around the bench's value, above and below (delay, energy,
+    leakage, keeper ratio)."""
+    e = _bench_c2o(bench, "typ")
+    lk = bench.leak("typ")
+    kp = bench.keeper("typ")
+    cases = [("c2o", TIMING_ROW["d_rise"], 1, e["d_rise"] * 1e3, (TOL_DELAY[0], TOL_DELAY[1] * 1e3), "{:.4f} ps"),
+             ("c2o", TIMING_ROW["e_eval"], 1, e["e_eval"] * 1e3, (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3), "{:.5f} fJ"),
+             ("leak", "leakage, cell_leakage_power", 1, (lk["p_pre"] + lk["p_eoff"] + lk["p_eon"]) / 3 * 1e12, TOL_LEAK,
+              "{:.4f} pW")]
+    for check, row, k, want, tol, fmt in cases:
+        lim = max(tol[0] * abs(want), tol[1])
+        for f, ok in ((0.99, True), (1.01, False)):
+            for sign in (1, -1):
+                t = set_cell(page.text, row, k, lambda s: fmt.format(want + sign * f * lim))
+                R = run_check(read_page(page.name, t), check, bench, "typ")
+                assert (not R.failures) == ok, (row, sign * f, R.failures)
+    ratio = kp["ik"] / kp["il"]
+    for f, ok in ((0.99, True), (1.01, False)):
+        for sign in (1, -1):
+            t = set_cell(page.text, next(r for r in (ln[2:].split(" | ")[0] for ln in page.text.split("\n"))
+                                         if r.startswith("typ (")), 3,
+                         lambda s: f"{ratio * (1 + sign * f * TOL_RATIO[0]):.6f}")
+            R = run_check(read_page(page.name, t), "keeper", bench, "typ")
+            assert (not R.failures) == ok, (sign * f, R.failures)
+
+
+def test_the_probe_gate_and_its_step_have_just_past_cases():
+    """A setup-rise probe passes at 10 % push-out and fails just past it; a glitch probe passes just
+    under vout_noise and fails at it.  The step is 2 % of the figure or 2 ps, whichever is larger."""
+    assert probe_ok("setup_rise", 1.0) and not probe_ok("setup_rise", 1.0 + 1e-9)
+    for kind in ("setup_fall", "hold_rise"):
+        assert probe_ok(kind, 1.0 - 1e-9) and not probe_ok(kind, 1.0)
+    assert step_of(0.050) == pytest.approx(0.002) and step_of(-0.050) == pytest.approx(0.002)
+    assert step_of(0.101) == pytest.approx(0.00202) and step_of(-0.099) == pytest.approx(0.002)
+
+
+def test_a_probe_is_inferred_only_on_the_side_its_neighbour_decides(monkeypatch):
+    """A pass at x decides every x' >= x, a fail at x every x' <= x; nothing else is inferred."""
+    B = Bench.__new__(Bench)
+    B._probes, B._runs = {}, {}
+    ran = []
+
+    def fake(corner, kind, pin, x):
+        ran.append((pin, x))
+        return 0.5 if x >= 0 else 2.0
+    monkeypatch.setattr(B, "_probe_run", fake)
+    assert B.passes("typ", "hold_rise", "A0", 0.010) and not B.passes("typ", "hold_rise", "A0", -0.010)
+    ran.clear()
+    assert B.passes("typ", "hold_rise", "A0", 0.0101) and not B.passes("typ", "hold_rise", "A0", -0.0101)
+    assert ran == []
+    B.passes("typ", "hold_rise", "A0", 0.0099), B.passes("typ", "hold_rise", "A0", -0.0099)
+    B.passes("typ", "hold_rise", "B0", 0.0101), B.passes("typ", "setup_fall", "A0", 0.0101)
+    assert ran == [("A0", 0.0099), ("A0", -0.0099), ("B0", 0.0101), ("A0", 0.0101)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_constraint_figure_just_over_two_steps_off_either_way_is_caught(col, page, bench, corner):
+    """The constraint check brackets the bench's bound between the figure less a step (a probed pin
+    fails) and the figure plus a step (every probed pin passes): the committed figure is inside; a
+    figure just over two steps larger or smaller is past it, whatever the bound inside the bracket."""
+    row = SETUP_RISE_ROW
+    k = 1 + CORNERS.index(corner)
+    val = qty(_row_cells(next(ln for ln in page.text.split("\n") if ln.startswith(f"| {row} |")))[k].split(" (")[0],
+              "ps") / 1e3
+    st = step_of(val)
+    for sign in (1, -1):
+        x = val + sign * 2 * st
+        while (x - step_of(x) <= val + st) if sign > 0 else (x + step_of(x) >= val - st):
+            x += sign * 1e-5
+        t = set_cell(page.text, row, k, lambda s: re.sub(rf"^{Q} ps", f"{x * 1e3:.2f} ps", s))
+        R = run_check(read_page(page.name, t), "constraints", bench, corner)
+        assert R.failures, (corner, sign, x)

@@ -3,13 +3,15 @@
 * off sees the same clock.  Measures clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and internal
 * energy per edge: E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before the
 * edge's ramp (the Liberty's definition, window included).
-* Filled in by the test: MODEL TEMP VDD SLEW (20-80 %, ns) LOAD (pF), COL (the column's subckt) and
-* ON / OFF: its A0..An-1 B0..Bn-1 pins wired to the nets `on` / `off` (leg 0 on; every leg off).
+* Filled in by the test: MODEL TEMP VDD SLEW (ns, between the fractions LO and HI of VDD) LOAD (pF), LO HI
+* (the transition thresholds, 0.2 and 0.8), COL (the column's subckt) and ON / OFF: its A0..An-1
+* B0..Bn-1 pins wired to the nets `on` / `off` (leg 0 on; every leg off).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 .include dut.spice
 .param vdd={{VDD}} slew={{SLEW}} cl={{LOAD}}
-.param tr={slew/0.6*1n} t1=1n t2=4n tend=7n
+.param lo={{LO}} hi={{HI}}
+.param tr={slew/(hi-lo)*1n} t1=1n t2=4n tend=7n
 .param wa={t1-tr/2-20p} wb={t2-tr/2-20p} win=2.5n
 
 * column 1: leg 0 on, own supplies so their charge can be integrated
@@ -31,8 +33,8 @@ C2 out2 0 {cl*1p}
 .tran 1p {tend} 0 2p
 .meas tran d_rise trig v(clk) val={vdd/2} rise=1 targ v(out1) val={vdd/2} rise=1
 .meas tran d_fall trig v(clk) val={vdd/2} fall=1 targ v(out1) val={vdd/2} fall=1
-.meas tran t_rise trig v(out1) val={0.2*vdd} rise=1 targ v(out1) val={0.8*vdd} rise=1
-.meas tran t_fall trig v(out1) val={0.8*vdd} fall=1 targ v(out1) val={0.2*vdd} fall=1
+.meas tran t_rise trig v(out1) val={lo*vdd} rise=1 targ v(out1) val={hi*vdd} rise=1
+.meas tran t_fall trig v(out1) val={hi*vdd} fall=1 targ v(out1) val={lo*vdd} fall=1
 * charge delivered: i(V) is positive into the + node, so VDD's delivered charge is -integral
 .meas tran qd1e integ i(VDD1) from={wa} to={wa+win}
 .meas tran qs1e integ i(VSS1) from={wa} to={wa+win}
