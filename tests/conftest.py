@@ -88,7 +88,8 @@ def built_gds(build_root) -> Path:
 # their own, so the columns of one slow file run on several workers.  (xdist's own loadgroup cannot
 # do this under pytest 9: it renames items through an attribute pytest 9 no longer reads.)
 SPLIT_BY_COLUMN = ("tests/test_pex.py", "tests/test_function.py", "tests/test_bench.py",
-                   "tests/test_datasheet.py", "tests/test_char.py", "tests/test_lib_benches.py")
+                   "tests/test_datasheet.py", "tests/test_char.py", "tests/test_lib_benches.py",
+                   "tests/test_pulse.py")
 _COLUMN_ID = re.compile(r"\[(?:.*\W)?(col\d+)(?:_conv)?(?:\W.*)?\]$")
 
 

@@ -45,6 +45,8 @@ from drokeep import kit
 from drokeep import netlist as NL
 from drokeep import spec as S
 from drokeep.views import datasheet as D
+from pulse_util import LEVEL as PULSE_LEVEL, UNDER as PULSE_UNDER, high_bench, low_bench, period_bench, \
+    period_works, reaches as pulse_reaches
 from function_util import (REPO, _lib_blocks, _lib_outer, build_root, corner_subs, dut_text, liberty_tables,
                            run_bench, within)
 
@@ -92,6 +94,10 @@ DEFINITIONS = {
     ("keeper definition", "vds"): f"VDD/{KEEPER_DYN_DIV}",
     ("keeper definition", "gate"): f"{KEEPER_GATE_V} V",
     ("keeper definition", "leg"): "AND2",       # a leg is two series NMOS (ds_keeper XMA, XMB)
+    # the levels and the duty of the pulse benches (tests/test_pulse.py)
+    ("pulse definition", "out_level"): f"{PULSE_LEVEL * 100:g} %",
+    ("pulse definition", "dyn_level"): f"{PULSE_LEVEL * 100:g} %",
+    ("pulse definition", "duty"): "50 %",
 }
 
 
@@ -160,6 +166,10 @@ PAGE_PROSE = {
                          r"at (?P<gate>\d+ V) \(OUT low, \|Vgs\| = VDD\), \|Vds\| = (?P<vds>VDD/\d+), precharge off\. "
                          r"I_leg: one (?P<leg>AND\d) leg \(A = B = VDD\) in series with the clock footer "
                          r"\(CLK = VDD\), every other leg off\. DC ngspice run of the schematic slices\.",
+    "pulse definition": r"Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to "
+                        r"(?P<out_level>\d+ %) of VDD; low, until every dynamic node regains (?P<dyn_level>\d+ %) of VDD "
+                        r"after every leg was on\. Shortest period: a (?P<duty>\d+ %) duty clock at the slowest CLK "
+                        r"slew over three evaluations \(every leg on, one leg, none\)\.",
     # a paper's source: the seed file, and the line and column, or the row and caption, of its table
     "from": r"From `shared/seeds/(?P<file>[\w.]+)` \((?P<title>[^)]*)\), "
             r"(?:table at line (?P<line>\d+)(?:, column '(?P<column>[^']+)')?"
@@ -257,6 +267,9 @@ ROWS = [
     ("Timing", r"setup, rising data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_rise"),
     ("Timing", r"setup, falling data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_fall"),
     ("Timing", r"hold, rising data after CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "hold_rise"),
+    ("Timing", r"CLK high, shortest \(min_pulse_width, one leg evaluates\)", "pulse", "mpw_high"),
+    ("Timing", r"CLK low, shortest \(min_pulse_width, every leg on, precharge\)", "pulse", "mpw_low"),
+    ("Timing", r"clock period, shortest \(min_period, any CLK slew\)", "pulse", "min_period"),
     ("Power", r"evaluate edge, OUT rising \(CLK->OUT rise_power\)", "c2o", "e_eval"),
     ("Power", r"precharge edge, OUT falling \(CLK->OUT fall_power\)", "c2o", "e_pre"),
     ("Power", r"cycle with OUT switching \(sum of the two\)", "c2o", "e_cycle"),
@@ -533,6 +546,23 @@ class Bench:
             self._runs[key] = run_bench("ds_keeper.sp", subs, self.dir(f"keeper_{corner}"))
         return self._runs[key]
 
+    def pulse(self, corner, fig, i, w):
+        """[works at w, works 5 % under w] of a CLK pulse (mpw_high, mpw_low) or period (min_period) at
+        CLK slew index i, by tests/test_pulse.py's benches."""
+        key = ("pulse", corner, fig, i, w)
+        if key not in self._runs:
+            vdd = S.CORNERS[corner][1]
+            pts = [(i, w), (i, PULSE_UNDER * w)]
+            if fig == "mpw_high":
+                ok = [pulse_reaches(v, vdd) for v in high_bench(self.col, corner, pts, f"dspulse/{w:.6g}")]
+            elif fig == "mpw_low":
+                ok = [pulse_reaches(v, vdd) for v in low_bench(self.col, corner, pts, f"dspulse/{w:.6g}")]
+            else:
+                ok = [period_works(r, vdd, self.vout_noise())
+                      for r in period_bench(self.col, corner, pts, f"dspulse/{w:.6g}")]
+            self._runs[key] = ok
+        return self._runs[key]
+
     # ---- setup and hold probes
     def vout_noise(self):
         return float(self.y["vout_noise"])
@@ -739,7 +769,7 @@ def check_rows(R, B, corner=None):
             near(R, lb, qty(g["load"], "fF"), far["LOAD"] * 1e3, (0, 1e-6), "the far entry's load")
         if "clk" in g:
             R.check(g["clk"] == CONSTRAINT_CLK[fig], lb, f"the bench measures {fig} to CLK {CONSTRAINT_CLK[fig]}")
-    need = [f for t, rx, ch, f in ROWS if ch == "c2o"] + ["cell"]
+    need = [f for t, rx, ch, f in ROWS if ch in ("c2o", "pulse")] + ["cell"]
     R.check(all(seen.count(f) == 1 for f in need), ("rows",), f"rows {seen}: want each of {need} once")
     R.check(all(seen.count(f) <= 1 for f in set(seen) - {"state"}), ("rows",), f"a row twice: {seen}")
     R.check(seen.count("state") == 3, ("rows",), "three leakage states (the bench's)")
@@ -818,6 +848,19 @@ def check_constraints(R, B, corner):
         m = re.fullmatch(rf"({Q} ps) \((.+)\)", R[lb])
         if R.check(m, lb, "not '<figure> ps (<pins>)'"):
             constraint_holds(R, lb, B, corner, fig, qty(m.group(1), "ps") / 1e3, pins_of(m.group(2)))
+
+
+def check_pulse(R, B, corner):
+    """Pin CLK's shortest pulses (the middle CLK slew) and period (the slowest) as printed: each works at
+    the page's figure and fails 5 % under it, at tests/test_pulse.py's benches."""
+    vdd = S.CORNERS[corner][1]
+    mid, last = len(B.slews) // 2, len(B.slews) - 1
+    for lb in R.labels(lambda lb: owner(lb) == ("pulse", corner)):
+        fig = row_of(lb[0], lb[1])[1]
+        w = qty(R[lb], "ps") / 1e3
+        ok = B.pulse(corner, fig, (mid, last)[fig == "min_period"], w)
+        R.check(ok == [True, False], lb, f"{fig} {w * 1e3:.1f} ps: works at it / 5 % under it: {ok}, want "
+                                         f"[True, False] ({vdd:g} V)")
 
 
 def check_function(R, B, corner=None):
@@ -1058,8 +1101,8 @@ def check_ours(R, B, corner=None):
 PAGE_CHECKS = {"spec": check_spec, "corners": check_corners, "definitions": check_definitions,
                "rows": check_rows, "function": check_function, "lef": check_lef, "papers": check_papers,
                "ours": check_ours, "c2o": check_c2o, "leak": check_leak, "keeper": check_keeper,
-               "constraints": check_constraints}
-PER_CORNER = ("c2o", "leak", "keeper", "constraints")
+               "constraints": check_constraints, "pulse": check_pulse}
+PER_CORNER = ("c2o", "leak", "keeper", "constraints", "pulse")
 
 
 def run_check(page, name, B, corner=None):
@@ -1263,6 +1306,11 @@ def test_setup_and_hold_figures_and_their_pins_hold_at_the_probe_benches(col, pa
     _assert_check(page, "constraints", bench, corner)
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_shortest_clk_pulses_and_period_work_at_their_figure_and_fail_5_percent_under(col, page, bench, corner):
+    _assert_check(page, "pulse", bench, corner)
+
+
 # ------------------------------------------------------------------------------ the index's tests
 
 def test_every_number_of_the_index_has_a_label_and_a_check_that_reads_it(library):
@@ -1421,7 +1469,11 @@ MUTATIONS = [
     ("the OUT rise and fall rows swapped", lambda t, c: swap_rows(t, TIMING_ROW["d_rise"], TIMING_ROW["d_fall"]),
      BOTH("c2o")),
     ("typ and slow swapped in the timing table", lambda t, c: swap_corners(t, "Timing"),
-     BOTH("c2o") | BOTH("constraints")),
+     BOTH("c2o") | BOTH("constraints") | BOTH("pulse")),
+    ("the shortest period halved", lambda t, c: set_cell(t, TIMING_ROW["min_period"], 1,
+                                                          lambda s: scale_number(s, 0.5)), {("pulse", "typ")}),
+    ("the CLK high and low rows swapped",
+     lambda t, c: swap_rows(t, TIMING_ROW["mpw_high"], TIMING_ROW["mpw_low"]), BOTH("pulse")),
     ("typ and slow swapped in the power table", lambda t, c: swap_corners(t, "Power"), BOTH("c2o") | BOTH("leak")),
     ("typ and slow swapped in the keeper table", lambda t, c: swap_corners(t, "Keeper ratio", 2, 3), BOTH("keeper")),
     ("a setup figure halved", lambda t, c: set_cell(t, SETUP_RISE_ROW, 1, lambda s: scale_number(s, 0.5)),

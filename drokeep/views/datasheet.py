@@ -126,6 +126,14 @@ def liberty_figures(spec, corner, lib_dir=None) -> dict:
                 top = max(vals.values())
                 pins = [p for p in data if vals.get(p) == top]
                 f[f"{kind}_{d}"] = (top, pin_label(pins), edge, pins)
+    # pin CLK's shortest pulses (the middle CLK slew's entry, as every timing row) and its period
+    clk = c.one("pin", "CLK")
+    mpw = [t for t in clk.sub("timing") if t.get("timing_type", "").strip('"') == "min_pulse_width"]
+    if len(mpw) != 1:
+        raise VV.LibertyError(f"{spec.name} CLK: {len(mpw)} min_pulse_width groups, want 1")
+    f["mpw_high"] = float(VV.table(lib, mpw[0].one("rise_constraint")).mid()) * sc
+    f["mpw_low"] = float(VV.table(lib, mpw[0].one("fall_constraint")).mid()) * sc
+    f["min_period"] = float(clk.attr("min_period")) * sc
     # internal energy: CLK->OUT arc (OUT switches) and pin CLK (OUT stays low)
     ip = [g for g in c.one("pin", "OUT").sub("internal_power")
           if g.get("related_pin", "").strip('"') == "CLK"]
@@ -528,9 +536,16 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
         if key in ty:
             e = "rise" if ty[key][2] == "rising" else "fall"
             row(nm.format(e=e) + " (largest over A/B)", lambda f, k=key: f"{_t(f[k][0])} ({f[k][1]})")
+    row("CLK high, shortest (min_pulse_width, one leg evaluates)", lambda f: _t(f["mpw_high"]))
+    row("CLK low, shortest (min_pulse_width, every leg on, precharge)", lambda f: _t(f["mpw_low"]))
+    row("clock period, shortest (min_period, any CLK slew)", lambda f: _t(f["min_period"]))
     L += ["",
           "Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, "
           "with every pin whose entry it is.",
+          "",
+          "Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; "
+          "low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a "
+          "50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).",
           "",
           "## Power",
           "",

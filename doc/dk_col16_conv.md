@@ -35,8 +35,13 @@ The layout from its GDS (112 x 1386 pixels of 0.03 um, VSS rail at the bottom): 
 | setup, rising data to CLK rise (largest over A/B) | -27.7 ps (B0..B15) | -40.9 ps (B0..B15) |
 | setup, falling data to CLK rise (largest over A/B) | -165.5 ps (B0..B15) | -238.0 ps (B0..B15) |
 | hold, rising data after CLK fall (largest over A/B) | -102.5 ps (A0..A15) | -161.2 ps (A0..A15) |
+| CLK high, shortest (min_pulse_width, one leg evaluates) | 253.5 ps | 407.3 ps |
+| CLK low, shortest (min_pulse_width, every leg on, precharge) | 531.9 ps | 762.9 ps |
+| clock period, shortest (min_period, any CLK slew) | 1736.0 ps | 2338.5 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
+
+Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
 
 ## Power
 

@@ -35,8 +35,13 @@ The layout from its GDS (112 x 1638 pixels of 0.03 um, VSS rail at the bottom): 
 | setup, rising data to CLK rise (largest over A/B) | -32.6 ps (B0..B19) | -45.4 ps (B0..B19) |
 | setup, falling data to CLK rise (largest over A/B) | -183.5 ps (B0..B19) | -268.1 ps (B0..B19) |
 | hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -184.1 ps (A0..A19) |
+| CLK high, shortest (min_pulse_width, one leg evaluates) | 279.8 ps | 452.0 ps |
+| CLK low, shortest (min_pulse_width, every leg on, precharge) | 637.1 ps | 920.0 ps |
+| clock period, shortest (min_period, any CLK slew) | 2004.8 ps | 2739.1 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
+
+Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
 
 ## Power
 

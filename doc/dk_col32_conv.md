@@ -35,8 +35,13 @@ The layout from its GDS (112 x 2772 pixels of 0.03 um, VSS rail at the bottom): 
 | setup, rising data to CLK rise (largest over A/B) | -29.9 ps (B0..B31) | -43.7 ps (B0..B31) |
 | setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -246.9 ps (B0..B31) |
 | hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -176.0 ps (A0..A31) |
+| CLK high, shortest (min_pulse_width, one leg evaluates) | 276.8 ps | 445.4 ps |
+| CLK low, shortest (min_pulse_width, every leg on, precharge) | 532.1 ps | 762.6 ps |
+| clock period, shortest (min_period, any CLK slew) | 1734.4 ps | 2337.5 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
+
+Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
 
 ## Power
 

@@ -35,8 +35,13 @@ The layout from its GDS (112 x 630 pixels of 0.03 um, VSS rail at the bottom): N
 | setup, rising data to CLK rise (largest over A/B) | -7.5 ps (B0..B3) | -18.4 ps (B0..B3) |
 | setup, falling data to CLK rise (largest over A/B) | -106.3 ps (B0..B3) | -143.4 ps (B0..B3) |
 | hold, rising data after CLK fall (largest over A/B) | -62.9 ps (A0..A3) | -90.7 ps (A0..A3) |
+| CLK high, shortest (min_pulse_width, one leg evaluates) | 167.5 ps | 266.4 ps |
+| CLK low, shortest (min_pulse_width, every leg on, precharge) | 218.7 ps | 295.9 ps |
+| clock period, shortest (min_period, any CLK slew) | 916.2 ps | 1131.8 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
+
+Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
 
 ## Power
 
