@@ -3,6 +3,7 @@ its inputs and a kit latch that captures its OUT; its SDC, derates, limits and c
 block spec's; it routes, and the merged GDS passes the kit's DRC (flat, --no_density) and LVS against
 every column's hand CDL; every endpoint is constrained, and setup and hold are met at both corners."""
 import copy
+import math
 import re
 import shutil
 import subprocess
@@ -143,7 +144,8 @@ def test_a_spec_value_within_rounding_of_the_written_one_passes(staged, block_da
 
 
 @pytest.mark.parametrize("field,value", [
-    ("limits.max_fanout", 15), ("limits.max_fanout", 17), ("clock.port", "clk2"),
+    ("limits.max_fanout", 7), ("limits.max_fanout", 9), ("clock.port", "clk2"),
+    ("or_seed", 0), ("or_seed", 3),
     ("corners.typ.liberty", "slow"), ("corners.slow.rc.model_index", 1),
     ("corners.slow.rc.rules", "other_patterns.rules"), ("num_cores", 3), ("name", "dk_other"),
     ("columns.0.site", 103), ("columns.0.site", 105), ("columns.4.row", 4), ("columns.4.row", 8),
@@ -157,7 +159,8 @@ def test_a_changed_spec_field_is_caught(staged, block_data, setrc, field, value)
 @pytest.mark.parametrize("file,old,new", [
     ("constraint.sdc", "set_timing_derate -late 1.05", "set_timing_derate -late 1.06"),
     ("constraint.sdc", "set_timing_derate -early 0.95", "set_timing_derate -early 0.94"),
-    ("constraint.sdc", "set_max_fanout 16", "set_max_fanout 32"),
+    ("constraint.sdc", "set_max_fanout 8", "set_max_fanout 16"),
+    ("config.mk", "# OR_SEED unset (or_seed -1): the router's own net order", "export OR_SEED = 1"),
     ("constraint.sdc", "-period 5 ", "-period 4.5 "),
     ("config.mk", "export MACRO_PLACE_HALO = 0 0", "export MACRO_PLACE_HALO = 40 40"),
     ("rc.tcl", "set_layer_rc -layer Metal2 -resistance 2.535190E-03", "set_layer_rc -layer Metal2 -resistance 2.6E-03"),
@@ -340,11 +343,16 @@ def test_a_result_without_both_kinds_at_every_corner_is_not_ok(met_report):
     r.checks += [B.Check(k, c, "x/D", 0.1) for k in ("setup", "hold") for c in ("typ", "slow")]
     assert not r.ok                                  # the power grid not checked yet
     r.power_grid = []
+    assert not r.ok                                  # the clock pulse widths not checked yet
+    r.pulse = []
     assert r.ok
     r.check_setup = ["Warning: There is 1 unconstrained endpoint."]
     assert not r.ok
     r.check_setup = []
     r.power_grid = ["[WARNING PSM-0039] Unconnected instance u_x/VSS"]
+    assert not r.ok
+    r.power_grid = []
+    r.pulse = ["u_col4/CLK (low)   0.5133    0.4500   -0.0633 (VIOLATED)"]
     assert not r.ok
 
 
@@ -357,6 +365,571 @@ def test_the_verdict_names_the_worst_setup_and_hold_slack_of_each_corner():
     for line in ("worst setup slack typ: 1.5000 ns at setup_typ/D", "worst hold slack typ: 0.2500 ns",
                  "worst setup slack slow: 1.2500 ns", "worst hold slack slow: 0.1250 ns"):
         assert line in v, v
+
+
+# ---- the constraints as OpenSTA reads them -------------------------------------------------------
+# The sign-off's corner set-up (define_corners and read_liberty of sta.tcl), the block's netlist and
+# the SDC the writer made: what OpenSTA then reports (report_clock_properties, paths through a launch
+# flop and the output flop, report_dcalc, write_sdc) against the block spec read here with yaml.
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def _liberty(folder: Path, prefix: str, corner: str) -> Path:
+    """The one Liberty of a corner in a folder, found by its name (sg13g2_stdcell_typ_..., drokeep_typ_...)."""
+    found = sorted(Path(folder).glob(f"{prefix}_{corner}_*.lib"))
+    assert len(found) == 1, (folder, prefix, corner, found)
+    return found[0]
+
+
+def _kit_liberty(corner: str) -> Path:
+    """The kit's Liberty of a Liberty corner: the one at our corner Liberty's voltage and temperature."""
+    ours = _liberty(REPO / "lib", "drokeep", corner)
+    kit = B.platform_dir() / "lib" / ours.name.replace("drokeep_", "sg13g2_stdcell_", 1)
+    assert kit.is_file(), kit
+    return kit
+
+
+def _floats(text: str) -> list:
+    return sorted({float(x) for x in re.findall(r"-?\d+\.\d+(?:[eE][-+]?\d+)?", text)})
+
+
+def _all_in(entries, numbers: list) -> bool:
+    """Every entry (printed with six decimals) is one of the numbers (as a Liberty writes them)."""
+    import bisect
+    for x in entries:
+        i = bisect.bisect_left(numbers, x - 1e-6)
+        if i == len(numbers) or numbers[i] > x + 1e-6:
+            return False
+    return True
+
+
+def _opensta_tcl(data: dict, bdir: Path, sdc: Path, sta_tcl: str, wsdc: Path) -> str:
+    col = data["columns"][0]
+    u, p = col["instance"], col["ports"]
+    rc = "-format full_clock_expanded -fields {slew capacitance} -digits 6"
+    setup = [ln for ln in sta_tcl.splitlines() if ln.split()[:1] in (["define_corners"], ["read_liberty"])]
+    first = setup[0].split()[1]
+    tcl = setup + [f"read_verilog {bdir / (data['name'] + '.v')}", f"link_design {data['name']}",
+                   f"read_sdc {sdc}", 'puts "drokeep: clocks"', "report_clock_properties"]
+    for c in setup[0].split()[1:]:
+        tcl += [f'puts "drokeep: dcalc {c} column"',
+                f"report_dcalc -scene {c} -from {u}/CLK -to {u}/OUT -max -digits 6",
+                f'puts "drokeep: dcalc {c} inverter"',
+                f"report_dcalc -scene {c} -from u_clkinv/A -to u_clkinv/Y -max -digits 6"]
+    for name, what in (("in max", f"-path_delay max -from [get_ports {{{p}_a_in[0]}}]"),
+                       ("in min", f"-path_delay min -from [get_ports {{{p}_a_in[0]}}]"),
+                       ("out max", f"-path_delay max -to [get_ports {{{p}_q}}]"),
+                       ("out min", f"-path_delay min -to [get_ports {{{p}_q}}]")):
+        tcl += [f'puts "drokeep: {name}"', f"report_checks -scenes {first} {what} {rc}"]
+    for mm in ("max", "min"):
+        tcl += [f'puts "drokeep: dcalc q {mm}"',
+                f"report_dcalc -scene {first} -from {u}_fq/CLK -to {u}_fq/Q -{mm} -digits 6"]
+    tcl += ['puts "drokeep: clock slew"', f"report_slews -scenes {first} [get_ports {data['clock']['port']}]",
+            f"write_sdc -digits 6 {wsdc}", 'puts "drokeep: end"']
+    return "\n".join(tcl) + "\n"
+
+
+def _sections(log: str) -> dict:
+    parts = re.split(r"^drokeep: (.+)$", log, flags=re.M)
+    return {parts[i]: parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+
+
+def _increment(report: str, what: str) -> float:
+    """The Delay column of the line of a full report_checks that ends in `what`."""
+    m = re.search(rf"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+\s+(?:[\^v]\s+)?{re.escape(what)}\s*$", report, re.M)
+    assert m, f"no '{what}' line in\n{report}"
+    return float(m.group(1))
+
+
+def _pin_line(report: str, pin: str) -> tuple:
+    """(cap or None, slew, delay, edge) of the line of `pin` in a full report with slew and cap fields."""
+    m = re.search(rf"^\s*((?:-?\d+\.\d+\s+)+)([\^v])\s+{re.escape(pin)}\s+\(", report, re.M)
+    assert m, f"no line of {pin} in\n{report}"
+    nums = [float(x) for x in m.group(1).split()]
+    return (nums[0] if len(nums) == 4 else None, nums[-3], nums[-2], m.group(2))
+
+
+def _dcalc_delay(report: str, arc: str) -> float:
+    block = report.split(arc, 1)[1]
+    return float(re.search(r"^Delay = (-?\d+\.\d+)", block, re.M).group(1))
+
+
+def opensta_reads(data: dict, bdir: Path, sdc: Path, sta_tcl: str, tmp: Path) -> dict:
+    """The block's constraints and corner set-up as OpenSTA reports them."""
+    wsdc = tmp / "opensta_written.sdc"
+    (tmp / "read.tcl").write_text(_opensta_tcl(data, bdir, sdc, sta_tcl, wsdc))
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp / "read.tcl")], capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and "drokeep: end" in log, log[-3000:]
+    s = _sections(log)
+    col = data["columns"][0]
+    u, p_ = col["instance"], col["ports"]
+    got = {}
+    m = re.search(r"^(\S+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s*$", s["clocks"], re.M)
+    got["clock"] = (m.group(1), float(m.group(2)), float(m.group(3)), float(m.group(4)))
+    got["uncertainty"] = [_increment(s[k], "clock uncertainty") for k in ("in max", "in min", "out max", "out min")]
+    got["input_delay"] = [_increment(s[k], "input external delay") for k in ("in max", "in min")]
+    got["output_delay"] = [_increment(s[k], "output external delay") for k in ("out max", "out min")]
+    got["input_transition"] = _pin_line(s["in max"], f"{p_}_a_in[0]")[1]
+    got["clock_transition"] = [float(x) for x in re.findall(r"(\d+\.\d+):(\d+\.\d+)", s["clock slew"])[0]]
+    cap, _slew, dmax, emax = _pin_line(s["out max"], f"{u}_fq/Q")
+    _c, _s, dmin, emin = _pin_line(s["out min"], f"{u}_fq/Q")
+    got["load"] = cap
+    got["derate_late"] = dmax / _dcalc_delay(s["dcalc q max"], f"CLK ^ -> Q {emax}")
+    got["derate_early"] = dmin / _dcalc_delay(s["dcalc q min"], f"CLK ^ -> Q {emin}")
+    w = wsdc.read_text()
+    got["written"] = {k: [float(x) for x in re.findall(rf"^{k}\s+(-?\d+\.\d+)", w, re.M)]
+                      for k in ("set_max_transition", "set_max_capacitance", "set_max_fanout")}
+    got["written"]["period"] = [float(x) for x in re.findall(r"^create_clock .*-period (\d+\.\d+)", w, re.M)]
+    got["written"]["derates"] = re.findall(r"^set_timing_derate (.*)$", w, re.M)
+    got["written"]["clock_transition"] = [float(x) for x in re.findall(
+        rf"^set_input_transition (\d+\.\d+) \[get_ports {{{data['clock']['port']}}}\]", w, re.M)]
+    corners = {}
+    for c in setup_corners(sta_tcl):
+        corners[c] = {}
+        for cell in ("column", "inverter"):
+            text = s[f"dcalc {c} {cell}"]
+            vt = re.search(r"^P = \S+ V = (\S+) T = (\S+)", text, re.M)
+            rows = re.findall(r"^\d+\.\d+ \|((?:\s+-?\d+\.\d+)+)\s*$", text, re.M)
+            corners[c][cell] = ((float(vt.group(1)), float(vt.group(2))),
+                                {round(float(x), 6) for r in rows for x in r.split()})
+    got["corners"] = corners
+    return got
+
+
+def setup_corners(sta_tcl: str) -> list:
+    return next(ln.split()[1:] for ln in sta_tcl.splitlines() if ln.startswith("define_corners"))
+
+
+def constraint_problems(got: dict, data: dict) -> list:
+    """Each value OpenSTA reports against the block spec's (a dict from yaml.safe_load)."""
+    bad = []
+    clk, io, lim, der = data["clock"], data["io"], data["limits"], data["derates"]
+
+    def same(what, a, b, tol=1e-6):
+        if a is None or abs(a - b) > tol:
+            bad.append(f"{what}: OpenSTA has {a}, the spec {b}")
+
+    name, period, rise, fall = got["clock"]
+    if name != clk["port"]:
+        bad.append(f"clock: OpenSTA's clock is {name}, the spec's port {clk['port']}")
+    # report_clock_properties prints two decimals
+    same("clock.period_ns (report_clock_properties)", period, clk["period_ns"], 0.005)
+    same("clock waveform rise", rise, 0.0, 0.005)
+    same("clock waveform fall", fall, clk["period_ns"] / 2, 0.005)
+    wp = got["written"]["period"]
+    same("clock.period_ns (write_sdc)", wp[0] if len(wp) == 1 else None, clk["period_ns"])
+    for k, x in zip(("setup in", "hold in", "setup out", "hold out"), got["uncertainty"]):
+        same(f"clock.uncertainty_ns ({k})", abs(x) if (x < 0) == k.startswith("setup") else None,
+             clk["uncertainty_ns"])
+    for x in got["input_delay"]:
+        same("io.input_delay_ns", x, io["input_delay_ns"])
+    for x in got["output_delay"]:
+        same("io.output_delay_ns", -x, io["output_delay_ns"])
+    same("io.input_transition_ns (a data port)", got["input_transition"], io["input_transition_ns"])
+    for x in got["clock_transition"]:             # report_slews: two decimals
+        same("io.input_transition_ns (the clock port, report_slews)", x, io["input_transition_ns"], 0.005)
+    ct = got["written"]["clock_transition"]
+    same("io.input_transition_ns (the clock port, write_sdc)", ct[0] if len(ct) == 1 else None,
+         io["input_transition_ns"])
+    same("io.output_load_pf", got["load"], io["output_load_pf"])
+    # the ratio of two six-digit delays of ~0.15 ns: good to ~1e-5
+    same("derates.late (a cell delay of a max path)", got["derate_late"], der["late"], 1e-4)
+    same("derates.early (a cell delay of a min path)", got["derate_early"], der["early"], 1e-4)
+    if sorted(got["written"]["derates"]) != sorted([f"-early {der['early']:.6f}", f"-late {der['late']:.6f}"]):
+        bad.append(f"derates: OpenSTA holds {got['written']['derates']}, the spec early {der['early']} "
+                   f"late {der['late']} on every delay")
+    for k, f in (("set_max_transition", "max_transition_ns"), ("set_max_capacitance", "max_capacitance_pf"),
+                 ("set_max_fanout", "max_fanout")):
+        v = got["written"][k]
+        same(f"limits.{f}", v[0] if len(v) == 1 else None, lim[f])
+    # corner set-up: each corner's cells read from the Liberty of the spec's corner (its table entries
+    # and its voltage and temperature), not from another corner's
+    if set(got["corners"]) != set(data["corners"]):
+        bad.append(f"corners: OpenSTA has {sorted(got['corners'])}, the spec {sorted(data['corners'])}")
+    for c, v in data["corners"].items():
+        if c not in got["corners"]:
+            continue
+        for cell, find in (("column", lambda lc: _liberty(REPO / "lib", "drokeep", lc)),
+                           ("inverter", _kit_liberty)):
+            (vdd, temp), entries = got["corners"][c][cell]
+            libs = {lc: find(lc) for lc in {x["liberty"] for x in data["corners"].values()}}
+            want = libs[v["liberty"]].read_text()
+            nv = float(re.search(r"nom_voltage\s*:\s*([\d.]+)", want).group(1))
+            nt = float(re.search(r"nom_temperature\s*:\s*(-?[\d.]+)", want).group(1))
+            if (abs(vdd - nv) > 1e-6 or abs(temp - nt) > 1e-6 or not entries
+                    or not _all_in(entries, _floats(want))):
+                bad.append(f"corners.{c}: the {cell}'s delay at {vdd} V {temp} C from table entries "
+                           f"{sorted(entries)}, not from {libs[v['liberty']].name}")
+    return bad
+
+
+@pytest.fixture(scope="module")
+def opensta_staged(staged, block_data, tmp_path_factory):
+    return opensta_reads(block_data, staged.dir, staged.files["sdc"], (staged.dir / "sta.tcl").read_text(),
+                         tmp_path_factory.mktemp("opensta"))
+
+
+def test_opensta_reads_the_spec_constraints_and_corners_from_the_written_sdc(opensta_staged, block_data):
+    assert constraint_problems(opensta_staged, block_data) == []
+
+
+@pytest.mark.parametrize("field,value", [
+    ("clock.period_ns", 4.0), ("clock.period_ns", 5.01), ("clock.uncertainty_ns", 0.06),
+    ("io.input_delay_ns", 1.1), ("io.output_delay_ns", 0.9), ("io.input_transition_ns", 0.11),
+    ("io.output_load_pf", 0.006), ("derates.late", 1.06), ("derates.early", 0.94),
+    ("limits.max_transition_ns", 0.61), ("limits.max_capacitance_pf", 0.19), ("limits.max_fanout", 7)])
+def test_an_sdc_the_writer_made_from_a_changed_value_is_caught_as_opensta_reads_it(
+        staged, block_data, tmp_path, field, value):
+    d = copy.deepcopy(block_data)
+    _set(d, field, value)
+    sdc = tmp_path / "constraint.sdc"
+    sdc.write_text(B.sdc_text(B.parse_block(d, str(B.BLOCK_SPEC))))
+    got = opensta_reads(block_data, staged.dir, sdc, (staged.dir / "sta.tcl").read_text(), tmp_path)
+    bad = constraint_problems(got, block_data)
+    assert bad and all(field.split(".")[-1] in b or field.split(".")[0] in b for b in bad), bad
+
+
+def test_a_corner_reading_another_corners_liberty_is_caught_as_opensta_reads_it(staged, block_data,
+                                                                                tmp_path):
+    tcl = (staged.dir / "sta.tcl").read_text()
+    typ = [ln for ln in tcl.splitlines() if ln.startswith("read_liberty -corner typ ")]
+    slow = [ln for ln in tcl.splitlines() if ln.startswith("read_liberty -corner slow ")]
+    assert len(typ) == len(slow) == 2
+    # the slow corner reads the typ column Liberty
+    damaged = tcl.replace(slow[1], slow[1].split()[0] + " -corner slow " + typ[1].split()[-1])
+    got = opensta_reads(block_data, staged.dir, staged.files["sdc"], damaged, tmp_path)
+    assert [b for b in constraint_problems(got, block_data) if b.startswith("corners.slow")], got["corners"]
+
+
+def _layer_rc(bdir: Path, name: str, rc_tcl: Path, corners: list, tmp: Path) -> dict:
+    """{corner: {layer or via: (resistance, capacitance or None)}} as OpenROAD reports them
+    (report_layer_rc, three significant digits) after the flow's corner-RC file."""
+    pdir = B.platform_dir()
+    tcl = [f"read_lef {pdir / 'lef' / 'sg13g2_tech.lef'}", f"read_lef {pdir / 'lef' / 'sg13g2_stdcell.lef'}",
+           f"read_lef {bdir / B.COLUMNS_LEF}"]
+    tcl += [ln for ln in (bdir / "sta.tcl").read_text().splitlines()
+            if ln.split()[:1] in (["define_corners"], ["read_liberty"])]
+    tcl += [f"read_verilog {bdir / (name + '.v')}", f"link_design {name}", f"source {rc_tcl}"]
+    for c in corners:
+        tcl += [f'puts "drokeep: {c}"', f"report_layer_rc -corner {c}"]
+    (tmp / "rc.tcl").write_text("\n".join(tcl + ['puts "drokeep: end"']) + "\n")
+    p = subprocess.run(["openroad", "-no_init", "-threads", "1", "-exit", str(tmp / "rc.tcl")],
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    assert "drokeep: end" in log, log[-3000:]
+    out = {}
+    for c, text in _sections(log).items():
+        if c == "end":
+            continue
+        out[c] = {}
+        for name, r, cap in re.findall(r"^\s*(\w+)\s*\|\s*(\S+)\s*\|\s*(\S+)\s*$", text, re.M):
+            out[c][name] = (float(r), float(cap))
+        for name, r in re.findall(r"^\s*(\w+)\s*\|\s*(\S+)\s*$", text, re.M):
+            out[c][name] = (float(r), None)
+    return out
+
+
+def rc_problems(got: dict, data: dict, setrc: str) -> list:
+    """The per-corner layer and via RC OpenROAD reports against the platform's setRC.tcl times the
+    spec's res_factor and cap_factor of each corner (to the three significant digits it prints; the
+    exact figures of rc.tcl are compared by compare_written)."""
+    bad = []
+    base = {}
+    for ln in setrc.splitlines():
+        t = ln.split()
+        if t[:1] == ["set_layer_rc"]:
+            name = t[t.index("-layer") + 1] if "-layer" in t else t[t.index("-via") + 1]
+            base[name] = (float(t[t.index("-resistance") + 1]),
+                          float(t[t.index("-capacitance") + 1]) if "-capacitance" in t else None)
+    assert base, "no set_layer_rc in the platform's setRC.tcl"
+    for c, v in data["corners"].items():
+        if c not in got:
+            bad.append(f"corners.{c}: no layer RC reported")
+            continue
+        for name, (r0, c0) in base.items():
+            r1, c1 = got[c].get(name, (None, None))
+            for what, x0, x1, f in (("res", r0, r1, v["rc"]["res_factor"]), ("cap", c0, c1, v["rc"]["cap_factor"])):
+                if x0 is None:
+                    continue
+                # half a unit of the third significant digit OpenROAD prints
+                if x1 is None or abs(x1 - x0 * f) > 0.51 * 10 ** (math.floor(math.log10(abs(x0 * f))) - 2):
+                    bad.append(f"corners.{c}.rc.{what}_factor: {name} {what} {x1}, platform {x0} x {f}")
+    return bad
+
+
+def test_openroad_reads_each_corner_rc_pair_from_the_written_rc_file(staged, block_data, setrc, tmp_path):
+    got = _layer_rc(staged.dir, block_data["name"], staged.files["rc"], list(block_data["corners"]), tmp_path)
+    assert rc_problems(got, block_data, setrc) == []
+
+
+@pytest.mark.parametrize("corner,factor", [("slow", "res_factor"), ("typ", "cap_factor")])
+def test_an_rc_file_the_writer_made_from_a_changed_factor_is_caught_as_openroad_reads_it(
+        staged, block_data, setrc, tmp_path, corner, factor):
+    d = copy.deepcopy(block_data)
+    d["corners"][corner]["rc"][factor] *= 1.01
+    rc = tmp_path / "rc_changed.tcl"
+    rc.write_text(B.rc_text(B.parse_block(d, str(B.BLOCK_SPEC)), setrc))
+    got = _layer_rc(staged.dir, block_data["name"], rc, list(block_data["corners"]), tmp_path)
+    bad = rc_problems(got, block_data, setrc)
+    assert bad and all(b.startswith(f"corners.{corner}.rc.{factor}") for b in bad), bad
+
+
+# ---- the design rule limits, each just past and just inside (the sign-off's own check) -----------
+
+def test_no_block_limit_exceeds_the_kit_default_that_opensta_would_apply_instead(block_data):
+    """OpenSTA checks the least of the SDC limit and the library's default: a spec limit above the kit's
+    default would never be the one checked."""
+    for c in {v["liberty"] for v in block_data["corners"].values()}:
+        kit = _kit_liberty(c).read_text()
+        for key, f in (("default_max_transition", "max_transition_ns"),
+                       ("default_max_capacitance", "max_capacitance_pf"), ("default_max_fanout", "max_fanout")):
+            m = re.search(rf"^\s*{key}\s*:\s*([\d.]+)", kit, re.M)
+            if m:
+                assert block_data["limits"][f] <= float(m.group(1)), (c, key, m.group(1))
+
+
+def _limits_log(tmp: Path, data: dict, fanout: int, load: float, transition: float) -> str:
+    """The sign-off's limit check (block.limits_tcl, with the writer's limit lines) on a small netlist: a
+    buffer driving `fanout` flip-flops, a buffer driving the output port with `load`, both buffers' inputs
+    at `transition`."""
+    flops = "\n".join(f"  {B.FLOP} u_ff{i} (.CLK(clk), .D(nfo), .RESET_B(1'b1), .Q());" for i in range(fanout))
+    (tmp / "lim.v").write_text(
+        "module lim (clk, a, b, o);\n  input clk, a, b;\n  output o;\n  wire nfo;\n"
+        "  sg13g2_buf_16 u_cap (.A(a), .X(o));\n  sg13g2_buf_16 u_fo (.A(b), .X(nfo));\n" + flops + "\nendmodule\n")
+    bs = B.parse_block(data, str(B.BLOCK_SPEC))
+    (tmp / "lim.sdc").write_text("\n".join([
+        f"create_clock -name clk -period {data['clock']['period_ns']} [get_ports clk]",
+        "set_input_transition 0.1 [get_ports clk]",
+        f"set_input_transition {transition!r} [get_ports {{a b}}]",
+        f"set_load {load!r} [get_ports o]", *B.limits_sdc(bs)]) + "\n")
+    kit = _kit_liberty("typ")
+    (tmp / "lim.tcl").write_text(f"read_liberty {kit}\nread_verilog {tmp / 'lim.v'}\nlink_design lim\n"
+                                 f"read_sdc {tmp / 'lim.sdc'}\n{B.limits_tcl()}\n")
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp / "lim.tcl")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout + p.stderr
+
+
+LIMIT_CASES = [
+    # (kind, fanout, load, transition as functions of the limits), which check must report it or None
+    ("inside", lambda f, c, t: (f, c * (1 - 1e-3), t * (1 - 1e-3)), None),
+    ("at every limit", lambda f, c, t: (f, c, t), None),
+    ("inside absolute", lambda f, c, t: (f - 1, c - 1e-4, t - 1e-4), None),
+    ("fanout one past", lambda f, c, t: (f + 1, c * 0.5, t * 0.5), "max fanout u_fo/X"),
+    ("capacitance relative past", lambda f, c, t: (f, c * (1 + 1e-3), t * 0.5), "max capacitance u_cap/X"),
+    ("capacitance absolute past", lambda f, c, t: (f, c + 1e-4, t * 0.5), "max capacitance u_cap/X"),
+    ("transition relative past", lambda f, c, t: (f, c * 0.5, t * (1 + 1e-3)), "max slew"),
+    ("transition absolute past", lambda f, c, t: (f, c * 0.5, t + 1e-4), "max slew"),
+]
+
+
+@pytest.mark.parametrize("kind,values,caught", LIMIT_CASES, ids=[c[0] for c in LIMIT_CASES])
+def test_each_block_limit_is_reported_just_past_it_and_not_just_inside(block_data, tmp_path, kind, values,
+                                                                     caught):
+    lim = block_data["limits"]
+    fanout, load, tr = values(lim["max_fanout"], lim["max_capacitance_pf"], lim["max_transition_ns"])
+    bad = B.parse_limits(_limits_log(tmp_path, block_data, fanout, load, tr))
+    if caught is None:
+        assert bad == [], bad
+    else:
+        assert any(b.startswith(caught) for b in bad), bad
+        other = {"max fanout", "max capacitance", "max slew"} - {" ".join(caught.split()[:2])}
+        assert not any(b.startswith(o) for b in bad for o in other), bad
+
+
+def test_the_limit_reader_fails_where_opensta_lists_no_violator_but_the_worst_pin_is_past():
+    """A 0.1 % overload (0.2 fF) is under OpenSTA's fuzzy tolerance of -violators: only the worst-pin
+    report shows it."""
+    log = (CASES / "limits_cap_tiny.log").read_text()
+    listed = log.split("drokeep: limits begin")[1].split("drokeep: limits worst")[0]
+    assert "VIOLATED" not in listed
+    assert B.parse_limits(log) == ["max capacitance u_cap/X: Slack -0.000200 (VIOLATED)"]
+
+
+@pytest.mark.parametrize("damage,ok", [
+    (lambda t: t, True),
+    (lambda t: t.replace("drokeep: limits end", "x"), False),                       # the check did not end
+    (lambda t: t.replace("drokeep: limits worst\n", ""), False),                    # no worst pins
+    (lambda t: t.replace("max fanout\n", "", 1), False),                            # one check missing
+    (lambda t: t.replace("Slack       0.000600 (MET)", "Slack      -0.000001 (VIOLATED)"), False),
+])
+def test_the_limit_reader_passes_a_clean_report_and_fails_a_damaged_one(damage, ok):
+    log = damage((CASES / "limits_clean.log").read_text())
+    assert (B.parse_limits(log) == []) is ok, B.parse_limits(log)
+
+
+# ---- the clock's pulse widths and period (the sign-off's own check) -------------------------------
+
+@pytest.mark.parametrize("case,ok", [("pulse_clean.log", True), ("pulse_violated.log", False),
+                                     ("pulse_period_violated.log", False)])
+def test_the_pulse_reader_fails_on_a_violation_and_passes_an_empty_report(case, ok):
+    bad = B.parse_pulse((CASES / case).read_text())
+    assert (bad == []) is ok, bad
+    if not ok:
+        assert bad[0].endswith("(VIOLATED)") and bad[0].split()[0] == "u_col4/CLK"
+
+
+def test_the_pulse_reader_fails_when_the_check_did_not_run():
+    assert B.parse_pulse("drokeep: limits begin\ndrokeep: limits end\n")
+    assert B.parse_pulse((CASES / "pulse_clean.log").read_text().replace("drokeep: pulse end", ""))
+
+
+def _pulse_log(tmp: Path, bs, period: float, lib: Path) -> str:
+    """The sign-off's pulse check (block.pulse_tcl) on the one-column experiment netlist (its clock tree
+    and the kit flops' and latch's own min_pulse_width), clocked at `period`."""
+    from drokeep.flow import clkout as K
+    import dataclasses
+    one = dataclasses.replace(bs, columns=bs.columns[:1], period=period)
+    (tmp / "p.v").write_text(K.experiment_verilog(bs))
+    (tmp / "p.sdc").write_text(B.sdc_text(one))
+    kit = _kit_liberty("typ")
+    (tmp / "p.tcl").write_text("\n".join([
+        f"read_liberty {kit}", f"read_liberty {lib}", f"read_verilog {tmp / 'p.v'}", f"link_design {bs.name}",
+        f"read_sdc {tmp / 'p.sdc'}", "set_propagated_clock [all_clocks]", B.pulse_tcl(),
+        'puts "drokeep: worst"', "report_check_types -min_pulse_width -min_period -digits 6", ""]))
+    p = subprocess.run(["sta", "-no_init", "-exit", str(tmp / "p.tcl")], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout + p.stderr
+
+
+def test_a_clock_just_faster_than_the_cells_allow_is_reported_and_one_just_slower_is_not(block_spec,
+                                                                                          tmp_path):
+    lib = _liberty(REPO / "lib", "drokeep", "typ")
+    log = _pulse_log(tmp_path, block_spec, block_spec.period, lib)
+    assert B.parse_pulse(log) == [], B.parse_pulse(log)
+    worst = log.split("drokeep: worst")[1]
+    # the tightest pulse (half a period, less skew) and the longest min_period at the spec's period
+    pw = [float(x) for x in re.findall(r"^\S+ \((?:high|low)\)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)",
+                                        worst, re.M)[0]]
+    assert pw, worst
+    need = block_spec.period - 2 * pw[2]               # the period where that pulse's slack is zero
+    mp = re.findall(r"^\S+\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(-?\d+\.\d+)", worst.split("Period")[-1], re.M)
+    if "Period" in worst and mp:
+        need = max(need, float(mp[0][1]))
+    for period, ok in ((need * (1 - 1e-3), False), (need - 1e-3, False),
+                       (need * (1 + 1e-3), True), (need + 1e-3, True)):
+        bad = B.parse_pulse(_pulse_log(tmp_path, block_spec, period, lib))
+        assert (bad == []) is ok, (period, need, bad)
+
+
+# ---- the detailed router's seed -------------------------------------------------------------------
+
+@pytest.mark.parametrize("value,ok", [(-1, True), (0, True), (7, True), (-2, False), (1.5, False), (True, False),
+                                      ("3", False)])
+def test_the_router_seed_is_an_integer_from_minus_one(block_data, value, ok):
+    d = copy.deepcopy(block_data)
+    d["or_seed"] = value
+    if ok:
+        assert B.parse_block(d, str(B.BLOCK_SPEC)).or_seed == value
+    else:
+        with pytest.raises(SpecError, match="'or_seed'"):
+            B.parse_block(d, str(B.BLOCK_SPEC))
+
+
+def test_a_new_seed_goes_into_config_mk_and_restarts_the_flow(built_gds, build_root, library, block_spec,
+                                                              tmp_path):
+    import dataclasses
+    (tmp_path / "gds").symlink_to(built_gds)
+    st = B.stage(block_spec, library, tmp_path)
+    assert B.read_config((st.dir / "config.mk").read_text()).get("OR_SEED") is None
+    (st.results).mkdir(parents=True)
+    (st.results / "5_2_route.odb").write_text("stale")
+    st = B.stage(dataclasses.replace(block_spec, or_seed=3), library, tmp_path)
+    assert "config" in st.changed
+    assert B.read_config((st.dir / "config.mk").read_text())["OR_SEED"] == "3"
+    assert not (st.results / "5_2_route.odb").exists(), "a new seed must route afresh"
+
+
+# ---- the CLK->OUT model (doc/liberty.md) ----------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def committed_libs():
+    return {c: _liberty(REPO / "lib", "drokeep", c) for c in ("typ", "slow")}
+
+
+def test_the_clk_out_rewrite_moves_the_four_tables_unchanged_between_the_models(committed_libs, library):
+    from drokeep.flow import clkout as K
+    for c, f in committed_libs.items():
+        text = f.read_text()
+        arcs = K.clk_out_arcs(text)
+        assert sorted(arcs) == sorted(sp.name for sp in library)
+        (model,) = {a["model"] for a in arcs.values()}
+        other = "edge" if model == "combinational" else "combinational"
+        moved = K.with_model(text, other)
+        assert {n: a["model"] for n, a in K.clk_out_arcs(moved).items()} == {n: other for n in arcs}
+        for n, a in K.clk_out_arcs(moved).items():
+            assert a["tables"] == arcs[n]["tables"], (c, n)
+        back = K.with_model(moved, model)
+        assert {n: (a["model"], a["tables"]) for n, a in K.clk_out_arcs(back).items()} == \
+            {n: (a["model"], a["tables"]) for n, a in arcs.items()}
+        assert _outside_arcs(moved) == _outside_arcs(text), f"{c}: the rewrite touched more than the arcs"
+
+
+def _outside_arcs(text: str) -> str:
+    from drokeep.flow import clkout as K
+    spans = sorted(a["span"] for a in K.clk_out_arcs(text).values())
+    keep, pos = [], 0
+    for s, e in spans:
+        keep.append(text[pos:s])
+        pos = e
+    return "".join(keep) + text[pos:]
+
+
+@pytest.mark.parametrize("damage", [
+    ("timing_type : rising_edge;", "timing_type : falling_edge;"),          # two falling_edge groups
+    ("timing_type : combinational;", "timing_type : rising_edge;"),         # one edge group only
+    ("cell_fall (", "cell_rise ("),                                         # two cell_rise tables
+])
+def test_a_clk_out_arc_of_neither_model_is_refused(committed_libs, damage):
+    from drokeep.flow import clkout as K
+    text = K.with_model(committed_libs["typ"].read_text(), "edge" if "combinational" not in damage[0] else
+                        "combinational")
+    assert damage[0] in text
+    with pytest.raises(K.ClkOutError):
+        K.clk_out_arcs(text.replace(damage[0], damage[1], 1))
+
+
+@pytest.fixture(scope="module")
+def clk_out_models(committed_libs, block_spec, tmp_path_factory):
+    from drokeep.flow import clkout as K
+    return {(m, c): K.experiment(f, m, tmp_path_factory.mktemp(f"clkout_{m}_{c}"), block_spec, c)
+            for m in K.MODELS for c, f in committed_libs.items()}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_with_edge_arcs_out_is_a_column_output_launched_on_evaluate_and_precharge(clk_out_models,
+                                                                                  block_spec, corner):
+    o = clk_out_models[("edge", corner)]
+    u = block_spec.columns[0].instance
+    assert not o.clock_as_data and o.clocks[f"{u}/OUT"] == [] and o.register_clock[f"{u}/CLK"]
+    # setup: OUT rises after the CLK rise (evaluate) and the latch, open from that same edge, borrows
+    assert o.setup.startpoint.startswith(f"{u} (rising edge-triggered")
+    assert o.setup.launch == ("rise", 0.0) and o.setup.capture == ("rise", 0.0)
+    assert 0 < o.setup.borrow < o.setup.max_borrow and o.setup.slack == 0.0
+    # hold: OUT falls after the CLK fall (precharge), after the latch has closed on that same edge
+    assert o.hold.startpoint.startswith(f"{u} (falling edge-triggered")
+    half = block_spec.period / 2
+    assert o.hold.launch == ("fall", half) and o.hold.capture == ("fall", half) and o.hold.slack > 0
+    # the latch passes what it borrowed on to its output flop, captured a period later
+    assert o.next.launch == ("rise", 0.0) and o.next.capture == ("rise", block_spec.period)
+    assert o.check_setup == []
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_with_a_combinational_arc_opensta_times_out_as_the_clock_used_as_data(clk_out_models, block_spec,
+                                                                             corner):
+    o, e = clk_out_models[("combinational", corner)], clk_out_models[("edge", corner)]
+    u = block_spec.columns[0].instance
+    assert o.clock_as_data and o.clocks[f"{u}/OUT"] == [block_spec.clock_port]
+    assert not o.register_clock[f"{u}/CLK"]
+    assert "clock source" in o.setup.startpoint and "clock source" in o.hold.startpoint
+    # the same edges, slacks and borrow as the edge arcs: only what OUT is differs
+    for k in ("setup", "hold", "next"):
+        a, b = getattr(o, k), getattr(e, k)
+        assert (a.launch, a.capture, a.slack, a.borrow, a.max_borrow) == (b.launch, b.capture, b.slack, b.borrow,
+                                                                          b.max_borrow), k
 
 
 # ---- the routed block ---------------------------------------------------------------------------

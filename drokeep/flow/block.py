@@ -2,7 +2,7 @@
 routed, signed off.
 
     python -m drokeep.flow.block [--spec COLUMN.yaml ...] [--block specs/block.yaml] [--out build]
-                                 [--jobs 2] [--stage-only]
+                                 [--jobs 2] [--stage-only] [--or-seed N]
 
 Circuit (drokeep.flow.block.verilog_text), per column <i> of the block spec with ports prefix <p>:
   clk -> sg13g2_inv_1 u_clkinv -> clk_n.  The kit has no falling-edge flip-flop, so the A/B launch
@@ -18,9 +18,14 @@ inside $FLOW_HOME).  The flow reads one LEF with every column macro, one GDS wit
 slices they share once) and the Liberty of every column.  After the flow: kit DRC of 6_final.gds
 (--no_density, flat), kit LVS of 6_final.gds against 6_final_concat.cdl (every column's hand CDL),
 and OpenSTA at every corner of the spec.
+The detailed router's seed: the block spec's or_seed (-1: OR_SEED unset, the router's own net order),
+or --or-seed N (run(or_seed=N)) for one run.  It is written to config.mk (ORFS's detail_route.tcl reads
+OR_SEED from there), so a new seed reruns the flow from synthesis; an OR_SEED or OR_K in the caller's
+environment is dropped.
 """
 import argparse
 import contextlib
+import dataclasses
 import datetime
 import os
 import re
@@ -103,6 +108,7 @@ class BlockSpec:
     place_density: float
     num_cores: int
     source: str = ""
+    or_seed: int = -1          # OR_SEED of the detailed router; -1: unset (the router's own net order)
 
     @property
     def specs(self) -> list:
@@ -137,6 +143,7 @@ def _pos(d, path, lo=0.0, hi=None, strict=True):
 
 
 def _int(d, path, lo=0):
+    """An integer of the spec at least lo."""
     v = _get(d, path)
     if isinstance(v, bool) or not isinstance(v, int) or v < lo:
         raise SpecError(_label(path), f"needs an integer >= {lo}, got {v!r}")
@@ -254,9 +261,10 @@ def parse_block(data: dict, source: str = "") -> BlockSpec:
     dens = _pos(data, "floorplan.place_density", 0, 1)
     columns = _columns(data, source, core)
     cores = _int(data, "num_cores", 1)
+    seed = _int(data, "or_seed", -1)
     return BlockSpec(name, port, period, unc, idl, odl, itr, load, early, late, mtr, mcap, mfo,
                      tuple(corners), columns, tuple(float(x) for x in die), tuple(float(x) for x in core),
-                     dens, cores, source)
+                     dens, cores, source, seed)
 
 
 def load_block(path=BLOCK_SPEC) -> BlockSpec:
@@ -346,12 +354,17 @@ def sdc_text(bs: BlockSpec) -> str:
         f"set_output_delay {_n(bs.output_delay)} -clock {ck} [get_ports {{{outs}}}]",
         f"set_input_transition {_n(bs.input_transition)} [get_ports {{{ck} {ins}}}]",
         f"set_load {_n(bs.output_load)} [get_ports {{{outs}}}]",
-        f"set_max_transition {_n(bs.max_transition)} [current_design]",
-        f"set_max_capacitance {_n(bs.max_capacitance)} [current_design]",
-        f"set_max_fanout {bs.max_fanout} [current_design]",
+        *limits_sdc(bs),
         f"set_timing_derate -early {_n(bs.derate_early)}",
         f"set_timing_derate -late {_n(bs.derate_late)}",
     ]) + "\n"
+
+
+def limits_sdc(bs: BlockSpec) -> list:
+    """The design rule limits of the block spec as SDC lines (on the whole design)."""
+    return [f"set_max_transition {_n(bs.max_transition)} [current_design]",
+            f"set_max_capacitance {_n(bs.max_capacitance)} [current_design]",
+            f"set_max_fanout {bs.max_fanout} [current_design]"]
 
 
 def platform_dir() -> Path:
@@ -715,7 +728,9 @@ def stage(bs: BlockSpec, specs, out) -> Staged:
         LEF=f["lef"], GDS=f["gds"], LIB_TYP=libs[typ_c[0]], LIB_SLOW=libs[slow_c[0]],
         CORNERS=" ".join(c.name for c in bs.corners), CDL=f["cdl"], RC_TCL=f["rc"],
         DIE=" ".join(_n(x) for x in bs.die), CORE=" ".join(_n(x) for x in bs.core),
-        DENSITY=_n(bs.place_density), MACRO_TCL=f["macro"], TAPCELL_TCL=f["tapcell"], CORES=bs.num_cores))
+        DENSITY=_n(bs.place_density), MACRO_TCL=f["macro"], TAPCELL_TCL=f["tapcell"], CORES=bs.num_cores,
+        OR_SEED=(f"export OR_SEED = {bs.or_seed}" if bs.or_seed >= 0 else
+                 "# OR_SEED unset (or_seed -1): the router's own net order")))
     results = bdir / "results" / PLATFORM / bs.name / "base"
     masters = f"{pdir / 'cdl' / 'sg13g2_stdcell.cdl'} {f['cdl']}"
     put("makefile", _fill(
@@ -760,7 +775,75 @@ def sta_text(bs: BlockSpec, libs: dict, pdir: Path, results: Path, sdc: Path) ->
             sl.append(f'puts "drokeep: {kind} {c.name} report {rpt}"')
     return _fill("sta.tcl.in", SPEC=Path(bs.source).name, CORNERS=" ".join(c.name for c in bs.corners),
                  READ_LIBERTY="\n".join(read), ODB=results / "6_final.odb", SDC=sdc,
-                 PARASITICS="\n".join(par), SLACKS="\n".join(sl), POWER_GRID=power_grid_tcl())
+                 PARASITICS="\n".join(par), SLACKS="\n".join(sl), LIMITS=limits_tcl(), PULSE=pulse_tcl(),
+                 POWER_GRID=power_grid_tcl())
+
+
+LIMIT_CHECKS = ("max slew", "max capacitance", "max fanout")
+
+
+def limits_tcl() -> str:
+    """The design rule check of the sign-off: every pin past its max transition, max capacitance or max
+    fanout (the lesser of the SDC's limit and the cell's or its library's own), at every corner.
+    -violators lists them, but it skips a pin past its limit by less than OpenSTA's fuzzy tolerance
+    (1e-15 in SI units: 1 fF of capacitance, 0.5 % of the block's limit); so the worst pin of each
+    check follows in full (-verbose compares exactly)."""
+    return "\n".join(['puts "drokeep: limits begin"',
+                      "report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4",
+                      'puts "drokeep: limits worst"',
+                      "report_check_types -max_slew -max_capacitance -max_fanout -verbose -digits 6",
+                      'puts "drokeep: limits end"'])
+
+
+def parse_limits(log: str) -> list:
+    """What limits_tcl reported past a limit: every VIOLATED line of the list, the worst pin of each
+    check when it is VIOLATED (named: 'max capacitance u_x/X: slack -0.0002 (VIOLATED)'), and a line
+    for each check whose worst pin was not reported ([] when every limit holds)."""
+    lines = _section(log, "limits", "limits not reported")
+    if lines == ["limits not reported"]:
+        return lines
+    if "drokeep: limits worst" not in lines:
+        return [ln for ln in lines if "VIOLATED" in ln] + ["the worst pin of each limit not reported"]
+    cut = lines.index("drokeep: limits worst")
+    bad = [ln for ln in lines[:cut] if "VIOLATED" in ln]
+    seen, check, pin = set(), None, None
+    for ln in lines[cut + 1:]:
+        s = ln.strip()
+        if s in LIMIT_CHECKS:
+            check, pin = s, None
+            seen.add(s)
+        elif s.startswith("Pin "):
+            pin = s.split()[1]
+        elif s.startswith("Slack") and "VIOLATED" in s:
+            bad.append(f"{check} {pin}: {' '.join(s.split())}")
+        elif "VIOLATED" in s:
+            bad.append(s)
+    return bad + [f"{c}: worst pin not reported" for c in LIMIT_CHECKS if c not in seen]
+
+
+def pulse_tcl() -> str:
+    """The clock check of the sign-off: every clock pin whose high or low pulse is shorter than its
+    cell's min_pulse_width, or whose clock period is shorter than its cell's min_period, at every
+    corner; nothing between the marks when all hold."""
+    return "\n".join(['puts "drokeep: pulse begin"',
+                      "report_check_types -min_pulse_width -min_period -violators -digits 4",
+                      'puts "drokeep: pulse end"'])
+
+
+def parse_pulse(log: str) -> list:
+    """What pulse_tcl reported ([] when every pulse width and period holds): its VIOLATED lines first,
+    then any other line (with -violators OpenSTA prints nothing at all when every check holds)."""
+    lines = _section(log, "pulse", "pulse widths and periods not reported")
+    return [ln for ln in lines if "VIOLATED" in ln] + [ln for ln in lines if "VIOLATED" not in ln]
+
+
+def _section(log: str, name: str, absent: str) -> list:
+    """Non-blank lines between 'drokeep: <name> begin' and '... end', in order (one problem line when
+    the marks are missing: a check that did not run fails)."""
+    m = re.search(rf"drokeep: {name} begin\n(.*?)drokeep: {name} end", log, re.S)
+    if not m:
+        return [absent]
+    return [ln.rstrip() for ln in m.group(1).splitlines() if ln.strip()]
 
 
 SUPPLIES = ("VDD", "VSS")
@@ -930,6 +1013,9 @@ def compare_written(data: dict, bdir, setrc: str = None) -> list:
     cfg = read_config(cfg_f.read_text()) if cfg_f.is_file() else {}
     corners = _get(data, "corners")
     fp = _get(data, "floorplan")
+    seed = data.get("or_seed")
+    if cfg.get("OR_SEED") != (str(seed) if isinstance(seed, int) and seed >= 0 else None):
+        bad.append(f"config.mk: OR_SEED is {cfg.get('OR_SEED', 'unset')}, the spec's or_seed is {seed!r}")
     want_cfg = {
         "DESIGN_NAME": data.get("name"),
         "CORNERS": " ".join(corners),
@@ -1021,16 +1107,19 @@ class BlockResult:
     checks: list = field(default_factory=list)       # Check per endpoint, kind and corner
     check_setup: list = field(default_factory=list)  # lines check_setup printed (must be none)
     limits: list = field(default_factory=list)       # violator lines (must be none)
+    pulse: list = field(default_factory=lambda: ["not checked"])   # min pulse width / period violators
     sta_warnings: list = field(default_factory=list)
     power_grid: list = field(default_factory=lambda: ["not checked"])   # problem lines (must be none)
     notes: list = field(default_factory=list)
     corners: tuple = ()
     seconds: dict = field(default_factory=dict)      # wall time per sign-off step (sta, lvs, drc)
+    or_seed: int = -1
 
     @property
     def ok(self) -> bool:
         return (self.flow_ok and self.drc is not None and self.drc.ok and self.lvs is not None
-                and self.lvs.match and not self.check_setup and not self.limits and not self.power_grid
+                and self.lvs.match and not self.check_setup and not self.limits and not self.pulse
+                and not self.power_grid
                 and not self.sta_warnings and self.complete and all(c.margin >= 0 for c in self.checks))
 
     @property
@@ -1045,7 +1134,8 @@ class BlockResult:
 
     def verdict(self) -> str:
         times = "".join(f", {k} {v:.0f} s" for k, v in self.seconds.items())
-        lines = [f"block {self.name}: {'ok' if self.ok else 'FAIL'} (flow {self.flow_seconds:.0f} s{times}"
+        seed = f", OR_SEED {self.or_seed}" if self.or_seed >= 0 else ""
+        lines = [f"block {self.name}: {'ok' if self.ok else 'FAIL'} (flow {self.flow_seconds:.0f} s{times}{seed}"
                  f"{', STAND-IN column Liberty' if self.standin else ''})"]
         if self.drc is not None:
             lines.append("  " + self.drc.verdict())
@@ -1067,6 +1157,8 @@ class BlockResult:
             lines.append(f"  check_setup: {len(self.check_setup)} lines: " + " | ".join(self.check_setup[:5]))
         if self.limits:
             lines.append(f"  limits: " + " | ".join(self.limits[:5]))
+        if self.pulse and self.flow_ok:
+            lines.append(f"  clock pulse width / period: " + " | ".join(self.pulse[:5]))
         if self.power_grid and self.flow_ok:
             lines.append(f"  power grid: {len(self.power_grid)} lines: " + " | ".join(self.power_grid[:3]))
         for w in self.sta_warnings[:5]:
@@ -1124,8 +1216,7 @@ def parse_sta(log: str, bdir: Path, bs: BlockSpec) -> tuple:
     """(checks [Check], check_setup lines, limit violator lines, warnings) from a sta run."""
     m = re.search(r"drokeep: check_setup begin\n(.*?)drokeep: check_setup end", log, re.S)
     cs = [ln for ln in (m.group(1).splitlines() if m else ["check_setup did not run"]) if ln.strip()]
-    m = re.search(r"drokeep: limits begin\n(.*?)drokeep: limits end", log, re.S)
-    lim = [ln for ln in (m.group(1).splitlines() if m else ["limits not reported"]) if ln.strip()]
+    lim = parse_limits(log)
     warn = [ln for ln in log.splitlines() if re.search(r"\b(Warning|WARNING|Error|ERROR)\b", ln)]
     checks = []
     for c in bs.corners:
@@ -1146,26 +1237,35 @@ def lock(out):
         yield
 
 
-def run(specs, out, jobs: int = None, block_spec=BLOCK_SPEC, signoff: bool = True) -> BlockResult:
+def run(specs, out, jobs: int = None, block_spec=BLOCK_SPEC, signoff: bool = True,
+        or_seed: int = None) -> BlockResult:
     """Stage, run the flow (make in out/block), then STA, LVS and DRC of the result.  `specs` must be
-    exactly the block spec's columns (SpecError otherwise)."""
+    exactly the block spec's columns (SpecError otherwise).  `or_seed` (an integer >= 0, or -1 for
+    unset) replaces the block spec's or_seed for this run: it goes into config.mk, so a new seed reruns
+    the whole flow."""
     with lock(out):
-        return _run(specs, out, jobs, block_spec, signoff)
+        return _run(specs, out, jobs, block_spec, signoff, or_seed)
 
 
-def _run(specs, out, jobs, block_spec, signoff) -> BlockResult:
+def _run(specs, out, jobs, block_spec, signoff, or_seed=None) -> BlockResult:
     from ..signoff import drc, lvs
     kit.root()
     bs = load_block(block_spec)
+    if or_seed is not None:
+        if isinstance(or_seed, bool) or not isinstance(or_seed, int) or or_seed < -1:
+            raise SpecError("or_seed", f"needs an integer >= -1, got {or_seed!r}")
+        bs = dataclasses.replace(bs, or_seed=or_seed)
     cores = jobs or bs.num_cores
     st = stage(bs, specs, out)
-    res = BlockResult(bs.name, standin=st.standin, corners=tuple(c.name for c in bs.corners))
+    res = BlockResult(bs.name, standin=st.standin, corners=tuple(c.name for c in bs.corners),
+                      or_seed=bs.or_seed)
     if st.standin:
         res.notes.append(f"column Liberty: STAND-IN for {', '.join(st.standin_cells)} (lib/drokeep_*.lib "
                          f"lacks them): {', '.join(str(p) for p in st.libs.values())}")
     env = dict(os.environ, TMPDIR="/tmp")
-    # the ORFS Makefile is not safe under make -j: never let a calling make's job server in
-    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+    # the ORFS Makefile is not safe under make -j: never let a calling make's job server in; the router's
+    # seed and its k come from config.mk only (a caller's OR_SEED would change the routing unrecorded)
+    for k in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "OR_SEED", "OR_K"):
         env.pop(k, None)
     t0 = time.monotonic()
     with open(st.dir / "flow.log", "w") as log:
@@ -1188,6 +1288,7 @@ def _run(specs, out, jobs, block_spec, signoff) -> BlockResult:
                        cwd=st.dir, stdout=log, stderr=subprocess.STDOUT, env=env)
     log = (st.dir / "sta.log").read_text()
     res.checks, res.check_setup, res.limits, res.sta_warnings = parse_sta(log, st.dir, bs)
+    res.pulse = parse_pulse(log)
     res.power_grid = parse_power_grid(log)
     res.seconds["sta"] = time.monotonic() - t0
     t0 = time.monotonic()
@@ -1207,17 +1308,23 @@ def main(argv=None) -> int:
     ap.add_argument("--out", default=str(REPO / "build"), help="build root")
     ap.add_argument("--jobs", type=int, default=None, help="cores (default: the block spec's num_cores)")
     ap.add_argument("--stage-only", action="store_true", help="write the flow's files, do not run it")
+    ap.add_argument("--or-seed", type=int, default=None,
+                    help="OR_SEED of the detailed router for this run (default: the block spec's or_seed; "
+                         "-1: unset); written to config.mk, so a new seed reruns the flow")
     a = ap.parse_args(argv)
     try:
         specs = S.load_library(a.spec)
         kit.root()          # before anything is written (the lock file too)
         if a.stage_only:
             with lock(a.out):
-                st = stage(load_block(a.block), specs, a.out)
+                bs = load_block(a.block)
+                if a.or_seed is not None:
+                    bs = dataclasses.replace(bs, or_seed=a.or_seed)
+                st = stage(bs, specs, a.out)
             print(f"staged {st.dir}"
                   + (f" (stand-in Liberty for {', '.join(st.standin_cells)})" if st.standin else ""))
             return 0
-        res = run(specs, a.out, a.jobs, a.block)
+        res = run(specs, a.out, a.jobs, a.block, or_seed=a.or_seed)
     except kit.NoKit as e:
         print(e)
         return 2
