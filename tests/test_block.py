@@ -742,7 +742,7 @@ def test_each_block_limit_is_reported_just_past_it_and_not_just_inside(block_dat
 def test_the_limit_reader_fails_where_opensta_lists_no_violator_but_the_worst_pin_is_past():
     """A 0.1 % overload (0.2 fF) is under OpenSTA's fuzzy tolerance of -violators: only the worst-pin
     report shows it."""
-    log = (CASES / "limits_cap_tiny.log").read_text()
+    log = (CASES / "limits_cap_tiny.rpt").read_text()
     listed = log.split("drokeep: limits begin")[1].split("drokeep: limits worst")[0]
     assert "VIOLATED" not in listed
     assert B.parse_limits(log) == ["max capacitance u_cap/X: Slack -0.000200 (VIOLATED)"]
@@ -756,14 +756,14 @@ def test_the_limit_reader_fails_where_opensta_lists_no_violator_but_the_worst_pi
     (lambda t: t.replace("Slack       0.000600 (MET)", "Slack      -0.000001 (VIOLATED)"), False),
 ])
 def test_the_limit_reader_passes_a_clean_report_and_fails_a_damaged_one(damage, ok):
-    log = damage((CASES / "limits_clean.log").read_text())
+    log = damage((CASES / "limits_clean.rpt").read_text())
     assert (B.parse_limits(log) == []) is ok, B.parse_limits(log)
 
 
 # ---- the clock's pulse widths and period (the sign-off's own check) -------------------------------
 
-@pytest.mark.parametrize("case,ok", [("pulse_clean.log", True), ("pulse_violated.log", False),
-                                     ("pulse_period_violated.log", False)])
+@pytest.mark.parametrize("case,ok", [("pulse_clean.rpt", True), ("pulse_violated.rpt", False),
+                                     ("pulse_period_violated.rpt", False)])
 def test_the_pulse_reader_fails_on_a_violation_and_passes_an_empty_report(case, ok):
     bad = B.parse_pulse((CASES / case).read_text())
     assert (bad == []) is ok, bad
@@ -773,7 +773,7 @@ def test_the_pulse_reader_fails_on_a_violation_and_passes_an_empty_report(case, 
 
 def test_the_pulse_reader_fails_when_the_check_did_not_run():
     assert B.parse_pulse("drokeep: limits begin\ndrokeep: limits end\n")
-    assert B.parse_pulse((CASES / "pulse_clean.log").read_text().replace("drokeep: pulse end", ""))
+    assert B.parse_pulse((CASES / "pulse_clean.rpt").read_text().replace("drokeep: pulse end", ""))
 
 
 def _pulse_log(tmp: Path, bs, period: float, lib: Path) -> str:
