@@ -161,6 +161,7 @@ def test_a_changed_spec_field_is_caught(staged, block_data, setrc, field, value)
     ("constraint.sdc", "set_timing_derate -early 0.95", "set_timing_derate -early 0.94"),
     ("constraint.sdc", "set_max_fanout 8", "set_max_fanout 16"),
     ("config.mk", "# OR_SEED unset (or_seed -1): the router's own net order", "export OR_SEED = 1"),
+    ("config.mk", "# OR_SEED unset (or_seed -1): the router's own net order", "export OR_K = 1.0"),
     ("constraint.sdc", "-period 5 ", "-period 4.5 "),
     ("config.mk", "export MACRO_PLACE_HALO = 0 0", "export MACRO_PLACE_HALO = 40 40"),
     ("rc.tcl", "set_layer_rc -layer Metal2 -resistance 2.535190E-03", "set_layer_rc -layer Metal2 -resistance 2.6E-03"),
@@ -833,12 +834,14 @@ def test_a_new_seed_goes_into_config_mk_and_restarts_the_flow(built_gds, build_r
     import dataclasses
     (tmp_path / "gds").symlink_to(built_gds)
     st = B.stage(block_spec, library, tmp_path)
-    assert B.read_config((st.dir / "config.mk").read_text()).get("OR_SEED") is None
+    cfg = B.read_config((st.dir / "config.mk").read_text())
+    assert cfg.get("OR_SEED") is None and cfg.get("OR_K") is None
     (st.results).mkdir(parents=True)
     (st.results / "5_2_route.odb").write_text("stale")
     st = B.stage(dataclasses.replace(block_spec, or_seed=3), library, tmp_path)
     assert "config" in st.changed
-    assert B.read_config((st.dir / "config.mk").read_text())["OR_SEED"] == "3"
+    cfg = B.read_config((st.dir / "config.mk").read_text())
+    assert (cfg["OR_SEED"], cfg["OR_K"]) == ("3", "1.0")      # without OR_K the router ignores the seed
     assert not (st.results / "5_2_route.odb").exists(), "a new seed must route afresh"
 
 

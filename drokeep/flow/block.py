@@ -19,9 +19,9 @@ slices they share once) and the Liberty of every column.  After the flow: kit DR
 (--no_density, flat), kit LVS of 6_final.gds against 6_final_concat.cdl (every column's hand CDL),
 and OpenSTA at every corner of the spec.
 The detailed router's seed: the block spec's or_seed (-1: OR_SEED unset, the router's own net order),
-or --or-seed N (run(or_seed=N)) for one run.  It is written to config.mk (ORFS's detail_route.tcl reads
-OR_SEED from there), so a new seed reruns the flow from synthesis; an OR_SEED or OR_K in the caller's
-environment is dropped.
+or --or-seed N (run(or_seed=N)) for one run.  It is written to config.mk with OR_K = 1.0 (ORFS's
+detail_route.tcl passes both to detailed_route; without OR_K the router ignores the seed), so a new seed
+reruns the flow from synthesis; an OR_SEED or OR_K in the caller's environment is dropped.
 """
 import argparse
 import contextlib
@@ -659,6 +659,10 @@ def has_cell(liberty: str, cell: str) -> bool:
     return re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)", liberty, re.M) is not None
 
 
+# OR_K of the detailed router whenever a seed is set: with OR_K unset (0) the router ignores OR_SEED
+# (five seeds gave bit-identical 5_2_route.odb); 1.0 as ORFS's own util/genMassive.py sets it
+OR_K = "1.0"
+
 # files the ORFS Makefile does not list as dependencies of any stage
 UNTRACKED = ("config", "rc", "macro", "tapcell")
 
@@ -729,7 +733,7 @@ def stage(bs: BlockSpec, specs, out) -> Staged:
         CORNERS=" ".join(c.name for c in bs.corners), CDL=f["cdl"], RC_TCL=f["rc"],
         DIE=" ".join(_n(x) for x in bs.die), CORE=" ".join(_n(x) for x in bs.core),
         DENSITY=_n(bs.place_density), MACRO_TCL=f["macro"], TAPCELL_TCL=f["tapcell"], CORES=bs.num_cores,
-        OR_SEED=(f"export OR_SEED = {bs.or_seed}" if bs.or_seed >= 0 else
+        OR_SEED=(f"export OR_SEED = {bs.or_seed}\nexport OR_K = {OR_K}" if bs.or_seed >= 0 else
                  "# OR_SEED unset (or_seed -1): the router's own net order")))
     results = bdir / "results" / PLATFORM / bs.name / "base"
     masters = f"{pdir / 'cdl' / 'sg13g2_stdcell.cdl'} {f['cdl']}"
@@ -1014,8 +1018,12 @@ def compare_written(data: dict, bdir, setrc: str = None) -> list:
     corners = _get(data, "corners")
     fp = _get(data, "floorplan")
     seed = data.get("or_seed")
-    if cfg.get("OR_SEED") != (str(seed) if isinstance(seed, int) and seed >= 0 else None):
+    seeded = isinstance(seed, int) and not isinstance(seed, bool) and seed >= 0
+    if cfg.get("OR_SEED") != (str(seed) if seeded else None):
         bad.append(f"config.mk: OR_SEED is {cfg.get('OR_SEED', 'unset')}, the spec's or_seed is {seed!r}")
+    if cfg.get("OR_K") != (OR_K if seeded else None):
+        bad.append(f"config.mk: OR_K is {cfg.get('OR_K', 'unset')}, with or_seed {seed!r} it is "
+                   f"{OR_K if seeded else 'unset'}")
     want_cfg = {
         "DESIGN_NAME": data.get("name"),
         "CORNERS": " ".join(corners),
