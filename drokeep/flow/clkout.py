@@ -297,6 +297,12 @@ def summary(o: Outcome) -> str:
 
 
 def main(argv=None) -> int:
+    from .. import kit
+    try:
+        kit.root()          # the experiment times the kit's cells; the rewrite serves it
+    except kit.NoKit as e:
+        print(e)
+        return 2
     ap = argparse.ArgumentParser(prog="python -m drokeep.flow.clkout", description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     rw = sub.add_parser("rewrite", help="write a Liberty's CLK->OUT arcs in one model")
