@@ -766,6 +766,9 @@ def test_the_limit_reader_passes_a_clean_report_and_fails_a_damaged_one(damage, 
 @pytest.mark.parametrize("case,ok", [("pulse_clean.rpt", True), ("pulse_violated.rpt", False),
                                      ("pulse_period_violated.rpt", False)])
 def test_the_pulse_reader_fails_on_a_violation_and_passes_an_empty_report(case, ok):
+    """The cases are OpenSTA's output of block.pulse_tcl on the one-column experiment netlist with a copy
+    of the typ Liberty given min_period 1.2 ns and min_pulse_width 0.4 / 0.5 ns (high / low) on
+    dk_col4_conv's CLK, clocked at 5 ns (clean), 0.9 ns (low pulse and period) and 1.1 ns (period)."""
     bad = B.parse_pulse((CASES / case).read_text())
     assert (bad == []) is ok, bad
     if not ok:
