@@ -818,6 +818,69 @@ def test_a_clock_just_faster_than_the_cells_allow_is_reported_and_one_just_slowe
         assert (bad == []) is ok, (period, need, bad)
 
 
+def _with_clk_limits(text: str, cell: str, period: float, high: float, low: float) -> str:
+    """The Liberty text with `cell`'s CLK pin holding min_period `period` and min_pulse_width `high` (CLK
+    high) and `low` (CLK low), in place of any it had."""
+    from drokeep.flow import clkout as K
+    (cs, ce, _), = [g for g in K._groups(text, "cell", 0, len(text)) if g[2] == cell]
+    (ps, pe, _), = [g for g in K._groups(text, "pin", cs, ce) if g[2] == "CLK"]
+    pin = text[ps:pe]
+    for s, e, _ in reversed(K._groups(pin, "timing", 0, len(pin))):
+        if re.search(r"timing_type\s*:\s*min_pulse_width", pin[s:e]):
+            pin = pin[:s] + pin[e:]
+    pin = re.sub(r"\n\s*min_period\s*:[^;]*;", "", pin)
+    pin = pin.replace("{", "{\n" + f"""      min_period : {period};
+      timing () {{
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {{ values ("{high}"); }}
+        fall_constraint (scalar) {{ values ("{low}"); }}
+      }}""", 1)
+    return text[:ps] + pin + text[pe:]
+
+
+@pytest.fixture(scope="module")
+def clk_limited(committed_libs, block_spec, tmp_path_factory):
+    """Copies of the typ Liberty in each CLK->OUT model, the first column's CLK given min_period 1.2 ns and
+    min_pulse_width 0.40 ns high, 0.50 ns low (the same figures whatever the committed file has)."""
+    from drokeep.flow import clkout as K
+    d = tmp_path_factory.mktemp("clk_limited")
+    out = {}
+    for m in K.MODELS:
+        out[m] = d / f"typ_{m}.lib"
+        out[m].write_text(_with_clk_limits(K.with_model(committed_libs["typ"].read_text(), m),
+                                           block_spec.columns[0].spec.name, 1.2, 0.40, 0.50))
+    return out
+
+
+@pytest.mark.parametrize("period,past", [(1.2 * (1 - 1e-3), "period"), (1.2 - 1e-3, "period"),
+                                         (1.2 * (1 + 1e-3), None), (1.2 + 1e-3, None),
+                                         (2 * 0.50 * (1 - 1e-3), "low"), (2 * 0.50 - 1e-3, "low")])
+def test_the_sign_off_reports_a_column_clocked_past_its_own_min_period_or_pulse_width(
+        clk_limited, block_spec, tmp_path, period, past):
+    """With the edge arcs (the model of doc/liberty.md) the sign-off's pulse check names the column's CLK
+    just past its min_period (relative and absolute) or its CLK-low min_pulse_width, and not just inside."""
+    u = block_spec.columns[0].instance
+    bad = [b for b in B.parse_pulse(_pulse_log(tmp_path, block_spec, period, clk_limited["edge"]))
+           if b.split()[0] == f"{u}/CLK"]
+    if past is None:
+        assert bad == [], (period, bad)
+    elif past == "period":
+        assert any("(" not in b.split()[1] and "VIOLATED" in b for b in bad), (period, bad)
+    else:
+        assert any(b.split()[1] == f"({past})" for b in bad), (period, bad)
+
+
+def test_with_a_combinational_arc_opensta_checks_no_min_period_or_pulse_width_of_the_column(
+        clk_limited, block_spec, tmp_path):
+    """doc/liberty.md: a column whose CLK is no register clock pin gets no pulse width or period check at
+    all; the same limits on the edge-arc copy are reported at 0.9 ns."""
+    u = block_spec.columns[0].instance
+    for model, reported in (("combinational", False), ("edge", True)):
+        bad = B.parse_pulse(_pulse_log(tmp_path, block_spec, 0.9, clk_limited[model]))
+        assert any(b.split()[0] == f"{u}/CLK" for b in bad) is reported, (model, bad)
+
+
 # ---- the detailed router's seed -------------------------------------------------------------------
 
 @pytest.mark.parametrize("value,ok", [(-1, True), (0, True), (7, True), (-2, False), (1.5, False), (True, False),

@@ -11,7 +11,8 @@ the CLK fall (precharge).  Its Liberty can say so in two ways, with the same fou
 **Decision: the edge model.**  OpenSTA times the paths through the column on the same clock edges with
 the same numbers under both models, but only the edge model makes OUT what it is, a clocked output: under
 the combinational arc OUT carries the clock (a clock used as data) into the kit latch's data pin, the
-column's CLK is no register clock pin, and OpenROAD counts every column's OUT net among the clock nets.
+column's CLK is no register clock pin (so OpenSTA never checks the column's min_period and
+min_pulse_width), and OpenROAD counts every column's OUT net among the clock nets.
 The block flow ran to the end without a crash with either model in every run below (15 whole flows:
 5 router seeds per model, and 5 more edge runs before OR_K was set; 40 reruns of the CTS stage, 20 per
 model); the one CTS SIGSEGV seen with the combinational model before this issue was not reproduced, so
@@ -57,6 +58,7 @@ to the output flop; `get_property <pin> clocks` and `is_register_clock`; OpenROA
 | clocks at u_col4/OUT and u_col4_lat/D | none | clk, clk | none | clk, clk |
 | u_col4/CLK a register clock pin | yes | no | yes | no |
 | OpenROAD clock nets | ck0 ck_col ck_reg clk clk_n | the same and **col4_out** | | |
+| the column's own min_period / min_pulse_width on CLK checked (`report_check_types -min_period -min_pulse_width`) | yes | **no** | yes | **no** |
 | check_setup -verbose | nothing | nothing | nothing | nothing |
 
 What this shows:
@@ -77,14 +79,23 @@ What this shows:
   column's OUT net (col4_out) among the clock nets.  With the edge arcs the column is a clocked cell: CLK
   is a register clock pin, the path starts at the column "rising/falling edge-triggered", OUT carries no
   clock and OpenROAD takes it for a data net.
+- **The column's clock limits.**  OpenSTA checks min_period and min_pulse_width only on a register clock
+  pin.  With the combinational arc the column's CLK is none, so the min_period and min_pulse_width that
+  item 3 adds to it are never checked: a copy of the typ Liberty with min_period 1.2 ns and
+  min_pulse_width 0.40 / 0.50 ns on dk_col4_conv's CLK, clocked at 0.9 ns, reports nothing for the
+  column with the combinational arc, and both its period (-0.30 ns) and its low pulse (-0.05 ns) with
+  the edge arcs.  The block sign-off's pulse check (and item 3's "OpenSTA reports a violation on a block
+  clocked faster") needs the edge arcs.
 - Nothing else differs: check_setup is silent for both, and the A/B setup (CLK rise) and hold (CLK fall)
   checks are the same.
 
-So the edges and the borrow are right in both; the edge model is right for the right reason, and does
-not turn a data net into a clock net.  The tests `test_with_edge_arcs_out_is_a_column_output_launched_on_
+So the edges and the borrow are right in both; the edge model is right for the right reason, does not
+turn a data net into a clock net, and is the only one under which the column's own clock limits are
+checked at all.  The tests `test_with_edge_arcs_out_is_a_column_output_launched_on_
 evaluate_and_precharge` and `test_with_a_combinational_arc_opensta_times_out_as_the_clock_used_as_data`
 (tests/test_block.py) rerun this at both corners on whichever model lib/ holds (the rewrite makes the
-other one).
+other one); `test_with_a_combinational_arc_opensta_checks_no_min_period_or_pulse_width_of_the_column`
+shows the skipped clock limits.
 
 ## (b) The block flow with five router seeds
 
@@ -153,9 +164,11 @@ for each model (exit 0, no crash line, and the same 4_1_cts.odb hash every time)
 2. Only the edge model keeps the clock out of the data path: no clock used as data, OUT a data net to
    OpenROAD (not in its list of clock nets), the column a clocked cell with CLK a register clock pin,
    as the stand-in Liberty the block used before characterisation already had it.
-3. The flow: 5 of 5 seeds with the edge model ran to the end with every sign-off check met and no
+3. Only with the edge model does OpenSTA check the column's min_period and min_pulse_width (item 3):
+   with the combinational arc they are silently skipped.
+4. The flow: 5 of 5 seeds with the edge model ran to the end with every sign-off check met and no
    crash, as did 20 CTS reruns (b).  No run of either model crashed, so (b) is no evidence against the
-   combinational arc; (2) decides.
+   combinational arc; (2) and (3) decide.
 
 What the lead's Liberty writer needs for it (drokeep/char, not changed here): on pin OUT, a `timing ()`
 group `related_pin : "CLK"; timing_type : rising_edge;` with cell_rise and rise_transition, and one with
@@ -175,4 +188,4 @@ model (nothing there looks an arc up by its timing_type).
   under the kit's defaults.
 - The sign-off now also runs `report_check_types -min_pulse_width -min_period -violators` (the kit
   flops' and latch's own min_pulse_width today; the columns' min_pulse_width and min_period once the
-  Liberty has them) and fails on any line it prints.
+  Liberty has them with the edge arcs, see (a)) and fails on any line it prints.
