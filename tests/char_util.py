@@ -61,6 +61,12 @@ def run_bench(name: str, subs: dict, run_dir: Path, files: dict, measures) -> di
         text = text.replace("{{" + k + "}}", str(v))
     left = re.findall(r"\{\{(\w+)\}\}", text)
     assert not left, f"{name}: placeholders left: {left}"
+    return run_text(name, text, run_dir, files, measures)
+
+
+def run_text(name: str, text: str, run_dir: Path, files: dict, measures) -> dict:
+    """Run a filled bench text as <name> with ngspice in a fresh run_dir (files beside it, the kit's
+    .spiceinit with one thread); the named results, or an assertion naming the complaint."""
     d = Path(run_dir)
     if d.exists():
         shutil.rmtree(d)

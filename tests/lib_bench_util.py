@@ -12,15 +12,11 @@ pF, pJ, pW) by entry, and for each constraint the probes it ran and the bracket 
 """
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import yaml
 
-from drokeep import kit
-from drokeep.char import spice as SP
-from char_util import BENCHES, build_root, corner_subs, pins
+from char_util import BENCHES, build_root, corner_subs, pins, run_text
 
 SETUP_REF = 0.8        # ns: the reference datum of a setup rise probe arrives this long before CLK
 PUSHOUT = 0.10         # a setup rise probe passes when its clk-to-out is at most 10 % over the reference's
@@ -66,21 +62,7 @@ def expand(text: str, subs: dict, blocks: dict) -> str:
 def run_deck(name: str, subs: dict, blocks: dict, run_dir: Path, dut: str, measures) -> dict:
     """Fill tests/benches/<name>, run it with ngspice in a fresh run_dir; its named results."""
     text = expand((BENCHES / name).read_text(), subs, blocks)
-    d = Path(run_dir)
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    (d / ".spiceinit").write_text(kit.path("spiceinit").read_text().rstrip() + "\nset num_threads=1\n")
-    (d / "dut.spice").write_text(dut)
-    (d / name).write_text(text)
-    p = subprocess.run([kit.tool("ngspice"), "-b", name], cwd=d, env=kit.spice_env(),
-                       capture_output=True, text=True)
-    (d / "stdout.txt").write_text(p.stdout)
-    (d / "stderr.txt").write_text(p.stderr)
-    try:
-        return SP.parse_output(p.stdout, p.stderr, measures, p.returncode, where=str(d / name))
-    except SP.SpiceError as e:
-        raise AssertionError(str(e))
+    return run_text(name, text, run_dir, {"dut.spice": dut}, measures)
 
 
 def data_pins(dut: str, cell: str) -> list:
