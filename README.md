@@ -60,7 +60,10 @@ commands `build abut drc lvs pex vectors bench char lib views block xor figures 
 column, default every column of the library (the columns of one library: the slices two columns share
 must be drawn alike, else one line naming the device and exit 2). Each command first checks the specs
 (a bad field: one line naming it, exit 2, nothing written) and the kit (missing or unknown: `nokit`,
-exit 3). The block takes exactly the columns `specs/block.yaml` names. The yardstick:
+exit 3). The block takes exactly the columns `specs/block.yaml` names; its sign-off times every corner
+with the SDC the spec gives (OpenSTA reads it back in a test), checks the limits, the columns' CLK pulse
+widths and period, and the router seed is the spec's `or_seed` (or `python -m drokeep.flow.block
+--or-seed N`, with `OR_K 1.0`: without it the router ignores the seed). The yardstick:
 `python -m drokeep.flow.yardstick` (every leg count of the library, about 4 minutes; not part of `make
 test`).
 
@@ -145,5 +148,6 @@ Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3
   `verilog/drokeep.v` (every column, specify blocks from the typ Liberty), `doc/<column>.md` and
   `doc/<column>.png` (a datasheet and its layout picture per column; the 20- and 32-leg ones with the
   seed paper's delay and power table beside them), `doc/README.md` (the index: one row per column),
-  `doc/performance.md`, `doc/yardstick.md`.
+  `doc/performance.md`, `doc/yardstick.md`; `doc/liberty.md` (why CLK->OUT is a pair of edge arcs: the
+  OpenSTA and block-flow evidence, reproducible with `python -m drokeep.flow.clkout`).
 - `UNMET.md`: figures not yet met.
