@@ -234,6 +234,7 @@ def test_the_readme_names_every_tool_the_check_knows_with_its_debian_package_or_
 
 # ---------------------------------------------------------------------------- make's closing summary
 
+from drokeep.char import liberty as LB                                    # noqa: E402
 from drokeep import cli                                                  # noqa: E402
 from drokeep import spec as S                                            # noqa: E402
 from function_util import _lib_blocks, _lib_outer, liberty_tables, mid_entry   # noqa: E402
@@ -439,22 +440,25 @@ def _with_clk_limits(text: str, period: float, high: list, low: list) -> str:
 
 
 @pytest.mark.parametrize("limits", ["with", "without"])
-def test_the_clk_limit_rows_are_printed_where_the_liberty_holds_them_and_left_out_where_not(tmp_path, limits):
+def test_the_clk_limit_rows_are_the_liberty_s_and_a_liberty_without_them_is_refused_by_name(tmp_path, limits):
+    """The library always writes pin CLK's min_period and min_pulse_width (the datasheet prints them
+    too): the summary prints the Liberty's, and a Liberty that lacks them is an error naming the group."""
     libs = {}
     for c in S.CORNERS:
         t = (REPO / "lib" / f"{S.LIB_NAME[c]}.lib").read_text()
         libs[c] = (_with_clk_limits(t, 0.456 if c == "typ" else 0.654, [0.101, 0.123, 0.145], [0.201, 0.223, 0.245])
                    if limits == "with" else _without_clk_limits(t))
         (tmp_path / f"{S.LIB_NAME[c]}.lib").write_text(libs[c])
+    if limits == "without":
+        with pytest.raises(LB.LibertyError, match="min_pulse_width"):
+            cli.summary_lines(S.load_library(), lib_dir=tmp_path)
+        return
     text = "\n".join(cli.summary_lines(S.load_library(), lib_dir=tmp_path))
     check_summary(text, libs, (REPO / "doc" / "performance.md").read_text())
     rows = {r[0]: r for r in parse_summary(text)["dk_col4_conv"]}
-    if limits == "with":
-        assert rows["min period (CLK)"][1:] == ("456.0", "654.0", "ps")
-        assert rows["min pulse width, CLK high"][1:3] == ("123.0", "123.0")
-        assert rows["min pulse width, CLK low"][1:3] == ("223.0", "223.0")
-    else:
-        assert not set(CLK_LIMIT_ROWS) & set(rows)
+    assert rows["min period (CLK)"][1:] == ("456.0", "654.0", "ps")
+    assert rows["min pulse width, CLK high"][1:3] == ("123.0", "123.0")
+    assert rows["min pulse width, CLK low"][1:3] == ("223.0", "223.0")
 
 
 def test_a_target_not_met_on_the_page_is_printed_not_met(tmp_path):
