@@ -160,3 +160,20 @@ def ensure_regenerated(specs) -> Path:
 def figures(spec, corner: str) -> dict:
     """One column-corner's figures from build/char (per probed leg as well as per pin)."""
     return arcs.load_figures(spec, corner, char_root())
+
+
+def every_column_top(library) -> str:
+    """A Verilog module `top` holding one instance u_<cell> of every column, each pin on a port of its own
+    (<cell>_<pin>, OUT on <cell>_q), CLK on the shared port clk: for OpenSTA checks of the Liberty."""
+    from drokeep import netlist as NL
+    ports, insts = ["clk"], []
+    for sp in library:
+        n = sp.name
+        data = [p for p in NL.column_pins(sp) if p[0] in "AB"]
+        ports += [f"{n}_{p}" for p in data] + [f"{n}_q"]
+        conns = [".CLK(clk)"] + [f".{p}({n}_{p})" for p in data] + [f".OUT({n}_q)"]
+        insts.append(f"  {n} u_{n} ({', '.join(conns)});")
+    return (f"module top ({', '.join(ports)});\n"
+            f"  input {', '.join(p for p in ports if not p.endswith('_q'))};\n"
+            f"  output {', '.join(p for p in ports if p.endswith('_q'))};\n"
+            + "\n".join(insts) + "\nendmodule\n")

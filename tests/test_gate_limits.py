@@ -283,18 +283,22 @@ def test_the_arc_gate_holds_5_percent_or_2_ps():
     assert (LB.ARC_REL, LB.ARC_ABS) == (0.05, 0.002)
 
 
-def _arc_cases():
+def _five_percent_or_2_ps_cases(big=(0.4, 0.0401), small=(0.02, 0.0399)):
+    """(kind, side, reference, value, passes) around a gate of max(5 % of the reference, 2 ps): where 5 %
+    is the larger limit (big references: 20 ps, 2.005 ps) and where the 2 ps floor is (small ones: 1 ps,
+    1.995 ps), just inside and just past, above and below."""
     out = []
-    for table in (0.4, 0.0401):           # 5 % is 20 ps / 2.005 ps: the relative limit is larger
-        lim = 0.05 * table
-        for side, s in (("above", 1), ("below", -1)):
-            out.append(("relative", side, table, table + s * IN_REL * lim, True))
-            out.append(("relative", side, table, table + s * PAST_REL * lim, False))
-    for table in (0.02, 0.0399):          # 5 % is 1 ps / 1.995 ps: the 2 ps floor is larger
-        for side, s in (("above", 1), ("below", -1)):
-            out.append(("absolute", side, table, table + s * IN_REL * 0.002, True))
-            out.append(("absolute", side, table, table + s * PAST_REL * 0.002, False))
+    for kind, refs in (("relative", big), ("absolute", small)):
+        for ref in refs:
+            lim = 0.05 * ref if kind == "relative" else 0.002
+            for side, s in (("above", 1), ("below", -1)):
+                out.append((kind, side, ref, ref + s * IN_REL * lim, True))
+                out.append((kind, side, ref, ref + s * PAST_REL * lim, False))
     return out
+
+
+def _arc_cases():
+    return _five_percent_or_2_ps_cases()
 
 
 @pytest.mark.parametrize("limit,side,table,bench,ok", _arc_cases(), ids=lambda v: v if isinstance(v, str) else None)
@@ -314,16 +318,7 @@ def test_the_vector_run_against_the_liberty_holds_5_percent_or_2_ps():
 
 
 def _vec_cases():
-    out = []
-    for lib in (0.13, 0.0401):            # relative limit larger
-        for side, s in (("above", 1), ("below", -1)):
-            out.append(("relative", side, lib, lib + s * IN_REL * 0.05 * lib, True))
-            out.append(("relative", side, lib, lib + s * PAST_REL * 0.05 * lib, False))
-    for lib in (0.02, 0.0399):            # the 2 ps floor larger
-        for side, s in (("above", 1), ("below", -1)):
-            out.append(("absolute", side, lib, lib + s * IN_REL * 0.002, True))
-            out.append(("absolute", side, lib, lib + s * PAST_REL * 0.002, False))
-    return out
+    return _five_percent_or_2_ps_cases(big=(0.13, 0.0401))
 
 
 @pytest.mark.parametrize("limit,side,lib,x,ok", _vec_cases(), ids=lambda v: v if isinstance(v, str) else None)

@@ -16,7 +16,7 @@ from drokeep import spec as S
 from drokeep import template as T
 from drokeep.char import arcs
 from drokeep.char import liberty as LB
-from char_util import REPO, char_root, dut_for, ensure_regenerated, lib_path
+from char_util import REPO, char_root, dut_for, ensure_regenerated, every_column_top, lib_path
 
 CORNERS = list(S.CORNERS)
 
@@ -266,17 +266,7 @@ def test_opensta_reports_the_power_of_every_column_and_its_leakage_lies_between_
     """report_power of a design holding every column: it ends, says no warning, and each column's
     leakage is a mix of its Liberty states (between their least and largest)."""
     from drokeep import kit
-    ports, insts = ["clk"], []
-    for sp in library:
-        n = sp.name
-        data = [p for p in NL.column_pins(sp) if p[0] in "AB"]
-        ports += [f"{n}_{p}" for p in data] + [f"{n}_q"]
-        conns = [".CLK(clk)"] + [f".{p}({n}_{p})" for p in data] + [f".OUT({n}_q)"]
-        insts.append(f"  {n} u_{n} ({', '.join(conns)});")
-    (tmp_path / "top.v").write_text(f"module top ({', '.join(ports)});\n"
-                                    f"  input {', '.join(p for p in ports if not p.endswith('_q'))};\n"
-                                    f"  output {', '.join(p for p in ports if p.endswith('_q'))};\n"
-                                    + "\n".join(insts) + "\nendmodule\n")
+    (tmp_path / "top.v").write_text(every_column_top(library))
     (tmp_path / "p.tcl").write_text(
         f"read_liberty {lib_path(corner)}\nread_verilog top.v\nlink_design top\n"
         "create_clock -name clk -period 5 [get_ports clk]\n"

@@ -26,9 +26,8 @@ import pytest
 import yaml
 
 from drokeep import kit
-from drokeep import netlist as NL
 from drokeep import spec as S
-from char_util import lib_path
+from char_util import every_column_top, lib_path
 from function_util import _lib_blocks, _lib_outer, liberty_tables
 from pulse_util import UNDER, clock_pwl, high_bench, low_bench, period_bench, period_works, reaches
 
@@ -145,18 +144,9 @@ def sta_checks(corner: str, library, period: float, high: float, slew: float) ->
     and clock transition (ns)."""
     import tempfile
     from pathlib import Path
-    ports, insts = ["clk"], []
-    for sp in library:
-        data = [p for p in NL.column_pins(sp) if p[0] in "AB"]
-        ports += [f"{sp.name}_{p}" for p in data] + [f"{sp.name}_q"]
-        conns = [".CLK(clk)"] + [f".{p}({sp.name}_{p})" for p in data] + [f".OUT({sp.name}_q)"]
-        insts.append(f"  {sp.name} u_{sp.name} ({', '.join(conns)});")
     with tempfile.TemporaryDirectory(prefix="dk_mpw_") as d:
         d = Path(d)
-        (d / "top.v").write_text(f"module top ({', '.join(ports)});\n"
-                                 f"  input {', '.join(p for p in ports if not p.endswith('_q'))};\n"
-                                 f"  output {', '.join(p for p in ports if p.endswith('_q'))};\n"
-                                 + "\n".join(insts) + "\nendmodule\n")
+        (d / "top.v").write_text(every_column_top(library))
         (d / "c.tcl").write_text(
             f"read_liberty {lib_path(corner)}\nread_verilog top.v\nlink_design top\n"
             f"create_clock -name clk -period {period:.6g} -waveform {{0 {high:.6g}}} [get_ports clk]\n"
