@@ -162,6 +162,16 @@ def figures(spec, corner: str) -> dict:
     return arcs.load_figures(spec, corner, char_root())
 
 
+_LIBRARY = []
+
+
+def library() -> list:
+    """The library's columns (drokeep.spec.LIBRARY), loaded once per test process."""
+    if not _LIBRARY:
+        _LIBRARY.extend(S.load_library())
+    return _LIBRARY
+
+
 def every_column_top(library) -> str:
     """A Verilog module `top` holding one instance u_<cell> of every column, each pin on a port of its own
     (<cell>_<pin>, OUT on <cell>_q), CLK on the shared port clk: for OpenSTA checks of the Liberty."""

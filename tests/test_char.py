@@ -30,6 +30,7 @@ from drokeep.char import liberty as LB
 from drokeep.char import spice as SP
 from char_util import (build_root, close, committed, corner_subs, dut_for, ensure_regenerated,
                        figures, pins, run_bench)
+from char_util import library as library_once
 
 CORNERS = list(S.CORNERS)
 DLT = 0.0015                  # ns, constraint probe offset
@@ -342,12 +343,7 @@ def arc_bench(spec, point):
 
 
 def _arc_table(c, kind):
-    return LB.lookup(committed(c), "dk_col4_conv", "OUT", "CLK", _ARC_TYPE[kind], kind)[2]
-
-
-# the CLK->OUT arc that holds each table: evaluate (rise) on CLK's rising edge, precharge on its fall
-_ARC_TYPE = {"cell_rise": "rising_edge", "rise_transition": "rising_edge", "cell_fall": "falling_edge",
-             "fall_transition": "falling_edge"}
+    return LB.clk_to_out(committed(c), "dk_col4_conv", kind)[2]
 
 
 # constraint benches: the Liberty's (timing_type, table) of each kind, its bench and the bench's results
@@ -365,7 +361,7 @@ def _constraint(corner, pin, ttype, kind, cell="dk_col4_conv"):
 def _legs_figures(spec, corner, kd):
     """{probed pin: its own bound at the middle CLK slew} from build/char (the regenerated run), after
     checking that the committed table holds the worst of them for every pin of that kind."""
-    ensure_regenerated(_library())
+    ensure_regenerated(library_once())
     ch = figures(spec, corner)
     mid_i = len(spec.slews_ns) // 2
     per = {p: v[mid_i] for p, v in ch["constraint_legs"][kd].items()}
@@ -378,15 +374,6 @@ def _legs_figures(spec, corner, kd):
                 f"{spec.name} {corner} {kd} {k}{i}: committed {table} is not the worst probed leg's "
                 f"{worst} of build/char (run make char and python -m drokeep lib)")
     return per
-
-
-_LIB = []
-
-
-def _library():
-    if not _LIB:
-        _LIB.extend(S.load_library())
-    return _LIB
 
 
 def _bench_constraint(spec, corner, kd, a_pin, b_pin, offsets, tag):
@@ -491,8 +478,8 @@ def test_one_clk_to_out_arc_of_each_column_resimulated_by_its_own_bench_lies_wit
         col_arc, library, col, corner):
     sp = next(s for s in library if s.source.endswith(f"{col}.yaml"))
     b = col_arc(sp, corner)
-    x1, x2, rise = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "rising_edge", "cell_rise")
-    fall = LB.lookup(committed(corner), sp.name, "OUT", "CLK", "falling_edge", "cell_fall")[2]
+    x1, x2, rise = LB.clk_to_out(committed(corner), sp.name, "cell_rise")
+    fall = LB.clk_to_out(committed(corner), sp.name, "cell_fall")[2]
     assert LB.arc_within(b["d_rise"] * 1e9, mid(rise)), (b["d_rise"] * 1e9, mid(rise))
     assert LB.arc_within(b["d_fall"] * 1e9, mid(fall)), (b["d_fall"] * 1e9, mid(fall))
     # the gate tells the evaluate edge from the precharge edge, and a factor 2

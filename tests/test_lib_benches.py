@@ -45,7 +45,7 @@ import pytest
 import yaml
 
 from drokeep import spec as S
-from char_util import build_root, dut_for, ensure_regenerated, figures, lib_path
+from char_util import build_root, dut_for, ensure_regenerated, figures, lib_path, library as library_once
 import lib_bench_util as U
 
 CORNERS = list(S.CORNERS)
@@ -302,21 +302,12 @@ def complaints(liberty_text: str, bench: dict, families=FAMILIES) -> list:
 
 # ------------------------------------------------------------------------------------ the benches
 
-_LIB = []
-
-
-def _library():
-    if not _LIB:
-        _LIB.extend(S.load_library())
-    return _LIB
-
-
 @pytest.fixture(scope="module", params=S.COLUMNS)
 def col(request):
     """One column's benches at both corners: (spec, {corner: bench}), run when its tests first ask
     (each column's tests may run on a worker of their own: tests/conftest.py SPLIT_BY_COLUMN)."""
-    spec = next(s for s in _library() if s.source.endswith(f"{request.param}.yaml"))
-    ensure_regenerated(_library())
+    spec = next(s for s in library_once() if s.source.endswith(f"{request.param}.yaml"))
+    ensure_regenerated(library_once())
     out = {}
     for c in CORNERS:
         out[c] = U.bench(spec, c, dut_for(spec, c), lib_path(c).read_text(), figures(spec, c)["constraint_legs"],
