@@ -9,7 +9,8 @@ Every figure on the page is read from a file or measured, never typed in:
   (lib/drokeep_typ_1p20V_25C.lib, lib/drokeep_slow_1p08V_125C.lib), each at the middle entry of its
   table (the spec's middle slew and middle load);
 - the keeper ratio from a DC ngspice run of the schematic slices (keeper_ratio below);
-- the papers' figures, as comparison only, parsed from the seed documents in shared/seeds/: on every
+- the papers' figures, as comparison only, parsed from the seed documents in shared/seeds/ and cited by
+  title, section and caption or column (never by a file name or a line): on every
   page the conventional keeper's figures; on the 20- and 32-leg pages the seed paper's whole delay and
   power table (every keeper it lists) beside this column's figures.
 
@@ -197,16 +198,40 @@ def keeper_ratio(spec, corner, out=None) -> dict:
 
 # ---------------------------------------------------------------------------- the papers' tables
 
+# A section heading of a seed document: a Roman or dotted Arabic number, then a short title with no full
+# stop ('VI. SIMULATION RESULTS SUMMARY', '3. Simulation Result and Performance Analysis'); a numbered
+# sentence of a list ('1. It should track the process corner, ...') is not one.
+SECTION = re.compile(r"^(?:[IVX]+|\d+(?:\.\d+)*)\.\s+[A-Z][^.]{0,80}$")
+
+
+def _title(text: str) -> str:
+    """The first non-empty line in mixed case (a journal's name in capitals may come first)."""
+    return next(ln.strip() for ln in text.splitlines() if ln.strip() and ln.strip() != ln.strip().upper())
+
+
+def _section(lines: list, i: int) -> str:
+    """The nearest section heading at or above line i (0-based), or ''."""
+    return next((lines[k].strip() for k in range(i, -1, -1) if SECTION.match(lines[k].strip())), "")
+
+
+def seed_documents() -> list:
+    """[(title, lines)] of the reference documents, in the order of their titles: a document is known by
+    its title, never by its file name (the folder may name and rename its copies as it likes)."""
+    d = seeds_dir()
+    docs = [(_title(f.read_text()), f.read_text().splitlines()) for f in d.glob("*.txt")]
+    titles = [t for t, _ in docs]
+    dup = sorted({t for t in titles if titles.count(t) > 1})
+    if dup:
+        raise ValueError(f"two seed documents in {d} have the title {dup[0]!r}")
+    return sorted(docs)
+
+
 def paper_conventional() -> list[dict]:
     """The papers' figures for a conventional keeper, parsed from the seed documents (comparison only).
-    Each: file, title, where (table), rows [(parameter, value)]."""
+    Each: title, section, line (inside the document, for ordering only), where (how the page cites the
+    table: section and caption or column, never a file name or line), rows [(parameter, value)]."""
     out = []
-    d = seeds_dir()
-    for f in sorted(d.glob("*.txt")):
-        text = f.read_text()
-        # the first non-empty line in mixed case (a journal's name in capitals may come first)
-        title = next(ln.strip() for ln in text.splitlines() if ln.strip() and ln.strip() != ln.strip().upper())
-        lines = text.splitlines()
+    for title, lines in seed_documents():
         # a tab-separated table whose header row has a 'Conventional Keeper' column
         for i, ln in enumerate(lines):
             cols = ln.split("\t")
@@ -219,58 +244,54 @@ def paper_conventional() -> list[dict]:
                     if len(rc) != len(cols):
                         break
                     rows.append((rc[0].strip(), rc[j].strip()))
-                sec = next((lines[k].strip() for k in range(i, -1, -1)
-                            if re.match(r"^[IVX]+\.\s", lines[k].strip())), "")
-                out.append({"file": f.name, "title": title, "line": i + 1,
-                            "where": f"table at line {i + 1}, column '{cols[j].strip()}'"
-                                     + (f", in section '{sec}'" if sec else ""),
+                sec = _section(lines, i)
+                out.append({"title": title, "section": sec, "line": i + 1,
+                            "where": (f"section '{sec}', " if sec else "")
+                                     + f"the table with the column '{cols[j].strip()}'",
                             "rows": rows})
         # a table row named 'Standard keeper' under a header row, captioned 'Table N: ...'
         for i, ln in enumerate(lines):
             cols = ln.split("\t")
             if len(cols) > 2 and re.match(r"standard keeper$", cols[0].strip(), re.I):
-                hdr = next(lines[k].split("\t") for k in range(i - 1, -1, -1)
-                           if len(lines[k].split("\t")) == len(cols))
+                top = next((k for k in range(i - 1, -1, -1) if len(lines[k].split("\t")) != len(cols)), -1) + 1
+                hdr = lines[top].split("\t")
                 cap = next((lines[k].strip() for k in range(i, min(i + 12, len(lines)))
                             if re.match(r"^Table\s+\d+", lines[k].strip())), "")
-                out.append({"file": f.name, "title": title, "line": i + 1,
-                            "where": f"{cap or 'table'} (line {i + 1}), row '{cols[0].strip()}'",
+                if not cap:
+                    raise ValueError(f"{title}: the table with the row {cols[0].strip()!r} has no caption "
+                                     "to cite it by")
+                sec = _section(lines, top)
+                out.append({"title": title, "section": sec, "line": i + 1,
+                            "where": (f"section '{sec}', " if sec else "") + f"the table '{cap}', row '{cols[0].strip()}'",
                             "rows": [(h.strip(), c.strip()) for h, c in zip(hdr[1:], cols[1:])]})
     if not out:
-        raise ValueError(f"no conventional-keeper table found in {d}")
+        raise ValueError(f"no conventional-keeper table found in {seeds_dir()}")
     return out
-
-
-def _title(text: str) -> str:
-    """The first non-empty line in mixed case (a journal's name in capitals may come first)."""
-    return next(ln.strip() for ln in text.splitlines() if ln.strip() and ln.strip() != ln.strip().upper())
 
 
 def paper_keeper_table() -> list[dict]:
     """The seed paper's delay and power table, whole: every tab-separated table of the seed documents
-    whose header row has a 'Conventional Keeper' column (comparison only).  Each: file, title, line,
-    where, header (the header row's cells), rows (lists of cells, as many as the header)."""
+    whose header row has a 'Conventional Keeper' column (comparison only).  Each: title, section, line
+    (for ordering only), where (section and the column that names the table), header (the header row's
+    cells), rows (lists of cells, as many as the header)."""
     out = []
-    d = seeds_dir()
-    for f in sorted(d.glob("*.txt")):
-        text = f.read_text()
-        lines = text.splitlines()
+    for title, lines in seed_documents():
         for i, ln in enumerate(lines):
             cols = [c.strip() for c in ln.split("\t")]
-            if len(cols) > 2 and any(re.match(r"conventional keeper", c, re.I) for c in cols):
+            hit = [c for c in cols if re.match(r"conventional keeper", c, re.I)]
+            if len(cols) > 2 and hit:
                 rows = []
                 for r in lines[i + 1:]:
                     rc = r.split("\t")
                     if len(rc) != len(cols):
                         break
                     rows.append([c.strip() for c in rc])
-                sec = next((lines[k].strip() for k in range(i, -1, -1)
-                            if re.match(r"^[IVX]+\.\s", lines[k].strip())), "")
-                out.append({"file": f.name, "title": _title(text), "line": i + 1,
-                            "where": f"table at line {i + 1}" + (f", in section '{sec}'" if sec else ""),
+                sec = _section(lines, i)
+                out.append({"title": title, "section": sec, "line": i + 1,
+                            "where": (f"section '{sec}', " if sec else "") + f"the table with the column '{hit[0]}'",
                             "header": cols, "rows": rows})
     if not out:
-        raise ValueError(f"no keeper table with a 'Conventional Keeper' column found in {d}")
+        raise ValueError(f"no keeper table with a 'Conventional Keeper' column found in {seeds_dir()}")
     return out
 
 
@@ -586,7 +607,7 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
               "only, not as targets."]
         for tb in whole:
             L += ["",
-                  f"From `shared/seeds/{tb['file']}` ({tb['title']}), {tb['where']}, every column as the paper "
+                  f"From *{tb['title']}*, {tb['where']}, every column as the paper "
                   "prints it:",
                   "",
                   "| " + " | ".join(tb["header"]) + f" | ours: {spec.name} (conventional keeper, this kit; "
@@ -594,8 +615,8 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
                   "|---|" + "---|" * len(tb["header"])]
             for r in tb["rows"]:
                 L.append("| " + " | ".join(r) + f" | {_our(ours, r[0])} |")
-    done = {(tb["file"], tb["line"]) for tb in whole}
-    rest = [p for p in papers if (p["file"], p["line"]) not in done]
+    done = {(tb["title"], tb["line"]) for tb in whole}
+    rest = [p for p in papers if (p["title"], p["line"]) not in done]
     if rest:
         L += ["",
               "## The papers' conventional keeper (comparison only)",
@@ -603,7 +624,7 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
               "Other processes, circuits and conditions: printed beside ours as comparison only, not as targets."]
         for p in rest:
             L += ["",
-                  f"From `shared/seeds/{p['file']}` ({p['title']}), {p['where']}:",
+                  f"From *{p['title']}*, {p['where']}:",
                   "",
                   "| parameter | paper (comparison only) | ours, for comparison only |",
                   "|---|---|---|"]

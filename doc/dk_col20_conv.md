@@ -73,7 +73,7 @@ I_keeper / I_leg, both at DYN = VDD/2. I_keeper: the keeper PMOS with its gate a
 
 Other processes, circuits and conditions: printed beside this column's figures as comparison only, not as targets.
 
-From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Technique), table at line 148, in section 'VI. SIMULATION RESULTS SUMMARY', every column as the paper prints it:
+From *Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Technique*, section 'VI. SIMULATION RESULTS SUMMARY', the table with the column 'Conventional Keeper [7]', every column as the paper prints it:
 
 | Parameters | Conventional Keeper [7] | Conditional Keeper [7] | Leakage Current Replica keeper [7] | This Work - RSK (Rate Sensing Keeper) | ours: dk_col20_conv (conventional keeper, this kit; comparison only) |
 |---|---|---|---|---|---|
@@ -90,7 +90,7 @@ From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic
 
 Other processes, circuits and conditions: printed beside ours as comparison only, not as targets.
 
-From `shared/seeds/001_ac7861748d8f6c65.txt` (Comparative Analysis of Keeper Techniques for Domino Circuits), Table 1: Optimum Values For 2 Inputs Or Gate. (line 84), row 'Standard keeper':
+From *Comparative Analysis of Keeper Techniques for Domino Circuits*, section '3. Simulation Result and Performance Analysis', the table 'Table 1: Optimum Values For 2 Inputs Or Gate.', row 'Standard keeper':
 
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|

@@ -73,7 +73,7 @@ I_keeper / I_leg, both at DYN = VDD/2. I_keeper: the keeper PMOS with its gate a
 
 Other processes, circuits and conditions: printed beside ours as comparison only, not as targets.
 
-From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Technique), table at line 148, column 'Conventional Keeper [7]', in section 'VI. SIMULATION RESULTS SUMMARY':
+From *Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Technique*, section 'VI. SIMULATION RESULTS SUMMARY', the table with the column 'Conventional Keeper [7]':
 
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
@@ -86,7 +86,7 @@ From `shared/seeds/000_c700d54c9bdc7df7.txt` (Adaptive Keeper Design for Dynamic
 | Noise Overhead | 50% | - |
 | VDD tracking | No | - |
 
-From `shared/seeds/001_ac7861748d8f6c65.txt` (Comparative Analysis of Keeper Techniques for Domino Circuits), Table 1: Optimum Values For 2 Inputs Or Gate. (line 84), row 'Standard keeper':
+From *Comparative Analysis of Keeper Techniques for Domino Circuits*, section '3. Simulation Result and Performance Analysis', the table 'Table 1: Optimum Values For 2 Inputs Or Gate.', row 'Standard keeper':
 
 | parameter | paper (comparison only) | ours, for comparison only |
 |---|---|---|
