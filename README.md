@@ -23,6 +23,19 @@ What is built now, template v2 (`drokeep/template.py`):
 - their speed, area and energy beside their targets and the yardstick (the same function synthesized
   and routed from sg13g2_stdcell): `doc/performance.md`, `doc/yardstick.md`.
 
+What is not built yet (`UNMET.md` lists each with what is missing; `doc/requirement.md` goes through the
+requirement item by item, each either built, with the tests that check it, or named in `UNMET.md`):
+- part 1's head with the rate-sensing keeper (M1..M6 on VBIAS) and every column with it, so nothing runs
+  on the Metal3 line each head row keeps for VBIAS, and the proof that R_ref lies between R_dynleak and
+  R_dynon;
+- the keeper sizing by the documents' method (the keeper is a chosen W/L);
+- the proofs output bump, UGDN and the hold test at the hot fast-NMOS corner (power is given as energy
+  per cycle and leakage, as the datasheets say);
+- two of the five faults that must fail: the only contact on the sense node removed, and VBIAS moved
+  onto VDD (both need the rate-sensing head);
+- part 2 (conditional, leakage-replica, voltage-regulated and dual keepers, clock driver, tie and fill
+  slices) and part 3 (Monte Carlo).
+
 ## Two commands
 
 On a fresh machine of the project's kind (Debian 13 with the EDA tools and the kit, see below):
@@ -51,7 +64,7 @@ regenerates the Liberty under `build/lib`; `lib` renders the committed `lib/` fr
 CI (`.ci/run`) installs the Debian packages it needs, checks every tool the build uses (`.ci/tools`, see
 "What comes from where"), then runs `make test` with an empty HOME on every
 core `nproc` gives (`DROKEEP_JOBS=N` caps it), prints each step's wall time and `UNMET.md`, the list of
-figures not yet met. Test files run side by side (pytest-xdist, one file per worker; the files whose
+what is not built or not met. Test files run side by side (pytest-xdist, one file per worker; the files whose
 fixtures are made per column, `SPLIT_BY_COLUMN` in `tests/conftest.py`, one column per worker), so
 each keeps its own run folders under `build/`.
 
@@ -150,4 +163,5 @@ Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3
   seed paper's delay and power table beside them), `doc/README.md` (the index: one row per column),
   `doc/performance.md`, `doc/yardstick.md`; `doc/liberty.md` (why CLK->OUT is a pair of edge arcs: the
   OpenSTA and block-flow evidence, reproducible with `python -m drokeep.flow.clkout`).
-- `UNMET.md`: figures not yet met.
+- `UNMET.md`: what is not built or not met (parts, cells, proofs, faults and figures of the requirement);
+  `doc/requirement.md`: the requirement item by item, built (with the tests that check it) or not.
