@@ -7,7 +7,7 @@ from drokeep import netlist as NL
 from drokeep import spec as S
 from char_util import build_root, corner_subs, dut_for, pins, run_bench
 
-UNDER = 0.95       # the gate: 5 % under the Liberty's figure must fail
+UNDER = 0.95       # the pulse gate: 5 % under the Liberty's figure must fail
 LEVEL = 0.90       # OUT (evaluate) and every dynamic node (precharge) reach this fraction of VDD
 SETTLE = 0.6       # ns simulated after a copy's last CLK edge
 

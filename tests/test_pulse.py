@@ -13,7 +13,7 @@ than a whole ramp the wave turns between them), with the Liberty header's defini
   quarter period after each CLK fall: OUT peaks at 90 % of VDD in the first two evaluations, every
   dynamic node regains 90 % of VDD in both precharges, and OUT ends the third evaluation (CLK's fall,
   where the block's latch closes) under the column's vout_noise.
-OUT carries the Liberty's largest load.  The issue's gate: each figure passes at the Liberty's value and
+OUT carries the Liberty's largest load.  The gate: each figure passes at the Liberty's value and
 fails 5 % under it, at every CLK slew for the widths (a figure of another slew fails there), at the
 slowest slew for the period, where it is longest; the period must pass at the fastest slew too (one
 figure for every slew: the largest).  A figure twice too large fails the 5 %-under half; one too small

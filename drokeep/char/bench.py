@@ -809,13 +809,13 @@ def section(spec, f: dict) -> str:
 SPINE = """## spine (before template v2)
 
 Measured earlier on the old 4-leg column `dk_col4_conv` (old template, Magic-extracted, same bench),
-and the issue's figures for the old template tiled to 32 legs and for the yardstick: the same function
+and the figures given then (not re-run here) for the old template tiled to 32 legs and for the yardstick: the same function
 as `assign OUT = |(A & B);` synthesized and routed from sg13g2_stdcell.
 
 | column | clk-to-out typ | clk-to-out slow | area | DYN wiring | energy per switching cycle typ |
 |---|---|---|---|---|---|
 | old template, 4 legs (measured) | 220.7 ps | 348.5 ps (rise) | 152.4 um2 | 4.8 fF | 44.6 fJ |
-| old template tiled to 32 legs (issue) | 644 ps | 1058 ps | 762 um2 | - | - |
+| old template tiled to 32 legs (given, not re-run) | 644 ps | 1058 ps | 762 um2 | - | - |
 | yardstick, 4 legs (sg13g2_stdcell, the issue's run) | 208 ps | 317 ps | 33 um2 | - | - |
 | yardstick, 32 legs (sg13g2_stdcell, the issue's run) | 499 ps | 780 ps | 232 um2 | - | - |
 
