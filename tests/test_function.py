@@ -9,9 +9,12 @@ A leg with CLK wired in for A0 is caught; a cut keeper feedback is exercised and
 """
 import pytest
 
+from drokeep import netlist as NL
 from drokeep import spec as S
 from drokeep.char import vectors as V
 from function_util import REPO, build_root
+
+import damage_util as DU
 
 CORNERS = list(S.CORNERS)
 VERILOG = REPO / "verilog" / "drokeep.v"
@@ -197,6 +200,29 @@ def test_a_cut_keeper_feedback_is_exercised_and_lvs_is_its_named_gate(spec, kind
         f"{kind}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
         f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
     print(f"\n{kind}: vector check {verdict}")
+    assert all(x != "X" for _v, _p, x, _ in r.phases)
+
+
+@pytest.mark.parametrize("name", ["lvs_keeper_w_wide_past", "lvs_keeper_l_long_past", "lvs_pd2_ports_a0_b0_swapped"])
+def test_the_damages_only_lvs_must_catch_are_run_through_the_vector_check_too(spec, name):
+    """The schematic of the default column with one patch of tests/cases/damages/ (the keeper's W or L
+    just past the LVS tolerance; dk_pd2's A0 and B0 swapped in its .SUBCKT line) through the vector
+    check at typ; its verdict is written to build/damage/<name>.txt.  Whatever it says, LVS must fail
+    each on every column (tests/test_signoff.py).  Measured: none changes an OUT value (a part per
+    million of one device; a leg is the AND of its two inputs in either order), and the vector check
+    of the flow runs on the extracted layout, which a schematic damage does not touch."""
+    text = DU.apply(name, NL.column_cdl(spec))
+    r = V.simulate(spec, "typ", NL.spice_from_cdl(text), tag=f"damage_{name}", what=f"schematic, {name}")
+    want = V.expected(V.vector_set(spec))
+    assert len(r.phases) == len(want)
+    bad = V.compare(r.values(), want)
+    verdict = "seen" if bad else "not seen"
+    out = build_root() / "damage"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{name}.txt").write_text(f"{name}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
+                                     f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps "
+                                     f"fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
+    print(f"\n{name}: vector check {verdict}")
     assert all(x != "X" for _v, _p, x, _ in r.phases)
 
 

@@ -4,6 +4,16 @@ these gates catch.
 
 DRC: the kit's run_drc.py with --no_density only, zero items in the report; columns and arrays also
 flat.  LVS: the kit's run_lvs.py (deep) against the hand CDL; pass only on the log's match line.
+
+Damaged copies: a Metal1 spacing one grid step under M1.b (DRC); a contact or via removed from the
+layout, CLK wired into a leg, A0 and B0 swapped on a leg's devices (LVS); and, on every column, the
+damages only LVS can see (patches under tests/cases/damages/ applied to a copy of the column's CDL, the
+layout unchanged): the keeper's W or L 1.1e-6 off either way, just past the LVS tolerance (a mismatch
+naming the keeper), and 0.9e-6 off, just inside it (a match); dk_pd2's A0 and B0 swapped in its .SUBCKT
+line, which every column instantiates by position (a mismatch naming the ports).  Case
+c-lvs-only-damages (shared/cases beside the clone, else tests/fixtures/cases): each CDL against the
+dk_col4_conv GDS the build writes mismatches, the undamaged CDL matches.  DRC reads the layout only, so
+it cannot see a schematic damage; tests/test_function.py runs the vector check on them too.
 """
 import subprocess
 import sys
@@ -18,8 +28,25 @@ from drokeep.layout import abut, column, slices
 from drokeep.layout.prims import LAYER, PIN_DT, TEXT_DT
 from drokeep.signoff import damage, drc, lvs
 
+import damage_util as DU
+
 JOBS = 4
 ARRAY = "dk_abut"
+
+# Damages only LVS can see, each a patch under tests/cases/damages/ applied to a copy of every column's
+# CDL (the layout unchanged): what the kit's LVS must name in its report, or None where it must match
+# (a change inside its tolerance).  DRC reads the layout only, and these leave it as it is.
+KEEPER = ["circuit dk_head_conv", "device dk_head_conv/KEEP"]
+LVS_ONLY = {
+    "lvs_keeper_w_wide_past": KEEPER, "lvs_keeper_w_wide_inside": None,
+    "lvs_keeper_w_narrow_past": KEEPER, "lvs_keeper_w_narrow_inside": None,
+    "lvs_keeper_l_long_past": KEEPER, "lvs_keeper_l_long_inside": None,
+    "lvs_keeper_l_short_past": KEEPER, "lvs_keeper_l_short_inside": None,
+    "lvs_pd2_ports_a0_b0_swapped": ["Port mismatch 'A0' vs. 'B0'"],
+}
+# case c-lvs-only-damages: each CDL against the dk_col4_conv GDS the build writes, and what LVS must name
+LVS_CASE = {"keeper_w_one_step_wide.cdl": KEEPER, "keeper_l_one_step_long.cdl": KEEPER,
+            "pd2_ports_a0_b0_swapped.cdl": ["Port mismatch 'A0' vs. 'B0'"]}
 
 
 @pytest.fixture(scope="module")
@@ -166,7 +193,23 @@ def _pair(spec, gds, out, gap: float):
 
 
 @pytest.fixture(scope="module")
-def results(library, work, built, damaged, extremes):
+def lvs_only(library, work, built):
+    """{(column, patch): damaged copy of the column's CDL} for every column and every LVS_ONLY patch."""
+    _gds, cdl = built
+    d = work / "lvs_only_cdl"
+    d.mkdir(parents=True, exist_ok=True)
+    out = {}
+    for sp in library:
+        text = cdl[sp.name].read_text()
+        for name in LVS_ONLY:
+            p = d / f"{sp.name}_{name}.cdl"
+            p.write_text(DU.apply(name, text))
+            out[(sp.name, name)] = p
+    return out
+
+
+@pytest.fixture(scope="module")
+def results(library, work, built, damaged, extremes, lvs_only, built_gds):
     """All DRC and LVS runs of this module, side by side (one run folder each)."""
     gds, cdl = built
     cells = []
@@ -187,6 +230,14 @@ def results(library, work, built, damaged, extremes):
     for (which, sl), (g, c) in extremes.items():
         jobs[("xdrc", which, sl)] = (drc.run, g, sl, work / "xdrc" / f"{which}_{sl}", False)
         jobs[("xlvs", which, sl)] = (lvs.run, g, c, sl, work / "xlvs" / f"{which}_{sl}")
+    for (col, name), c in lvs_only.items():
+        jobs[("lvs_only", col, name)] = (lvs.run, gds[col], c, col, work / "lvs_only" / f"{col}_{name}")
+    case = DU.lvs_case_dir()
+    col4 = built_gds / "dk_col4_conv.gds"
+    for f in LVS_CASE:
+        jobs[("case", f)] = (lvs.run, col4, case / f, "dk_col4_conv", work / "lvs_case" / f.split(".")[0])
+    jobs[("case", "undamaged")] = (lvs.run, col4, cdl["dk_col4_conv"], "dk_col4_conv",
+                                   work / "lvs_case" / "undamaged")
     spec = library[0]
     for gap in (0.0, 1.2):
         g, c, top = _pair(spec, gds[spec.name], work / "pair", gap)
@@ -257,6 +308,40 @@ def test_a_metal1_spacing_cut_below_m1b_is_caught_by_drc(results):
 def test_each_damaged_copy_is_caught_by_lvs(results, name):
     r = results[("damage", name)]
     assert not r.match and "don't match" in r.reason, f"{name}: {r.reason}"
+
+
+def test_every_lvs_patch_under_tests_cases_damages_is_run_on_every_column():
+    assert sorted(LVS_ONLY) == sorted(p.stem for p in DU.DAMAGES.glob("lvs_*.patch"))
+
+
+@pytest.mark.parametrize("col", COLUMNS)
+@pytest.mark.parametrize("name", list(LVS_ONLY))
+def test_one_devices_w_or_l_just_past_the_lvs_tolerance_or_two_ports_swapped_in_a_subcircuit_line_fail_lvs(
+        results, name, col):
+    """On every column: the keeper's W or L 1.1e-6 off (either way) mismatches and LVS names the keeper,
+    0.9e-6 off matches; dk_pd2's A0 and B0 swapped in its .SUBCKT line mismatches and LVS names the
+    ports."""
+    r = results[("lvs_only", col, name)]
+    want = LVS_ONLY[name]
+    if want is None:
+        assert r.match, f"{col} {name}: {r.reason} ({r.log})"
+        return
+    assert not r.match and "don't match" in r.reason, f"{col} {name}: {r.reason}"
+    named = DU.lvs_names(r.run_dir / f"{col}.lvsdb")
+    assert set(want) <= set(named), f"{col} {name}: LVS names {named}"
+
+
+@pytest.mark.parametrize("cdl", list(LVS_CASE))
+def test_each_cdl_of_case_c_lvs_only_damages_mismatches_the_built_column_and_lvs_names_the_damage(results, cdl):
+    r = results[("case", cdl)]
+    assert not r.match and "don't match" in r.reason, f"{cdl}: {r.reason}"
+    named = DU.lvs_names(r.run_dir / "dk_col4_conv.lvsdb")
+    assert set(LVS_CASE[cdl]) <= set(named), f"{cdl}: LVS names {named}"
+
+
+def test_the_undamaged_column_cdl_matches_the_gds_the_case_is_run_against(results):
+    r = results[("case", "undamaged")]
+    assert r.match, f"{r.reason} ({r.log})"
 
 
 def test_columns_abutted_side_by_side_share_every_b_input_and_clk_and_lvs_shows_it(results):

@@ -10,6 +10,12 @@ from pathlib import Path
 
 from .. import kit
 
+# The kit's deck gives MOS devices no tolerance of its own: KLayout's built-in compare applies, which
+# takes W (and L) as equal when they differ by at most this fraction of their mean: the keeper's W or L
+# 0.9e-6 off either way matches, 1.1e-6 off does not (tests/test_signoff.py, on every column, with the
+# patches under tests/cases/damages/).
+MOS_REL_TOL = 1e-6
+
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 

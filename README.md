@@ -151,3 +151,11 @@ Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3
   `doc/performance.md`, `doc/yardstick.md`; `doc/liberty.md` (why CLK->OUT is a pair of edge arcs: the
   OpenSTA and block-flow evidence, reproducible with `python -m drokeep.flow.clkout`).
 - `UNMET.md`: figures not yet met.
+- `tests/cases/damages/`: the deliberate test bugs, each a patch whose first line says so, applied by
+  `tests/damage_util.py` to a copy (never to the file): among them the damages only LVS can see, run on
+  every column: the keeper's W or L just past the LVS tolerance either way and just inside it (the kit's
+  deck sets none for MOS devices; KLayout's built-in compare takes two values within 1e-6 of their mean
+  as equal, `drokeep/signoff/lvs.py` `MOS_REL_TOL`), and two ports of dk_pd2 swapped in its `.SUBCKT`
+  line (ports swapped in a top cell's own `.SUBCKT` line are no damage: the kit's LVS pairs top-level
+  ports by name).  `tests/fixtures/`: files from elsewhere, copied by command (`SOURCE.md` in each
+  says from where, with sha256 sums): the seed papers and case `c-lvs-only-damages`.
