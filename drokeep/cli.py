@@ -121,7 +121,10 @@ def do_lvs(specs, out: Path, a) -> int:
     for cell in a.cell or cell_names(specs):
         gds = _need(out / "gds" / f"{cell}.gds", "GDS")
         cdl = _need(out / "cdl" / f"{cell}.cdl", "CDL")
-        res = lvs.run(gds, cdl, cell, out / "lvs" / cell)
+        try:
+            res = lvs.run(gds, cdl, cell, out / "lvs" / cell)
+        except lvs.LvsError as e:
+            raise StepError(f"LVS {cell}: {e}")
         _say(f"LVS {cell}: {'MATCH' if res.match else 'FAIL'} ({res.reason}) {res.log}")
         rc |= 0 if res.match else 1
     return rc
@@ -250,12 +253,15 @@ def verdicts(specs, out: Path) -> list[str]:
             dbs = sorted(d.glob("*.lyrdb"))
             n = sum(len(drc.parse_lyrdb(f)) for f in dbs)
             lines.append(f"DRC {d.name}: " + ("no report" if not dbs else "clean" if n == 0 else f"{n} errors"))
+    lvs = _module("drokeep.signoff.lvs")
     for cell in cell_names(specs):
         log = out / "lvs" / cell / f"{cell}.log"
         if log.is_file():
-            t = log.read_text(errors="replace")
-            ok = "Congratulations! Netlists match." in t
-            lines.append(f"LVS {cell}: {'match' if ok else 'MISMATCH'}")
+            try:
+                said = "match" if lvs.read_verdict(log.read_text(errors="replace")) else "MISMATCH"
+            except lvs.LvsError as e:
+                said = f"no verdict: {e}"
+            lines.append(f"LVS {cell}: {said}")
     rep = out / "xor" / "report.txt"
     if rep.is_file():
         lines.append("XOR: " + rep.read_text().strip().splitlines()[-1])

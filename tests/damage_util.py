@@ -159,3 +159,86 @@ FIXTURE_LVS_CASE = REPO / "tests" / "fixtures" / "cases" / LVS_CASE
 def lvs_case_dir() -> Path:
     """The case's folder as CI lays it out (shared/ beside the clone), else the committed copy."""
     return SHARED_LVS_CASE if SHARED_LVS_CASE.is_dir() else FIXTURE_LVS_CASE
+
+
+# ---- removed and garbled inputs of the LVS gate (cells' and block's) --------------------------------
+
+def _cut(src: Path, dst: Path, at: float = 0.5) -> Path:
+    dst.write_bytes(src.read_bytes()[:int(src.stat().st_size * at)])
+    return dst
+
+
+LVS_GARBLED = ["no GDS", "empty GDS", "GDS cut in the middle", "no CDL", "empty CDL", "CDL cut in the middle",
+               "CDL without the top cell's subcircuit", "top cell not in the GDS"]
+
+
+def lvs_garbled_inputs(gds: Path, cdl: Path, top: str, tmp: Path) -> dict:
+    """{name: (gds, cdl, top, a pattern of what the gate must say)} made from the inputs of one LVS run,
+    in tmp."""
+    (tmp / "empty.gds").write_bytes(b"")
+    (tmp / "empty.cdl").write_text("")
+    lines = cdl.read_text().splitlines(keepends=True)
+    at = [i for i, ln in enumerate(lines) if re.match(rf"\s*\.SUBCKT\s+{re.escape(top)}\s", ln, re.I)]
+    assert len(at) == 1, f"{cdl}: {len(at)} .SUBCKT {top} lines"
+    ends = next(i for i in range(at[0], len(lines)) if re.match(r"\s*\.ENDS\b", lines[i], re.I))
+    (tmp / "no_top.cdl").write_text("".join(lines[:at[0]] + lines[ends + 1:]))
+    e = re.escape
+    return {
+        "no GDS": (tmp / "none.gds", cdl, top, e("no GDS at")),
+        "empty GDS": (tmp / "empty.gds", cdl, top, e("is empty")),
+        "GDS cut in the middle": (_cut(gds, tmp / "cut.gds"), cdl, top, e("cannot be read")),
+        "no CDL": (gds, tmp / "none.cdl", top, e("no CDL at")),
+        "empty CDL": (gds, tmp / "empty.cdl", top, e("is empty")),
+        # inside a subcircuit, or between two with the ones after it lost
+        "CDL cut in the middle": (gds, _cut(cdl, tmp / "cut.cdl"), top, r"has no \.ENDS|which the CDL does not define"),
+        "CDL without the top cell's subcircuit": (gds, tmp / "no_top.cdl", top, e(f"no .SUBCKT {top}")),
+        "top cell not in the GDS": (gds, cdl, f"{top}_x", e(f"no cell {top}_x in")),
+    }
+
+
+def fake_kit_python(tmp: Path, log_name: str, log_text, rc: int = 0) -> str:
+    """A stand-in for $PYTHON_EXE that ignores run_lvs.py, writes log_text as the layout log log_name in
+    the run folder it is started in (None: writes none) and exits rc."""
+    src = tmp / "log.txt"
+    exe = tmp / "fake_python"
+    body = ""
+    if log_text is not None:
+        src.write_text(log_text)
+        body = f"cp '{src}' '{log_name}'\n"
+    exe.write_text(f"#!/bin/sh\n{body}exit {rc}\n")
+    exe.chmod(0o755)
+    return str(exe)
+
+
+def verdict_line(log: str, words: str) -> str:
+    """The one line of a real layout log that ends with the verdict words."""
+    got = [ln for ln in log.splitlines() if ln.endswith(words)]
+    assert len(got) == 1, f"{len(got)} lines end with {words!r}"
+    return got[0]
+
+
+LVS_LOG_GARBLES = ["log that ends before the verdict", "log cut in the middle", "empty log", "no log",
+                   "log with neither verdict line", "log with both verdict lines", "log with two match lines",
+                   "match words inside another line", "match log from a run that exited 1",
+                   "mismatch log from a run that exited 1"]
+
+
+def lvs_log_garbles(match_log: str, mismatch_log: str) -> dict:
+    """{name: (log text or None, exit code, what the gate must say)} from the logs of a real match and a
+    real mismatch."""
+    from drokeep.signoff import lvs
+    ok = verdict_line(match_log, lvs.MATCH)
+    no = verdict_line(mismatch_log, lvs.MISMATCH)
+    before = match_log[:match_log.index(ok)]
+    return {
+        "log that ends before the verdict": (before, 0, "no verdict line"),
+        "log cut in the middle": (match_log[:len(match_log) // 2], 0, "no verdict line"),
+        "empty log": ("", 0, "no verdict line"),
+        "no log": (None, 0, "wrote no log"),
+        "log with neither verdict line": (match_log.replace(ok + "\n", ""), 0, "no verdict line"),
+        "log with both verdict lines": (match_log.replace(ok, ok + "\n" + no), 0, "1 match and 1 mismatch"),
+        "log with two match lines": (match_log.replace(ok, ok + "\n" + ok), 0, "2 match and 0 mismatch"),
+        "match words inside another line": (before + f"Netlist file: /x/{lvs.MATCH}cdl\n", 0, "no verdict line"),
+        "match log from a run that exited 1": (match_log, 1, "exit 1"),
+        "mismatch log from a run that exited 1": (mismatch_log, 1, "exit 1"),
+    }

@@ -3,6 +3,7 @@ its inputs and a kit latch that captures its OUT; its SDC, derates, limits and c
 block spec's; it routes, and the merged GDS passes the kit's DRC (flat, --no_density) and LVS against
 every column's hand CDL; every endpoint is constrained, and setup and hold are met at both corners."""
 import copy
+import dataclasses
 import math
 import re
 import shutil
@@ -16,7 +17,10 @@ from drokeep import netlist
 from drokeep import spec as S
 from drokeep import template as T
 from drokeep.flow import block as B
+from drokeep.signoff import lvs
 from drokeep.spec import SpecError
+
+import damage_util as DU
 
 CASES = Path(__file__).resolve().parent / "cases" / "block_sta"
 
@@ -1246,9 +1250,9 @@ def test_the_power_grid_check_catches_a_supply_cut_off_the_grid(routed, staged, 
     assert any("PSM-0069" in ln or "Unconnected" in ln for ln in bad), bad
 
 
-def test_the_block_lvs_fails_when_a_column_device_differs_from_its_hand_cdl(routed, staged, library,
-                                                                            tmp_path):
-    from drokeep.signoff import lvs
+@pytest.fixture(scope="module")
+def block_lvs_mismatch(routed, staged, library, build_root):
+    """The block's LVS against a copy of its CDL in which the first column's output NMOS is twice as wide."""
     text = staged.concat_cdl.read_text()
     col = netlist.column_cdl(library[0])
     line = re.search(r"^MN OUT DYN VSS VSS sg13_lv_nmos m=1 w=([\d.]+)u.*$", col, re.M)
@@ -1257,9 +1261,41 @@ def test_the_block_lvs_fails_when_a_column_device_differs_from_its_hand_cdl(rout
     wider = line.group(0).replace(f"w={line.group(1)}u", f"w={float(line.group(1)) * 2:g}u")
     damaged = text.replace(line.group(0), wider)
     assert damaged != text
-    (tmp_path / "damaged.cdl").write_text(damaged)
-    res = lvs.run(staged.results / "6_final.gds", tmp_path / "damaged.cdl", routed.name, tmp_path / "lvs")
-    assert not res.match, res.reason
+    d = build_root / "test" / "block_lvs"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "damaged.cdl").write_text(damaged)
+    return B.lvs_signoff(staged.results / "6_final.gds", d / "damaged.cdl", routed.name, d / "lvs_damaged")
+
+
+def test_the_block_lvs_fails_when_a_column_device_differs_from_its_hand_cdl(block_lvs_mismatch):
+    res = block_lvs_mismatch
+    assert not res.match and res.reason == "netlists don't match", res.reason
+
+
+# ---- the block's LVS on removed and garbled inputs: a failure, never a match ---------------------------
+
+@pytest.mark.parametrize("garble", DU.LVS_GARBLED)
+def test_the_block_lvs_on_a_removed_or_garbled_input_is_a_failure_never_a_match(routed, staged, tmp_path,
+                                                                                garble):
+    gds, cdl, top, why = DU.lvs_garbled_inputs(staged.results / "6_final.gds", staged.concat_cdl, routed.name,
+                                               tmp_path)[garble]
+    res = B.lvs_signoff(gds, cdl, top, tmp_path / "lvs")
+    assert not res.match and res.reason.startswith("no verdict:") and re.search(why, res.reason), res.reason
+    signed = dataclasses.replace(routed, lvs=res)
+    assert not signed.ok and f"LVS {top}: FAIL (no verdict:" in signed.verdict()
+
+
+@pytest.mark.parametrize("garble", DU.LVS_LOG_GARBLES)
+def test_a_block_lvs_run_whose_log_holds_not_exactly_one_verdict_is_a_failure_never_a_match(
+        routed, staged, block_lvs_mismatch, tmp_path, monkeypatch, garble):
+    """run_lvs.py stood in for by a program that writes a garbled copy of the block's own layout logs."""
+    assert routed.lvs is not None and routed.lvs.match, routed.verdict()
+    text, rc, why = DU.lvs_log_garbles(routed.lvs.log.read_text(), block_lvs_mismatch.log.read_text())[garble]
+    gds = staged.results / "6_final.gds"
+    monkeypatch.setenv("PYTHON_EXE", DU.fake_kit_python(tmp_path, lvs.log_path(gds, tmp_path).name, text, rc))
+    res = B.lvs_signoff(gds, staged.concat_cdl, routed.name, tmp_path / "lvs")
+    assert not res.match and res.reason.startswith("no verdict:") and why in res.reason, res.reason
+    assert not dataclasses.replace(routed, lvs=res).ok
 
 
 def test_the_block_drc_flags_a_metal1_space_one_step_under_m1b_and_passes_one_at_m1b(routed, staged,

@@ -15,6 +15,7 @@ c-lvs-only-damages (shared/cases beside the clone, else tests/fixtures/cases): e
 dk_col4_conv GDS the build writes mismatches, the undamaged CDL matches.  DRC reads the layout only, so
 it cannot see a schematic damage; tests/test_function.py runs the vector check on them too.
 """
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,7 +24,7 @@ import gdstk
 import pytest
 import yaml
 
-from drokeep import netlist, rules as R, spec as S, template as T
+from drokeep import kit, netlist, rules as R, spec as S, template as T
 from drokeep.layout import abut, column, slices
 from drokeep.layout.prims import LAYER, PIN_DT, TEXT_DT
 from drokeep.signoff import damage, drc, lvs
@@ -361,3 +362,123 @@ def test_the_abutment_array_holds_every_column_and_kit_cells(built, library):
     ly.read(str(gds[ARRAY]))
     names = {ly.cell(i.cell_index).name for i in ly.cell(ARRAY).each_inst()}
     assert {sp.name for sp in library} | set(abut.KIT_NEIGHBOURS) <= names
+
+
+# ---- the LVS gate on removed and garbled inputs: a failure, never a match ---------------------------
+
+@pytest.mark.parametrize("col", ["dk_col4_conv", "dk_col32_conv"])
+@pytest.mark.parametrize("garble", DU.LVS_GARBLED)
+def test_the_lvs_of_a_cell_on_a_removed_or_garbled_input_is_an_error_never_a_match(built, tmp_path, col, garble):
+    gds, cdl = built
+    g, c, top, why = DU.lvs_garbled_inputs(gds[col], cdl[col], col, tmp_path)[garble]
+    with pytest.raises(lvs.LvsError, match=why):
+        lvs.run(g, c, top, tmp_path / "run")
+    assert not (tmp_path / "run").exists(), "a run folder was made for inputs that cannot run"
+
+
+_TOP_FIRST = """* a top cell before its masters, as the block's CDL has it
+.SUBCKT top A Y
++ VDD VSS
+X1 A N VDD VSS inv
+X2 N Y VDD VSS / inv
+.ENDS top
+.SUBCKT inv A Y VDD VSS
+MP Y A VDD VDD sg13_lv_pmos m=1 w=1u l=0.13u ng=1
+MN Y A VSS VSS sg13_lv_nmos m=1 w=1u l=0.13u ng=1
+.ENDS
+"""
+
+
+@pytest.mark.parametrize("text, top, why", [
+    (_TOP_FIRST, "top", None),
+    (_TOP_FIRST, "TOP", None),
+    ("", "top", "the CDL is empty"),
+    (" \n* only a comment\n", "top", "the CDL is empty"),
+    (_TOP_FIRST, "other", "no .SUBCKT other"),
+    (_TOP_FIRST[:_TOP_FIRST.index("MN ")], "top", "subcircuit inv has no .ENDS"),
+    (_TOP_FIRST[:_TOP_FIRST.index(".SUBCKT inv")], "top", "line 4: X1 calls inv, which the CDL does not define"),
+    (_TOP_FIRST.replace(".ENDS top", ""), "top", "line 7: .SUBCKT inv opens inside top"),
+    (_TOP_FIRST + ".ENDS\n", "top", "line 11: .ENDS with no subcircuit open"),
+], ids=["whole", "names without case", "empty", "blank", "no top", "cut inside a subcircuit",
+        "cut between two subcircuits", "nested", "stray ends"])
+def test_the_cdl_reader_names_what_keeps_a_cdl_from_being_the_top_cells_schematic(text, top, why):
+    bad = lvs.cdl_problems(text, top)
+    assert (bad == []) if why is None else any(b.startswith(why) for b in bad), bad
+
+
+@pytest.fixture(scope="module")
+def real_logs(built, work):
+    """The layout logs of one real match (dk_pd2 against its CDL) and one real mismatch (its leg A0
+    twice as wide in a copy of the CDL)."""
+    gds, cdl = built
+    text = cdl["dk_pd2"].read_text()
+    line = next(ln for ln in text.splitlines() if ln.startswith("MA0 "))
+    w = re.search(r"w=([\d.]+)u", line).group(1)
+    bad = work / "garble" / "dk_pd2_wide.cdl"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(text.replace(line, line.replace(f"w={w}u", f"w={float(w) * 2:g}u")))
+    ok = lvs.run(gds["dk_pd2"], cdl["dk_pd2"], "dk_pd2", work / "garble" / "match")
+    no = lvs.run(gds["dk_pd2"], bad, "dk_pd2", work / "garble" / "mismatch")
+    assert ok.match and not no.match
+    return ok.log.read_text(), no.log.read_text()
+
+
+@pytest.mark.parametrize("garble", DU.LVS_LOG_GARBLES)
+def test_an_lvs_run_whose_log_holds_not_exactly_one_verdict_is_an_error_never_a_match(
+        built, real_logs, tmp_path, monkeypatch, garble):
+    """run_lvs.py stood in for by a program that writes a garbled copy of a real layout log."""
+    gds, cdl = built
+    text, rc, why = DU.lvs_log_garbles(*real_logs)[garble]
+    monkeypatch.setenv("PYTHON_EXE", DU.fake_kit_python(tmp_path, "dk_pd2.log", text, rc))
+    with pytest.raises(lvs.LvsError, match=re.escape(why)):
+        lvs.run(gds["dk_pd2"], cdl["dk_pd2"], "dk_pd2", tmp_path / "run")
+
+
+@pytest.mark.parametrize("which", ["match", "mismatch"])
+def test_the_stand_in_run_gives_the_verdict_of_an_unchanged_real_log(built, real_logs, tmp_path, monkeypatch,
+                                                                      which):
+    """The other side of the log garbles: the same stand-in with a real log unchanged gives its verdict."""
+    gds, cdl = built
+    monkeypatch.setenv("PYTHON_EXE", DU.fake_kit_python(tmp_path, "dk_pd2.log", real_logs[which == "mismatch"]))
+    r = lvs.run(gds["dk_pd2"], cdl["dk_pd2"], "dk_pd2", tmp_path / "run")
+    assert r.match is (which == "match")
+
+
+def test_the_lvs_command_line_says_what_is_wrong_in_one_line_and_exits_non_zero(built, tmp_path, repo_root):
+    gds, cdl = built
+    for args, why in (([str(tmp_path / "none.gds"), str(cdl["dk_pd2"]), "dk_pd2"], "no GDS at"),
+                      ([str(gds["dk_pd2"]), str(cdl["dk_pd2"]), "dk_nosuch"], "no cell dk_nosuch")):
+        p = subprocess.run([sys.executable, "-m", "drokeep.signoff.lvs", *args, "--run-dir", str(tmp_path / "run")],
+                           capture_output=True, text=True, cwd=repo_root)
+        said = (p.stdout + p.stderr).strip()
+        assert p.returncode not in (0, 1) and len(said.splitlines()) == 1 and why in said, (p.returncode, said)
+        assert not (tmp_path / "run").exists()
+
+
+def test_the_lvs_gate_refuses_to_wipe_a_folder_it_did_not_make(built, tmp_path):
+    gds, cdl = built
+    (tmp_path / "keep.txt").write_text("mine")
+    with pytest.raises(lvs.LvsError, match="not deleting"):
+        lvs.run(gds["dk_pd2"], cdl["dk_pd2"], "dk_pd2", tmp_path)
+    assert (tmp_path / "keep.txt").read_text() == "mine"
+
+
+def test_lvs_without_the_klayout_program_is_nokit_not_a_verdict(built, tmp_path, monkeypatch):
+    gds, cdl = built
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(kit.NoKit, match="klayout"):
+        lvs.run(gds["dk_pd2"], cdl["dk_pd2"], "dk_pd2", tmp_path / "run")
+
+
+def test_the_figures_summary_reads_an_lvs_log_without_one_verdict_as_no_verdict(real_logs, tmp_path, library):
+    from drokeep import cli
+    ok, no = real_logs
+    line = DU.verdict_line(ok, lvs.MATCH)
+    for text, want in ((ok, "LVS dk_pd2: match"), (no, "LVS dk_pd2: MISMATCH"),
+                       (ok.replace(line + "\n", ""), "LVS dk_pd2: no verdict"),
+                       (ok.replace(line, line + "\n" + DU.verdict_line(no, lvs.MISMATCH)), "LVS dk_pd2: no verdict")):
+        d = tmp_path / "out" / "lvs" / "dk_pd2"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "dk_pd2.log").write_text(text)
+        got = [ln for ln in cli.verdicts(library[:1], tmp_path / "out") if ln.startswith("LVS dk_pd2")]
+        assert len(got) == 1 and got[0].startswith(want), got

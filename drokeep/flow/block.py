@@ -1148,7 +1148,7 @@ class BlockResult:
         if self.drc is not None:
             lines.append("  " + self.drc.verdict())
         if self.lvs is not None:
-            lines.append(f"  LVS {self.lvs.cell}: {'match' if self.lvs.match else 'MISMATCH'} ({self.lvs.reason})")
+            lines.append(f"  LVS {self.lvs.cell}: {'match' if self.lvs.match else 'FAIL'} ({self.lvs.reason})")
         for c in self.corners:
             for k in ("setup", "hold"):
                 w = self.worst(k, c)
@@ -1256,7 +1256,7 @@ def run(specs, out, jobs: int = None, block_spec=BLOCK_SPEC, signoff: bool = Tru
 
 
 def _run(specs, out, jobs, block_spec, signoff, or_seed=None) -> BlockResult:
-    from ..signoff import drc, lvs
+    from ..signoff import drc
     kit.root()
     bs = load_block(block_spec)
     if or_seed is not None:
@@ -1300,12 +1300,23 @@ def _run(specs, out, jobs, block_spec, signoff, or_seed=None) -> BlockResult:
     res.power_grid = parse_power_grid(log)
     res.seconds["sta"] = time.monotonic() - t0
     t0 = time.monotonic()
-    res.lvs = lvs.run(gds, cdl, bs.name, st.dir / "lvs")
+    res.lvs = lvs_signoff(gds, cdl, bs.name, st.dir / "lvs")
     res.seconds["lvs"] = time.monotonic() - t0
     t0 = time.monotonic()
     res.drc = drc.run(gds, bs.name, st.dir / "drc", flat=True, threads=cores)
     res.seconds["drc"] = time.monotonic() - t0
     return res
+
+
+def lvs_signoff(gds, cdl, top: str, run_dir):
+    """The block's LVS: the kit's LVS of the merged GDS against the concatenated CDL; a run without a
+    verdict (a missing or garbled input, a crash, a log without its verdict line) is a failed result
+    that says why, never a match and never an exception that would lose the other checks."""
+    from ..signoff import lvs
+    try:
+        return lvs.run(gds, cdl, top, run_dir)
+    except lvs.LvsError as e:
+        return lvs.LvsResult(top, False, None, Path(run_dir), f"no verdict: {e}")
 
 
 def main(argv=None) -> int:

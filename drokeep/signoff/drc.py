@@ -8,7 +8,6 @@ with the exit code, and a top cell without shapes is never ok.
 """
 import argparse
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -16,7 +15,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from drokeep import kit
+from drokeep import files, kit
 from drokeep.rules import RULES, Rule
 
 # Written into every run folder we make: only such a folder (or an empty one) is ever deleted.
@@ -125,14 +124,10 @@ def count_shapes(gds: Path, top: str) -> int:
 
 def fresh_dir(run_dir: Path) -> Path:
     """Delete and recreate a run folder; refuses a folder we did not make (never wipes a stranger)."""
-    run_dir = Path(run_dir).resolve()
-    if run_dir.exists():
-        if not run_dir.is_dir() or (any(run_dir.iterdir()) and not (run_dir / _STAMP).exists()):
-            raise DrcError(f"{run_dir} exists and is not a drokeep DRC run folder: not deleting it")
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    (run_dir / _STAMP).write_text("made by drokeep.signoff.drc; deleted and remade on every run\n")
-    return run_dir
+    try:
+        return files.fresh_dir(run_dir, _STAMP)
+    except FileExistsError as e:
+        raise DrcError(str(e))
 
 
 def command(gds: Path, top: str, run_dir: Path, flat: bool = False, threads: int = 1) -> list:

@@ -60,7 +60,10 @@ commands `build abut drc lvs pex vectors bench char lib views block xor figures 
 column, default every column of the library (the columns of one library: the slices two columns share
 must be drawn alike, else one line naming the device and exit 2). Each command first checks the specs
 (a bad field: one line naming it, exit 2, nothing written) and the kit (missing or unknown: `nokit`,
-exit 3). The block takes exactly the columns `specs/block.yaml` names; its sign-off times every corner
+exit 3). A DRC or LVS run that reaches no verdict (a missing, empty or cut GDS or CDL, a top cell the
+GDS lacks, no `klayout` program, a crash, an LVS log without exactly one verdict line) is never a pass:
+the step stops with one line naming it, exit 4, and in the block's sign-off it is a failed LVS that
+says why. The block takes exactly the columns `specs/block.yaml` names; its sign-off times every corner
 with the SDC the spec gives (OpenSTA reads it back in a test), checks the limits, the columns' CLK pulse
 widths and period, and the router seed is the spec's `or_seed` (or `python -m drokeep.flow.block
 --or-seed N`, with `OR_K 1.0`: without it the router ignores the seed). The yardstick:
