@@ -8,13 +8,15 @@ from and are not used: a column patch applies to the CDL of every column).  A hu
 or applies in more than one place, is an error: a damage that was not made can never pass for one that
 was caught.
 
-Helpers of the tests only.
+Damages of a GDS (a shape removed) are made by `remove_shape` on a copy.  Helpers of the tests only:
+the product (drokeep/) has no option, switch or function whose purpose is to plant a fault
+(tests/test_damages.py checks).
 """
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-DAMAGES = Path(__file__).resolve().parent / "cases" / "damages"
+PATCH_DIR = Path(__file__).resolve().parent / "cases" / "damages"
 HEAD = re.compile(r"^# deliberate test bug: \S")
 
 
@@ -35,7 +37,7 @@ def read(name_or_path) -> Patch:
     open with the deliberate-test-bug line or holds no hunk."""
     p = Path(name_or_path)
     if not p.suffix:
-        p = DAMAGES / f"{name_or_path}.patch"
+        p = PATCH_DIR / f"{name_or_path}.patch"
     lines = p.read_text().splitlines()
     if not lines or not HEAD.match(lines[0]):
         raise ValueError(f"{p}: the first line must say '# deliberate test bug: ...'")
@@ -111,6 +113,27 @@ def changed_lines(patch) -> list:
         if len(a) != len(b):
             raise ValueError(f"{pt.path.name}: {len(a)} lines removed against {len(b)} added")
         out += list(zip(a, b))
+    return out
+
+
+def remove_shape(gds, cell: str, layer: str, x: float, y: float, out) -> Path:
+    """Copy gds to out without the one shape of `layer` in `cell` that covers (x, y) (cell frame, um);
+    ValueError unless exactly one shape covers it."""
+    import klayout.db as db
+    from drokeep.layout.prims import LAYER
+    ly = db.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    ln, dt = LAYER[layer]
+    li = ly.find_layer(ln, dt)
+    p = db.Point(round(x / ly.dbu), round(y / ly.dbu))
+    hit = [s for s in c.shapes(li).each() if not s.is_text() and s.polygon.inside(p)]
+    if len(hit) != 1:
+        raise ValueError(f"{len(hit)} {layer} shapes of {cell} cover ({x}, {y}); want exactly one")
+    c.shapes(li).erase(hit[0])
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
     return out
 
 

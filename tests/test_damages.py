@@ -12,11 +12,11 @@ from drokeep.signoff import lvs
 
 import damage_util as DU
 
-PATCHES = sorted(DU.DAMAGES.glob("*.patch"))
+PATCHES = sorted(DU.PATCH_DIR.glob("*.patch"))
 
 
 def test_there_are_damage_patches():
-    assert PATCHES, f"no patch in {DU.DAMAGES}"
+    assert PATCHES, f"no patch in {DU.PATCH_DIR}"
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=[p.stem for p in PATCHES])
@@ -24,6 +24,36 @@ def test_every_patch_opens_with_a_line_saying_it_is_a_deliberate_test_bug(path):
     first = path.read_text().splitlines()[0]
     assert DU.HEAD.match(first), first
     DU.read(path)
+
+
+@pytest.mark.parametrize("path", PATCHES, ids=[p.stem for p in PATCHES])
+def test_every_patch_applies_once_to_what_it_names(path, spec, repo_root):
+    """column.cdl: the CDL drokeep.netlist composes for the default column; else the repository's file."""
+    pt = DU.read(path)
+    text = NL.column_cdl(spec) if pt.target == "column.cdl" else (repo_root / pt.target).read_text()
+    assert DU.apply(pt, text) != text
+
+
+FAULT = re.compile(r"--damage|DAMAGES|def damaged_|def remove_shape|def (mutate|inject)_")
+
+
+def test_the_product_has_no_option_switch_or_function_that_plants_a_fault(repo_root):
+    hits = []
+    for p in sorted((repo_root / "drokeep").rglob("*")):
+        if p.is_file() and "__pycache__" not in p.parts:
+            for k, ln in enumerate(p.read_text(errors="replace").splitlines(), 1):
+                if FAULT.search(ln):
+                    hits.append(f"{p.relative_to(repo_root)}:{k}: {ln.strip()}")
+    assert not hits, "\n".join(hits)
+    assert not (repo_root / "drokeep" / "signoff" / "damage.py").exists()
+
+
+def test_the_damages_are_made_by_the_tests_not_by_the_vector_command(repo_root):
+    import subprocess
+    import sys
+    p = subprocess.run([sys.executable, "-m", "drokeep.char.vectors", "--help"], cwd=repo_root,
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and "--schematic" in p.stdout and "damage" not in p.stdout, p.stdout + p.stderr
 
 
 # ---- the applier refuses what it cannot do exactly once --------------------------------------------

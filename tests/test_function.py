@@ -5,7 +5,9 @@ a vector set (precharge, each leg on alone, all off, A_i alone, B_i alone, all o
 cycle, and reads OUT near the end of every precharge and every evaluate phase as a logic value (at or
 under 20 % VDD is 0, at or over 80 % is 1, anything between is X and fails).  The OUT values equal the
 function's, and equal what the Verilog model verilog/drokeep.v gives in Icarus on the same vectors.
-A leg with CLK wired in for A0 is caught; a cut keeper feedback is exercised and reported.
+Damaged copies (patches under tests/cases/damages/ applied to a copy of the column's CDL): a leg with CLK
+wired in for A0 is caught; a cut keeper feedback, and the damages only LVS must catch, are run and their
+verdicts reported.
 """
 import pytest
 
@@ -173,27 +175,38 @@ def test_the_phase_comparison_fails_on_one_flipped_phase_an_x_or_a_reordered_pha
 
 # ------------------------------------------------------------------------------------------ damage
 
+def _damaged(spec, patch: str) -> str:
+    """The default column's CDL with one patch of tests/cases/damages/, kept under build/damage/, as ngspice
+    text."""
+    text = DU.apply(patch, NL.column_cdl(spec))
+    out = build_root() / "damage"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{spec.name}_{patch}.cdl").write_text(text)
+    return text
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_clk_wired_into_a_legs_a_input_is_caught_by_the_vector_check(spec, corner):
-    net = V.damaged_netlist(spec, "leg_clk_a0_swap")
-    r = V.simulate(spec, corner, net, tag="damage_leg_clk_a0_swap")
+    cdl = _damaged(spec, "col4_xpd0_a0_on_clk")
+    assert "XPD0 DYN FOOT FOOT CLK B0 " in cdl
+    r = V.simulate(spec, corner, NL.spice_from_cdl(cdl), tag="damage_leg_clk_a0_swap",
+                   what="schematic, A0 on CLK")
     bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
     assert bad, "the vector check passed a leg with CLK for A0"
     # leg 0 is now CLK AND B0: B0 alone fires it
     assert any(b.startswith("B0_alone eva") for b in bad), bad
-    cdl = (build_root() / "damage" / f"{spec.name}_leg_clk_a0_swap.cdl").read_text()
-    assert "XPD0 DYN FOOT FOOT CLK B0 " in cdl
 
 
 @pytest.mark.parametrize("kind", ["keeper_gate_vdd", "keeper_gate_vss"])
 def test_a_cut_keeper_feedback_is_exercised_and_lvs_is_its_named_gate(spec, kind):
-    """The keeper gate taken off OUT (tied to VDD: never on; to VSS: always on).  The vector check runs
-    on it at typ; its verdict is written to build/damage/<kind>.txt.  Measured: neither tie changes an
-    OUT value in any phase (the keeper only fights leakage over long evaluations), so the vector check
-    does not see this damage and the LVS gate is the one that must."""
-    net = V.damaged_netlist(spec, kind)
-    assert "MKEEP DYN OUT" not in net and "XMKEEP DYN OUT" not in net
-    r = V.simulate(spec, "typ", net, tag=f"damage_{kind}")
+    """The keeper gate taken off OUT (tied to VDD: never on; to VSS: always on; patches
+    head_keeper_gate_vdd/vss).  The vector check runs on it at typ; its verdict is written to
+    build/damage/<kind>.txt.  Measured: neither tie changes an OUT value in any phase (the keeper only
+    fights leakage over long evaluations), so the vector check does not see this damage and the LVS gate
+    is the one that must (tests/test_signoff.py runs it on both)."""
+    cdl = _damaged(spec, f"head_{kind}")
+    assert "MKEEP DYN OUT" not in cdl
+    r = V.simulate(spec, "typ", NL.spice_from_cdl(cdl), tag=f"damage_{kind}", what=f"schematic, {kind}")
     bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
     verdict = "seen" if bad else "not seen"
     (build_root() / "damage" / f"{kind}.txt").write_text(
@@ -211,17 +224,15 @@ def test_the_damages_only_lvs_must_catch_are_run_through_the_vector_check_too(sp
     each on every column (tests/test_signoff.py).  Measured: none changes an OUT value (a part per
     million of one device; a leg is the AND of its two inputs in either order), and the vector check
     of the flow runs on the extracted layout, which a schematic damage does not touch."""
-    text = DU.apply(name, NL.column_cdl(spec))
-    r = V.simulate(spec, "typ", NL.spice_from_cdl(text), tag=f"damage_{name}", what=f"schematic, {name}")
+    r = V.simulate(spec, "typ", NL.spice_from_cdl(_damaged(spec, name)), tag=f"damage_{name}",
+                   what=f"schematic, {name}")
     want = V.expected(V.vector_set(spec))
     assert len(r.phases) == len(want)
     bad = V.compare(r.values(), want)
     verdict = "seen" if bad else "not seen"
-    out = build_root() / "damage"
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{name}.txt").write_text(f"{name}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
-                                     f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps "
-                                     f"fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
+    (build_root() / "damage" / f"{name}.txt").write_text(
+        f"{name}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
+        f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
     print(f"\n{name}: vector check {verdict}")
     assert all(x != "X" for _v, _p, x, _ in r.phases)
 

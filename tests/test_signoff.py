@@ -3,10 +3,13 @@ extreme device sizes, the read select running through columns side by side, and 
 these gates catch.
 
 DRC: the kit's run_drc.py with --no_density only, zero items in the report; columns and arrays also
-flat.  LVS: the kit's run_lvs.py (deep) against the hand CDL; pass only on the log's match line.
+flat.  LVS: the kit's run_lvs.py (deep) against the cell's CDL; pass only when the log holds one
+verdict line and it is the match line; a removed or garbled input or log is an error, never a match.
 
-Damaged copies: a Metal1 spacing one grid step under M1.b (DRC); a contact or via removed from the
-layout, CLK wired into a leg, A0 and B0 swapped on a leg's devices (LVS); and, on every column, the
+Damaged copies (tests/damage_util.py; patches under tests/cases/damages/): a Metal1 spacing one grid
+step under M1.b, drawn by a copy of the package whose rule table is patched (DRC); a contact or via
+removed from a copy of the layout, and in a copy of the column's CDL a leg's A0 gate off its port, a
+leg's two gates swapped, the keeper's gate tied to VDD or to VSS (LVS); and, on every column, the
 damages only LVS can see (patches under tests/cases/damages/ applied to a copy of the column's CDL, the
 layout unchanged): the keeper's W or L 1.1e-6 off either way, just past the LVS tolerance (a mismatch
 naming the keeper), and 0.9e-6 off, just inside it (a match); dk_pd2's A0 and B0 swapped in its .SUBCKT
@@ -15,7 +18,9 @@ c-lvs-only-damages (shared/cases beside the clone, else tests/fixtures/cases): e
 dk_col4_conv GDS the build writes mismatches, the undamaged CDL matches.  DRC reads the layout only, so
 it cannot see a schematic damage; tests/test_function.py runs the vector check on them too.
 """
+import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,7 +32,7 @@ import yaml
 from drokeep import kit, netlist, rules as R, spec as S, template as T
 from drokeep.layout import abut, column, slices
 from drokeep.layout.prims import LAYER, PIN_DT, TEXT_DT
-from drokeep.signoff import damage, drc, lvs
+from drokeep.signoff import drc, lvs
 
 import damage_util as DU
 
@@ -111,46 +116,56 @@ def damaged(library, work, built):
     spec = library[0]
     head = f"dk_head_{spec.keeper}"
     out = []
-    # a Metal1 spacing cut below M1.b: the head drawn by a fresh process whose rule table has M1.b one
-    # step low (the template derives its positions from the table when it is imported)
-    p = work / "damaged" / "m1b_low.gds"
-    code = ("import sys; from drokeep import rules as R; m = R.RULES['M1.b']; "
-            "R.RULES['M1.b'] = R.Rule(m.name, round(m.value - R.GRID, 6), m.key, m.kind, m.layers); "
+    d = work / "damaged"
+    d.mkdir(parents=True, exist_ok=True)
+    # a Metal1 spacing cut below M1.b: the head drawn by a fresh process from a copy of the package whose
+    # rule table has M1.b one step low (patch rules_m1b_one_step_low; the template derives its positions
+    # from the table when it is imported)
+    src = d / "rules_m1b_one_step_low"
+    if src.exists():
+        shutil.rmtree(src)
+    for part in ("drokeep", "cdl"):
+        shutil.copytree(DU.REPO / part, src / part, ignore=shutil.ignore_patterns("__pycache__"))
+    DU.apply_to_copy("rules_m1b_one_step_low", DU.REPO, src)
+    p = d / "m1b_low.gds"
+    code = ("import sys; from pathlib import Path; import drokeep; from drokeep import rules as R; "
+            "assert Path(drokeep.__file__).resolve().parent.parent == Path.cwd().resolve(), "
+            "drokeep.__file__; print(R.RULES['M1.b'].value); "
             "from drokeep import spec as S; from drokeep.layout import slices, column; "
-            "from pathlib import Path; sp = S.load(sys.argv[1]); "
+            "sp = S.load(sys.argv[1]); "
             f"column.write(slices.BUILDERS['{head}'](sp), Path(sys.argv[2]))")
-    r = subprocess.run([sys.executable, "-c", code, str(spec.source), str(p)], capture_output=True, text=True)
+    r = subprocess.run([sys.executable, "-c", code, str(spec.source), str(p)], capture_output=True, text=True,
+                       cwd=src, env={**os.environ, "PYTHONPATH": str(src)})
     assert r.returncode == 0, r.stderr
+    assert float(r.stdout) == round(R.RULES["M1.b"].value - R.GRID, 6), r.stdout
     out.append(("m1b_low", "drc", p, head, None))
     col, ccdl = gds[spec.name], cdl[spec.name]
-    d = work / "damaged"
     # the only contact of the inverter's input node (its gate head on the DYN track)
     out.append(("inv_head_cont", "lvs",
-                damage.remove_shape(col, "dk_inv", "Cont", T.X["T2"], T.INV_DYN_Y, d / "inv_head_cont.gds"),
+                DU.remove_shape(col, "dk_inv", "Cont", T.X["T2"], T.INV_DYN_Y, d / "inv_head_cont.gds"),
                 spec.name, ccdl))
     # keeper feedback from OUT cut: the Via1 that lands the keeper's gate head on the OUT track
     out.append(("keeper_fb_cut", "lvs",
-                damage.remove_shape(col, head, "Via1", T.X["T3"], T.HEAD_GATE_Y, d / "keeper_fb_cut.gds"),
+                DU.remove_shape(col, head, "Via1", T.X["T3"], T.HEAD_GATE_Y, d / "keeper_fb_cut.gds"),
                 spec.name, ccdl))
     # an inner node cut: the Metal3 jumper's Via2 that joins the two FOOT tracks in the footer
     out.append(("foot_jumper_cut", "lvs",
-                damage.remove_shape(col, "dk_end", "Via2", T.X["T3"], T.SLOTS[T.FOOT_JUMP_SLOT],
-                                    d / "foot_jumper_cut.gds"), spec.name, ccdl))
+                DU.remove_shape(col, "dk_end", "Via2", T.X["T3"], T.SLOTS[T.FOOT_JUMP_SLOT],
+                                d / "foot_jumper_cut.gds"), spec.name, ccdl))
     # the only contact of a leg's internal node: none (series devices share diffusion); the leg's A
     # gate head contact instead: A0's gate floats
     out.append(("leg_a0_cont", "lvs",
-                damage.remove_shape(col, "dk_pd2", "Cont", T.X["P1"], T.LEG_HEAD_Y["A"], d / "leg_a0_cont.gds"),
+                DU.remove_shape(col, "dk_pd2", "Cont", T.X["P1"], T.LEG_HEAD_Y["A"], d / "leg_a0_cont.gds"),
                 spec.name, ccdl))
-    # CLK and a data input swapped on a leg (the schematic side of the swap): MA0's gate is CLK
-    text = netlist.column_cdl(spec)
-    assert text.count("MA0 DYN A0 NL0") == 1
-    sw = d / "leg_clk_a0_swapped.cdl"
-    sw.write_text(text.replace("MA0 DYN A0 NL0", "MA0 DYN CLK NL0"))
-    out.append(("leg_clk_a0_swapped", "lvs", col, spec.name, sw))
-    # two inputs of the asymmetric leg swapped: B0's device next to DYN, A0's next to the foot
-    sw = d / "leg_a0_b0_swapped.cdl"
-    sw.write_text(text.replace("MA0 DYN A0 NL0", "MA0 DYN B0 NL0").replace("MB0 NL0 B0 FOOTL", "MB0 NL0 A0 FOOTL"))
-    out.append(("leg_a0_b0_swapped", "lvs", col, spec.name, sw))
+    # schematic side (patches of the column's CDL, the layout unchanged): MA0's gate off A0 onto a net
+    # of its own; leg 0's two gates swapped; the keeper's gate off OUT, tied to VDD or to VSS
+    text = ccdl.read_text()
+    for name, patch in (("leg_clk_a0_swapped", "pd2_ma0_gate_off_a0"),
+                        ("leg_a0_b0_swapped", "pd2_a0_b0_devices_swapped"),
+                        ("keeper_gate_vdd", "head_keeper_gate_vdd"), ("keeper_gate_vss", "head_keeper_gate_vss")):
+        sw = d / f"{name}.cdl"
+        sw.write_text(DU.apply(patch, text))
+        out.append((name, "lvs", col, spec.name, sw))
     return out
 
 
@@ -305,14 +320,15 @@ def test_a_metal1_spacing_cut_below_m1b_is_caught_by_drc(results):
 
 
 @pytest.mark.parametrize("name", ["inv_head_cont", "keeper_fb_cut", "foot_jumper_cut", "leg_a0_cont",
-                                  "leg_clk_a0_swapped", "leg_a0_b0_swapped"])
+                                  "leg_clk_a0_swapped", "leg_a0_b0_swapped",
+                                  "keeper_gate_vdd", "keeper_gate_vss"])
 def test_each_damaged_copy_is_caught_by_lvs(results, name):
     r = results[("damage", name)]
     assert not r.match and "don't match" in r.reason, f"{name}: {r.reason}"
 
 
 def test_every_lvs_patch_under_tests_cases_damages_is_run_on_every_column():
-    assert sorted(LVS_ONLY) == sorted(p.stem for p in DU.DAMAGES.glob("lvs_*.patch"))
+    assert sorted(LVS_ONLY) == sorted(p.stem for p in DU.PATCH_DIR.glob("lvs_*.patch"))
 
 
 @pytest.mark.parametrize("col", COLUMNS)

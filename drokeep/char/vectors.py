@@ -3,8 +3,8 @@ a netlist of the column, with OUT read as a logic value near the end of every pr
 evaluate phase.  The same vectors and sample times drive the Verilog model in Icarus (icarus_phases).
 
 Netlist: the extracted column build/pex/<cell>.spice when it exists (same subckt name and pin order as
-netlist.column_pins), else the schematic composed from the hand CDLs.  Damaged copies for the damage
-checks are built from modified copies of the slice CDLs written under build/ (cdl/ is never touched).
+netlist.column_pins), else the schematic composed from the slice CDLs (cdl/*.cdl), or any netlist text
+a caller gives.
 
 Every ngspice run goes through drokeep.char.spice.run: its own run folder, the kit's .spiceinit copied
 beside the deck with `set num_threads=1`, kit.spice_env() (PDK=ihp-sg13g2, OMP_NUM_THREADS=1), the
@@ -133,50 +133,13 @@ def _pwl(edges, v_hi, ramp, init=0) -> str:
 
 def dut_netlist(spec, netlist=None, what="given") -> tuple[str, str]:
     """(ngspice text of the column subckt, what it is): the given text, else the extracted column, else
-    the schematic from the hand CDLs."""
+    the schematic composed from the slice CDLs."""
     if netlist is not None:
         return netlist, what
     pex = build_root() / "pex" / f"{spec.name}.spice"
     if pex.exists():
         return pex.read_text(), f"extracted ({pex})"
     return NL.spice_from_cdl(NL.column_cdl(spec)), "schematic (cdl/*.cdl)"
-
-
-DAMAGES = ("leg_clk_a0_swap", "keeper_gate_vdd", "keeper_gate_vss")
-
-
-def damaged_netlist(spec, kind: str, out_dir=None) -> str:
-    """A column netlist with one damage, written to out_dir (build/damage/ by default; cdl/ is never
-    touched):
-      leg_clk_a0_swap: leg 0's A input wired to CLK instead of A0 (the column's XPD0 line), so leg 0
-        is CLK AND B0;
-      keeper_gate_vdd / keeper_gate_vss: dk_head_conv with the keeper gate off OUT, tied to VDD / VSS
-        (the slice CDL copied and modified, the column composed from it)."""
-    out_dir = Path(out_dir) if out_dir else build_root() / "damage"
-    out_dir.mkdir(parents=True, exist_ok=True)
-    col = NL.column_cdl(spec)
-    if kind == "leg_clk_a0_swap":
-        line = next(ln for ln in col.splitlines() if ln.startswith("XPD0 "))
-        tok = line.split()
-        pins = NL.slice_pins("dk_pd2")
-        tok[1 + pins.index("A0")] = "CLK"
-        new = col.replace(line, " ".join(tok))
-        (out_dir / f"{spec.name}_{kind}.cdl").write_text(new)
-        return NL.spice_from_cdl(new)
-    if kind in ("keeper_gate_vdd", "keeper_gate_vss"):
-        sl = f"dk_head_{spec.keeper}"
-        text = (NL.CDL_DIR / f"{sl}.cdl").read_text()
-        tie = "VDD" if kind.endswith("vdd") else "VSS"
-        new = re.sub(r"^(MKEEP DYN )OUT( )", rf"\g<1>{tie}\2", text, flags=re.M)
-    else:
-        raise ValueError(f"unknown damage {kind!r} (known: {', '.join(DAMAGES)})")
-    if new == text:
-        raise RuntimeError(f"damage {kind}: pattern not found in cdl/{sl}.cdl")
-    (out_dir / f"{sl}_{kind}.cdl").write_text(new)
-    good = NL.slice_cdl(sl, spec)
-    bad = new.format(**NL.sizes(spec))
-    assert col.count(good) == 1
-    return NL.spice_from_cdl(col.replace(good, bad))
 
 
 # ---------------------------------------------------------------- ngspice
@@ -327,9 +290,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="vector check of a column in ngspice")
     ap.add_argument("--spec", default=str(S.DEFAULT))
     ap.add_argument("--corner", action="append", choices=sorted(S.CORNERS))
-    ap.add_argument("--damage", choices=DAMAGES)
     ap.add_argument("--schematic", action="store_true",
-                    help="run the schematic from the hand CDLs even when build/pex has the extracted column")
+                    help="run the schematic composed from the slice CDLs (cdl/) even when build/pex has the "
+                         "extracted column")
     ap.add_argument("--verilog", default=str(ROOT / "verilog" / "drokeep.v"),
                     help="Verilog model to compare with in Icarus (default verilog/drokeep.v, if present)")
     ap.add_argument("--out", help="build root (default $DROKEEP_BUILD or build/)")
@@ -353,9 +316,7 @@ def main(argv=None):
                 print("  " + b)
             rc |= bool(bad)
         for corner in corners:
-            if a.damage:
-                net, tag, what = damaged_netlist(spec, a.damage), a.damage, f"schematic damaged: {a.damage}"
-            elif a.schematic:
+            if a.schematic:
                 net, tag, what = NL.spice_from_cdl(NL.column_cdl(spec)), "sch", "schematic (cdl/*.cdl)"
             else:
                 net, tag, what = None, None, None

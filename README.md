@@ -3,11 +3,12 @@
 Pitch-matched domino read-column slices for IHP SG13G2, generated in Python with gdstk, for
 register-file and CAM columns. A column spec (leg count N of 4, 8, 16, 20 or 32, one or two dynamic
 nodes, keeper type, device sizes, VBIAS, targets) gives a column macro tiled by script from the
-library's slices, each with a hand-written CDL and a gdstk layout whose every shape comes from the rule
-table `drokeep/rules.py`, plus LEF, Liberty from our own ngspice runs, Verilog with specify blocks, and a
-one-page datasheet. Every cell is signed off with the kit's own DRC and LVS, simulated from an
-extracted netlist at a typical and a slow corner, and placed and routed by OpenROAD beside
-sg13g2_stdcell flip-flops and latches. The requirement is `shared/SPEC.md`.
+library's slices, each with a written CDL (the schematic, kept apart from the layout code) and a gdstk
+layout whose every shape comes from the rule table `drokeep/rules.py`, plus LEF, Liberty from our own
+ngspice runs, Verilog with specify blocks, and a one-page datasheet. Every cell is signed off with the
+kit's own DRC and LVS, simulated from an extracted netlist at a typical and a slow corner, and placed
+and routed by OpenROAD beside sg13g2_stdcell flip-flops and latches. The requirement is
+`shared/SPEC.md`.
 
 What is built now, template v2 (`drokeep/template.py`):
 - slices `dk_pd2` (two AND2 legs on one diffusion, one DYN contact), `dk_end` (clock footer),
@@ -55,7 +56,7 @@ figures not yet met. Test files run side by side (pytest-xdist, one file per wor
 fixtures are made per column, `SPLIT_BY_COLUMN` in `tests/conftest.py`, one column per worker), so
 each keeps its own run folders under `build/`.
 
-The same steps by hand: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`, with
+The same steps one at a time: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`, with
 commands `build abut drc lvs pex vectors bench char lib views block xor figures all`; `--spec` once per
 column, default every column of the library (the columns of one library: the slices two columns share
 must be drawn alike, else one line naming the device and exit 2). Each command first checks the specs
@@ -140,12 +141,13 @@ Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3
 
 ## Where things land
 
-- `build/` (git-ignored): `gds/` slice, column and abutment-array (`dk_abut`) GDS; `cdl/` the filled
-  hand CDLs; `drc/<cell>[_flat]/`, `lvs/<cell>/` the kit's reports; `pex/` the extracted columns;
-  `vectors/` the ngspice runs; `bench/` the bench runs; `char/<corner>/<column>.json` the
-  characterized figures (with what they were made from) and `lib/` the Liberty regenerated from them;
-  `block/` the OpenROAD block and its sign-off; `xor/report.txt` the kit-cell XOR; `yardstick/` the
-  yardstick's flow runs; `times.tsv` each step's start and end (`make test` prints them).
+- `build/` (git-ignored): `gds/` slice, column and abutment-array (`dk_abut`) GDS; `cdl/` the slice and
+  column CDLs with the spec's sizes filled in; `drc/<cell>[_flat]/`, `lvs/<cell>/` the kit's reports;
+  `pex/` the extracted columns; `vectors/` the ngspice runs; `bench/` the bench runs;
+  `char/<corner>/<column>.json` the characterized figures (with what they were made from) and `lib/` the
+  Liberty regenerated from them; `block/` the OpenROAD block and its sign-off; `xor/report.txt` the
+  kit-cell XOR; `yardstick/` the yardstick's flow runs; `times.tsv` each step's start and end (`make
+  test` prints them).
 - Committed views, rewritten by `make` only when their text changes: `lef/drokeep.lef` (every slice and
   column), `lib/drokeep_typ_1p20V_25C.lib` and `lib/drokeep_slow_1p08V_125C.lib` (every column),
   `verilog/drokeep.v` (every column, specify blocks from the typ Liberty), `doc/<column>.md` and
@@ -155,10 +157,14 @@ Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3
   OpenSTA and block-flow evidence, reproducible with `python -m drokeep.flow.clkout`).
 - `UNMET.md`: figures not yet met.
 - `tests/cases/damages/`: the deliberate test bugs, each a patch whose first line says so, applied by
-  `tests/damage_util.py` to a copy (never to the file): among them the damages only LVS can see, run on
-  every column: the keeper's W or L just past the LVS tolerance either way and just inside it (the kit's
-  deck sets none for MOS devices; KLayout's built-in compare takes two values within 1e-6 of their mean
-  as equal, `drokeep/signoff/lvs.py` `MOS_REL_TOL`), and two ports of dk_pd2 swapped in its `.SUBCKT`
-  line (ports swapped in a top cell's own `.SUBCKT` line are no damage: the kit's LVS pairs top-level
-  ports by name).  `tests/fixtures/`: files from elsewhere, copied by command (`SOURCE.md` in each
-  says from where, with sha256 sums): the seed papers and case `c-lvs-only-damages`.
+  `tests/damage_util.py` to a copy (never to the file): the rule table with M1.b one grid step low (DRC),
+  schematic damages of the column CDL (a leg's gate off its input, a leg's two gates swapped, the
+  keeper's gate tied to VDD or VSS: LVS; CLK wired into a leg: the vector check), and the damages only
+  LVS can see, run on every column: the keeper's W or L just past the LVS tolerance either way and just
+  inside it (the kit's deck sets none for MOS devices; KLayout's built-in compare takes two values within
+  1e-6 of their mean as equal, `drokeep/signoff/lvs.py` `MOS_REL_TOL`), and two ports of dk_pd2 swapped
+  in its `.SUBCKT` line (ports swapped in a top cell's own `.SUBCKT` line are no damage: the kit's LVS
+  pairs top-level ports by name).  Shapes removed from a copy of a column's GDS (LVS) are made by
+  `tests/damage_util.py` too.  The product (`drokeep/`) has no option, switch or function that plants a
+  fault.  `tests/fixtures/`: files from elsewhere, copied by command (`SOURCE.md` in each says from
+  where, with sha256 sums): the seed papers and case `c-lvs-only-damages`.
