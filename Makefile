@@ -119,7 +119,7 @@ $(ST)/drcflat-%: $(ST)/abut drokeep/signoff/drc.py
 	$(TIMED) drc -- $(DKL) drc --cell $* --flat --jobs 1
 	@touch $@
 
-## lvs: kit LVS of every cell against its hand CDL
+## lvs: kit LVS of every cell against its CDL (the written schematic, cdl/)
 lvs: $(foreach c,$(CELLS),$(ST)/lvs-$(c))
 $(ST)/lvs-%: $(ST)/build drokeep/signoff/lvs.py
 	$(TIMED) lvs -- $(DKL) lvs --cell $*

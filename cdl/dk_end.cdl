@@ -1,5 +1,5 @@
 * dk_end: the clock footer of a dynamic node, FOOT to VSS on CLK (two fingers, total width {foot_w}),
-* with the substrate tap (hand-written schematic).  DYN passes through on its Metal2 track and touches
+* with the substrate tap (the written schematic).  DYN passes through on its Metal2 track and touches
 * no device here.
 .SUBCKT dk_end FOOT CLK DYN VDD VSS
 *.PININFO FOOT:B CLK:I DYN:B VDD:B VSS:B

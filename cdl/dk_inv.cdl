@@ -1,5 +1,5 @@
 * dk_inv: skewed output inverter DYN -> OUT, strong PMOS (two fingers, total width {inv_p_w}), weak
-* NMOS (hand-written schematic).
+* NMOS (the written schematic).
 .SUBCKT dk_inv DYN OUT VDD VSS
 *.PININFO DYN:I OUT:O VDD:B VSS:B
 MP OUT DYN VDD VDD sg13_lv_pmos m=1 w={inv_p_w}u l={inv_p_l}u ng=1

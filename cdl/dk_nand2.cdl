@@ -1,4 +1,4 @@
-* dk_nand2: skewed output NAND2 merging the two dynamic nodes of a two-half column (hand-written
+* dk_nand2: skewed output NAND2 merging the two dynamic nodes of a two-half column (the written
 * schematic): OUT = NOT (DYN0 AND DYN1).  Two rows, one an input: strong PMOS (two fingers, total
 * width {nand_p_w} each); weak NMOS stack, DYN1's device next to OUT.  CLK passes through on its Metal2
 * track and touches no device here.

@@ -1,4 +1,4 @@
-* dk_pd2: two AND2 pulldown legs on one diffusion sharing one DYN drain contact (hand-written schematic).
+* dk_pd2: two AND2 pulldown legs on one diffusion sharing one DYN drain contact (the written schematic).
 * Leg i: MAi (gate Ai) next to DYN, MBi (gate Bi) next to the foot, in series through node NLi.  The
 * diffusion's two outer contacts are the legs' foot ends, FOOTL (leg 0) and FOOTR (leg 1), on two
 * Metal2 tracks that dk_end joins: the slice has two foot pins.  VDD only passes through (its rail).

@@ -1,8 +1,8 @@
-"""Schematic netlists from the hand-written slice CDLs (cdl/*.cdl).
+"""Schematic netlists from the slice CDLs (cdl/*.cdl), the written schematic.
 
-The slice CDLs hold the topology, written by hand; the sizes are filled in from the slice spec.  The
-column CDL is composed from the slice CDLs by the spec (order and count of slices, template.column_rows),
-never from the layout.
+The slice CDLs hold the topology, written apart from the layout code; the sizes are filled in from the
+slice spec.  The column CDL is composed from the slice CDLs by the spec (order and count of slices,
+template.column_rows), never from the layout.
 """
 import re
 from pathlib import Path
@@ -38,7 +38,7 @@ class _Sizes(dict):
 
 
 def slice_pins(name: str) -> list[str]:
-    """Port order of a slice from its hand CDL."""
+    """Port order of a slice from its CDL (cdl/)."""
     for ln in (CDL_DIR / f"{name}.cdl").read_text().splitlines():
         tok = ln.split()
         if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
@@ -109,7 +109,7 @@ def column_instances(spec) -> list[dict]:
 
 
 def column_cdl(spec) -> str:
-    parts = [f"* {spec.name}: column composed from the hand-written slice CDLs by spec {Path(spec.source).name}\n"]
+    parts = [f"* {spec.name}: column composed from the slice CDLs (cdl/) by spec {Path(spec.source).name}\n"]
     for sl in slice_names(spec):
         parts.append(slice_cdl(sl, spec))
     pins = column_pins(spec)

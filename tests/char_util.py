@@ -1,4 +1,4 @@
-"""Helpers of the characterization and Liberty tests: run a hand-written bench, read the committed
+"""Helpers of the characterization and Liberty tests: run a bench of tests/benches, read the committed
 Liberty, make sure the regenerated one (build/lib, build/char) is there.  Plain functions, no fixtures."""
 import fcntl
 import os

@@ -70,7 +70,7 @@ def standin_liberty(spec, rise_ns: float, fall_ns: float) -> str:
     return "\n".join(L) + "\n"
 
 
-# ----------------------------------------------------------------------------- hand-written benches
+# ----------------------------------------------------------------- the benches of tests/benches
 
 import re  # noqa: E402
 import shutil  # noqa: E402
@@ -109,7 +109,7 @@ def corner_subs(corner: str) -> dict:
 
 
 def run_bench(name: str, subs: dict, run_dir, files=None) -> dict:
-    """Fill a hand-written bench's {{KEY}} fields, run it alone in run_dir (fresh; the kit's .spiceinit
+    """Fill a bench's {{KEY}} fields, run it alone in run_dir (fresh; the kit's .spiceinit
     with one thread beside it), and return every 'name = value' it printed.  Any ngspice complaint raises."""
     text = (BENCHES / name).read_text()
     for k, v in subs.items():

@@ -1,7 +1,7 @@
 """The independent benches of every Liberty entry type (tests/test_lib_benches.py): their decks
-(tests/benches/lib_table_*.sp, written by hand), how they are filled and run, what they give, and a
-small Liberty reader of their own (not drokeep.char.liberty's), which also says where each group lies
-in the text so that a test can damage one table of a copy.
+(tests/benches/lib_table_*.sp, written apart from drokeep.char), how they are filled and run, what they
+give, and a small Liberty reader of their own (not drokeep.char.liberty's), which also says where each
+group lies in the text so that a test can damage one table of a copy.
 
 A deck's `*@each NAME` ... `*@end` lines enclose a block written once per item of the list NAME (one
 column copy each); {{KEY}} is filled from the item, then from the deck's own values.  Each bench runs

@@ -1,11 +1,12 @@
 """make bench (drokeep.char.bench): every printed figure against a separate bench.
 
-The benches are hand-written decks (tests/benches/bench_*.sp) with their own sources and measures, run
-with plain ngspice on the 4-leg column: the Magic netlist build/pex/dk_col4_conv.spice when the pex step
-has made it (as make bench uses), else the schematic.  They reach DYN as v(x1.dyn) in the netlist the
-bench prepared (labelled, or renamed by topology), the one piece they share with drokeep.char.bench.
-Tolerances catch a factor of 2, a swapped edge or sense, and a min for a max; where the pair the bench
-could confuse is measured here, the test shows it lies further apart than the tolerance.
+The benches are decks written apart from drokeep.char (tests/benches/bench_*.sp) with their own sources
+and measures, run with plain ngspice on the 4-leg column: the Magic netlist build/pex/dk_col4_conv.spice
+when the pex step has made it (as make bench uses), else the schematic.  They reach DYN as v(x1.dyn) in
+the netlist the bench prepared (labelled, or renamed by topology), the one piece they share with
+drokeep.char.bench.  Tolerances catch a factor of 2, a swapped edge or sense, and a min for a max; where
+the pair the bench could confuse is measured here, the test shows it lies further apart than the
+tolerance.
 """
 import dataclasses
 import re
@@ -29,7 +30,7 @@ CORNERS = ("typ", "slow")
 
 
 # The gates of this file, one function each (tests/test_gate_limits.py tries each just inside and just
-# past its limits).  `bench` is the hand bench's figure: a relative limit is a fraction of it.
+# past its limits).  `bench` is the figure of the test's own bench: a relative limit is a fraction of it.
 
 def same_ps(x: float, bench: float) -> bool:
     """A time (ps) equals the bench's within 0.5 ps, whatever its size."""
@@ -82,7 +83,7 @@ def _dut_file(text: str) -> str:
 
 @pytest.fixture(scope="module")
 def dut(spec):
-    assert spec.legs == 4 and spec.halves == 1, "the hand benches are written for the 4-leg column"
+    assert spec.legs == 4 and spec.halves == 1, "tests/benches/bench_*.sp are written for the 4-leg column"
     kind = "magic" if B.netlist_path(spec, "magic").exists() else "schematic"
     return B.dut(spec, kind)
 
@@ -92,9 +93,9 @@ def fig(spec, dut):
     return B.figures(spec, dut, run_root=build_root() / "bench" / f"test_{dut.kind}")
 
 
-def hand(name, corner, dut, measures, extra=None, tag=""):
+def own_bench(name, corner, dut, measures, extra=None, tag=""):
     return run_bench(name, {**corner_subs(corner), **(extra or {})},
-                     build_root() / "bench" / f"test_hand_{name[:-3]}{tag}_{corner}",
+                     build_root() / "bench" / f"test_own_{name[:-3]}{tag}_{corner}",
                      {"dut.spice": _dut_file(dut.text)}, measures)
 
 
@@ -104,7 +105,8 @@ def hand(name, corner, dut, measures, extra=None, tag=""):
 def c2o(dut):
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=2) as ex:    # two ngspice runs at once, one thread each
-        futs = {c: ex.submit(hand, "bench_clk2out.sp", c, dut, ("r0", "r1", "r2", "r3", "f0")) for c in CORNERS}
+        futs = {c: ex.submit(own_bench, "bench_clk2out.sp", c, dut, ("r0", "r1", "r2", "r3", "f0"))
+                for c in CORNERS}
         return {c: f.result() for c, f in futs.items()}
 
 
@@ -157,7 +159,7 @@ def test_above_eight_legs_each_half_is_measured_at_its_far_middle_and_near_legs(
 # ------------------------------------------------------------------------------- precharge
 
 def test_precharge_time_equals_a_hand_bench(fig, dut):
-    b = hand("bench_precharge.sp", "slow", dut, ("t90", "t50", "tdis", "dynlo"))
+    b = own_bench("bench_precharge.sp", "slow", dut, ("t90", "t50", "tdis", "dynlo"))
     assert b["dynlo"] < 0.1, "DYN discharged in the evaluate before"
     t90 = b["t90"] * 1e12
     assert same_ps(fig["precharge_slow_ps"], t90), (fig["precharge_slow_ps"], t90)
@@ -197,7 +199,7 @@ def _inverter(text):
 
 
 def test_dyn_capacitance_and_its_gate_part_equal_a_small_signal_bench(fig, dut):
-    b = hand("bench_dyncap.sp", "typ", dut, ("cdyn", "cgate"), _inverter(dut.text))
+    b = own_bench("bench_dyncap.sp", "typ", dut, ("cdyn", "cgate"), _inverter(dut.text))
     c = fig["dyn_cap_typ"]["DYN"]
     assert b["cdyn"] > 0 and b["cgate"] > 0
     assert same_cap(c["total_ff"], b["cdyn"] * 1e15), (c["total_ff"], b["cdyn"] * 1e15)
@@ -280,7 +282,7 @@ def test_a_label_on_the_wrong_net_is_refused(spec):
 # ------------------------------------------------------------------------------- energy
 
 def test_energy_per_cycle_equals_a_hand_bench(fig, dut):
-    b = hand("bench_energy.sp", "typ", dut, ("q1", "q2", "qc2", "o1hi", "o1lo"))
+    b = own_bench("bench_energy.sp", "typ", dut, ("q1", "q2", "qc2", "o1hi", "o1lo"))
     vdd = S.CORNERS["typ"][1]
     assert b["o1hi"] > 0.9 * vdd and b["o1lo"] < 0.1 * vdd, "OUT switched in the measured cycle"
     e1, e2, ec = (-b[k] * vdd * 1e15 for k in ("q1", "q2", "qc2"))
@@ -404,7 +406,7 @@ def test_the_32_leg_columns_clk_to_out_and_precharge_equal_a_hand_bench(spec32, 
     n = spec32.legs
     pins1 = " ".join("leg" if i == leg else "off" for _ in "AB" for i in range(n))
     pins2 = " ".join(["vdd"] * 2 * n)
-    b = hand("bench_col32.sp", corner, dut32, ("r1", "lo0", "lo1", "p0", "p1"),
+    b = own_bench("bench_col32.sp", corner, dut32, ("r1", "lo0", "lo1", "p0", "p1"),
              {"LEG": leg, "PINS1": pins1, "PINS2": pins2})
     assert same_ps(fig32[f"clk_to_out_{corner}_ps"], b["r1"] * 1e12)
     assert fig32[f"clk_to_out_{corner}_ps"] == max(fig32[f"clk_to_out_{corner}_per_leg"].values())
@@ -440,14 +442,14 @@ def col1(name1):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_each_one_node_columns_clk_to_out_and_precharge_equal_a_hand_bench(col1, corner):
     """The targets' figures of the 8-, 16- and 20-leg columns: the worst leg's clk-to-out at both
-    corners and the precharge at slow, each against its own hand-written bench."""
+    corners and the precharge at slow, each against its own bench."""
     sp, d, f = col1
     assert sp.halves == 1
     leg = f[f"clk_to_out_{corner}_leg"]
     n = sp.legs
     pins1 = " ".join("leg" if i == leg else "off" for _ in "AB" for i in range(n))
     pins2 = " ".join(["vdd"] * 2 * n)
-    b = hand("bench_col1node.sp", corner, d, ("r1", "lo", "p"),
+    b = own_bench("bench_col1node.sp", corner, d, ("r1", "lo", "p"),
              {"CELL": sp.name, "LEGS": n, "LEG": leg, "PINS1": pins1, "PINS2": pins2}, tag=f"_{sp.name}")
     assert same_ps(f[f"clk_to_out_{corner}_ps"], b["r1"] * 1e12)
     assert f[f"clk_to_out_{corner}_ps"] == max(f[f"clk_to_out_{corner}_per_leg"].values())

@@ -1,7 +1,7 @@
 """The OpenROAD block: every column of the library, each on an N row beside kit flip-flops that drive
 its inputs and a kit latch that captures its OUT; its SDC, derates, limits and corner-RC pairs are the
 block spec's; it routes, and the merged GDS passes the kit's DRC (flat, --no_density) and LVS against
-every column's hand CDL; every endpoint is constrained, and setup and hold are met at both corners."""
+every column's CDL; every endpoint is constrained, and setup and hold are met at both corners."""
 import copy
 import dataclasses
 import math

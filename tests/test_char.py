@@ -3,9 +3,10 @@ legs, and the re-simulations of single arcs and of a leg not simulated for the L
 
 Every Liberty entry type of every column, at all its table entries and both corners, is compared with
 benches of its own in tests/test_lib_benches.py (with damaged copies of the Liberty they must catch).
-Here the benches (tests/benches/lib_*.sp) are separate decks written by hand that include the same
-column netlist the committed Liberty states it was characterized on (the extracted column, build/pex,
-when it is there) and take the column's pin order from that netlist's own .subckt line:
+Here the benches (tests/benches/lib_*.sp) are separate decks, written apart from drokeep.char, that
+include the same column netlist the committed Liberty states it was characterized on (the extracted
+column, build/pex, when it is there) and take the column's pin order from that netlist's own .subckt
+line:
 - the requirement's one-arc gate: a CLK->OUT arc (rise and fall at the middle point) re-simulated by
   lib_arc.sp (dk_col4_conv) and lib_col_arc.sp (every column) lies within 5 % or 2 ps of its table
   (the gate's limits have their own cases);

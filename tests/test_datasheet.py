@@ -6,7 +6,7 @@ sentence by the words around it.  A digit no label takes, a sentence with number
 label no check owns fails the page (test_every_number_on_the_page_has_a_label_and_a_check_that_reads_it).
 Each label has one owner (`owner`), a check that reads it and compares it with a source that is neither
 the renderer nor drokeep's Liberty reader:
-- c2o, leak, keeper: the hand-written benches tests/benches/ds_clk2out.sp, ds_leak.sp (on the netlist
+- c2o, leak, keeper: the benches tests/benches/ds_clk2out.sp, ds_leak.sp (on the netlist
   the Liberty was characterised on) and ds_keeper.sp (single devices): clk-to-out and transitions,
   internal energy per edge and per cycle at the middle and the far table entry, leakage per state and
   for the cell, the keeper's and the leg's current and their ratio;
@@ -494,7 +494,7 @@ def probe_pins(col, named):
 
 
 class Bench:
-    """The hand-written benches of one column, each run when a check first asks for it, then kept."""
+    """The benches of one column, each run when a check first asks for it, then kept."""
 
     def __init__(self, col):
         self.col = col

@@ -16,7 +16,8 @@ if str(CASES) not in sys.path:
     sys.path.insert(0, str(CASES))
 import lef_cell  # noqa: E402
 
-# The macro of tests/cases/lef_cell.py, worked out by hand from its drawing.
+# The macro of tests/cases/lef_cell.py as LEF, worked out from the coordinates of its drawing apart
+# from drokeep.views.lef.
 EXPECTED_CASE = """MACRO dk_lefcase
   CLASS BLOCK ;
   ORIGIN 0 0 ;

@@ -2,7 +2,7 @@
 copies of the committed Liberty that those benches must catch.
 
 The benches (tests/benches/lib_table_*.sp, filled and run by tests/lib_bench_util.py) are decks written
-by hand, apart from drokeep.char; they include the column netlist the committed Liberty states it was
+apart from drokeep.char; they include the column netlist the committed Liberty states it was
 characterized on and reproduce each figure from its definition (drokeep/char/arcs.py's module text and
 the Liberty header): CLK->OUT delays and transitions and OUT's internal energy at every slew x load
 point, pin CLK's energy at every CLK slew, every pin's rise and fall capacitance, the three leakage

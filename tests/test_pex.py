@@ -1,5 +1,5 @@
 """Extraction of each column, flattened: Magic (C only) as the upper bound of the parasitics and
-klayout-pex 2.5D as the lower; both keep the hand schematic's devices and pins, name the dynamic
+klayout-pex 2.5D as the lower; both keep the written schematic's devices and pins, name the dynamic
 nodes, and the extracted clk-to-out lies between the schematic's and Magic's with klayout-pex's in
 between."""
 import re
@@ -63,7 +63,7 @@ def _devices(text):
 
 
 def _schematic_devices(spec):
-    """The column's devices from the hand CDLs, each slice instance's with its nets (so fingers of
+    """The column's devices from the slice CDLs, each slice instance's with its nets (so fingers of
     one device in two slices stay two devices)."""
     per_slice = {}
     for sl in netlist.slice_names(spec):

@@ -1,7 +1,7 @@
 """The columns' Liberty figures, measured with ngspice: every column at every corner in one pool.
 
 Netlist: the extracted column build/pex/<cell>.spice when it exists (same subckt name and pin order as the
-schematic), else the schematic composed from the hand CDLs (netlist.spice_from_cdl(column_cdl)).
+schematic), else the schematic composed from the slice CDLs (netlist.spice_from_cdl(column_cdl)).
 
 Conventions are the kit's Liberty (sg13g2_stdcell_typ_1p20V_25C.lib): ns, pF, V, pJ (V * pF) for internal
 energy, pW for leakage; delays 50 % in to 50 % out; transitions 20-80 % with slew_derate_from_library 1,

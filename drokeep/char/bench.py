@@ -38,7 +38,7 @@ Figures (per column; `figures(spec, netlist_text)` returns them as a dict):
    the CLK input's share is given apart: VDD times the charge the CLK source delivers on its rise (what
    a CLK driver supplied from VDD draws).
 
-Netlists: magic = build/pex/<column>.spice, kpex = build/pex/<column>_kpex.spice, schematic = the hand
+Netlists: magic = build/pex/<column>.spice, kpex = build/pex/<column>_kpex.spice, schematic = the slice
 CDLs composed by drokeep.netlist.  Internal nets are reached as v(XDUT.DYN): by their labels (DYN, FOOT
 or DYN0/DYN1, FOOT0/FOOT1) when the netlist has them, else found by topology (the drain of the CLK-gated
 PMOS / of the CLK-gated NMOS to VSS) and renamed in the text the bench simulates.
@@ -359,7 +359,7 @@ def prepare(spec, text: str, what: str = "given", kind: str = "given") -> Dut:
 # ------------------------------------------------------------------------------- the schematic
 
 def schematic_text(spec) -> tuple[str, str]:
-    """(ngspice text, what) of the column composed from the hand CDLs by drokeep.netlist."""
+    """(ngspice text, what) of the column composed from the slice CDLs by drokeep.netlist."""
     return NL.spice_from_cdl(NL.column_cdl(spec)), "schematic (cdl/*.cdl composed by drokeep.netlist)"
 
 

@@ -316,7 +316,8 @@ def pin_places(spec, lef_text=None) -> list:
 # The column's layout rasterised from its GDS: each layer's merged shapes as exact rectangles (the LEF
 # writer's), a pixel taking a layer's colour when its centre lies inside, the layers blended in this
 # order over white with integer arithmetic (so the pixels never depend on the machine), written as an
-# 8-bit RGB PNG by hand (zlib).  The committed doc/<column>.png is compared pixel by pixel.
+# 8-bit RGB PNG with zlib alone (no imaging library).  The committed doc/<column>.png is compared pixel
+# by pixel.
 
 PX_NM = 30                     # one pixel = 0.03 um (the site width and the row height are whole pixels)
 # (name, GDS layer, datatype, RGB, opacity of 255), drawn bottom up

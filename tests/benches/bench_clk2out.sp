@@ -1,6 +1,6 @@
-* bench_clk2out: hand-written bench for tests/test_bench.py.  Four dk_col4_conv columns on one CLK, one
-* per leg: column Xi measures leg i after a cycle with every input high and CLK low throughout (FOOT and
-* every leg's inner node charged through the legs: the worst history).
+* bench_clk2out: bench written apart from drokeep.char for tests/test_bench.py.  Four dk_col4_conv columns on
+* one CLK, one per leg: column Xi measures leg i after a cycle with every input high and CLK low throughout
+* (FOOT and every leg's inner node charged through the legs: the worst history).
 * Cycle 1 (0-2 ns): every input high, CLK low.  Cycle 2 (2-4 ns): at 2.5 ns (the middle of its
 * precharge) every input but leg i's falls; CLK rises at 3 ns: the edge measured, OUT's first rise.
 * CLK 80 ps 20-80 % (linear 0-100 % ramp of 80/0.6 ps), 8 fF on OUT.

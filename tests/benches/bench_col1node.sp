@@ -1,5 +1,5 @@
-* bench_col1node: hand-written bench for tests/test_bench.py, on a column with one dynamic node
-* ({{CELL}}, {{LEGS}} legs).
+* bench_col1node: bench written apart from drokeep.char for tests/test_bench.py, on a column with one dynamic
+* node ({{CELL}}, {{LEGS}} legs).
 * Column X1: clk-to-out of one leg ({{LEG}}) from the worst history: every input high and CLK low from
 * the DC state through the first cycle; at 2.5 ns every input but the leg's falls; CLK rises at 3 ns.
 * Column X2: precharge: every input high all along; CLK high from 1 ns to 3 ns discharges the dynamic

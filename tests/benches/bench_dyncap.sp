@@ -1,8 +1,8 @@
-* bench_dyncap: hand-written bench for tests/test_bench.py.  Small-signal capacitance of DYN of one
-* dk_col4_conv in evaluate (CLK high, every A and B low, 8 fF on OUT): DYN held by a source at VDD - 25 mV
-* (the middle of the bench's 50 mV step) with a 1 V AC part; C = -Im(I) / (2 pi f) at 1 MHz.  Beside it,
-* the output inverter alone (sizes filled in from the netlist by the test), its gate held the same way,
-* its drain on its own 8 fF: the gate part.
+* bench_dyncap: bench written apart from drokeep.char for tests/test_bench.py.  Small-signal capacitance of
+* DYN of one dk_col4_conv in evaluate (CLK high, every A and B low, 8 fF on OUT): DYN held by a source at
+* VDD - 25 mV (the middle of the bench's 50 mV step) with a 1 V AC part; C = -Im(I) / (2 pi f) at 1 MHz.
+* Beside it, the output inverter alone (sizes filled in from the netlist by the test), its gate held the
+* same way, its drain on its own 8 fF: the gate part.
 * Filled in by the test: MODEL TEMP VDD PW PL NW NL (inverter widths and lengths, um).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}

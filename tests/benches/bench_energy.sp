@@ -1,6 +1,6 @@
-* bench_energy: hand-written bench for tests/test_bench.py.  Two dk_col4_conv on their own supplies and
-* clocks (PULSE, 2 ns period, CLK 50 % rise at 1 ns + k 2 ns, 80 ps 20-80 %): column 1 with leg 0 on all
-* along (OUT rises and falls every cycle), column 2 with every leg off.  Energy per cycle: VDD x the
+* bench_energy: bench written apart from drokeep.char for tests/test_bench.py.  Two dk_col4_conv on their own
+* supplies and clocks (PULSE, 2 ns period, CLK 50 % rise at 1 ns + k 2 ns, 80 ps 20-80 %): column 1 with leg 0
+* on all along (OUT rises and falls every cycle), column 2 with every leg off.  Energy per cycle: VDD x the
 * charge the supply delivers from one CLK 50 % rise to the next, in the third cycle (5-7 ns).  CLK input:
 * VDD x the charge column 2's CLK source delivers from 0.25 ns before to 0.5 ns after its rise at 7 ns.
 * Filled in by the test: MODEL TEMP VDD.

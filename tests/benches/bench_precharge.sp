@@ -1,5 +1,5 @@
-* bench_precharge: hand-written bench for tests/test_bench.py.  One dk_col4_conv with every A and B high
-* from the start; CLK rises at 1 ns (DYN discharges through all four legs) and falls at 2 ns: the
+* bench_precharge: bench written apart from drokeep.char for tests/test_bench.py.  One dk_col4_conv with every
+* A and B high from the start; CLK rises at 1 ns (DYN discharges through all four legs) and falls at 2 ns: the
 * precharge time is CLK 50 % fall to DYN 90 % VDD rise.  Also DYN's 50 % point and its fall (the
 * pairs the figure must not be confused with).  CLK 80 ps 20-80 %, 8 fF on OUT.
 * Filled in by the test: MODEL TEMP VDD.

@@ -1,4 +1,4 @@
-* clk_pulse: hand-written bench of pin CLK's shortest pulses and period (the Liberty's min_pulse_width
+* clk_pulse: bench of pin CLK's shortest pulses and period (the Liberty's min_pulse_width
 * and min_period), written apart from drokeep.char.
 * Copies of one column side by side, each with its own CLK wave and data inputs: the test writes each
 * copy's sources, instance, load and measures into COPIES (tests/test_pulse.py says what each copy is).

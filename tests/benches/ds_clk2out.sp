@@ -1,8 +1,8 @@
-* ds_clk2out: hand-written bench for the datasheet test.  One column {{COL}}, leg 0 on (A0 = B0 = 1, the
-* other inputs 0), CLK rises at t1 (evaluate) and falls at t2 (precharge); a second column with every leg
-* off sees the same clock.  Measures clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and internal
-* energy per edge: E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before the
-* edge's ramp (the Liberty's definition, window included).
+* ds_clk2out: bench written apart from drokeep.char for the datasheet test.  One column {{COL}}, leg 0 on
+* (A0 = B0 = 1, the other inputs 0), CLK rises at t1 (evaluate) and falls at t2 (precharge); a second column
+* with every leg off sees the same clock.  Measures clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and
+* internal energy per edge: E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before
+* the edge's ramp (the Liberty's definition, window included).
 * Filled in by the test: MODEL TEMP VDD SLEW (ns, between the fractions LO and HI of VDD) LOAD (pF), LO HI
 * (the transition thresholds, 0.2 and 0.8), COL (the column's subckt) and ON / OFF: its A0..An-1
 * B0..Bn-1 pins wired to the nets `on` / `off` (leg 0 on; every leg off).

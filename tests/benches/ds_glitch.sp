@@ -1,5 +1,6 @@
-* ds_glitch: hand-written bench for the datasheet test.  One column {{COL}}; the test gives CLK and every
-* input as a source value.  Measures the highest OUT voltage from PK_FROM to the end (a false evaluate).
+* ds_glitch: bench written apart from drokeep.char for the datasheet test.  One column {{COL}}; the test gives
+* CLK and every input as a source value.  Measures the highest OUT voltage from PK_FROM to the end (a false
+* evaluate).
 * Filled in by the test: MODEL TEMP VDD LOAD TSTOP PK_FROM COL, CLK (a source value), SOURCES (one
 * voltage source a data input, `V<pin> <pin> 0 <value>`) and PINS (the column's A.. B.. pins, in order).
 .lib cornerMOSlv.lib {{MODEL}}

@@ -1,6 +1,6 @@
-* ds_keeper: hand-written bench for the datasheet test.  The keeper ratio from single devices, not from
-* the slice CDLs: I_keeper = keeper PMOS, gate at KGATE volts (0), source/bulk VDD, drain at VDD/DIV
-* (VDD/2); I_leg = the two series leg NMOS (gates VDD) and the clock footer (gate VDD) from a node at
+* ds_keeper: bench written apart from drokeep.char for the datasheet test.  The keeper ratio from single
+* devices, not from the slice CDLs: I_keeper = keeper PMOS, gate at KGATE volts (0), source/bulk VDD, drain at
+* VDD/DIV (VDD/2); I_leg = the two series leg NMOS (gates VDD) and the clock footer (gate VDD) from a node at
 * VDD/DIV to VSS.
 * Filled in by the test: MODEL TEMP VDD, DIV, KGATE and the device sizes (um) from the slice spec.
 .lib cornerMOSlv.lib {{MODEL}}

@@ -1,6 +1,6 @@
-* ds_leak: hand-written bench for the datasheet test.  Three {{COL}} at DC, each with its own VDD:
-* precharged (CLK = 0, inputs 0), evaluating with every leg off (CLK = 1, inputs 0, OUT low), evaluating
-* with leg 0 on (CLK = 1, A0 = B0 = 1, OUT high).  Leakage power = VDD * current from VDD.
+* ds_leak: bench written apart from drokeep.char for the datasheet test.  Three {{COL}} at DC, each with its
+* own VDD: precharged (CLK = 0, inputs 0), evaluating with every leg off (CLK = 1, inputs 0, OUT low),
+* evaluating with leg 0 on (CLK = 1, A0 = B0 = 1, OUT high).  Leakage power = VDD * current from VDD.
 * Filled in by the test: MODEL TEMP VDD COL, OFF (every A.. B.. pin on the net `off`), ON (leg 0's
 * A0 and B0 on `on`, the rest on `off`) and NODESET (a start for the dynamic nodes of XE and XO,
 * `v(xe.dyn)=VDD v(xo.dyn)=0`, for each dynamic node of the column).

@@ -1,5 +1,6 @@
-* ds_setup_rise: hand-written bench for the datasheet test.  One column {{COL}}; the test gives CLK and
-* every input as a source value (a PWL or a DC level).  Measures the CLK rise to OUT rise delay, 50 %.
+* ds_setup_rise: bench written apart from drokeep.char for the datasheet test.  One column {{COL}}; the test
+* gives CLK and every input as a source value (a PWL or a DC level).  Measures the CLK rise to OUT rise delay,
+* 50 %.
 * Filled in by the test: MODEL TEMP VDD LOAD TSTOP COL, CLK (a source value), SOURCES (one voltage
 * source a data input, `V<pin> <pin> 0 <value>`) and PINS (the column's A.. B.. pins, in order).
 .lib cornerMOSlv.lib {{MODEL}}

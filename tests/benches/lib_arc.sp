@@ -1,6 +1,6 @@
-* lib_arc: hand-written bench for the Liberty's CLK->OUT entries (cell_rise, cell_fall, rise_transition,
+* lib_arc: bench for the Liberty's CLK->OUT entries (cell_rise, cell_fall, rise_transition,
 * fall_transition), the internal energy of the arc and of pin CLK, and the capacitance of pin CLK, at
-* one index point.  Written by hand, not by drokeep.char; it includes the same column netlist.
+* one index point.  Written apart from drokeep.char; it includes the same column netlist.
 *   X1: leg 0 on (A0 = B0 = 1, the rest 0); CLK rises at t1 (evaluate) and falls at t2 (precharge).
 *   X2: every leg off, on a clock source of its own (its charge is pin CLK's capacitance).
 *   X3..X6: held in the state that follows each edge, for the DC leakage taken off each energy window:

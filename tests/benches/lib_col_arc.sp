@@ -1,4 +1,4 @@
-* lib_col_arc: hand-written bench for one CLK->OUT arc of any column (cell_rise, cell_fall and both
+* lib_col_arc: bench for one CLK->OUT arc of any column (cell_rise, cell_fall and both
 * transitions at one index point), written apart from drokeep.char.
 * One column with leg 0 on (A0 = B0 = 1 from the start, every other input 0): CLK rises at t1 (evaluate,
 * OUT rises) and falls at t2 (precharge, OUT falls).  50 % delays, 20-80 % transitions, CLK a linear ramp

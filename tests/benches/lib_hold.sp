@@ -1,5 +1,5 @@
-* lib_hold: hand-written bench for the Liberty's hold_falling rise_constraint of one A pin and one B pin
-* (any legs of any column).
+* lib_hold: bench written apart from drokeep.char for the Liberty's hold_falling rise_constraint of one A pin
+* and one B pin (any legs of any column).
 * CLK rises at ta (evaluate, the datum's leg off: OUT stays low) and falls at tc, 3 ns later (the
 * evaluation settles: at 125 C the bound still moves by ps up to about 2 ns, by under 0.5 ps from 2 to
 * 5 ns); the datum (partner 1) rises near CLK's fall and must cause no OUT glitch above 10 % of VDD.  Per pin: a column with the rise

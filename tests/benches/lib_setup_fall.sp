@@ -1,5 +1,5 @@
-* lib_setup_fall: hand-written bench for the Liberty's setup_rising fall_constraint of one A pin and one
-* B pin (any legs of any column).
+* lib_setup_fall: bench written apart from drokeep.char for the Liberty's setup_rising fall_constraint of one
+* A pin and one B pin (any legs of any column).
 * The datum's leg is on through the precharge (datum and partner 1); the datum falls and must leave early
 * enough that OUT stays under 10 % of VDD through the evaluation (no false evaluate).  Per pin: a column
 * with the fall at the offset *_IN (must pass) and one at *_OUT (must fail).

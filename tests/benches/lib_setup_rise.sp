@@ -1,5 +1,5 @@
-* lib_setup_rise: hand-written bench for the Liberty's setup_rising rise_constraint of one A pin and one
-* B pin (any legs of any column).
+* lib_setup_rise: bench written apart from drokeep.char for the Liberty's setup_rising rise_constraint of one
+* A pin and one B pin (any legs of any column).
 * A rising datum (partner input 1, every other leg off) passes when the CLK->OUT delay is at most 10 %
 * longer than with the datum 0.8 ns before CLK (the reference column of the same pin).  Per pin: a
 * column with the datum at the offset *_IN (must pass) and one at *_OUT (must fail).

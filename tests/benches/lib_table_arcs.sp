@@ -1,6 +1,6 @@
-* lib_table_arcs: hand-written bench for every CLK->OUT entry of one column's Liberty at one corner
-* (cell_rise, cell_fall, rise_transition, fall_transition, OUT's rise_power and fall_power) at every
-* slew x load point, and for pin CLK's internal power (every CLK slew) and capacitance.  Written apart
+* lib_table_arcs: bench written apart from drokeep.char for every CLK->OUT entry of one column's Liberty at
+* one corner (cell_rise, cell_fall, rise_transition, fall_transition, OUT's rise_power and fall_power) at
+* every slew x load point, and for pin CLK's internal power (every CLK slew) and capacitance.  Written apart
 * from drokeep.char; it includes the same column netlist (dut.spice).
 * Block POINT, one item per slew x load point: one column with leg 0 on (A0 = B0 = 1 from the start,
 *   every other input 0) on its own CLK source, supplies and OUT load; CLK rises with its 50 % point at

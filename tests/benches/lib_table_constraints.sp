@@ -1,5 +1,5 @@
-* lib_table_constraints: hand-written bench for the setup and hold tables of one column at one corner:
-* probes of single data pins at given offsets, every CLK slew, in one run.  Written apart from
+* lib_table_constraints: bench written apart from drokeep.char for the setup and hold tables of one column at
+* one corner: probes of single data pins at given offsets, every CLK slew, in one run.  Written apart from
 * drokeep.char; it includes the same column netlist.  Every probe is a column of its own with the datum
 * on the probed pin, its partner input at 1 and every other input 0, OUT on the middle load; the data
 * ramp has the constraint tables' data slew (DSLEW), CLK the probe's slew.  The edge of CLK that counts

@@ -1,4 +1,4 @@
-* lib_table_dc: hand-written bench for one column's leakage states and cell_leakage_power at one corner,
+* lib_table_dc: bench for one column's leakage states and cell_leakage_power at one corner,
 * and for the DC currents that the energy of each edge leaves out (the state that follows the edge).
 * Written apart from drokeep.char; it includes the same column netlist (dut.spice).
 * One column per state, each on its own supplies, at the DC operating point:

@@ -1,4 +1,4 @@
-* lib_table_pincap: hand-written bench for the input capacitance (rise and fall) of every data pin of one
+* lib_table_pincap: bench for the input capacitance (rise and fall) of every data pin of one
 * column at one corner.  Written apart from drokeep.char; it includes the same column netlist.
 * Block PIN, one item per data pin: one column precharged (CLK = 0: when data change in use) with the
 * pin's partner input at 1 (B<i> for A<i>, A<i> for B<i>) and every other input 0; the pin ramps up with
