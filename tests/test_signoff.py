@@ -498,3 +498,18 @@ def test_the_figures_summary_reads_an_lvs_log_without_one_verdict_as_no_verdict(
         (d / "dk_pd2.log").write_text(text)
         got = [ln for ln in cli.verdicts(library[:1], tmp_path / "out") if ln.startswith("LVS dk_pd2")]
         assert len(got) == 1 and got[0].startswith(want), got
+
+
+def test_the_project_lvs_step_on_a_garbled_cdl_stops_with_one_line_and_exit_4(built, tmp_path, repo_root):
+    gds, cdl = built
+    out = tmp_path / "out"
+    (out / "gds").mkdir(parents=True)
+    (out / "cdl").mkdir()
+    (out / "gds" / "dk_pd2.gds").write_bytes(gds["dk_pd2"].read_bytes())
+    text = cdl["dk_pd2"].read_text()
+    (out / "cdl" / "dk_pd2.cdl").write_text(text[:text.index(".ENDS")])
+    p = subprocess.run([sys.executable, "-m", "drokeep", "lvs", "--cell", "dk_pd2", "--out", str(out)],
+                       cwd=repo_root, capture_output=True, text=True)
+    assert p.returncode == 4 and p.stdout == "", (p.returncode, p.stdout, p.stderr)
+    assert len(p.stderr.strip().splitlines()) == 1 and "has no .ENDS" in p.stderr, p.stderr
+    assert not (out / "lvs").exists()

@@ -5,7 +5,9 @@ one verdict line must stand there, the deck's match line or its mismatch line, i
 Anything else is LvsError, no verdict and never a match: a GDS or CDL that is missing or empty, a GDS
 that cannot be read or lacks the top cell, a CDL with no .SUBCKT of the top cell, or with a subcircuit
 it leaves open or calls but does not define (a file cut short), no klayout program, a run that exits
-non-zero, a log that is missing, ends before its verdict, or holds both verdict lines or neither.
+non-zero, a log that is missing, ends before its verdict, or holds both verdict lines or neither.  (A
+CDL cut where it loses only subcircuits the top cell does not call, or trailing comments, still holds a
+whole schematic of the top cell: such a cut is not seen, and the verdict is that schematic's.)
 
     python -m drokeep.signoff.lvs GDS CDL TOP [--run-dir DIR]
 """

@@ -56,20 +56,21 @@ figures not yet met. Test files run side by side (pytest-xdist, one file per wor
 fixtures are made per column, `SPLIT_BY_COLUMN` in `tests/conftest.py`, one column per worker), so
 each keeps its own run folders under `build/`.
 
-The same steps one at a time: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`, with
-commands `build abut drc lvs pex vectors bench char lib views block xor figures all`; `--spec` once per
-column, default every column of the library (the columns of one library: the slices two columns share
-must be drawn alike, else one line naming the device and exit 2). Each command first checks the specs
-(a bad field: one line naming it, exit 2, nothing written) and the kit (missing or unknown: `nokit`,
-exit 3). A DRC or LVS run that reaches no verdict (a missing, empty or cut GDS or CDL, a top cell the
-GDS lacks, no `klayout` program, a crash, an LVS log without exactly one verdict line) is never a pass:
-the step stops with one line naming it, exit 4, and in the block's sign-off it is a failed LVS that
-says why. The block takes exactly the columns `specs/block.yaml` names; its sign-off times every corner
+The same steps one at a time: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`,
+with commands `build abut drc lvs pex vectors bench char lib views block xor figures all`; `--spec` once
+per column, default every column of the library (the columns of one library: the slices two columns
+share must be drawn alike, else one line naming the device and exit 2). Each command first checks the
+specs (a bad field: one line naming it, exit 2, nothing written) and the kit (missing or unknown:
+`nokit`, exit 3). An LVS run that reaches no verdict (a missing, empty or cut GDS or CDL, a top cell the
+GDS lacks, a crash, a log without exactly one verdict line) is never a pass: the step stops with one
+line naming it, exit 4 (no `klayout` program: `nokit`, exit 3), and in the block's sign-off it is a
+failed LVS that says why. Not seen: a CDL cut where it loses only subcircuits the top cell does not call
+(or trailing comments) still holds a whole schematic of the top cell, and LVS gives that schematic's
+verdict. The block takes exactly the columns `specs/block.yaml` names; its sign-off times every corner
 with the SDC the spec gives (OpenSTA reads it back in a test), checks the limits, the columns' CLK pulse
 widths and period, and the router seed is the spec's `or_seed` (or `python -m drokeep.flow.block
---or-seed N`, with `OR_K 1.0`: without it the router ignores the seed). The yardstick:
-`python -m drokeep.flow.yardstick` (every leg count of the library, about 4 minutes; not part of `make
-test`).
+--or-seed N`, with `OR_K 1.0`: without it the router ignores the seed). The yardstick: `python -m
+drokeep.flow.yardstick` (every leg count of the library, about 4 minutes; not part of `make test`).
 
 ## Characterization, in short
 
