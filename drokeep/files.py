@@ -24,7 +24,8 @@ def fresh_dir(run_dir, stamp: str, ours: tuple = ()) -> Path:
     if run_dir.exists():
         mine = any((run_dir / f).exists() for f in (stamp, *ours)) if run_dir.is_dir() else False
         if not run_dir.is_dir() or (any(run_dir.iterdir()) and not mine):
-            raise FileExistsError(f"{run_dir} exists and is not a drokeep run folder of this tool: not deleting it")
+            raise FileExistsError(f"{run_dir} exists and is not a drokeep run folder of this tool: "
+                                  "not deleting it")
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     (run_dir / stamp).write_text("made by drokeep; deleted and remade on every run\n")

@@ -213,7 +213,8 @@ def lvs_garbled_inputs(gds: Path, cdl: Path, top: str, tmp: Path) -> dict:
         "no CDL": (gds, tmp / "none.cdl", top, e("no CDL at")),
         "empty CDL": (gds, tmp / "empty.cdl", top, e("is empty")),
         # inside a subcircuit, or between two with the ones after it lost
-        "CDL cut in the middle": (gds, _cut(cdl, tmp / "cut.cdl"), top, r"has no \.ENDS|which the CDL does not define"),
+        "CDL cut in the middle": (gds, _cut(cdl, tmp / "cut.cdl"), top,
+                                  r"has no \.ENDS|which the CDL does not define"),
         "CDL without the top cell's subcircuit": (gds, tmp / "no_top.cdl", top, e(f"no .SUBCKT {top}")),
         "top cell not in the GDS": (gds, cdl, f"{top}_x", e(f"no cell {top}_x in")),
     }
@@ -261,7 +262,8 @@ def lvs_log_garbles(match_log: str, mismatch_log: str) -> dict:
         "log with neither verdict line": (match_log.replace(ok + "\n", ""), 0, "no verdict line"),
         "log with both verdict lines": (match_log.replace(ok, ok + "\n" + no), 0, "1 match and 1 mismatch"),
         "log with two match lines": (match_log.replace(ok, ok + "\n" + ok), 0, "2 match and 0 mismatch"),
-        "match words inside another line": (before + f"Netlist file: /x/{lvs.MATCH}cdl\n", 0, "no verdict line"),
+        "match words inside another line": (before + f"Netlist file: /x/{lvs.MATCH}cdl\n", 0,
+                                            "no verdict line"),
         "match log from a run that exited 1": (match_log, 1, "exit 1"),
         "mismatch log from a run that exited 1": (mismatch_log, 1, "exit 1"),
     }

@@ -63,10 +63,10 @@ def _logical_lines(text: str) -> list:
 
 
 def cdl_problems(text: str, top: str) -> list:
-    """What keeps a CDL from being the schematic of `top`: empty (or only comments), no .SUBCKT of top (names compare
-    without case, as the kit's reader does), a .SUBCKT opened inside another, an .ENDS with none open, a
-    subcircuit still open at the end of the file, an instance of a subcircuit the file does not define
-    (the last two: a file cut short)."""
+    """What keeps a CDL from being the schematic of `top`: empty (or only comments), no .SUBCKT of top
+    (names compare without case, as the kit's reader does), a .SUBCKT opened inside another, an .ENDS
+    with none open, a subcircuit still open at the end of the file, an instance of a subcircuit the file
+    does not define (the last two: a file cut short)."""
     lines = [(k, ln) for k, ln in _logical_lines(text) if ln.strip() and not ln.lstrip().startswith("*")]
     if not lines:
         return ["the CDL is empty (nothing but blank and comment lines)"]
