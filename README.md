@@ -143,7 +143,8 @@ what is missing and where it looked, exit 1 (`.ci/tools --check` only checks, ne
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (or the folder `$DROKEEP_KIT` names; not packaged):
   models, DRC/LVS decks, Magic and Netgen set-up, sg13g2_stdcell; checked for the files
   `drokeep/kit.py` names,
-- `make` (Debian package `make`) and `python3` (Debian package `python3`, make setup's venv), and the
+- `make` (Debian package `make`), `git` (Debian package `git`: the committed-file check) and `python3`
+  (Debian package `python3`, make setup's venv), and the
   Python for `.kpex`: `$KPEX_PY` (default `/usr/bin/python3`), 3.12 or newer with `venv` (Debian
   packages `python3`, `python3-venv`).
 
