@@ -16,8 +16,11 @@ the pin's source delivers over its own 0-100 % ramp / VDD (sg13g2_inv_1: 3.0 fF 
 
 Entries:
 - CLK->OUT, tables slews x loads, a clocked output (two arcs, doc/liberty.md): rising_edge = evaluate:
-  CLK rises with one leg on (A0 = B0 = 1 held since the start, all other inputs 0); falling_edge =
-  precharge: CLK falls after that evaluation.
+  CLK rises with one leg on (A_L = B_L = 1 held since the start, all other inputs 0); falling_edge =
+  precharge: CLK falls after that evaluation.  Simulated for each arc leg L (arc_legs(): the
+  representative legs below, one or more of each dynamic node), and every entry of every table
+  (delays, transitions, internal energy) is the largest over them (worst_of_legs()): an upper-half leg
+  of the 32-leg column falls 7 % slower than leg 0.  Each leg's own tables are saved (arc_legs).
 - setup_rising of each A_i, B_i to CLK, a 1 x len(slews) table: one data slew (the spec's middle slew) by
   every CLK slew; the output carries the spec's middle load.
   rise_constraint: a rising datum (partner input 1) that arrives `setup` before CLK's 50 % point makes the
@@ -35,13 +38,17 @@ Entries:
   evaluating with every leg off (CLK = 1, inputs 0, OUT low), evaluating with OUT high (CLK = 1,
   A0 = B0 = 1).  cell_leakage_power is their mean (equal weights).
 - Pin CLK's min_pulse_width (rise_constraint: high, fall_constraint: low, by CLK slew) and min_period, OUT
-  at the largest load: the shortest CLK high in which leg 0 alone brings OUT to PULSE_LEVEL (90 %) of
+  at the largest load: the shortest CLK high in which one leg alone brings OUT to PULSE_LEVEL (90 %) of
   VDD; the shortest CLK low in which, every leg on, every dynamic node regains 90 % of VDD; the shortest
-  period of a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, leg 0 alone,
-  none) that work (_pulse_deck).  Each a BoundSearch of its own range and PULSE_RES, started from a run
-  with one CLK edge (the time its node takes to reach the level).
-- Internal power: on the CLK->OUT arc (rise = evaluate edge, fall = precharge edge, slews x loads), and
-  on pin CLK for clock edges with every leg off (OUT stays low), a table by CLK slew.
+  period of a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg
+  alone, none) that work (_pulse_deck).  The high pulse and the period are searched for each arc leg as
+  the one alone, and each figure is the largest over them (pulse_legs keeps each leg's).  Each a
+  BoundSearch of its own range and PULSE_RES: leg 0's started from a run with one CLK edge (the time
+  its node takes to reach the level), the other legs' from their guide leg's final bracket (as the
+  constraints' are).
+- Internal power: on the CLK->OUT arc (rise = evaluate edge, fall = precharge edge, slews x loads; the
+  largest over the arc legs, each leg's energy less the DC current of its own state after the edge:
+  _arc_dc_deck), and on pin CLK for clock edges with every leg off (OUT stays low), a table by CLK slew.
 
 Constraints at scale.  Setup and hold are simulated on representative legs only (representatives()): with
 one dynamic node the leg farthest from the footer and head (leg 0), the nearest (leg N-1) and the middle
@@ -171,6 +178,46 @@ def rep_pins(spec) -> list:
     return [f"{k}{leg}" for leg in representatives(spec) for k in "AB"]
 
 
+def arc_legs(spec) -> list:
+    """The legs each CLK->OUT table, CLK's high pulse width and min_period are simulated with, each leg
+    alone on: the representatives (one or more legs of each dynamic node), leg 0 first."""
+    return list(representatives(spec))
+
+
+def guide_leg(spec, leg: int) -> int:
+    """The leg whose final bracket starts a search of another leg: leg 0, or in the upper half of two
+    dynamic nodes that half's nearest leg N/2 for the legs above it."""
+    h = spec.legs // 2
+    return h if spec.halves == 2 and leg > h else 0
+
+
+def worst_of_legs(per_leg: dict):
+    """Entry by entry, the largest (worst) value over the legs of {leg: value, list of values or table
+    rows}: a delay, a transition or an energy that no leg exceeds."""
+    vals = list(per_leg.values())
+    if not vals:
+        raise CharError("no leg to take the worst of")
+
+    def mx(xs):
+        if isinstance(xs[0], (list, tuple)):
+            if any(len(x) != len(xs[0]) for x in xs):
+                raise CharError("per-leg tables of different shapes")
+            return [mx([x[k] for x in xs]) for k in range(len(xs[0]))]
+        return max(xs)
+    return mx(vals)
+
+
+def setting_leg(per_leg: dict, at) -> int:
+    """The leg whose value at index path `at` (() for a scalar, (i,) or (i, j)) is the largest; the lowest
+    leg number on a tie."""
+    def v(leg):
+        x = per_leg[leg]
+        for k in at:
+            x = x[k]
+        return x
+    return max(sorted(per_leg, key=int), key=v)
+
+
 # ----------------------------------------------------------------------------------------- stimuli
 
 def ramp(slew: float) -> float:
@@ -274,8 +321,8 @@ def _energy_meas(tag, w1, w2):
     return body, meas
 
 
-def _timing_deck(ctx, i: int, j: int) -> spice.Deck:
-    """CLK->OUT at slew index i and load index j: leg 0 on, CLK rises (evaluate) then falls."""
+def _timing_deck(ctx, i: int, j: int, leg: int = 0) -> spice.Deck:
+    """CLK->OUT at slew index i and load index j: leg `leg` alone on, CLK rises (evaluate) then falls."""
     s = ctx.spec.slews_ns[i]
     V = ctx.vdd
     t1, t2, w1, w2 = _windows(s)
@@ -283,7 +330,7 @@ def _timing_deck(ctx, i: int, j: int) -> spice.Deck:
     h, lo, hi = V / 2, 0.2 * V, 0.8 * V
     v = f"{V:g}"
     tag = f"l{j}"
-    body = [ctx.dut(tag, {"CLK": clk, "A0": v, "B0": v}, ctx.spec.loads_pf[j]),
+    body = [ctx.dut(tag, {"CLK": clk, f"A{leg}": v, f"B{leg}": v}, ctx.spec.loads_pf[j]),
             f".measure tran {tag}_dr trig v({tag}_clk) val={h:g} rise=1 targ v({tag}_out) val={h:g} rise=1",
             f".measure tran {tag}_df trig v({tag}_clk) val={h:g} fall=1 targ v({tag}_out) val={h:g} fall=1",
             f".measure tran {tag}_tr trig v({tag}_out) val={lo:g} rise=1 targ v({tag}_out) val={hi:g} rise=1",
@@ -293,7 +340,7 @@ def _timing_deck(ctx, i: int, j: int) -> spice.Deck:
     body += eb
     meas += em
     body.append(f".tran 1p {w2[1]:.6g}n 0 {TMAX}")
-    return ctx.deck(f"timing_s{i}_l{j}", "\n".join(body), meas)
+    return ctx.deck(f"timing_s{i}_l{j}_leg{leg}", "\n".join(body), meas)
 
 
 def _clock_deck(ctx, i: int) -> spice.Deck:
@@ -324,6 +371,37 @@ def _energy(r, tag, k, width_ns, V, c_pf, static) -> float:
     q_vdd = -r[f"{tag}_qd{k}"] - static[0] * W
     q_vss = r[f"{tag}_qs{k}"] - static[1] * W
     return (V * (q_vdd + q_vss) / 2 - c_pf * 1e-12 * V * V / 2) * 1e12
+
+
+# the DC states after each edge of a CLK->OUT deck with leg L on: evaluated (CLK high, OUT high) and
+# precharged (CLK low, OUT low); their currents come off the edges' energies (_energy)
+ARC_DC = (("eval", 1), ("pre", 0))
+# the CLK->OUT tables, each the worst over the arc legs
+ARC_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+
+
+def _arc_dc_deck(ctx) -> spice.Deck:
+    """DC operating points of one column copy per arc leg and state of ARC_DC: leg L alone on, CLK as the
+    state says; I(VDD), I(VSS) and OUT of each (a<leg>_<state>_d, _s, _o)."""
+    V = ctx.vdd
+    v = f"{V:g}"
+    body, ns, ctl, meas = [], [], [], []
+    for leg in arc_legs(ctx.spec):
+        for st, clk in ARC_DC:
+            tag = f"a{leg}{st}"
+            drive = {f"A{leg}": v, f"B{leg}": v}
+            if clk:
+                drive["CLK"] = v
+            body.append(ctx.dut(tag, drive, ctx.mid_load))
+            # OUT and the dynamic nodes start where the edge leaves them (evaluate: OUT high)
+            ns.append(f"v({tag}_out)={V * clk:g}")
+            ns += [f"v(x{tag}.{d})={V * (1 - clk):g}" for d in _dyn(ctx)]
+            for q, e in (("d", f"-i(V{tag}_vdd)"), ("s", f"i(V{tag}_vss)"), ("o", f"v({tag}_out)")):
+                ctl += [f"let {tag}_{q} = {e}", f"echo \"DKM {tag}_{q} = $&{tag}_{q}\""]
+                meas.append(f"{tag}_{q}")
+    body.append(".nodeset " + " ".join(ns))
+    body += [".control", "op", *ctl, ".endc"]
+    return ctx.deck("arcdc", "\n".join(body), meas)
 
 
 def _pincap_deck(ctx, k: int, pins) -> spice.Deck:
@@ -605,6 +683,7 @@ PULSE_GUARD = 0.02          # each pulse figure is its bracket's passing end plu
 TMAX_PULSE = "5p"           # largest time step of a pulse deck
 SETTLE_PULSE = 0.6          # ns simulated after the last CLK edge of a pulse deck
 PULSES = ("mpw_high", "mpw_low", "min_period")
+LEG_PULSES = ("mpw_high", "min_period")   # one leg alone evaluates: searched for each arc leg
 
 
 def clock_wave(v0: float, vdd: float, crossings, slew: float) -> str:
@@ -638,12 +717,13 @@ def _dyn(ctx) -> list:
     return [d.lower() for d in NL.internal_nets(ctx.spec)["DYN"]]
 
 
-def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None) -> spice.Deck:
-    """One column, CLK at slew index i, OUT at the largest load of the tables.
-    mpw_high: leg 0 on from the start (a settled precharge), CLK high for w (50 % to 50 %); m = OUT's
+def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None, leg: int = 0) -> spice.Deck:
+    """One column, CLK at slew index i, OUT at the largest load of the tables; `leg` is the one leg on
+    alone (mpw_high, ref_high, min_period's second evaluation).
+    mpw_high: that leg on from the start (a settled precharge), CLK high for w (50 % to 50 %); m = OUT's
     peak from CLK's rise on.  mpw_low: every leg on from a settled evaluation (DYN low, OUT high), CLK
     low for w; y<k> = the peak of dynamic node k from CLK's fall to its next rise's 50 % point.
-    min_period: a 50 % duty clock of period w, three evaluations: every leg on, then leg 0 alone, then
+    min_period: a 50 % duty clock of period w, three evaluations: every leg on, then the leg alone, then
     none; the data change a quarter period after each CLK fall (as the block's falling-edge launch flops
     give them); o1, o2 = OUT's peaks in the first two evaluations (to the next rise), o3 = OUT at the end
     of the third (CLK's fall), d<c>_<k> = the peak of dynamic node k in precharge c (c = 1, 2)."""
@@ -657,7 +737,8 @@ def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None) -> spice.Dec
     dyn = _dyn(ctx)
     if kind == "mpw_high":
         tstop = t1 + w + T / 2 + SETTLE_PULSE
-        body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1, t1 + w], s), "A0": v, "B0": v}, load))
+        body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1, t1 + w], s), f"A{leg}": v, f"B{leg}": v},
+                            load))
         body.append(f".measure tran m max v(d_out) from={t1:.6g}n to={tstop:.6g}n")
         meas.append("m")
     elif kind == "mpw_low":
@@ -680,8 +761,8 @@ def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None) -> spice.Dec
         sd = min(ctx.mid_slew, 0.6 * P / 4)       # a data edge fits in a quarter period
         drive = {"CLK": clock_wave(0.0, V, cross, s)}
         for p in ctx.data:
-            leg0 = p[1:] == "0"
-            drive[p] = pwl(V, V, [(falls[1 if leg0 else 0] + P / 4, sd)])
+            alone = p[1:] == str(leg)
+            drive[p] = pwl(V, V, [(falls[1 if alone else 0] + P / 4, sd)])
         body.append(ctx.dut("d", drive, load))
         for c in range(2):
             body.append(f".measure tran o{c + 1} max v(d_out) from={rises[c]:.6g}n to={rises[c + 1]:.6g}n")
@@ -701,7 +782,7 @@ def _pulse_deck(ctx, kind: str, i: int, w: float, name: str = None) -> spice.Dec
         lvl = PULSE_LEVEL * V
         tstop = t1 + 4.0
         if kind == "ref_high":
-            body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1], s), "A0": v, "B0": v}, load))
+            body.append(ctx.dut("d", {"CLK": clock_wave(0.0, V, [t1], s), f"A{leg}": v, f"B{leg}": v}, load))
             body.append(f".measure tran t0 when v(d_out)={lvl:g} rise=1")
             meas.append("t0")
         else:
@@ -751,15 +832,18 @@ def pulse_passes(kind: str, r: dict, vdd: float, vnoise: float) -> bool:
     return min(pulse_margins(kind, r, vdd, vnoise)) >= 0
 
 
-def _pulse_job(ctx, kind: str, i: int, guess: float, step: float):
-    """A generator: the probes of one pulse-width or period search; returns its record."""
+def _pulse_job(ctx, kind: str, i: int, guess: float, step: float, leg: int = 0):
+    """A generator: the probes of one pulse-width or period search (`leg` the one leg on alone where
+    the kind has one); returns its record."""
     rng = PERIOD_RANGE if kind == "min_period" else PULSE_RANGE
-    srch = BoundSearch(f"{ctx.corner} {ctx.spec.name} {kind} CLK slew {ctx.spec.slews_ns[i]}", guess, step,
-                       rng, PULSE_RES)
+    alone = f" leg {leg}" if kind in LEG_PULSES else ""
+    srch = BoundSearch(f"{ctx.corner} {ctx.spec.name} {kind}{alone} CLK slew {ctx.spec.slews_ns[i]}", guess,
+                       step, rng, PULSE_RES)
     n = 0
     while srch.probe() is not None:
         x = srch.probe()
-        d = _pulse_deck(ctx, kind, i, x, name=f"{kind}_s{i}_p{n}")
+        d = _pulse_deck(ctx, kind, i, x, name=f"{kind}_s{i}" + (f"_leg{leg}" if alone else "") + f"_p{n}",
+                        leg=leg)
         r = yield d, ctx.where(d)
         if kind == "mpw_low" and r["m0"] < ctx.vdd - ctx.vnoise:
             raise CharError(f"{srch.what}: the evaluate state starts with OUT at {r['m0']:.3f} V")
@@ -781,7 +865,10 @@ METHOD = {"range_ns": list(RANGE), "resolution_ns": RES, "max_probes": MAX_PROBE
           "pushout": PUSHOUT, "search": "bracket, false position (Illinois), bisection on stall",
           "steps_ns": STEP, "hold_from": "settled evaluation (DC, CLK high)", "tmax": TMAX,
           "tmax_probe": TMAX_PROBE, "edge_window_ns": EDGE_WINDOW, "settle_ns": SETTLE,
-          "pulse": {"level": PULSE_LEVEL, "range_ns": list(PULSE_RANGE), "period_range_ns": list(PERIOD_RANGE),
+          "clk_to_out": "each arc leg alone on (arc_legs: the representatives), every entry the largest over "
+                        "them; energy less the DC current of the leg's own state",
+          "pulse": {"level": PULSE_LEVEL, "one_leg": "each arc leg alone, the largest over them",
+                    "range_ns": list(PULSE_RANGE), "period_range_ns": list(PERIOD_RANGE),
                     "settle_ns": SETTLE_PULSE, "load": "largest", "resolution_ns": PULSE_RES,
                     "guard": PULSE_GUARD, "tmax": TMAX_PULSE,
                     "period": "50 % duty, three evaluations, slowest CLK slew"}}
@@ -814,10 +901,14 @@ def _jobs_for(ctx) -> list:
     cost = float(sp.legs)
     J = spice.Job
     jobs = []
+    legs = arc_legs(sp)
     for i in range(n_s):
         for j in range(len(sp.loads_pf)):
-            jobs.append(J(key + ("timing", i, j), lambda d=_timing_deck(ctx, i, j): _one(ctx, d), (), cost))
+            for leg in legs:
+                jobs.append(J(key + ("timing", i, j, leg), lambda d=_timing_deck(ctx, i, j, leg): _one(ctx, d), (),
+                              cost))
         jobs.append(J(key + ("clock", i), lambda d=_clock_deck(ctx, i): _one(ctx, d), (), cost))
+    jobs.append(J(key + ("arcdc",), lambda d=_arc_dc_deck(ctx): _one(ctx, d), (), cost))
     for k, pins in enumerate(pincap_groups(ctx)):
         jobs.append(J(key + ("pincap", k), lambda d=_pincap_deck(ctx, k, pins): _one(ctx, d), (), cost))
     jobs.append(J(key + ("leak",), lambda d=_leak_deck(ctx): _one(ctx, d), (), cost))
@@ -842,22 +933,33 @@ def _jobs_for(ctx) -> list:
         return J(key + ("search", kd, p, i), start, deps, cost)
 
     # clock pulse widths at every CLK slew, each from the time its one-edge reference run takes to reach
-    # the level; then the shortest period from twice the larger pulse width
+    # the level (the high pulse: leg 0's; the other arc legs' from their guide's final bracket); then
+    # the shortest period from twice the larger pulse width, likewise per arc leg
+    def from_guide(kd, i, leg):
+        g = guide_leg(sp, leg)
+        return J(key + ("pulse", kd, i, leg),
+                 lambda r: _pulse_job(ctx, kd, i, r["bracket"][1], r["bracket"][1] - r["bracket"][0], leg),
+                 (key + ("pulse", kd, i, g),), cost)
+
     for kd in ("mpw_high", "mpw_low"):
+        at = (legs[0],) if kd in LEG_PULSES else ()
         for i in range(n_s):
             ref = f"ref_{kd[4:]}"
             jobs.append(J(key + ("pulseref", kd, i),
                           lambda d=_pulse_deck(ctx, ref, i, 0.0, name=f"{ref}_s{i}"): _one(ctx, d), (), cost))
-            jobs.append(J(key + ("pulse", kd, i),
+            jobs.append(J(key + ("pulse", kd, i) + at,
                           lambda r, kd=kd, i=i: _pulse_job(ctx, kd, i, *_pulse_guess(kd, _ref_time(r))),
                           (key + ("pulseref", kd, i),), cost))
+            if at:
+                jobs += [from_guide(kd, i, leg) for leg in legs[1:]]
     # the period at the slowest CLK slew only, where it is longest (a test shows the fastest slew's is
     # shorter): one figure for every slew
     last = n_s - 1
-    jobs.append(J(key + ("pulse", "min_period", last),
+    jobs.append(J(key + ("pulse", "min_period", last, legs[0]),
                   lambda h, lo: _pulse_job(ctx, "min_period", last,
                                            *_pulse_guess("min_period", 2.2 * max(h["value"], lo["value"]))),
-                  (key + ("pulse", "mpw_high", last), key + ("pulse", "mpw_low", last)), cost))
+                  (key + ("pulse", "mpw_high", last, legs[0]), key + ("pulse", "mpw_low", last)), cost))
+    jobs += [from_guide("min_period", last, leg) for leg in legs[1:]]
     A, B = f"A{far}", f"B{far}"
     for kd in KINDS:
         # leg 0's A pin at the middle slew first, from nothing; leg 0's other searches from that figure
@@ -975,25 +1077,34 @@ def _collect(ctx, vals) -> dict:
         dc[st] = (lr[f"k{k}_d"], lr[f"k{k}_s"])
     ch = {"cell": spec.name, "corner": c, "model": S.CORNERS[c][0], "vdd": V, "temp": ctx.temp,
           "netlist": ctx.kind, "slews": list(spec.slews_ns), "loads": list(spec.loads_pf)}
-    keys = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    for k in keys:
-        ch[k] = []
+    legs = arc_legs(spec)
+    ad = vals[key + ("arcdc",)]
+    static = {}
+    for leg in legs:
+        for st, clk in ARC_DC:
+            o = ad[f"a{leg}{st}_o"]
+            if (clk and o < V - ctx.vnoise) or (not clk and o > ctx.vnoise):
+                raise CharError(f"{c} {spec.name}: DC state {st} with leg {leg} on has OUT at {o:.3f} V")
+            static[(leg, st)] = (ad[f"a{leg}{st}_d"], ad[f"a{leg}{st}_s"])
+    # each arc leg's own tables, then every entry the worst (largest) over the legs
+    per = {k: {leg: [] for leg in legs} for k in ARC_KEYS}
     ch["clk_rise_power"], ch["clk_fall_power"] = [], []
     for i in range(n_s):
         _t1, _t2, w1, w2 = _windows(spec.slews_ns[i])
         w1, w2 = w1[1] - w1[0], w2[1] - w2[0]
-        rows = {k: [] for k in keys}
-        for j, cl in enumerate(spec.loads_pf):
-            r = vals[key + ("timing", i, j)]
-            t = f"l{j}"
-            rows["cell_rise"].append(r[f"{t}_dr"] * 1e9)
-            rows["cell_fall"].append(r[f"{t}_df"] * 1e9)
-            rows["rise_transition"].append(r[f"{t}_tr"] * 1e9)
-            rows["fall_transition"].append(r[f"{t}_tf"] * 1e9)
-            rows["rise_power"].append(_energy(r, t, "1", w1, V, cl, dc["eval_on"]))
-            rows["fall_power"].append(_energy(r, t, "2", w2, V, cl, dc["precharge_on"]))
-        for k, row in rows.items():
-            ch[k].append(row)
+        for leg in legs:
+            rows = {k: [] for k in ARC_KEYS}
+            for j, cl in enumerate(spec.loads_pf):
+                r = vals[key + ("timing", i, j, leg)]
+                t = f"l{j}"
+                rows["cell_rise"].append(r[f"{t}_dr"] * 1e9)
+                rows["cell_fall"].append(r[f"{t}_df"] * 1e9)
+                rows["rise_transition"].append(r[f"{t}_tr"] * 1e9)
+                rows["fall_transition"].append(r[f"{t}_tf"] * 1e9)
+                rows["rise_power"].append(_energy(r, t, "1", w1, V, cl, static[(leg, "eval")]))
+                rows["fall_power"].append(_energy(r, t, "2", w2, V, cl, static[(leg, "pre")]))
+            for k, row in rows.items():
+                per[k][leg].append(row)
         r = vals[key + ("clock", i)]
         if r["n_pk"] >= ctx.vnoise:
             raise CharError(f"{c} {spec.name}: OUT rose to {r['n_pk']:.3f} V with every leg off")
@@ -1009,13 +1120,21 @@ def _collect(ctx, vals) -> dict:
             if pr[f"{t}_pk"] >= ctx.vnoise:
                 raise CharError(f"{c} {spec.name}: OUT moved while measuring the capacitance of {p}")
             caps[p] = [-pr[f"{t}_qr"] / V * 1e12, pr[f"{t}_qf"] / V * 1e12]
+    for k in ARC_KEYS:
+        ch[k] = worst_of_legs(per[k])
+    ch["arc_legs"] = {k: {str(leg): per[k][leg] for leg in legs} for k in ARC_KEYS}
     ch["pin_cap"] = caps
     ch["leakage"] = {st: dc[st][0] * V * 1e12 for st in LEAK_STATES}
     ch["leakage_when"] = leak_when(spec)
     ch["cell_leakage"] = sum(ch["leakage"].values()) / len(LEAK_STATES)
-    ch["mpw_high"] = [vals[key + ("pulse", "mpw_high", i)]["value"] for i in range(n_s)]
+    # the pulses one leg alone must meet: each arc leg's own, and the worst (largest) over them
+    ch["pulse_legs"] = {"mpw_high": {str(leg): [vals[key + ("pulse", "mpw_high", i, leg)]["value"]
+                                                for i in range(n_s)] for leg in legs},
+                        "min_period": {str(leg): vals[key + ("pulse", "min_period", n_s - 1, leg)]["value"]
+                                       for leg in legs}}
+    ch["mpw_high"] = worst_of_legs(ch["pulse_legs"]["mpw_high"])
     ch["mpw_low"] = [vals[key + ("pulse", "mpw_low", i)]["value"] for i in range(n_s)]
-    ch["min_period"] = vals[key + ("pulse", "min_period", n_s - 1)]["value"]
+    ch["min_period"] = worst_of_legs(ch["pulse_legs"]["min_period"])
     ch["min_period_slew"] = spec.slews_ns[-1]
     ch["pulse_probes"] = sum(v["probes"] for k, v in vals.items() if k[:3] == key + ("pulse",))
     ch["constraint_data_slew"] = ctx.mid_slew

@@ -100,8 +100,11 @@ def _header(chs, specs, corner: str) -> list:
          f"{kinds[0] if len(kinds) == 1 else 'mixed (' + ', '.join(kinds) + ')'} netlist.",
          " Generated file: edit drokeep/char, not this text.",
          " Units and thresholds as sg13g2_stdcell; internal energy = VDD*(Q_VDD+Q_VSS)/2 - C*VDD^2/2.",
-         " CLK->OUT, leg 0 on: a rising_edge arc (OUT rises as CLK rises: evaluate) and a falling_edge arc",
-         " (OUT falls as CLK falls: precharge), so a flow times OUT as data the clock launches (doc/liberty.md).",
+         " CLK->OUT: a rising_edge arc (OUT rises as CLK rises: evaluate) and a falling_edge arc (OUT falls as",
+         " CLK falls: precharge), so a flow times OUT as data the clock launches (doc/liberty.md).  Each probed",
+         " leg (listed below) is simulated alone on, and every entry of the arc's delay, transition and internal",
+         " power tables is the largest (worst) over the probed legs; below, per cell, the leg that sets each",
+         " table's entries and the most it lies over leg 0.",
          " Leakage states: precharge, evaluate with every leg off, evaluate with OUT high,",
          " named by CLK and OUT as the kit names a flop's by Q (a `when` over every leg stalls OpenSTA's",
          " power analysis); pin CLK's internal power: its edges while OUT stays low.",
@@ -111,17 +114,18 @@ def _header(chs, specs, corner: str) -> list:
          " (a falling datum) and hold (a datum rising after CLK falls): OUT's peak stays under the cell's",
          " output noise limit vout_noise (listed below; a false evaluation).",
          " CLK pulse widths (min_pulse_width: rise_constraint = high, fall_constraint = low; by CLK slew, OUT at",
-         f" the largest load): high: the shortest evaluate phase in which leg 0 alone brings OUT to "
-         f"{_n(arcs.PULSE_LEVEL * 100)} % of VDD;",
+         f" the largest load): high: the shortest evaluate phase in which each probed leg alone brings OUT to "
+         f"{_n(arcs.PULSE_LEVEL * 100)} % of VDD",
+         " (the largest over the probed legs);",
          f" low: the shortest precharge, every leg on, in which every dynamic node regains "
          f"{_n(arcs.PULSE_LEVEL * 100)} % of VDD.",
          " min_period: the shortest period of a 50 % duty clock at the slowest CLK slew (the longest) over",
-         " three evaluations (every leg on, leg 0 alone, none; data changing a quarter period after CLK",
+         " three evaluations (every leg on, one probed leg alone, none; data changing a quarter period after CLK",
          f" falls) in which OUT reaches {_n(arcs.PULSE_LEVEL * 100)} % of VDD in the first two, every dynamic "
          "node regains it in each",
          " precharge, and OUT ends the third under vout_noise.  Each is a bracketed search "
          f"{_n(arcs.PULSE_RES * 1000)} ps wide, its passing end",
-         f" plus {_n(arcs.PULSE_GUARD * 100)} %.",
+         f" plus {_n(arcs.PULSE_GUARD * 100)} %; the period is the largest over the probed legs as the one alone.",
          " How each constraint bound was made: setup and hold are simulated on representative legs only,",
          " the legs nearest and farthest from the footer and head of each dynamic node and one middle leg;",
          " each probed leg's A and B pins are searched at every CLK slew, and every A<i> of the cell takes,",
@@ -132,6 +136,7 @@ def _header(chs, specs, corner: str) -> list:
         L.append(f"   {sp.name}: " + ", ".join(f"{k} ({v})" for k, v in reps.items())
                  + f"; data slew {_n(ch['constraint_data_slew'])} ns, load {_n(ch['constraint_load'])} pF; "
                  f"vout_noise {_n(sp.vout_noise)} V")
+        L += [f"     {x}" for x in leg_summary(ch)]
     L += [" Search per figure (one transient per probe): from a guess (leg 0's first figure from 0, its",
           " others from that one, the other legs from leg 0's final bracket, in an upper half from that",
           " half's nearest leg's), steps out to a pass and a fail, then false position (Illinois) on a",
@@ -144,6 +149,48 @@ def _header(chs, specs, corner: str) -> list:
           " smallest bound of the probed legs' pins of its kind (1.5 ps: the bracket plus time steps).",
           "*/"]
     return L
+
+
+def _setters(per: dict) -> tuple:
+    """({leg: entries it sets}, the most an entry lies over leg 0's (relative), entries) of one figure's
+    per-leg values ({'leg': table rows, a list by slew, or a number}, as the figures file holds them), the
+    worst taken as arcs.worst_of_legs does."""
+    first = per["0"]
+    if not isinstance(first, list):
+        paths = [()]
+    elif first and isinstance(first[0], list):
+        paths = [(i, j) for i in range(len(first)) for j in range(len(first[0]))]
+    else:
+        paths = [(i,) for i in range(len(first))]
+
+    def at(x, path):
+        for k in path:
+            x = x[k]
+        return x
+    count, over = {}, 0.0
+    for path in paths:
+        leg = arcs.setting_leg(per, path)
+        count[int(leg)] = count.get(int(leg), 0) + 1
+        w, base = at(per[leg], path), at(first, path)
+        if w > base:
+            over = max(over, (w - base) / abs(base) if base else math.inf)
+    return dict(sorted(count.items())), over, len(paths)
+
+
+def leg_summary(ch: dict) -> list:
+    """Lines of the header naming, for each CLK->OUT table and each pulse one leg alone must meet, the
+    probed leg that sets its entries (how many) and the most an entry lies over leg 0's."""
+    items = [(k, ch["arc_legs"][k]) for k in arcs.ARC_KEYS]
+    items += [(k, ch["pulse_legs"][k]) for k in arcs.LEG_PULSES]
+    out = []
+    for k, per in items:
+        count, over, n = _setters(per)
+        who = ", ".join(f"leg {leg} at {m}" for leg, m in count.items())
+        if list(count) == [0]:
+            out.append(f"{k}: leg 0 at every entry ({n})")
+        else:
+            out.append(f"{k}: {who} of {n} entries, up to {over * 100:.1f} % over leg 0")
+    return ["; ".join(out[:3]) + ";", "; ".join(out[3:6]) + ";", "; ".join(out[6:]) + "."]
 
 
 def render_library(chs, specs, corner: str) -> str:
