@@ -33,10 +33,11 @@ Figures (per column; `figures(spec, netlist_text)` returns them as a dict):
    template's width x rows x row height.
 5. energy per cycle at typ: VDD times the charge the VDD source delivers over one whole clock cycle
    (2 ns, from 0.25 ns before the CLK fall through the precharge and the evaluate), in the periodic
-   state (the third cycle): with leg 0 on all along (OUT rises and falls every cycle, 8 fF included),
-   and with every leg off (clock only).  The CLK and input sources' own charge is not counted there;
-   the CLK input's share is given apart: VDD times the charge the CLK source delivers on its rise (what
-   a CLK driver supplied from VDD draws).
+   state (the third cycle): with one leg on all along (OUT rises and falls every cycle, 8 fF included),
+   one transient per measured leg (the legs of figure 1) and the worst of them (the most energy, VDD
+   and CLK driver together), and with every leg off (clock only).  The CLK and input sources' own
+   charge is not counted there; the CLK input's share is given apart: VDD times the charge the CLK
+   source delivers on its rise (what a CLK driver supplied from VDD draws).
 
 Netlists: magic = build/pex/<column>.spice, kpex = build/pex/<column>_kpex.spice, schematic = the slice
 CDLs composed by drokeep.netlist.  Internal nets are reached as v(XDUT.DYN): by their labels (DYN, FOOT
@@ -78,7 +79,6 @@ CAP_TAIL_NS = 0.1                    # each window runs this long past its ramp
 CAP_SLOT_NS = 4.5
 # energy
 ENERGY_CYCLES = 4                    # cycles simulated; the window is the third
-ENERGY_LEG = 0
 ALL_LEGS_UP_TO = 8                   # every leg is measured up to this many legs
 
 GROUND = {"VSS", "0", "GND", "GND!", "VSUBS", "SUB", "SUBSTRATE"}
@@ -566,7 +566,9 @@ def energy_window() -> tuple[float, float]:
     return a, a + PERIOD_NS
 
 
-def energy_deck(spec, d: Dut, corner: str = "typ") -> SP.Deck:
+def energy_deck(spec, d: Dut, leg=None, corner: str = "typ") -> SP.Deck:
+    """Energy per cycle: leg `leg` alone on all along (OUT switches every cycle), or with leg None every
+    leg off (clock only); the column on its own VDD and CLK sources."""
     vdd = S.CORNERS[corner][1]
     T_ = PERIOD_NS
     clk = []
@@ -574,28 +576,23 @@ def energy_deck(spec, d: Dut, corner: str = "typ") -> SP.Deck:
         clk += [(k * T_ + T_ / 2, 1), ((k + 1) * T_, 0)]
     a, b = energy_window()
     r50 = 3 * T_ + T_ / 2                     # the measured cycle's CLK rise
-    i = ENERGY_LEG
-    L = [f"* energy per cycle of {spec.name} at {corner}: leg {i} on all along (OUT switches every cycle) and "
-         f"every leg off (clock only), each column on its own VDD and CLK sources ({d.what})",
+    on = {} if leg is None else {f"A{leg}": "ON", f"B{leg}": "ON"}
+    what = "every leg off (clock only)" if leg is None else f"leg {leg} on all along (OUT switches every cycle)"
+    L = [f"* energy per cycle of {spec.name} at {corner}: {what}, on its own VDD and CLK sources ({d.what})",
          ".include dut.spice",
-         f"VVDD1 VDD1 0 {vdd:g}", f"VVDD2 VDD2 0 {vdd:g}", "VVSS VSS 0 0", f"VON ON 0 {vdd:g}",
+         f"VVDD1 VDD1 0 {vdd:g}", "VVSS VSS 0 0", f"VON ON 0 {vdd:g}",
          f"VCLK1 CLK1 0 {_edges(clk, vdd)}",
-         f"VCLK2 CLK2 0 {_edges(clk, vdd)}",
-         _inst(spec, "XSW", {f"A{i}": "ON", f"B{i}": "ON"}, out="OUT1", vdd="VDD1", clk="CLK1"),
+         _inst(spec, "XDUT", on, out="OUT1", vdd="VDD1", clk="CLK1"),
          f"COUT1 OUT1 0 {LOAD_PF * 1e3:g}f",
-         _inst(spec, "XCK", {}, out="OUT2", vdd="VDD2", clk="CLK2"),
-         f"COUT2 OUT2 0 {LOAD_PF * 1e3:g}f",
          f".tran {STEP_NS}n {b + 0.05:.6g}n 0 {STEP_NS}n",
-         f".meas tran qsw integ i(VVDD1) from={a:.6g}n to={b:.6g}n",
-         f".meas tran qck integ i(VVDD2) from={a:.6g}n to={b:.6g}n",
-         # the charge each CLK source delivers on the measured rise (what a CLK driver draws from VDD)
-         f".meas tran qclk1 integ i(VCLK1) from={r50 - 0.25:.6g}n to={r50 + 0.5:.6g}n",
-         f".meas tran qclk2 integ i(VCLK2) from={r50 - 0.25:.6g}n to={r50 + 0.5:.6g}n",
+         f".meas tran q integ i(VVDD1) from={a:.6g}n to={b:.6g}n",
+         # the charge the CLK source delivers on the measured rise (what a CLK driver draws from VDD)
+         f".meas tran qclk integ i(VCLK1) from={r50 - 0.25:.6g}n to={r50 + 0.5:.6g}n",
          f".meas tran outpk max v(OUT1) from={a:.6g}n to={b:.6g}n",
-         f".meas tran outlo min v(OUT1) from={a:.6g}n to={b:.6g}n",
-         f".meas tran ckpk max v(OUT2) from={a:.6g}n to={b:.6g}n"]
-    return SP.Deck(f"energy_{corner}", corner, "\n".join(L) + "\n",
-                   ("qsw", "qck", "qclk1", "qclk2", "outpk", "outlo", "ckpk"), {"dut.spice": _dut_file(d.text)})
+         f".meas tran outlo min v(OUT1) from={a:.6g}n to={b:.6g}n"]
+    tag = "clock" if leg is None else f"leg{leg}"
+    return SP.Deck(f"energy_{corner}_{tag}", corner, "\n".join(L) + "\n", ("q", "qclk", "outpk", "outlo"),
+                   {"dut.spice": _dut_file(d.text)})
 
 
 # ------------------------------------------------------------------------------- wiring, area
@@ -660,14 +657,16 @@ def figures(spec, netlist_text, what: str = "given", kind: str = "given", run_ro
     run_root = Path(run_root) if run_root else build_root() / "bench" / f"{spec.name}_{d.kind}"
     legs, rule = legs_measured(spec)
     c2o_decks = [clk_to_out_deck(spec, c, d, leg) for c in ("typ", "slow") for leg in legs]
-    decks = [precharge_deck(spec, d), cap_deck(spec, d), energy_deck(spec, d)] + c2o_decks
+    e_decks = [energy_deck(spec, d, None)] + [energy_deck(spec, d, leg) for leg in legs]
+    decks = [precharge_deck(spec, d), cap_deck(spec, d)] + e_decks + c2o_decks
     c2o = {}
     res = SP.run_many(decks, run_root, jobs)
     notes = list(d.notes)
     per = {}
-    for dk, m in zip(c2o_decks, res[3:]):
+    for dk, m in zip(c2o_decks, res[2 + len(e_decks):]):
         per.setdefault(dk.corner, {}).update(m)
-    res = [per["typ"], per["slow"]] + res[:3]
+    e_res = res[2:2 + len(e_decks)]
+    res = [per["typ"], per["slow"]] + res[:2]
     for corner, m in zip(("typ", "slow"), res[:2]):
         vdd = S.CORNERS[corner][1]
         low = min(m[f"p{leg}_{j}"] for leg in legs for j in range(len(d.dyn)))
@@ -704,15 +703,25 @@ def figures(spec, netlist_text, what: str = "given", kind: str = "given", run_ro
                    "neighbours": {k: v * 1e15 for k, v in w["neighbours"].items()},
                    "device_ff": dev, "gate_ff": gate, "junction_ff": dev - gate}
     f["dyn_cap_typ"] = cap
-    m = res[4]
     vdd = S.CORNERS["typ"][1]
-    if m["outpk"] < 0.9 * vdd or m["outlo"] > 0.1 * vdd or m["ckpk"] > 0.1 * vdd:
-        raise BenchError(f"energy bench: OUT did not switch as meant (leg {ENERGY_LEG}: {m['outlo']:.3f}.."
-                         f"{m['outpk']:.3f} V; clock only: up to {m['ckpk']:.3f} V)")
-    f["energy_switch_typ_fj"] = -m["qsw"] * vdd * 1e15
-    f["energy_clock_typ_fj"] = -m["qck"] * vdd * 1e15
-    f["energy_clk_input_switch_typ_fj"] = -m["qclk1"] * vdd * 1e15
-    f["energy_clk_input_typ_fj"] = -m["qclk2"] * vdd * 1e15
+    ck = e_res[0]
+    if ck["outpk"] > 0.1 * vdd:
+        raise BenchError(f"energy bench: OUT rose to {ck['outpk']:.3f} V with every leg off (clock only)")
+    sw = {}
+    for leg, m in zip(legs, e_res[1:]):
+        if m["outpk"] < 0.9 * vdd or m["outlo"] > 0.1 * vdd:
+            raise BenchError(f"energy bench: OUT did not switch as meant (leg {leg}: {m['outlo']:.3f}.."
+                             f"{m['outpk']:.3f} V)")
+        sw[leg] = m
+    # the switching cycle of the worst leg: the most energy per cycle, VDD and CLK driver together
+    per_leg = {leg: -(m["q"] + m["qclk"]) * vdd * 1e15 for leg, m in sw.items()}
+    leg, _ = worst(per_leg)
+    f["energy_switch_typ_leg"] = leg
+    f["energy_switch_typ_per_leg"] = per_leg
+    f["energy_switch_typ_fj"] = -sw[leg]["q"] * vdd * 1e15
+    f["energy_clock_typ_fj"] = -ck["q"] * vdd * 1e15
+    f["energy_clk_input_switch_typ_fj"] = -sw[leg]["qclk"] * vdd * 1e15
+    f["energy_clk_input_typ_fj"] = -ck["qclk"] * vdd * 1e15
     a = area(spec, gds)
     f["area_um2"], f["area_source"] = a["area_um2"], a["source"]
     return f
@@ -776,8 +785,9 @@ def rows(spec, f: dict) -> list[tuple[str, str, str, str]]:
         out.append((f"  {dn} devices (total - wiring)", f"{c['device_ff']:.2f} fF: output-stage gates "
                     f"{c['gate_ff']:.2f}, junctions and drain overlaps {c['junction_ff']:.2f}", "-", "-"))
     sw, ck = f["energy_switch_typ_fj"], f["energy_clk_input_switch_typ_fj"]
-    out.append(("energy per cycle typ, one leg switching", f"{_f1(sw + ck)} fJ: VDD {_f1(sw)}, CLK driver "
-                f"{_f1(ck)}", "-", "-"))
+    leg = f["energy_switch_typ_leg"]
+    out.append(("energy per cycle typ, worst leg switching", f"{_f1(sw + ck)} fJ (leg {leg}, {_leg(leg)}): VDD "
+                f"{_f1(sw)}, CLK driver {_f1(ck)}", "-", "-"))
     sw, ck = f["energy_clock_typ_fj"], f["energy_clk_input_typ_fj"]
     out.append(("energy per cycle typ, clock only", f"{_f1(sw + ck)} fJ: VDD {_f1(sw)}, CLK driver {_f1(ck)}",
                 "-", "-"))
@@ -799,7 +809,9 @@ def section(spec, f: dict) -> str:
     for n in f["notes"]:
         L += [f"Note: {n}.", ""]
     L += [table(spec, f).rstrip("\n"), "",
-          f"Legs measured: {f['legs_rule']}. clk-to-out per leg, ps: typ {per('typ')}; slow {per('slow')}."]
+          f"Legs measured: {f['legs_rule']}. clk-to-out per leg, ps: typ {per('typ')}; slow {per('slow')}.",
+          "Energy per cycle typ per leg switching (VDD and CLK driver), fJ: "
+          + ", ".join(f"{i}: {v:.1f}" for i, v in sorted(f["energy_switch_typ_per_leg"].items())) + "."]
     if len(f["precharge_slow_per_node"]) > 1:
         L.append("Precharge per dynamic node, ps: " + ", ".join(f"{k} {v:.1f}" for k, v in f["precharge_slow_per_node"].items()) + ".")
     L.append("")
@@ -846,9 +858,10 @@ on OUT, 2 ns cycles (the vector bench's).
   Wiring: the netlist's own C elements at the node (ground, A/B input crossings, neighbours by net);
   devices: total - wiring; output-stage gates: the same measurement on the devices whose gate is the node
   alone; junctions and drain overlaps: devices - gates.
-- energy: VDD x the charge from VDD over one whole cycle in the periodic state, leg 0 on all along (OUT
-  up and back, 8 fF included) and every leg off (clock only); CLK and input drivers not counted there.
-  CLK input: VDD x the charge the CLK source delivers on its rise (a CLK driver's draw), clock only.
+- energy: VDD x the charge from VDD over one whole cycle in the periodic state, one leg on all along (OUT
+  up and back, 8 fF included; the worst of the legs measured, VDD and CLK driver together) and every
+  leg off (clock only); input drivers not counted.  CLK driver: VDD x the charge the CLK source delivers
+  on its rise (a CLK driver's draw).
 - area: the column's prBoundary in build/gds when present, else the template's width x rows x 3.78 um.
 """
 
