@@ -38,6 +38,7 @@ from .. import netlist as NL
 from .. import entry
 from .. import spec as S
 from .. import template as T
+from ..char import arcs
 from ..char import spice as SP
 from . import verilog as VV
 
@@ -471,7 +472,7 @@ def _ours(spec, fig, others) -> list:
     def delay(m):
         n = int(m.group(1))
         if n == spec.legs:
-            return f"{_t(ty['cell_rise'])} typ, {_t(sl['cell_rise'])} slow (clk-to-out rise, one leg on)"
+            return f"{_t(ty['cell_rise'])} typ, {_t(sl['cell_rise'])} slow (clk-to-out rise, slowest probed leg)"
         if n in (others or {}):
             return f"- ({n} legs: [{others[n]}]({others[n]}.md))"
         return "-"
@@ -494,6 +495,16 @@ def _our(ours, k) -> str:
 
 def _fj(pj: float) -> str:
     return f"{pj * 1000:.2f} fJ"
+
+
+def probed_sentence(spec) -> str:
+    """The page's sentence naming the legs its CLK->OUT figures, CLK high pulse and period are the worst of."""
+    legs = arcs.arc_legs(spec)
+    names = ", ".join(str(x) for x in legs[:-1]) + f" and {legs[-1]}"
+    return ("Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK "
+            f"high and the shortest period are the worst over legs {names}, each alone on (the legs nearest "
+            "and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names "
+            "the leg that sets each table and the most it lies over leg 0.")
 
 
 def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
@@ -549,7 +560,7 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
     def row(name, fn):
         L.append(f"| {name} | " + " | ".join(fn(fig[c]) for c in corners) + " |")
 
-    row("clk-to-out, OUT rise (CLK rise, evaluate, one leg on)", lambda f: _t(f["cell_rise"]))
+    row("clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg)", lambda f: _t(f["cell_rise"]))
     row("clk-to-out, OUT fall (CLK fall, precharge)", lambda f: _t(f["cell_fall"]))
     row("OUT rise transition (20-80 %)", lambda f: _t(f["rise_transition"]))
     row("OUT fall transition (20-80 %)", lambda f: _t(f["fall_transition"]))
@@ -558,16 +569,19 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
         if key in ty:
             e = "rise" if ty[key][2] == "rising" else "fall"
             row(nm.format(e=e) + " (largest over A/B)", lambda f, k=key: f"{_t(f[k][0])} ({f[k][1]})")
-    row("CLK high, shortest (min_pulse_width, one leg evaluates)", lambda f: _t(f["mpw_high"]))
+    row("CLK high, shortest (min_pulse_width, each probed leg evaluates)", lambda f: _t(f["mpw_high"]))
     row("CLK low, shortest (min_pulse_width, every leg on, precharge)", lambda f: _t(f["mpw_low"]))
     row("clock period, shortest (min_period, any CLK slew)", lambda f: _t(f["min_period"]))
     L += ["",
           "Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, "
           "with every pin whose entry it is.",
           "",
-          "Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; "
-          "low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a "
-          "50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).",
+          "Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to "
+          "90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest "
+          "period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed "
+          "leg alone, none).",
+          "",
+          probed_sentence(spec),
           "",
           "## Power",
           "",
@@ -703,7 +717,8 @@ def render_index(specs, figs: dict) -> str:
          + " and the template; do not edit. One page per column of the library; every figure is the page's "
            "(the Liberty's middle table entries: CLK transition "
          f"{ty['slew_ns'] * 1000:g} ps, OUT load {ty['load_pf'] * 1000:g} fF). Clk-to-out: CLK rise to OUT "
-         "rise with one leg on. Energy per cycle: internal energy of an evaluate and a precharge edge with "
+         "rise with the slowest probed leg alone on (each page names its probed legs). Energy per cycle: "
+         "internal energy of an evaluate and a precharge edge with "
          "OUT switching. Leakage: cell_leakage_power (the mean of the Liberty's states). Worst setup and "
          "hold: the largest over the data pins, both data edges and both corners, with the pin, the data "
          "edge and the corner. Conditions: "
