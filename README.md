@@ -90,11 +90,17 @@ drokeep.flow.yardstick` (every leg count of the library, about 4 minutes; not pa
 Every column on its Magic-extracted netlist, at typ (mos_tt 1.20 V 25 C) and slow (mos_ss 1.08 V
 125 C), in one pool of ngspice runs (one thread each; the results do not depend on the worker count).
 CLK->OUT as a clocked output, a `rising_edge` arc (evaluate) and a `falling_edge` arc (precharge), with
-transitions and internal energy over the spec's slews x loads with leg 0 on (`doc/liberty.md` says why
-not one combinational arc); pin capacitance of every pin; leakage in three states named by CLK and OUT;
-pin CLK's `min_pulse_width` (high: leg 0 alone brings OUT to 90 % of VDD; low: every dynamic node
-regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over three
-evaluations at the slowest CLK slew), OUT at the largest load. Setup rise is the push-out of clk-to-out
+transitions and internal energy over the spec's slews x loads (`doc/liberty.md` says why not one
+combinational arc), each entry the worst (largest) over the representative legs below, each simulated
+alone on (on the 32-leg column an upper-half leg's OUT fall transition lies up to 7 % over leg 0's; the
+Liberty header names, per table, the leg that sets it and the most it lies over leg 0); pin
+capacitance of every pin; leakage in three states named by CLK and OUT; pin CLK's `min_pulse_width`
+(high: each representative leg alone brings OUT to 90 % of VDD, the largest over them; low: every
+dynamic node regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over
+three evaluations at the slowest CLK slew, the second with one representative leg alone, the largest
+over them), OUT at the largest load. Legs between the representatives are not simulated for the
+Liberty: a test re-simulates one of them per column (fixed seed) and finds its clk-to-out and
+transitions within the tables (at the middle entry). Setup rise is the push-out of clk-to-out
 (10 %); setup fall and hold keep OUT's peak under the column spec's output noise limit `vout_noise`
 (0.12 V), the figure the keeper sizing uses.
 Setup and hold at every CLK slew on representative legs only: the legs nearest and farthest from the
