@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import yaml
+
 from drokeep import kit
 from drokeep import spec as S
 from drokeep.char import arcs
@@ -83,6 +85,28 @@ def run_text(name: str, text: str, run_dir: Path, files: dict, measures) -> dict
         return SP.parse_output(p.stdout, p.stderr, measures, p.returncode, where=str(d / name))
     except SP.SpiceError as e:
         raise AssertionError(str(e))
+
+
+def probed_legs(spec) -> list:
+    """The legs the Liberty's CLK->OUT tables, CLK's high pulse and min_period take the worst of (its
+    header's probed legs), by the tests' own rule from the column's leg count and dynamic nodes: one
+    node of N legs: the farthest from its footer and head (0), the middle one (N/2) and the nearest
+    (N-1); two nodes of H = N/2 legs each: 0 and H-1 (farthest and nearest of the lower one), H/2 (its
+    middle), H and N-1 (nearest and farthest of the upper one)."""
+    y = yaml.safe_load(Path(spec.source).read_text())
+    n, halves = int(y["legs"]), int(y.get("halves", 1))
+    if halves == 1:
+        return sorted({0, n // 2, n - 1})
+    h = n // 2
+    return sorted({0, h // 2, h - 1, h, n - 1})
+
+
+def worst_over_legs(per_leg: dict, larger_is_worse: bool = True) -> tuple:
+    """(leg, value) of the worst leg of {leg: value}: the largest value (a delay, a transition, an energy)
+    or, with larger_is_worse False, the smallest (a level a pulse must reach); the lowest leg on a tie."""
+    pick = max if larger_is_worse else min
+    leg = pick(sorted(per_leg, key=int), key=lambda k: per_leg[k])
+    return leg, per_leg[leg]
 
 
 def close(a: float, b: float, rel: float, absolute: float) -> bool:

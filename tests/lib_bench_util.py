@@ -8,7 +8,11 @@ column copy each); {{KEY}} is filled from the item, then from the deck's own val
 in a fresh folder under build/libbench/ with the kit's .spiceinit (one thread) beside it.
 
 What a bench gives is one dict per column and corner (bench()): figures in the Liberty's units (ns,
-pF, pJ, pW) by entry, and for each constraint the probes it ran and the bracket they make.
+pF, pJ, pW) by entry, and for each constraint the probes it ran and the bracket they make.  The
+CLK->OUT arc is run with each probed leg alone on (char_util.probed_legs: the tests' own rule), each
+leg's energies less the DC currents of its own states (arc_states), and each entry's figure is the
+worst (largest) over those legs, taken here (char_util.worst_over_legs); each leg's own figures are
+kept beside it (arc_legs).
 """
 import math
 import re
@@ -16,7 +20,7 @@ from pathlib import Path
 
 import yaml
 
-from char_util import BENCHES, build_root, corner_subs, pins, run_text
+from char_util import BENCHES, build_root, corner_subs, pins, probed_legs, run_text, worst_over_legs
 
 SETUP_REF = 0.8        # ns: the reference datum of a setup rise probe arrives this long before CLK
 PUSHOUT = 0.10         # a setup rise probe passes when its clk-to-out is at most 10 % over the reference's
@@ -96,26 +100,31 @@ def vout_noise(spec) -> float:
 
 # ------------------------------------------------------------------------------------ benches
 
-def arcs_bench(spec, corner, dut, where) -> dict:
-    """Every slew x load point of the CLK->OUT arc and pin CLK's edges at every CLK slew: raw results of
-    one deck per CLK slew."""
+def arcs_bench(spec, corner, dut, where, legs) -> dict:
+    """Every slew x load point of the CLK->OUT arc with each of the given legs alone on, and pin CLK's
+    edges at every CLK slew: raw results of one deck per CLK slew and leg (its loads; the first leg's
+    deck also holds the CLOCK copy), tags s<i>l<j>g<leg> and c<i>."""
     cell = spec.name
     out = {}
     for i, s in enumerate(spec.slews_ns):
-        points, meas = [], []
-        for j, c in enumerate(spec.loads_pf):
-            k = f"s{i}l{j}"
-            points.append({"K": k, "SLEW": s, "LOAD": c,
-                           "PINS": pins(dut, cell, {"CLK": f"clk_{k}", "A0": "on", "B0": "on", "OUT": f"out_{k}",
-                                                    "VDD": f"vdd_{k}", "VSS": f"vss_{k}"})})
-            meas += [f"{q}_{k}" for q in ("dr", "df", "tr", "tf", "qde", "qse", "qdp", "qsp")]
-        k = f"c{i}"
-        clock = {"K": k, "SLEW": s, "LOAD": spec.loads_pf[len(spec.loads_pf) // 2],
-                 "PINS": pins(dut, cell, {"CLK": f"clk_{k}", "OUT": f"out_{k}", "VDD": f"vdd_{k}", "VSS": f"vss_{k}"})}
-        meas += [f"{q}_{k}" for q in ("qcr", "qcf", "qde", "qse", "qdp", "qsp", "pk")]
-        subs = {**corner_subs(corner), "CELL": cell, "TMAX": TMAX["arcs"]}
-        out.update(run_deck("lib_table_arcs.sp", subs, {"POINT": points, "CLOCK": [clock]}, where / f"arcs_s{i}",
-                            dut, meas))
+        for n, leg in enumerate(legs):
+            points, meas = [], []
+            for j, c in enumerate(spec.loads_pf):
+                k = f"s{i}l{j}g{leg}"
+                points.append({"K": k, "SLEW": s, "LOAD": c,
+                               "PINS": pins(dut, cell, {"CLK": f"clk_{k}", f"A{leg}": "on", f"B{leg}": "on",
+                                                        "OUT": f"out_{k}", "VDD": f"vdd_{k}", "VSS": f"vss_{k}"})})
+                meas += [f"{q}_{k}" for q in ("dr", "df", "tr", "tf", "qde", "qse", "qdp", "qsp")]
+            clock = []
+            if n == 0:
+                k = f"c{i}"
+                clock = [{"K": k, "SLEW": s, "LOAD": spec.loads_pf[len(spec.loads_pf) // 2],
+                          "PINS": pins(dut, cell, {"CLK": f"clk_{k}", "OUT": f"out_{k}", "VDD": f"vdd_{k}",
+                                                   "VSS": f"vss_{k}"})}]
+                meas += [f"{q}_{k}" for q in ("qcr", "qcf", "qde", "qse", "qdp", "qsp", "pk")]
+            subs = {**corner_subs(corner), "CELL": cell, "TMAX": TMAX["arcs"]}
+            out.update(run_deck("lib_table_arcs.sp", subs, {"POINT": points, "CLOCK": clock},
+                                where / f"arcs_s{i}_leg{leg}", dut, meas))
     return out
 
 
@@ -125,11 +134,24 @@ DC_STATES = {"PRE": (0, (), 0), "EOFF": (1, (), 0), "EON": (1, ("A0", "B0"), 1),
 LEAK_STATES = ("PRE", "EOFF", "EON")
 
 
-def dc_bench(spec, corner, dut, where) -> dict:
+def arc_states(legs) -> dict:
+    """The DC states after the arc's edges with each leg alone on, as DC_STATES names them: EON<leg>
+    (evaluated, OUT high) and PREON<leg> (precharged): their currents come off that leg's energies."""
+    out = {}
+    for leg in legs:
+        on = (f"A{leg}", f"B{leg}")
+        out[f"EON{leg}"] = (1, on, 1)
+        out[f"PREON{leg}"] = (0, on, 0)
+    return out
+
+
+def dc_bench(spec, corner, dut, where, states=None, tag="dc") -> dict:
+    """The DC operating point of one column copy per state ({name: (CLK, inputs at 1, OUT)}, default
+    DC_STATES) in one deck of lib_table_dc.sp."""
     cell = spec.name
     items, ns, meas = [], [], []
     vdd = corner_subs(corner)["VDD"]
-    for st, (clk, on, out) in DC_STATES.items():
+    for st, (clk, on, out) in (states or DC_STATES).items():
         nodes = {"CLK": "on" if clk else "off", "OUT": f"out_{st}", "VDD": f"vdd_{st}", "VSS": f"vss_{st}"}
         nodes.update({p: "on" for p in on})
         items.append({"S": st, "PINS": pins(dut, cell, nodes)})
@@ -137,7 +159,7 @@ def dc_bench(spec, corner, dut, where) -> dict:
         ns += [f"v(x_{st}.{d.lower()})={0 if out else vdd}" for d in dynamic_nodes(dut, cell)]
         meas += [f"{q}_{st}" for q in ("id", "is", "o")]
     subs = {**corner_subs(corner), "CELL": cell, "NODESET": " ".join(ns)}
-    return run_deck("lib_table_dc.sp", subs, {"STATE": items}, where / "dc", dut, meas)
+    return run_deck("lib_table_dc.sp", subs, {"STATE": items}, where / tag, dut, meas)
 
 
 PINCAP_DECK = 16   # data pins (one column copy each) per capacitance deck: ngspice's set-up grows faster
@@ -340,6 +362,8 @@ def entry(tab: dict, **at) -> float:
 # ------------------------------------------------------------------------------ the figures
 
 EDGE_WINDOW = 2.5e-9   # s: each edge's energy window (lib_table_arcs.sp: win)
+# the CLK->OUT figures of one slew x load point, each the worst (largest) over the probed legs
+ARC_FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 LOW, HIGH = 0.1, 0.9   # OUT counts as low under LOW * VDD and high over HIGH * VDD (a bench's own state checks)
 
 
@@ -411,16 +435,29 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
         levels.update(CLK=clk, OUT=o)
         out["leakage"][st] = {"value": dc[f"id_{st}"] * vdd * 1e12, "levels": levels}
 
-    a = arcs_bench(spec, corner, dut, where)
-    out["arc"], out["clk_power"] = {}, {}
+    # the CLK->OUT arc with each probed leg alone on; every figure the worst (largest) over the legs
+    legs = probed_legs(spec)
+    out["legs"] = legs
+    sts = arc_states(legs)
+    adc = dc_bench(spec, corner, dut, where, sts, "arcdc")
+    for st, (_clk, _on, o) in sts.items():
+        assert (is_high if o else is_low)(adc[f"o_{st}"], vdd), \
+            f"{cell} {corner}: DC state {st} has OUT at {adc[f'o_{st}']:.3f} V"
+    a = arcs_bench(spec, corner, dut, where, legs)
+    out["arc"], out["arc_legs"], out["clk_power"] = {}, {}, {}
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            k = f"s{i}l{j}"
-            out["arc"][(s, c)] = {
-                "cell_rise": a[f"dr_{k}"] * 1e9, "cell_fall": a[f"df_{k}"] * 1e9,
-                "rise_transition": a[f"tr_{k}"] * 1e9, "fall_transition": a[f"tf_{k}"] * 1e9,
-                "rise_power": energy(a, k, "e", static["EON"], vdd, c),
-                "fall_power": energy(a, k, "p", static["PREON"], vdd, c)}
+            per = {}
+            for leg in legs:
+                k = f"s{i}l{j}g{leg}"
+                on = (adc[f"id_EON{leg}"], adc[f"is_EON{leg}"])
+                pre = (adc[f"id_PREON{leg}"], adc[f"is_PREON{leg}"])
+                per[leg] = {
+                    "cell_rise": a[f"dr_{k}"] * 1e9, "cell_fall": a[f"df_{k}"] * 1e9,
+                    "rise_transition": a[f"tr_{k}"] * 1e9, "fall_transition": a[f"tf_{k}"] * 1e9,
+                    "rise_power": energy(a, k, "e", on, vdd, c), "fall_power": energy(a, k, "p", pre, vdd, c)}
+            out["arc_legs"][(s, c)] = per
+            out["arc"][(s, c)] = {f: worst_over_legs({leg: per[leg][f] for leg in legs})[1] for f in ARC_FIGURES}
         k = f"c{i}"
         assert is_low(a[f"pk_{k}"], vdd), f"{cell} {corner}: OUT rose to {a[f'pk_{k}']:.3f} V with every leg off"
         out["clk_power"][s] = {"rise_power": energy(a, k, "e", static["EOFF"], vdd, 0.0),

@@ -1,11 +1,12 @@
 """The pulse benches of pin CLK (tests/benches/clk_pulse.sp): copies of a column, each with a clock wave
 made here, run side by side; used by tests/test_pulse.py (against the Liberty) and tests/test_datasheet.py
-(against the page).  Plain functions."""
+(against the page).  The high pulse and the period, where one leg evaluates alone, run once per probed
+leg (char_util.probed_legs) and give the worst leg's result.  Plain functions."""
 import re
 
 from drokeep import netlist as NL
 from drokeep import spec as S
-from char_util import build_root, corner_subs, dut_for, pins, run_bench
+from char_util import build_root, corner_subs, dut_for, pins, probed_legs, run_bench, worst_over_legs
 
 UNDER = 0.95       # the pulse gate: 5 % under the Liberty's figure must fail
 LEVEL = 0.90       # OUT (evaluate) and every dynamic node (precharge) reach this fraction of VDD
@@ -70,22 +71,34 @@ def run_copies(col, corner: str, tag: str, copies: list, tstop: float, measures:
                      {"dut.spice": text}, measures)
 
 
-def high_bench(col, corner, widths: list, where: str = "pulsebench") -> list:
-    """OUT's peak (V) of a copy per (slew index, width) given as widths [(i, w)]."""
+def high_bench_legs(col, corner, widths: list, where: str = "pulsebench") -> list:
+    """Per (slew index, width) given as widths [(i, w)]: {leg: OUT's peak (V)} with each probed leg alone
+    on (one deck per leg)."""
     text = dut_for(col, corner)
     load = col.loads_pf[-1]
     vdd = S.CORNERS[corner][1]
-    lines, meas, tstop = [], [], 0.0
-    for k, (i, w) in enumerate(widths):
-        s = col.slews_ns[i]
-        c1 = 0.3 + s / 0.6 / 2
-        lines += copy(k, text, col, clock_pwl(0.0, vdd, [c1, c1 + w], s), {"A0": "on", "B0": "on"}, load)
-        end = c1 + w + s / 0.6 / 2 + SETTLE
-        lines.append(f".meas tran pk{k} max v(out{k}) from={c1:.6g}n to={end:.6g}n")
-        meas.append(f"pk{k}")
-        tstop = max(tstop, end)
-    r = run_copies(col, corner, "high", lines, tstop, meas, where)
-    return [r[f"pk{k}"] for k in range(len(widths))]
+    out = [{} for _ in widths]
+    for leg in probed_legs(col):
+        lines, meas, tstop = [], [], 0.0
+        for k, (i, w) in enumerate(widths):
+            s = col.slews_ns[i]
+            c1 = 0.3 + s / 0.6 / 2
+            lines += copy(k, text, col, clock_pwl(0.0, vdd, [c1, c1 + w], s), {f"A{leg}": "on", f"B{leg}": "on"},
+                          load)
+            end = c1 + w + s / 0.6 / 2 + SETTLE
+            lines.append(f".meas tran pk{k} max v(out{k}) from={c1:.6g}n to={end:.6g}n")
+            meas.append(f"pk{k}")
+            tstop = max(tstop, end)
+        r = run_copies(col, corner, f"high_leg{leg}", lines, tstop, meas, where)
+        for k in range(len(widths)):
+            out[k][leg] = r[f"pk{k}"]
+    return out
+
+
+def high_bench(col, corner, widths: list, where: str = "pulsebench") -> list:
+    """OUT's peak (V) per (slew index, width) given as widths [(i, w)], of the worst probed leg alone on
+    (the lowest peak: every leg must bring OUT up)."""
+    return [worst_over_legs(p, larger_is_worse=False)[1] for p in high_bench_legs(col, corner, widths, where)]
 
 
 def low_bench(col, corner, widths: list, where: str = "pulsebench") -> list:
@@ -110,8 +123,27 @@ def low_bench(col, corner, widths: list, where: str = "pulsebench") -> list:
 
 
 def period_bench(col, corner, runs: list, where: str = "pulsebench") -> list:
-    """Per (slew index, period): {'o1', 'o2', 'o3', 'dyn'}: OUT's peaks in evaluations 1 and 2, OUT at the
-    end of evaluation 3, the lowest dynamic node's peak over both precharges."""
+    """Per (slew index, period): {'o1', 'o2', 'o3', 'dyn'}, each the worst over the probed legs as the
+    one alone in evaluation 2 (the lowest of the peaks that must reach the level, the highest o3)."""
+    per = period_bench_legs(col, corner, runs, where)
+    return [{"o1": worst_over_legs({g: r[g]["o1"] for g in r}, False)[1],
+             "o2": worst_over_legs({g: r[g]["o2"] for g in r}, False)[1],
+             "o3": worst_over_legs({g: r[g]["o3"] for g in r})[1],
+             "dyn": worst_over_legs({g: r[g]["dyn"] for g in r}, False)[1]} for r in per]
+
+
+def period_bench_legs(col, corner, runs: list, where: str = "pulsebench") -> list:
+    """Per (slew index, period): {leg: {'o1', 'o2', 'o3', 'dyn'}} with each probed leg the one alone in
+    evaluation 2 (one deck per leg): OUT's peaks in evaluations 1 and 2, OUT at the end of evaluation 3,
+    the lowest dynamic node's peak over both precharges."""
+    out = [{} for _ in runs]
+    for leg in probed_legs(col):
+        for k, r in enumerate(_period_deck(col, corner, runs, where, leg)):
+            out[k][leg] = r
+    return out
+
+
+def _period_deck(col, corner, runs: list, where: str, leg: int) -> list:
     text = dut_for(col, corner)
     dyn = dyn_nodes(text)
     vdd = S.CORNERS[corner][1]
@@ -125,8 +157,8 @@ def period_bench(col, corner, runs: list, where: str = "pulsebench") -> list:
         falls = [r + P / 2 for r in rises]
         crossings = sorted(rises + falls)
         ds = min(mid, 0.6 * P / 4)
-        # leg 0 stays on through the second evaluation, the others through the first only
-        drive = {p: data_pwl(vdd, vdd, falls[1 if p[1:] == "0" else 0] + P / 4, ds) for p in data}
+        # the leg stays on through the second evaluation, the others through the first only
+        drive = {p: data_pwl(vdd, vdd, falls[1 if p[1:] == str(leg) else 0] + P / 4, ds) for p in data}
         lines += copy(k, text, col, clock_pwl(0.0, vdd, crossings, s), drive, col.loads_pf[-1])
         lines.append(f".meas tran o1_{k} max v(out{k}) from={rises[0]:.6g}n to={rises[1]:.6g}n")
         lines.append(f".meas tran o2_{k} max v(out{k}) from={rises[1]:.6g}n to={rises[2]:.6g}n")
@@ -137,7 +169,7 @@ def period_bench(col, corner, runs: list, where: str = "pulsebench") -> list:
                 lines.append(f".meas tran d{c}_{j}_{k} max v(x{k}.{d}) from={falls[c]:.6g}n to={rises[c + 1]:.6g}n")
                 meas.append(f"d{c}_{j}_{k}")
         tstop = max(tstop, falls[2] + s / 0.6 / 2 + SETTLE)
-    r = run_copies(col, corner, "period", lines, tstop, meas, where)
+    r = run_copies(col, corner, f"period_leg{leg}", lines, tstop, meas, where)
     return [{"o1": r[f"o1_{k}"], "o2": r[f"o2_{k}"], "o3": r[f"o3_{k}"],
              "dyn": min(r[f"d{c}_{j}_{k}"] for c in range(2) for j in range(len(dyn)))}
             for k in range(len(runs))]

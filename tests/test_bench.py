@@ -131,6 +131,9 @@ def test_clk_to_out_of_every_leg_equals_a_hand_bench(fig, c2o, corner):
 def test_the_worst_leg_is_the_largest_and_the_lowest_leg_on_a_tie():
     assert B.worst({0: 101.0, 1: 103.5, 2: 102.0}) == (1, 103.5)
     assert B.worst({3: 5.0, 1: 5.0, 2: 4.0}) == (1, 5.0)
+    # the same values in the other order of the legs: the largest still wins (a min would not)
+    assert B.worst({0: 103.5, 1: 101.0, 2: 102.0}) == (0, 103.5)
+    assert B.worst({0: 101.0, 1: 102.0, 2: 103.5}) == (2, 103.5)
 
 
 def test_above_eight_legs_each_half_is_measured_at_its_far_middle_and_near_legs():
@@ -282,10 +285,24 @@ def test_a_label_on_the_wrong_net_is_refused(spec):
 # ------------------------------------------------------------------------------- energy
 
 def test_energy_per_cycle_equals_a_hand_bench(fig, dut):
-    b = own_bench("bench_energy.sp", "typ", dut, ("q1", "q2", "qc2", "o1hi", "o1lo"))
+    """Every leg of the 4-leg column alone on, and the worst of them (the figure), against a bench of its own."""
+    m = ["q2", "qc2", "o1hi_0", "o1lo_0", "o1hi_3", "o1lo_3"] + [f"q{c}1_{i}" for c in ("", "c") for i in range(4)]
+    b = own_bench("bench_energy.sp", "typ", dut, m)
     vdd = S.CORNERS["typ"][1]
-    assert b["o1hi"] > 0.9 * vdd and b["o1lo"] < 0.1 * vdd, "OUT switched in the measured cycle"
-    e1, e2, ec = (-b[k] * vdd * 1e15 for k in ("q1", "q2", "qc2"))
+    for i in (0, 3):
+        assert b[f"o1hi_{i}"] > 0.9 * vdd and b[f"o1lo_{i}"] < 0.1 * vdd, f"OUT of leg {i} switched in the measured cycle"
+    # per leg: VDD and CLK driver together, as the bench picks its worst leg
+    per = {i: -(b[f"q1_{i}"] + b[f"qc1_{i}"]) * vdd * 1e15 for i in range(4)}
+    got = fig["energy_switch_typ_per_leg"]
+    assert sorted(got) == [0, 1, 2, 3], "every leg of a 4-leg column is measured"
+    for i in range(4):
+        assert same_energy(got[i], per[i]), (i, got[i], per[i])
+    # the figure is the worst leg's: the largest of the legs (the own bench's max), its VDD part
+    leg = fig["energy_switch_typ_leg"]
+    assert got[leg] == max(got.values())
+    assert same_energy(got[leg], max(per.values()))
+    e1 = -b[f"q1_{leg}"] * vdd * 1e15
+    e2, ec = (-b[k] * vdd * 1e15 for k in ("q2", "qc2"))
     assert same_energy(fig["energy_switch_typ_fj"], e1), (fig["energy_switch_typ_fj"], e1)
     assert same_energy_near_zero(fig["energy_clock_typ_fj"], e2), (fig["energy_clock_typ_fj"], e2)
     assert same_energy_or_near_zero(fig["energy_clk_input_typ_fj"], ec), (fig["energy_clk_input_typ_fj"], ec)

@@ -10,6 +10,9 @@ line:
 - the requirement's one-arc gate: a CLK->OUT arc (rise and fall at the middle point) re-simulated by
   lib_arc.sp (dk_col4_conv) and lib_col_arc.sp (every column) lies within 5 % or 2 ps of its table
   (the gate's limits have their own cases);
+- every CLK->OUT table entry and CLK's one-leg pulses are the worst of the arc legs' own figures, and a
+  leg that was not simulated for the Liberty (the same seeded leg) alone on lies within the tables and
+  the probed legs' range at the middle entry;
 - one leg that was not simulated for the Liberty, chosen per column by a fixed seed, is re-simulated at
   the middle CLK slew for each constraint kind: it passes DLT = 1.5 ps past the table's bound (the
   bound holds for it) and fails DLT before the smallest of the probed legs' own bounds of its pin kind
@@ -436,6 +439,62 @@ def test_every_pin_of_a_kind_carries_the_worst_of_the_probed_legs_of_that_kind(l
                     assert ch[kd][p] == want, (sp.name, c, kd, p)
 
 
+def test_every_clk_to_out_entry_and_the_one_leg_pulses_take_the_worst_arc_leg_in_either_order():
+    """Unequal legs, in both orders: the largest wins wherever it sits (a min would give the other leg),
+    entry by entry in a table, and the lowest leg on a tie names the leg that sets it."""
+    lo, hi = [[0.1034, 0.20], [0.30, 0.41]], [[0.1113, 0.19], [0.31, 0.40]]
+    assert arcs.worst_of_legs({"0": lo, "16": hi}) == [[0.1113, 0.20], [0.31, 0.41]]
+    assert arcs.worst_of_legs({"0": hi, "16": lo}) == [[0.1113, 0.20], [0.31, 0.41]]
+    assert arcs.worst_of_legs({"0": [1.0, 2.0], "8": [1.5, 1.0]}) == [1.5, 2.0]
+    assert arcs.worst_of_legs({"0": 0.91, "31": 0.95}) == 0.95 and arcs.worst_of_legs({"0": 0.95, "31": 0.91}) == 0.95
+    assert arcs.setting_leg({"0": lo, "16": hi}, (0, 0)) == "16" and arcs.setting_leg({"0": hi, "16": lo}, (0, 0)) == "0"
+    assert arcs.setting_leg({"0": 1.0, "8": 1.0, "16": 0.5}, ()) == "0"
+    with pytest.raises(arcs.CharError):
+        arcs.worst_of_legs({"0": [1.0, 2.0], "8": [1.0]})
+    with pytest.raises(arcs.CharError):
+        arcs.worst_of_legs({})
+
+
+def test_the_arc_legs_are_the_probed_legs_and_every_one_has_its_timing_decks_and_one_leg_pulse_searches(library):
+    for sp in library:
+        assert arcs.arc_legs(sp) == list(arcs.representatives(sp))
+        kind, text = arcs.netlist_source(sp)
+        jobs = arcs._jobs_for(arcs.Ctx(sp, "typ", text, kind, build_root() / "unused"))
+        keys = {j.key[2:] for j in jobs}
+        n_s, n_l = len(sp.slews_ns), len(sp.loads_pf)
+        assert {k for k in keys if k[0] == "timing"} == {("timing", i, j, g) for i in range(n_s) for j in range(n_l)
+                                                         for g in arcs.arc_legs(sp)}
+        want = {("pulse", "mpw_high", i, g) for i in range(n_s) for g in arcs.arc_legs(sp)}
+        want |= {("pulse", "mpw_low", i) for i in range(n_s)}
+        want |= {("pulse", "min_period", n_s - 1, g) for g in arcs.arc_legs(sp)}
+        assert {k for k in keys if k[0] == "pulse"} == want
+        # a leg's deck has that leg alone on
+        ctx = arcs.Ctx(sp, "typ", text, kind)
+        leg = arcs.arc_legs(sp)[-1]
+        body = arcs._timing_deck(ctx, 0, 0, leg).body
+        on = {m.group(1) for m in re.finditer(r"^Vl0_([ab]\d+) \S+ 0 (\S+)$", body, re.M) if m.group(2) != "0"}
+        assert on == {f"a{leg}", f"b{leg}"}, on
+
+
+def test_each_clk_to_out_table_and_one_leg_pulse_is_the_worst_of_its_legs_own_figures(library):
+    """In the regenerated figures: every entry the largest of the arc legs' own (taken here), and the
+    header says which leg sets it."""
+    ensure_regenerated(library)
+    for sp in library:
+        for c in CORNERS:
+            ch = figures(sp, c)
+            legs = [str(g) for g in arcs.arc_legs(sp)]
+            for k, per in ch["arc_legs"].items():
+                assert sorted(per, key=int) == legs
+                rows = ch[k]
+                for i in range(len(rows)):
+                    for j in range(len(rows[0])):
+                        assert rows[i][j] == max(per[g][i][j] for g in legs), (sp.name, c, k, i, j)
+            hi = ch["pulse_legs"]["mpw_high"]
+            assert ch["mpw_high"] == [max(hi[g][i] for g in legs) for i in range(len(sp.slews_ns))]
+            assert ch["min_period"] == max(ch["pulse_legs"]["min_period"][g] for g in legs)
+
+
 # ------------------------------------------------------- every column: one arc, one other leg
 
 OTHER_LEG_SEED = 20261216
@@ -456,20 +515,20 @@ def test_the_other_leg_is_drawn_by_a_fixed_seed_and_was_not_simulated_for_the_li
 
 @pytest.fixture(scope="module")
 def col_arc():
-    """The arc bench of one column at one corner, run when a test first asks for it (each column's
-    tests may run on a worker of their own: tests/conftest.py SPLIT_BY_COLUMN)."""
+    """The arc bench of one column at one corner with one leg alone on, run when a test first asks for it
+    (each column's tests may run on a worker of their own: tests/conftest.py SPLIT_BY_COLUMN)."""
     cache = {}
 
-    def get(sp, c):
-        if (sp.name, c) not in cache:
+    def get(sp, c, leg=0):
+        if (sp.name, c, leg) not in cache:
             text = dut_for(sp, c)
-            nodes = {"CLK": "clk", "A0": "on", "B0": "on", "OUT": "out", "VDD": "vdd", "VSS": "vss"}
+            nodes = {"CLK": "clk", f"A{leg}": "on", f"B{leg}": "on", "OUT": "out", "VDD": "vdd", "VSS": "vss"}
             subs = {**corner_subs(c), "SLEW": sp.slews_ns[len(sp.slews_ns) // 2],
                     "LOAD": sp.loads_pf[len(sp.loads_pf) // 2], "CELL": sp.name, "PINS": pins(text, sp.name, nodes)}
-            cache[(sp.name, c)] = run_bench("lib_col_arc.sp", subs,
-                                            build_root() / "charbench" / f"colarc_{sp.name}_{c}",
-                                            {"dut.spice": text}, ["d_rise", "d_fall", "t_rise", "t_fall"])
-        return cache[(sp.name, c)]
+            cache[(sp.name, c, leg)] = run_bench("lib_col_arc.sp", subs,
+                                                 build_root() / "charbench" / f"colarc_{sp.name}_{c}_leg{leg}",
+                                                 {"dut.spice": text}, ["d_rise", "d_fall", "t_rise", "t_fall"])
+        return cache[(sp.name, c, leg)]
     return get
 
 
@@ -486,6 +545,31 @@ def test_one_clk_to_out_arc_of_each_column_resimulated_by_its_own_bench_lies_wit
     # the gate tells the evaluate edge from the precharge edge, and a factor 2
     assert not LB.arc_within(b["d_rise"] * 1e9, mid(fall)) and not LB.arc_within(b["d_fall"] * 1e9, mid(rise))
     assert not LB.arc_within(b["d_rise"] * 1e9, 2 * mid(rise))
+
+
+ARC_TOL = (0.01, 0.001)    # (relative, ns): bench against characterizer (tests/test_lib_benches.py's "time")
+ARC_BENCH = {"cell_rise": "d_rise", "cell_fall": "d_fall", "rise_transition": "t_rise", "fall_transition": "t_fall"}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("col", S.COLUMNS)
+def test_a_leg_not_simulated_for_the_liberty_lies_within_the_clk_to_out_tables_and_the_probed_legs_range(
+        col_arc, library, col, corner):
+    """The other leg (fixed seed) alone on, at the middle slew and load: each of its delays and
+    transitions is at most the committed table's entry (the worst of the probed legs) and at least the
+    best probed leg's (build/char), each within the benches' tolerance: the probed legs stand for it."""
+    sp = next(s for s in library if s.source.endswith(f"{col}.yaml"))
+    ensure_regenerated(library_once())
+    leg = other_leg(sp)
+    b = col_arc(sp, corner, leg)
+    legs = figures(sp, corner)["arc_legs"]
+    rel, ab = ARC_TOL
+    for kind, m in ARC_BENCH.items():
+        table = mid(LB.clk_to_out(committed(corner), sp.name, kind)[2])
+        best = min(mid(rows) for rows in legs[kind].values())
+        v = b[m] * 1e9
+        assert v <= table + max(rel * table, ab), f"{sp.name} {corner} leg {leg} {kind} {v} over the table's {table}"
+        assert v >= best - max(rel * best, ab), f"{sp.name} {corner} leg {leg} {kind} {v} under every probed leg's {best}"
 
 
 @pytest.mark.parametrize("kd", list(CKINDS))

@@ -8,7 +8,8 @@ Each label has one owner (`owner`), a check that reads it and compares it with a
 the renderer nor drokeep's Liberty reader:
 - c2o, leak, keeper: the benches tests/benches/ds_clk2out.sp, ds_leak.sp (on the netlist
   the Liberty was characterised on) and ds_keeper.sp (single devices): clk-to-out and transitions,
-  internal energy per edge and per cycle at the middle and the far table entry, leakage per state and
+  internal energy per edge and per cycle at the middle and the far table entry (each the worst over the
+  probed legs, char_util.probed_legs, each leg alone on; the page must name the same legs), leakage per state and
   for the cell, the keeper's and the leg's current and their ratio;
 - constraints: ds_setup_rise.sp and ds_glitch.sp probe the page's setup and hold figures: every probed
   pin passes one step past the figure (a smallest-over-pins figure fails), and in each class of pins the
@@ -47,6 +48,7 @@ from drokeep import spec as S
 from drokeep.views import datasheet as D
 from pulse_util import LEVEL as PULSE_LEVEL, UNDER as PULSE_UNDER, high_bench, low_bench, period_bench, \
     period_works, reaches as pulse_reaches
+from char_util import probed_legs, worst_over_legs
 from function_util import (REPO, _lib_blocks, _lib_outer, build_root, corner_subs, dut_text, liberty_tables,
                            run_bench, within)
 
@@ -166,10 +168,16 @@ PAGE_PROSE = {
                          r"at (?P<gate>\d+ V) \(OUT low, \|Vgs\| = VDD\), \|Vds\| = (?P<vds>VDD/\d+), precharge off\. "
                          r"I_leg: one (?P<leg>AND\d) leg \(A = B = VDD\) in series with the clock footer "
                          r"\(CLK = VDD\), every other leg off\. DC ngspice run of the schematic slices\.",
-    "pulse definition": r"Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to "
-                        r"(?P<out_level>\d+ %) of VDD; low, until every dynamic node regains (?P<dyn_level>\d+ %) of VDD "
-                        r"after every leg was on\. Shortest period: a (?P<duty>\d+ %) duty clock at the slowest CLK "
-                        r"slew over three evaluations \(every leg on, one leg, none\)\.",
+    "pulse definition": r"Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone "
+                        r"brings OUT to (?P<out_level>\d+ %) of VDD; low, until every dynamic node regains "
+                        r"(?P<dyn_level>\d+ %) of VDD after every leg was on\. Shortest period: a (?P<duty>\d+ %) duty "
+                        r"clock at the slowest CLK slew over three evaluations \(every leg on, each probed leg alone, "
+                        r"none\)\.",
+    "probed legs": r"Probed legs: every CLK->OUT figure \(clk-to-out, transitions, the edges' energies\), the shortest "
+                   r"CLK high and the shortest period are the worst over legs (?P<legs>\d+(?:, \d+)* and \d+), each "
+                   r"alone on \(the legs nearest and farthest from each dynamic node's footer and head, and a middle "
+                   r"one\); the Liberty header names the leg that sets each table and the most it lies over leg "
+                   r"(?P<base>\d+)\.",
     # a paper's source: the document's title and section, and the column or the caption and row that name
     # its table (never a file name or a line: the documents are known by their titles)
     "from": r"From \*(?P<title>[^*]+)\*, (?:section '(?P<section>[^']+)', )?"
@@ -261,14 +269,14 @@ def read_index(text) -> Page:
 # Rows of the timing and power tables, by their label as printed: (table, label pattern, check, figure).
 # The label's own numbers are named groups, which the `rows` check compares.
 ROWS = [
-    ("Timing", r"clk-to-out, OUT rise \(CLK rise, evaluate, one leg on\)", "c2o", "d_rise"),
+    ("Timing", r"clk-to-out, OUT rise \(CLK rise, evaluate, slowest probed leg\)", "c2o", "d_rise"),
     ("Timing", r"clk-to-out, OUT fall \(CLK fall, precharge\)", "c2o", "d_fall"),
     ("Timing", r"OUT rise transition \((?P<def>\d+-\d+ %)\)", "c2o", "t_rise"),
     ("Timing", r"OUT fall transition \((?P<def>\d+-\d+ %)\)", "c2o", "t_fall"),
     ("Timing", r"setup, rising data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_rise"),
     ("Timing", r"setup, falling data to CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "setup_fall"),
     ("Timing", r"hold, rising data after CLK (?P<clk>rise|fall) \(largest over A/B\)", "constraints", "hold_rise"),
-    ("Timing", r"CLK high, shortest \(min_pulse_width, one leg evaluates\)", "pulse", "mpw_high"),
+    ("Timing", r"CLK high, shortest \(min_pulse_width, each probed leg evaluates\)", "pulse", "mpw_high"),
     ("Timing", r"CLK low, shortest \(min_pulse_width, every leg on, precharge\)", "pulse", "mpw_low"),
     ("Timing", r"clock period, shortest \(min_period, any CLK slew\)", "pulse", "min_period"),
     ("Power", r"evaluate edge, OUT rising \(CLK->OUT rise_power\)", "c2o", "e_eval"),
@@ -311,6 +319,7 @@ def owner(label):
                 "picture": ("lef", None), "legend": ("lef", None), "index generated": ("index text", None),
                 "index footer": ("index text", None),
                 "generated": ("corners", None) if label[1].startswith("lib_") else ("spec", None),
+                "probed legs": ("spec", None),
                 }.get(sec, ("nobody", None))
     _, row, head = label
     if sec in ("Timing", "Power"):
@@ -531,14 +540,15 @@ class Bench:
         k = {"mid": (len(self.slews) // 2, len(self.loads) // 2), "far": (-1, -1)}[where]
         return {"SLEW": self.slews[k[0]], "LOAD": self.loads[k[1]]}
 
-    def c2o(self, corner, where="mid"):
-        key = ("c2o", corner, where)
+    def c2o(self, corner, where="mid", leg=0):
+        """ds_clk2out with `leg` alone on (column 1) beside a column with every leg off (column 2)."""
+        key = ("c2o", corner, where, leg)
         if key not in self._runs:
             self._runs[key] = run_bench(
                 "ds_clk2out.sp", {**corner_subs(corner), **self.cond(where), "COL": self.col.name,
-                                  "ON": wired(self.col, ("A0", "B0")), "OFF": wired(self.col),
+                                  "ON": wired(self.col, (f"A{leg}", f"B{leg}")), "OFF": wired(self.col),
                                   "LO": SLEW_PCT[0] / 100, "HI": SLEW_PCT[1] / 100},
-                self.dir(f"clk2out_{where}_{corner}"), {"dut.spice": self.dut})
+                self.dir(f"clk2out_{where}_{corner}_leg{leg}"), {"dut.spice": self.dut})
         return self._runs[key]
 
     def leak(self, corner):
@@ -706,6 +716,10 @@ def check_spec(R, B, corner=None):
     mid = B.cond("mid")
     near(R, ("generated", "slew"), qty(R[("generated", "slew")], "ps"), mid["SLEW"] * 1e3, (0, 1e-6), "spec")
     near(R, ("generated", "load"), qty(R[("generated", "load")], "fF"), mid["LOAD"] * 1e3, (0, 1e-6), "spec")
+    # the legs the CLK->OUT figures, the high pulse and the period are the worst of: the benches' legs
+    legs = [int(x) for x in re.split(r", | and ", R[("probed legs", "legs")])]
+    R.check(legs == probed_legs(B.col), ("probed legs", "legs"), f"the benches run legs {probed_legs(B.col)}")
+    R.check(R[("probed legs", "base")] == "0", ("probed legs", "base"), "the header compares with leg 0")
 
 
 def _conditions(text):
@@ -793,14 +807,21 @@ def check_rows(R, B, corner=None):
 
 
 def _bench_c2o(B, corner):
-    b, far = B.c2o(corner, "mid"), B.c2o(corner, "far")
+    """The page's CLK->OUT figures by ds_clk2out: each the worst (largest) over the probed legs, each leg
+    alone on; the cycle the sum of the two edges' worst (as the page sums the Liberty's); the clock's
+    own energy (every leg off) from leg 0's run."""
     vdd, ld, ldf = S.CORNERS[corner][1], B.cond("mid")["LOAD"], B.cond("far")["LOAD"]
-    e = {"d_rise": b["d_rise"] * 1e9, "d_fall": b["d_fall"] * 1e9, "t_rise": b["t_rise"] * 1e9,
-         "t_fall": b["t_fall"] * 1e9,
-         "e_eval": _edge_energy(b, "qd1e", "qs1e", vdd, ld), "e_pre": _edge_energy(b, "qd1p", "qs1p", vdd, ld),
-         "e_eval_far": _edge_energy(far, "qd1e", "qs1e", vdd, ldf),
-         "e_pre_far": _edge_energy(far, "qd1p", "qs1p", vdd, ldf),
-         "e_clk": _edge_energy(b, "qd2e", "qs2e", vdd, 0) + _edge_energy(b, "qd2p", "qs2p", vdd, 0)}
+    per = {}
+    for leg in probed_legs(B.col):
+        b, far = B.c2o(corner, "mid", leg), B.c2o(corner, "far", leg)
+        per[leg] = {"d_rise": b["d_rise"] * 1e9, "d_fall": b["d_fall"] * 1e9, "t_rise": b["t_rise"] * 1e9,
+                    "t_fall": b["t_fall"] * 1e9,
+                    "e_eval": _edge_energy(b, "qd1e", "qs1e", vdd, ld), "e_pre": _edge_energy(b, "qd1p", "qs1p", vdd, ld),
+                    "e_eval_far": _edge_energy(far, "qd1e", "qs1e", vdd, ldf),
+                    "e_pre_far": _edge_energy(far, "qd1p", "qs1p", vdd, ldf)}
+    e = {f: worst_over_legs({leg: v[f] for leg, v in per.items()})[1] for f in per[0]}
+    b = B.c2o(corner, "mid", 0)
+    e["e_clk"] = _edge_energy(b, "qd2e", "qs2e", vdd, 0) + _edge_energy(b, "qd2p", "qs2p", vdd, 0)
     e["e_cycle"] = e["e_eval"] + e["e_pre"]
     return e
 
@@ -1084,8 +1105,8 @@ def check_ours(R, B, corner=None):
         if param == "number of legs":
             R.check(v == str(legs), lb, f"the spec has {legs} legs")
         elif md and int(md.group(1)) == legs:
-            m = re.fullmatch(rf"({Q} ps) typ, ({Q} ps) slow \(clk-to-out rise, one leg on\)", v)
-            if R.check(m, lb, "not '<typ> ps typ, <slow> ps slow (clk-to-out rise, one leg on)'"):
+            m = re.fullmatch(rf"({Q} ps) typ, ({Q} ps) slow \(clk-to-out rise, slowest probed leg\)", v)
+            if R.check(m, lb, "not '<typ> ps typ, <slow> ps slow (clk-to-out rise, slowest probed leg)'"):
                 near(R, lb, qty(m.group(1), "ps"), e["typ"]["d_rise"] * 1e3, tol_ps, "ds_clk2out typ")
                 near(R, lb, qty(m.group(2), "ps"), e["slow"]["d_rise"] * 1e3, tol_ps, "ds_clk2out slow")
         elif md:

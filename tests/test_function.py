@@ -118,8 +118,9 @@ def test_ngspice_equals_the_verilog_model_in_icarus(col_runs, col, corner, tmp_p
 def test_clk_to_out_for_one_leg_on_is_reported_and_agrees_with_the_liberty(runs, spec, corner):
     """The vector run measures CLK 50 % rise to OUT 50 % rise (and fall) for each leg on alone, at the
     spec's middle CLK slew and middle load; on the default column leg 0's agrees with the Liberty's
-    middle table entry within 5 % or 2 ps (whichever is larger).  Only there: the vector history (every
-    input high in the precharge before) is not the Liberty's (leg 0 on from the DC state), and on the
+    middle table entry (the worst of the probed legs, each alone on from the DC state) within 5 % or 2 ps
+    (whichever is larger).  Only there: the vector history (every input high in the precharge before) is
+    not the Liberty's, and on the
     16- and 20-leg columns the two lie 5.5 % apart at typ; every column's one arc against a bench of the
     Liberty's own conditions is tests/test_char.py's."""
     r = runs[corner]
@@ -137,7 +138,8 @@ def test_clk_to_out_for_one_leg_on_is_reported_and_agrees_with_the_liberty(runs,
         assert float(t.index_1[len(t.index_1) // 2]) == pytest.approx(r.conditions["slew_ns"])
         assert float(t.index_2[len(t.index_2) // 2]) == pytest.approx(r.conditions["load_pf"])
         want = float(t.mid())
-        # leg 0 follows the precharge vector, in which leg 0 was already on: the state the Liberty bench starts from
+        # leg 0 follows the precharge vector, in which leg 0 was already on: the state the Liberty's leg 0
+        # starts from (its legs lie within 0.2 % of each other on the default column: doc/performance.md)
         x = got["leg0"]
         assert agrees_with_liberty(x, want), f"{corner} {key}: vectors {x:.4f} ns, Liberty {want:.4f} ns"
 

@@ -5,7 +5,9 @@ The benches (tests/benches/lib_table_*.sp, filled and run by tests/lib_bench_uti
 apart from drokeep.char; they include the column netlist the committed Liberty states it was
 characterized on and reproduce each figure from its definition (drokeep/char/arcs.py's module text and
 the Liberty header): CLK->OUT delays and transitions and OUT's internal energy at every slew x load
-point, pin CLK's energy at every CLK slew, every pin's rise and fall capacitance, the three leakage
+point, each the worst (largest) over the probed legs, each leg simulated alone on (the legs by the
+tests' own rule, char_util.probed_legs, which the header must name; the worst taken here), pin CLK's
+energy at every CLK slew, every pin's rise and fall capacitance, the three leakage
 states and their mean, and setup and hold at every CLK slew.  The benches run once per column (both
 corners) and give one dict per corner; complaints(liberty_text, bench) judges a Liberty text against
 it (an empty list: it agrees).  Every table is compared at all its entries (the four corners and the
@@ -45,7 +47,8 @@ import pytest
 import yaml
 
 from drokeep import spec as S
-from char_util import build_root, dut_for, ensure_regenerated, figures, lib_path, library as library_once
+from char_util import (build_root, dut_for, ensure_regenerated, figures, lib_path, library as library_once,
+                       probed_legs, worst_over_legs)
 import lib_bench_util as U
 
 CORNERS = list(S.CORNERS)
@@ -332,6 +335,11 @@ def test_every_pin_and_every_slew_load_point_is_benched(col):
     for c in CORNERS:
         x = b[c]
         assert sorted(x["arc"]) == sorted((s, l) for s in spec.slews_ns for l in spec.loads_pf)
+        # every point with each probed leg alone on: one or more legs of each dynamic node
+        assert x["legs"] == probed_legs(spec)
+        per_node = spec.legs // spec.halves
+        assert {leg // per_node for leg in x["legs"]} == set(range(spec.halves))
+        assert all(sorted(v) == x["legs"] for v in x["arc_legs"].values())
         assert sorted(x["clk_power"]) == sorted(spec.slews_ns)
         assert sorted(x["cap"]) == sorted(["CLK"] + [f"{k}{i}" for k in "AB" for i in range(spec.legs)])
         assert sorted(x["constraints"]) == sorted((kd, k, s) for kd in U.CKINDS for k in "AB" for s in spec.slews_ns)
@@ -597,6 +605,69 @@ def test_rise_and_fall_power_swapped_is_caught(col, corner, pin):
     else:
         fa, fb = _clk_power(b[corner], "rise_power"), _clk_power(b[corner], "fall_power")
     _caught(b[corner], corner, _swap_rows(committed_text(corner), fa, fb), f"{pin} rise_power", f"{pin} fall_power")
+
+
+# ------------------------------------------------------------- the worst over the probed legs
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_liberty_header_names_the_benches_probed_legs(col, corner):
+    """The legs the header says every CLK->OUT table is the worst of are the ones the benches run."""
+    spec, b = col
+    m = re.search(rf"^\s+{spec.name}: ((?:\d+ \([^)]*\)(?:, )?)+);", committed_text(corner), re.M)
+    assert m, f"the {corner} Liberty header lists no probed legs of {spec.name}"
+    assert [int(x) for x in re.findall(r"(\d+) \(", m.group(1))] == b[corner]["legs"] == probed_legs(spec)
+
+
+def test_the_worst_over_the_legs_is_the_largest_in_either_order_and_the_least_where_smaller_is_worse():
+    """Unequal legs in both orders: the largest delay wins wherever it sits (a min in its place gives
+    the other leg); a level that must be reached takes the smallest."""
+    assert worst_over_legs({0: 0.1034, 16: 0.1113}) == (16, 0.1113)
+    assert worst_over_legs({0: 0.1113, 16: 0.1034}) == (0, 0.1113)
+    assert worst_over_legs({"0": 2.0, "8": 3.0, "31": 1.0}) == ("8", 3.0)
+    assert worst_over_legs({0: 1.08, 16: 1.05}, larger_is_worse=False) == (16, 1.05)
+    assert worst_over_legs({0: 1.05, 16: 1.08}, larger_is_worse=False) == (0, 1.05)
+    # a tie goes to the lowest leg
+    assert worst_over_legs({31: 5.0, 0: 5.0, 16: 4.0}) == (0, 5.0)
+
+
+def _arc_group(kind):
+    return "internal_power" if kind.endswith("_power") else "timing"
+
+
+def _leg0_tables(spec, corner):
+    """build/char's own tables of leg 0 alone and its entry-by-entry best (smallest) over the probed
+    legs, by table kind: what a Liberty made from leg 0 (or from the best leg) would hold."""
+    legs = figures(spec, corner)["arc_legs"]
+    out = {}
+    for kind, per in legs.items():
+        rows = per["0"]
+        best = [[min(per[g][i][j] for g in per) for j in range(len(rows[0]))] for i in range(len(rows))]
+        out[kind] = {"leg 0": rows, "best leg": best}
+    return out
+
+
+@pytest.mark.parametrize("which", ["leg 0", "best leg"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_clk_to_out_table_holding_leg_0s_or_the_best_legs_values_where_another_leg_is_worse_is_caught(
+        col, corner, which):
+    """Each CLK->OUT table of a damaged copy holds leg 0's own values (what the Liberty held before it
+    took the worst leg), or the best of the probed legs: every entry where the bench's worst leg lies
+    past the tolerance from it is caught.  On one dynamic node the legs may agree within the tolerance
+    everywhere (then nothing can be told apart, and none is expected); on the 32-leg column an upper
+    leg's OUT fall transition lies 4-7 % over leg 0's, which must be caught."""
+    spec, b = col
+    bb = b[corner]
+    want_any = []
+    for kind, rows in ((k, t[which]) for k, t in _leg0_tables(spec, corner).items()):
+        tol = TOL["energy"] if kind.endswith("_power") else TOL["time"]
+        names = [f"OUT {kind} [slew {s}, load {c}]" for i, s in enumerate(bb["slews"]) for j, c in enumerate(bb["loads"])
+                 if not agrees(rows[i][j], bb["arc"][(s, c)][kind], tol)]
+        damaged = _edit(committed_text(corner), _out_table(bb, kind, _arc_group(kind)), lambda _, r=rows: r)
+        if names:
+            _caught(bb, corner, damaged, *names)
+            want_any.append(kind)
+    if spec.halves == 2:
+        assert "fall_transition" in want_any, f"{spec.name} {corner}: leg 0's fall transition is not told apart"
 
 
 # -------------------------------------------------------------------------- the gates themselves

@@ -528,3 +528,42 @@ def test_the_module_cli_refuses_a_bad_spec_in_one_line_and_writes_nothing(tmp_pa
                         "--run", str(tmp_path / "run")], cwd=REPO, capture_output=True, text=True)
     assert r.returncode == 2 and "legs" in r.stderr and len(r.stderr.strip().splitlines()) == 1
     assert not out.exists() and not (tmp_path / "run").exists()
+
+
+def _legs_figures(per_kind):
+    """Figures holding only what leg_summary reads: every CLK->OUT table and one-leg pulse by leg."""
+    from drokeep.char import arcs as A
+    ch = {"arc_legs": {k: per_kind.get(k, {"0": [[1.0]], "16": [[1.0]]}) for k in A.ARC_KEYS},
+          "pulse_legs": {"mpw_high": {"0": [0.2, 0.3], "16": [0.2, 0.3]}, "min_period": {"0": 0.9, "16": 0.9}}}
+    return ch
+
+
+def test_the_header_names_the_leg_that_sets_each_table_and_how_far_it_lies_over_leg_0_in_either_order():
+    """Leg 16 over leg 0 at one entry of two (7 % over), then the same values with the legs swapped:
+    the header names the worse leg and its excess, and leg 0 alone where leg 0 is the worse."""
+    up = {"fall_transition": {"0": [[0.1034, 0.2]], "16": [[0.1106, 0.19]]}}
+    head = " ".join(LB.leg_summary(_legs_figures(up)))
+    assert "fall_transition: leg 0 at 1, leg 16 at 1 of 2 entries, up to 7.0 % over leg 0" in head, head
+    assert "cell_rise: leg 0 at every entry (1)" in head and "min_period: leg 0 at every entry (1)" in head
+    down = {"fall_transition": {"0": [[0.1106, 0.2]], "16": [[0.1034, 0.19]]}}
+    head = " ".join(LB.leg_summary(_legs_figures(down)))
+    assert "fall_transition: leg 0 at every entry (2)" in head, head
+    # a pulse one leg alone must meet: the longest leg sets it
+    ch = _legs_figures({})
+    ch["pulse_legs"]["min_period"] = {"0": 0.90, "16": 0.99}
+    assert "min_period: leg 16 at 1 of 1 entries, up to 10.0 % over leg 0" in " ".join(LB.leg_summary(ch))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_header_says_each_clk_to_out_table_is_the_worst_of_the_probed_legs_and_names_its_leg(library, texts,
+                                                                                               corner):
+    head = texts[corner][:texts[corner].index("library (")].replace("\n ", " ")
+    assert "every entry of the arc's delay, transition and internal power tables is the largest (worst) over " \
+           "the probed legs" in " ".join(head.split())
+    assert "leg 0 on" not in head and "leg 0 alone" not in head
+    for sp in library:
+        lines = texts[corner].splitlines()
+        k = next(i for i, ln in enumerate(lines) if ln.strip().startswith(f"{sp.name}:"))
+        below = " ".join(lines[k + 1:k + 4])
+        for kind in arcs.ARC_KEYS + arcs.LEG_PULSES:
+            assert re.search(rf"\b{kind}: leg \d+ at ", below), (sp.name, kind, below)

@@ -5,14 +5,15 @@ own, and OpenSTA reporting a violation where a design is clocked faster.
 The bench (tests/benches/clk_pulse.sp) runs copies of a column side by side, each with its own clock
 wave made here (a linear ramp per edge whose 20-80 % time is the slew; where two 50 % points lie closer
 than a whole ramp the wave turns between them), with the Liberty header's definitions:
-- high: CLK high for w (50 % to 50 %), leg 0 on since a settled precharge: OUT's peak reaches 90 % of
-  VDD (one on leg still evaluates);
+- high: CLK high for w (50 % to 50 %), one leg alone on since a settled precharge: OUT's peak reaches
+  90 % of VDD (one on leg still evaluates), for each probed leg (char_util.probed_legs, one deck each:
+  the figure must hold for every one, and 5 % under it the worst one must fail);
 - low: CLK low for w, every leg on since a settled evaluation (DYN low, OUT high): each dynamic node's
   peak before CLK's next 50 % point reaches 90 % of VDD (the precharge completes);
-- period: a 50 % duty clock, three evaluations (every leg on, leg 0 alone, none), the data changing a
-  quarter period after each CLK fall: OUT peaks at 90 % of VDD in the first two evaluations, every
-  dynamic node regains 90 % of VDD in both precharges, and OUT ends the third evaluation (CLK's fall,
-  where the block's latch closes) under the column's vout_noise.
+- period: a 50 % duty clock, three evaluations (every leg on, one probed leg alone, none; each probed
+  leg in turn), the data changing a quarter period after each CLK fall: OUT peaks at 90 % of VDD in
+  the first two evaluations, every dynamic node regains 90 % of VDD in both precharges, and OUT ends the
+  third evaluation (CLK's fall, where the block's latch closes) under the column's vout_noise.
 OUT carries the Liberty's largest load.  The gate: each figure passes at the Liberty's value and
 fails 5 % under it, at every CLK slew for the widths (a figure of another slew fails there), at the
 slowest slew for the period, where it is longest; the period must pass at the fastest slew too (one

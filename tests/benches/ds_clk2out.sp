@@ -1,11 +1,12 @@
-* ds_clk2out: bench written apart from drokeep.char for the datasheet test.  One column {{COL}}, leg 0 on
-* (A0 = B0 = 1, the other inputs 0), CLK rises at t1 (evaluate) and falls at t2 (precharge); a second column
-* with every leg off sees the same clock.  Measures clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and
-* internal energy per edge: E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before
-* the edge's ramp (the Liberty's definition, window included).
+* ds_clk2out: bench written apart from drokeep.char for the datasheet test.  One column {{COL}}, one leg
+* on (its A = B = 1, the other inputs 0; the test runs it once per probed leg), CLK rises at t1 (evaluate)
+* and falls at t2 (precharge); a second column with every leg off sees the same clock.  Measures
+* clk-to-out (50 % to 50 %), OUT transitions (20-80 %) and internal energy per edge:
+* E = VDD * (Q_VDD + Q_VSS) / 2 - C_load * VDD^2 / 2 over 2.5 ns from 20 ps before the edge's ramp (the
+* Liberty's definition, window included).
 * Filled in by the test: MODEL TEMP VDD SLEW (ns, between the fractions LO and HI of VDD) LOAD (pF), LO HI
 * (the transition thresholds, 0.2 and 0.8), COL (the column's subckt) and ON / OFF: its A0..An-1
-* B0..Bn-1 pins wired to the nets `on` / `off` (leg 0 on; every leg off).
+* B0..Bn-1 pins wired to the nets `on` / `off` (the one leg on; every leg off).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 .include dut.spice
@@ -14,7 +15,7 @@
 .param tr={slew/(hi-lo)*1n} t1=1n t2=4n tend=7n
 .param wa={t1-tr/2-20p} wb={t2-tr/2-20p} win=2.5n
 
-* column 1: leg 0 on, own supplies so their charge can be integrated
+* column 1: the one leg on, own supplies so their charge can be integrated
 VDD1 vdd1 0 {vdd}
 VSS1 vss1 0 0
 VCLK clk 0 PWL(0 0 {t1-tr/2} 0 {t1+tr/2} {vdd} {t2-tr/2} {vdd} {t2+tr/2} 0)

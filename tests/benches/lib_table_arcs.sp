@@ -2,12 +2,12 @@
 * one corner (cell_rise, cell_fall, rise_transition, fall_transition, OUT's rise_power and fall_power) at
 * every slew x load point, and for pin CLK's internal power (every CLK slew) and capacitance.  Written apart
 * from drokeep.char; it includes the same column netlist (dut.spice).
-* Block POINT, one item per slew x load point: one column with leg 0 on (A0 = B0 = 1 from the start,
-*   every other input 0) on its own CLK source, supplies and OUT load; CLK rises with its 50 % point at
-*   t1 (evaluate: OUT rises) and falls at t2 = t1 + 2.5 ns (precharge: OUT falls).
+* Block POINT, one item per slew x load point and leg: one column with that one leg on (its A and B at 1
+*   from the start, every other input 0) on its own CLK source, supplies and OUT load; CLK rises with
+*   its 50 % point at t1 (evaluate: OUT rises) and falls at t2 = t1 + 2.5 ns (precharge: OUT falls).
 * Block CLOCK: the same CLK on a column with every leg off (OUT stays low).
-* The test runs one deck per CLK slew, its loads and its CLOCK copy: copies whose edges coincide share
-* their time steps.
+* The test runs one deck per CLK slew and leg, its loads (and, in one leg's deck, the CLOCK copy):
+* copies whose edges coincide share their time steps.
 * Conventions (the kit's Liberty): 50 % in to 50 % out delays, 20-80 % transitions, a linear CLK ramp
 * whose 20-80 % time is the slew (0-100 % in slew / 0.6).  The charge each supply moves is integrated
 * over two windows of 2.5 ns, each from 20 ps before its CLK ramp starts (the windows tile the run);
@@ -15,7 +15,8 @@
 * is pin CLK's capacitance.
 * i(V) flows into a source's + node: VDD's delivered charge is -integral, VSS's sunk charge +integral.
 * Filled in by the test: MODEL TEMP VDD CELL TMAX; per item K (tag), SLEW (ns), LOAD (pF), PINS (the
-* column's nodes in its .subckt order: CLK on clk_K, OUT on out_K, VDD on vdd_K, VSS on vss_K).
+* column's nodes in its .subckt order: CLK on clk_K, the leg's A and B on on, OUT on out_K, VDD on vdd_K,
+* VSS on vss_K).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 .options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
