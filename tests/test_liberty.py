@@ -543,7 +543,7 @@ def test_the_header_names_the_leg_that_sets_each_table_and_how_far_it_lies_over_
     the header names the worse leg and its excess, and leg 0 alone where leg 0 is the worse."""
     up = {"fall_transition": {"0": [[0.1034, 0.2]], "16": [[0.1106, 0.19]]}}
     head = " ".join(LB.leg_summary(_legs_figures(up)))
-    assert "fall_transition: leg 0 at 1, leg 16 at 1 of 2 entries, up to 7.0 % over leg 0" in head, head
+    assert "fall_transition: leg 0 at 1, leg 16 at 1 of 2 entries, up to 6.96 % over leg 0;" in head, head
     assert "cell_rise: leg 0 at every entry (1)" in head and "min_period: leg 0 at every entry (1)" in head
     down = {"fall_transition": {"0": [[0.1106, 0.2]], "16": [[0.1034, 0.19]]}}
     head = " ".join(LB.leg_summary(_legs_figures(down)))
@@ -551,7 +551,7 @@ def test_the_header_names_the_leg_that_sets_each_table_and_how_far_it_lies_over_
     # a pulse one leg alone must meet: the longest leg sets it
     ch = _legs_figures({})
     ch["pulse_legs"]["min_period"] = {"0": 0.90, "16": 0.99}
-    assert "min_period: leg 16 at 1 of 1 entries, up to 10.0 % over leg 0" in " ".join(LB.leg_summary(ch))
+    assert "min_period: leg 16 at 1 of 1 entries, up to 10.00 % over leg 0." in " ".join(LB.leg_summary(ch))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -564,6 +564,6 @@ def test_the_header_says_each_clk_to_out_table_is_the_worst_of_the_probed_legs_a
     for sp in library:
         lines = texts[corner].splitlines()
         k = next(i for i, ln in enumerate(lines) if ln.strip().startswith(f"{sp.name}:"))
-        below = " ".join(lines[k + 1:k + 4])
+        below = " ".join(lines[k + 1:k + 1 + len(arcs.ARC_KEYS + arcs.LEG_PULSES)])
         for kind in arcs.ARC_KEYS + arcs.LEG_PULSES:
             assert re.search(rf"\b{kind}: leg \d+ at ", below), (sp.name, kind, below)

@@ -189,8 +189,8 @@ def leg_summary(ch: dict) -> list:
         if list(count) == [0]:
             out.append(f"{k}: leg 0 at every entry ({n})")
         else:
-            out.append(f"{k}: {who} of {n} entries, up to {over * 100:.1f} % over leg 0")
-    return ["; ".join(out[:3]) + ";", "; ".join(out[3:6]) + ";", "; ".join(out[6:]) + "."]
+            out.append(f"{k}: {who} of {n} entries, up to {over * 100:.2f} % over leg 0")
+    return [x + ";" for x in out[:-1]] + [out[-1] + "."]
 
 
 def render_library(chs, specs, corner: str) -> str:
