@@ -92,8 +92,8 @@ Every column on its Magic-extracted netlist, at typ (mos_tt 1.20 V 25 C) and slo
 CLK->OUT as a clocked output, a `rising_edge` arc (evaluate) and a `falling_edge` arc (precharge), with
 transitions and internal energy over the spec's slews x loads (`doc/liberty.md` says why not one
 combinational arc), each entry the worst (largest) over the representative legs below, each simulated
-alone on (on the 32-leg column an upper-half leg's OUT fall transition lies up to 7 % over leg 0's; the
-Liberty header names, per table, the leg that sets it and the most it lies over leg 0); pin
+alone on (the Liberty header names, per table, the leg that sets it and the most it lies over leg 0:
+on the 32-leg column the upper half's legs set OUT's fall transition); pin
 capacitance of every pin; leakage in three states named by CLK and OUT; pin CLK's `min_pulse_width`
 (high: each representative leg alone brings OUT to 90 % of VDD, the largest over them; low: every
 dynamic node regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over
