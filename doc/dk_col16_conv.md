@@ -28,20 +28,22 @@ The layout from its GDS (112 x 1386 pixels of 0.03 um, VSS rail at the bottom): 
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 215.9 ps | 336.6 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 215.9 ps | 336.6 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 308.4 ps | 475.3 ps |
 | OUT rise transition (20-80 %) | 48.9 ps | 77.3 ps |
 | OUT fall transition (20-80 %) | 102.5 ps | 166.2 ps |
 | setup, rising data to CLK rise (largest over A/B) | -27.7 ps (B0..B15) | -40.9 ps (B0..B15) |
 | setup, falling data to CLK rise (largest over A/B) | -165.5 ps (B0..B15) | -238.0 ps (B0..B15) |
 | hold, rising data after CLK fall (largest over A/B) | -102.5 ps (A0..A15) | -161.2 ps (A0..A15) |
-| CLK high, shortest (min_pulse_width, one leg evaluates) | 253.5 ps | 407.3 ps |
+| CLK high, shortest (min_pulse_width, each probed leg evaluates) | 253.5 ps | 407.3 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 531.9 ps | 762.9 ps |
 | clock period, shortest (min_period, any CLK slew) | 1736.0 ps | 2338.5 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
-Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
+Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed leg alone, none).
+
+Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK high and the shortest period are the worst over legs 0, 8 and 15, each alone on (the legs nearest and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names the leg that sets each table and the most it lies over leg 0.
 
 ## Power
 

@@ -28,20 +28,22 @@ The layout from its GDS (112 x 1638 pixels of 0.03 um, VSS rail at the bottom): 
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 241.1 ps | 379.2 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 241.1 ps | 379.2 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 342.9 ps | 530.5 ps |
 | OUT rise transition (20-80 %) | 53.4 ps | 84.7 ps |
 | OUT fall transition (20-80 %) | 108.8 ps | 176.1 ps |
 | setup, rising data to CLK rise (largest over A/B) | -32.6 ps (B0..B19) | -45.4 ps (B0..B19) |
 | setup, falling data to CLK rise (largest over A/B) | -183.5 ps (B0..B19) | -268.1 ps (B0..B19) |
 | hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -184.1 ps (A0..A19) |
-| CLK high, shortest (min_pulse_width, one leg evaluates) | 279.8 ps | 452.0 ps |
+| CLK high, shortest (min_pulse_width, each probed leg evaluates) | 279.8 ps | 452.0 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 637.1 ps | 920.0 ps |
 | clock period, shortest (min_period, any CLK slew) | 2004.8 ps | 2739.1 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
-Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
+Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed leg alone, none).
+
+Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK high and the shortest period are the worst over legs 0, 10 and 19, each alone on (the legs nearest and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names the leg that sets each table and the most it lies over leg 0.
 
 ## Power
 
@@ -52,7 +54,7 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge, OUT rising (CLK->OUT rise_power) | 69.88 fJ | 55.28 fJ |
 | precharge edge, OUT falling (CLK->OUT fall_power) | 69.42 fJ | 56.06 fJ |
 | cycle with OUT switching (sum of the two) | 139.30 fJ | 111.34 fJ |
-| evaluate edge at CLK 320 ps, load 32 fF | 71.64 fJ | 56.49 fJ |
+| evaluate edge at CLK 320 ps, load 32 fF | 71.65 fJ | 56.49 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 68.62 fJ | 55.09 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 3.23 fJ | 3.05 fJ |
 | leakage when `!CLK` | 230.4 pW | 1301.0 pW |
@@ -78,7 +80,7 @@ From *Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Techn
 | Parameters | Conventional Keeper [7] | Conditional Keeper [7] | Leakage Current Replica keeper [7] | This Work - RSK (Rate Sensing Keeper) | ours: dk_col20_conv (conventional keeper, this kit; comparison only) |
 |---|---|---|---|---|---|
 | Number of legs | 20 | 28 | 32 | 32 | 20 |
-| Delay (20 legs) | 234ps | 151ps | 194ps | 122ps | 241.1 ps typ, 379.2 ps slow (clk-to-out rise, one leg on) |
+| Delay (20 legs) | 234ps | 151ps | 194ps | 122ps | 241.1 ps typ, 379.2 ps slow (clk-to-out rise, slowest probed leg) |
 | Delay (32 legs) | ----- | ----- | 328ps | 184 ps | - (32 legs: [dk_col32_conv](dk_col32_conv.md)) |
 | Process Tracking | No | No | Yes | Yes | - |
 | Keeper Ratio (20 legs) | 0.7 | 0.2 | 0.5 | 0.1 | 0.112 (typ, defined above) |

@@ -28,20 +28,22 @@ The layout from its GDS (112 x 2772 pixels of 0.03 um, VSS rail at the bottom): 
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 238.0 ps | 371.6 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 238.0 ps | 371.6 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 355.3 ps | 553.4 ps |
 | OUT rise transition (20-80 %) | 62.5 ps | 97.4 ps |
-| OUT fall transition (20-80 %) | 143.3 ps | 233.7 ps |
+| OUT fall transition (20-80 %) | 150.1 ps | 243.6 ps |
 | setup, rising data to CLK rise (largest over A/B) | -29.9 ps (B0..B31) | -43.7 ps (B0..B31) |
 | setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -246.9 ps (B0..B31) |
 | hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -176.0 ps (A0..A31) |
-| CLK high, shortest (min_pulse_width, one leg evaluates) | 276.8 ps | 445.4 ps |
+| CLK high, shortest (min_pulse_width, each probed leg evaluates) | 276.8 ps | 445.4 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 532.1 ps | 762.6 ps |
 | clock period, shortest (min_period, any CLK slew) | 1734.4 ps | 2337.5 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
-Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
+Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed leg alone, none).
+
+Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK high and the shortest period are the worst over legs 0, 8, 15, 16 and 31, each alone on (the legs nearest and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names the leg that sets each table and the most it lies over leg 0.
 
 ## Power
 
@@ -79,7 +81,7 @@ From *Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Techn
 |---|---|---|---|---|---|
 | Number of legs | 20 | 28 | 32 | 32 | 32 |
 | Delay (20 legs) | 234ps | 151ps | 194ps | 122ps | - (20 legs: [dk_col20_conv](dk_col20_conv.md)) |
-| Delay (32 legs) | ----- | ----- | 328ps | 184 ps | 238.0 ps typ, 371.6 ps slow (clk-to-out rise, one leg on) |
+| Delay (32 legs) | ----- | ----- | 328ps | 184 ps | 238.0 ps typ, 371.6 ps slow (clk-to-out rise, slowest probed leg) |
 | Process Tracking | No | No | Yes | Yes | - |
 | Keeper Ratio (20 legs) | 0.7 | 0.2 | 0.5 | 0.1 | 0.112 (typ, defined above) |
 | Power | 49 μ W | 19 μ W | 28 μ W | 14μW | 137.06 fJ per switching cycle (typ; an energy per cycle, not a power) |

@@ -28,20 +28,22 @@ The layout from its GDS (112 x 630 pixels of 0.03 um, VSS rail at the bottom): N
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 130.9 ps | 198.0 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 130.9 ps | 198.0 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 199.0 ps | 300.7 ps |
 | OUT rise transition (20-80 %) | 34.8 ps | 54.0 ps |
 | OUT fall transition (20-80 %) | 84.1 ps | 139.0 ps |
 | setup, rising data to CLK rise (largest over A/B) | -7.5 ps (B0..B3) | -18.4 ps (B0..B3) |
 | setup, falling data to CLK rise (largest over A/B) | -106.3 ps (B0..B3) | -143.4 ps (B0..B3) |
 | hold, rising data after CLK fall (largest over A/B) | -62.9 ps (A0..A3) | -90.7 ps (A0..A3) |
-| CLK high, shortest (min_pulse_width, one leg evaluates) | 167.5 ps | 266.4 ps |
+| CLK high, shortest (min_pulse_width, each probed leg evaluates) | 167.5 ps | 266.4 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 218.7 ps | 295.9 ps |
 | clock period, shortest (min_period, any CLK slew) | 916.2 ps | 1131.8 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
-Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
+Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed leg alone, none).
+
+Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK high and the shortest period are the worst over legs 0, 2 and 3, each alone on (the legs nearest and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names the leg that sets each table and the most it lies over leg 0.
 
 ## Power
 

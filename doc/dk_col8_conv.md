@@ -28,20 +28,22 @@ The layout from its GDS (112 x 882 pixels of 0.03 um, VSS rail at the bottom): N
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, one leg on) | 161.6 ps | 247.0 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 161.6 ps | 247.0 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 236.8 ps | 360.8 ps |
 | OUT rise transition (20-80 %) | 39.5 ps | 62.0 ps |
 | OUT fall transition (20-80 %) | 89.8 ps | 147.3 ps |
 | setup, rising data to CLK rise (largest over A/B) | -16.5 ps (B0..B7) | -28.4 ps (B0..B7) |
 | setup, falling data to CLK rise (largest over A/B) | -127.5 ps (B0..B7) | -176.4 ps (B0..B7) |
 | hold, rising data after CLK fall (largest over A/B) | -76.4 ps (A0..A7) | -114.7 ps (A0..A7) |
-| CLK high, shortest (min_pulse_width, one leg evaluates) | 198.0 ps | 314.3 ps |
+| CLK high, shortest (min_pulse_width, each probed leg evaluates) | 198.0 ps | 314.3 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 323.0 ps | 450.7 ps |
 | clock period, shortest (min_period, any CLK slew) | 1200.4 ps | 1534.2 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
-Shortest CLK pulses, OUT at the tables' largest load: high, until one leg brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, one leg, none).
+Shortest CLK pulses, OUT at the tables' largest load: high, until each probed leg alone brings OUT to 90 % of VDD; low, until every dynamic node regains 90 % of VDD after every leg was on. Shortest period: a 50 % duty clock at the slowest CLK slew over three evaluations (every leg on, each probed leg alone, none).
+
+Probed legs: every CLK->OUT figure (clk-to-out, transitions, the edges' energies), the shortest CLK high and the shortest period are the worst over legs 0, 4 and 7, each alone on (the legs nearest and farthest from each dynamic node's footer and head, and a middle one); the Liberty header names the leg that sets each table and the most it lies over leg 0.
 
 ## Power
 
