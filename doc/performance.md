@@ -16,9 +16,10 @@ on OUT, 2 ns cycles (the vector bench's).
   Wiring: the netlist's own C elements at the node (ground, A/B input crossings, neighbours by net);
   devices: total - wiring; output-stage gates: the same measurement on the devices whose gate is the node
   alone; junctions and drain overlaps: devices - gates.
-- energy: VDD x the charge from VDD over one whole cycle in the periodic state, leg 0 on all along (OUT
-  up and back, 8 fF included) and every leg off (clock only); CLK and input drivers not counted there.
-  CLK input: VDD x the charge the CLK source delivers on its rise (a CLK driver's draw), clock only.
+- energy: VDD x the charge from VDD over one whole cycle in the periodic state, one leg on all along (OUT
+  up and back, 8 fF included; the worst of the legs measured, VDD and CLK driver together) and every
+  leg off (clock only); input drivers not counted.  CLK driver: VDD x the charge the CLK source delivers
+  on its rise (a CLK driver's draw).
 - area: the column's prBoundary in build/gds when present, else the template's width x rows x 3.78 um.
 
 <!-- column dk_col4_conv -->
@@ -35,10 +36,11 @@ Spec `specs/col4_conv.yaml`; netlist: Magic (build/pex/dk_col4_conv.spice); area
 | DYN capacitance typ | 13.92 fF | - | - |
 |   DYN wiring (netlist C elements) | 4.93 fF: ground 0.74, inputs A/B 1.64, neighbours 2.55 (FOOT 0.96, VDD 0.81, CLK 0.38, OUT 0.35, 4 unnamed internal nets 0.05) | - | - |
 |   DYN devices (total - wiring) | 8.99 fF: output-stage gates 3.18, junctions and drain overlaps 5.81 | - | - |
-| energy per cycle typ, one leg switching | 86.5 fJ: VDD 66.3, CLK driver 20.3 | - | - |
+| energy per cycle typ, worst leg switching | 86.5 fJ (leg 1, A1/B1): VDD 66.3, CLK driver 20.2 | - | - |
 | energy per cycle typ, clock only | 16.6 fJ: VDD 0.0, CLK driver 16.6 | - | - |
 
 Legs measured: every leg. clk-to-out per leg, ps: typ 0: 127.0, 1: 127.1, 2: 127.2, 3: 127.1; slow 0: 194.0, 1: 194.0, 2: 194.2, 3: 194.0.
+Energy per cycle typ per leg switching (VDD and CLK driver), fJ: 0: 86.5, 1: 86.5, 2: 86.5, 3: 86.5.
 <!-- end dk_col4_conv -->
 
 <!-- column dk_col8_conv -->
@@ -55,10 +57,11 @@ Spec `specs/col8_conv.yaml`; netlist: Magic (build/pex/dk_col8_conv.spice); area
 | DYN capacitance typ | 20.72 fF | - | - |
 |   DYN wiring (netlist C elements) | 7.57 fF: ground 0.87, inputs A/B 3.27, neighbours 3.42 (FOOT 1.73, VDD 0.86, CLK 0.38, OUT 0.35, 8 unnamed internal nets 0.10) | - | - |
 |   DYN devices (total - wiring) | 13.15 fF: output-stage gates 3.18, junctions and drain overlaps 9.97 | - | - |
-| energy per cycle typ, one leg switching | 104.7 fJ: VDD 84.5, CLK driver 20.2 | - | - |
+| energy per cycle typ, worst leg switching | 104.7 fJ (leg 0, A0/B0): VDD 84.5, CLK driver 20.2 | - | - |
 | energy per cycle typ, clock only | 16.7 fJ: VDD 0.0, CLK driver 16.7 | - | - |
 
 Legs measured: every leg. clk-to-out per leg, ps: typ 0: 154.1, 1: 154.1, 2: 154.1, 3: 154.1, 4: 154.1, 5: 154.1, 6: 154.2, 7: 154.1; slow 0: 238.8, 1: 238.9, 2: 238.8, 3: 238.9, 4: 238.8, 5: 238.9, 6: 239.1, 7: 238.9.
+Energy per cycle typ per leg switching (VDD and CLK driver), fJ: 0: 104.7, 1: 104.7, 2: 104.7, 3: 104.7, 4: 104.7, 5: 104.7, 6: 104.7, 7: 104.7.
 <!-- end dk_col8_conv -->
 
 <!-- column dk_col16_conv -->
@@ -75,10 +78,11 @@ Spec `specs/col16_conv.yaml`; netlist: Magic (build/pex/dk_col16_conv.spice); ar
 | DYN capacitance typ | 34.32 fF | - | - |
 |   DYN wiring (netlist C elements) | 12.85 fF: ground 1.13, inputs A/B 6.55, neighbours 5.16 (FOOT 3.26, VDD 0.97, CLK 0.38, OUT 0.35, 16 unnamed internal nets 0.21) | - | - |
 |   DYN devices (total - wiring) | 21.48 fF: output-stage gates 3.18, junctions and drain overlaps 18.30 | - | - |
-| energy per cycle typ, one leg switching | 139.3 fJ: VDD 119.3, CLK driver 20.0 | - | - |
+| energy per cycle typ, worst leg switching | 139.3 fJ (leg 0, A0/B0): VDD 119.3, CLK driver 20.0 | - | - |
 | energy per cycle typ, clock only | 16.7 fJ: VDD 0.0, CLK driver 16.7 | - | - |
 
 Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15. clk-to-out per leg, ps: typ 0: 204.5, 8: 204.5, 15: 204.5; slow 0: 322.0, 8: 322.0, 15: 322.0.
+Energy per cycle typ per leg switching (VDD and CLK driver), fJ: 0: 139.3, 8: 139.3, 15: 139.3.
 <!-- end dk_col16_conv -->
 
 <!-- column dk_col20_conv -->
@@ -95,10 +99,11 @@ Spec `specs/col20_conv.yaml`; netlist: Magic (build/pex/dk_col20_conv.spice); ar
 | DYN capacitance typ | 41.13 fF | - | - |
 |   DYN wiring (netlist C elements) | 15.48 fF: ground 1.26, inputs A/B 8.19, neighbours 6.03 (FOOT 4.02, VDD 1.02, CLK 0.38, OUT 0.35, 20 unnamed internal nets 0.26) | - | - |
 |   DYN devices (total - wiring) | 25.64 fF: output-stage gates 3.18, junctions and drain overlaps 22.46 | - | - |
-| energy per cycle typ, one leg switching | 156.0 fJ: VDD 136.1, CLK driver 19.9 | - | - |
+| energy per cycle typ, worst leg switching | 156.0 fJ (leg 0, A0/B0): VDD 136.1, CLK driver 19.9 | - | - |
 | energy per cycle typ, clock only | 16.8 fJ: VDD 0.0, CLK driver 16.8 | - | - |
 
 Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 10, 19. clk-to-out per leg, ps: typ 0: 228.0, 10: 228.0, 19: 228.0; slow 0: 361.5, 10: 361.5, 19: 361.5.
+Energy per cycle typ per leg switching (VDD and CLK driver), fJ: 0: 156.0, 10: 156.0, 19: 156.0.
 <!-- end dk_col20_conv -->
 
 <!-- column dk_col32_conv -->
@@ -118,10 +123,11 @@ Spec `specs/col32_conv.yaml`; netlist: Magic (build/pex/dk_col32_conv.spice); ar
 | DYN1 capacitance typ | 34.89 fF | - | - |
 |   DYN1 wiring (netlist C elements) | 13.04 fF: ground 0.98, inputs A/B 6.55, neighbours 5.51 (FOOT1 3.26, VDD 0.92, CLK 0.42, OUT 0.39, DYN0 0.01, 17 unnamed internal nets 0.51) | - | - |
 |   DYN1 devices (total - wiring) | 21.84 fF: output-stage gates 3.57, junctions and drain overlaps 18.27 | - | - |
-| energy per cycle typ, one leg switching | 174.2 fJ: VDD 134.3, CLK driver 40.0 | - | - |
+| energy per cycle typ, worst leg switching | 174.2 fJ (leg 0, A0/B0): VDD 134.3, CLK driver 40.0 | - | - |
 | energy per cycle typ, clock only | 38.1 fJ: VDD 0.0, CLK driver 38.1 | - | - |
 
 Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 8, 15, 16, 23, 31. clk-to-out per leg, ps: typ 0: 226.3, 8: 226.3, 15: 226.3, 16: 220.5, 23: 220.5, 31: 220.5; slow 0: 356.3, 8: 356.3, 15: 356.4, 16: 347.4, 23: 347.3, 31: 347.3.
+Energy per cycle typ per leg switching (VDD and CLK driver), fJ: 0: 174.2, 8: 174.2, 15: 174.2, 16: 170.5, 23: 170.5, 31: 170.5.
 Precharge per dynamic node, ps: DYN0 725.6, DYN1 725.7.
 <!-- end dk_col32_conv -->
 
