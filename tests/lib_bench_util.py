@@ -436,19 +436,19 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
         out["leakage"][st] = {"value": dc[f"id_{st}"] * vdd * 1e12, "levels": levels}
 
     # the CLK->OUT arc with each probed leg alone on; every figure the worst (largest) over the legs
-    legs = probed_legs(spec)
-    out["legs"] = legs
-    sts = arc_states(legs)
+    probed = probed_legs(spec)
+    out["legs"] = probed
+    sts = arc_states(probed)
     adc = dc_bench(spec, corner, dut, where, sts, "arcdc")
     for st, (_clk, _on, o) in sts.items():
         assert (is_high if o else is_low)(adc[f"o_{st}"], vdd), \
             f"{cell} {corner}: DC state {st} has OUT at {adc[f'o_{st}']:.3f} V"
-    a = arcs_bench(spec, corner, dut, where, legs)
+    a = arcs_bench(spec, corner, dut, where, probed)
     out["arc"], out["arc_legs"], out["clk_power"] = {}, {}, {}
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
             per = {}
-            for leg in legs:
+            for leg in probed:
                 k = f"s{i}l{j}g{leg}"
                 on = (adc[f"id_EON{leg}"], adc[f"is_EON{leg}"])
                 pre = (adc[f"id_PREON{leg}"], adc[f"is_PREON{leg}"])
@@ -457,7 +457,7 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
                     "rise_transition": a[f"tr_{k}"] * 1e9, "fall_transition": a[f"tf_{k}"] * 1e9,
                     "rise_power": energy(a, k, "e", on, vdd, c), "fall_power": energy(a, k, "p", pre, vdd, c)}
             out["arc_legs"][(s, c)] = per
-            out["arc"][(s, c)] = {f: worst_over_legs({leg: per[leg][f] for leg in legs})[1] for f in ARC_FIGURES}
+            out["arc"][(s, c)] = {f: worst_over_legs({leg: per[leg][f] for leg in probed})[1] for f in ARC_FIGURES}
         k = f"c{i}"
         assert is_low(a[f"pk_{k}"], vdd), f"{cell} {corner}: OUT rose to {a[f'pk_{k}']:.3f} V with every leg off"
         out["clk_power"][s] = {"rise_power": energy(a, k, "e", static["EOFF"], vdd, 0.0),
