@@ -1545,6 +1545,8 @@ MUTATIONS = [
      {("definitions", None)}),
     ("OUT's direction", lambda t, c: t.replace("| OUT | output |", "| OUT | input |"), {("lef", None)}),
     ("the last leg's number in the function", _last_leg_renumbered, {("function", None)}),
+    ("a probed leg renumbered", lambda t, c: t.replace("are the worst over legs 0, ", "are the worst over legs 1, "),
+     {("spec", None)}),
     ("the picture's height", _picture_taller, {("lef", None)}),
 ]
 
