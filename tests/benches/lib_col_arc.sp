@@ -1,9 +1,8 @@
 * lib_col_arc: bench for one CLK->OUT arc of any column (cell_rise, cell_fall and both
 * transitions at one index point), written apart from drokeep.char.
 * One column with one leg on (its A and B = 1 from the start, every other input 0; the test names the
-* leg): CLK rises at t1 (evaluate,
-* OUT rises) and falls at t2 (precharge, OUT falls).  50 % delays, 20-80 % transitions, CLK a linear ramp
-* whose 20-80 % time is SLEW.
+* leg): CLK rises at t1 (evaluate, OUT rises) and falls at t2 (precharge, OUT falls).  50 % delays,
+* 20-80 % transitions, CLK a linear ramp whose 20-80 % time is SLEW.
 * Filled in by the test: MODEL TEMP VDD SLEW (ns) LOAD (pF), CELL and PINS (the column's pins in its
 * .subckt order: CLK on clk, the leg's A and B on `on`, every other input on `off`, then out vdd vss).
 .lib cornerMOSlv.lib {{MODEL}}
