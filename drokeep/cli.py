@@ -362,7 +362,7 @@ def figure_rows(spec, lib_dir=None, perf_doc=None) -> list:
             ("internal energy, precharge edge", *both(lambda c: fj(fig[c]["energy_fall"])), "fJ"),
             ("internal energy per cycle, CLK only", *both(lambda c: fj(fig[c]["clk_energy_rise"]
                                                                       + fig[c]["clk_energy_fall"])), "fJ"),
-            ("leakage (mean of the states)", *both(lambda c: f"{fig[c]['cell_leakage']:.1f}"), "pW"),
+            ("leakage (cell_leakage_power, the worst state)", *both(lambda c: f"{fig[c]['cell_leakage']:.1f}"), "pW"),
             ("worst setup", *both(lambda c: worst(c, "setup")), "ps"),
             ("worst hold", *both(lambda c: worst(c, "hold")), "ps"),
             ("CLK capacitance", *both(lambda c: ff(caps[c]["CLK"])), "fF")]

@@ -243,7 +243,7 @@ UNITS = {"ps", "fJ", "pW", "fF", "um2"}
 LIBERTY_ROWS = ["clk-to-out rise (CLK rise, evaluate)", "clk-to-out fall (CLK fall, precharge)",
                 "OUT rise transition", "OUT fall transition", "internal energy, evaluate edge",
                 "internal energy, precharge edge", "internal energy per cycle, CLK only",
-                "leakage (mean of the states)", "worst setup", "worst hold", "CLK capacitance",
+                "leakage (cell_leakage_power, the worst state)", "worst setup", "worst hold", "CLK capacitance",
                 "A pin capacitance", "B pin capacitance"]
 CLK_LIMIT_ROWS = ["min period (CLK)", "min pulse width, CLK high", "min pulse width, CLK low"]
 BENCH = {"clk-to-out typ (worst leg)": ("bench clk-to-out, worst leg", "typ"),
@@ -324,7 +324,7 @@ def lib_reading(text: str, cell: str) -> dict:
          "internal energy, evaluate edge": power("OUT", "rise_power"),
          "internal energy, precharge edge": power("OUT", "fall_power"),
          "internal energy per cycle, CLK only": power("CLK", "rise_power") + power("CLK", "fall_power"),
-         "leakage (mean of the states)": attr(top, "cell_leakage_power"),
+         "leakage (cell_leakage_power, the worst state)": attr(top, "cell_leakage_power"),
          "CLK capacitance": attr(_lib_outer(pins["CLK"]), "capacitance"),
          "A pin capacitance": max(attr(_lib_outer(b), "capacitance") for p, b in pins.items() if p[0] == "A"),
          "B pin capacitance": max(attr(_lib_outer(b), "capacitance") for p, b in pins.items() if p[0] == "B"),

@@ -31,9 +31,11 @@ Entries:
   low either way): no fall_constraint.
 - Pin capacitance: CLK with every leg off (its edges do not switch OUT); each A/B with CLK low
   (precharge, when inputs change in use) and its partner input high; middle slew; rise and fall edge.
-- Leakage = VDD * I(VDD) at the DC operating point in three states: precharged (CLK = 0, inputs 0),
-  evaluating with every leg off (CLK = 1, inputs 0, OUT low), evaluating with OUT high (CLK = 1,
-  A0 = B0 = 1).  cell_leakage_power is their mean (equal weights).
+- Leakage = VDD * I(VDD) at the DC operating point in three states named by CLK and OUT: precharge
+  (!CLK), evaluate with every leg off (CLK&!OUT), evaluate with OUT high (CLK&OUT); each the worst
+  (largest) over every data state its `when` covers, found by a search over the legs' levels
+  (leak_search; the data state where it lies is kept and printed).  cell_leakage_power is the largest
+  of the three.  The energy windows take their DC currents from fixed states (_leak_deck).
 - Pin CLK's min_pulse_width (rise_constraint: high, fall_constraint: low, by CLK slew) and min_period, OUT
   at the largest load: the shortest CLK high in which leg 0 alone brings OUT to PULSE_LEVEL (90 %) of
   VDD; the shortest CLK low in which, every leg on, every dynamic node regains 90 % of VDD; the shortest
@@ -353,14 +355,17 @@ def pincap_groups(ctx) -> list:
 
 
 LEAK_STATES = ("precharge", "eval_off", "eval_on")
-_DC_STATES = ("precharge", "eval_off", "eval_on", "precharge_on")  # the last: energy windows only
+# the DC states whose currents the energy of an edge leaves out (the state after the timing and clock
+# decks' edges: leg 0 on or every input 0); the leakage figures are searched apart (_leak_job)
+_DC_STATES = ("precharge", "eval_off", "eval_on", "precharge_on")
 
 
 def leak_when(spec) -> dict:
     """The leakage states' `when`, named by CLK and the output, as the kit's own Liberty names a flop's
     states by its Q.  Not by the legs' OR of ANDs: OpenSTA's power analysis takes a `when`'s
     probability by walking every path of its BDD, and the 32-leg column's has ~3^32 (report_power never
-    ends; the ORFS flow stalls at its first metrics report)."""
+    ends; the ORFS flow stalls at its first metrics report).  Each figure is therefore the worst over
+    every data state its `when` covers (leak_search)."""
     return {"precharge": "!CLK", "eval_off": "CLK&!OUT", "eval_on": "CLK&OUT"}
 
 
@@ -370,6 +375,7 @@ CLK_POWER_WHEN = "!OUT"
 
 
 def _leak_deck(ctx) -> spice.Deck:
+    """The DC currents of the energy windows' end states (_DC_STATES): VDD and VSS current and OUT."""
     V = ctx.vdd
     v = f"{V:g}"
     states = {"precharge": ({}, 0.0), "eval_off": ({"CLK": v}, 0.0),
@@ -389,6 +395,202 @@ def _leak_deck(ctx) -> spice.Deck:
     body.append(".nodeset " + " ".join(ns))
     body += [".control", "op", *ctl, ".endc"]
     return ctx.deck("leak", "\n".join(body), meas)
+
+
+# ------------------------------------------------------------------------------ leakage, worst data state
+#
+# A data state gives each leg (A_i, B_i) one of four levels, written "AB": "11" (the leg on), "10", "01",
+# "00".  A `when` named by CLK and OUT covers many: precharge (!CLK) every one of the 4^N; evaluate with
+# every leg off (CLK&!OUT) those with no leg "11" (3^N); evaluate with OUT high (CLK&OUT) those with at
+# least one leg "11".  Each leakage figure is the worst (largest VDD * I(VDD) at the DC point) over the
+# states its `when` covers, found so:
+# - the legs of one dynamic node are alike and in parallel; they meet only at its DYN and FOOT nodes.
+#   With every leg off and CLK high, DYN is held at VDD (keeper) and FOOT at VSS (footer): the legs do
+#   not interact, and the worst is each leg at its own worst level.  In precharge FOOT floats (footer
+#   off) and with OUT high DYN is held low by the legs that are on: there the number of legs on sets
+#   FOOT or DYN, and the other legs' levels add to that.
+# - so the search starts from every state "k legs of each dynamic node on, the others all at one level
+#   s" (k over LEAK_KS, s over the off levels; a two-node column also with only one node's legs on),
+#   takes the worst, and moves one leg at a time: for each node and each level present there, its
+#   lowest-numbered leg at that level set to each other level the `when` allows; it takes the worst
+#   move while that raises the figure by more than LEAK_EPS (relative), within LEAK_ROUNDS rounds.
+# - the figure is the largest of every state simulated, with the state where it was found.  A test
+#   (tests/test_lib_benches.py) searches again with a bench of its own, simulates every leg of that state
+#   at each of its other levels and a fixed-seed sample of mixed states, and finds none over it.
+
+LEG_LEVELS = ("11", "10", "01", "00")     # a leg's (A, B); "11": the leg is on
+LEAK_EPS = 1e-5       # a move counts when it raises the figure by more than this (relative)
+LEAK_ROUNDS = 64      # moves of one search at most (a count)
+LEAK_CHUNK = 12       # column copies per DC deck (ngspice's op time grows faster than the copies)
+LEAK_METHOD = {"eps": LEAK_EPS, "rounds": LEAK_ROUNDS, "chunk": LEAK_CHUNK,
+               "seeds": "k legs of each node on (k in 0..4 and h*j/8), the others at one off level",
+               "moves": "one leg of each node and level to each other level", "figure": "largest seen"}
+LEAK_OUT = {"precharge": 0, "eval_off": 0, "eval_on": 1}
+LEAK_CLK = {"precharge": 0, "eval_off": 1, "eval_on": 1}
+
+
+def leak_levels(st: str) -> tuple:
+    """The levels a leg may take in the states of `st` (with every leg off: no leg "11")."""
+    return tuple(x for x in LEG_LEVELS if not (st == "eval_off" and x == "11"))
+
+
+def leak_covers(st: str, state) -> bool:
+    """Whether the data state (one level per leg) lies in the `when` of leakage state st."""
+    on = sum(x == "11" for x in state)
+    return {"precharge": True, "eval_off": on == 0, "eval_on": on > 0}[st]
+
+
+def leak_halves(spec) -> list:
+    """The legs of each dynamic node, lowest first."""
+    h = spec.legs // spec.halves
+    return [list(range(j * h, (j + 1) * h)) for j in range(spec.halves)]
+
+
+def leak_ks(h: int) -> list:
+    """Numbers of legs on in a node that the seeds take: 0..4 and every eighth of the node."""
+    return sorted({*range(min(h, 4) + 1), *(round(h * j / 8) for j in range(1, 9))})
+
+
+def leak_seeds(spec, st: str) -> list:
+    """The search's first states: k legs of each node on (its lowest-numbered ones), the others at one
+    off level; a two-node column also with one node's legs on and the other's none.  Only states the
+    `when` covers, each once, in a fixed order."""
+    halves = leak_halves(spec)
+    ks = leak_ks(len(halves[0])) if "11" in leak_levels(st) else [0]
+    modes = [(k,) * len(halves) for k in ks]
+    if len(halves) == 2:
+        modes += [(k, 0) for k in ks if k] + [(0, k) for k in ks if k]
+    out = []
+    for ks_ in modes:
+        for s in leak_levels(st):
+            if s == "11":
+                continue
+            state = ["00"] * spec.legs
+            for legs, k in zip(halves, ks_):
+                for n, i in enumerate(legs):
+                    state[i] = "11" if n < k else s
+            t = tuple(state)
+            if leak_covers(st, t) and t not in out:
+                out.append(t)
+    return out
+
+
+def leak_moves(spec, st: str, state) -> list:
+    """The states one move from `state`: for each node and each level present there, its lowest-numbered
+    leg at that level set to each other level allowed; only states the `when` covers."""
+    out = []
+    for legs in leak_halves(spec):
+        for x in LEG_LEVELS:
+            at = [i for i in legs if state[i] == x]
+            if not at:
+                continue
+            for y in leak_levels(st):
+                if y == x:
+                    continue
+                t = list(state)
+                t[at[0]] = y
+                t = tuple(t)
+                if leak_covers(st, t) and t not in out:
+                    out.append(t)
+    return out
+
+
+def leak_search(seeds, moves, eps: float = LEAK_EPS, rounds: int = LEAK_ROUNDS, what: str = "leakage"):
+    """A generator: the worst state's search.  It yields lists of states and is sent their figures (the
+    same order); it returns {value, state, states (how many simulated), rounds}: the largest figure of
+    every state simulated and its state (the first in order on a tie)."""
+    seen = {}
+
+    def ask(states):
+        new = [s for s in states if s not in seen]
+        if new:
+            vals = yield new
+            if len(vals) != len(new):
+                raise CharError(f"{what}: {len(vals)} figures for {len(new)} states")
+            seen.update(zip(new, vals))
+    yield from ask(list(seeds))
+    if not seen:
+        raise CharError(f"{what}: no state to search from")
+    cur = max(seen, key=lambda s: seen[s])
+    for r in range(rounds + 1):
+        near = moves(cur)
+        yield from ask(near)
+        nxt = max(near, key=lambda s: seen[s]) if near else None
+        if nxt is None or seen[nxt] <= seen[cur] * (1 + eps):
+            top = max(seen, key=lambda s: seen[s])
+            return {"value": seen[top], "state": list(top), "states": len(seen), "rounds": r}
+        cur = nxt
+    raise CharError(f"{what}: still rising after {rounds} moves")
+
+
+def state_text(state) -> str:
+    """A data state for the Liberty header and the datasheet: each level with its legs, "11" first, as
+    `A=1 B=1: legs 0..1; A=0 B=0: legs 2..19`."""
+    parts = []
+    for x in LEG_LEVELS:
+        legs = [i for i, y in enumerate(state) if y == x]
+        if not legs:
+            continue
+        runs = []
+        for i in legs:
+            if runs and runs[-1][1] == i - 1:
+                runs[-1][1] = i
+            else:
+                runs.append([i, i])
+        where = ", ".join(f"{a}" if a == b else f"{a}..{b}" for a, b in runs)
+        parts.append(f"A={x[0]} B={x[1]}: leg{'s' if len(legs) > 1 else ''} {where}")
+    return "; ".join(parts)
+
+
+def _leak_states_deck(ctx, st: str, states, name: str) -> spice.Deck:
+    """One column copy per data state, at the DC point of leakage state st: VDD current and OUT."""
+    V = ctx.vdd
+    v = f"{V:g}"
+    out0 = V * LEAK_OUT[st]
+    body, ns, ctl, meas = [], [], [], []
+    for k, state in enumerate(states):
+        tag = f"q{k}"
+        drive = {"CLK": v} if LEAK_CLK[st] else {}
+        for i, x in enumerate(state):
+            if x[0] == "1":
+                drive[f"A{i}"] = v
+            if x[1] == "1":
+                drive[f"B{i}"] = v
+        body.append(ctx.dut(tag, drive, ctx.mid_load))
+        # the keeper loop holds either level with every leg off: start where the `when` says
+        ns.append(f"v({tag}_out)={out0:g}")
+        ns += [f"v(x{tag}.{d.lower()})={V - out0:g}" for d in NL.internal_nets(ctx.spec)["DYN"]]
+        for q, e in (("d", f"-i(V{tag}_vdd)"), ("o", f"v({tag}_out)")):
+            ctl += [f"let {tag}_{q} = {e}", f"echo \"DKM {tag}_{q} = $&{tag}_{q}\""]
+            meas.append(f"{tag}_{q}")
+    body.append(".nodeset " + " ".join(ns))
+    body += [".control", "op", *ctl, ".endc"]
+    return ctx.deck(name, "\n".join(body), meas)
+
+
+def _leak_job(ctx, st: str):
+    """A generator: the search for leakage state st's worst data state; returns its record (pW)."""
+    sp, V = ctx.spec, ctx.vdd
+    what = f"{ctx.corner} {sp.name} leakage {st}"
+    srch = leak_search(leak_seeds(sp, st), lambda s: leak_moves(sp, st, s), what=what)
+    batch = next(srch)
+    n = 0
+    while True:
+        vals = []
+        for c in range(0, len(batch), LEAK_CHUNK):
+            part = batch[c:c + LEAK_CHUNK]
+            d = _leak_states_deck(ctx, st, part, f"leak_{st}_{n}")
+            n += 1
+            r = yield d, ctx.where(d)
+            for k, state in enumerate(part):
+                o = r[f"q{k}_o"]
+                if (o < V - ctx.vnoise) if LEAK_OUT[st] else (o > ctx.vnoise):
+                    raise CharError(f"{what}: OUT at {o:.3f} V in data state {state_text(state)}")
+                vals.append(r[f"q{k}_d"] * V * 1e12)
+        try:
+            batch = srch.send(vals)
+        except StopIteration as stop:
+            return {**stop.value, "decks": n}
 
 
 # ------------------------------------------------------------------------------------ constraints
@@ -798,6 +1000,7 @@ def made_from(spec, kind: str, text: str) -> dict:
     """What a column-corner's figures were made from: a JSON holding other values is stale."""
     return {"netlist": kind, "netlist_sha256": hashlib.sha256(text.encode()).hexdigest(),
             "spec": spec_record(spec), "method": json.loads(json.dumps(METHOD, sort_keys=True)),
+            "leakage_method": json.loads(json.dumps(LEAK_METHOD, sort_keys=True)),
             "representatives": {str(k): v for k, v in representatives(spec).items()}}
 
 
@@ -821,6 +1024,8 @@ def _jobs_for(ctx) -> list:
     for k, pins in enumerate(pincap_groups(ctx)):
         jobs.append(J(key + ("pincap", k), lambda d=_pincap_deck(ctx, k, pins): _one(ctx, d), (), cost))
     jobs.append(J(key + ("leak",), lambda d=_leak_deck(ctx): _one(ctx, d), (), cost))
+    for st in LEAK_STATES:
+        jobs.append(J(key + ("leakage", st), lambda st=st: _leak_job(ctx, st), (), cost))
     reps = list(representatives(sp))
     far = reps[0]
     for p in rep_pins(sp):
@@ -1010,9 +1215,14 @@ def _collect(ctx, vals) -> dict:
                 raise CharError(f"{c} {spec.name}: OUT moved while measuring the capacitance of {p}")
             caps[p] = [-pr[f"{t}_qr"] / V * 1e12, pr[f"{t}_qf"] / V * 1e12]
     ch["pin_cap"] = caps
-    ch["leakage"] = {st: dc[st][0] * V * 1e12 for st in LEAK_STATES}
+    # each state's figure: the worst over the data states its `when` covers, with that state; the cell's:
+    # the largest of the three (the worst over every state of the cell)
+    lk = {st: vals[key + ("leakage", st)] for st in LEAK_STATES}
+    ch["leakage"] = {st: lk[st]["value"] for st in LEAK_STATES}
+    ch["leakage_state"] = {st: lk[st]["state"] for st in LEAK_STATES}
+    ch["leakage_search"] = {st: {k: lk[st][k] for k in ("states", "rounds", "decks")} for st in LEAK_STATES}
     ch["leakage_when"] = leak_when(spec)
-    ch["cell_leakage"] = sum(ch["leakage"].values()) / len(LEAK_STATES)
+    ch["cell_leakage"] = max(ch["leakage"].values())
     ch["mpw_high"] = [vals[key + ("pulse", "mpw_high", i)]["value"] for i in range(n_s)]
     ch["mpw_low"] = [vals[key + ("pulse", "mpw_low", i)]["value"] for i in range(n_s)]
     ch["min_period"] = vals[key + ("pulse", "min_period", n_s - 1)]["value"]

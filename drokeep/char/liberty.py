@@ -102,9 +102,8 @@ def _header(chs, specs, corner: str) -> list:
          " Units and thresholds as sg13g2_stdcell; internal energy = VDD*(Q_VDD+Q_VSS)/2 - C*VDD^2/2.",
          " CLK->OUT, leg 0 on: a rising_edge arc (OUT rises as CLK rises: evaluate) and a falling_edge arc",
          " (OUT falls as CLK falls: precharge), so a flow times OUT as data the clock launches (doc/liberty.md).",
-         " Leakage states: precharge, evaluate with every leg off, evaluate with OUT high,",
-         " named by CLK and OUT as the kit names a flop's by Q (a `when` over every leg stalls OpenSTA's",
-         " power analysis); pin CLK's internal power: its edges while OUT stays low.",
+         *_leak_header(chs, specs),
+         " Pin CLK's internal power: its edges while OUT stays low.",
          " Constraints, data slew by CLK slew, OUT at the middle load.  Setup rise (a rising datum, its partner",
          f" high): the clk-to-out delay at most {_n(arcs.PUSHOUT * 100)} % over that of a datum "
          f"{_n(arcs.RANGE[1])} ns early (push-out).  Setup fall",
@@ -144,6 +143,42 @@ def _header(chs, specs, corner: str) -> list:
           " smallest bound of the probed legs' pins of its kind (1.5 ps: the bracket plus time steps).",
           "*/"]
     return L
+
+
+LEAK_LINE = "leakage when"     # a header line naming one leakage figure's worst data state
+
+
+def _leak_header(chs, specs) -> list:
+    """What the leakage figures are, and each one's worst data state (a line per cell and state)."""
+    L = [" Leakage (pW): VDD x I(VDD) at the DC operating point in three states named by CLK and OUT as the",
+         " kit names a flop's by Q (a `when` over every leg stalls OpenSTA's power analysis): precharge",
+         " (!CLK: any data), evaluate with every leg off (CLK&!OUT: no leg with A = B = 1) and evaluate with",
+         " OUT high (CLK&OUT: at least one leg with A = B = 1).  Each leakage_power value is the worst",
+         " (largest) over every data state its `when` covers, in the data state named below;",
+         " cell_leakage_power is the largest of the three (the worst over every state of the cell).",
+         " How the worst was found: a dynamic node's legs are alike and meet only at its DYN and FOOT; the",
+         " search starts from every state with k legs of each node on (A = B = 1) and the others at one",
+         " level (A B = 1 0, 0 1 or 0 0), k = 0..4 and every eighth of the node, then moves one leg at a",
+         " time to another level while that raises the figure; the figure is the largest state simulated.",
+         f" Worst data states (A and B of each leg; legs numbered from 0 at the bottom), as `<cell> {LEAK_LINE}",
+         " <when>: <data state>`:"]
+    for sp, ch in zip(specs, chs):
+        when = arcs.leak_when(sp)
+        for st in arcs.LEAK_STATES:
+            L.append(f"   {sp.name} {LEAK_LINE} {when[st]}: {arcs.state_text(ch['leakage_state'][st])}")
+    return L
+
+
+_LEAK_RE = re.compile(rf"^   (\S+) {LEAK_LINE} (\S+): (A=.*)$", re.M)
+
+
+def leak_states(text: str) -> dict:
+    """{cell: {when: data state}} of the leakage figures, from a Liberty text's header (_leak_header)."""
+    head = text[:text.find("*/")] if "*/" in text else ""
+    out = {}
+    for m in _LEAK_RE.finditer(head):
+        out.setdefault(m.group(1), {})[m.group(2)] = m.group(3)
+    return out
 
 
 def render_library(chs, specs, corner: str) -> str:

@@ -37,6 +37,7 @@ from .. import netlist as NL
 from .. import entry
 from .. import spec as S
 from .. import template as T
+from ..char import liberty as LIB
 from ..char import spice as SP
 from . import verilog as VV
 
@@ -149,9 +150,14 @@ def liberty_figures(spec, corner, lib_dir=None) -> dict:
         raise VV.LibertyError(f"{spec.name} CLK: {len(ipc)} internal_power groups, want 1")
     f["clk_energy_rise"] = float(VV.table(lib, ipc[0].one("rise_power")).mid())
     f["clk_energy_fall"] = float(VV.table(lib, ipc[0].one("fall_power")).mid())
-    # leakage
+    # leakage: each state's worst over its data states, in the data state the Liberty header names
     f["cell_leakage"] = float(c.attr("cell_leakage_power"))
     f["leakage"] = [(g.attr("when").strip('"'), float(g.attr("value"))) for g in c.sub("leakage_power")]
+    states = LIB.leak_states(path.read_text()).get(spec.name, {})
+    missing = [w for w, _ in f["leakage"] if w not in states]
+    if missing:
+        raise VV.LibertyError(f"{spec.name}: the Liberty header names no data state of leakage when {missing[0]}")
+    f["leakage_state"] = {w: states[w] for w, _ in f["leakage"]}
     f["energy_unit"] = lib.get("leakage_power_unit", "").strip('"')
     return f
 
@@ -562,8 +568,20 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
     row("cycle with OUT staying low (pin CLK rise + fall)", lambda f: _fj(f["clk_energy_rise"] + f["clk_energy_fall"]))
     whens = [w for w, _ in ty["leakage"]]
     for k, w in enumerate(whens):
-        row(f"leakage when `{_short_when(w, spec)}`".replace("|", "\\|"), lambda f, k=k: f"{f['leakage'][k][1]:.1f} pW")
-    row("leakage, cell_leakage_power", lambda f: f"{f['cell_leakage']:.1f} pW")
+        row(f"leakage when `{_short_when(w, spec)}`, worst data state".replace("|", "\\|"),
+            lambda f, k=k: f"{f['leakage'][k][1]:.1f} pW")
+    row("leakage, cell_leakage_power (the largest state)", lambda f: f"{f['cell_leakage']:.1f} pW")
+    L += ["",
+          "Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT. Each is the "
+          "worst (largest) over every state of the data inputs its `when` covers: precharge (`!CLK`) any; "
+          "evaluate with every leg off (`CLK&!OUT`) no leg with A = B = 1; evaluate with OUT high (`CLK&OUT`) "
+          "at least one such leg. The data state where each worst lies, as the Liberty header names it "
+          "(A and B of each leg, leg 0 at the bottom):",
+          "",
+          "| leakage when | " + " | ".join(f"data state, {c}" for c in corners) + " |",
+          "|---|" + "---|" * len(corners)]
+    for w in whens:
+        L.append(f"| `{_short_when(w, spec)}` | " + " | ".join(fig[c]["leakage_state"][w] for c in corners) + " |")
     L += ["",
           "## Keeper ratio",
           "",
@@ -682,7 +700,8 @@ def render_index(specs, figs: dict) -> str:
            "(the Liberty's middle table entries: CLK transition "
          f"{ty['slew_ns'] * 1000:g} ps, OUT load {ty['load_pf'] * 1000:g} fF). Clk-to-out: CLK rise to OUT "
          "rise with one leg on. Energy per cycle: internal energy of an evaluate and a precharge edge with "
-         "OUT switching. Leakage: cell_leakage_power (the mean of the Liberty's states). Worst setup and "
+         "OUT switching. Leakage: cell_leakage_power (the largest of the Liberty's three states, each the worst "
+         "over the data inputs its `when` covers). Worst setup and "
          "hold: the largest over the data pins, both data edges and both corners, with the pin, the data "
          "edge and the corner. Conditions: "
          + ", ".join(f"{c} = {S.CORNERS[c][0]} {S.CORNERS[c][1]:.2f} V {S.CORNERS[c][2]:g} C" for c in corners) + ".",
