@@ -11,6 +11,7 @@ What a bench gives is one dict per column and corner (bench()): figures in the L
 pF, pJ, pW) by entry, and for each constraint the probes it ran and the bracket they make.
 """
 import math
+import random
 import re
 from pathlib import Path
 
@@ -138,6 +139,251 @@ def dc_bench(spec, corner, dut, where) -> dict:
         meas += [f"{q}_{st}" for q in ("id", "is", "o")]
     subs = {**corner_subs(corner), "CELL": cell, "NODESET": " ".join(ns)}
     return run_deck("lib_table_dc.sp", subs, {"STATE": items}, where / "dc", dut, meas)
+
+
+# ------------------------------------------------------------ leakage: the worst data state of a `when`
+#
+# A data state gives each leg one level "AB" (its A and B): "11" (the leg on), "10", "01", "00".  The
+# bench's leakage states and the data states each one's `when` holds: PRE (CLK 0, OUT 0) every one, EOFF
+# (CLK 1, OUT 0) those with no leg on, EON (CLK 1, OUT 1) those with at least one leg on.  The bench finds
+# each state's worst (the largest VDD * I(VDD) at the DC point) itself:
+# 1. every state with k legs of each dynamic node on and the node's other legs at one off level, for
+#    every k from 0 to the node's leg count (two nodes: also k legs of one node on and none of the other);
+# 2. from the largest so far, every leg at each of its other levels, one leg at a time (the per-leg
+#    states); while one of those is larger by more than MOVE_EPS it moves there and does it again, at
+#    most LEAK_MOVES times;
+# 3. a fixed-seed sample of mixed states: per node a random number of legs on (which ones at random),
+#    the others at random off levels.
+# The worst is the largest of every state simulated.  Which node a leg pulls down is read from the
+# netlist (the dynamic node its A device touches).
+
+LEVELS = ("11", "10", "01", "00")
+LEAK_BENCH = {"PRE": (0, 0), "EOFF": (1, 0), "EON": (1, 1)}    # (CLK, OUT)
+LEAK_MOVES = 8          # moves of a search at most (a count)
+MOVE_EPS = 1e-5         # a per-leg state larger by more than this (relative) is a move
+SAMPLE_SEED = 22        # the mixed states' seed
+SAMPLE_N = 8            # mixed states per leakage state
+LEAK_DECK = 12          # column copies per DC deck
+
+
+def leg_nodes(dut: str, cell: str, legs: int) -> list:
+    """The legs of each dynamic node (lists, lowest leg first), from the netlist: a leg belongs to the
+    dynamic node that the device gated by its A pin touches."""
+    joined = re.sub(r"\n\+", " ", dut)
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends", joined, re.M | re.S | re.I)
+    nodes = dynamic_nodes(dut, cell)
+    by = {d: [] for d in nodes}
+    for i in range(legs):
+        hit = set()
+        for ln in m.group(0).splitlines():
+            t = ln.split()
+            if t and t[0][0] in "XxMm" and len(t) > 4 and t[2] == f"A{i}":
+                hit |= {x for x in (t[1], t[3]) if x in by}
+        assert len(hit) == 1, f"{cell}: leg {i}'s A device touches dynamic nodes {sorted(hit)}"
+        by[hit.pop()].append(i)
+    return [by[d] for d in nodes]
+
+
+def leak_levels(st: str) -> tuple:
+    return tuple(x for x in LEVELS if not (st == "EOFF" and x == "11"))
+
+
+def leak_holds(st: str, state) -> bool:
+    """Whether the data state lies in bench state st's `when`."""
+    on = state.count("11")
+    return st == "PRE" or (st == "EOFF" and on == 0) or (st == "EON" and on > 0)
+
+
+def leak_starts(nodes, st: str, legs: int) -> list:
+    """Step 1's states, each once."""
+    ks = range(len(nodes[0]) + 1) if "11" in leak_levels(st) else [0]
+    spread = [[k] * len(nodes) for k in ks]
+    if len(nodes) == 2:
+        spread += [[k, 0] for k in ks if k] + [[0, k] for k in ks if k]
+    out = []
+    for per in spread:
+        for rest in leak_levels(st)[1 if "11" in leak_levels(st) else 0:]:
+            state = [None] * legs
+            for node, k in zip(nodes, per):
+                for n, i in enumerate(node):
+                    state[i] = "11" if n < k else rest
+            state = tuple(state)
+            if leak_holds(st, state) and state not in out:
+                out.append(state)
+    return out
+
+
+def per_leg(state, st: str) -> list:
+    """Every leg of the state at each of its other levels, one leg at a time (states the `when` holds)."""
+    out = []
+    for i, x in enumerate(state):
+        for y in leak_levels(st):
+            if y != x:
+                t = state[:i] + (y,) + state[i + 1:]
+                if leak_holds(st, t):
+                    out.append(t)
+    return out
+
+
+def leak_sample(nodes, st: str, legs: int, n: int = SAMPLE_N, seed: int = SAMPLE_SEED) -> list:
+    """n mixed states of bench state st, from a fixed seed (step 3)."""
+    rng = random.Random(f"{seed}-{st}-{legs}")
+    out = []
+    while len(out) < n:
+        state = [None] * legs
+        for node in nodes:
+            k = rng.randint(0, len(node)) if st != "EOFF" else 0
+            on = set(rng.sample(node, k))
+            for i in node:
+                state[i] = "11" if i in on else rng.choice(("10", "01", "00"))
+        if leak_holds(st, state):
+            out.append(tuple(state))
+    return out
+
+
+def largest(values: dict):
+    """The key of the largest value (the first such in order on a tie): the worst state."""
+    best = None
+    for k, v in values.items():
+        if best is None or v > values[best]:
+            best = k
+    return best
+
+
+def parse_state(text: str, legs: int) -> tuple:
+    """A data state as the Liberty header writes it ('A=1 B=1: legs 0..1; A=0 B=0: legs 2..19'), one
+    level per leg; every leg named once."""
+    state = [None] * legs
+    for part in text.split(";"):
+        m = re.fullmatch(r"\s*A=([01]) B=([01]): legs? ([\d., ]+)\s*", part)
+        assert m, f"not a data state: {part!r}"
+        for run in m.group(3).split(","):
+            a, _, b = run.strip().partition("..")
+            for i in range(int(a), int(b or a) + 1):
+                assert 0 <= i < legs and state[i] is None, f"leg {i} twice or out of range in {text!r}"
+                state[i] = m.group(1) + m.group(2)
+    assert None not in state, f"legs without a level in {text!r}"
+    return tuple(state)
+
+
+def header_states(text: str) -> dict:
+    """{cell: {when: data state text}} that the Liberty's opening comment names, read here."""
+    head = text.split("*/", 1)[0] if "*/" in text else ""
+    out = {}
+    for m in re.finditer(r"^\s+(\S+) leakage when (\S+): (A=.*?)\s*$", head, re.M):
+        out.setdefault(m.group(1), {})[m.group(2)] = m.group(3)
+    return out
+
+
+_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|*+()'])|([01]))")
+
+
+def when_holds(expr: str, levels: dict) -> bool:
+    """A Liberty `when` (! & | * + ' and parentheses) evaluated on pin levels {pin: 0/1}."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _WHEN_TOKEN.match(expr, pos)
+        assert m and m.end() > pos, f"cannot read when {expr!r}"
+        toks.append(m.group(1) or m.group(2) or m.group(3))
+        pos = m.end()
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else None
+
+    def atom():
+        nonlocal i
+        t = peek()
+        i += 1
+        if t == "!":
+            return not atom()
+        if t == "(":
+            v = orx()
+            assert peek() == ")", f"unbalanced when {expr!r}"
+            i += 1
+        elif t in ("0", "1"):
+            v = t == "1"
+        else:
+            assert t in levels, f"when {expr!r}: unknown pin {t}"
+            v = bool(levels[t])
+        while peek() == "'":
+            i += 1
+            v = not v
+        return v
+
+    def andx():
+        nonlocal i
+        v = atom()
+        while peek() in ("&", "*"):
+            i += 1
+            v = atom() and v
+        return v
+
+    def orx():
+        nonlocal i
+        v = andx()
+        while peek() in ("|", "+"):
+            i += 1
+            v = andx() or v
+        return v
+
+    v = orx()
+    assert peek() is None, f"when {expr!r}: text left"
+    return v
+
+
+def leak_run(spec, corner, dut, where, st: str, states, tag: str) -> list:
+    """VDD * I(VDD) (pW) of each data state in bench state st, from DC decks of LEAK_DECK copies; each
+    copy's OUT must be at st's level."""
+    cell = spec.name
+    vdd = float(corner_subs(corner)["VDD"])
+    clk, o = LEAK_BENCH[st]
+    out = []
+    for c in range(0, len(states), LEAK_DECK):
+        items, ns, meas = [], [], []
+        for k, state in enumerate(states[c:c + LEAK_DECK]):
+            s = f"{tag}{k}"
+            nodes = {"CLK": "on" if clk else "off", "OUT": f"out_{s}", "VDD": f"vdd_{s}", "VSS": f"vss_{s}"}
+            for i, x in enumerate(state):
+                nodes[f"A{i}"], nodes[f"B{i}"] = ("on" if x[0] == "1" else "off"), ("on" if x[1] == "1" else "off")
+            items.append({"S": s, "PINS": pins(dut, cell, nodes)})
+            ns.append(f"v(out_{s})={vdd if o else 0}")
+            ns += [f"v(x_{s}.{d.lower()})={0 if o else vdd}" for d in dynamic_nodes(dut, cell)]
+            meas += [f"{q}_{s}" for q in ("id", "is", "o")]
+        r = run_deck("lib_table_dc.sp", {**corner_subs(corner), "CELL": cell, "NODESET": " ".join(ns)},
+                     {"STATE": items}, where / f"leak_{tag}{c // LEAK_DECK}", dut, meas)
+        for k, state in enumerate(states[c:c + LEAK_DECK]):
+            s = f"{tag}{k}"
+            assert (is_high if o else is_low)(r[f"o_{s}"], vdd), \
+                f"{cell} {corner} {st}: OUT at {r[f'o_{s}']:.3f} V in data state {state}"
+            out.append(r[f"id_{s}"] * vdd * 1e12)
+    return out
+
+
+def leak_worst(spec, corner, dut, where, st: str, nodes) -> dict:
+    """Bench state st's worst data state (steps 1-3): {value, state, seen: {state: pW}, moves}."""
+    n = spec.legs
+    seen = {}
+
+    def run(states, tag):
+        new = [s for s in states if s not in seen]
+        seen.update(zip(new, leak_run(spec, corner, dut, where, st, new, tag)))
+
+    run(leak_starts(nodes, st, n), f"{st.lower()}s")
+    best = largest(seen)
+    for m in range(LEAK_MOVES + 1):
+        near = per_leg(best, st)
+        run(near, f"{st.lower()}m{m}_")
+        top = largest({s: seen[s] for s in near}) if near else None
+        if top is None or seen[top] <= seen[best] * (1 + MOVE_EPS):
+            break
+        best = top
+    else:
+        raise AssertionError(f"{spec.name} {corner} {st}: still rising after {LEAK_MOVES} moves")
+    run(leak_sample(nodes, st, n), f"{st.lower()}r")
+    worst = largest(seen)
+    return {"value": seen[worst], "state": worst, "seen": seen, "moves": m}
 
 
 PINCAP_DECK = 16   # data pins (one column copy each) per capacitance deck: ngspice's set-up grows faster
@@ -404,12 +650,24 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
     for st, (_clk, _on, o) in DC_STATES.items():
         assert (is_high if o else is_low)(dc[f"o_{st}"], vdd), \
             f"{cell} {corner}: DC state {st} has OUT at {dc[f'o_{st}']:.3f} V"
+    # the fixed states' leakage (every input low; leg 0 alone on with OUT high): the least a figure may be
+    out["leak_fixed"] = {st: dc[f"id_{st}"] * vdd * 1e12 for st in LEAK_STATES}
+    nodes = leg_nodes(dut, cell, spec.legs)
     out["leakage"] = {}
-    for st in LEAK_STATES:
-        clk, on, o = DC_STATES[st]
-        levels = {p: int(p in on) for p in out["data_pins"]}
+    for st, (clk, o) in LEAK_BENCH.items():
+        w = leak_worst(spec, corner, dut, where, st, nodes)
+        levels = {f"{k}{i}": int(x[j]) for i, x in enumerate(w["state"]) for j, k in enumerate("AB")}
         levels.update(CLK=clk, OUT=o)
-        out["leakage"][st] = {"value": dc[f"id_{st}"] * vdd * 1e12, "levels": levels}
+        out["leakage"][st] = {**w, "levels": levels}
+    # the data state the committed Liberty names for each `when`, simulated in the bench state it lies in
+    out["leak_named"] = {}
+    for when, text in header_states(committed_text).get(cell, {}).items():
+        state = parse_state(text, spec.legs)
+        sts = [st for st, (clk, o) in LEAK_BENCH.items() if leak_holds(st, state)
+               and when_holds(when, {"CLK": clk, "OUT": o,
+                                     **{f"{k}{i}": int(x[j]) for i, x in enumerate(state) for j, k in enumerate("AB")}})]
+        assert len(sts) == 1, f"{cell} {corner}: data state {text!r} lies in bench states {sts} of when {when}"
+        out["leak_named"][when] = (text, leak_run(spec, corner, dut, where, sts[0], [state], "named")[0])
 
     a = arcs_bench(spec, corner, dut, where)
     out["arc"], out["clk_power"] = {}, {}

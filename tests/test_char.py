@@ -108,6 +108,69 @@ def test_the_characterization_decks_are_the_same_for_any_worker_count(spec, tmp_
     assert SP.run_many(decks, tmp_path / "a", jobs=1) == SP.run_many(decks, tmp_path / "b", jobs=2)
 
 
+# ----------------------------------------------------------------- leakage: the worst data state's search
+
+def _drive(search, figure):
+    """Run leak_search's generator with figure(state) in place of ngspice; its record."""
+    batch = next(search)
+    while True:
+        try:
+            batch = search.send([figure(s) for s in batch])
+        except StopIteration as stop:
+            return stop.value
+
+
+@pytest.mark.parametrize("best", ["10", "01"])
+def test_the_leakage_search_finds_each_leg_at_its_own_worst_level_in_either_order(spec, best):
+    """Legs that do not interact (every leg off): a figure that adds one number per leg and level; the
+    largest per leg is "10" in one case and "01" in the other, so min for max, or a fixed level, fails."""
+    other = {"10": "01", "01": "10"}[best]
+    per = {best: 3.0, other: 2.0, "00": 1.0}
+    fig = lambda s: 100.0 + sum(per[x] * (1 + 0.01 * i) for i, x in enumerate(s))   # noqa: E731
+    r = _drive(arcs.leak_search(arcs.leak_seeds(spec, "eval_off"), lambda s: arcs.leak_moves(spec, "eval_off", s)),
+               fig)
+    assert r["state"] == [best] * spec.legs and r["value"] == pytest.approx(fig([best] * spec.legs))
+
+
+@pytest.mark.parametrize("peak", [2, 3])
+def test_the_leakage_search_finds_the_number_of_legs_on_that_leaks_most(spec, peak):
+    """Legs that meet at a floating node (precharge): a figure largest with `peak` legs on and the others
+    "00", whatever legs those are; each other level costs a little."""
+    cost = {"11": 0.0, "10": 0.3, "01": 0.2, "00": 0.0}
+
+    def fig(s):
+        k = s.count("11")
+        return 300.0 - 5.0 * (k - peak) ** 2 - sum(cost[x] for x in s)
+    r = _drive(arcs.leak_search(arcs.leak_seeds(spec, "precharge"), lambda s: arcs.leak_moves(spec, "precharge", s)),
+               fig)
+    assert r["state"].count("11") == peak
+    assert r["value"] == 300.0 and set(r["state"]) <= {"11", "00"}
+
+
+def test_the_leakage_search_moves_until_no_move_raises_it_and_refuses_to_climb_forever(spec):
+    """From a start that is not the worst: it moves one leg at a time to the worst; a figure that rises
+    with every move ends in a CharError, not a figure."""
+    fig = lambda s: sum(i + 1 for i, x in enumerate(s) if x == "11") - 0.5 * s.count("11") ** 2   # noqa: E731
+    r = _drive(arcs.leak_search([("00",) * spec.legs], lambda s: arcs.leak_moves(spec, "precharge", s)), fig)
+    assert r["rounds"] > 0 and r["value"] == max(fig(s) for s in [tuple(r["state"])]
+                                                + arcs.leak_moves(spec, "precharge", tuple(r["state"])))
+    n = iter(range(10 ** 6))
+    with pytest.raises(arcs.CharError, match="still rising"):
+        _drive(arcs.leak_search([("00",) * spec.legs], lambda s: arcs.leak_moves(spec, "precharge", s), rounds=3),
+               lambda s: float(next(n)))
+
+
+def test_the_leakage_seeds_and_moves_lie_in_the_states_each_when_covers(spec):
+    for st in arcs.LEAK_STATES:
+        seeds = arcs.leak_seeds(spec, st)
+        assert seeds and len(set(seeds)) == len(seeds)
+        for s in seeds + [m for s in seeds[:3] for m in arcs.leak_moves(spec, st, s)]:
+            assert len(s) == spec.legs and arcs.leak_covers(st, s) and set(s) <= set(arcs.leak_levels(st))
+    assert not arcs.leak_covers("eval_off", ("11",) + ("00",) * (spec.legs - 1))
+    assert not arcs.leak_covers("eval_on", ("01",) * spec.legs) and arcs.leak_covers("precharge", ("11",) * spec.legs)
+    assert arcs.state_text(("11", "11", "00", "10", "00")) == "A=1 B=1: legs 0..1; A=1 B=0: leg 3; A=0 B=0: legs 2, 4"
+
+
 def _rc_job(key, k, deps=(), cost=0.0, root=None):
     """A job whose value is tau of an RC with k kOhm (plus the values it waited for, in ns)."""
     def start(*vals):

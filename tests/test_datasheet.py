@@ -8,8 +8,10 @@ Each label has one owner (`owner`), a check that reads it and compares it with a
 the renderer nor drokeep's Liberty reader:
 - c2o, leak, keeper: the hand-written benches tests/benches/ds_clk2out.sp, ds_leak.sp (on the netlist
   the Liberty was characterised on) and ds_keeper.sp (single devices): clk-to-out and transitions,
-  internal energy per edge and per cycle at the middle and the far table entry, leakage per state and
-  for the cell, the keeper's and the leg's current and their ratio;
+  internal energy per edge and per cycle at the middle and the far table entry, leakage per state at
+  the data state the page prints for it (which must lie in the state's `when` and leak no less than
+  every input low) and for the cell (the largest), the keeper's and the leg's current and their ratio
+  (that each leakage figure is the worst over its `when` is tests/test_lib_benches.py's);
 - constraints: ds_setup_rise.sp and ds_glitch.sp probe the page's setup and hold figures: every probed
   pin passes one step past the figure (a smallest-over-pins figure fails), and in each class of pins the
   figure names (A, B) a probed pin fails one step before it (a figure too large, or a class named that
@@ -276,9 +278,11 @@ ROWS = [
     ("Power", r"evaluate edge at CLK (?P<slew>\d+ ps), load (?P<load>\d+ fF)", "c2o", "e_eval_far"),
     ("Power", r"precharge edge at CLK (?P<slew>\d+ ps), load (?P<load>\d+ fF)", "c2o", "e_pre_far"),
     ("Power", r"cycle with OUT staying low \(pin CLK rise \+ fall\)", "c2o", "e_clk"),
-    ("Power", r"leakage when `(?P<when>.+)`", "leak", "state"),
-    ("Power", r"leakage, cell_leakage_power", "leak", "cell"),
+    ("Power", r"leakage when `(?P<when>.+)`, worst data state", "leak", "state"),
+    ("Power", r"leakage, cell_leakage_power \(the largest state\)", "leak", "cell"),
+    ("Leakage data states", r"`(?P<when>[^`]+)`", "leak", "data state"),
 ]
+LEAK_TABLE = "Leakage data states"
 CONSTRAINT_CLK = {"setup_rise": "rise", "setup_fall": "rise", "hold_rise": "fall"}   # the benches' CLK edge
 
 
@@ -312,6 +316,13 @@ def owner(label):
                 "generated": ("corners", None) if label[1].startswith("lib_") else ("spec", None),
                 }.get(sec, ("nobody", None))
     _, row, head = label
+    if sec == LEAK_TABLE:
+        if row == "":
+            return "corners", None
+        if head == "leakage when":
+            return "rows", None
+        r = row_of(sec, row)
+        return (r[0], corner_of(head)) if r and corner_of(head) else ("nobody", None)
     if sec in ("Timing", "Power"):
         if row == "":
             return "corners", None
@@ -481,6 +492,28 @@ def wired(col, on=()):
     return " ".join("on" if p in on else "off" for p in data_pins(col))
 
 
+def at_levels(col, levels):
+    """The column's A.. B.. pins in port order, each on `on` or `off` as its leg's level 'AB' gives."""
+    return " ".join("on" if levels[int(p[1:])]["AB".index(p[0])] == "1" else "off" for p in data_pins(col))
+
+
+def read_state(text, legs):
+    """A data state as the page prints it ('A=1 B=1: legs 0..1; A=0 B=0: legs 2..19'): one level 'AB' per
+    leg, every leg once; None if it is not one."""
+    state = [None] * legs
+    for part in (text or "").split("; "):
+        m = re.fullmatch(r"A=([01]) B=([01]): legs? (\d+(?:\.\.\d+)?(?:, \d+(?:\.\.\d+)?)*)", part)
+        if not m:
+            return None
+        for run in m.group(3).split(", "):
+            a, _, b = run.partition("..")
+            for i in range(int(a), int(b or a) + 1):
+                if i >= legs or state[i] is not None:
+                    return None
+                state[i] = m.group(1) + m.group(2)
+    return tuple(state) if None not in state else None
+
+
 def probe_pins(col, named):
     """Every data pin up to 8 legs; else the A and B of the first, middle and last leg of each dynamic
     node; and the pins named if none of them is among those."""
@@ -526,15 +559,24 @@ class Bench:
                 self.dir(f"clk2out_{where}_{corner}"), {"dut.spice": self.dut})
         return self._runs[key]
 
-    def leak(self, corner):
-        key = ("leak", corner)
+    def leak(self, corner, states=None):
+        """ds_leak at one corner: the fixed states (p_*, o_*) and the data states the page prints (w_*,
+        ow_*), states = {'pre' | 'eoff' | 'eon': one level 'AB' per leg}; without them, the fixed ones."""
+        n = self.col.legs
+        fixed = {"pre": ("00",) * n, "eoff": ("00",) * n, "eon": ("11",) + ("00",) * (n - 1)}
+        at = {k: tuple((states or {}).get(k) or v) for k, v in fixed.items()}
+        key = ("leak", corner, tuple(at.values()))
         if key not in self._runs:
             vdd = S.CORNERS[corner][1]
-            ns = " ".join(f"v(xe.{d.lower()})={vdd:g} v(xo.{d.lower()})=0" for d in NL.internal_nets(self.col)["DYN"])
+            ns = " ".join(f"v(xe.{d.lower()})={vdd:g} v(xo.{d.lower()})=0 v(xwe.{d.lower()})={vdd:g} "
+                          f"v(xwo.{d.lower()})=0" for d in NL.internal_nets(self.col)["DYN"])
             self._runs[key] = run_bench(
                 "ds_leak.sp", {**corner_subs(corner), "COL": self.col.name, "ON": wired(self.col, ("A0", "B0")),
-                               "OFF": wired(self.col), "NODESET": ns},
-                self.dir(f"leak_{corner}"), {"dut.spice": self.dut})
+                               "OFF": wired(self.col), "WP": at_levels(self.col, at["pre"]),
+                               "WE": at_levels(self.col, at["eoff"]), "WO": at_levels(self.col, at["eon"]),
+                               "NODESET": ns},
+                self.dir(f"leak_{corner}_{hashlib.sha256(repr(key).encode()).hexdigest()[:8]}"),
+                {"dut.spice": self.dut})
         return self._runs[key]
 
     def keeper(self, corner):
@@ -735,6 +777,8 @@ def check_corners(R, B, corner=None):
                     R.check(same_conditions(*c), lb, f"the benches' {c[0]} is {corner_subs(c[0])}"):
                 seen.append(c[0])
         R.check(seen == CORNERS, (table, "", "corners"), f"columns {seen}")
+    heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == LEAK_TABLE and lb[1] == "")]
+    R.check(heads == ["leakage when"] + CORNERS, (LEAK_TABLE, "", "leakage when"), f"{heads}")
     heads = [R[lb] for lb in R.labels(lambda lb: lb[0] == "Keeper ratio" and lb[1] == "")]
     R.check(heads == ["corner", "I_keeper", "I_leg", "keeper ratio"], ("Keeper ratio", "", "corner"), f"{heads}")
     seen = []
@@ -773,6 +817,16 @@ def check_rows(R, B, corner=None):
     R.check(all(seen.count(f) == 1 for f in need), ("rows",), f"rows {seen}: want each of {need} once")
     R.check(all(seen.count(f) <= 1 for f in set(seen) - {"state"}), ("rows",), f"a row twice: {seen}")
     R.check(seen.count("state") == 3, ("rows",), "three leakage states (the bench's)")
+    whens = [row_of("Power", R[lb])[2]["when"] for lb in R.labels(lambda lb: lb[0] == "Power" and lb[1]
+                                                                 and lb[2] == "figure")
+             if row_of("Power", R[lb]) and row_of("Power", R[lb])[1] == "state"]
+    named = []
+    for lb in R.labels(lambda lb: lb[0] == LEAK_TABLE and lb[1] and lb[2] == "leakage when"):
+        r = row_of(LEAK_TABLE, R[lb])
+        if R.check(r, lb, "not a `when`"):
+            named.append(r[2]["when"])
+    R.check(sorted(named) == sorted(whens) and len(set(named)) == len(named), (LEAK_TABLE, "", "leakage when"),
+            f"data states of {named}, leakage rows of {whens}")
     R.check(any(f.startswith("setup") for f in seen) and any(f.startswith("hold") for f in seen), ("rows",),
             "no setup or no hold row")
 
@@ -812,25 +866,55 @@ def _state_of(when, states):
         return []
 
 
+FIXED_ENV = {"pre": {"CLK": False, "OUT": False}, "eoff": {"CLK": True, "OUT": False},
+             "eon": {"CLK": True, "OUT": True}}
+
+
+def page_states(R, corner, legs):
+    """{`when` as printed: (bench state 'pre' | 'eoff' | 'eon', data state or None, its label)} of the
+    page's leakage data states at one corner; the bench state is the one of the fixed states whose CLK
+    and OUT make the `when` true."""
+    out = {}
+    for lb in R.labels(lambda lb: lb[0] == LEAK_TABLE and lb[1] and lb[2] == corner):
+        w = lb[1].strip("`")
+        hit = _state_of(w, FIXED_ENV)
+        out[w] = (hit[0] if len(hit) == 1 else None, read_state(R[lb], legs), lb)
+    return out
+
+
 def check_leak(R, B, corner):
-    """Leakage per state (the `when` as printed, evaluated in each state of ds_leak) and for the cell
-    (the mean of the three states), pW."""
-    b = B.leak(corner)
-    pins = [p for p in NL.column_pins(B.col) if p not in ("VDD", "VSS")]
-    zero = {p: False for p in pins}
-    states = {"p_pre": zero, "p_eoff": {**zero, "CLK": True},
-              "p_eon": {**zero, "CLK": True, "A0": True, "B0": True, "OUT": True}}
+    """Leakage per state and for the cell (pW): each state's figure is ds_leak's at the data state the
+    page prints for it, a data state its `when` covers (CLK, the bench's OUT and the data levels make the
+    `when` true), and no less than ds_leak's fixed state (every input low; leg 0 alone on with OUT high);
+    the cell's is the largest of the three."""
+    n = B.col.legs
+    st = page_states(R, corner, n)
+    for w, (k, state, lb) in st.items():
+        R.check(k and state, lb, f"`{w}`: not a data state of {n} legs in one bench state")
+    b = B.leak(corner, {k: state for k, state, _ in st.values() if k and state})
+    vdd = S.CORNERS[corner][1]
     used = []
-    for lb in R.labels(lambda lb: owner(lb) == ("leak", corner)):
+    for lb in R.labels(lambda lb: owner(lb) == ("leak", corner) and lb[0] == "Power"):
         fig, g = row_of(lb[0], lb[1])[1:]
         if fig == "cell":
-            near(R, lb, qty(R[lb], "pW"), sum(b[s] for s in states) / 3 * 1e12, TOL_LEAK, "ds_leak mean")
+            near(R, lb, qty(R[lb], "pW"), max(b[f"w_{k}"] for k in FIXED_ENV) * 1e12, TOL_LEAK,
+                 "ds_leak, the largest of the page's data states")
             continue
-        hit = _state_of(g["when"], states)
-        if R.check(len(hit) == 1, lb, f"`{g['when']}` holds in {hit} of the bench's states, not one"):
-            used.append(hit[0])
-            near(R, lb, qty(R[lb], "pW"), b[hit[0]] * 1e12, TOL_LEAK, f"ds_leak {hit[0]}")
-    R.check(sorted(used) == sorted(states), (("Power", "leakage"), corner), f"states {used}")
+        k, state, slb = st.get(g["when"], (None, None, None))
+        if not R.check(k and state, lb, f"`{g['when']}`: no data state printed for it"):
+            continue
+        used.append(k)
+        env = {**{f"{x}{i}": lv[j] == "1" for i, lv in enumerate(state) for j, x in enumerate("AB")},
+               "CLK": FIXED_ENV[k]["CLK"], "OUT": b[f"ow_{k}"] > vdd / 2}
+        R.check(_state_of(g["when"], {k: env}) == [k], slb, f"the data state lies outside `{g['when']}` at the "
+                                                            f"bench (OUT {b[f'ow_{k}']:.3f} V)")
+        v, want = qty(R[lb], "pW"), b[f"w_{k}"] * 1e12
+        near(R, lb, v, want, TOL_LEAK, f"ds_leak at the page's data state ({k})")
+        R.check(v is None or within(v, want, *TOL_LEAK), slb, f"ds_leak gives {want:.1f} pW at this data state, "
+                                                               f"not the page's {v} pW")
+        R.check(v is not None and v >= b[f"p_{k}"] * 1e12 - max(TOL_LEAK[0] * b[f"p_{k}"] * 1e12, TOL_LEAK[1]), lb,
+                f"under ds_leak's fixed state {b[f'p_{k}'] * 1e12:.1f} pW: not the worst")
+    R.check(sorted(used) == sorted(FIXED_ENV), (("Power", "leakage"), corner), f"states {used}")
 
 
 def check_keeper(R, B, corner):
@@ -1154,9 +1238,11 @@ def check_index_row(R, B, corner=None):
              (TOL_DELAY[0], TOL_DELAY[1] * 1e3), f"ds_clk2out {c}")
         near(R, lb(f"energy per cycle {c}"), qty(R[lb(f"energy per cycle {c}")], "fJ"), e["e_cycle"] * 1e3,
              (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3), f"ds_clk2out {c}")
-        lk = B.leak(c)
+        lk = B.leak(c, {k: state for k, state, _ in page_states(Reader(read_page(f"{name}.md", (DOC / f"{name}.md")
+                                                                              .read_text())), c, B.col.legs).values()})
         near(R, lb(f"leakage {c}"), qty(R[lb(f"leakage {c}")], "pW"),
-             (lk["p_pre"] + lk["p_eoff"] + lk["p_eon"]) / 3 * 1e12, TOL_LEAK, f"ds_leak {c} mean")
+             max(lk["w_pre"], lk["w_eoff"], lk["w_eon"]) * 1e12, TOL_LEAK,
+             f"ds_leak {c}, the largest of the page's data states")
     for kind, figs in WORST.items():
         L = lb(f"worst {kind}")
         m = re.fullmatch(rf"({Q} ps) \((.+), (rising|falling) data, (\w+)\)", R[L])
@@ -1481,8 +1567,13 @@ MUTATIONS = [
     ("the OUT rise and fall transition rows swapped",
      lambda t, c: swap_rows(t, TIMING_ROW["t_rise"], TIMING_ROW["t_fall"]), BOTH("c2o")),
     ("evaluate and precharge energies swapped at the far entry", _swap_far_energies, BOTH("c2o")),
-    ("two leakage states swapped", lambda t, c: swap_rows(t, "leakage when `!CLK`", "leakage when `CLK&!OUT`"),
-     BOTH("leak")),
+    ("two leakage states swapped", lambda t, c: swap_rows(t, "leakage when `!CLK`, worst data state",
+                                                         "leakage when `CLK&!OUT`, worst data state"), BOTH("leak")),
+    ("the every-leg-off leakage a third of itself (about the every-input-low figure)",
+     lambda t, c: set_cell(t, "leakage when `CLK&!OUT`, worst data state", 1, lambda s: scale_number(s, 1 / 3)),
+     {("leak", "typ")}),
+    ("the every-leg-off data state printed as every input low",
+     lambda t, c: set_cell(t, "`CLK&!OUT`", 1, lambda s: f"A=0 B=0: legs 0..{c.legs - 1}"), {("leak", "typ")}),
     ("each figure a min for the middle entry", lambda t, c: table_extreme(t, c, min), BOTH("c2o")),
     ("each figure a max for the middle entry", lambda t, c: table_extreme(t, c, max), BOTH("c2o")),
     ("the cycle energy 2 % off the sum of its edges",
@@ -1765,12 +1856,12 @@ def test_each_check_fails_just_past_its_tolerance_and_passes_just_inside(col, pa
     inside and just past its tolerance around the bench's value, above and below (delay, energy,
     leakage, keeper ratio)."""
     e = _bench_c2o(bench, "typ")
-    lk = bench.leak("typ")
+    lk = bench.leak("typ", {k: state for k, state, _ in page_states(Reader(page), "typ", col.legs).values()})
     kp = bench.keeper("typ")
     cases = [("c2o", TIMING_ROW["d_rise"], 1, e["d_rise"] * 1e3, (TOL_DELAY[0], TOL_DELAY[1] * 1e3), "{:.4f} ps"),
              ("c2o", TIMING_ROW["e_eval"], 1, e["e_eval"] * 1e3, (TOL_ENERGY[0], TOL_ENERGY[1] * 1e3), "{:.5f} fJ"),
-             ("leak", "leakage, cell_leakage_power", 1, (lk["p_pre"] + lk["p_eoff"] + lk["p_eon"]) / 3 * 1e12, TOL_LEAK,
-              "{:.4f} pW")]
+             ("leak", "leakage, cell_leakage_power (the largest state)", 1,
+              max(lk["w_pre"], lk["w_eoff"], lk["w_eon"]) * 1e12, TOL_LEAK, "{:.4f} pW")]
     for check, row, k, want, tol, fmt in cases:
         lim = max(tol[0] * abs(want), tol[1])
         for f, ok in ((0.99, True), (1.01, False)):

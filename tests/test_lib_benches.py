@@ -6,7 +6,10 @@ by hand, apart from drokeep.char; they include the column netlist the committed 
 characterized on and reproduce each figure from its definition (drokeep/char/arcs.py's module text and
 the Liberty header): CLK->OUT delays and transitions and OUT's internal energy at every slew x load
 point, pin CLK's energy at every CLK slew, every pin's rise and fall capacitance, the three leakage
-states and their mean, and setup and hold at every CLK slew.  The benches run once per column (both
+states, each the worst over the data states its `when` covers (found by the bench's own search,
+tests/lib_bench_util.py: every number of legs on, every leg at each other level around the worst, a
+fixed-seed sample of mixed states; none may leak more than the Liberty's figure), the data state the
+Liberty's header names for each, and the largest of the three, and setup and hold at every CLK slew.  The benches run once per column (both
 corners) and give one dict per corner; complaints(liberty_text, bench) judges a Liberty text against
 it (an empty list: it agrees).  Every table is compared at all its entries (the four corners and the
 middle of each 3 x 3 table among them).
@@ -32,8 +35,9 @@ Tolerances (bench against Liberty: |Liberty - bench| <= max(rel * |bench|, abs))
 - capacitance: max(0.5 %, 0.01 fF).  Same definition, agreement within 0.11 %; a B pin's rise and fall
   capacitance lie 16 % or more apart, CLK's 1.3 %, an A pin's up to 5 % (the swap is shown on the pin
   where they part most).
-- leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the states lie 5.5 % or
-  more apart, their mean 20 % or more over the smallest.
+- leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the three states' worsts
+  lie LEAK_APART or more apart.  NOT_OVER = max(0.05 %, 0.01 pW): a data state the bench simulated may
+  leak at most that much over the Liberty's figure (the two simulators' agreement, with room).
 - constraints: DLT = 1.5 ps either side of the committed value: the characterizer's search ends on a
   bracket under 0.78 ps whose passing end it reports, and the benches' time steps and edge times move
   a bound by under 0.5 ps.  The probed legs of one pin kind often lie within 1 ps of each other (then
@@ -53,6 +57,9 @@ TOL = {"time": (0.01, 0.001),        # ns
        "energy": (0.01, 0.00005),    # pJ
        "cap": (0.005, 0.00001),      # pF
        "leakage": (0.005, 0.01)}     # pW
+# a data state the bench simulated may leak at most this much over the Liberty's worst (rel, pW): the same
+# DC points agree within 0.01 % between the bench and the characterizer
+NOT_OVER = (0.0005, 0.01)
 DLT = U.DLT
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 FAMILIES = ("arc", "power", "capacitance", "leakage", "setup_rise", "setup_fall", "hold_rise")
@@ -62,6 +69,11 @@ def agrees(lib_value: float, bench_value: float, tol) -> bool:
     """|Liberty - bench| <= max(rel * |bench|, abs)."""
     rel, ab = tol
     return abs(lib_value - bench_value) <= max(rel * abs(bench_value), ab)
+
+
+def not_over(x: float, limit: float) -> bool:
+    """A data state's leakage x lies at or under the Liberty's worst, within NOT_OVER."""
+    return x <= limit + max(NOT_OVER[0] * abs(limit), NOT_OVER[1])
 
 
 def inside(value: float, bracket: dict) -> bool:
@@ -168,67 +180,17 @@ def _capacitance(lib, cell, b, head):
     return out
 
 
-_WHEN_TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([!&|*+()'])|([01]))")
-
-
-def when_holds(expr: str, levels: dict) -> bool:
-    """A Liberty `when` (! & | * + ' and parentheses) evaluated on pin levels {pin: 0/1}."""
-    toks, pos = [], 0
-    expr = expr.strip()
-    while pos < len(expr):
-        m = _WHEN_TOKEN.match(expr, pos)
-        assert m and m.end() > pos, f"cannot read when {expr!r}"
-        toks.append(m.group(1) or m.group(2) or m.group(3))
-        pos = m.end()
-    i = 0
-
-    def peek():
-        return toks[i] if i < len(toks) else None
-
-    def atom():
-        nonlocal i
-        t = peek()
-        i += 1
-        if t == "!":
-            return not atom()
-        if t == "(":
-            v = orx()
-            assert peek() == ")", f"unbalanced when {expr!r}"
-            i += 1
-        elif t in ("0", "1"):
-            v = t == "1"
-        else:
-            assert t in levels, f"when {expr!r}: unknown pin {t}"
-            v = bool(levels[t])
-        while peek() == "'":
-            i += 1
-            v = not v
-        return v
-
-    def andx():
-        nonlocal i
-        v = atom()
-        while peek() in ("&", "*"):
-            i += 1
-            v = atom() and v
-        return v
-
-    def orx():
-        nonlocal i
-        v = andx()
-        while peek() in ("|", "+"):
-            i += 1
-            v = andx() or v
-        return v
-
-    v = orx()
-    assert peek() is None, f"when {expr!r}: text left"
-    return v
+when_holds = U.when_holds
 
 
 def _leakage(lib, cell, b, head):
+    """Each leakage_power: its `when` holds in one bench state; its value is that state's worst (the
+    bench's own search); no data state the bench simulated there leaks more (NOT_OVER); the data state
+    the Liberty's header names for it is the one benched, at its value.  cell_leakage_power: the largest
+    of the bench's worsts."""
     out = []
     covered = {st: 0 for st in b["leakage"]}
+    named = getattr(lib, "leak_states", {}).get(b["cell"], {})
     for g in cell.sub("leakage_power"):
         w = g.attrs.get("when")
         if w is None:
@@ -242,15 +204,30 @@ def _leakage(lib, cell, b, head):
         if len(states) != 1:
             out.append(f"{head} leakage_power when {w}: holds in {len(states)} bench states {states}")
             continue
-        covered[states[0]] += 1
-        _cmp(out, head, f"leakage_power when {w} ({states[0]})", _float(g.attrs.get("value")),
-             b["leakage"][states[0]]["value"], TOL["leakage"])
+        st = states[0]
+        covered[st] += 1
+        f, v = b["leakage"][st], _float(g.attrs.get("value"))
+        _cmp(out, head, f"leakage_power when {w} ({st}, the worst data state)", v, f["value"], TOL["leakage"])
+        if v is not None:
+            over = [(x, s) for s, x in f["seen"].items() if not not_over(x, v)]
+            if over:
+                x, s = max(over)
+                out.append(f"{head} leakage_power when {w}: {len(over)} of the bench's {len(f['seen'])} data "
+                           f"states leak more than the Liberty's {_num(v)}, up to {_num(x)} in {''.join(s)}")
+        if w not in named:
+            out.append(f"{head} leakage_power when {w}: the header names no data state")
+        elif w not in b["leak_named"] or named[w] != b["leak_named"][w][0]:
+            out.append(f"{head} leakage_power when {w}: the header names a data state the bench did not "
+                       f"simulate: {named[w]}")
+        else:
+            _cmp(out, head, f"leakage_power when {w} at the header's data state", v, b["leak_named"][w][1],
+                 TOL["leakage"])
     for st, n in covered.items():
         if n != 1:
             out.append(f"{head} leakage state {st}: {n} leakage_power groups")
-    mean = sum(f["value"] for f in b["leakage"].values()) / len(b["leakage"])
-    _cmp(out, head, "cell_leakage_power (the states' mean)", _float(cell.attrs.get("cell_leakage_power")), mean,
-         TOL["leakage"])
+    worst = max(f["value"] for f in b["leakage"].values())
+    _cmp(out, head, "cell_leakage_power (the largest state's worst)", _float(cell.attrs.get("cell_leakage_power")),
+         worst, TOL["leakage"])
     return out
 
 
@@ -291,6 +268,7 @@ def complaints(liberty_text: str, bench: dict, families=FAMILIES) -> list:
         lib = U.parse_liberty(liberty_text)
     except AssertionError as e:
         return [f"{head}: the Liberty does not read: {e}"]
+    lib.leak_states = U.header_states(liberty_text)
     cells = lib.sub("cell", bench["cell"])
     if len(cells) != 1:
         return [f"{head}: {len(cells)} cells named {bench['cell']}"]
@@ -583,6 +561,134 @@ def test_cell_leakage_power_holding_the_smallest_state_is_caught(col, corner):
     seg, n = re.subn(r"\bcell_leakage_power\s*:\s*[^;]+;", f"cell_leakage_power : {low};", seg, count=1)
     assert n == 1
     _caught(b[corner], corner, text[:cell.start] + seg + text[cell.end:], "cell_leakage_power")
+
+
+WHEN_OF = {"PRE": "!CLK", "EOFF": "CLK&!OUT", "EON": "CLK&OUT"}    # the committed Liberty's `when` of each
+
+
+def _leak_group(text, b, st):
+    """The committed Liberty's leakage_power group whose `when` holds in bench state st."""
+    gs = [g for g in _cell(U.parse_liberty(text), b).sub("leakage_power")
+          if when_holds(g.attrs["when"], b["leakage"][st]["levels"])]
+    assert len(gs) == 1, gs
+    return gs[0]
+
+
+@pytest.mark.parametrize("st", list(U.LEAK_BENCH))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_leakage_figure_holding_the_fixed_data_states_value_is_caught(col, corner, st):
+    """The figure as it was measured before it was the worst: every input low (precharge, every leg
+    off), leg 0 alone on (OUT high).  Where the two lie within the tolerance of each other (with OUT high
+    on one dynamic node, DYN is held low and no data state moves the figure by 0.01 pW), the test
+    shows that every data state the bench simulated there lies that close to the worst, and ends."""
+    _, b = col
+    f, low = b[corner]["leakage"][st], b[corner]["leak_fixed"][st]
+    if agrees(low, f["value"], TOL["leakage"]):
+        assert st == "EON" and all(agrees(x, f["value"], TOL["leakage"]) for x in f["seen"].values())
+        return
+    text = committed_text(corner)
+    w = _leak_group(text, b[corner], st).attrs["when"]
+    _caught(b[corner], corner, _set_attr(text, _leak_group(text, b[corner], st), "value", f"{low:.6g}"),
+            f"leakage_power when {w} ({st}, the worst data state)", f"leakage_power when {w} at the header's")
+
+
+@pytest.mark.parametrize("st", list(U.LEAK_BENCH))
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_leakage_figure_holding_the_least_data_state_instead_of_the_worst_is_caught(col, corner, st):
+    """Min for max over the data states the bench simulated; where they all lie within the tolerance of
+    each other (OUT high on one dynamic node) the test shows it and ends."""
+    _, b = col
+    f = b[corner]["leakage"][st]
+    least = min(f["seen"].values())
+    if agrees(least, f["value"], TOL["leakage"]):
+        assert st == "EON" and b[corner]["leak_fixed"]["EON"] <= f["value"]
+        return
+    text = committed_text(corner)
+    g = _leak_group(text, b[corner], st)
+    _caught(b[corner], corner, _set_attr(text, g, "value", f"{least:.6g}"),
+            f"leakage_power when {g.attrs['when']} ({st}, the worst data state)",
+            f"leakage_power when {g.attrs['when']}: ")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_one_data_state_alone_over_the_liberty_figure_is_a_complaint(col, corner):
+    """Every leg off: the worst state's per-leg neighbours leak 3 % or more less than it, so a figure
+    just under the worst (inside the comparison tolerance, past NOT_OVER) has that one state alone over
+    it; just inside NOT_OVER it is no complaint."""
+    _, b = col
+    f = b[corner]["leakage"]["EOFF"]
+    top = f["value"]
+    text = committed_text(corner)
+    g = _leak_group(text, b[corner], "EOFF")
+    at = top / (1 + NOT_OVER[0]) if NOT_OVER[0] * top / (1 + NOT_OVER[0]) >= NOT_OVER[1] else top - NOT_OVER[1]
+    past, inside_ = at - 0.01 * (top - at), at + 0.01 * (top - at)
+    assert not not_over(top, past) and not_over(top, inside_) and agrees(past, top, TOL["leakage"])
+    new = _new_complaints(b[corner], corner, _set_attr(text, g, "value", f"{past:.9g}"))
+    assert [c for c in new if f"leakage_power when {g.attrs['when']}: 1 of the bench's" in c], new
+    new = _new_complaints(b[corner], corner, _set_attr(text, g, "value", f"{inside_:.9g}"))
+    assert not [c for c in new if "leak more than" in c], new
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_no_per_leg_or_sampled_data_state_leaks_more_than_the_liberty_figure(col, corner):
+    """The evidence that each figure is the worst its `when` covers: every leg of the worst state at each
+    of its other levels (the per-leg states) and a fixed-seed sample of mixed states, simulated, none over
+    the Liberty's figure (NOT_OVER); and the search's starts, every number of legs on."""
+    spec, b = col
+    nodes = U.leg_nodes(dut_for(spec, corner), spec.name, spec.legs)
+    assert sorted(i for n in nodes for i in n) == list(range(spec.legs)) and len(nodes) == spec.halves
+    for st, f in b[corner]["leakage"].items():
+        v = float(_leak_group(committed_text(corner), b[corner], st).attrs["value"])
+        per_leg = U.per_leg(f["state"], st)
+        assert len(per_leg) >= spec.legs and all(s in f["seen"] for s in per_leg), st
+        assert all(s in f["seen"] for s in U.leak_sample(nodes, st, spec.legs)), st
+        over = {s: x for s, x in f["seen"].items() if not not_over(x, v)}
+        assert not over, (st, v, over)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_a_header_naming_another_data_state_is_caught(col, corner):
+    """The every-leg-off figure's data state renamed to every input low (the value kept)."""
+    spec, b = col
+    text = committed_text(corner)
+    named = U.header_states(text)[spec.name]["CLK&!OUT"]
+    low = f"A=0 B=0: legs 0..{spec.legs - 1}"
+    assert named != low
+    damaged = text.replace(f"{spec.name} leakage when CLK&!OUT: {named}\n", f"{spec.name} leakage when CLK&!OUT: {low}\n", 1)
+    _caught(b[corner], corner, damaged, "leakage_power when CLK&!OUT: the header names a data state the bench did not")
+
+
+def test_the_worst_data_state_is_the_largest_in_either_order():
+    """The bench's pick among unequal figures, given in both orders (min for max fails it)."""
+    for vals in ({"a": 1.0, "b": 3.0, "c": 2.0}, {"c": 2.0, "b": 3.0, "a": 1.0}):
+        assert U.largest(vals) == "b"
+    assert U.largest({"x": 5.0, "y": 5.0}) == "x" and U.largest({}) is None
+
+
+def test_a_data_state_reads_back_as_the_liberty_header_writes_it_and_a_bad_one_is_refused():
+    assert U.parse_state("A=1 B=1: legs 0..1; A=0 B=0: legs 2..3", 4) == ("11", "11", "00", "00")
+    assert U.parse_state("A=1 B=1: leg 0; A=1 B=0: legs 1..2, 4; A=0 B=1: leg 3", 5) == ("11", "10", "10", "01", "10")
+    for bad in ("A=1 B=1: legs 0..2; A=0 B=0: legs 2..3", "A=1 B=1: legs 0..2", "A=2 B=1: legs 0..3", "legs 0..3"):
+        with pytest.raises(AssertionError):
+            U.parse_state(bad, 4)
+
+
+@pytest.mark.parametrize("st,state,ok", [("PRE", ("00", "00"), True), ("PRE", ("11", "11"), True),
+                                         ("EOFF", ("01", "10"), True), ("EOFF", ("11", "00"), False),
+                                         ("EON", ("11", "00"), True), ("EON", ("01", "10"), False)])
+def test_a_bench_state_holds_the_data_states_its_when_covers(st, state, ok):
+    assert U.leak_holds(st, state) is ok
+    assert all(U.leak_holds(st, s) for s in U.leak_starts([[0], [1]], st, 2) + U.per_leg(state, st)
+               + U.leak_sample([[0], [1]], st, 2, n=4))
+
+
+def test_not_over_passes_just_inside_and_fails_just_past_on_each_kind():
+    rel, ab = NOT_OVER
+    for limit in (1000 * ab / rel, ab / rel / 10):        # where the relative part decides, and the absolute
+        lim = max(rel * limit, ab)
+        assert not_over(limit + 0.999 * lim, limit) and not not_over(limit + 1.001 * lim, limit)
+        assert not_over(limit / 2, limit) and not not_over(2 * limit, limit)
+    assert not not_over(float("nan"), 1.0)
 
 
 @pytest.mark.parametrize("pin", ["OUT", "CLK"])

@@ -148,12 +148,50 @@ def test_every_data_pin_has_setup_rise_and_fall_and_hold_rise_to_clk_and_shares_
             assert seen.setdefault(p[0], vals) == vals, (spec.name, p)
 
 
-def test_leakage_has_three_states_that_cover_every_input_and_their_mean(library, texts):
+def largest_state(lk: dict) -> float:
+    """cell_leakage_power as the header states it: the largest of the states' figures."""
+    return max(lk.values())
+
+
+def test_cell_leakage_power_is_the_largest_state_in_either_order():
+    for lk in ({"!CLK": 1.0, "CLK&!OUT": 3.0, "CLK&OUT": 2.0}, {"CLK&OUT": 2.0, "CLK&!OUT": 3.0, "!CLK": 1.0}):
+        assert largest_state(lk) == 3.0
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_leakage_has_three_states_each_with_its_worst_data_state_named_and_the_cell_takes_the_largest(
+        library, texts, corner):
+    """Each `when` (CLK and OUT) once; the header names, for each cell and `when`, the data state its
+    figure is the worst of, a state that `when` covers; cell_leakage_power is the largest figure."""
+    named = LB.leak_states(texts[corner])
+    assert sorted(named) == sorted(sp.name for sp in library)
     for spec in library:
-        cell = LB.parse(texts["typ"]).one("cell", spec.name)
+        cell = LB.parse(texts[corner]).one("cell", spec.name)
         lk = {g.get("when"): float(g.get("value")) for g in cell.find("leakage_power")}
-        assert set(lk) == set(arcs.leak_when(spec).values())
-        assert float(cell.get("cell_leakage_power")) == pytest.approx(sum(lk.values()) / 3, rel=1e-5)
+        when = arcs.leak_when(spec)
+        assert set(lk) == set(when.values()) and len(cell.find("leakage_power")) == 3
+        assert float(cell.get("cell_leakage_power")) == largest_state(lk)
+        assert set(named[spec.name]) == set(when.values())
+        for st, w in when.items():
+            text = named[spec.name][w]
+            state = ["?"] * spec.legs
+            for part in text.split("; "):
+                m = re.fullmatch(r"A=([01]) B=([01]): legs? (.+)", part)
+                assert m, text
+                for run in m.group(3).split(", "):
+                    a, _, b = run.partition("..")
+                    for i in range(int(a), int(b or a) + 1):
+                        assert state[i] == "?", text
+                        state[i] = m.group(1) + m.group(2)
+            assert "?" not in state and arcs.leak_covers(st, state), (spec.name, w, text)
+            assert arcs.state_text(state) == text
+
+
+def test_the_header_without_a_cells_data_states_gives_none_for_it(texts):
+    t = texts["typ"]
+    cut = re.sub(r"^   dk_col8_conv leakage when .*\n", "", t, flags=re.M)
+    assert "dk_col8_conv" in LB.leak_states(t) and "dk_col8_conv" not in LB.leak_states(cut)
+    assert LB.leak_states(t.split("*/", 1)[1]) == {}        # only the header's lines count
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -572,13 +572,17 @@ def render(spec, fig: dict, papers: list, tables=(), others=None) -> str:
             lambda f, k=k: f"{f['leakage'][k][1]:.1f} pW")
     row("leakage, cell_leakage_power (the largest state)", lambda f: f"{f['cell_leakage']:.1f} pW")
     L += ["",
-          "Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT. Each is the "
-          "worst (largest) over every state of the data inputs its `when` covers: precharge (`!CLK`) any; "
-          "evaluate with every leg off (`CLK&!OUT`) no leg with A = B = 1; evaluate with OUT high (`CLK&OUT`) "
-          "at least one such leg. The data state where each worst lies, as the Liberty header names it "
-          "(A and B of each leg, leg 0 at the bottom):",
+          "Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's "
+          "`when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: "
+          "any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one "
+          "such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.",
           "",
-          "| leakage when | " + " | ".join(f"data state, {c}" for c in corners) + " |",
+          "## Leakage data states",
+          "",
+          "The state of the data inputs in which each leakage figure above is found, as the Liberty header names "
+          "it (A and B of each leg, legs numbered from the bottom):",
+          "",
+          "| leakage when | " + " | ".join(corners) + " |",
           "|---|" + "---|" * len(corners)]
     for w in whens:
         L.append(f"| `{_short_when(w, spec)}` | " + " | ".join(fig[c]["leakage_state"][w] for c in corners) + " |")

@@ -73,7 +73,9 @@ Every column on its Magic-extracted netlist, at typ (mos_tt 1.20 V 25 C) and slo
 125 C), in one pool of ngspice runs (one thread each; the results do not depend on the worker count).
 CLK->OUT as a clocked output, a `rising_edge` arc (evaluate) and a `falling_edge` arc (precharge), with
 transitions and internal energy over the spec's slews x loads with leg 0 on (`doc/liberty.md` says why
-not one combinational arc); pin capacitance of every pin; leakage in three states named by CLK and OUT;
+not one combinational arc); pin capacitance of every pin; leakage in three states named by CLK and OUT,
+each the worst over every data state its `when` covers (a search over the legs' levels; the Liberty header
+and the datasheet name the data state) and cell_leakage_power the largest of the three;
 pin CLK's `min_pulse_width` (high: leg 0 alone brings OUT to 90 % of VDD; low: every dynamic node
 regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over three
 evaluations at the slowest CLK slew), OUT at the largest load. Setup rise is the push-out of clk-to-out

@@ -55,10 +55,22 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge at CLK 320 ps, load 32 fF | 62.18 fJ | 48.94 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 58.16 fJ | 46.76 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 2.62 fJ | 2.46 fJ |
-| leakage when `!CLK` | 221.5 pW | 1283.3 pW |
-| leakage when `CLK&!OUT` | 311.2 pW | 2253.2 pW |
-| leakage when `CLK&OUT` | 141.3 pW | 829.8 pW |
-| leakage, cell_leakage_power | 224.7 pW | 1455.5 pW |
+| leakage when `!CLK`, worst data state | 323.5 pW | 1944.3 pW |
+| leakage when `CLK&!OUT`, worst data state | 907.3 pW | 6262.6 pW |
+| leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |
+| leakage, cell_leakage_power (the largest state) | 907.3 pW | 6262.6 pW |
+
+Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's `when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.
+
+## Leakage data states
+
+The state of the data inputs in which each leakage figure above is found, as the Liberty header names it (A and B of each leg, legs numbered from the bottom):
+
+| leakage when | typ | slow |
+|---|---|---|
+| `!CLK` | A=1 B=1: legs 0..1; A=0 B=0: legs 2..15 | A=1 B=1: legs 0..15 |
+| `CLK&!OUT` | A=0 B=1: legs 0..15 | A=0 B=1: legs 0..15 |
+| `CLK&OUT` | A=1 B=1: leg 0; A=1 B=0: legs 1..15 | A=1 B=1: leg 0; A=1 B=0: legs 1..15 |
 
 ## Keeper ratio
 

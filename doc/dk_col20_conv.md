@@ -55,10 +55,22 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge at CLK 320 ps, load 32 fF | 71.64 fJ | 56.49 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 68.62 fJ | 55.09 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 3.23 fJ | 3.05 fJ |
-| leakage when `!CLK` | 230.4 pW | 1301.0 pW |
-| leakage when `CLK&!OUT` | 355.5 pW | 2563.5 pW |
-| leakage when `CLK&OUT` | 141.3 pW | 829.8 pW |
-| leakage, cell_leakage_power | 242.4 pW | 1564.8 pW |
+| leakage when `!CLK`, worst data state | 334.9 pW | 1960.5 pW |
+| leakage when `CLK&!OUT`, worst data state | 1100.6 pW | 7575.1 pW |
+| leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |
+| leakage, cell_leakage_power (the largest state) | 1100.6 pW | 7575.1 pW |
+
+Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's `when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.
+
+## Leakage data states
+
+The state of the data inputs in which each leakage figure above is found, as the Liberty header names it (A and B of each leg, legs numbered from the bottom):
+
+| leakage when | typ | slow |
+|---|---|---|
+| `!CLK` | A=1 B=1: legs 0..1; A=0 B=0: legs 2..19 | A=1 B=1: legs 0..19 |
+| `CLK&!OUT` | A=0 B=1: legs 0..19 | A=0 B=1: legs 0..19 |
+| `CLK&OUT` | A=1 B=1: leg 0; A=1 B=0: legs 1..19 | A=1 B=1: leg 0; A=1 B=0: legs 1..19 |
 
 ## Keeper ratio
 

@@ -55,10 +55,22 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge at CLK 320 ps, load 32 fF | 75.00 fJ | 59.50 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 61.92 fJ | 49.99 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 5.24 fJ | 4.91 fJ |
-| leakage when `!CLK` | 459.4 pW | 2569.5 pW |
-| leakage when `CLK&!OUT` | 638.9 pW | 4509.2 pW |
-| leakage when `CLK&OUT` | 236.0 pW | 1531.7 pW |
-| leakage, cell_leakage_power | 444.7 pW | 2870.1 pW |
+| leakage when `!CLK`, worst data state | 663.4 pW | 3891.3 pW |
+| leakage when `CLK&!OUT`, worst data state | 1831.0 pW | 12528.0 pW |
+| leakage when `CLK&OUT`, worst data state | 268.7 pW | 1574.8 pW |
+| leakage, cell_leakage_power (the largest state) | 1831.0 pW | 12528.0 pW |
+
+Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's `when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.
+
+## Leakage data states
+
+The state of the data inputs in which each leakage figure above is found, as the Liberty header names it (A and B of each leg, legs numbered from the bottom):
+
+| leakage when | typ | slow |
+|---|---|---|
+| `!CLK` | A=1 B=1: legs 0..1, 16..17; A=0 B=0: legs 2..15, 18..31 | A=1 B=1: legs 0..31 |
+| `CLK&!OUT` | A=0 B=1: legs 0..31 | A=0 B=1: legs 0..31 |
+| `CLK&OUT` | A=1 B=1: legs 0, 16; A=1 B=0: legs 1..15, 17..31 | A=1 B=1: legs 0, 16; A=1 B=0: legs 1..15, 17..31 |
 
 ## Keeper ratio
 

@@ -55,10 +55,22 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge at CLK 320 ps, load 32 fF | 33.68 fJ | 26.21 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 26.08 fJ | 20.71 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 1.00 fJ | 0.87 fJ |
-| leakage when `!CLK` | 188.5 pW | 1175.3 pW |
-| leakage when `CLK&!OUT` | 178.5 pW | 1322.4 pW |
-| leakage when `CLK&OUT` | 141.3 pW | 829.8 pW |
-| leakage, cell_leakage_power | 169.4 pW | 1109.2 pW |
+| leakage when `!CLK`, worst data state | 290.0 pW | 1880.0 pW |
+| leakage when `CLK&!OUT`, worst data state | 327.6 pW | 2324.8 pW |
+| leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |
+| leakage, cell_leakage_power (the largest state) | 327.6 pW | 2324.8 pW |
+
+Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's `when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.
+
+## Leakage data states
+
+The state of the data inputs in which each leakage figure above is found, as the Liberty header names it (A and B of each leg, legs numbered from the bottom):
+
+| leakage when | typ | slow |
+|---|---|---|
+| `!CLK` | A=1 B=1: leg 0; A=0 B=0: legs 1..3 | A=1 B=1: legs 0..3 |
+| `CLK&!OUT` | A=0 B=1: legs 0..3 | A=0 B=1: legs 0..3 |
+| `CLK&OUT` | A=1 B=1: leg 0; A=1 B=0: legs 1..3 | A=1 B=1: leg 0; A=1 B=0: legs 1..3 |
 
 ## Keeper ratio
 

@@ -55,10 +55,22 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | evaluate edge at CLK 320 ps, load 32 fF | 43.20 fJ | 33.82 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 36.87 fJ | 29.59 fJ |
 | cycle with OUT staying low (pin CLK rise + fall) | 1.51 fJ | 1.37 fJ |
-| leakage when `!CLK` | 201.6 pW | 1230.0 pW |
-| leakage when `CLK&!OUT` | 222.8 pW | 1632.7 pW |
-| leakage when `CLK&OUT` | 141.3 pW | 829.8 pW |
-| leakage, cell_leakage_power | 188.6 pW | 1230.8 pW |
+| leakage when `!CLK`, worst data state | 301.1 pW | 1906.5 pW |
+| leakage when `CLK&!OUT`, worst data state | 520.8 pW | 3637.5 pW |
+| leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |
+| leakage, cell_leakage_power (the largest state) | 520.8 pW | 3637.5 pW |
+
+Leakage: VDD x I(VDD) at the DC operating point, in three states named by CLK and OUT (the Liberty's `when`). Each figure is the worst (largest) over every state of the data inputs its `when` covers: any in precharge (`!CLK`); no leg with A and B high when every leg is off (`CLK&!OUT`); at least one such leg with OUT high (`CLK&OUT`). cell_leakage_power is the largest of the three.
+
+## Leakage data states
+
+The state of the data inputs in which each leakage figure above is found, as the Liberty header names it (A and B of each leg, legs numbered from the bottom):
+
+| leakage when | typ | slow |
+|---|---|---|
+| `!CLK` | A=1 B=1: leg 0; A=0 B=0: legs 1..7 | A=1 B=1: legs 0..7 |
+| `CLK&!OUT` | A=0 B=1: legs 0..7 | A=0 B=1: legs 0..7 |
+| `CLK&OUT` | A=1 B=1: leg 0; A=1 B=0: legs 1..7 | A=1 B=1: leg 0; A=1 B=0: legs 1..7 |
 
 ## Keeper ratio
 
