@@ -73,7 +73,7 @@ TOL_ENERGY = (0.005, 0.0001)    # pJ.  Measured: 0.30 % per edge, 0.19 % per cyc
                                 # 1 fJ (the absolute part); rounding 0.005 fJ.  Nearest confusion: a table's
                                 # smallest energy for the middle one, 1.6 % away
 TOL_LEAK = (0.01, 0.5)          # pW.  Measured: 0.03 % (the same DC states; the page's rounding, 0.05
-                                # pW).  Nearest confusion: two states of one corner, 5 % apart
+                                # pW).  Nearest confusion: two states of one corner, 13 % apart
 TOL_RATIO = (0.005, 0.0)        # keeper ratio and its currents.  Measured: 0.23 %, the rounding to three
                                 # digits (at most 0.45 % of 0.112); the devices are the same.  Nearest
                                 # confusion: typ and slow, 4 % apart

@@ -36,7 +36,8 @@ Tolerances (bench against Liberty: |Liberty - bench| <= max(rel * |bench|, abs))
   capacitance lie 16 % or more apart, CLK's 1.3 %, an A pin's up to 5 % (the swap is shown on the pin
   where they part most).
 - leakage: max(0.5 %, 0.01 pW).  The same DC points: agreement within 0.01 %; the three states' worsts
-  lie LEAK_APART or more apart.  NOT_OVER = max(0.05 %, 0.01 pW): a data state the bench simulated may
+  lie 13 % or more apart (dk_col4_conv typ, precharge and every leg off), the worst every leg off 1.7x
+  or more over every input low.  NOT_OVER = max(0.05 %, 0.01 pW): a data state the bench simulated may
   leak at most that much over the Liberty's figure (the two simulators' agreement, with room).
 - constraints: DLT = 1.5 ps either side of the committed value: the characterizer's search ends on a
   bracket under 0.78 ps whose passing end it reports, and the benches' time steps and edge times move
@@ -540,7 +541,7 @@ def _set_attr(text, g, name, value):
 @pytest.mark.parametrize("pair", [(0, 1), (0, 2), (1, 2)])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_a_leakage_state_swapped_with_another_is_caught(col, corner, pair):
-    """Every pair of the three states (they lie 5.5 % or more apart)."""
+    """Every pair of the three states (their worsts lie 13 % or more apart)."""
     _, b = col
     text = committed_text(corner)
     whens = sorted(_leak_groups(text, b[corner]))
