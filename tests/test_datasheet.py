@@ -1572,6 +1572,11 @@ MUTATIONS = [
     ("the every-leg-off leakage a third of itself (about the every-input-low figure)",
      lambda t, c: set_cell(t, "leakage when `CLK&!OUT`, worst data state", 1, lambda s: scale_number(s, 1 / 3)),
      {("leak", "typ")}),
+    ("cell_leakage_power printed as the smallest state (min for max)",
+     lambda t, c: set_cell(t, "leakage, cell_leakage_power (the largest state)", 1,
+                           lambda s: _row_cells(next(ln for ln in t.split("\n")
+                                                     if ln.startswith("| leakage when `CLK&OUT`")))[1]),
+     {("leak", "typ")}),
     ("the every-leg-off data state printed as every input low",
      lambda t, c: set_cell(t, "`CLK&!OUT`", 1, lambda s: f"A=0 B=0: legs 0..{c.legs - 1}"), {("leak", "typ")}),
     ("each figure a min for the middle entry", lambda t, c: table_extreme(t, c, min), BOTH("c2o")),
