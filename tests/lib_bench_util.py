@@ -663,9 +663,9 @@ def bench(spec, corner: str, dut: str, committed_text: str, legs: dict, where: P
     out["leak_named"] = {}
     for when, text in header_states(committed_text).get(cell, {}).items():
         state = parse_state(text, spec.legs)
-        sts = [st for st, (clk, o) in LEAK_BENCH.items() if leak_holds(st, state)
-               and when_holds(when, {"CLK": clk, "OUT": o,
-                                     **{f"{k}{i}": int(x[j]) for i, x in enumerate(state) for j, k in enumerate("AB")}})]
+        data = {f"{k}{i}": int(x[j]) for i, x in enumerate(state) for j, k in enumerate("AB")}
+        sts = [st for st, (clk, o) in LEAK_BENCH.items()
+               if leak_holds(st, state) and when_holds(when, {"CLK": clk, "OUT": o, **data})]
         assert len(sts) == 1, f"{cell} {corner}: data state {text!r} lies in bench states {sts} of when {when}"
         out["leak_named"][when] = (text, leak_run(spec, corner, dut, where, sts[0], [state], "named")[0])
 

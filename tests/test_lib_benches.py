@@ -9,10 +9,10 @@ point, pin CLK's energy at every CLK slew, every pin's rise and fall capacitance
 states, each the worst over the data states its `when` covers (found by the bench's own search,
 tests/lib_bench_util.py: every number of legs on, every leg at each other level around the worst, a
 fixed-seed sample of mixed states; none may leak more than the Liberty's figure), the data state the
-Liberty's header names for each, and the largest of the three, and setup and hold at every CLK slew.  The benches run once per column (both
-corners) and give one dict per corner; complaints(liberty_text, bench) judges a Liberty text against
-it (an empty list: it agrees).  Every table is compared at all its entries (the four corners and the
-middle of each 3 x 3 table among them).
+Liberty's header names for each, and the largest of the three, and setup and hold at every CLK slew.
+The benches run once per column (both corners) and give one dict per corner; complaints(liberty_text,
+bench) judges a Liberty text against it (an empty list: it agrees).  Every table is compared at all its
+entries (the four corners and the middle of each 3 x 3 table among them).
 
 A constraint cannot be read off a bench: for each kind, pin kind (A, B) and CLK slew, the bench probes
 the probed leg whose own bound set the table's value (build/char's constraint_legs: the table is the
@@ -655,7 +655,8 @@ def test_a_header_naming_another_data_state_is_caught(col, corner):
     named = U.header_states(text)[spec.name]["CLK&!OUT"]
     low = f"A=0 B=0: legs 0..{spec.legs - 1}"
     assert named != low
-    damaged = text.replace(f"{spec.name} leakage when CLK&!OUT: {named}\n", f"{spec.name} leakage when CLK&!OUT: {low}\n", 1)
+    line = f"{spec.name} leakage when CLK&!OUT: "
+    damaged = text.replace(f"{line}{named}\n", f"{line}{low}\n", 1)
     _caught(b[corner], corner, damaged, "leakage_power when CLK&!OUT: the header names a data state the bench did not")
 
 
