@@ -1577,6 +1577,8 @@ MUTATIONS = [
                            lambda s: _row_cells(next(ln for ln in t.split("\n")
                                                      if ln.startswith("| leakage when `CLK&OUT`")))[1]),
      {("leak", "typ")}),
+    ("the precharge data state with its last legs left out",
+     lambda t, c: set_cell(t, "`!CLK`", 1, lambda s: s.split("; ")[0]), {("leak", "typ")}),
     ("the every-leg-off data state printed as every input low",
      lambda t, c: set_cell(t, "`CLK&!OUT`", 1, lambda s: f"A=0 B=0: legs 0..{c.legs - 1}"), {("leak", "typ")}),
     ("each figure a min for the middle entry", lambda t, c: table_extreme(t, c, min), BOTH("c2o")),
@@ -1838,6 +1840,19 @@ def test_the_probed_pins_cover_each_dynamic_node_and_every_pin_of_a_narrow_colum
             assert len(ps) == 6 * sp.halves
         # pins named are probed when none of them is among those
         assert "B3" in probe_pins(sp, ["B3"]) and "A1" in probe_pins(sp, ["A1"])
+
+
+def test_a_liberty_whose_header_names_no_data_state_for_a_leakage_figure_is_refused(tmp_path):
+    """The page prints each leakage figure's data state from the Liberty header: without it, no page."""
+    spec = S.load_library()[0]
+    for c in CORNERS:
+        text = (REPO / "lib" / f"{S.LIB_NAME[c]}.lib").read_text()
+        if c == "typ":
+            text = re.sub(rf"^   {spec.name} leakage when CLK&OUT: .*\n", "", text, count=1, flags=re.M)
+        (tmp_path / f"{S.LIB_NAME[c]}.lib").write_text(text)
+    assert D.liberty_figures(spec, "slow", tmp_path)["leakage_state"]["CLK&OUT"]
+    with pytest.raises(D.VV.LibertyError, match="names no data state of leakage when CLK&OUT"):
+        D.liberty_figures(spec, "typ", tmp_path)
 
 
 def test_the_comparison_gate_has_just_past_cases_on_each_side_of_each_kind():

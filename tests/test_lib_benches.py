@@ -658,6 +658,9 @@ def test_a_header_naming_another_data_state_is_caught(col, corner):
     line = f"{spec.name} leakage when CLK&!OUT: "
     damaged = text.replace(f"{line}{named}\n", f"{line}{low}\n", 1)
     _caught(b[corner], corner, damaged, "leakage_power when CLK&!OUT: the header names a data state the bench did not")
+    dropped = text.replace(f"  {line}{named}\n", "", 1)
+    assert dropped != text
+    _caught(b[corner], corner, dropped, "leakage_power when CLK&!OUT: the header names no data state")
 
 
 def test_the_worst_data_state_is_the_largest_in_either_order():
