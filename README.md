@@ -94,7 +94,9 @@ transitions and internal energy over the spec's slews x loads (`doc/liberty.md` 
 combinational arc), each entry the worst (largest) over the representative legs below, each simulated
 alone on (the Liberty header names, per table, the leg that sets it and the most it lies over leg 0:
 on the 32-leg column the upper half's legs set OUT's fall transition); pin
-capacitance of every pin; leakage in three states named by CLK and OUT; pin CLK's `min_pulse_width`
+capacitance of every pin; leakage in three states named by CLK and OUT, each the worst over every
+data state its `when` covers (a search over the legs' levels; the Liberty header and the datasheet name
+the data state) and cell_leakage_power the largest of the three; pin CLK's `min_pulse_width`
 (high: each representative leg alone brings OUT to 90 % of VDD, the largest over them; low: every
 dynamic node regains 90 % with every leg on; per CLK slew) and `min_period` (a 50 % duty clock over
 three evaluations at the slowest CLK slew, the second with one representative leg alone, the largest
