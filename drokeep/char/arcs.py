@@ -784,7 +784,9 @@ METHOD = {"range_ns": list(RANGE), "resolution_ns": RES, "max_probes": MAX_PROBE
           "pulse": {"level": PULSE_LEVEL, "range_ns": list(PULSE_RANGE), "period_range_ns": list(PERIOD_RANGE),
                     "settle_ns": SETTLE_PULSE, "load": "largest", "resolution_ns": PULSE_RES,
                     "guard": PULSE_GUARD, "tmax": TMAX_PULSE,
-                    "period": "50 % duty, three evaluations, slowest CLK slew"}}
+                    "period": "50 % duty, three evaluations, slowest CLK slew"},
+          # figures made under other simulator options are another method's (stale)
+          "options": spice.OPTIONS}
 
 
 def spec_record(spec) -> dict:

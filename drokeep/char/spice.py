@@ -29,8 +29,17 @@ from .. import kit
 from .. import spec as S
 
 # Fixed for every deck: Gear integration (no trapezoidal ringing on the fast edges), tight relative
-# tolerance and a small abstol (leakage currents are ~100 pA), no random anything.
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-15 vntol=1e-7 chgtol=1e-17 gmin=1e-15"
+# tolerance, no random anything.  abstol is the current tolerance of Newton's convergence test, on each
+# voltage source's branch current too, so it must lie well above the resolution with which ngspice can
+# compute such a current.  In a transient that current is a difference of companion terms C*V/dt of
+# every capacitance on the source's node: a bench's OFF net on 38 gates of dk_col20_conv (~0.1 pF, at
+# 1.2 V) at the first time step (20 fs) sums terms of ~6 A, resolved in double precision to ~1e-15 A.
+# At abstol=1e-15 Newton's verdict then hung on the order of those sums, i.e. on the line order of an
+# unchanged extraction ("Timestep too small ... voff#branch" on one order, converged on another), and a
+# shorter step only coarsens the resolution.  1e-12 A (SPICE's default) lies three decades above it;
+# the leakage figures (~100 pA, at the DC operating point, where no C/dt term exists) and the
+# clk-to-out of that bench read the same to every digit ngspice prints at both values.
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-17 gmin=1e-15"
 # stderr lines that are no complaint: convergence notes ("Note: Starting dynamic gmin stepping");
 # anything else on stderr (warnings, errors) fails the run
 _BENIGN = ("Note:",)

@@ -6,7 +6,10 @@
 * Filled in by the test: MODEL TEMP VDD TSTOP (ns) COPIES.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include dut.spice
 VON on 0 {{VDD}}
 VOFF off 0 0

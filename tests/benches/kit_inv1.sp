@@ -5,7 +5,10 @@
 *   input capacitance = the input's charge over its own 0-100 % ramp / VDD (rise/fall_capacitance).
 .lib cornerMOSlv.lib mos_tt
 .temp 25
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include sg13g2_stdcell.spice
 .param vdd=1.2 slew=0.0966 cl=0.0234
 .param tr={slew/0.6*1n} t1=1n t2=3n

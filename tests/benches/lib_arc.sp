@@ -11,7 +11,10 @@
 * Filled in by the test: MODEL TEMP VDD SLEW (ns) LOAD (pF).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include dut.spice
 .param vdd={{VDD}} slew={{SLEW}} cl={{LOAD}}
 .param tr={slew/0.6*1n} t1=1n t2=4n win=2.5n

@@ -10,7 +10,10 @@
 * other input on `off`, OUT on its own load).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include dut.spice
 .param vdd={{VDD}} slew={{SLEW}} dslew={{DSLEW}} cl={{LOAD}}
 .param ain={{A_IN}} aout={{A_OUT}} bin={{B_IN}} bout={{B_OUT}}

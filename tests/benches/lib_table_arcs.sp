@@ -18,7 +18,10 @@
 * column's nodes in its .subckt order: CLK on clk_K, OUT on out_K, VDD on vdd_K, VSS on vss_K).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include dut.spice
 .param vdd={{VDD}} t1=0.6n t2=3.1n win=2.5n
 * the last window (fastest slew) ends at t2 - 20 ps + win, under 5.6 ns

@@ -23,7 +23,10 @@
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 * itl1: the DC point of a dozen held evaluations (HOLD) takes Newton more than the default 100 iterations
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17 itl1=500
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17 itl1=500
 .include dut.spice
 .param vdd={{VDD}} dtr={{{DSLEW}}*1n/0.6} cl={{{LOAD}}*1p} tc={{TC}}n tstop={{TSTOP}}n
 VON on 0 {vdd}

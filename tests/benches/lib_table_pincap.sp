@@ -11,7 +11,10 @@
 * the .subckt order: the pin on p_K, its partner on `on`, OUT on out_K).
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
-.options method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-17
+* abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
+* resolved to about 1e-15 A per 0.1 pF on its node; a tolerance at that floor made convergence
+* hang on the order of the netlist's lines.
+.options method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-17
 .include dut.spice
 .param vdd={{VDD}} tr={{{SLEW}}*1n/0.6} t1={0.1n+tr/2} t2={t1+1.5n} tstop={t2+tr/2+10p}
 VON on 0 {vdd}
