@@ -1,7 +1,7 @@
 """Extraction of each column, flattened: Magic (C only) as the upper bound of the parasitics and
 klayout-pex 2.5D as the lower; both keep the hand schematic's devices and pins, name the dynamic
 nodes, and the extracted clk-to-out lies between the schematic's and Magic's with klayout-pex's in
-between."""
+between.  Magic's capacitors are written in one fixed order, so one layout gives one netlist text."""
 import re
 from collections import Counter
 
@@ -13,6 +13,7 @@ from drokeep.char import vectors as V
 from drokeep.layout import column
 from drokeep.signoff import pex
 
+from order_util import capacitors, reordered
 
 
 @pytest.fixture(scope="module", params=range(len(S.COLUMNS)), ids=[c.split("_")[0] for c in S.COLUMNS])
@@ -116,6 +117,56 @@ def test_the_dynamic_node_carries_parasitic_capacitance(extracted):
     assert len(caps) > 20
     total = sum(float(re.sub(r"f$", "e-15", ln.split()[3])) for ln in caps if ln.split()[3].endswith("f"))
     assert total > 1e-15
+
+
+# ---- one layout, one netlist text: the capacitors in one fixed order ----------------------------------
+def test_the_extraction_writes_its_capacitors_in_one_fixed_order(extracted):
+    text = extracted.read_text()
+    assert pex.canonical_caps(text) == text
+    caps = [ln.split() for ln in text.splitlines() if re.match(r"^C\d+\s", ln)]
+    assert [c[0] for c in caps] == [f"C{k}" for k in range(len(caps))]
+    assert all(c[1] <= c[2] for c in caps), "terminals in name order"
+    assert [c[1:3] for c in caps] == sorted(c[1:3] for c in caps)
+
+
+@pytest.mark.parametrize("seed", (1, 2, 3))
+def test_any_order_of_the_same_capacitors_is_written_as_the_extractions_text(extracted, seed):
+    """Magic's orders of one extraction (lines shuffled, renamed, terminals swapped: fixed seeds)."""
+    text = extracted.read_text()
+    other = reordered(text, seed)
+    assert other != text and capacitors(other) == capacitors(text)
+    assert pex.canonical_caps(other) == text
+
+
+def test_two_extractions_of_one_layout_are_one_text(spec, work, extracted):
+    d, gds, _ = work
+    again = pex.extract(gds, spec.name, netlist.column_pins(spec), d / "again" / f"{spec.name}.spice",
+                        d / "again" / "run", _internal(spec))
+    assert again.read_text() == extracted.read_text()
+
+
+def test_the_capacitors_are_sorted_by_terminals_then_value_each_subckt_apart():
+    text = ("* t\n.subckt a P Q R\nX1 P Q R R nm\nC7 Q P 10f\nC3 P R 0\nC9 P Q 9f $ **FLOATING\n"
+            "R1 P Q 1\nC1 R Q 0.5f\n.ends\n.subckt b P Q\nC4 Q P 1f\n.ends\n")
+    assert pex.canonical_caps(text) == (
+        "* t\n.subckt a P Q R\nX1 P Q R R nm\nC0 P Q 9f $ **FLOATING\nC1 P Q 10f\nC2 P R 0\nC3 Q R 0.5f\n"
+        "R1 P Q 1\n.ends\n.subckt b P Q\nC0 P Q 1f\n.ends\n")
+
+
+@pytest.mark.parametrize("bad,what", [
+    ("C5 P Q\n", "line 3: not a capacitor"),
+    ("C5 P Q 1x\n", "line 3: capacitor value '1x'"),
+    ("C5 P Q\n+ 1f\n", "line 3: not a capacitor"),
+    ("C5 P Q 1f\n+ m=2\n", "line 3: not a capacitor on one line"),
+])
+def test_a_capacitor_line_that_does_not_read_is_refused_by_its_line(bad, what):
+    with pytest.raises(RuntimeError, match=re.escape(what)):
+        pex.canonical_caps("* t\n.subckt a P Q\n" + bad + ".ends\n")
+
+
+def test_capacitors_outside_a_subckt_are_refused():
+    with pytest.raises(RuntimeError, match="after the last .ends"):
+        pex.canonical_caps("* t\n.subckt a P Q\n.ends\nC1 P Q 1f\n")
 
 
 def test_a_missing_pin_label_is_an_error_not_a_floating_net(spec):

@@ -3,6 +3,9 @@
 KLayout flattens first (subcell labels dropped, so names do not join); Magic extracts device and
 coupling capacitance (R is a few ohms at cell size and Magic's R+C mode double-counts coupling).
 The .subckt header is rewritten to the schematic's pin order so benches instantiate it positionally.
+Magic writes the same coupling capacitors in another order, with other names and terminals swapped, from
+one extraction to the next: its capacitors are written in one fixed order (canonical_caps), so the same
+layout always gives the same netlist text, and the same figures to the last digit.
 """
 import os
 import re
@@ -68,11 +71,51 @@ def extract(gds, top: str, pins: list[str], out_spice, run_dir, internal=()) -> 
     (run_dir / "magic.out").write_text(p.stdout + p.stderr)
     if not raw.exists():
         raise RuntimeError(f"Magic wrote no netlist (see {run_dir / 'magic.out'})")
-    text = raw.read_text()
+    text = canonical_caps(raw.read_text())
     out = Path(out_spice)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(reorder_pins(text, top, pins, internal))
     return out
+
+
+_CAP = re.compile(r"^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)(.*)$")
+_SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _farad(value: str, n: int) -> float:
+    m = re.fullmatch(r"((?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)", value)
+    if not m:
+        raise RuntimeError(f"netlist line {n}: capacitor value {value!r} is not a number with an optional "
+                           "a/f/p/n/u/m scale")
+    return float(m.group(1)) * _SCALE[m.group(2)]
+
+
+def canonical_caps(text: str) -> str:
+    """The netlist with the capacitors of each .subckt in one fixed order: terminals in name order,
+    sorted by terminals, then value, renamed C0, C1, ... in that order and written where the subckt's
+    first capacitor stood.  Every other line keeps its place and text."""
+    lines = text.splitlines()
+    out, caps, at = [], [], None
+    for n, ln in enumerate(lines, 1):
+        if ln[:1] in "Cc" and ln.strip():
+            m = _CAP.match(ln)
+            if not m or (n < len(lines) and lines[n].startswith("+")):
+                raise RuntimeError(f"netlist line {n}: not a capacitor on one line: {ln.strip()}")
+            a, b, value, rest = m.groups()
+            a, b = sorted((a, b))
+            caps.append((a, b, _farad(value, n), value, rest.strip()))
+            if at is None:
+                at = len(out)
+                out.append(None)
+            continue
+        if re.match(r"\.ends\b", ln, re.I) and at is not None:
+            out[at:at + 1] = [f"C{k} {a} {b} {v}" + (f" {r}" if r else "")
+                              for k, (a, b, _f, v, r) in enumerate(sorted(caps))]
+            caps, at = [], None
+        out.append(ln)
+    if at is not None:
+        raise RuntimeError("netlist: capacitors after the last .ends")
+    return "\n".join(out) + "\n"
 
 
 REPO = Path(__file__).resolve().parent.parent.parent
