@@ -86,6 +86,22 @@ header states. Each bound is a bracketed search (false position on a continuous 
 stall) that ends on a bracket of at most 0.78 ps and reports its passing end, within 40 probes. A test
 re-simulates one other leg per column (fixed seed) and shows it inside the bound.
 
+Simulator options of every deck drokeep writes (`drokeep/char/spice.py`): Gear, `reltol=1e-4`,
+`abstol=1e-12` (A), `vntol=1e-7`, `chgtol=1e-17`, `gmin=1e-15`; the benches under `tests/benches` that
+set options take the same abstol in a transient (the others keep ngspice's default, also 1e-12;
+`lib_table_dc.sp`, an operating point with no time step, keeps 1e-15). abstol is also the tolerance of Newton's test on each voltage source's current, and at the first time
+steps ngspice resolves that current only to about 1e-15 A per 0.1 pF on the source's node (it is a
+difference of terms C*V/dt). With `abstol=1e-15`, as before, convergence hung on the rounding of those
+sums, whose order follows the netlist's lines: the clk-to-out deck of dk_col20_conv leg 19 at typ
+(VOFF on 38 gates) stopped with `Timestep too small ... voff#branch` on one Magic order of an unchanged
+extraction and gave 227.99 ps on another. At 1e-12 every deck the tests try converges on every order
+tried, with the same figures (tests/test_netlist_order.py); leakage and that deck's clk-to-out read the
+same to every printed digit at both values. Cannot be mended: the case `c-bench-netlist-order`'s own
+deck keeps the options line it was written with (`abstol=1e-15`), so on its `order_a` it still stops
+under ngspice 45; every input of that run (deck, netlist, the kit's `.spiceinit`, ngspice) comes from
+the case, so no change of the project reaches it (UNMET.md; the test that runs it is an expected
+failure naming that row).
+
 ## The template, in short
 
 One slice a kit row (3.78 um), rows alternating N/FS so every row lines up with a row of kit latches
@@ -133,6 +149,9 @@ Extraction: both extractors the requirement names. Magic (C only, flattened) giv
 Liberty and the bench run on (the upper bound of the parasitics); klayout-pex 2.5D (pinned 0.6.12, in a
 venv of its own, `.kpex`, made from Debian's Python 3.13 since it needs 3.12 or newer) gives the lower
 bound, and a test checks the clk-to-out of the two brackets the extracted delay. Nothing is substituted.
+Magic writes the same coupling capacitors in another order (other names, terminals swapped) from one
+extraction to the next; `pex` writes them in one fixed order (terminals in name order, sorted by
+terminals and value, renamed C0, C1, ...), so one layout gives one netlist text.
 Debian packages `.ci/run` installs: make, git, ca-certificates, python3, python3-venv.
 
 ## Where things land
