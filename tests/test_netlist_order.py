@@ -21,8 +21,9 @@ the case's deck with leg 0's, 1's, 10's, 18's or 19's pins on ON gave 227.98, 22
 and 227.99 ps on order_b (abstol 1e-12, runs made while writing this file).  So a wrong leg is caught
 by name: the result read is the deck's d19 (another leg's deck has none and is refused), and the deck
 the project writes for the case must be the case's line for line but for the options (leg 18's, or
-the slow corner's, is not).  Two orders of one extraction differ only by rounding (under 1e-5
-relative in every figure the sweep behind this file compared): their figures must agree within
+the slow corner's, is not).  Two orders of one extraction differ only by rounding (in runs made while
+writing this file, under 1e-4 relative in every measure of the deck kinds tried, the clock-only VDD
+charge near zero included; most equal to every printed digit): their figures must agree within
 0.01 ps (50 times under tests/test_bench.py's 0.5 ps), 0.001 fF and 0.01 fJ, and the leakage currents
 within 1e-4 of their value.
 """
