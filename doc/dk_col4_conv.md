@@ -54,7 +54,7 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | cycle with OUT switching (sum of the two) | 57.78 fJ | 46.35 fJ |
 | evaluate edge at CLK 320 ps, load 32 fF | 33.68 fJ | 26.21 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 26.08 fJ | 20.71 fJ |
-| cycle with OUT staying low (pin CLK rise + fall) | 1.00 fJ | 0.87 fJ |
+| cycle with OUT staying low (pin CLK rise + fall) | 1.00 fJ | 0.88 fJ |
 | leakage when `!CLK` | 188.5 pW | 1175.3 pW |
 | leakage when `CLK&!OUT` | 178.5 pW | 1322.4 pW |
 | leakage when `CLK&OUT` | 141.3 pW | 829.8 pW |
