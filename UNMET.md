@@ -24,3 +24,11 @@ holds a row.
 ## Figures not met
 
 None: every target of the column specs is met (doc/performance.md, `make bench`).
+
+## Cases that fail
+
+A given case whose run fails stays in the tests as an expected failure that names its row here.
+
+| case | expected | what comes out | why |
+|---|---|---|---|
+| the case c-bench-netlist-order's deck as given (its own `.options ... abstol=1e-15`) on its order_a.spice | d19 = 228.0 ps, as on order_b.spice | ngspice 45 stops: `Timestep too small; time = 2e-14 ... trouble with node "voff#branch"`, exit 1 (tests/test_netlist_order.py, an expected failure) | the deck's own abstol lies at the resolution of VOFF's current at the first time step, so convergence hangs on the order of the netlist's lines; every input of that run (deck, netlist, the kit's .spiceinit, ngspice) comes from the case, so no change of the project reaches it. The decks the project writes use abstol=1e-12 and give 228.0 ps on both orders |
