@@ -10,7 +10,7 @@ The cause is the deck's abstol (1e-15 A): the current tolerance of Newton's test
 current lay at the resolution with which ngspice can compute that current at the first time step (VOFF
 drives 38 gates, ~0.1 pF at 1.2 V, and the step is 20 fs), so the verdict hung on the rounding of sums
 whose order follows the netlist's lines.  The decks drokeep writes (drokeep.char.spice.OPTIONS) and the
-hand-written benches under tests/benches now use abstol = 1e-12 A; the extraction is also written in one
+benches under tests/benches (written apart from drokeep.char) now use abstol = 1e-12 A; the extraction is also written in one
 fixed order (drokeep.signoff.pex.canonical_caps; tests/test_pex.py).  The case's own deck carries its
 own options line, so it still stops on order_a: UNMET.md lists it.
 
@@ -337,7 +337,7 @@ def reference(col20, extracted):
 def test_every_affected_deck_gives_the_same_figures_on_another_order_of_the_extraction(col20, extracted,
                                                                                       reference, seed):
     """The bench's decks (clk-to-out of every measured leg at typ and slow, precharge, DYN capacitance,
-    energy), the hand-written lib_col_arc bench, and drokeep.char's CLK->OUT and leakage decks, on the
+    energy), the lib_col_arc bench (written apart from drokeep.char), and drokeep.char's CLK->OUT and leakage decks, on the
     extracted dk_col20_conv with its capacitors in another order (fixed seed): every run converges and
     every figure equals the extraction's own."""
     text = reordered(extracted, seed)
