@@ -32,12 +32,12 @@ The layout from its GDS (112 x 1386 pixels of 0.03 um, VSS rail at the bottom): 
 | clk-to-out, OUT fall (CLK fall, precharge) | 308.4 ps | 475.3 ps |
 | OUT rise transition (20-80 %) | 48.9 ps | 77.3 ps |
 | OUT fall transition (20-80 %) | 102.5 ps | 166.2 ps |
-| setup, rising data to CLK rise (largest over A/B) | -27.7 ps (B0..B15) | -40.9 ps (B0..B15) |
+| setup, rising data to CLK rise (largest over A/B) | -28.1 ps (B0..B15) | -41.0 ps (B0..B15) |
 | setup, falling data to CLK rise (largest over A/B) | -165.5 ps (B0..B15) | -238.0 ps (B0..B15) |
 | hold, rising data after CLK fall (largest over A/B) | -102.5 ps (A0..A15) | -161.2 ps (A0..A15) |
 | CLK high, shortest (min_pulse_width, each probed leg evaluates) | 253.5 ps | 407.3 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 531.9 ps | 762.9 ps |
-| clock period, shortest (min_period, any CLK slew) | 1736.0 ps | 2338.5 ps |
+| clock period, shortest (min_period, any CLK slew) | 1736.1 ps | 2338.5 ps |
 
 Setup and hold: the largest middle entry of the Liberty's constraint tables over the data pins, with every pin whose entry it is.
 
@@ -56,7 +56,7 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | cycle with OUT switching (sum of the two) | 119.20 fJ | 95.40 fJ |
 | evaluate edge at CLK 320 ps, load 32 fF | 62.18 fJ | 48.94 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 58.16 fJ | 46.76 fJ |
-| cycle with OUT staying low (pin CLK rise + fall) | 2.62 fJ | 2.46 fJ |
+| cycle with OUT staying low (pin CLK rise + fall) | 2.63 fJ | 2.46 fJ |
 | leakage when `!CLK`, worst data state | 323.5 pW | 1944.3 pW |
 | leakage when `CLK&!OUT`, worst data state | 907.3 pW | 6262.6 pW |
 | leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |

@@ -28,13 +28,13 @@ The layout from its GDS (112 x 1638 pixels of 0.03 um, VSS rail at the bottom): 
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 241.1 ps | 379.2 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 241.1 ps | 379.3 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 342.9 ps | 530.5 ps |
-| OUT rise transition (20-80 %) | 53.4 ps | 84.7 ps |
-| OUT fall transition (20-80 %) | 108.8 ps | 176.1 ps |
-| setup, rising data to CLK rise (largest over A/B) | -32.6 ps (B0..B19) | -45.4 ps (B0..B19) |
+| OUT rise transition (20-80 %) | 53.4 ps | 84.8 ps |
+| OUT fall transition (20-80 %) | 108.9 ps | 176.1 ps |
+| setup, rising data to CLK rise (largest over A/B) | -32.6 ps (B0..B19) | -45.3 ps (B0..B19) |
 | setup, falling data to CLK rise (largest over A/B) | -183.5 ps (B0..B19) | -268.1 ps (B0..B19) |
-| hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -184.1 ps (A0..A19) |
+| hold, rising data after CLK fall (largest over A/B) | -115.0 ps (A0..A19) | -184.0 ps (A0..A19) |
 | CLK high, shortest (min_pulse_width, each probed leg evaluates) | 279.8 ps | 452.0 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 637.1 ps | 920.0 ps |
 | clock period, shortest (min_period, any CLK slew) | 2004.8 ps | 2739.1 ps |
@@ -92,7 +92,7 @@ From *Adaptive Keeper Design for Dynamic Logic Circuits Using Rate Sensing Techn
 | Parameters | Conventional Keeper [7] | Conditional Keeper [7] | Leakage Current Replica keeper [7] | This Work - RSK (Rate Sensing Keeper) | ours: dk_col20_conv (conventional keeper, this kit; comparison only) |
 |---|---|---|---|---|---|
 | Number of legs | 20 | 28 | 32 | 32 | 20 |
-| Delay (20 legs) | 234ps | 151ps | 194ps | 122ps | 241.1 ps typ, 379.2 ps slow (clk-to-out rise, slowest probed leg) |
+| Delay (20 legs) | 234ps | 151ps | 194ps | 122ps | 241.1 ps typ, 379.3 ps slow (clk-to-out rise, slowest probed leg) |
 | Delay (32 legs) | ----- | ----- | 328ps | 184 ps | - (32 legs: [dk_col32_conv](dk_col32_conv.md)) |
 | Process Tracking | No | No | Yes | Yes | - |
 | Keeper Ratio (20 legs) | 0.7 | 0.2 | 0.5 | 0.1 | 0.112 (typ, defined above) |

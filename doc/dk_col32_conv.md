@@ -33,8 +33,8 @@ The layout from its GDS (112 x 2772 pixels of 0.03 um, VSS rail at the bottom): 
 | OUT rise transition (20-80 %) | 62.5 ps | 97.4 ps |
 | OUT fall transition (20-80 %) | 150.1 ps | 243.6 ps |
 | setup, rising data to CLK rise (largest over A/B) | -29.9 ps (B0..B31) | -43.7 ps (B0..B31) |
-| setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -246.9 ps (B0..B31) |
-| hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -176.0 ps (A0..A31) |
+| setup, falling data to CLK rise (largest over A/B) | -170.5 ps (B0..B31) | -247.5 ps (B0..B31) |
+| hold, rising data after CLK fall (largest over A/B) | -111.2 ps (A0..A31) | -175.9 ps (A0..A31) |
 | CLK high, shortest (min_pulse_width, each probed leg evaluates) | 276.8 ps | 445.4 ps |
 | CLK low, shortest (min_pulse_width, every leg on, precharge) | 532.1 ps | 762.6 ps |
 | clock period, shortest (min_period, any CLK slew) | 1734.4 ps | 2337.5 ps |

@@ -56,7 +56,7 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 | cycle with OUT switching (sum of the two) | 57.78 fJ | 46.35 fJ |
 | evaluate edge at CLK 320 ps, load 32 fF | 33.68 fJ | 26.21 fJ |
 | precharge edge at CLK 320 ps, load 32 fF | 26.08 fJ | 20.71 fJ |
-| cycle with OUT staying low (pin CLK rise + fall) | 1.00 fJ | 0.87 fJ |
+| cycle with OUT staying low (pin CLK rise + fall) | 1.00 fJ | 0.88 fJ |
 | leakage when `!CLK`, worst data state | 290.0 pW | 1880.0 pW |
 | leakage when `CLK&!OUT`, worst data state | 327.6 pW | 2324.8 pW |
 | leakage when `CLK&OUT`, worst data state | 141.3 pW | 829.8 pW |

@@ -28,11 +28,11 @@ The layout from its GDS (112 x 882 pixels of 0.03 um, VSS rail at the bottom): N
 
 | figure | typ (mos_tt 1.20 V 25 C) | slow (mos_ss 1.08 V 125 C) |
 |---|---|---|
-| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 161.6 ps | 247.0 ps |
+| clk-to-out, OUT rise (CLK rise, evaluate, slowest probed leg) | 161.6 ps | 247.1 ps |
 | clk-to-out, OUT fall (CLK fall, precharge) | 236.8 ps | 360.8 ps |
-| OUT rise transition (20-80 %) | 39.5 ps | 62.0 ps |
+| OUT rise transition (20-80 %) | 39.5 ps | 61.9 ps |
 | OUT fall transition (20-80 %) | 89.8 ps | 147.3 ps |
-| setup, rising data to CLK rise (largest over A/B) | -16.5 ps (B0..B7) | -28.4 ps (B0..B7) |
+| setup, rising data to CLK rise (largest over A/B) | -16.5 ps (B0..B7) | -28.3 ps (B0..B7) |
 | setup, falling data to CLK rise (largest over A/B) | -127.5 ps (B0..B7) | -176.4 ps (B0..B7) |
 | hold, rising data after CLK fall (largest over A/B) | -76.4 ps (A0..A7) | -114.7 ps (A0..A7) |
 | CLK high, shortest (min_pulse_width, each probed leg evaluates) | 198.0 ps | 314.3 ps |
@@ -51,7 +51,7 @@ Internal energy (supply energy less the energy that charges the OUT load), per e
 
 | figure | typ | slow |
 |---|---|---|
-| evaluate edge, OUT rising (CLK->OUT rise_power) | 41.70 fJ | 32.94 fJ |
+| evaluate edge, OUT rising (CLK->OUT rise_power) | 41.70 fJ | 32.93 fJ |
 | precharge edge, OUT falling (CLK->OUT fall_power) | 36.78 fJ | 30.03 fJ |
 | cycle with OUT switching (sum of the two) | 78.48 fJ | 62.97 fJ |
 | evaluate edge at CLK 320 ps, load 32 fF | 43.20 fJ | 33.82 fJ |

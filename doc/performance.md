@@ -99,7 +99,7 @@ Spec `specs/col20_conv.yaml`; netlist: Magic (build/pex/dk_col20_conv.spice); ar
 | DYN capacitance typ | 41.13 fF | - | - |
 |   DYN wiring (netlist C elements) | 15.48 fF: ground 1.26, inputs A/B 8.19, neighbours 6.03 (FOOT 4.02, VDD 1.02, CLK 0.38, OUT 0.35, 20 unnamed internal nets 0.26) | - | - |
 |   DYN devices (total - wiring) | 25.64 fF: output-stage gates 3.18, junctions and drain overlaps 22.46 | - | - |
-| energy per cycle typ, worst leg switching | 156.0 fJ (leg 0, A0/B0): VDD 136.1, CLK driver 19.9 | - | - |
+| energy per cycle typ, worst leg switching | 156.0 fJ (leg 19, A19/B19): VDD 136.1, CLK driver 19.9 | - | - |
 | energy per cycle typ, clock only | 16.8 fJ: VDD 0.0, CLK driver 16.8 | - | - |
 
 Legs measured: per half: the leg farthest from the footer and head, one in the middle, the nearest: 0, 10, 19. clk-to-out per leg, ps: typ 0: 228.0, 10: 228.0, 19: 228.0; slow 0: 361.5, 10: 361.5, 19: 361.5.
