@@ -38,7 +38,7 @@ Entries:
   (!CLK), evaluate with every leg off (CLK&!OUT), evaluate with OUT high (CLK&OUT); each the worst
   (largest) over every data state its `when` covers, found by a search over the legs' levels
   (leak_search; the data state where it lies is kept and printed).  cell_leakage_power is the largest
-  of the three.  The energy windows take their DC currents from fixed states (_leak_deck).
+  of the three.  The energy windows take their DC currents from the state after their edge (_dc_deck).
 - Pin CLK's min_pulse_width (rise_constraint: high, fall_constraint: low, by CLK slew) and min_period, OUT
   at the largest load: the shortest CLK high in which one leg alone brings OUT to PULSE_LEVEL (90 %) of
   VDD; the shortest CLK low in which, every leg on, every dynamic node regains 90 % of VDD; the shortest
@@ -382,28 +382,29 @@ ARC_DC = (("eval", 1), ("pre", 0))
 ARC_KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 
-def _arc_dc_deck(ctx) -> spice.Deck:
-    """DC operating points of one column copy per arc leg and state of ARC_DC: leg L alone on, CLK as the
-    state says; I(VDD), I(VSS) and OUT of each (a<leg>_<state>_d, _s, _o)."""
+def _dc_deck(ctx, name: str, copies) -> spice.Deck:
+    """DC operating points of one column copy per (tag, inputs driven high, OUT level it settles to):
+    I(VDD), I(VSS) and OUT of each (<tag>_d, _s, _o).  OUT and the dynamic nodes start where that state
+    leaves them: with every leg off the keeper loop holds either level."""
     V = ctx.vdd
-    v = f"{V:g}"
     body, ns, ctl, meas = [], [], [], []
-    for leg in arc_legs(ctx.spec):
-        for st, clk in ARC_DC:
-            tag = f"a{leg}{st}"
-            drive = {f"A{leg}": v, f"B{leg}": v}
-            if clk:
-                drive["CLK"] = v
-            body.append(ctx.dut(tag, drive, ctx.mid_load))
-            # OUT and the dynamic nodes start where the edge leaves them (evaluate: OUT high)
-            ns.append(f"v({tag}_out)={V * clk:g}")
-            ns += [f"v(x{tag}.{d})={V * (1 - clk):g}" for d in _dyn(ctx)]
-            for q, e in (("d", f"-i(V{tag}_vdd)"), ("s", f"i(V{tag}_vss)"), ("o", f"v({tag}_out)")):
-                ctl += [f"let {tag}_{q} = {e}", f"echo \"DKM {tag}_{q} = $&{tag}_{q}\""]
-                meas.append(f"{tag}_{q}")
+    for tag, high, out in copies:
+        body.append(ctx.dut(tag, {p: f"{V:g}" for p in high}, ctx.mid_load))
+        ns.append(f"v({tag}_out)={V * out:g}")
+        ns += [f"v(x{tag}.{d})={V * (1 - out):g}" for d in _dyn(ctx)]
+        for q, e in (("d", f"-i(V{tag}_vdd)"), ("s", f"i(V{tag}_vss)"), ("o", f"v({tag}_out)")):
+            ctl += [f"let {tag}_{q} = {e}", f"echo \"DKM {tag}_{q} = $&{tag}_{q}\""]
+            meas.append(f"{tag}_{q}")
     body.append(".nodeset " + " ".join(ns))
     body += [".control", "op", *ctl, ".endc"]
-    return ctx.deck("arcdc", "\n".join(body), meas)
+    return ctx.deck(name, "\n".join(body), meas)
+
+
+def _arc_dc_deck(ctx) -> spice.Deck:
+    """DC operating points of one column copy per arc leg and state of ARC_DC: leg L alone on, CLK as the
+    state says, OUT where the edge leaves it (evaluate: high); a<leg><state>_d, _s, _o."""
+    return _dc_deck(ctx, "arcdc", [(f"a{leg}{st}", (f"A{leg}", f"B{leg}") + (("CLK",) if clk else ()), clk)
+                                   for leg in arc_legs(ctx.spec) for st, clk in ARC_DC])
 
 
 def _pincap_deck(ctx, k: int, pins) -> spice.Deck:
@@ -454,25 +455,10 @@ CLK_POWER_WHEN = "!OUT"
 
 
 def _leak_deck(ctx) -> spice.Deck:
-    """The DC currents of pin CLK's energy windows' end states (_DC_STATES): VDD and VSS current and OUT."""
-    V = ctx.vdd
-    v = f"{V:g}"
-    states = {"precharge": ({}, 0.0), "eval_off": ({"CLK": v}, 0.0)}
-    body, ns, ctl, meas = [], [], [], []
-    for k, st in enumerate(_DC_STATES):
-        drive, out0 = states[st]
-        tag = f"k{k}"
-        body.append(ctx.dut(tag, drive, ctx.mid_load))
-        # with every leg off the keeper loop holds either level: start OUT and the dynamic nodes where an
-        # evaluation (or a precharge) leaves them
-        ns.append(f"v({tag}_out)={out0:g}")
-        ns += [f"v(x{tag}.{d.lower()})={V - out0:g}" for d in NL.internal_nets(ctx.spec)["DYN"]]
-        for q, e in (("d", f"-i(V{tag}_vdd)"), ("s", f"i(V{tag}_vss)"), ("o", f"v({tag}_out)")):
-            ctl += [f"let {tag}_{q} = {e}", f"echo \"DKM {tag}_{q} = $&{tag}_{q}\""]
-            meas.append(f"{tag}_{q}")
-    body.append(".nodeset " + " ".join(ns))
-    body += [".control", "op", *ctl, ".endc"]
-    return ctx.deck("leak", "\n".join(body), meas)
+    """The DC currents of pin CLK's energy windows' end states (_DC_STATES, every input 0, OUT low):
+    k<i>_d, _s, _o."""
+    high = {"precharge": (), "eval_off": ("CLK",)}
+    return _dc_deck(ctx, "leak", [(f"k{k}", high[st], 0) for k, st in enumerate(_DC_STATES)])
 
 
 # ------------------------------------------------------------------------------ leakage, worst data state
