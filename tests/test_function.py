@@ -199,6 +199,21 @@ def test_clk_wired_into_a_legs_a_input_is_caught_by_the_vector_check(spec, corne
     assert any(b.startswith("B0_alone eva") for b in bad), bad
 
 
+def _vector_verdict(spec, name: str, cdl: str) -> None:
+    """The vector check at typ on a damaged schematic: every phase simulated, none X; its verdict (seen or
+    not) written to build/damage/<name>.txt for the record."""
+    r = V.simulate(spec, "typ", NL.spice_from_cdl(cdl), tag=f"damage_{name}", what=f"schematic, {name}")
+    want = V.expected(V.vector_set(spec))
+    assert len(r.phases) == len(want)
+    bad = V.compare(r.values(), want)
+    verdict = "seen" if bad else "not seen"
+    (build_root() / "damage" / f"{name}.txt").write_text(
+        f"{name}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
+        f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
+    print(f"\n{name}: vector check {verdict}")
+    assert all(x != "X" for _v, _p, x, _ in r.phases)
+
+
 @pytest.mark.parametrize("kind", ["keeper_gate_vdd", "keeper_gate_vss"])
 def test_a_cut_keeper_feedback_is_exercised_and_lvs_is_its_named_gate(spec, kind):
     """The keeper gate taken off OUT (tied to VDD: never on; to VSS: always on; patches
@@ -208,14 +223,7 @@ def test_a_cut_keeper_feedback_is_exercised_and_lvs_is_its_named_gate(spec, kind
     is the one that must (tests/test_signoff.py runs it on both)."""
     cdl = _damaged(spec, f"head_{kind}")
     assert "MKEEP DYN OUT" not in cdl
-    r = V.simulate(spec, "typ", NL.spice_from_cdl(cdl), tag=f"damage_{kind}", what=f"schematic, {kind}")
-    bad = V.compare(r.values(), V.expected(V.vector_set(spec)))
-    verdict = "seen" if bad else "not seen"
-    (build_root() / "damage" / f"{kind}.txt").write_text(
-        f"{kind}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
-        f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
-    print(f"\n{kind}: vector check {verdict}")
-    assert all(x != "X" for _v, _p, x, _ in r.phases)
+    _vector_verdict(spec, kind, cdl)
 
 
 @pytest.mark.parametrize("name", ["lvs_keeper_w_wide_past", "lvs_keeper_l_long_past", "lvs_pd2_ports_a0_b0_swapped"])
@@ -226,17 +234,7 @@ def test_the_damages_only_lvs_must_catch_are_run_through_the_vector_check_too(sp
     each on every column (tests/test_signoff.py).  Measured: none changes an OUT value (a part per
     million of one device; a leg is the AND of its two inputs in either order), and the vector check
     of the flow runs on the extracted layout, which a schematic damage does not touch."""
-    r = V.simulate(spec, "typ", NL.spice_from_cdl(_damaged(spec, name)), tag=f"damage_{name}",
-                   what=f"schematic, {name}")
-    want = V.expected(V.vector_set(spec))
-    assert len(r.phases) == len(want)
-    bad = V.compare(r.values(), want)
-    verdict = "seen" if bad else "not seen"
-    (build_root() / "damage" / f"{name}.txt").write_text(
-        f"{name}: vector check {verdict}: {'; '.join(bad) or 'every phase as expected'}; "
-        f"leg0 clk-to-out rise {r.rise_ns['leg0'] * 1e3:.1f} ps fall {r.fall_ns['leg0'] * 1e3:.1f} ps\n")
-    print(f"\n{name}: vector check {verdict}")
-    assert all(x != "X" for _v, _p, x, _ in r.phases)
+    _vector_verdict(spec, name, _damaged(spec, name))
 
 
 def test_a_verilog_model_that_ignores_the_precharge_is_caught_against_ngspice(runs, spec, tmp_path):
