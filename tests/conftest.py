@@ -100,6 +100,28 @@ def scheduling_unit(nodeid: str) -> str:
     return f"{f}::{m.group(1)}" if m else f
 
 
+# The units that take longest, longest first: a worker that asks for work gets the first of these still
+# waiting, then the rest in xdist's order.  On two workers a long unit handed out last runs alone at the
+# end while the other worker waits; handed out first, the short units fill in beside it.  An order only:
+# nothing is skipped or cut.  The order is that of the units' summed setup, call and teardown in
+# `make pytest JOBS=2` under `taskset -c 0,1` at 180d5ec (--durations=0), test_datasheet's units scaled
+# by 0.55 for their benches' 5 ps step (the file's tests summed 633 s at 5 ps on 3 workers, 1147 s at
+# 2 ps in the 8-core CI of the same commit).
+SLOW_UNITS = ("tests/test_signoff.py", "tests/test_lib_benches.py::col32", "tests/test_datasheet.py::col32",
+              "tests/test_block.py", "tests/test_pex.py::col32", "tests/test_pulse.py::col32",
+              "tests/test_lib_benches.py::col20", "tests/test_lib_benches.py::col16",
+              "tests/test_datasheet.py::col20", "tests/test_pex.py::col20", "tests/test_function.py::col32",
+              "tests/test_char.py::col32", "tests/test_datasheet.py::col16", "tests/test_datasheet.py::col8",
+              "tests/test_bench.py", "tests/test_netlist_order.py", "tests/test_lib_benches.py::col4")
+
+
+def next_unit(waiting) -> str:
+    """The unit to hand out next among those waiting (in collection order): the first of SLOW_UNITS
+    still waiting, else the first waiting."""
+    rank = {u: n for n, u in enumerate(SLOW_UNITS)}
+    return min(waiting, key=lambda u: rank.get(u, len(rank)))
+
+
 def pytest_xdist_make_scheduler(config, log):
     if config.getvalue("dist") != "loadfile":
         return None
@@ -108,6 +130,11 @@ def pytest_xdist_make_scheduler(config, log):
     class ColumnScheduling(LoadScopeScheduling):
         def _split_scope(self, nodeid):
             return scheduling_unit(nodeid)
+
+        def _assign_work_unit(self, node):
+            # the next unit to the front of the queue; xdist hands out the front
+            self.workqueue.move_to_end(next_unit(list(self.workqueue)), last=False)
+            super()._assign_work_unit(node)
 
     return ColumnScheduling(config, log)
 

@@ -201,3 +201,35 @@ def liberty_tables(text: str, cell: str) -> dict:
 def mid_entry(rows: list) -> float:
     """The entry at the middle index of each axis of a table."""
     return rows[len(rows) // 2][len(rows[0]) // 2]
+
+
+def simulate_once(spec, corner: str, netlist=None, tag=None, vectors=None, what="given"):
+    """drokeep.char.vectors.simulate, run once per build for one deck.  test_function's vector check and
+    test_pex's bracket both simulate the extracted column with the vector set; whichever asks second (on
+    another worker, or after) gets the first's result instead of a second identical run.  The key is the
+    deck's every line but its comments (the title names the run folder) and the column netlist: a
+    different netlist, corner or vector set is another deck and runs.  The result says the netlist as
+    this caller names it."""
+    import dataclasses
+    import fcntl
+    import hashlib
+    import pickle
+    from drokeep.char import spice as SP
+    from drokeep.char import vectors as V
+    vectors = vectors or V.vector_set(spec)
+    dut, named = V.dut_netlist(spec, netlist, what)
+    deck = V.deck(spec, corner, dut, vectors, named)
+    lines = [ln for ln in SP.deck_text(deck).splitlines() if not ln.lstrip().startswith("*")]
+    key = hashlib.sha256(("\n".join(lines) + "\0" + dut).encode()).hexdigest()[:24]
+    d = build_root() / "vectors_once"
+    d.mkdir(parents=True, exist_ok=True)
+    with open(d / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        done = d / f"{key}.pickle"
+        if done.is_file():
+            return dataclasses.replace(pickle.loads(done.read_bytes()), netlist=named)
+        r = V.simulate(spec, corner, netlist, tag, vectors, what)
+        tmp = d / f"{key}.tmp"
+        tmp.write_bytes(pickle.dumps(r))
+        tmp.replace(done)
+        return r

@@ -215,6 +215,96 @@ def test_ci_run_checks_the_tools_after_the_debian_packages_and_before_the_build(
     assert "--check" not in code[at(".ci/tools")]
 
 
+# ---------------------------------------------------------------- CI's own limit: 60 minutes
+WITHIN = REPO / ".ci" / "within"
+START = 1_800_000_000      # an epoch second; the checks below give the end explicitly
+
+
+def within(*args):
+    return subprocess.run([sys.executable, str(WITHIN), *map(str, args)], capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+
+
+def _requirement_minutes() -> int:
+    """The requirement's limit on CI, read from its text (the committed copy of the requirement)."""
+    text = re.sub(r"\s+", " ", (REPO / "tests" / "fixtures" / "SPEC.md").read_text())
+    found = re.findall(r"CI also damages copies .*? and ends within (\d+) minutes", text)
+    assert len(found) == 1, found
+    return int(found[0])
+
+
+@pytest.mark.parametrize("took, rc", [(3599, 0), (3600, 0), (3601, 1), (7200, 1)])
+def test_a_ci_run_of_60_minutes_passes_and_one_a_second_longer_fails(took, rc):
+    r = within(60, START, 0, START + took)
+    assert r.returncode == rc and r.stderr == "", (r.returncode, r.stdout, r.stderr)
+    line = r.stdout.strip()
+    assert "\n" not in line and f"after {took} s" in line
+    assert ("over the requirement's 60 minutes" in line) == (rc == 1)
+
+
+@pytest.mark.parametrize("took", [10, 3601])
+def test_a_failed_step_keeps_its_exit_code_whatever_the_time(took):
+    r = within(60, START, 3, START + took)
+    assert r.returncode == 3 and "exit 3" in r.stdout
+
+
+@pytest.mark.parametrize("args", [(), (60, START), (60, "x", 0, START), ("sixty", START, 0, START),
+                                  (60, START, 0, START - 1), (0, START, 0, START), (60, START, 300, START),
+                                  (60, START, 0, START, 1)])
+def test_a_limit_check_that_cannot_read_its_run_fails_with_one_line(args):
+    r = within(*args)
+    assert r.returncode == 2 and r.stdout == "" and len(r.stderr.strip().splitlines()) == 1, (r.stdout, r.stderr)
+
+
+def test_ci_run_judges_its_whole_wall_time_last_against_the_requirements_minutes():
+    t = (REPO / ".ci" / "run").read_text()
+    assert re.search(r"^LIMIT_MIN=(\d+)$", t, re.M).group(1) == str(_requirement_minutes())
+    lines = t.splitlines()
+    first = next(i for i, ln in enumerate(lines) if ln.strip() and not ln.startswith("#") and "set -" not in ln
+                 and not ln.startswith("cd "))
+    assert lines[first] == "T0=$(date +%s)", "the clock starts before any work"
+    body = t[t.index("finish() {"):t.index("trap finish EXIT")]
+    calls = [ln.strip() for ln in body.splitlines() if ln.strip() and not ln.strip().startswith("#")]
+    assert calls[-2].startswith('python3 .ci/within "$LIMIT_MIN" "$T0" "$rc"'), calls
+
+
+@pytest.mark.parametrize("ago, rc", [(5, 0), (3700, 1)])
+def test_ci_runs_exit_trap_fails_a_run_past_the_limit(tmp_path, ago, rc):
+    """.ci/run's own lines from the clock's start to its trap, with the clock started `ago` s back and no
+    step run: the trap's verdict is .ci/within's."""
+    t = (REPO / ".ci" / "run").read_text()
+    head = t[t.index("T0=$(date +%s)"):t.index("trap finish EXIT") + len("trap finish EXIT")]
+    head = head.replace("T0=$(date +%s)", f"T0=$(( $(date +%s) - {ago} ))", 1)
+    script = tmp_path / "run"
+    script.write_text(f"set -euo pipefail\ncd {REPO}\n{head}\ntrue\n")
+    r = subprocess.run(["bash", str(script)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert r.returncode == rc, (r.stdout[-500:], r.stderr)
+    assert r.stdout.strip().splitlines()[-1].startswith(f"== .ci/run: exit {rc} after ")
+
+
+# ------------------------------------------------- the order pytest-xdist hands out the test units
+def test_the_slowest_units_go_out_first_in_their_order_and_the_rest_as_queued():
+    from conftest import SLOW_UNITS, next_unit
+    waiting = ["tests/test_abutment.py", SLOW_UNITS[3], "tests/test_ci.py", SLOW_UNITS[1]]
+    assert next_unit(waiting) == SLOW_UNITS[1]
+    assert next_unit(list(reversed(waiting))) == SLOW_UNITS[1]
+    assert next_unit(["tests/test_ci.py", "tests/test_abutment.py"]) == "tests/test_ci.py"
+    assert next_unit(["tests/test_abutment.py", "tests/test_ci.py"]) == "tests/test_abutment.py"
+
+
+def test_every_slow_unit_is_a_unit_of_the_tests():
+    from conftest import SLOW_UNITS, SPLIT_BY_COLUMN, scheduling_unit
+    from drokeep import spec as S
+    assert len(set(SLOW_UNITS)) == len(SLOW_UNITS)
+    cols = {c.split("_")[0] for c in S.COLUMNS}
+    for u in SLOW_UNITS:
+        f, _, col = u.partition("::")
+        assert (REPO / f).is_file(), u
+        if col:
+            assert f in SPLIT_BY_COLUMN and col in cols, u
+            assert scheduling_unit(f"{f}::test_x[{col}]") == u
+
+
 def test_the_readme_names_every_tool_the_check_knows_with_its_debian_package_or_none():
     text = (REPO / "README.md").read_text()
     sec = text[text.index("Taken from the machine"):text.index("Extraction: both extractors")]

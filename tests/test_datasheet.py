@@ -68,12 +68,14 @@ INDEX = DOC / "README.md"
 # the characteriser differ in their decks and measurement windows) and the page's rounding, with room,
 # and each is below the distance to the figure it could be confused with (the mutations below show each
 # such confusion fails, on every page).
-TOL_DELAY = (0.02, 0.001)       # ns.  Measured: clk-to-out 0.13 % (0.5 ps), transitions 1.26 % (0.8 ps,
-                                # dk_col8_conv slow rise); rounding 0.05 ps.  Nearest confusion: a table's
-                                # smallest or largest entry for the middle one, 10 % and more away
-TOL_ENERGY = (0.005, 0.0001)    # pJ.  Measured: 0.30 % per edge, 0.19 % per cycle, 0.02 fJ on the clock's
-                                # 1 fJ (the absolute part); rounding 0.005 fJ.  Nearest confusion: a table's
-                                # smallest energy for the middle one, 1.6 % away
+TOL_DELAY = (0.02, 0.001)       # ns.  Measured (the benches' largest time step 5 ps): clk-to-out 0.11 %
+                                # (0.37 ps), transitions 0.84 % (0.63 ps, dk_col8_conv and dk_col32_conv slow
+                                # rise); rounding 0.05 ps.  Nearest confusion: a table's smallest or largest
+                                # entry for the middle one, 10 % and more away
+TOL_ENERGY = (0.005, 0.0001)    # pJ.  Measured (same run): 0.28 % per edge, 0.18 % per cycle; the clock's
+                                # own energy 0.02 fJ off on dk_col4_conv's 1 fJ and 0.08 fJ on dk_col32_conv's
+                                # 4.9 fJ (the absolute part); rounding 0.005 fJ.  Nearest confusion: a
+                                # table's smallest energy for the middle one, 1.6 % away
 TOL_LEAK = (0.01, 0.5)          # pW.  Measured: 0.03 % (the same DC states; the page's rounding, 0.05
                                 # pW).  Nearest confusion: two states of one corner, 13 % apart
 TOL_RATIO = (0.005, 0.0)        # keeper ratio and its currents.  Measured: 0.23 %, the rounding to three

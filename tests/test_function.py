@@ -14,7 +14,7 @@ import pytest
 from drokeep import netlist as NL
 from drokeep import spec as S
 from drokeep.char import vectors as V
-from function_util import REPO, build_root
+from function_util import REPO, build_root, simulate_once
 
 import damage_util as DU
 
@@ -43,13 +43,14 @@ def col(request, library):
 
 @pytest.fixture(scope="module")
 def col_runs(col):
-    return {c: V.simulate(col, c) for c in CORNERS}
+    # once per build: test_pex's bracket simulates the same deck (function_util.simulate_once)
+    return {c: simulate_once(col, c) for c in CORNERS}
 
 
 @pytest.fixture(scope="module")
 def runs(spec):
     """The default column's runs (the runs of the Liberty comparison and the damage cases)."""
-    return {c: V.simulate(spec, c) for c in CORNERS}
+    return {c: simulate_once(spec, c) for c in CORNERS}
 
 
 # ------------------------------------------------------------------------------- the vector set

@@ -13,6 +13,7 @@ from drokeep.char import vectors as V
 from drokeep.layout import column
 from drokeep.signoff import pex
 
+from function_util import simulate_once
 from order_util import capacitors, reordered
 
 
@@ -198,7 +199,8 @@ def test_clk_to_out_of_the_extracted_column_lies_in_the_bracket(spec, extracted,
     nets = {"sch": netlist.spice_from_cdl(netlist.column_cdl(spec)), "kpex": extracted_kpex.read_text(),
             "magic": extracted.read_text()}
     with ThreadPoolExecutor(3) as ex:       # three ngspice runs at once, one run folder each
-        futs = {tag: ex.submit(V.simulate, spec, corner, text, f"bracket_{tag}", None, tag)
+        # the Magic netlist's run is test_function's vector check, once per build (simulate_once)
+        futs = {tag: ex.submit(simulate_once, spec, corner, text, f"bracket_{tag}", None, tag)
                 for tag, text in nets.items()}
         res = {tag: f.result() for tag, f in futs.items()}
     for r in res.values():

@@ -7,6 +7,9 @@
 * Filled in by the test: MODEL TEMP VDD SLEW (ns, between the fractions LO and HI of VDD) LOAD (pF), LO HI
 * (the transition thresholds, 0.2 and 0.8), COL (the column's subckt) and ON / OFF: its A0..An-1
 * B0..Bn-1 pins wired to the nets `on` / `off` (the one leg on; every leg off).
+* Largest time step 5 ps, as the lib_table benches: against 2 ps it moved dk_col32_conv's clk-to-out
+* by 0.02 ps, its OUT rise transition by 0.16 ps, a setup probe's delay by 0.03 ps and a hold probe's
+* peak by 0.11 mV, at 0.45x the run time.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 .include dut.spice
@@ -31,7 +34,7 @@ VSS2 vss2 0 0
 X2 clk {{OFF}} out2 vdd2 vss2 {{COL}}
 C2 out2 0 {cl*1p}
 
-.tran 1p {tend} 0 2p
+.tran 1p {tend} 0 5p
 .meas tran d_rise trig v(clk) val={vdd/2} rise=1 targ v(out1) val={vdd/2} rise=1
 .meas tran d_fall trig v(clk) val={vdd/2} fall=1 targ v(out1) val={vdd/2} fall=1
 .meas tran t_rise trig v(out1) val={lo*vdd} rise=1 targ v(out1) val={hi*vdd} rise=1

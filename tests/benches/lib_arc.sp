@@ -9,6 +9,9 @@
 * Conventions (the kit's Liberty): 50 % delay, 20-80 % transition, a ramp whose 20-80 % time is SLEW;
 * an edge's energy is integrated over 2.5 ns from 20 ps before its ramp.
 * Filled in by the test: MODEL TEMP VDD SLEW (ns) LOAD (pF).
+* Largest time step 5 ps, as the lib_table benches: against 2 ps, dk_col32_conv's clk-to-out moved by
+* 0.02 ps, a setup probe's by 0.03 ps and a hold probe's OUT peak by 0.11 mV (the ds_*.sp benches, same decks
+* but for the step); test_char.py gives the same verdicts at both.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 * abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
@@ -48,7 +51,7 @@ C2 out2 0 {cl*1p}
 * X5's keeper loop holds either level with every leg off: start it where an evaluation leaves it
 .nodeset v(out5)=0
 
-.tran 1p {wb+win} 0 2p
+.tran 1p {wb+win} 0 5p
 .meas tran d_rise trig v(clk1) val={vdd/2} rise=1 targ v(out1) val={vdd/2} rise=1
 .meas tran d_fall trig v(clk1) val={vdd/2} fall=1 targ v(out1) val={vdd/2} fall=1
 .meas tran t_rise trig v(out1) val={0.2*vdd} rise=1 targ v(out1) val={0.8*vdd} rise=1

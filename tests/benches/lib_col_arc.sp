@@ -5,6 +5,9 @@
 * 20-80 % transitions, CLK a linear ramp whose 20-80 % time is SLEW.
 * Filled in by the test: MODEL TEMP VDD SLEW (ns) LOAD (pF), CELL and PINS (the column's pins in its
 * .subckt order: CLK on clk, the leg's A and B on `on`, every other input on `off`, then out vdd vss).
+* Largest time step 5 ps, as the lib_table benches: against 2 ps, dk_col32_conv's clk-to-out moved by
+* 0.02 ps, a setup probe's by 0.03 ps and a hold probe's OUT peak by 0.11 mV (the ds_*.sp benches, same decks
+* but for the step); test_char.py gives the same verdicts at both.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 * abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
@@ -21,7 +24,7 @@ VSS vss 0 0
 VCLK clk 0 PWL(0 0 {t1-tr/2} 0 {t1+tr/2} {vdd} {t2-tr/2} {vdd} {t2+tr/2} 0)
 X1 {{PINS}} {{CELL}}
 C1 out 0 {cl*1p}
-.tran 1p 5n 0 2p
+.tran 1p 5n 0 5p
 .meas tran d_rise trig v(clk) val={vdd/2} rise=1 targ v(out) val={vdd/2} rise=1
 .meas tran d_fall trig v(clk) val={vdd/2} fall=1 targ v(out) val={vdd/2} fall=1
 .meas tran t_rise trig v(out) val={0.2*vdd} rise=1 targ v(out) val={0.8*vdd} rise=1

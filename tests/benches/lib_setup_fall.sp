@@ -6,6 +6,9 @@
 * Setup x: the datum's 50 % point lies x before CLK's rising 50 % point (x < 0: after it).
 * Filled in by the test: MODEL TEMP VDD SLEW DSLEW LOAD A_IN A_OUT B_IN B_OUT (ns, pF), CELL and the node
 * lists PINS_AI PINS_AO PINS_BI PINS_BO (as in lib_setup_rise.sp).
+* Largest time step 5 ps, as the lib_table benches: against 2 ps, dk_col32_conv's clk-to-out moved by
+* 0.02 ps, a setup probe's by 0.03 ps and a hold probe's OUT peak by 0.11 mV (the ds_*.sp benches, same decks
+* but for the step); test_char.py gives the same verdicts at both.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 * abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
@@ -33,7 +36,7 @@ CAI outai 0 {cl*1p}
 CAO outao 0 {cl*1p}
 CBI outbi 0 {cl*1p}
 CBO outbo 0 {cl*1p}
-.tran 1p 3.5n 0 2p
+.tran 1p 3.5n 0 5p
 .meas tran pk_ai max v(outai) from={tc-tr/2} to=3.5n
 .meas tran pk_ao max v(outao) from={tc-tr/2} to=3.5n
 .meas tran pk_bi max v(outbi) from={tc-tr/2} to=3.5n

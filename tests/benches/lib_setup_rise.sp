@@ -8,6 +8,9 @@
 * (setup offsets, ns), CELL and the node lists PINS_RA PINS_AI PINS_AO PINS_RB PINS_BI PINS_BO (the
 * column's pins in its .subckt order: CLK on clk, the datum on its source, its partner on `on`, every
 * other input on `off`, OUT on its own load).
+* Largest time step 5 ps, as the lib_table benches: against 2 ps, dk_col32_conv's clk-to-out moved by
+* 0.02 ps, a setup probe's by 0.03 ps and a hold probe's OUT peak by 0.11 mV (the ds_*.sp benches, same decks
+* but for the step); test_char.py gives the same verdicts at both.
 .lib cornerMOSlv.lib {{MODEL}}
 .temp {{TEMP}}
 * abstol 1e-12 A: at the first time steps a source's current is a difference of terms C*V/dt,
@@ -40,7 +43,7 @@ CAO outao 0 {cl*1p}
 CRB outrb 0 {cl*1p}
 CBI outbi 0 {cl*1p}
 CBO outbo 0 {cl*1p}
-.tran 1p 3.2n 0 2p
+.tran 1p 3.2n 0 5p
 .meas tran d_ra trig v(clk) val={vdd/2} rise=1 targ v(outra) val={vdd/2} rise=1
 .meas tran d_ai trig v(clk) val={vdd/2} rise=1 targ v(outai) val={vdd/2} rise=1
 .meas tran d_ao trig v(clk) val={vdd/2} rise=1 targ v(outao) val={vdd/2} rise=1
