@@ -184,7 +184,7 @@ LEAK_MOVES = 8          # moves of a search at most (a count)
 MOVE_EPS = 1e-5         # a per-leg state larger by more than this (relative) is a move
 SAMPLE_SEED = 22        # the mixed states' seed
 SAMPLE_N = 8            # mixed states per leakage state
-LEAK_DECK = 12          # column copies per DC deck
+LEAK_DECK = 48          # data states per run of lib_table_leak.sp (a count)
 
 
 def leg_nodes(dut: str, cell: str, legs: int) -> list:
@@ -355,25 +355,29 @@ def when_holds(expr: str, levels: dict) -> bool:
 
 
 def leak_run(spec, corner, dut, where, st: str, states, tag: str) -> list:
-    """VDD * I(VDD) (pW) of each data state in bench state st, from DC decks of LEAK_DECK copies; each
-    copy's OUT must be at st's level."""
+    """VDD * I(VDD) (pW) of each data state in bench state st: LEAK_DECK states a run of
+    lib_table_leak.sp, one after another on one copy of the column; each state's OUT must be at st's
+    level."""
     cell = spec.name
     vdd = float(corner_subs(corner)["VDD"])
     clk, o = LEAK_BENCH[st]
+    data = data_pins(dut, cell)
+    nodes = {"CLK": "clk", "OUT": "out", "VDD": "vdd", "VSS": "vss", **{p: f"in_{p.lower()}" for p in data}}
+    subs = {**corner_subs(corner), "CELL": cell, "CLK": f"{vdd * clk:g}", "PINS": pins(dut, cell, nodes),
+            "SOURCES": "\n".join(f"V_{p} in_{p.lower()} 0 0" for p in data),
+            "NODESET": " ".join([f"v(out)={vdd * o:g}"] +
+                                [f"v(x1.{d.lower()})={vdd * (1 - o):g}" for d in dynamic_nodes(dut, cell)])}
     out = []
     for c in range(0, len(states), LEAK_DECK):
-        items, ns, meas = [], [], []
+        items, meas = [], []
         for k, state in enumerate(states[c:c + LEAK_DECK]):
             s = f"{tag}{k}"
-            nodes = {"CLK": "on" if clk else "off", "OUT": f"out_{s}", "VDD": f"vdd_{s}", "VSS": f"vss_{s}"}
+            level = {}
             for i, x in enumerate(state):
-                nodes[f"A{i}"], nodes[f"B{i}"] = ("on" if x[0] == "1" else "off"), ("on" if x[1] == "1" else "off")
-            items.append({"S": s, "PINS": pins(dut, cell, nodes)})
-            ns.append(f"v(out_{s})={vdd if o else 0}")
-            ns += [f"v(x_{s}.{d.lower()})={0 if o else vdd}" for d in dynamic_nodes(dut, cell)]
+                level[f"A{i}"], level[f"B{i}"] = x[0] == "1", x[1] == "1"
+            items.append({"S": s, "ALTER": "\n".join(f"alter V_{p} = {vdd * level[p]:g}" for p in data)})
             meas += [f"{q}_{s}" for q in ("id", "is", "o")]
-        r = run_deck("lib_table_dc.sp", {**corner_subs(corner), "CELL": cell, "NODESET": " ".join(ns)},
-                     {"STATE": items}, where / f"leak_{tag}{c // LEAK_DECK}", dut, meas)
+        r = run_deck("lib_table_leak.sp", subs, {"STATE": items}, where / f"leak_{tag}{c // LEAK_DECK}", dut, meas)
         for k, state in enumerate(states[c:c + LEAK_DECK]):
             s = f"{tag}{k}"
             assert (is_high if o else is_low)(r[f"o_{s}"], vdd), \

@@ -1,6 +1,6 @@
-* lib_table_dc: bench for one column's DC states at one corner: the leakage of any data state
-* (tests/lib_bench_util.py leak_run: the worst data state of each leakage `when`), and the DC currents
-* that the energy of each edge leaves out (the state that follows the edge).
+* lib_table_dc: bench for one column's DC states at one corner: the leakage of the fixed states below,
+* and the DC currents that the energy of each edge leaves out (the state that follows the edge).  (The
+* leakage search over data states runs on lib_table_leak.sp.)
 * Written apart from drokeep.char; it includes the same column netlist (dut.spice).
 * One column per state, each on its own supplies, at the DC operating point; the fixed states:
 *   PRE     precharged: CLK = 0, every input 0
@@ -8,7 +8,6 @@
 *           either level: started where an evaluation leaves it, OUT low and the dynamic nodes high)
 *   EON     evaluating with leg 0 on: CLK = 1, A0 = B0 = 1, OUT high
 *   and, after the arc's edges, EON<leg> and PREON<leg> with that leg alone on (lib_bench_util.arc_states)
-* and, for the leakage search, copies with CLK and each A and B on `on` or `off` as the data state gives.
 * Leakage = VDD * current drawn from VDD.  Results: id_S (A out of VDD), is_S (A into VSS), o_S (OUT, V).
 * Filled in by the test: MODEL TEMP VDD CELL, PINS_S (nodes in the .subckt order) and NODESET.
 .lib cornerMOSlv.lib {{MODEL}}

@@ -115,7 +115,7 @@ re-simulates one other leg per column (fixed seed) and shows it inside the bound
 Simulator options of every deck drokeep writes (`drokeep/char/spice.py`): Gear, `reltol=1e-4`,
 `abstol=1e-12` (A), `vntol=1e-7`, `chgtol=1e-17`, `gmin=1e-15`; the benches under `tests/benches` that
 set options take the same abstol in a transient (the others keep ngspice's default, also 1e-12;
-`lib_table_dc.sp`, an operating point with no time step, keeps 1e-15). abstol is also the tolerance of Newton's test on each voltage source's current, and at the first time
+`lib_table_dc.sp` and `lib_table_leak.sp`, operating points with no time step, keep 1e-15). abstol is also the tolerance of Newton's test on each voltage source's current, and at the first time
 steps ngspice resolves that current only to about 1e-15 A per 0.1 pF on the source's node (it is a
 difference of terms C*V/dt). With `abstol=1e-15`, as before, convergence hung on the rounding of those
 sums, whose order follows the netlist's lines: the clk-to-out deck of dk_col20_conv leg 19 at typ
