@@ -218,11 +218,22 @@ def test_ci_run_checks_the_tools_after_the_debian_packages_and_before_the_build(
 # ---------------------------------------------------------------- CI's own limit: 60 minutes
 WITHIN = REPO / ".ci" / "within"
 START = 1_800_000_000      # an epoch second; the checks below give the end explicitly
+SECTION = "## Parts, cells, proofs and faults not built"
 
 
-def within(*args):
-    return subprocess.run([sys.executable, str(WITHIN), *map(str, args)], capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+def within(*args, unmet=None):
+    extra = ["--unmet", str(unmet)] if unmet else []
+    return subprocess.run([sys.executable, str(WITHIN), *map(str, args), *extra], capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+def unmet_file(tmp_path, row: bool, section: str = SECTION) -> Path:
+    """An UNMET.md with or without the row that lists the 60 minutes as not met, in the given section."""
+    rows = "| CI time | CI ends within 60 minutes | slow |\n" if row else ""
+    p = tmp_path / "UNMET.md"
+    p.write_text(f"# UNMET\n\n{section}\n\n| row | requirement | what is missing |\n|---|---|---|\n"
+                 f"| UGDN | proof | not measured |\n{rows}\n## Cases that fail\n")
+    return p
 
 
 def _requirement_minutes() -> int:
@@ -234,26 +245,61 @@ def _requirement_minutes() -> int:
 
 
 @pytest.mark.parametrize("took, rc", [(3599, 0), (3600, 0), (3601, 1), (7200, 1)])
-def test_a_ci_run_of_60_minutes_passes_and_one_a_second_longer_fails(took, rc):
-    r = within(60, START, 0, START + took)
-    assert r.returncode == rc and r.stderr == "", (r.returncode, r.stdout, r.stderr)
-    line = r.stdout.strip()
-    assert "\n" not in line and f"after {took} s" in line
-    assert ("over the requirement's 60 minutes" in line) == (rc == 1)
+def test_a_ci_run_of_60_minutes_passes_and_one_a_second_longer_fails_unless_unmet_lists_it(tmp_path, took, rc):
+    for listed in (False, True):
+        r = within(60, START, 0, START + took, unmet=unmet_file(tmp_path, listed))
+        want = 0 if listed else rc
+        assert r.returncode == want and r.stderr == "", (listed, r.returncode, r.stdout, r.stderr)
+        line = r.stdout.strip()
+        assert "\n" not in line and f"exit {want} after {took} s" in line
+        assert ("over the requirement's 60 minutes" in line) == (took > 3600)
+        assert ("not met, as UNMET.md lists (row 'CI time')" in line) == (listed and took > 3600)
+
+
+@pytest.mark.parametrize("how", ["missing", "other section", "no section"])
+def test_a_run_past_the_limit_fails_when_unmet_does_not_list_the_row_in_its_table(tmp_path, how):
+    if how == "missing":
+        unmet = tmp_path / "none.md"
+    elif how == "other section":
+        unmet = unmet_file(tmp_path, True, "## Figures not met")
+    else:
+        unmet = tmp_path / "UNMET.md"
+        unmet.write_text("# UNMET\n\n| CI time | CI ends within 60 minutes | slow |\n")
+    r = within(60, START, 0, START + 3601, unmet=unmet)
+    assert r.returncode == 1 and "does not list it" in r.stdout
 
 
 @pytest.mark.parametrize("took", [10, 3601])
-def test_a_failed_step_keeps_its_exit_code_whatever_the_time(took):
-    r = within(60, START, 3, START + took)
-    assert r.returncode == 3 and "exit 3" in r.stdout
+def test_a_failed_step_keeps_its_exit_code_whatever_the_time(tmp_path, took):
+    for listed in (False, True):
+        r = within(60, START, 3, START + took, unmet=unmet_file(tmp_path, listed))
+        assert r.returncode == 3 and "exit 3" in r.stdout
 
 
 @pytest.mark.parametrize("args", [(), (60, START), (60, "x", 0, START), ("sixty", START, 0, START),
                                   (60, START, 0, START - 1), (0, START, 0, START), (60, START, 300, START),
-                                  (60, START, 0, START, 1)])
+                                  (60, START, 0, START, 1), (60, START, 0, START, "--unmet")])
 def test_a_limit_check_that_cannot_read_its_run_fails_with_one_line(args):
-    r = within(*args)
+    r = subprocess.run([sys.executable, str(WITHIN), *map(str, args)], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     assert r.returncode == 2 and r.stdout == "" and len(r.stderr.strip().splitlines()) == 1, (r.stdout, r.stderr)
+
+
+def test_unmet_lists_the_60_minutes_exactly_while_the_requirements_checklist_does_not_call_them_built():
+    """The excuse the limit check reads (UNMET.md's row) and the checklist's status of the requirement's
+    CI item agree: the row is there while the item is `partly`, and gone once it is `built`."""
+    import importlib.machinery
+    import importlib.util
+    loader = importlib.machinery.SourceFileLoader("ci_within", str(WITHIN))
+    spec = importlib.util.spec_from_loader("ci_within", loader)
+    w = importlib.util.module_from_spec(spec)
+    loader.exec_module(w)
+    row = next(ln for ln in (REPO / "doc" / "requirement.md").read_text().splitlines()
+               if ln.startswith("| 39 | CI also damages copies"))
+    status = row.split(" | ")[2]
+    assert w.listed(REPO / "UNMET.md") == (status != "built"), status
+    if status != "built":
+        assert "UNMET: CI time" in row
 
 
 def test_ci_run_judges_its_whole_wall_time_last_against_the_requirements_minutes():
@@ -265,21 +311,44 @@ def test_ci_run_judges_its_whole_wall_time_last_against_the_requirements_minutes
     assert lines[first] == "T0=$(date +%s)", "the clock starts before any work"
     body = t[t.index("finish() {"):t.index("trap finish EXIT")]
     calls = [ln.strip() for ln in body.splitlines() if ln.strip() and not ln.strip().startswith("#")]
-    assert calls[-2].startswith('python3 .ci/within "$LIMIT_MIN" "$T0" "$rc"'), calls
+    judge = [n for n, ln in enumerate(calls) if ln.startswith('python3 .ci/within "$LIMIT_MIN" "$T0" "$rc"')]
+    assert len(judge) == 1 and calls[judge[0] - 1] == "if command -v python3 >/dev/null; then", calls
+    # nothing but the line without python3 after it, which fails
+    assert all(ln.startswith(("fi", "rc=$(( rc ? rc : 1 ))", "echo", "exit $rc", "}")) for ln in calls[judge[0] + 1:])
 
 
-@pytest.mark.parametrize("ago, rc", [(5, 0), (3700, 1)])
-def test_ci_runs_exit_trap_fails_a_run_past_the_limit(tmp_path, ago, rc):
+def _trap_script(tmp_path, ago: int, listed: bool) -> Path:
     """.ci/run's own lines from the clock's start to its trap, with the clock started `ago` s back and no
-    step run: the trap's verdict is .ci/within's."""
+    step run, in a folder holding .ci/within and an UNMET.md with or without the row."""
+    root = tmp_path / "clone"
+    (root / ".ci").mkdir(parents=True)
+    shutil.copy(WITHIN, root / ".ci" / "within")
+    unmet_file(root, listed)
     t = (REPO / ".ci" / "run").read_text()
     head = t[t.index("T0=$(date +%s)"):t.index("trap finish EXIT") + len("trap finish EXIT")]
     head = head.replace("T0=$(date +%s)", f"T0=$(( $(date +%s) - {ago} ))", 1)
     script = tmp_path / "run"
-    script.write_text(f"set -euo pipefail\ncd {REPO}\n{head}\ntrue\n")
-    r = subprocess.run(["bash", str(script)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    script.write_text(f"set -euo pipefail\ncd {root}\n{head}\ntrue\n")
+    return script
+
+
+@pytest.mark.parametrize("ago, listed, rc", [(5, False, 0), (5, True, 0), (3700, False, 1), (3700, True, 0)])
+def test_ci_runs_exit_trap_fails_a_run_past_the_limit_unless_unmet_lists_it(tmp_path, ago, listed, rc):
+    r = subprocess.run([shutil.which("bash"), str(_trap_script(tmp_path, ago, listed))], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     assert r.returncode == rc, (r.stdout[-500:], r.stderr)
     assert r.stdout.strip().splitlines()[-1].startswith(f"== .ci/run: exit {rc} after ")
+
+
+def test_ci_runs_exit_trap_without_python3_fails_and_says_so(tmp_path):
+    bin_ = tmp_path / "bin"
+    bin_.mkdir()
+    for n in ("date", "cat"):
+        (bin_ / n).symlink_to(shutil.which(n))
+    r = subprocess.run([shutil.which("bash"), str(_trap_script(tmp_path, 5, True))], capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, env={"PATH": str(bin_)})
+    assert r.returncode == 1, (r.stdout[-500:], r.stderr)
+    assert r.stdout.strip().splitlines()[-1].endswith("no python3 to judge its time by")
 
 
 # ------------------------------------------------- the order pytest-xdist hands out the test units

@@ -69,6 +69,30 @@ what is not built or not met. Test files run side by side (pytest-xdist, one fil
 fixtures are made per column, `SPLIT_BY_COLUMN` in `tests/conftest.py`, one column per worker), so
 each keeps its own run folders under `build/`.
 
+CI's time. The requirement gives CI 60 minutes; on 2 cores, the fewest CI may run on, this CI does not
+keep to them. `.ci/run` ends by judging its own wall time, from its first line to its exit trap
+(`.ci/within`, with the requirement's 60): the last line says the time and whether it is within the
+limit. A run past the limit fails unless `UNMET.md` lists the limit as not met (row `CI time`, as it
+does now); then the line says so and the run keeps its exit code. Measured, each in a fresh clone with
+`CI=true HOME=$(mktemp -d) bash .ci/run` (2 cores: under `taskset -c 0,1`), or the steps named:
+
+| commit | cores | what ran | wall | of which |
+|---|---|---|---|---|
+| 180d5ec | 8 | `.ci/run` | 913 s | char 183 s, pytest 692 s |
+| 180d5ec | 2 | the char step alone (`python -m drokeep ... char --jobs 2`), host quiet | 728 s | 1447 s of ngspice CPU |
+| 180d5ec | 2 | `make pytest JOBS=2`, host quiet | 2733 s | |
+| 07a0d15 | 2 | `.ci/run`, host slower | CI2_WALL | char 1136 s (2258 s of ngspice CPU for the same runs), pytest CI2_PYTEST |
+
+The same ngspice runs took 1.56 times as long in the last run as in the quiet one: this machine's speed
+varies with its host's load, and so does CI's time on it. What 041507f and ab44b35 changed for time:
+the tests' own benches step at most 5 ps, as the Liberty benches (2 ps before: the figures they check
+moved by under 0.2 ps, and the datasheet test took 0.55 times as long); the leakage search of
+test_lib_benches runs one copy of the column with its inputs set by `alter` for each data state, where
+it ran one copy per state (5.6 times faster, the same currents); test_function and test_pex no longer
+simulate one deck twice; and pytest-xdist hands out the slowest units first (`SLOW_UNITS` in
+`tests/conftest.py`), so none starts last. About half of each ngspice run is ngspice setting up the
+kit's device subcircuits, once per device and per run: that set-up is not shared among runs.
+
 The same steps one at a time: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`,
 with commands `build abut drc lvs pex vectors bench char lib views block xor figures all`; `--spec` once
 per column, default every column of the library (the columns of one library: the slices two columns
