@@ -81,7 +81,8 @@ does now); then the line says so and the run keeps its exit code. Measured, each
 | 180d5ec | 8 | `.ci/run` | 913 s | char 183 s, pytest 692 s |
 | 180d5ec | 2 | the char step alone (`python -m drokeep ... char --jobs 2`), host quiet | 728 s | 1447 s of ngspice CPU |
 | 180d5ec | 2 | `make pytest JOBS=2`, host quiet | 2733 s | |
-| 07a0d15 | 2 | `.ci/run`, host slower | CI2_WALL | char 1136 s (2258 s of ngspice CPU for the same runs), pytest CI2_PYTEST |
+| 07a0d15 | 2 | `.ci/run`, host slower (and for its last 15 minutes another CI on the other 6 cores) | 4673 s | char 1137 s (2258 s of ngspice CPU for the same runs), pytest 3427 s: 2544 passed, 1 failed (a new test that called `bash` by name, which the tool check does not list; mended in fd6704b) |
+| fd6704b | 6 | `.ci/run` (under `taskset -c 2-7`, beside the run above for its first 15 minutes) | 1443 s | char 393 s (2324 s of ngspice CPU), pytest 985 s: 2553 passed, 1 expected failure |
 
 The same ngspice runs took 1.56 times as long in the last run as in the quiet one: this machine's speed
 varies with its host's load, and so does CI's time on it. What 041507f and ab44b35 changed for time:

@@ -20,7 +20,7 @@ holds a row.
 | fault, VBIAS onto VDD | fault that must fail: VBIAS moved onto VDD | no such damage: no cell carries VBIAS |
 | next release | part 2: conditional keeper (weak PK1, delayed strong PK2 via inverter chain and NAND), leakage-replica current-mirror keeper with a shared bias slice, voltage-regulated static keeper, dual keeper against charge sharing, clock driver, tie and fill slices, up to 20 cells | none built |
 | Monte Carlo | part 3 and its proof: a make target over the kit's MOS mismatch parameters, 200 samples per keeper at 20 and 32 legs (20 in CI), reporting the failing fraction and the delay spread per keeper | none built |
-| CI time | CI ends within 60 minutes, on the smallest machine CI may run on (2 cores) | not on 2 cores of this machine's kind, where the time depends on how fast the host runs: at 180d5ec, with the host quiet, the char step alone took 728 s (1447 s of ngspice CPU) and the tests 2733 s (`make pytest JOBS=2` under `taskset -c 0,1`), 61 minutes with the set-up; at 07a0d15, with the host slower, the char step took 1136 s (2258 s of ngspice CPU for the same runs) and the whole run longer (README.md, "CI's time"). About half of each ngspice run here is ngspice setting up the kit's device subcircuits (sg13_lv_nmos and sg13_lv_pmos bring their model cards into every device, in every run); sharing one set-up among the probes of a search is not built. Every CI run prints its time against the limit (`.ci/within`); while this row stands, a run past it does not fail |
+| CI time | CI ends within 60 minutes, on the smallest machine CI may run on (2 cores) | not on 2 cores of this machine's kind, where the time depends on how fast the host runs: at 180d5ec, with the host quiet, the char step alone took 728 s (1447 s of ngspice CPU) and the tests 2733 s (`make pytest JOBS=2` under `taskset -c 0,1`), 61 minutes with the set-up; at 07a0d15, with the host slower, the char step took 1137 s (2258 s of ngspice CPU for the same runs) and the whole `.ci/run` 4673 s, 78 minutes (README.md, "CI's time"). About half of each ngspice run here is ngspice setting up the kit's device subcircuits (sg13_lv_nmos and sg13_lv_pmos bring their model cards into every device, in every run); sharing one set-up among the probes of a search is not built. Every CI run prints its time against the limit (`.ci/within`); while this row stands, a run past it does not fail |
 
 ## Figures not met
 
