@@ -91,8 +91,9 @@ moved by under 0.2 ps, and the datasheet test took 0.55 times as long); the leak
 test_lib_benches runs one copy of the column with its inputs set by `alter` for each data state, where
 it ran one copy per state (5.6 times faster, the same currents); test_function and test_pex no longer
 simulate one deck twice; and pytest-xdist hands out the slowest units first (`SLOW_UNITS` in
-`tests/conftest.py`), so none starts last. About half of each ngspice run is ngspice setting up the
-kit's device subcircuits, once per device and per run: that set-up is not shared among runs.
+`tests/conftest.py`), so that no long unit is handed out last. About half of each ngspice run is
+ngspice setting up the kit's device subcircuits, once per device and per run: that set-up is not shared
+among runs.
 
 The same steps one at a time: `python -m drokeep <command> [--spec FILE ...] [--out DIR] [--jobs N]`,
 with commands `build abut drc lvs pex vectors bench char lib views block xor figures all`; `--spec` once
