@@ -245,3 +245,25 @@ def test_a_verilog_model_that_ignores_the_precharge_is_caught_against_ngspice(ru
     bad_model.write_text(text.replace("if (CLK === 1'b0) fired = 1'b0;", "if (CLK === 1'b0) fired = f;"))
     ic = V.icarus_phases(spec, bad_model, tmp_path / "icarus")
     assert V.compare(runs["typ"].values(), ic), "ngspice and a model giving OUT = 1 in precharge agreed"
+
+
+def test_one_deck_is_simulated_once_per_build_and_another_netlist_or_corner_runs_again(spec, monkeypatch,
+                                                                                        tmp_path):
+    """function_util.simulate_once (test_function's and test_pex's shared vector runs): the same deck
+    gives the first run's result, named as the second caller names its netlist; a netlist or a corner
+    that differs is another deck and runs.  (V.simulate stands in here: it counts its calls.)"""
+    import function_util as FU
+    monkeypatch.setenv("DROKEEP_BUILD", str(tmp_path))
+    calls = []
+
+    def fake(sp, corner, netlist=None, tag=None, vectors=None, what="given"):
+        calls.append((corner, netlist))
+        return V.SpiceResult(corner, what, [], {}, {}, {})
+    monkeypatch.setattr(V, "simulate", fake)
+    a = ".subckt x a b\nR1 a b 1k\n.ends\n"
+    r1 = FU.simulate_once(spec, "typ", a, "t1", None, "first")
+    r2 = FU.simulate_once(spec, "typ", a, "t2", None, "second")
+    assert len(calls) == 1 and r1.netlist == "first" and r2.netlist == "second"
+    FU.simulate_once(spec, "typ", a.replace("1k", "2k"), "t3", None, "other")
+    FU.simulate_once(spec, "slow", a, "t4", None, "slow")
+    assert calls == [("typ", a), ("typ", a.replace("1k", "2k")), ("slow", a)]
